@@ -1,0 +1,1 @@
+"""Measurement and loop-bench code of the dalrail PLL."""

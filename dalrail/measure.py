@@ -1,0 +1,164 @@
+"""Edge, lock, spur and power measurements on ngspice transient data."""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """A waveform is missing, garbled or too short for the measurement asked of it."""
+
+
+# READING WRDATA TABLES
+
+def read_table(path):
+    """Read a table written by ngspice's wrdata with wr_singlescale and wr_vecnames set."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if not header or header[0] != "time":
+        raise MeasurementError(f"{path}: no header line starting with 'time'")
+    if not rows:
+        raise MeasurementError(f"{path}: no data rows")
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(header):
+            raise MeasurementError(f"{path}: line {number} has {len(row)} columns, not {len(header)}")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: non-finite value")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasurementError(f"{path}: time goes backwards")
+    return {name: data[:, column] for column, name in enumerate(header)}
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasurementError(f"no column {name} (have {', '.join(sorted(table))})")
+    return table[name]
+
+
+# EDGES
+
+def crossings(time, voltage, level, rising=True):
+    """Times at which voltage crosses level, rising or falling, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.shape != voltage.shape or time.size < 2:
+        raise MeasurementError("time and voltage must be equal arrays of two points or more")
+    above = voltage >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = voltage[index], voltage[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def mean_frequency(edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasurementError("fewer than two edges")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def edges_within(edges, start, stop):
+    edges = np.asarray(edges, dtype=float)
+    return edges[(edges >= start) & (edges <= stop)]
+
+
+# LOCK
+
+def phase_offsets(ref_edges, fb_edges):
+    """FB edge minus the REF edge it follows or precedes most closely, one per REF edge."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise MeasurementError("no REF or FB edges")
+    nearest = np.searchsorted(fb_edges, ref_edges)
+    offsets = []
+    for ref, place in zip(ref_edges, nearest):
+        candidates = [fb_edges[i] for i in (place - 1, place) if 0 <= i < fb_edges.size]
+        offsets.append(min(candidates, key=lambda fb: abs(fb - ref)) - ref)
+    return np.array(offsets)
+
+
+def lock_status(ref_edges, fb_edges, out_edges, ldw_samples, f_target, cycles=16,
+                offset_limit=15e-12, ppm_limit=500.0):
+    """Lock over the last cycles REF periods: REF to FB offset steady, mean output frequency on
+    target, and LDW high at every sample taken in that window."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < cycles + 1:
+        raise MeasurementError(f"{ref_edges.size} REF edges, need {cycles + 1}")
+    window = ref_edges[-(cycles + 1):]
+    offsets = phase_offsets(window, fb_edges)
+    spread = float(offsets.max() - offsets.min())
+    out = edges_within(out_edges, window[0], window[-1])
+    frequency = mean_frequency(out)
+    error_ppm = (frequency / f_target - 1.0) * 1e6
+    ldw_samples = np.asarray(ldw_samples, dtype=bool)
+    if ldw_samples.size < cycles:
+        raise MeasurementError(f"{ldw_samples.size} LDW samples, need {cycles}")
+    ldw_high = bool(np.all(ldw_samples[-cycles:]))
+    locked = spread <= offset_limit and abs(error_ppm) <= ppm_limit and ldw_high
+    return {
+        "locked": locked,
+        "offset_spread_ps": spread * 1e12,
+        "offset_mean_ps": float(offsets.mean()) * 1e12,
+        "frequency_error_ppm": error_ppm,
+        "ldw_high": ldw_high,
+    }
+
+
+def first_settled_cycle(ref_edges, fb_edges, cycles=16, offset_limit=15e-12):
+    """Index of the first REF edge from which the next cycles offsets stay within the limit."""
+    offsets = phase_offsets(ref_edges, fb_edges)
+    for start in range(offsets.size - cycles):
+        span = offsets[start:start + cycles + 1]
+        if span.max() - span.min() <= offset_limit:
+            return start
+    return None
+
+
+# SPUR
+
+def spur_dbc(out_edges, f_offset):
+    """Sideband at f_offset from the carrier, from the phase of rising output edges.
+
+    The edges must span a whole number of f_offset periods (edge count times the mean period).
+    The edge-time error against a
+    straight-line fit is the sampled phase, and its component at f_offset is a phase
+    modulation of peak theta, whose sidebands lie at 20 log10(theta / 2) dBc."""
+    edges = np.asarray(out_edges, dtype=float)
+    if edges.size < 8:
+        raise MeasurementError("fewer than eight output edges")
+    index = np.arange(edges.size)
+    slope, intercept = np.polyfit(index, edges, 1)
+    phase = 2 * math.pi * (edges - (slope * index + intercept)) / slope
+    span = edges.size * slope * f_offset
+    if abs(span - round(span)) > 0.05 or round(span) < 1:
+        raise MeasurementError(f"edges span {span:.3f} periods of the offset frequency, not a whole number")
+    rotation = np.exp(-2j * math.pi * f_offset * slope * index)
+    theta = 2 * abs(np.sum(phase * rotation)) / edges.size
+    if theta == 0:
+        return -math.inf
+    return 20 * math.log10(theta / 2)
+
+
+# POWER
+
+def average_power(time, voltage, current, start, stop):
+    """Mean power delivered by a source between start and stop. ngspice gives a source's current
+    as flowing into its positive terminal, so a supply that delivers power has negative current."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start}..{stop} is outside the run {time[0]}..{time[-1]}")
+    mask = (time >= start) & (time <= stop)
+    power = -np.asarray(voltage, dtype=float)[mask] * np.asarray(current, dtype=float)[mask]
+    return float(np.trapezoid(power, time[mask]) / (time[mask][-1] - time[mask][0]))

@@ -5,6 +5,7 @@ codes and a 100 ps phase error, judged for lock, reference spur and power."""
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -64,6 +65,33 @@ Nspine_p spine clkout vbench vbench pmos_lvt l=20n nfin={spine_fins}
 Nspine_n spine clkout 0 0 nmos_lvt l=20n nfin={spine_fins}"""
 
 
+def internal_nets(netlist, cell):
+    """Nets of a subcircuit that are not its ports, read from the netlist text."""
+    text = Path(netlist).read_text()
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise SystemExit(f"loop: no subcircuit {cell} in {netlist}")
+    header, body = match.groups()
+    ports = set(header.lower().split())
+    nets = set()
+    for line in body.splitlines():
+        fields = line.split(";")[0].split()
+        if not fields or fields[0][0] in "*+.":
+            continue
+        kind = fields[0][0].lower()
+        count = {"n": 4, "r": 2, "c": 2}.get(kind, 0)
+        nets.update(field.lower() for field in fields[1:1 + count])
+    return sorted(nets - ports - {"0"})
+
+
+def start_conditions(corner, prefix):
+    """Initial conditions that the operating point holds and the transient releases. The
+    divider's dynamic nodes float at DC, so they are held at zero, and two ring nodes are set
+    apart, since the ring's exact DC point is an unstable balance."""
+    divider = " ".join(f"v({prefix}xdivider.{net})=0" for net in internal_nets(corner["netlist"], "divider"))
+    return f".ic {divider}\n.ic v({prefix}xring.r1)=0 v({prefix}xring.r2)=0.5"
+
+
 def head(corner):
     return f""".include {corner['header']}
 .include {corner['netlist']}
@@ -90,6 +118,7 @@ Vctrl vctrl_source 0 {vctrl}
 Rctrl vctrl_source vctrl 1k
 {SPINE_LOAD}
 {drivers(pins)}
+{start_conditions(corner, "")}
 .option method=trap
 .save v(ckdiv)
 .tran 1p {stop} 0 2p
@@ -125,7 +154,8 @@ Vldw ldw 0 {{vdd}}"""
 {drivers(pins)}
 Vpfden_in pfden_in 0 pwl(0 {{vdd}} {enable_time} {{vdd}} {enable_time + 30e-12} 0)
 Xdrive_pfden vbench 0 pfden_in pfden logic_drive
-{SPINE_LOAD}"""
+{SPINE_LOAD}
+{start_conditions(corner, "xpll.")}"""
         behavioural_include = ""
         probes = "v(xpll.refb) v(fb) v(clkout) v(ldw) v(vctrl) v(xpll.vdd_cp) i(vdd)"
         supply = "i(vdd)"

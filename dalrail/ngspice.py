@@ -8,8 +8,8 @@ from pathlib import Path
 from . import measure
 
 OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
-FAILURE_MARKS = ("simulation(s) aborted", "timestep too small", "singular matrix", "no such vector",
-                 "iteration limit reached", "error on line", "fatal error")
+FAILURE_MARKS = ("simulation(s) aborted", "timestep too small", "could not be simulated", "no such vector",
+                 "iteration limit reached", "error on line", "fatal error", "simulation interrupted")
 
 
 class SimulationError(RuntimeError):

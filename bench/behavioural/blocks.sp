@@ -1,12 +1,13 @@
 * BEHAVIOURAL OSCILLATOR
 * The behavioural set has no lock detector, so the loop bench ties LDW high around it.
 * Phase is kept as the excess over fnom x time, so the integrator holds a small number and the
-* edge times keep their precision over microseconds. It is held at zero for the operating point.
+* edge times keep their precision over microseconds. It is held at zero for the operating point,
+* where the output starts low so that the next stage has a settled state.
 .subckt vco_behav VCTRL OUT params: fnom=3e9 fcentre=3e9 gain=0.6 vcentre=0.3 vhigh=0.55 tedge=15p
 Bphase 0 excess I={(fcentre*(1+gain*(v(VCTRL)-vcentre))-fnom)*(time>0)}
 Cphase excess 0 1
 Rphase excess 0 1e12
-Bout OUT 0 V={vhigh/2*(1+tanh(sin(2*pi*(fnom*time+v(excess)))*vhigh/(2*pi*tedge*fnom*vhigh/2)))}
+Bout OUT 0 V={vhigh/2*(1+tanh(sin(2*pi*(fnom*time+v(excess)-0.25))*vhigh/(2*pi*tedge*fnom*vhigh/2)))}
 .ends vco_behav
 
 * COUNTING DIVIDER

@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reviewers who had no part in it and who were
+given only the requirements and the plan. They worked cases by hand, with no simulation. Each fault
+they could show is listed below with its fix and the test or run that covers it. A run that is not
+built yet is named as such, and its part stands in the pending list.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - The first-cut filter gave 11.2 MHz closed-loop bandwidth once C2 and the half-period sampling
+       delay were counted, and the spread reached 15 MHz. Two 128-cycle counts knew the gain to 13%.
+     - Breaks the upper bandwidth limit
+     - Centre 9.2 MHz with C2 and the delay in the loop: Icp x R near 0.25 V, C1 22 pF, C2 1 pF.
+       Gain counts of 1024 cycles.
+     - The filter block in the first cut. The model's bandwidth rows at 0.72 and 1.36 times
+       loop gain and the known-answer test of the -3 dB point come with the model (pending).
+   * - DR-2
+     - The gain measured at N = 6 was reused at N = 12, where a fixed stage delay lowers it, and a
+       relock before any measurement divided by zero.
+     - Breaks bandwidth and lock
+     - Measure the gain at the band of every N at cold start and keep a trim table with valid bits.
+     - Controller and model (pending). The loop bench measures the gain at its own band and sets
+       TRIM from it.
+   * - DR-3
+     - The ring's 5 uA reference line, mirrored about 200 times, gave 14 to 22 ps rms, and the
+       low-pass that cures it outlasts the start-up wait.
+     - Breaks random jitter and cold-start lock
+     - Low-passes of 150 kHz or less on IREF_VCO and VREF with a fast-settle switch, band legs
+       switched in their drains, start-up that repeats counts until two agree.
+     - bias block with FS; cold-start transistor run and the model's noise path (pending).
+   * - DR-4
+     - Above REG2's bandwidth the rejection is only the pass device's output conductance against
+       the load and the decap, which gave 31 to 61 ps pp for a 10 mV sine.
+     - Breaks deterministic jitter
+     - Budget S x abs(H_REG2) at -41 dB from 1 to 10 MHz at ss, decap up to 1 nF, ring supply
+       gain S at most 0.3.
+     - vco bench prints S x abs(H_REG2) at 1, 3, 10, 30 and 100 MHz.
+   * - DR-5
+     - BAND and N changed on the reference edge on which CLK_EN fell, so the gated pulse ended at
+       the new speed and could be under 40% of a period. The latch had no clear.
+     - Breaks the output gate row
+     - CLK_EN falls first and every analog control waits 2 cycles. The retiming latch is cleared
+       by RSTB.
+     - gate bench (band steps at 16 phases, start-up in each latch state); the controller's
+       order assertion comes with the logic bench (pending).
+   * - DR-6
+     - With the reference stopped while locked, LOCK and CLK_EN stayed high.
+     - Breaks loss of lock
+     - A watchdog clocked by FB.
+     - Logic bench (pending).
+   * - DR-7
+     - The preset had to slew 22 pF in 16 ns from a 5 uA bias.
+     - Breaks relock and band choice
+     - The preset drives VCTRL only, and C1 follows through R.
+     - Preset bench and model relock (pending).
+   * - DR-8
+     - (12 + BAND) covered 4.38:1, while the resistor spread alone needs 4.5:1.
+     - Breaks range
+     - (10 + BAND), 5.0:1.
+     - vco bench prints the reserve to 1.5 and 3.0 GHz at every corner and temperature.
+   * - DR-9
+     - The CPU plan left out the vco sweeps, and the loop at ss needs 0.55 to 0.9 us.
+     - Breaks CI time
+     - Measure the cost of a time point first, split the vco runs by corner and temperature.
+     - ``make cost`` projects every bench at every corner.
+   * - DR-10
+     - Headroom was budgeted at 0.665 V with VREF exact; at the ripple trough with VREF 3% high
+       REG1 has 42 mV.
+     - Breaks REG1 gain
+     - Size at VDD 0.660 V with VREF off by 3% the wrong way.
+     - ``make reg`` and ``make pump`` at ss, 0.660 V and 0.582 V.
+   * - DR-11
+     - The binary search keeps the highest band below target, which can leave the loop at the top
+       of the window.
+     - Degrades margin
+     - Count the neighbouring band once more and keep the nearer.
+     - The loop bench's own band search does this. Controller and model sweep (pending).
+   * - DR-12
+     - The vco bench fed VREF and IREF from sources, so VREF's share of the supply step was not
+       seen.
+     - Measurement gap
+     - Bias, REG2 and ring on the stepped supply.
+     - vco bench.
+   * - DR-13
+     - Sixteen enable positions 21 ps apart can miss the latch's sampling window.
+     - Test gap
+     - A 2 ps sweep around the sampling edge.
+     - gate bench.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R2-1
+     - At a slow, cold start the ring is not yet running when FS ends, so two counts of zero agree
+       and calibration fails on a good part. A running ring can also pass a one-count agreement
+       while still 7% off.
+     - Breaks cold start
+     - Keep FS on until FB counts are non-zero, plausible and stable, then release it, wait five
+       low-pass time constants and require agreement of 1024-cycle counts.
+     - Rule written into the controller's description. Controller, logic
+       bench case and cold-start run are not built yet (pending).
+   * - R2-2
+     - The loop row looked only at the REF to FB offset, so a loop that never raises LDW could pass.
+     - Breaks lock detection
+     - The loop bench counts lock only with LDW high at every one of the last 16 reference cycles.
+       The PFD bench measures LDW's window against phase error for both signs.
+     - loop bench (lock_typical), pfd bench.
+   * - R2-3
+     - A band chosen at one temperature end can need a control voltage outside the window at the
+       other.
+     - Breaks lock across temperature
+     - Check held-band drift across the temperature range.
+     - vco bench where built, otherwise pending.
+   * - R2-4
+     - With FB stopped, LDW keeps the last narrow comparison and the FB-clocked watchdog stops too,
+       so lock stays flagged.
+     - Breaks loss of lock
+     - A reference-clocked check that declares loss of lock and drops CLK_EN when the FB Gray
+       counter has not moved for 4 reference cycles.
+     - Rule written into the controller's description. Logic bench case (pending).

@@ -23,6 +23,8 @@ ICP_STEP = 2e-6
 R_NOMINAL = 6e3
 PHASE_ERROR = 100e-12
 LOCK_CYCLES = 16
+MAX_STEP = 4e-12  # 83 steps a 3 GHz cycle, above the 50 that frequency and phase need
+BEHAVIOURAL_STEP = 1e-12  # the behavioural PFD's bridges add up to one step of jitter
 
 
 def corner_from_environment():
@@ -87,9 +89,12 @@ def internal_nets(netlist, cell):
 def start_conditions(corner, prefix):
     """Initial conditions that the operating point holds and the transient releases. The
     divider's dynamic nodes float at DC, so they are held at zero, and two ring nodes are set
-    apart, since the ring's exact DC point is an unstable balance."""
+    apart, since the ring's exact DC point is an unstable balance. The regulated supplies and VREF
+    get a first guess near their settled values, without which the operating point can diverge."""
     divider = " ".join(f"v({prefix}xdivider.{net})=0" for net in internal_nets(corner["netlist"], "divider"))
-    return f".ic {divider}\n.ic v({prefix}xring.r1)=0 v({prefix}xring.r2)=0.5"
+    supplies = "vdd_vco" if prefix else "vddvco"
+    return (f".ic {divider}\n.ic v({prefix}xring.r1)=0 v({prefix}xring.r2)=0.5\n"
+            f".nodeset v({prefix}{supplies})=0.55 v({prefix}vref)=0.4")
 
 
 def head(corner):
@@ -121,7 +126,7 @@ Rctrl vctrl_source vctrl 1k
 {start_conditions(corner, "")}
 .option method=trap
 .save v(ckdiv)
-.tran 1p {stop} 0 2p
+.tran 1p {stop} 0 {MAX_STEP}
 .control
 run
 set wr_singlescale
@@ -168,7 +173,7 @@ Vref ref_source 0 pulse(0 {{vdd}} {ref_delay} {edge} {edge} {0.5 / F_REF - edge}
 .ic v(vctrl)={VCTRL_PRESET} v({'vz' if behavioural else 'xpll.vz'})={VCTRL_PRESET}
 .option method=trap
 .save {probes} {supply}
-.tran 1p {stop} 0 2p
+.tran 1p {stop} 0 {BEHAVIOURAL_STEP if behavioural else MAX_STEP}
 .control
 run
 set wr_singlescale

@@ -64,6 +64,8 @@ def lock_transient():
     ref = measure.crossings(time, table["v(xpll.refb)"], 0.35)
     fb = measure.crossings(time, table["v(fb)"], 0.35)
     offsets = measure.phase_offsets(ref, fb)
+    compared = np.abs(offsets) < 1e-9  # REF edges before the PFD is enabled have no FB partner
+    ref, offsets = ref[compared], offsets[compared]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     step = max(1, time.size // 20000)
     top.plot(time[::step] * 1e9, table["v(vctrl)"][::step], linewidth=0.8)

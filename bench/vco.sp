@@ -1,0 +1,348 @@
+vco bench: bias, REG2 and ring over every band, supply step and REG2 supply path
+
+.param step=0 sense=0 iring=2m
+.param vsup={vdd*(1+0.01*step)}
+.options method=trap
+
+* SUPPLY
+* step raises VDD by 1% with VCTRL held. The sense source adds 5.5 mV on VDD_VCO alone for the
+* ring's S and carries the ring's current.
+Vdd vdd 0 {vsup}
+Vsense vreg vdd_vco {sense}
+
+* LOGIC INPUTS
+* Every pin is driven by an inverter on VDD, so every source holds the complement.
+Ven en_src 0 0
+Nen_p en en_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
+Nen_n en en_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
+Vfs fs_src 0 {vsup}
+Nfs_p fs fs_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
+Nfs_n fs fs_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
+Vclken clk_en_src 0 {vsup}
+Nclken_p clk_en clk_en_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
+Nclken_n clk_en clk_en_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
+Vrstb rstb_src 0 0
+Nrstb_p rstb rstb_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
+Nrstb_n rstb rstb_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
+
+* BAND LINES
+* The sources are rewritten as PWL waveforms by the control section.
+Vb0 b0_src 0 {vsup}
+Nb0_p b0 b0_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
+Nb0_n b0 b0_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
+Vb1 b1_src 0 {vsup}
+Nb1_p b1 b1_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
+Nb1_n b1 b1_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
+Vb2 b2_src 0 {vsup}
+Nb2_p b2 b2_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
+Nb2_n b2 b2_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
+Vb3 b3_src 0 {vsup}
+Nb3_p b3 b3_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
+Nb3_n b3 b3_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
+Vb4 b4_src 0 {vsup}
+Nb4_p b4 b4_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
+Nb4_n b4 b4_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
+
+* CONTROL VOLTAGE
+Vctl vctl_set 0 0.3
+Rctl vctl_set vctrl {1k*res_scale}
+Cctl vctrl 0 {1p*cap_scale}
+
+* BLOCKS
+Xbias vdd 0 en fs vref iref_reg1 iref_reg2 iref_cp iref_vco iref_pre bias
+Xreg2 vdd 0 en vref iref_reg2 vreg reg2
+Xring vdd_vco 0 vctrl iref_vco fs b0 b1 b2 b3 b4 ring_out ring
+Xout vdd vdd_vco 0 ring_out clk_en rstb ckdiv clkout outbuf
+
+* LOADS
+* The other bias sinks each feed a consumer's diode, and outbuf drives the divider and the spine.
+Nl_reg1 iref_reg1 iref_reg1 vdd vdd pmos_lvt l=40n nfin=4 ; REG1 reference diode
+Nl_cp iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=8 ; pump reference diode
+Nl_pre iref_pre iref_pre vdd vdd pmos_lvt l=40n nfin=4 ; preset reference diode
+Nl_div_p div_in ckdiv vdd vdd pmos_lvt l=20n nfin=6 ; divider clock load
+Nl_div_n div_in ckdiv 0 0 nmos_lvt l=20n nfin=6 ; divider clock load
+Cspine clkout 0 {spine_f*cap_scale}
+Nl_spine_p spine clkout vdd vdd pmos_lvt l=20n nfin={spine_fins} ; next spine stage
+Nl_spine_n spine clkout 0 0 nmos_lvt l=20n nfin={spine_fins} ; next spine stage
+Cw_vref vref 0 {cwire*cap_scale}
+Cw_vreg vreg 0 {cwire*cap_scale}
+Cw_ring ring_out 0 {cwire*cap_scale}
+Cw_ckdiv ckdiv 0 {cwire*cap_scale}
+
+* REG2 SUPPLY PATH
+* A second bias and REG2 carry the ring's mean current for the AC run. The sink is a mirror from
+* a bench current, since an ideal current source on VOUT upsets the operating point.
+Vdda vdda 0 dc {vdd} ac 1
+Vena ena_src 0 0
+Nena_p ena ena_src vdda vdda pmos_lvt l=20n nfin=2 ; controller output stage
+Nena_n ena ena_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
+Vfsa fsa_src 0 {vdd}
+Nfsa_p fsa fsa_src vdda vdda pmos_lvt l=20n nfin=2 ; controller output stage
+Nfsa_n fsa fsa_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
+Xbiasa vdda 0 ena fsa vrefa ir1a ir2a icpa ivcoa iprea bias
+Xreg2a vdda 0 ena vrefa ir2a vcoa reg2
+Iring vdda sink_set {iring/100}
+Nsink_set sink_set sink_set 0 0 nmos_lvt l=60n nfin=4 ; mirror input for the sink
+Nsink vcoa sink_set 0 0 nmos_lvt l=60n nfin=400 ; ring's mean current as a DC sink
+Nla_reg1 ir1a ir1a vdda vdda pmos_lvt l=40n nfin=4 ; REG1 reference diode
+Nla_cp icpa icpa vdda vdda pmos_lvt l=40n nfin=8 ; pump reference diode
+Nla_pre iprea iprea vdda vdda pmos_lvt l=40n nfin=4 ; preset reference diode
+Nla_vco ivcoa ivcoa vcoa vcoa pmos_lvt l=40n nfin=6 ; ring reference diode
+
+* START STATE
+* The ring starts from two of its stage nodes. At its balanced DC point the ring draws several
+* milliamperes of crowbar current and the operating point does not converge.
+.ic v(xring.r1)=0 v(xring.r2)=0.5
+.nodeset v(vref)=0.4 v(vrefa)=0.4 v(vreg)=0.55 v(vdd_vco)=0.55 v(vcoa)=0.55
+.nodeset v(xout.master)=0 v(xout.master_n)=0.7 v(xout.en_ret)=0 v(xout.slave_n)=0.7
+
+.control
+set num_threads=1
+setplot const
+let fail = 0
+let vh = @vdd[dc]
+let edge = 50e-12
+let settle = 0.8e-9
+
+* SWEEP SCHEDULE
+* Bands 0 to 31 at 0.15 V, then 31 down to 0 at 0.45 V, one segment each. A segment settles for
+* 0.8 ns and then holds four periods or more at the slowest corner.
+let seg_start = vector(64)
+let seg_code = vector(64)
+let t = 0.3e-9
+let n = 0
+while n < 64
+  let code = n
+  if n > 31
+    let code = 63 - n
+  end
+  if n = 32
+    let t = t + 1.5e-9
+  end
+  let seg_start[n] = t
+  let seg_code[n] = code
+  let t = t + settle + 4.5/(0.95e9*((10 + code)/10)^0.85)
+  let n = n + 1
+end
+let t_stop = t
+
+* BAND AND CONTROL WAVEFORMS
+let w0 = vector(256)
+let w1 = vector(256)
+let w2 = vector(256)
+let w3 = vector(256)
+let w4 = vector(256)
+let n = 0
+while n < 64
+  let t_on = seg_start[n] + edge
+  let t_off = t_stop
+  if n < 63
+    let t_off = seg_start[n+1]
+  end
+  let code = seg_code[n]
+  let level = vh*(1 - (code - 2*floor(code/2)))
+  let w0[4*n] = t_on
+  let w0[4*n+1] = level
+  let w0[4*n+2] = t_off
+  let w0[4*n+3] = level
+  let level = vh*(1 - (floor(code/2) - 2*floor(code/4)))
+  let w1[4*n] = t_on
+  let w1[4*n+1] = level
+  let w1[4*n+2] = t_off
+  let w1[4*n+3] = level
+  let level = vh*(1 - (floor(code/4) - 2*floor(code/8)))
+  let w2[4*n] = t_on
+  let w2[4*n+1] = level
+  let w2[4*n+2] = t_off
+  let w2[4*n+3] = level
+  let level = vh*(1 - (floor(code/8) - 2*floor(code/16)))
+  let w3[4*n] = t_on
+  let w3[4*n+1] = level
+  let w3[4*n+2] = t_off
+  let w3[4*n+3] = level
+  let level = vh*(1 - (floor(code/16) - 2*floor(code/32)))
+  let w4[4*n] = t_on
+  let w4[4*n+1] = level
+  let w4[4*n+2] = t_off
+  let w4[4*n+3] = level
+  let n = n + 1
+end
+let wc = vector(8)
+let wc[0] = 0
+let wc[1] = 0.15
+let wc[2] = seg_start[32] - 1.5e-9
+let wc[3] = 0.15
+let wc[4] = seg_start[32] - 1.3e-9
+let wc[5] = 0.45
+let wc[6] = t_stop
+let wc[7] = 0.45
+alter @vb0[pwl] = w0
+alter @vb1[pwl] = w1
+alter @vb2[pwl] = w2
+alter @vb3[pwl] = w3
+alter @vb4[pwl] = w4
+alter @vctl[pwl] = wc
+
+* BAND SWEEP
+* A 2 ps ceiling on the step: at 4 ps trap rings on the stage nodes and the run aborts.
+tran 2p $&t_stop 0 2p
+let t_end = time[length(time) - 1]
+if t_end < t_stop*0.999
+  let fail = fail + 1
+  echo band sweep stopped early at $&t_end
+end
+let half = v(vdd_vco)[0]/2
+let f_seg = vector(64)
+let n = 0
+while n < 64
+  let t_from = seg_start[n] + settle
+  let t1 = -1
+  let t4 = -1
+  meas tran t1 when v(ring_out)=$&half rise=1 from=$&t_from
+  meas tran t4 when v(ring_out)=$&half rise=4 from=$&t_from
+  if t1 > t_from and t4 > t1
+    let f_seg[n] = 3/(t4 - t1)
+  else
+    let fail = fail + 1
+    echo segment $&n did not oscillate
+  end
+  let n = n + 1
+end
+let flo = vector(32)
+let fhi = vector(32)
+let k = 0
+while k < 32
+  let flo[k] = f_seg[k]
+  let fhi[k] = f_seg[63 - k]
+  echo band $&k $&flo[$&k] $&fhi[$&k]
+  let k = k + 1
+end
+destroy tran1
+
+* RANGE AND OVERLAP
+let overlap = 100
+let k = 0
+while k < 31
+  let ov = 100*(fhi[k] - flo[k+1])/(fhi[k] - flo[k])
+  if ov < overlap
+    let overlap = ov
+  end
+  let k = k + 1
+end
+let band = 0
+let k = 1
+while k < 32
+  if abs((flo[k] + fhi[k])/2 - 3e9) < abs((flo[band] + fhi[band])/2 - 3e9)
+    let band = k
+  end
+  let k = k + 1
+end
+
+* SUPPLY STEP AND RING SENSITIVITY
+* Three runs at that band with VCTRL held at 0.30 V: as is, VDD up 1%, VDD_VCO alone up 5.5 mV.
+* Each starts from its own settled operating point, so VREF and the filters have settled too.
+let f_run = vector(3)
+let i_run = vector(3)
+let v_run = vector(3)
+let r = 0
+while r < 3
+  if r = 0
+    alterparam step = 0
+    alterparam sense = 0
+  end
+  if r = 1
+    alterparam step = 1
+    alterparam sense = 0
+  end
+  if r = 2
+    alterparam step = 0
+    alterparam sense = 5.5e-3
+  end
+  reset
+  let vh = @vdd[dc]
+  let wb = vector(4)
+  let wb[2] = 1
+  let wb[1] = vh*(1 - (band - 2*floor(band/2)))
+  let wb[3] = wb[1]
+  alter @vb0[pwl] = wb
+  let wb[1] = vh*(1 - (floor(band/2) - 2*floor(band/4)))
+  let wb[3] = wb[1]
+  alter @vb1[pwl] = wb
+  let wb[1] = vh*(1 - (floor(band/4) - 2*floor(band/8)))
+  let wb[3] = wb[1]
+  alter @vb2[pwl] = wb
+  let wb[1] = vh*(1 - (floor(band/8) - 2*floor(band/16)))
+  let wb[3] = wb[1]
+  alter @vb3[pwl] = wb
+  let wb[1] = vh*(1 - (floor(band/16) - 2*floor(band/32)))
+  let wb[3] = wb[1]
+  alter @vb4[pwl] = wb
+  let wb[1] = 0.3
+  let wb[3] = 0.3
+  alter @vctl[pwl] = wb
+  tran 2p 12n 0 2p
+  let t_end = time[length(time) - 1]
+  if t_end < 11.99e-9
+    let fail = fail + 1
+    echo supply run $&r stopped early at $&t_end
+  end
+  let half = v(vdd_vco)[0]/2
+  let t1 = -1
+  let t2 = -1
+  meas tran t1 when v(ring_out)=$&half rise=1 from=4n
+  meas tran t2 when v(ring_out)=$&half rise=21 from=4n
+  meas tran i_mean avg i(vsense) from=$&t1 to=$&t2
+  meas tran v_mean avg v(vdd_vco) from=$&t1 to=$&t2
+  if t1 > 4e-9 and t2 > t1
+    let f_run[r] = 20/(t2 - t1)
+    let i_run[r] = i_mean
+    let v_run[r] = v_mean
+  else
+    let fail = fail + 1
+    echo supply run $&r did not oscillate
+  end
+  destroy tran2
+  let r = r + 1
+end
+let s_ring = (f_run[2] - f_run[0])/f_run[0]/(5.5e-3/v_run[0])
+let step_pct = 100*abs(f_run[1] - f_run[0])/f_run[0]
+let g_band = (fhi[band] - flo[band])/0.3/f_run[0]
+
+* REG2 SUPPLY PATH
+alterparam step = 0
+alterparam sense = 0
+alterparam iring = $&i_run[0]
+reset
+ac lin 100 1e6 100e6
+let h = mag(v(vcoa))
+let sh = 20*log10(abs(s_ring)*h)
+
+* FIGURES
+if fail = 0
+  let f_low = flo[0]/1e9
+  let f_high = fhi[31]/1e9
+  let reserve_low = 100*(1.5 - f_low)/1.5
+  let reserve_high = 100*(f_high - 3.0)/3.0
+  let f_band = f_run[0]/1e9
+  let i_band = i_run[0]*1e3
+  echo f_low_ghz = $&f_low
+  echo f_high_ghz = $&f_high
+  echo overlap_min_pct = $&overlap
+  echo reserve_low_pct = $&reserve_low
+  echo reserve_high_pct = $&reserve_high
+  echo supply_step_pct = $&step_pct
+  echo sh_reg2_db_1mhz = $&sh[0]
+  echo sh_reg2_db_3mhz = $&sh[2]
+  echo sh_reg2_db_10mhz = $&sh[9]
+  echo sh_reg2_db_30mhz = $&sh[29]
+  echo sh_reg2_db_100mhz = $&sh[99]
+  echo band_3ghz = $&band
+  echo f_band_3ghz_ghz = $&f_band
+  echo ring_ma_3ghz = $&i_band
+  echo s_ring = $&s_ring
+  echo g_3ghz_per_v = $&g_band
+else
+  echo vco bench: $&fail measurements failed, no figures
+end
+.endc
+.end

@@ -2,7 +2,9 @@ PYTHON ?= python3
 CONFIG := signoff/dalrail.toml
 SIM := build/signoff/dalrail.sim
 
-.PHONY: check test signoff typical plots reg pump pfd divider cost clean
+BLOCKS := bench/blocks.toml
+
+.PHONY: check test signoff typical plots reg bias pump pfd divider cost clean
 
 # Unit tests, then the whole sign-off; only SIGNOFF PASS is signed off, OPEN lists signoff/pending
 check: test signoff
@@ -25,9 +27,18 @@ plots:
 	$(PYTHON) doc/plots.py
 
 # BLOCK BENCHES OUTSIDE CI
-reg pump pfd divider:
-	mkdir -p build
-	$(PYTHON) bench/block.py $@
+reg:
+	signoff sim $(BLOCKS) reg --corner ss
+
+bias:
+	for corner in tt ss ff; do signoff sim $(BLOCKS) bias --corner $$corner --at temp=-40,125 || exit 1; done
+
+pump pfd:
+	for corner in tt ss ff; do signoff sim $(BLOCKS) $@ --corner $$corner || exit 1; done
+
+divider:
+	signoff sim $(BLOCKS) divider --corner ss
+	signoff sim $(BLOCKS) divider --corner ff
 
 cost:
 	$(PYTHON) bench/cost.py

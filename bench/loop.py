@@ -187,10 +187,22 @@ wrdata lock.txt {probes} {supply}
 
 # MEASUREMENTS
 
+def simulate(deck, folder, name, data, stop):
+    """Run a deck; where ngspice gives up on a time step, run it once more at half the step. At ff
+    and -40 C a band run stopped so at one time point with the 4 ps step and ran clean at 2 ps."""
+    try:
+        return ngspice.run(deck, folder, name, data=data, stop=stop)
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error):
+            raise
+        print(f"# {name}: time step too small at {MAX_STEP * 1e12:.0f} ps, run again at half", file=sys.stderr)
+        return ngspice.run(deck.replace(f" 0 {MAX_STEP}\n", f" 0 {MAX_STEP / 2}\n"), folder, name,
+                           data=data, stop=stop)
+
+
 def frequency_at(corner, folder, band, vctrl, log):
     stop = 4e-9
-    table, cpu = ngspice.run(band_deck(corner, band, vctrl, stop), folder, f"band{band}_{vctrl:.2f}",
-                             data="band.txt", stop=stop)
+    table, cpu = simulate(band_deck(corner, band, vctrl, stop), folder, f"band{band}_{vctrl:.2f}", "band.txt", stop)
     edges = measure.edges_within(measure.crossings(table["time"], table["v(ckdiv)"], corner["vdd"] / 2),
                                  stop / 2, stop)
     frequency = measure.mean_frequency(edges)
@@ -249,7 +261,7 @@ def behavioural_corner(folder, f_centre, gain, res_scale=1.0):
 
 def run_lock(corner, folder, name, band, trim, ref_delay, enable_time, stop, behavioural):
     deck = lock_deck(corner, band, trim, ref_delay, enable_time, stop, behavioural=behavioural)
-    table, cpu = ngspice.run(deck, folder, name, data="lock.txt", stop=stop)
+    table, cpu = simulate(deck, folder, name, "lock.txt", stop)
     return analyse_lock(corner, table, behavioural), cpu
 
 
@@ -262,7 +274,7 @@ def predicted_stop(folder, f_centre, gain, trim):
     settle = status["lock_time_ns"] * 1e-9
     if math.isnan(settle):
         return 800e-9, cpu
-    return min(800e-9, max(250e-9, 1.25 * settle + (LOCK_CYCLES + 2) / F_REF)), cpu
+    return min(800e-9, max(250e-9, 1.5 * settle + (LOCK_CYCLES + 2) / F_REF)), cpu
 
 
 def main():
@@ -307,8 +319,8 @@ def main():
         # A free run with the PFD off finds the divider's phase, so the first compared REF edge
         # can be placed 100 ps ahead of an FB edge.
         first_stop = 14e-9
-        table, seconds = ngspice.run(lock_deck(corner, band, trim, 1.0, first_stop + 1e-9, first_stop),
-                                     folder, "phase", data="lock.txt", stop=first_stop)
+        table, seconds = simulate(lock_deck(corner, band, trim, 1.0, first_stop + 1e-9, first_stop),
+                                  folder, "phase", "lock.txt", first_stop)
         cpu += seconds
         fb = measure.edges_within(measure.crossings(table["time"], table["v(fb)"], corner["vdd"] / 2),
                                   10e-9, first_stop)

@@ -1,0 +1,40 @@
+# Whole loop
+
+## Method
+
+We closed the loop first on behavioural blocks in ngspice: an oscillator that integrates its excess
+phase, a counting divider (XSPICE d_fdiv) and a tri-state PFD with a 60 ps reset delay driving an
+ideal pump. These are kept under bench/behavioural. They fixed the deck, the lock measurement and
+the run length before any transistor existed, and the loop bench still uses them to choose the
+length of each transistor run from the band's measured frequency and gain.
+
+The loop bench then finds its band and trim at its corner by short runs of bias, REG2, ring, outbuf
+and divider (a binary search at 0.30 V, the neighbouring band, and the gain from 0.20 and 0.40 V),
+with no code typed per corner. A free run with the PFD disabled finds the divider's phase, and the
+lock run places the first compared reference edge 100 ps ahead of an FB edge, from VCTRL and VZ
+preset to 0.30 V.
+
+## Design failures
+
+- The whole deck's operating point did not converge. The TSPC divider's dynamic nodes float at DC,
+  and the operating point diverged to NaN in every node. The loop bench now holds the divider's
+  internal nodes at zero for the operating point (.ic, released at the start of the transient).
+  Any state is a legal divider state, so the first few cycles sort it out.
+- At band 0 the operating point of bias, REG2, ring and outbuf also diverged. A first guess for
+  VDD_VCO (0.55 V) and VREF (0.40 V) as .nodeset fixed it at every band tried.
+- The ring sits at its balanced DC point after the operating point and starts only from numerical
+  noise, several nanoseconds late. Two ring stage nodes are set apart by .ic.
+- The behavioural loop's offsets jumped by exactly the 4 ps time step, because XSPICE bridges add up
+  to one step of jitter. The behavioural runs use a 1 ps step.
+
+## Cost
+
+Bench loop at tt: 7.3 ms of CPU a time point for the whole transistor loop with a 2 ps step, and
+about 2 s of CPU a simulated nanosecond with the 4 ps step that the bench uses. The run at tt took
+796 CPU seconds in all, band search and free run included.
+
+## Time step at ff and -40 C
+
+A band run at ff and -40 C stopped with "timestep too small" at one time point (0.92 ns) with the
+4 ps step, whichever logic node ngspice named. The same deck ran clean at 2 ps and at 1 ps. The loop
+bench runs a deck once more at half the step when ngspice stops so, and says so in its log.

@@ -41,11 +41,11 @@ def run(deck, folder, name, data=None, stop=None):
     log.write_text(result.stdout + result.stderr)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = (result.stdout + result.stderr).lower()
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit code {result.returncode}, see {log}")
     for mark in FAILURE_MARKS:
         if mark in text:
             raise SimulationError(f"{name}: '{mark}' in {log}")
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {result.returncode}, see {log}")
     if data is None:
         return None, cpu
     try:

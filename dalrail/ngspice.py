@@ -8,8 +8,10 @@ from pathlib import Path
 from . import measure
 
 OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
+# ngspice drops a line it cannot read with only a warning and runs on, so that counts as a failure too
 FAILURE_MARKS = ("simulation(s) aborted", "timestep too small", "could not be simulated", "no such vector",
-                 "iteration limit reached", "error on line", "fatal error", "simulation interrupted")
+                 "iteration limit reached", "error:", "fatal error", "simulation interrupted",
+                 "is not a valid", "unknown subckt")
 
 
 class SimulationError(RuntimeError):

@@ -9,7 +9,7 @@ from . import measure
 
 OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
 # ngspice drops a line it cannot read with only a warning and runs on, so that counts as a failure too
-FAILURE_MARKS = ("simulation(s) aborted", "timestep too small", "could not be simulated", "no such vector",
+FAILURE_MARKS = ("timestep too small", "simulation(s) aborted", "could not be simulated", "no such vector",
                  "iteration limit reached", "error:", "fatal error", "simulation interrupted",
                  "is not a valid", "unknown subckt")
 

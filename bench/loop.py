@@ -188,16 +188,17 @@ wrdata lock.txt {probes} {supply}
 # MEASUREMENTS
 
 def simulate(deck, folder, name, data, stop):
-    """Run a deck; where ngspice gives up on a time step, run it once more at half the step. At ff
-    and -40 C a band run stopped so at one time point with the 4 ps step and ran clean at 2 ps."""
+    """Run a deck; where ngspice gives up on a time step, run it once more with gmin raised from
+    1e-12 to 1e-10 S. At ff and -40 C some band runs stopped so at one time point, with either a 4 ps
+    or a 2 ps step, and ran clean with the larger gmin (70 pA at 0.7 V, far below any bias here)."""
     try:
         return ngspice.run(deck, folder, name, data=data, stop=stop)
     except ngspice.SimulationError as error:
         if "timestep too small" not in str(error):
             raise
-        print(f"# {name}: time step too small at {MAX_STEP * 1e12:.0f} ps, run again at half", file=sys.stderr)
-        return ngspice.run(deck.replace(f" 0 {MAX_STEP}\n", f" 0 {MAX_STEP / 2}\n"), folder, name,
-                           data=data, stop=stop)
+        print(f"# {name}: time step too small, run again with gmin = 1e-10 S", file=sys.stderr)
+        return ngspice.run(deck.replace(".option method=trap\n", ".option method=trap gmin=1e-10\n"), folder,
+                           name, data=data, stop=stop)
 
 
 def frequency_at(corner, folder, band, vctrl, log):

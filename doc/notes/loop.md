@@ -36,5 +36,7 @@ about 2 s of CPU a simulated nanosecond with the 4 ps step that the bench uses. 
 ## Time step at ff and -40 C
 
 A band run at ff and -40 C stopped with "timestep too small" at one time point (0.92 ns) with the
-4 ps step, whichever logic node ngspice named. The same deck ran clean at 2 ps and at 1 ps. The loop
-bench runs a deck once more at half the step when ngspice stops so, and says so in its log.
+4 ps step, and ngspice named a static logic node (the bias cell's EN inverter, or the FS line).
+Another band stopped the same way with a 2 ps step. Both ran clean with gmin raised from 1e-12 to
+1e-10 S, which adds at most 70 pA at 0.7 V to any node. The loop bench runs a deck once more with
+that gmin when ngspice stops so, and says so in its log.

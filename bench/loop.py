@@ -187,18 +187,30 @@ wrdata lock.txt {probes} {supply}
 
 # MEASUREMENTS
 
+FALLBACKS = (("gmin = 1e-10 S", ".option method=trap\n", ".option method=trap gmin=1e-10\n"),
+             ("a 2 ps step", f" 0 {MAX_STEP}\n", " 0 2e-12\n"),
+             ("a 1 ps step", f" 0 {MAX_STEP}\n", " 0 1e-12\n"))
+
+
 def simulate(deck, folder, name, data, stop):
-    """Run a deck; where ngspice gives up on a time step, run it once more with gmin raised from
-    1e-12 to 1e-10 S. At ff and -40 C some band runs stopped so at one time point, with either a 4 ps
-    or a 2 ps step, and ran clean with the larger gmin (70 pA at 0.7 V, far below any bias here)."""
+    """Run a deck; where ngspice gives up on a time step, run it again with gmin raised from 1e-12
+    to 1e-10 S, then with a 2 ps and a 1 ps step. At ff and -40 C band runs stopped so at one time
+    point, each time naming the bias cell's EN inverter, and each ran clean with one of these."""
     try:
         return ngspice.run(deck, folder, name, data=data, stop=stop)
     except ngspice.SimulationError as error:
         if "timestep too small" not in str(error):
             raise
-        print(f"# {name}: time step too small, run again with gmin = 1e-10 S", file=sys.stderr)
-        return ngspice.run(deck.replace(".option method=trap\n", ".option method=trap gmin=1e-10\n"), folder,
-                           name, data=data, stop=stop)
+        failure = error
+    for label, old, new in FALLBACKS:
+        print(f"# {name}: time step too small, run again with {label}", file=sys.stderr)
+        try:
+            return ngspice.run(deck.replace(old, new), folder, name, data=data, stop=stop)
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error):
+                raise
+            failure = error
+    raise failure
 
 
 def frequency_at(corner, folder, band, vctrl, log):

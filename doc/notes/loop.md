@@ -35,8 +35,8 @@ about 2 s of CPU a simulated nanosecond with the 4 ps step that the bench uses. 
 
 ## Time step at ff and -40 C
 
-A band run at ff and -40 C stopped with "timestep too small" at one time point (0.92 ns) with the
-4 ps step, and ngspice named a static logic node (the bias cell's EN inverter, or the FS line).
-Another band stopped the same way with a 2 ps step. Both ran clean with gmin raised from 1e-12 to
-1e-10 S, which adds at most 70 pA at 0.7 V to any node. The loop bench runs a deck once more with
-that gmin when ngspice stops so, and says so in its log.
+Band runs at ff and -40 C stopped with "timestep too small" at one time point, each time naming the
+bias cell's EN inverter output or a logic line. One ran clean with gmin raised from 1e-12 to
+1e-10 S (at most 70 pA at 0.7 V on any node), another only with a 2 ps step. The loop bench runs a
+deck that stops so once more with the larger gmin, then with a 2 ps and a 1 ps step, and says so in
+its log. The cause inside the compiled model was not found.

@@ -14,6 +14,7 @@ Xbias vdd 0 en fs vref reg1 reg2 cp vco pre bias
 * LOADS
 * VREF drives two regulator input gates.
 Cvref vref 0 10f
+Cw_vref vref 0 {cwire*cap_scale}
 Vdiode vdiode 0 0.65
 Vam1 reg1 reg1m 0
 Nd1 reg1m reg1m vdiode vdiode pmos_lvt l=60n nfin=4

@@ -30,7 +30,8 @@ Cw_iref_vco iref_vco 0 {cwire*cap_scale}
 Cw_iref_pre iref_pre 0 {cwire*cap_scale}
 
 * DETECTOR ENABLE AND TRIM 21
-Vpfd_en pfd_en_src 0 {pfd_en_on*vdd}
+* EN rises at 0.3 ns, as the controller enables the detector only after the preset.
+Vpfd_en pfd_en_src 0 pulse(0 {pfd_en_on*vdd} 0.3n {edge} {edge} 1 2)
 Vt0 t0_src 0 {vdd}
 Vt1 t1_src 0 0
 Vt2 t2_src 0 {vdd}
@@ -70,10 +71,12 @@ Nmp_ldwload ldw_seen ldw vdd_node vdd_node pmos_lvt l=20n nfin=1
 Nmn_ldwload ldw_seen ldw 0 0 nmos_lvt l=20n nfin=1
 Cw_ldw_seen ldw_seen 0 {cwire*cap_scale}
 
-* The pump's dummies keep their drain and source on one node, and at cold corners their
-* internal nodes leave the DC matrix singular once gmin stepping starts. A 1 Tohm shunt on
-* every node gives them a path and moves no figure.
-.options method=trap rshunt=1e12
+* The compiled FinFET model adds no gmin to its internal nodes, and stack nodes between two off
+* devices (the pump's dummies and switched sources, the detector's stacks with EN low) leave the
+* DC matrix singular at some corners. A 1 Gohm shunt on every node gives them a path. It lowers
+* the pump current by about 2% through the bias cell's high-impedance nodes and moves the
+* up-down mismatch by less than 0.05 points.
+.options method=trap rshunt=1e9
 
 .control
 set num_threads=1
@@ -82,7 +85,7 @@ let error = 0
 let middle = 0
 compose errors values (-200) (-100) (-50) (-20) (-10) (-5) 0 5 10 20 50 100 200
 set k = 0
-set runs_short = 0
+set failed = 0
 set pos_low = 0
 set pos_high = 0
 set neg_low = 0
@@ -96,7 +99,7 @@ foreach tag n200 n100 n050 n020 n010 n005 0 p005 p010 p020 p050 p100 p200
   reset
   tran 1p 8.8n 0 2p
   if time[length(time)-1] lt 8.7e-9
-    set runs_short = 1
+    set failed = 1
   end
   meas tran charge integ i(vhold) from=4.5n to=8.5n
   meas tran ldw_end find v(ldw) at=8.7n
@@ -147,7 +150,7 @@ print gain_small_fc_per_ps gain_large_fc_per_ps
 
 * LDW WINDOW EDGES
 * The sweep brackets each edge between its last point with LDW high and its first with LDW low.
-* Five halvings then find the edge to within 1.6 ps.
+* Five halvings then find the edge to within 1.6 ps. A missing bracket fails the run.
 foreach sign 1 -1
   if $sign = 1
     set low = $pos_low
@@ -172,7 +175,7 @@ foreach sign 1 -1
       reset
       tran 1p 8.8n 0 2p
       if time[length(time)-1] lt 8.7e-9
-        set runs_short = 1
+        set failed = 1
       end
       meas tran ldw_end find v(ldw) at=8.7n
       if ldw_end gt 0.3
@@ -182,16 +185,16 @@ foreach sign 1 -1
       end
     end
     let window = $low
+    if $sign = 1
+      let ldw_window_pos_ps = window
+      print ldw_window_pos_ps
+    else
+      let ldw_window_neg_ps = window
+      print ldw_window_neg_ps
+    end
   else
     echo "pfd bench: LDW edge not bracketed for sign $sign"
-    let window = -1
-  end
-  if $sign = 1
-    let ldw_window_pos_ps = window
-    print ldw_window_pos_ps
-  else
-    let ldw_window_neg_ps = window
-    print ldw_window_neg_ps
+    set failed = 1
   end
 end
 
@@ -202,7 +205,7 @@ alterparam perr_ps = 100
 reset
 tran 1p 8.8n 0 2p
 if time[length(time)-1] lt 8.7e-9
-  set runs_short = 1
+  set failed = 1
 end
 meas tran charge integ i(vhold) from=4.5n to=8.5n
 meas tran up_peak max v(up) from=1n to=8.5n
@@ -212,8 +215,8 @@ let disabled_up_mv = 1e3*up_peak
 let disabled_dn_mv = 1e3*dn_peak
 print disabled_charge_fc disabled_up_mv disabled_dn_mv
 
-if $runs_short = 1
-  echo "pfd bench: a transient stopped early"
+if $failed = 1
+  echo "pfd bench: a transient stopped early or an edge was not found"
   quit 1
 end
 .endc

@@ -101,10 +101,12 @@ Xpump vdd_cp 0 up dn iref t0 t1 t2 t3 t4 vctrl pump
 Xfilter vctrl vz 0 filter
 Vhold vctrl 0 {vhold}
 
-* The pump's dummies keep their drain and source on one node, and at cold corners their
-* internal nodes leave the DC matrix singular once gmin stepping starts. A 1 Tohm shunt on
-* every node gives them a path and moves no figure.
-.options method=trap rshunt=1e12
+* The compiled FinFET model adds no gmin to its internal nodes, and stack nodes between two off
+* devices (the pump's dummies and switched sources, the detector's stacks with EN low) leave the
+* DC matrix singular at some corners. A 1 Gohm shunt on every node gives them a path. It lowers
+* the pump current by about 2% through the bias cell's high-impedance nodes and moves the
+* up-down mismatch by less than 0.05 points.
+.options method=trap rshunt=1e9
 
 .control
 set num_threads=1

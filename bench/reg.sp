@@ -3,8 +3,8 @@ REG1 and REG2 at the supply trough with VREF 3% high: output, loop gain, phase m
 * The supply sits 5 mV under the corner value (0.660 V at ss) and VREF is 3% above its 0.400 V
 * design value, the worst headroom case of the budget. The loop is broken at the feedback node:
 * the internal divider is opened by alter, and a bench copy of it feeds the amplifier's gate
-* through a series test source. A large-L and large-C break was tried first and gave garbage at
-* high frequency, because a 1 F and 1 MH pair spans too many decades for the solver.
+* through a series test source. A 1 MH and 1 F break was tried first and gave loop gains above
+* 100 dB at high frequency, a solver artefact of the element values.
 
 .param vtrough = {vdd - 0.005}
 .param vref_high = {1.03 * 0.400}
@@ -44,16 +44,6 @@ Nload2 vout2 gload2 0 0 nmos_lvt l=20n nfin=1000
 Rtop2 vout2 fbd2 {1.5k*res_scale}
 Rbot2 fbd2 0 {4k*res_scale}
 Vinj2 xreg2.fb fbd2 dc 0 ac 0
-
-* STARTING POINT
-* The kit's models can return NaN at -40 C when Newton starts far from the answer, so every
-* operating point starts from these values.
-.nodeset v(vout1)=0.6 v(fbd1)=0.4 v(xreg1.fb)=0.4 v(xreg1.pgate)={vtrough-0.25} v(xreg1.amp1)=0.38
-+ v(xreg1.nsink)=0.25 v(xreg1.tail)=0.1 v(xreg1.dmir)=0.38 v(xreg1.ntb)=0.25 v(iref1)={vtrough-0.25}
-+ v(gload1)=0.2
-.nodeset v(vout2)=0.56 v(fbd2)=0.41 v(xreg2.fb)=0.41 v(xreg2.pgate)={vtrough-0.25}
-+ v(xreg2.amp2)={vtrough-0.25} v(xreg2.amp1)=0.38 v(xreg2.nsink)=0.25 v(xreg2.tail)=0.1
-+ v(xreg2.dmir)=0.38 v(xreg2.ntb)=0.25 v(xreg2.zmid)={vtrough-0.2} v(iref2)={vtrough-0.25} v(gload2)=0.25
 
 .control
 set num_threads=1
@@ -105,18 +95,23 @@ repeat 4
   end
   set vo1s = "$&vo1"
   set vo2s = "$&vo2"
-  ac dec 20 100k 1g
+  let supply2 = v(vdd2)
+  set supply2s = "$&supply2"
+  ac dec 20 10 1g
   let h2 = db(v(vout2))
   meas ac h2_1 find h2 at=1e6
   meas ac h2_3 find h2 at=3e6
   meas ac h2_10 find h2 at=10e6
   meas ac h2_30 find h2 at=30e6
   meas ac h2_100 find h2 at=100e6
+  meas ac h2_dc find h2 at=10
+  let line2 = 10^(h2_dc / 20) * 0.01 * $supply2s / $vo2s * 100
   set h1s = "$&h2_1"
   set h3s = "$&h2_3"
   set h10s = "$&h2_10"
   set h30s = "$&h2_30"
   set h100s = "$&h2_100"
+  set line2s = "$&line2"
 
   * loop gain, loop broken at the feedback node
   alter @r.xreg1.rtop[resistance] = off
@@ -181,6 +176,7 @@ repeat 4
       echo "reg2_full_psrr_db_10mhz = $h10s"
       echo "reg2_full_psrr_db_30mhz = $h30s"
       echo "reg2_full_psrr_db_100mhz = $h100s"
+      echo "reg2_full_line_pct = $line2s"
     end
     if step eq 3
       echo "reg1_heavy_vout_v = $vo1s"
@@ -197,7 +193,7 @@ repeat 4
     end
   end
 
-  unset h1s h3s h10s h30s h100s
+  unset h1s h3s h10s h30s h100s line2s
   unlet g1 g2 p1dc p2dc u1 u2 p1 p2 pm1 pm2 u1m u2m
   let step = step + 1
 end

@@ -8,7 +8,7 @@ Nmn_fsb fsb FS VSS VSS nmos_lvt l=20n nfin=1 ; minimum logic
 Cw_enb enb VSS {cwire*cap_scale}
 Cw_fsb fsb VSS {cwire*cap_scale}
 
-* CONSTANT-GM CORE
+* DELTA-VGS CORE
 Nmp_core1 ntop1 pg VDD VDD pmos_rvt l=60n nfin=4 ; high threshold keeps the mirror gate below the amplifier tail
 Nmp_core2 ntop2 pg VDD VDD pmos_rvt l=60n nfin=4 ; matches core1
 Rlift1 ntop1 ncore {100k*res_scale}
@@ -23,7 +23,7 @@ Cw_ndeg ndeg VSS {cwire*cap_scale}
 Cw_sdeg sdeg VSS {cwire*cap_scale}
 
 * CORE AMPLIFIER
-* The lift resistors put the sensed drains near 0.47 V, so an NMOS pair fits under 0.66 V.
+* The lift resistors put the sensed drains near 0.4 V, so an NMOS pair fits under 0.66 V.
 * Equal PMOS drain voltages keep the core current off the supply.
 Nmn_catail catail ncore VSS VSS nmos_lvt l=60n nfin=4 ; 2 uA tail from the core
 Nmn_ca2 camir ntop2 catail VSS nmos_lvt l=60n nfin=8 ; input pair

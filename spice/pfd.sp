@@ -2,6 +2,8 @@
 
 * UP HALF
 * The precharge stack opens only while both REF and RST are low, so it never fights the reset pull-down.
+* With EN high and both inputs low the keepers leave a metastable DC state. EN must be low at
+* power-up, which resets both halves.
 Nmp_uppre1 uptop REF VDD_CP VDD_CP pmos_lvt l=20n nfin=2 ; precharge of upa, 2 ns of low reference
 Nmp_uppre2 upa rst uptop VDD_CP pmos_lvt l=20n nfin=2 ; blocks precharge during reset
 Nmn_uprst upa rst VSS VSS nmos_lvt l=20n nfin=2 ; fast discharge sets the reset delay
@@ -10,8 +12,8 @@ Nmn_upeval1 upb REF upmid VSS nmos_lvt l=20n nfin=2 ; starts the pulse on the RE
 Nmn_upeval2 upmid upa VSS VSS nmos_lvt l=20n nfin=2 ; evaluates only while precharged
 Nmp_upout UP upb VDD_CP VDD_CP pmos_lvt l=20n nfin=4 ; drives the pump switch drivers
 Nmn_upout UP upb VSS VSS nmos_lvt l=20n nfin=2 ; drives the pump switch drivers
-Nmp_upkeep upb UP VDD_CP VDD_CP pmos_lvt l=60n nfin=1 ; weak keeper, upb floats for 2 ns each cycle
-Nmn_upkeep upb UP VSS VSS nmos_lvt l=60n nfin=1 ; weak keeper, upb floats for 2 ns each cycle
+Nmp_upkeep upb UP VDD_CP VDD_CP pmos_lvt l=60n nfin=1 ; weak keeper, upb floats for up to 2 ns
+Nmn_upkeep upb UP VSS VSS nmos_lvt l=60n nfin=1 ; weak keeper, upb floats for up to 2 ns
 Cw_uptop uptop VSS {cwire*cap_scale}
 Cw_upa upa VSS {cwire*cap_scale}
 Cw_upb upb VSS {cwire*cap_scale}
@@ -26,8 +28,8 @@ Nmn_dneval1 dnb FB dnmid VSS nmos_lvt l=20n nfin=2 ; starts the pulse on the FB 
 Nmn_dneval2 dnmid dna VSS VSS nmos_lvt l=20n nfin=2 ; evaluates only while precharged
 Nmp_dnout DN dnb VDD_CP VDD_CP pmos_lvt l=20n nfin=4 ; drives the pump switch drivers
 Nmn_dnout DN dnb VSS VSS nmos_lvt l=20n nfin=2 ; drives the pump switch drivers
-Nmp_dnkeep dnb DN VDD_CP VDD_CP pmos_lvt l=60n nfin=1 ; weak keeper, dnb floats for 2 ns each cycle
-Nmn_dnkeep dnb DN VSS VSS nmos_lvt l=60n nfin=1 ; weak keeper, dnb floats for 2 ns each cycle
+Nmp_dnkeep dnb DN VDD_CP VDD_CP pmos_lvt l=60n nfin=1 ; weak keeper, dnb floats for up to 2 ns
+Nmn_dnkeep dnb DN VSS VSS nmos_lvt l=60n nfin=1 ; weak keeper, dnb floats for up to 2 ns
 Cw_dntop dntop VSS {cwire*cap_scale}
 Cw_dna dna VSS {cwire*cap_scale}
 Cw_dnb dnb VSS {cwire*cap_scale}
@@ -61,17 +63,18 @@ Cw_anyb anyb VSS {cwire*cap_scale}
 Cw_any any VSS {cwire*cap_scale}
 
 * WINDOW DELAY
-* Six slow inverters delay the pulse start by the 100 ps window. They pass the shortest lock pulse.
-Nmp_win1 win1 any VDD_CP VDD_CP pmos_lvt l=95n nfin=2 ; slow stage
-Nmn_win1 win1 any VSS VSS nmos_lvt l=95n nfin=1 ; slow stage
-Nmp_win2 win2 win1 VDD_CP VDD_CP pmos_lvt l=95n nfin=2 ; slow stage
-Nmn_win2 win2 win1 VSS VSS nmos_lvt l=95n nfin=1 ; slow stage
-Nmp_win3 win3 win2 VDD_CP VDD_CP pmos_lvt l=95n nfin=2 ; slow stage
-Nmn_win3 win3 win2 VSS VSS nmos_lvt l=95n nfin=1 ; slow stage
-Nmp_win4 win4 win3 VDD_CP VDD_CP pmos_lvt l=95n nfin=2 ; slow stage
-Nmn_win4 win4 win3 VSS VSS nmos_lvt l=95n nfin=1 ; slow stage
-Nmp_win5 win5 win4 VDD_CP VDD_CP pmos_lvt l=95n nfin=2 ; slow stage
-Nmn_win5 win5 win4 VSS VSS nmos_lvt l=95n nfin=1 ; slow stage
+* Five slow inverters and the clock buffer delay the pulse start by the 100 ps window. The sram
+* flavour keeps the delay within 6% from -40 to 125 C, and the stages pass the shortest lock pulse.
+Nmp_win1 win1 any VDD_CP VDD_CP pmos_sram l=50n nfin=2 ; slow stage, flat over temperature
+Nmn_win1 win1 any VSS VSS nmos_sram l=50n nfin=1 ; slow stage, flat over temperature
+Nmp_win2 win2 win1 VDD_CP VDD_CP pmos_sram l=50n nfin=2 ; slow stage, flat over temperature
+Nmn_win2 win2 win1 VSS VSS nmos_sram l=50n nfin=1 ; slow stage, flat over temperature
+Nmp_win3 win3 win2 VDD_CP VDD_CP pmos_sram l=50n nfin=2 ; slow stage, flat over temperature
+Nmn_win3 win3 win2 VSS VSS nmos_sram l=50n nfin=1 ; slow stage, flat over temperature
+Nmp_win4 win4 win3 VDD_CP VDD_CP pmos_sram l=50n nfin=2 ; slow stage, flat over temperature
+Nmn_win4 win4 win3 VSS VSS nmos_sram l=50n nfin=1 ; slow stage, flat over temperature
+Nmp_win5 win5 win4 VDD_CP VDD_CP pmos_sram l=50n nfin=2 ; slow stage, flat over temperature
+Nmn_win5 win5 win4 VSS VSS nmos_sram l=50n nfin=1 ; slow stage, flat over temperature
 Nmp_ck ck win5 VDD_CP VDD_CP pmos_lvt l=20n nfin=2 ; sampler clock
 Nmn_ck ck win5 VSS VSS nmos_lvt l=20n nfin=1 ; sampler clock
 Nmp_ckb ckb ck VDD_CP VDD_CP pmos_lvt l=20n nfin=2 ; sampler clock

@@ -69,12 +69,12 @@ Cw_dnb dnb VSS {cwire*cap_scale}
 Cw_dnd dnd VSS {cwire*cap_scale}
 
 * OUTPUT BRANCH
-Nmp_upsw upsrc upb VDD_CP VDD_CP pmos_lvt l=20n nfin=16 ; source switch, 25 mV at 62 uA
+Nmp_upsw upsrc upb VDD_CP VDD_CP pmos_lvt l=20n nfin=16 ; source switch, about 30 mV at TRIM 31
 Nmp_updum upsrc upd upsrc VDD_CP pmos_lvt l=20n nfin=8 ; half-size dummy takes the switch charge
 Nmp_upcs VCTRL vbp upsrc VDD_CP pmos_lvt l=40n nfin=48 ; TRIM x 2 uA, 0.13 V headroom at 0.45 V
 Nmn_dncs VCTRL vbn dnsrc VSS nmos_rvt l=40n nfin=20 ; high threshold lifts vbn above the amplifier tail
 Nmn_dndum dnsrc dnb dnsrc VSS nmos_lvt l=20n nfin=6 ; half-size dummy takes the switch charge
-Nmn_dnsw dnsrc dnd VSS VSS nmos_lvt l=20n nfin=12 ; source switch, 25 mV at 62 uA
+Nmn_dnsw dnsrc dnd VSS VSS nmos_lvt l=20n nfin=12 ; source switch, about 30 mV at TRIM 31
 Cw_upsrc upsrc VSS {cwire*cap_scale}
 Cw_dnsrc dnsrc VSS {cwire*cap_scale}
 

@@ -4,7 +4,7 @@ SIM := build/signoff/dalrail.sim
 
 BLOCKS := bench/blocks.toml
 
-.PHONY: check test signoff typical plots reg bias pump pfd divider cost clean
+.PHONY: check test signoff typical plots reg startup coldstart bias pump pfd divider cost clean
 
 # Unit tests, then the whole sign-off; only SIGNOFF PASS is signed off, OPEN lists signoff/pending
 check: test signoff
@@ -29,6 +29,13 @@ plots:
 # BLOCK BENCHES OUTSIDE CI
 reg:
 	signoff sim $(BLOCKS) reg --corner ss
+
+coldstart:
+	signoff sim $(BLOCKS) coldstart --corner ss
+	signoff sim $(BLOCKS) coldstart --corner ff
+
+startup:
+	for corner in ss ff; do signoff sim $(BLOCKS) startup --corner $$corner --at temp=-40,125 || exit 1; done
 
 bias:
 	for corner in tt ss ff; do signoff sim $(BLOCKS) bias --corner $$corner --at temp=-40,125 || exit 1; done

@@ -287,7 +287,7 @@ def predicted_stop(folder, f_centre, gain, trim):
     settle = status["lock_time_ns"] * 1e-9
     if math.isnan(settle):
         return 800e-9, cpu
-    return min(800e-9, max(250e-9, 1.5 * settle + (LOCK_CYCLES + 2) / F_REF)), cpu
+    return min(800e-9, max(250e-9, 1.7 * settle + (LOCK_CYCLES + 2) / F_REF)), cpu
 
 
 def main():

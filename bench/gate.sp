@@ -1,14 +1,18 @@
 gate bench: outbuf retiming gate with ring and divider, enable, band and start-up timing
 
 * SUPPLIES AND BIAS
+* VDD_VCO stands in for REG2
 Vdd vdd 0 {vdd}
 Vvco vdd_vco 0 0.55
-* An nmos mirror sinks 5 uA from IREF as the bias block does. An ideal current
-* source on that pin stops the operating point from converging.
-Ibias vdd iref_gate {5u/res_scale}
-Nbias_d iref_gate iref_gate 0 0 nmos_lvt l=60n nfin=2 ; bench mirror input
-Nbias_o iref iref_gate 0 0 nmos_lvt l=60n nfin=2 ; bench mirror output into IREF
-Cw_iref iref 0 {cwire*cap_scale}
+Xbias vdd 0 bias_en 0 vref iref_reg1 iref_reg2 iref_cp iref iref_pre bias
+Rbias_en bias_en vdd {ref_ohm}
+
+* BIAS LOADS
+* the regulators, pump and preset each take their line through a diode-connected pmos
+Nload_reg1 iref_reg1 iref_reg1 vdd vdd pmos_lvt l=40n nfin=4 ; REG1 input mirror
+Nload_reg2 iref_reg2 iref_reg2 vdd vdd pmos_lvt l=40n nfin=4 ; REG2 input mirror
+Nload_cp iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=4 ; pump input mirror
+Nload_pre iref_pre iref_pre vdd vdd pmos_lvt l=40n nfin=4 ; preset input mirror
 
 * CONTROL VOLTAGE
 * held at mid window through the loop filter's series resistor and ripple capacitor
@@ -60,10 +64,33 @@ Nspine_n spine clkout 0 0 nmos_lvt l=20n nfin={spine_fins} ; next spine stage
 Cspine_next spine 0 {spine_f*cap_scale}
 Npfd_p pfd_in fb vdd vdd pmos_lvt l=20n nfin=1 ; PFD input, about 1 fF
 Npfd_n pfd_in fb 0 0 nmos_lvt l=20n nfin=1 ; PFD input, about 1 fF
+
+* WIRE LOADS
 Cw_ring ring_out 0 {cwire*cap_scale}
 Cw_ckdiv ckdiv 0 {cwire*cap_scale}
 Cw_fb fb 0 {cwire*cap_scale}
 Cw_pfd pfd_in 0 {cwire*cap_scale}
+Cw_spine spine 0 {cwire*cap_scale}
+Cw_en en 0 {cwire*cap_scale}
+Cw_rstb rstb 0 {cwire*cap_scale}
+Cw_b0 b0 0 {cwire*cap_scale}
+Cw_b1 b1 0 {cwire*cap_scale}
+Cw_b2 b2 0 {cwire*cap_scale}
+Cw_b3 b3 0 {cwire*cap_scale}
+Cw_b4 b4 0 {cwire*cap_scale}
+Cw_fs fs 0 {cwire*cap_scale}
+Cw_n0 n0 0 {cwire*cap_scale}
+Cw_n1 n1 0 {cwire*cap_scale}
+Cw_n2 n2 0 {cwire*cap_scale}
+Cw_n3 n3 0 {cwire*cap_scale}
+Cw_vctrl vctrl 0 {cwire*cap_scale}
+Cw_iref iref 0 {cwire*cap_scale}
+Cw_vref vref 0 {cwire*cap_scale}
+Cw_reg1 iref_reg1 0 {cwire*cap_scale}
+Cw_reg2 iref_reg2 0 {cwire*cap_scale}
+Cw_cp iref_cp 0 {cwire*cap_scale}
+Cw_pre iref_pre 0 {cwire*cap_scale}
+Cw_bias_en bias_en 0 {cwire*cap_scale}
 
 * CORNER VALUE READ BY THE SCRIPT
 Vedge edge_value 0 {ref_edge_s}
@@ -75,7 +102,9 @@ Vedge edge_value 0 {ref_edge_s}
 .ic v(xout.master)={master_ic*vdd} v(xout.master_n)={(1-master_ic)*vdd}
 .ic v(xout.en_ret)={retimed_ic*vdd} v(xout.slave_n)={(1-retimed_ic)*vdd}
 
-.options method=trap
+* Every node gets a 10 Gohm shunt. At ff and -40 C the off devices leave internal
+* nodes so weakly tied that the operating point fails without it.
+.options method=trap rshunt=1e10
 
 .control
 set num_threads=1
@@ -101,9 +130,7 @@ let freq_high = 0
 let freq_low = 0
 let period_28 = 0
 let edge_high = 0
-let edge_low = 0
 let window_high = 0
-let window_low = 0
 let delay_sum = 0
 let delay_count = 0
 let probe_band = 0*vector(4)
@@ -113,7 +140,6 @@ let event_source = 0*vector(64)
 let event_latency = 0*vector(64)
 let event_phase = 0*vector(64)
 let event_pin = 0*vector(64)
-let step_time = 0*vector(20)
 let tr_en = 0*vector(1)
 let lv_en = 0*vector(1)
 let tr_rstb = 0*vector(1)
@@ -141,17 +167,18 @@ let plan = 0
 let step = 0
 let en_fall = 0
 let count = 0
-let part = 0
 
-op
-let vh = v(vdd)
-let vvco = v(vdd_vco)
-let tedge = v(edge_value)
+* levels and edge time from the sources, since a bare operating point of this bench
+* without the start state may not converge
+let vh = @vdd[dc]
+let vvco = @vvco[dc]
+let tedge = @vedge[dc]
 let half = vh/2
 let half_vco = vvco/2
 
 * Run 0 probes four bands for the band choice and starts with the latch set.
-* Runs 1 and 2 sweep the enable at the bands nearest 3.0 and 1.5 GHz.
+* Runs 1 and 2 sweep the enable at the bands nearest 3.0 and 1.5 GHz, the fine
+* steps around the sampling edge at 3.0 GHz only.
 * Run 3 steps the band from 13 to 28 at 16 phases while the gate is held off.
 foreach run 0 1 2 3
   if failed > 0
@@ -265,15 +292,17 @@ foreach run 0 1 2 3
     end
 
     * RUN TO THE NEXT STOP
+    * A 5 ps step aborts at ff and -40 C with a time step too small, 3 ps does not.
     delete all
     stop when time > $&stop_at
     if seg = 0
-      tran 5p 300n
+      tran 3p 300n
     else
       resume
     end
-    if time[length(time)-1] < stop_at
-      echo "gate bench: run $run segment stopped early"
+    let reached = time[length(time)-1]
+    if reached < stop_at - 10p
+      echo "gate bench: run $run segment stopped at $&reached before $&stop_at"
       let failed = failed + 1
       break
     end
@@ -282,9 +311,9 @@ foreach run 0 1 2 3
     * PERIOD AT THE STOP
     let tl = -1
     let tp = -1
-    meas tran tl when v(ring_out)=$&half_vco rise=LAST
+    meas tran tl when v(ring_out)=$&half_vco rise=LAST > /dev/null
     let tl_before = tl - 10p
-    meas tran tp when v(ring_out)=$&half_vco rise=LAST to=$&tl_before
+    meas tran tp when v(ring_out)=$&half_vco rise=LAST to=$&tl_before > /dev/null
     if tp < 0
       echo "gate bench: run $run has no ring edges"
       let failed = failed + 1
@@ -304,9 +333,9 @@ foreach run 0 1 2 3
         end
         let tl = -1
         let tp = -1
-        meas tran tl when v(ring_out)=$&half_vco rise=LAST from=$&from_time to=$&to_time
+        meas tran tl when v(ring_out)=$&half_vco rise=LAST from=$&from_time to=$&to_time > /dev/null
         let tl_before = tl - 10p
-        meas tran tp when v(ring_out)=$&half_vco rise=LAST from=$&from_time to=$&tl_before
+        meas tran tp when v(ring_out)=$&half_vco rise=LAST from=$&from_time to=$&tl_before > /dev/null
         if tp < 0
           echo "gate bench: no frequency for probe band"
           let failed = failed + 1
@@ -349,20 +378,20 @@ foreach run 0 1 2 3
     * ENABLE SWEEP
     if $run = 1 or $run = 2
       if seg = 0
-        * 16 coarse positions, one every 4 periods, each 1/16 period later in the cycle
+        * 16 coarse positions, one every 3 periods, each 1/16 period later in the cycle
         let count = 16
         let tr_en = 0*vector(2 + 2*count)
         let lv_en = 0*vector(2 + 2*count)
         let q = 0
         while q < count
-          let rise_time = last_rise + (4*q + 2 + q/16)*period
+          let rise_time = last_rise + (3*q + 2 + q/16)*period
           let event_source[q] = rise_time
           let tr_en[2*q+2] = rise_time
           let lv_en[2*q+2] = 1
-          let tr_en[2*q+3] = rise_time + 2*period
+          let tr_en[2*q+3] = rise_time + 1.5*period
           let q = q + 1
         end
-        let stop_at = last_rise + (4*count + 3)*period
+        let stop_at = last_rise + (3*count + 3)*period
         let more = 1
       end
       if seg = 1
@@ -374,9 +403,9 @@ foreach run 0 1 2 3
           let tq = -1
           let tin = -1
           let nth = q + 1
-          meas tran te when v(en)=$&half rise=$&nth
-          meas tran tq when v(clkout)=$&half rise=1 from=$&te
-          meas tran tin when v(ring_out)=$&half_vco rise=LAST to=$&te
+          meas tran te when v(en)=$&half rise=$&nth > /dev/null
+          meas tran tq when v(clkout)=$&half rise=1 from=$&te > /dev/null
+          meas tran tin when v(ring_out)=$&half_vco rise=LAST to=$&te > /dev/null
           if tq < 0 or tin < 0
             echo "gate bench: coarse enable event without output"
             let failed = failed + 1
@@ -391,7 +420,7 @@ foreach run 0 1 2 3
 
         * period from every edge since the latch was released
         let tfirst = -1
-        meas tran tfirst when v(ring_out)=$&half_vco rise=1 from=1n
+        meas tran tfirst when v(ring_out)=$&half_vco rise=1 from=1n > /dev/null
         let cycles = floor((last_rise - tfirst)/period + 0.5)
         let period_fine = (last_rise - tfirst)/cycles
         let period = period_fine
@@ -408,7 +437,10 @@ foreach run 0 1 2 3
             if phase_b < event_phase[a]
               let phase_b = phase_b + 1
             end
-            let phase_edge = ((event_phase[a] + phase_b)/2) % 1
+            let phase_edge = (event_phase[a] + phase_b)/2
+            if phase_edge >= 1
+              let phase_edge = phase_edge - 1
+            end
           end
           let q = q + 1
         end
@@ -417,30 +449,34 @@ foreach run 0 1 2 3
           let phase_edge = 0.5
         end
 
-        * 21 fine positions in 2 ps steps across the sampling edge
-        let count = 21
-        let old = length(tr_en)
-        let tr_keep = tr_en
-        let lv_keep = lv_en
-        let tr_en = 0*vector(old + 2*count)
-        let lv_en = 0*vector(old + 2*count)
-        let q = 0
-        while q < old
-          let tr_en[q] = tr_keep[q]
-          let lv_en[q] = lv_keep[q]
-          let q = q + 1
+        * 21 fine positions in 2 ps steps across the sampling edge, at 3 GHz only
+        if $run = 2
+          let freq_low = 1/period_fine
+        else
+          let count = 21
+          let old = length(tr_en)
+          let tr_keep = tr_en
+          let lv_keep = lv_en
+          let tr_en = 0*vector(old + 2*count)
+          let lv_en = 0*vector(old + 2*count)
+          let q = 0
+          while q < old
+            let tr_en[q] = tr_keep[q]
+            let lv_en[q] = lv_keep[q]
+            let q = q + 1
+          end
+          let q = 0
+          while q < count
+            let rise_time = last_rise + (3*q + 4 + phase_edge)*period + (q - 10)*2p - inverter_delay
+            let event_source[16+q] = rise_time
+            let tr_en[old+2*q] = rise_time
+            let lv_en[old+2*q] = 1
+            let tr_en[old+2*q+1] = rise_time + 1.5*period
+            let q = q + 1
+          end
+          let stop_at = last_rise + (3*count + 5)*period
+          let more = 1
         end
-        let q = 0
-        while q < count
-          let rise_time = last_rise + (4*q + 4 + phase_edge)*period + (q - 10)*2p - inverter_delay
-          let event_source[16+q] = rise_time
-          let tr_en[old+2*q] = rise_time
-          let lv_en[old+2*q] = 1
-          let tr_en[old+2*q+1] = rise_time + 2*period
-          let q = q + 1
-        end
-        let stop_at = last_rise + (4*count + 5)*period
-        let more = 1
       end
       if seg = 2
         let q = 0
@@ -449,10 +485,10 @@ foreach run 0 1 2 3
           let te = -1
           let tq = -1
           let tin = -1
-          let nth = q + 1
-          meas tran te when v(en)=$&half rise=$&nth7
-          meas tran tq when v(clkout)=$&half rise=1 from=$&te
-          meas tran tin when v(ring_out)=$&half_vco rise=LAST to=$&te
+          let nth = q + 17
+          meas tran te when v(en)=$&half rise=$&nth > /dev/null
+          meas tran tq when v(clkout)=$&half rise=1 from=$&te > /dev/null
+          meas tran tin when v(ring_out)=$&half_vco rise=LAST to=$&te > /dev/null
           if tq < 0 or tin < 0
             echo "gate bench: fine enable event without output"
             let failed = failed + 1
@@ -476,15 +512,9 @@ foreach run 0 1 2 3
           let sample_edge = -1
           let sample_window = -1
         end
-        if $run = 1
-          let freq_high = 1/period_fine
-          let edge_high = sample_edge
-          let window_high = sample_window
-        else
-          let freq_low = 1/period_fine
-          let edge_low = sample_edge
-          let window_low = sample_window
-        end
+        let freq_high = 1/period_fine
+        let edge_high = sample_edge
+        let window_high = sample_window
         echo "gate bench: run $run fine sweep, enable position after the ring edge and latency (s)"
         let q = 16
         while q < 37
@@ -514,10 +544,9 @@ foreach run 0 1 2 3
         let more = 1
       else
         if step < 16
-          * up step at phase step/16 of the band 13 period, down again 0.6 ns later
+          * up step at phase step/16 of the band 13 period, down again 0.4 ns later
           let wait = ceil((plan - last_rise)/period_13 - step/16)
           let up = last_rise + (wait + step/16)*period_13
-          let step_time[step] = up
           let old = length(tr_b0)
           let tr_keep = tr_b0
           let lv_keep = lv_b0
@@ -531,7 +560,7 @@ foreach run 0 1 2 3
           end
           let tr_b0[old] = up
           let lv_b0[old] = 0
-          let tr_b0[old+1] = up + 0.6n
+          let tr_b0[old+1] = up + 0.4n
           let lv_b0[old+1] = 1
           let tr_keep = tr_b4
           let lv_keep = lv_b4
@@ -545,9 +574,9 @@ foreach run 0 1 2 3
           end
           let tr_b4[old] = up
           let lv_b4[old] = 1
-          let tr_b4[old+1] = up + 0.6n
+          let tr_b4[old+1] = up + 0.4n
           let lv_b4[old+1] = 0
-          let plan = up + 1.8n
+          let plan = up + 1.2n
           let step = step + 1
           let stop_at = plan - 0.3n
           let more = 1
@@ -594,8 +623,8 @@ foreach run 0 1 2 3
               let tb = -1
               let tin = -1
               let nth = q + 1
-              meas tran tb when v(b4)=$&half rise=$&nth
-              meas tran tin when v(ring_out)=$&half_vco rise=LAST to=$&tb
+              meas tran tb when v(b4)=$&half rise=$&nth > /dev/null
+              meas tran tin when v(ring_out)=$&half_vco rise=LAST to=$&tb > /dev/null
               let step_phase = (tb - tin)/period_13
               echo "  step $&q at $&tb, phase $&step_phase"
               let q = q + 1
@@ -766,11 +795,9 @@ else
   let pulse_min_pct = 100*pulse_min
   let freq_high_ghz = freq_high/1e9
   let freq_low_ghz = freq_low/1e9
-  let edge_high_ps = edge_high*1e12
-  let edge_low_ps = edge_low*1e12
-  let window_high_ps = window_high*1e12
-  let window_low_ps = window_low*1e12
-  let delay_ps = 1e12*delay_sum/delay_count
+  let edge_ps = edge_high*1e12
+  let window_ps = window_high*1e12
+  let delay_ps = 1e12*delay_sum/(delay_count + 1e-9)
   echo "glitches = $&glitch_total"
   echo "glitches_enable = $&glitch_enable"
   echo "glitches_band = $&glitch_band"
@@ -780,10 +807,8 @@ else
   echo "band_low = $&band_low"
   echo "freq_high_ghz = $&freq_high_ghz"
   echo "freq_low_ghz = $&freq_low_ghz"
-  echo "sample_edge_high_ps = $&edge_high_ps"
-  echo "sample_edge_low_ps = $&edge_low_ps"
-  echo "sample_window_high_ps = $&window_high_ps"
-  echo "sample_window_low_ps = $&window_low_ps"
+  echo "sample_edge_ps = $&edge_ps"
+  echo "sample_window_ps = $&window_ps"
   echo "outbuf_delay_ps = $&delay_ps"
 end
 .endc

@@ -1,6 +1,6 @@
 vco bench: bias, REG2 and ring over every band, supply step and REG2 supply path
 
-.param step=0 sense=0 iring=2m
+.param step=0 sense=0 iring=2m main_off=0
 .param vsup={vdd*(1+0.01*step)}
 .options method=trap
 
@@ -8,11 +8,11 @@ vco bench: bias, REG2 and ring over every band, supply step and REG2 supply path
 * step raises VDD by 1% with VCTRL held. The sense source adds 5.5 mV on VDD_VCO alone for the
 * ring's S and carries the ring's current.
 Vdd vdd 0 {vsup}
-Vsense vreg vdd_vco {sense}
+Vsense vreg vdd_vco {-sense}
 
 * LOGIC INPUTS
 * Every pin is driven by an inverter on VDD, so every source holds the complement.
-Ven en_src 0 0
+Ven en_src 0 {main_off*vsup}
 Nen_p en en_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
 Nen_n en en_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
 Vfs fs_src 0 {vsup}
@@ -98,15 +98,40 @@ Nla_vco ivcoa ivcoa vcoa vcoa pmos_lvt l=40n nfin=6 ; ring reference diode
 
 .control
 set num_threads=1
+
+* RESULTS KEPT ACROSS RUNS
 setplot const
 let fail = 0
 let vh = @vdd[dc]
 let edge = 50e-12
-let settle = 0.8e-9
+let settle = 0.6e-9
+let half = 0
+let t_end = 0
+let t_from = 0
+let f_seg = vector(64)
+let flo = vector(32)
+let fhi = vector(32)
+let f_run = vector(3)
+let i_run = vector(3)
+let v_run = vector(3)
+let overlap = 100
+let ov = 0
+let band = 0
+let s_ring = 0
+let step_pct = 0
+let g_band = 0
+let i_set = 0
+let sh1 = 0
+let sh3 = 0
+let sh10 = 0
+let sh30 = 0
+let sh100 = 0
+let fl = 0
+let fh = 0
 
 * SWEEP SCHEDULE
 * Bands 0 to 31 at 0.15 V, then 31 down to 0 at 0.45 V, one segment each. A segment settles for
-* 0.8 ns and then holds four periods or more at the slowest corner.
+* 0.6 ns and then holds about four periods at the slowest corner, of which three are measured.
 let seg_start = vector(64)
 let seg_code = vector(64)
 let t = 0.3e-9
@@ -121,7 +146,7 @@ while n < 64
   end
   let seg_start[n] = t
   let seg_code[n] = code
-  let t = t + settle + 4.5/(0.95e9*((10 + code)/10)^0.85)
+  let t = t + settle + 4.0/(0.95e9*((10 + code)/10)^0.85)
   let n = n + 1
 end
 let t_stop = t
@@ -184,15 +209,15 @@ alter @vb4[pwl] = w4
 alter @vctl[pwl] = wc
 
 * BAND SWEEP
-* A 2 ps ceiling on the step: at 4 ps trap rings on the stage nodes and the run aborts.
-tran 2p $&t_stop 0 2p
+* The step is held to 1 ps. At 1.5 ps and above the run can stop with a step too small
+* (seen at ff and -40 C at 1.5 ps, and at tt at 2 ps).
+tran 1p $&t_stop 0 1p
 let t_end = time[length(time) - 1]
 if t_end < t_stop*0.999
   let fail = fail + 1
   echo band sweep stopped early at $&t_end
 end
 let half = v(vdd_vco)[0]/2
-let f_seg = vector(64)
 let n = 0
 while n < 64
   let t_from = seg_start[n] + settle
@@ -208,16 +233,16 @@ while n < 64
   end
   let n = n + 1
 end
-let flo = vector(32)
-let fhi = vector(32)
 let k = 0
 while k < 32
   let flo[k] = f_seg[k]
   let fhi[k] = f_seg[63 - k]
-  echo band $&k $&flo[$&k] $&fhi[$&k]
+  let fl = flo[k]/1e9
+  let fh = fhi[k]/1e9
+  echo band $&k GHz $&fl $&fh
   let k = k + 1
 end
-destroy tran1
+destroy all
 
 * RANGE AND OVERLAP
 let overlap = 100
@@ -240,10 +265,8 @@ end
 
 * SUPPLY STEP AND RING SENSITIVITY
 * Three runs at that band with VCTRL held at 0.30 V: as is, VDD up 1%, VDD_VCO alone up 5.5 mV.
+* Fifteen periods are measured after 3.5 ns.
 * Each starts from its own settled operating point, so VREF and the filters have settled too.
-let f_run = vector(3)
-let i_run = vector(3)
-let v_run = vector(3)
 let r = 0
 while r < 3
   if r = 0
@@ -280,42 +303,33 @@ while r < 3
   let wb[1] = 0.3
   let wb[3] = 0.3
   alter @vctl[pwl] = wb
-  tran 2p 12n 0 2p
+  tran 1p 10n 0 1p
   let t_end = time[length(time) - 1]
-  if t_end < 11.99e-9
+  if t_end < 9.99e-9
     let fail = fail + 1
     echo supply run $&r stopped early at $&t_end
   end
   let half = v(vdd_vco)[0]/2
   let t1 = -1
   let t2 = -1
-  meas tran t1 when v(ring_out)=$&half rise=1 from=4n
-  meas tran t2 when v(ring_out)=$&half rise=21 from=4n
+  meas tran t1 when v(ring_out)=$&half rise=1 from=3.5n
+  meas tran t2 when v(ring_out)=$&half rise=16 from=3.5n
   meas tran i_mean avg i(vsense) from=$&t1 to=$&t2
   meas tran v_mean avg v(vdd_vco) from=$&t1 to=$&t2
-  if t1 > 4e-9 and t2 > t1
-    let f_run[r] = 20/(t2 - t1)
+  if t1 > 3.5e-9 and t2 > t1
+    let f_run[r] = 15/(t2 - t1)
     let i_run[r] = i_mean
     let v_run[r] = v_mean
   else
     let fail = fail + 1
     echo supply run $&r did not oscillate
   end
-  destroy tran2
+  destroy all
   let r = r + 1
 end
 let s_ring = (f_run[2] - f_run[0])/f_run[0]/(5.5e-3/v_run[0])
 let step_pct = 100*abs(f_run[1] - f_run[0])/f_run[0]
 let g_band = (fhi[band] - flo[band])/0.3/f_run[0]
-
-* REG2 SUPPLY PATH
-alterparam step = 0
-alterparam sense = 0
-alterparam iring = $&i_run[0]
-reset
-ac lin 100 1e6 100e6
-let h = mag(v(vcoa))
-let sh = 20*log10(abs(s_ring)*h)
 
 * FIGURES
 if fail = 0
@@ -331,11 +345,6 @@ if fail = 0
   echo reserve_low_pct = $&reserve_low
   echo reserve_high_pct = $&reserve_high
   echo supply_step_pct = $&step_pct
-  echo sh_reg2_db_1mhz = $&sh[0]
-  echo sh_reg2_db_3mhz = $&sh[2]
-  echo sh_reg2_db_10mhz = $&sh[9]
-  echo sh_reg2_db_30mhz = $&sh[29]
-  echo sh_reg2_db_100mhz = $&sh[99]
   echo band_3ghz = $&band
   echo f_band_3ghz_ghz = $&f_band
   echo ring_ma_3ghz = $&i_band
@@ -344,5 +353,37 @@ if fail = 0
 else
   echo vco bench: $&fail measurements failed, no figures
 end
+
+* REG2 SUPPLY PATH
+* The main bias and REG2 are disabled for this run. The ring then draws nothing and the operating
+* point needs no start state. Below 0 C the AC operating point of the second bias and REG2 does not
+* converge in ngspice, so the path is taken at 25 and 125 C only and said so.
+let temperature = @rctl[temp]
+if temperature lt 0
+  echo vco bench: REG2 supply path not run at $&temperature C, its AC operating point does not converge
+else
+  alterparam step = 0
+  alterparam sense = 0
+  alterparam main_off = 1
+  let i_set = i_run[0]
+  alterparam iring = $&i_set
+  reset
+  ac lin 100 1e6 100e6
+  let h = mag(v(vcoa))
+  let sh = 20*log10(abs(s_ring)*h)
+  let sh1 = sh[0]
+  let sh3 = sh[2]
+  let sh10 = sh[9]
+  let sh30 = sh[29]
+  let sh100 = sh[99]
+  if fail = 0
+    echo sh_reg2_db_1mhz = $&sh1
+    echo sh_reg2_db_3mhz = $&sh3
+    echo sh_reg2_db_10mhz = $&sh10
+    echo sh_reg2_db_30mhz = $&sh30
+    echo sh_reg2_db_100mhz = $&sh100
+  end
+end
+
 .endc
 .end

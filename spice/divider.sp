@@ -36,6 +36,8 @@ Npo1_p po_n f1 VDD VDD pmos_lvt l=20n nfin=2 ; buffers f1
 Npo1_n po_n f1 VSS VSS nmos_lvt l=20n nfin=2 ; buffers f1
 Npo2_p po po_n VDD VDD pmos_lvt l=20n nfin=3 ; drives twelve counter clock gates
 Npo2_n po po_n VSS VSS nmos_lvt l=20n nfin=3 ; drives twelve counter clock gates
+* Every flip-flop output has a weak keeper, so no output floats at DC or through a long
+* low phase at 1.2 GHz and 125 C.
 Nka_p f1 po_n VDD VDD pmos_lvt l=60n nfin=1 ; keeper, weak against the output stage
 Nka_n f1 po_n VSS VSS nmos_lvt l=60n nfin=1 ; keeper, weak against the output stage
 

@@ -1,0 +1,90 @@
+# Output buffer
+
+Outbuf takes the ring's 0.55 V clock, shifts it to VDD, hands an ungated copy to the divider
+and gates a second copy to the clock spine.
+
+- The input stage is a 2-fin inverter on VDD_VCO, the only part of the block on that rail.
+- The level shifter is a plain inverter on VDD. Its pmos keeps 0.15 V of gate drive when the
+  input is high, and the leakage this leaves is below 1 uA at ss and 125 C. The nmos has an
+  extra fin for its 0.55 V gate swing.
+- CKDIV is two inverters after the shifter.
+- The gate is a nand of the clock with the retimed enable, followed by a 10/8-fin driver for
+  the spine load (spine_f of wire and an 8-fin inverter).
+- The enable is retimed by a static falling-edge master-slave flip-flop. The slave is
+  transparent while the clock is low, so the retimed enable can only change while CLKOUT is
+  held low, and every pulse that leaves is a whole clock high phase. RSTB clears both latches
+  asynchronously, so CLKOUT is held low from power-up whatever state the latches come up in.
+
+The master's clock runs two inverters behind the slave's. At the rising edge the slave is shut
+before the master opens, so an enable edge can never race through while the output is high.
+At the falling edge both are open for two inverter delays, which does no harm because the
+output is low then. An enable edge that arrives within a few ps of the sampling edge has the
+whole low phase (over 100 ps at 4.5 GHz) to resolve before the nand opens.
+
+| port | direction | function |
+|---|---|---|
+| VDD | supply | 0.7 V, level shifter onward |
+| VDD_VCO | supply | 0.55 V, input stage only |
+| VSS | supply | ground |
+| IN | in | ring output, 0.55 V swing |
+| EN | in | output enable, asynchronous to the ring |
+| RSTB | in | clear of the retiming flip-flop, active low, asynchronous |
+| CKDIV | out | ungated clock to the divider |
+| CLKOUT | out | gated clock to the spine |
+
+The block has 46 devices.
+
+## Gate testbench
+
+The gate testbench holds the bias cell, the ring, outbuf and the divider (N = 12), with
+VDD_VCO from an ideal 0.55 V source in place of REG2 and VCTRL at 0.30 V behind the loop
+filter's resistor. EN, RSTB and the band lines come from inverters on VDD. CLKOUT drives
+spine_f of wire and an 8-fin inverter. The testbench makes four runs, each started with the
+retiming latches in a different state by .ic and RSTB low for the first 1 ns:
+
+- run 0 measures bands 4, 12, 20 and 28 and picks the bands nearest 3.0 and 1.5 GHz;
+- runs 1 and 2 raise EN at 16 positions over one ring period, each held for 1.5 periods, and
+  run 1 adds 21 positions in 2 ps steps across the sampling edge found by the first 16;
+- run 3 drops EN, waits two reference cycles (8 ns) and steps the band from 13 to 28 at 16
+  phases of the band 13 period, returning to 13 between steps, then enables the output at 28.
+
+A glitch is a CLKOUT edge before the first enable of a run, an edge later than one ring
+period plus 150 ps after EN fell and before it rises again, or a high or low pulse shorter than
+40% of the ring period around it. The transient runs from the stimuli set while it is paused,
+so the enable and band positions follow the simulated ring phase.
+
+## Design failures
+
+- The testbench's first operating point did not converge with an ideal 5 uA source on the
+  ring's IREF pin. The ring's IREF now comes from the bias cell, whose IREF_VCO is a real
+  nmos sink.
+- A bare operating point without the start state failed at ff, so the script reads the supply
+  and edge values from the sources instead of running one.
+- At ff and -40 C the operating point with the start state still failed, on internal nodes of
+  off devices. A 10 Gohm shunt on every node (rshunt) cures it.
+- With a 5 ps maximum step the transient aborted at ff (time step too small, on quiet nodes
+  such as EN). A 3 ps step runs through, at about 1.5 times the CPU time.
+
+## Results
+
+Gate testbench (schematic, bias cell and ring from spice/, CPU seconds of one thread):
+
+| corner | bands for 3.0 / 1.5 GHz | ring GHz | glitches (enable, band, start-up) | shortest pulse | IN to CLKOUT | sampling edge after IN rise | CPU |
+|---|---|---|---|---|---|---|---|
+| tt, 25 C | 19 / 2 | 2.997 / 1.445 | 0 (0, 0, 0) | 47.8% | 48 ps | 190 ps | 305 s |
+| ss, 125 C | 22 / 4 | 3.039 / 1.525 | 0 (0, 0, 0) | 48.6% | 74 ps | 194 ps | 253 s |
+| ff, -40 C | 17 / 1 | 2.998 / 1.445 | 0 (0, 0, 0) | 47.4% | 33 ps | 186 ps | 331 s |
+| ss, -40 C | 27 / 5 | 3.000 / 1.476 | 0 (0, 0, 0) | 47.7% | 62 ps | 194 ps | 346 s |
+| ff, 125 C | 13 / 0 | 2.964 / 1.410 | 0 (0, 0, 0) | 47.9% | 38 ps | 187 ps | 347 s |
+
+The sampling edge is the enable position, at the EN pin, where the first output pulse moves
+one period later. In every corner it moved between two neighbouring 2 ps steps (1.9 to 2.1 ps
+apart) with no pulse shortened on either side, so the sampling window is under 2 ps.
+
+With the planted fault that feeds EN straight to the output nand, the same testbench at tt
+counts 38 glitches (36 in the enable sweep, 2 when the output is enabled after the band steps)
+and a shortest pulse of 1.8% of a period.
+
+The band for 1.5 GHz is picked by interpolating four measured bands, so the run lands within
+about 0.09 GHz of 1.5 GHz rather than on the nearest band exactly. At ff and 125 C band 0 is
+used, with VCTRL held at 0.30 V.

@@ -1,0 +1,117 @@
+# Ring oscillator
+
+## Design
+
+The ring is five current-starved inverters on VDD_VCO. Each stage has a PMOS source at the top
+and an NMOS source at the bottom (800 fins, l = 40 nm) around a 1250-fin inverter (l = 20 nm), so
+the node swing is rail to rail and the stage delay is set by the source current. The inverter is
+large against its own load, which keeps the fixed part of the delay small and lets the frequency
+follow the current over the 5:1 that the band DAC spans.
+
+The stage sources mirror two diodes, PB and NB, at one seventh of a source. The band DAC sinks the
+PB diode current. Every leg is a pair of NMOS devices under one drain switch:
+
+- a main device on the filtered line NF, a copy of IREF_VCO (5 uA, VREF/R);
+- a control device on the line NV, a copy of the VCTRL transconductor.
+
+The fixed leg holds ten units and the switched legs hold 1, 2, 4, 8 and 16 units for B0 to B4.
+Because the main and the control part of each leg switch together, VCTRL scales the current of
+every band by the same share, so the relative gain g stays near-constant across bands. The
+switches sit in the leg drains and are driven by B0 to B4 directly at 0.7 V levels. A code change
+puts no charge on NF, and the switch resistance does not set the current.
+
+VCTRL drives only the gate of one slvt NMOS with a source resistor (80 fins, 7.5 kohm), so the
+loop filter sees no DC load. Its current runs through a PMOS mirror into the control diode. The
+resistor tracks the IREF resistor, so the control share holds over the resistor spread.
+
+IREF_VCO enters a diode-connected PMOS (the IREF pin sits near 0.25 V at 5 uA) and is copied
+into the NMOS diode that sets NF. NF is low-passed by 1 Mohm and 2 pF (80 kHz), since the ring
+current is the reference multiplied several hundred times. FS shorts the filter resistor during
+start-up.
+
+OUT is buffered by two small inverters on VDD_VCO and swings 0 to 0.55 V.
+
+| port | role |
+|---|---|
+| VDD_VCO, VSS | REG2 output, ground |
+| VCTRL | control voltage, gate load only, f rises with VCTRL |
+| IREF | bias sink IREF_VCO, 5 uA into the pin |
+| FS | shorts the NF filter while high |
+| B0..B4 | band code, B0 the LSB, active high |
+| OUT | ring output at VDD_VCO swing, for outbuf's input stage |
+
+## Results
+
+Figures from the vco bench (bias, REG2, ring and outbuf on one VDD). The runs at tt 25 C and ss
+125 C used a 1.5 ps step ceiling, those at ss -40 C and ff -40 C 1 ps.
+
+| figure | tt 25 C | ss 125 C | ss -40 C | ff -40 C | limit |
+|---|---|---|---|---|---|
+| f_low_ghz | 1.115 | 1.013 | 0.962 | 1.216 | at most 1.5 |
+| f_high_ghz | 4.134 | 3.779 | 3.436 | 4.448 | at least 3.0 |
+| overlap_min_pct | 58.1 | 56.0 | 59.3 | 59.3 | at least 25 |
+| supply_step_pct | 0.033 | 0.065 | 0.043 | 0.017 | at most 0.05 at ss |
+| sh_reg2_db_1mhz | -65.3 | -56.7 | not run | -79.3 | budget -41 |
+| sh_reg2_db_10mhz | -62.7 | -55.3 | not run | -76.0 | budget -41 |
+| band nearest 3 GHz | 19 | 21 | 26 | 17 | |
+| ring current at that band (mA) | 2.09 | 2.15 | 1.76 | 2.21 | |
+| S of the ring | -0.10 | -0.14 (sign corrected) | +0.29 | +0.02 | magnitude 0.3 |
+| g at that band (1/V) | 0.54 | 0.48 | 0.52 | 0.56 | near 0.6 |
+
+At ss -40 C the AC run of the second bias and REG2 did not reach an operating point, so that run
+printed no figures. The values in its column were read from the run's log (the band table and the
+three supply runs, which had finished). The S x abs(H_REG2) figures at ss -40 C are missing.
+ff 125 C, tt -40 C, tt 125 C, ss 25 C and ff 25 C were not run.
+
+The ss 125 C run was made with the sense source stepping VDD_VCO down instead of up, so its
+printed s_ring (+0.135) has the wrong sign and its S x abs(H_REG2) figures are unaffected. The
+source has been turned round since.
+
+The supply step misses its limit at ss 125 C (0.065%). In that run VDD_VCO rose by 0.056% for the
+1% step of VDD, which is the VREF move passed through REG2. IREF_VCO follows VREF in the same
+ratio, so the ring current rose by about the same share, and the ring's own S takes back only
+0.14 of it. A VREF that moves by 0.01% or less for a 1% step, as budgeted, is needed; the ring
+cannot absorb it without an S near -1, which the REG2 ripple budget does not allow.
+
+The held-band drift was not run in the bench. An estimate from the ss band tables at -40 and
+125 C, with f taken as linear in VCTRL inside each band, gives a least margin of -78 mV: a band
+chosen at 125 C for 3.0 GHz would need 0.53 V at -40 C, and one chosen at -40 C for 2.25 and
+3.0 GHz would need 0.10 and 0.08 V at 125 C. The mid and upper bands run 12 to 16% faster at
+125 C than at -40 C, mostly because the control transconductor passes more current at a given
+VCTRL when hot. Referencing that transconductor to a replica biased at a fixed 0.30 V would
+remove most of it; this has not been done.
+
+## Design failures
+
+A current-fed ring (plain inverters on a virtual ground fed by the DAC legs) was tried first.
+Its band DAC carried the full ring current, which is good for noise, but the ring ran near
+0.25 V, so at constant current its frequency rose by 35 to 50% from -40 to 125 C (ff, band 0
+went from 1.22 to 1.84 GHz), and OUT swung only from the virtual ground to VDD_VCO. We moved to
+per-stage sources with a rail-to-rail swing, where the frequency at constant current moves by
+less than 12% over temperature.
+
+The first per-stage cut had S = -0.33 at 3 GHz (tt, ideal supply). The starved stage switches at
+a fixed distance below its rail, so its delay grows with VDD_VCO. We made the stage sources
+smaller for the same current, which raises their current density, and gave the PMOS copy that
+feeds the NB diode a 20 nm channel, so the NMOS side current rises with VDD_VCO. S went to -0.16
+with an ideal supply and to -0.10 in the bench at tt.
+
+A first VCTRL path with a single wide slvt NMOS into the legs was nonlinear at the low end of the
+window (slope 3:1 over 0.15 to 0.45 V). With a 7.5 kohm source resistor and a transconductor drain
+held high by a low-Vsg slvt PMOS diode, the slope varies by about 13% over the window and by 6%
+between 0.2 and 0.4 V.
+
+## Simulation notes
+
+At its balanced DC point the ring draws several milliamperes of crossover current, and the
+operating point of bias, REG2 and ring does not converge. Benches start the ring from two stage
+nodes, for example `.ic v(xring.r1)=0 v(xring.r2)=0.5`. An AC run needs the ring unpowered.
+
+With trap and a step ceiling of 3 ps, a ring-only run with an ideal supply stops with a step too
+small within 2 ns, and at 2 ps it runs through 25 ns. With bias, REG2 and outbuf around it, 2 ps
+stops after 2 to 16 ns and 1.5 ps stopped once at ff -40 C after 11 ns. Gear at 3 ps fails the
+same way, so this is not trap ringing alone. The vco bench uses 1 ps.
+
+The vco bench takes 12 minutes of CPU at 1.5 ps and about 18 at 1 ps, against a 3 minute
+budget. One step of the whole deck (about 250 BSIM-CMG devices, a third of them in the second
+bias and REG2 of the AC run) costs about 6 ms, and the 64 band segments need about 190 ns.

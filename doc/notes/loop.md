@@ -40,3 +40,18 @@ bias cell's EN inverter output or a logic line. One ran clean with gmin raised f
 1e-10 S (at most 70 pA at 0.7 V on any node), another only with a 2 ps step. The loop bench runs a
 deck that stops so once more with the larger gmin, then with a 2 ps and a 1 ps step, and says so in
 its log. The cause inside the compiled model was not found.
+
+## Whole loop at ff and -40 C
+
+The whole-loop deck at ff and -40 C still stops. Its operating point fails outright, and with
+`rshunt=1e9` it converges but the transient stops at 73 ps with the 4 ps step, again naming the
+bias cell's EN inverter. Neither the larger gmin nor a 1 ps step rescues it. In a 1.5 ns slice of
+the free run (bench loop, ff), `rshunt=1e10` with a 3 ps step ran clean, and so did `rshunt=1e9`
+or `1e10` with a 2 ps step. The loop bench does not use a shunt yet, because every node would then
+leak to ground through 10 Gohm and that has not been checked against the bias cell's
+high-impedance nodes, so the ff loop stays open in the pending list.
+
+In the same deck, removing any one of three bias devices that EN's inverter drives (the start-up
+pull-up, the start-up off switch, or the core sink's off switch) made the run go through. These
+devices are off or idle in normal operation, which points at the compiled model's behaviour near
+zero gate bias at -40 C rather than at the circuit.

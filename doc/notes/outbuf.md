@@ -76,9 +76,11 @@ Gate testbench (schematic, bias cell and ring from spice/, CPU seconds of one th
 | ff, -40 C | 17 / 1 | 2.998 / 1.445 | 0 (0, 0, 0) | 47.4% | 33 ps | 186 ps | 331 s |
 | ss, -40 C | 27 / 5 | 3.000 / 1.476 | 0 (0, 0, 0) | 47.7% | 62 ps | 194 ps | 346 s |
 | ff, 125 C | 13 / 0 | 2.964 / 1.410 | 0 (0, 0, 0) | 47.9% | 38 ps | 187 ps | 347 s |
+| tt, -40 C | 22 / 3 | 3.028 / 1.470 | 0 (0, 0, 0) | 47.6% | 45 ps | 188 ps | 314 s |
+| tt, 125 C | 17 / 2 | 2.995 / 1.478 | 0 (0, 0, 0) | 48.1% | 53 ps | 190 ps | 305 s |
 
 The sampling edge is the enable position, at the EN pin, where the first output pulse moves
-one period later. In every corner it moved between two neighbouring 2 ps steps (1.9 to 2.1 ps
+one period later. In every run it moved between two neighbouring 2 ps steps (1.8 to 2.1 ps
 apart) with no pulse shortened on either side, so the sampling window is under 2 ps.
 
 With the planted fault that feeds EN straight to the output nand, the same testbench at tt

@@ -60,8 +60,8 @@ def loop_slice(corner):
 
 def deck_bench(name):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    subprocess.run(["signoff", "sim", "signoff/dalrail.toml", name, "--corner", "tt"], cwd=ROOT, check=True,
-                   capture_output=True)
+    subprocess.run(["signoff", "sim", "signoff/dalrail.toml", name, "--corner", "tt", "--at", "temp=25"], cwd=ROOT,
+                   check=True, capture_output=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
 
@@ -73,17 +73,18 @@ def main():
     for corner in corners():
         band_cpu, lock_cpu, points = loop_slice(corner)
         per_ns = lock_cpu / (SLICE * 1e9)
-        stop_ns = 450
+        stop_ns = 450  # the longest run the behavioural prediction gave at any corner, rounded up
         minutes = (BAND_RUNS * band_cpu + (stop_ns + 14) * per_ns) / 60
         jobs.append(("loop", corner["name"], minutes))
         print(f"| loop | {corner['name']} | {minutes:.1f} | {per_ns:.1f} s per simulated ns, "
               f"{1e3 * lock_cpu / points:.1f} ms per time point, {stop_ns} ns run |")
-    for bench, runs in (("vco", 3), ("gate", 1)):
+    # vco runs at three temperatures a corner; gate runs once a corner and again under its fault
+    for bench, runs in (("vco", 3), ("gate", 2)):
         seconds = deck_bench(bench)
         for corner in corners():
             for run in range(runs):
                 jobs.append((bench, corner["name"], seconds / 60))
-        print(f"| {bench} | every corner, {runs} temperature(s) each | {seconds / 60:.1f} | one whole run at tt |")
+        print(f"| {bench} | every corner, {runs} runs each | {seconds / 60:.1f} | one whole run at tt 25 C |")
     total = sum(job[2] for job in jobs)
     longest = max(job[2] for job in jobs)
     print(f"\nTotal {total:.0f} CPU minutes; on {CORES} cores at least {max(longest, total / CORES):.0f} minutes "

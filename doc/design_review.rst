@@ -39,7 +39,8 @@ First review
      - Breaks random jitter and cold-start lock
      - Low-passes of 150 kHz or less on IREF_VCO and VREF with a fast-settle switch, band legs
        switched in their drains, start-up that repeats counts until two agree.
-     - bias block with FS; cold-start transistor run and the model's noise path (pending).
+     - bias block with FS; the cold-start bench at ss and ff (settled 418 ns after EN at ff and
+       -40 C, not settled after 1.3 us at ss and 125 C, pending); the model's noise path (pending).
    * - DR-4
      - Above REG2's bandwidth the rejection is only the pass device's output conductance against
        the load and the decap, which gave 31 to 61 ps pp for a 10 mV sine.
@@ -118,8 +119,9 @@ Second review
      - Breaks cold start
      - Keep FS on until FB counts are non-zero, plausible and stable, then release it, wait five
        low-pass time constants and require agreement of 1024-cycle counts.
-     - Rule written into the controller's description. Controller, logic
-       bench case and cold-start run are not built yet (pending).
+     - Rule written into the controller's description. The cold-start bench shows the case at
+       ss and 125 C (the ring still 3.4% from its final frequency 1.3 us after EN). Controller and
+       logic bench case are not built yet (pending).
    * - R2-2
      - The loop row looked only at the REF to FB offset, so a loop that never raises LDW could pass.
      - Breaks lock detection

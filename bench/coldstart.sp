@@ -1,0 +1,228 @@
+coldstart bench: bias, REG2 and ring started from EN with the controller's fast-settle window
+
+.options method=trap
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+
+* LOGIC INPUTS
+* Every pin is driven by an inverter on VDD, so every source holds the complement. EN rises at
+* 1 ns and FS is high from then for 32 reference cycles (128 ns).
+Ven en_src 0 pwl(0 {vdd} 1n {vdd} {1n+ref_edge_s/0.8} 0)
+Nen_p en en_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
+Nen_n en en_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
+Vfs fs_src 0 pwl(0 {vdd} 1n {vdd} {1n+ref_edge_s/0.8} 0 129n 0 {129n+ref_edge_s/0.8} {vdd})
+Nfs_p fs fs_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
+Nfs_n fs fs_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
+Vclken clk_en_src 0 {vdd}
+Nclken_p clk_en clk_en_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
+Nclken_n clk_en clk_en_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
+Vrstb rstb_src 0 {vdd}
+Nrstb_p rstb rstb_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
+Nrstb_n rstb rstb_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
+
+* BAND 16
+Vb0 b0_src 0 {vdd}
+Nb0_p b0 b0_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
+Nb0_n b0 b0_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
+Vb1 b1_src 0 {vdd}
+Nb1_p b1 b1_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
+Nb1_n b1 b1_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
+Vb2 b2_src 0 {vdd}
+Nb2_p b2 b2_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
+Nb2_n b2 b2_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
+Vb3 b3_src 0 {vdd}
+Nb3_p b3 b3_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
+Nb3_n b3 b3_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
+Vb4 b4_src 0 0
+Nb4_p b4 b4_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
+Nb4_n b4 b4_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
+
+* PRESET
+Vctl vctl_set 0 0.3
+Rctl vctl_set vctrl {1k*res_scale}
+Cctl vctrl 0 {1p*cap_scale}
+
+* BLOCKS
+Xbias vdd 0 en fs vref iref_reg1 iref_reg2 iref_cp iref_vco iref_pre bias
+Xreg2 vdd 0 en vref iref_reg2 vreg reg2
+Xring vreg 0 vctrl iref_vco fs b0 b1 b2 b3 b4 ring_out ring
+Xout vdd vreg 0 ring_out clk_en rstb ckdiv clkout outbuf
+
+* LOADS
+Nl_reg1 iref_reg1 iref_reg1 vdd vdd pmos_lvt l=40n nfin=4 ; REG1 reference diode
+Nl_cp iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=8 ; pump reference diode
+Nl_pre iref_pre iref_pre vdd vdd pmos_lvt l=40n nfin=4 ; preset reference diode
+Nl_div_p div_in ckdiv vdd vdd pmos_lvt l=20n nfin=6 ; divider clock load
+Nl_div_n div_in ckdiv 0 0 nmos_lvt l=20n nfin=6 ; divider clock load
+Cspine clkout 0 {spine_f*cap_scale}
+Nl_spine_p spine clkout vdd vdd pmos_lvt l=20n nfin={spine_fins} ; next spine stage
+Nl_spine_n spine clkout 0 0 nmos_lvt l=20n nfin={spine_fins} ; next spine stage
+Cw_vref vref 0 {cwire*cap_scale}
+Cw_vreg vreg 0 {cwire*cap_scale}
+Cw_ring ring_out 0 {cwire*cap_scale}
+Cw_ckdiv ckdiv 0 {cwire*cap_scale}
+
+* A 1 Gohm shunt on every node lets the all-off operating point converge at ff and -40 C. The
+* ring needs no start state here because VDD_VCO is down while EN is low.
+.options rshunt=1e9
+
+.control
+set num_threads=1
+save v(en) v(fs) v(ring_out) v(vreg) v(vref) v(xbias.nvco) v(xring.nf)
+
+* COLD START
+* The step is held to 1.5 ps, and to 1 ps at the fast corner's supply. Longer steps stop with a
+* time step too small while the ring starts. Each run takes 40 to 50 CPU minutes.
+let t_end = 0
+let vh = @vdd[dc]
+if vh gt 0.72
+  let t_stop = 0.7e-6
+  tran 1p 0.7u 0 1p
+else
+  let t_stop = 1.3e-6
+  tran 1p 1.3u 0 1.5p
+end
+let fail = 0
+let n = length(time)
+let t_end = time[n - 1]
+if t_end lt t_stop*0.9999
+  let fail = 1
+  echo coldstart run stopped early at $&t_end s
+end
+
+* EVENTS
+if fail eq 0
+  let vmid = v(en)[n - 1]/2
+  let half = v(vreg)[n - 1]/2
+  meas tran t_en when v(en)=$&vmid rise=1
+  meas tran t_fs when v(fs)=$&vmid fall=1
+  let hi = v(ring_out) gt half
+  let last = n - 1
+  let before = n - 2
+  let step_up = hi[1,$&last] - hi[0,$&before]
+  let rises = mean(step_up gt 0.5)*length(step_up)
+  let windows = floor((rises - 2)/64)
+  if windows lt 8
+    let fail = 1
+    echo coldstart: only $&rises ring edges, no frequency figures
+  end
+end
+
+* WINDOWED FREQUENCY
+* Windows are 64 ring periods each, and a window is dated by its last edge.
+if fail eq 0
+  let t_edge = vector(windows + 1)
+  let k = 0
+  while k le windows
+    let count = 1 + 64*k
+    let t_k = -1
+    meas tran t_k when v(ring_out)=$&half rise=$&count
+    if t_k le 0
+      let fail = 1
+      echo coldstart: edge $&count not found
+      break
+    end
+    let t_edge[k] = t_k
+    let k = k + 1
+  end
+end
+
+if fail eq 0
+  let f_win = vector(windows)
+  let k = 0
+  while k lt windows
+    let f_win[k] = 64/(t_edge[k+1] - t_edge[k])
+    let k = k + 1
+  end
+
+* SETTLED VALUE
+* The last fifth of the windows sets the reference. It counts as settled only if its two
+* halves agree within 0.02% and every window in it is inside the 0.1% band.
+  let tail_from = floor(windows*0.8)
+  let tail_mid = floor(windows*0.9)
+  let sum_a = 0
+  let sum_b = 0
+  let k = tail_from
+  while k lt windows
+    if k lt tail_mid
+      let sum_a = sum_a + f_win[k]
+    else
+      let sum_b = sum_b + f_win[k]
+    end
+    let k = k + 1
+  end
+  let f_a = sum_a/(tail_mid - tail_from)
+  let f_b = sum_b/(windows - tail_mid)
+  let f_set = (sum_a + sum_b)/(windows - tail_from)
+  let drift_pct = 100*(f_b - f_a)/f_set
+
+  let last_out = -1
+  let k = 0
+  while k lt windows
+    if abs(f_win[k]/f_set - 1) gt 1e-3
+      let last_out = k
+    end
+    let k = k + 1
+  end
+  let settled = 1
+  if abs(drift_pct) gt 0.02
+    let settled = 0
+  end
+  if last_out ge tail_from
+    let settled = 0
+  end
+
+* FREQUENCY AT FS RELEASE
+  let at_fs = -1
+  let k = 0
+  while k lt windows
+    if t_edge[k] le t_fs and t_edge[k+1] gt t_fs
+      let at_fs = k
+    end
+    let k = k + 1
+  end
+
+* FIGURES
+  let ring_start_ns = (t_edge[0] - t_en)*1e9
+  let tail_drift_pct = drift_pct
+  let run_ns = t_end*1e9
+  let fs_at_ns = (t_fs - t_en)*1e9
+  echo ring_start_ns = $&ring_start_ns
+  echo tail_drift_pct = $&tail_drift_pct
+  echo run_ns = $&run_ns
+  echo fs_at_ns = $&fs_at_ns
+  if settled eq 1
+    let f_settled_ghz = f_set/1e9
+    let settle_ns = (t_edge[last_out + 1] - t_en)*1e9
+    echo f_settled_ghz = $&f_settled_ghz
+    echo settle_ns = $&settle_ns
+    if at_fs ge 0
+      let fs_release_error_pct = 100*(f_win[at_fs]/f_set - 1)
+      echo fs_release_error_pct = $&fs_release_error_pct
+    else
+      echo coldstart: the ring had not run a whole window when FS fell
+    end
+  else
+    let f_tail_ghz = f_set/1e9
+    echo f_tail_ghz = $&f_tail_ghz
+    echo coldstart: the run is too short for a settled frequency, no settle figures
+  end
+
+* FILTERED LINES
+  let vref_end_v = v(vref)[n - 1]
+  let vreg_end_v = v(vreg)[n - 1]
+  echo vref_end_v = $&vref_end_v
+  echo vreg_end_v = $&vreg_end_v
+
+* WINDOW LOG
+  let k = 0
+  while k lt windows
+    let t_ns = (t_edge[k+1] - t_en)*1e9
+    let err_pct = 100*(f_win[k]/f_set - 1)
+    echo window $&k ends $&t_ns ns error $&err_pct pct
+    let k = k + 1
+  end
+end
+.endc
+.end

@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-"""Makes the datasheet plots: tuning curves at tt from short ring runs, and the lock transient from
-the last loop run at tt (make typical runs it first). Generated PNGs go beside this script."""
+"""Makes the datasheet plots from the runs of make typical: the tuning curves from the vco bench at
+tt 25 C and the lock transient from the loop bench at tt. Generated PNGs go beside this script."""
 
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import matplotlib
@@ -14,52 +13,41 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "bench"))
 
-import cost  # noqa: E402
-import loop  # noqa: E402
-from dalrail import measure, ngspice  # noqa: E402
+from dalrail import measure  # noqa: E402
 
 LOOP_RUN = ROOT / "build/signoff/dalrail.sim.loop/spec/loop/tt"
-VOLTAGES = (0.15, 0.30, 0.45)
-WORKERS = 4
+VCO_RUN = ROOT / "build/signoff/dalrail.sim.vco/spec/vco/tt_temp_25/run.log"
+VOLTAGES = (0.15, 0.45)
 
 
-def typical_setting():
-    corner = next(c for c in cost.corners() if c["name"] == "tt")
-    folder = ROOT / "build/plots"
-    header, netlist = cost.write_header(folder, corner)
-    return {"corner": "tt", "vdd": corner["vdd"], "temp": corner["temp"], **corner["params"],
-            "header": header, "netlist": netlist, "dir": folder}
+def read_bands(log):
+    """Band frequencies at the two ends of the control window, from a vco bench log."""
+    rows = []
+    for line in Path(log).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 5 and fields[0] == "band" and fields[2] == "GHz":
+            rows.append((int(fields[1]), float(fields[3]), float(fields[4])))
+    if sorted(row[0] for row in rows) != list(range(32)):
+        raise SystemExit(f"plots: {log} does not hold all 32 bands")
+    return np.array([row[1:] for row in sorted(rows)])
 
 
-def band_frequency(job):
-    setting, band, vctrl = job
-    folder = Path(setting["dir"]) / f"b{band}_{vctrl:.3f}"
-    ngspice.write_spiceinit(folder)
-    return loop.frequency_at(setting, folder, band, vctrl, [])
-
-
-def tuning_curves():
-    setting = typical_setting()
-    jobs = [(setting, band, vctrl) for band in range(32) for vctrl in VOLTAGES]
-    with ProcessPoolExecutor(WORKERS) as pool:
-        frequencies = np.array(list(pool.map(band_frequency, jobs))).reshape(32, len(VOLTAGES))
+def tuning_curves(log):
+    frequencies = read_bands(log)
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for band in range(32):
-        axes.plot(VOLTAGES, frequencies[band] / 1e9, color=plt.cm.viridis(band / 31), linewidth=1)
+        axes.plot(VOLTAGES, frequencies[band], color=plt.cm.viridis(band / 31), linewidth=1)
     axes.axhspan(1.5, 3.0, color="0.9", zorder=0)
     axes.set_xlabel("VCTRL (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Tuning curves, bands 0 to 31, tt 25 C (bias, REG2, ring, outbuf)")
+    axes.set_title("Tuning, bands 0 to 31, tt 25 C (vco bench: bias, REG2, ring, outbuf)", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/tuning_tt.png")
-    np.savetxt(ROOT / "build/plots/tuning_tt.txt", frequencies, header="rows: band 0..31; columns: VCTRL "
-               + " ".join(f"{v}" for v in VOLTAGES))
 
 
-def lock_transient():
-    table = measure.read_table(LOOP_RUN / "lock.txt")
+def lock_transient(run):
+    table = measure.read_table(Path(run) / "lock.txt")
     time = table["time"]
     ref = measure.crossings(time, table["v(xpll.refb)"], 0.35)
     fb = measure.crossings(time, table["v(fb)"], 0.35)
@@ -79,8 +67,10 @@ def lock_transient():
 
 
 if __name__ == "__main__":
-    what = sys.argv[1:] or ["tuning", "lock"]
+    # plots.py [tuning|lock [RUN]]: RUN is another vco log or loop run folder, such as a sign-off run's
+    what = sys.argv[1:2] or ["tuning", "lock"]
+    source = sys.argv[2:3]
     if "tuning" in what:
-        tuning_curves()
+        tuning_curves(source[0] if source else VCO_RUN)
     if "lock" in what:
-        lock_transient()
+        lock_transient(source[0] if source else LOOP_RUN)

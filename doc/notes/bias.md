@@ -102,3 +102,49 @@ Open points:
   settling over microseconds. A half-size dummy switch removed it.
 - IREF_VCO first moved by -0.07% for a 1% supply step at ss because the mirror copy and the
   converter PMOS had different drain voltages. The lift resistor in the copy fixed it.
+
+## Supply rejection attempts
+
+The aim was to bring VREF's settled move for a 1% supply step at ss and 125 C to 0.01% or less, so
+that the vco bench's supply_step_pct falls under 0.045% at ss. None of the cuts below replaced the
+cell, because the vco bench stayed above its limit. The private line deck is bench bias's netlist
+with its loads, an operating point, and a second one at 1.01 times the supply. The vco-setting deck
+holds the bias cell and REG2 as the vco bench connects them (EN and FS from inverters on VDD, the
+other sinks into PMOS diodes on VDD, IREF_VCO into a PMOS diode on VDD_VCO, REG2 loaded by a 2.13 mA
+mirror sink) and steps VDD by 1% at the operating point.
+
+1. Longer core and reference PMOS, l = 120n and then 240n, everything else unchanged. Private line
+   deck at ss and 125 C: VREF moved by 0.051% and 0.064%, against 0.042% at l = 60n. Longer devices
+   made it worse in this kit, so this was dropped.
+2. Core lift resistors raised from 100 kohm to 150, 170 and 190 kohm. Private line deck at ss and
+   125 C: VREF line 0.019%, 0.005% and -0.014%. At 100 kohm the core PMOS drains sit at 0.33 V and
+   the reference PMOS drain at 0.40 V, and hot, where gds is largest, the two branches then follow
+   the supply differently. At 170 kohm the drains sit at 0.399 and 0.406 V. VREF rose with the lift
+   (0.4060 V at ss and 125 C, 0.4115 V at ss and -40 C for 170 kohm), and the line figure at -40 C
+   went negative (-0.060% at ss and -40 C), because the core drains then sit on a larger NMOS Vgs.
+3. Lift 165 kohm, Rref 24.8 kohm to take VREF back, sink-mirror lift 15 kohm. Bench bias at tt, ss
+   and ff, each at -40, 25 and 125 C: VREF 0.3949 to 0.4050 V, every IREF within 1% of the figures
+   above, VREF line 0.002% and IREF_VCO line 0.001% at ss and 125 C. The line figure became -0.017%
+   at tt and 25 C, -0.029% at tt and -40 C, -0.056% at ss and -40 C and -0.017% at ff and -40 C, and
+   the ss -40 C start-up of IREF_VCO grew from 176 to 335 ns. vco bench (18 minutes of CPU each):
+   supply_step_pct 0.0686% at ss and 125 C, against 0.065% with the cell as it is, and 0.0309% at tt
+   and 25 C. The ff -40 C run was not made, since the ss figure already failed.
+4. The vco-setting deck at ss and 125 C explains part of the miss. With the cell as it is, VREF
+   moves by 0.050%, VDD_VCO by 0.056% and IREF_VCO by 0.037%. With cut 3 the moves are 0.011%,
+   0.018% and 0.028%. Holding EN at the unstepped supply, as bench bias does, gives 0.042%, 0.048%
+   and 0.013% for the cell as it is and 0.003%, 0.008% and 0.003% for cut 3. Bench bias therefore
+   understates the line figures, because EN stays 6.65 mV under the stepped VDD and the parking PMOS
+   on the mirror gate and on the converter output leak more than in the chip. Line figures for this
+   cell should be read with EN stepped with VDD.
+5. Lift 175 kohm, Rref 24.6 kohm, sink-mirror lift 14 kohm, tuned in the vco-setting deck. At ss and
+   125 C VREF moves by 0.0003%, VDD_VCO by 0.006% and IREF_VCO by 0.003%. VREF spans 0.3927 to
+   0.4033 V over tt, ss and ff at -40 and 125 C (25 C at tt). At -40 C the line figures are -0.072%
+   (ss), -0.037% (tt) and -0.022% (ff), and -0.025% at tt and 25 C. vco bench at ss and 125 C (18
+   minutes of CPU): supply_step_pct 0.0575%, with the band nearest 3 GHz moving from 21 to 22. The
+   tt and ff runs were not made, since the ss figure failed, and bench bias was not run on this cut.
+6. A private copy of the vco bench at ss and 125 C with the bias cell, its EN and FS drivers on a
+   second, unstepped supply and the cell as it is, so that only REG2's own line share and the direct
+   paths of the ring, the band-line drivers and outbuf see the step (18 minutes of CPU):
+   supply_step_pct 0.0566%. With the bias cell's share removed the figure is still over the 0.05%
+   limit, so the rest of the miss lies in REG2's line share and in the direct paths, which the
+   budget gives 0.01% and 0.005%. The bias cell alone cannot bring the vco bench under 0.045%.

@@ -19,7 +19,7 @@ signoff:
 
 # MAIN JOB AT THE TYPICAL CORNER
 typical:
-	signoff sim $(CONFIG) vco --corner tt
+	signoff sim $(CONFIG) vco --corner tt --at temp=25
 	signoff sim $(CONFIG) loop --corner tt
 	$(MAKE) plots
 

@@ -9,6 +9,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -259,9 +261,9 @@ def analyse_lock(corner, table, behavioural):
     settled = measure.first_settled_cycle(ref, fb, cycles=LOCK_CYCLES)
     status["lock_time_ns"] = (ref[settled] * 1e9) if settled is not None else math.nan
     if not behavioural:
-        status["power_mw"] = 1e3 * measure.average_power(time, table["v(vdd)"] if "v(vdd)" in table
-                                                         else vdd + 0 * time, table["i(vdd)"],
-                                                         window[0], window[-1])
+        # VDD is an ideal DC source, so its voltage is the corner's
+        supply = np.full_like(time, vdd)
+        status["power_mw"] = 1e3 * measure.average_power(time, supply, table["i(vdd)"], window[0], window[-1])
     return status
 
 

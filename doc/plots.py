@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from dalrail import measure  # noqa: E402
 
 LOOP_RUN = ROOT / "build/signoff/dalrail.sim.loop/spec/loop/tt"
-VCO_RUN = ROOT / "build/signoff/dalrail.sim.vco/spec/vco/tt_temp_25/run.log"
+VCO_RUNS = ROOT / "build/signoff/dalrail.sim.vco/spec/vco"
 VOLTAGES = (0.15, 0.45)
 
 
@@ -71,6 +71,9 @@ if __name__ == "__main__":
     what = sys.argv[1:2] or ["tuning", "lock"]
     source = sys.argv[2:3]
     if "tuning" in what:
-        tuning_curves(source[0] if source else VCO_RUN)
+        logs = sorted(VCO_RUNS.glob("tt_temp_25*/run.log"))
+        if not source and not logs:
+            raise SystemExit(f"plots: no vco run at tt 25 C under {VCO_RUNS}; run make typical first")
+        tuning_curves(source[0] if source else logs[0])
     if "lock" in what:
         lock_transient(source[0] if source else LOOP_RUN)

@@ -29,9 +29,12 @@ preset to 0.30 V.
 
 ## Cost
 
-Bench loop at tt: 7.3 ms of CPU a time point for the whole transistor loop with a 2 ps step, and
-about 2 s of CPU a simulated nanosecond with the 4 ps step that the bench uses. The run at tt took
-796 CPU seconds in all, band search and free run included.
+Bench loop at tt: 7.3 ms of CPU a time point for the whole transistor loop with a 2 ps step (a
+4 ns slice, 2027 points in 14.9 s), and about 2 s of CPU a simulated nanosecond with the 4 ps step
+that the bench uses. In one whole sign-off run the loop bench took 672 CPU seconds at tt (250 ns
+lock run) and 995 at ss (439 ns), band search and free run included. That run's spec check took
+40 minutes of wall time on 8 cores, set by the vco bench (12 to 27 minutes a run) more than by the
+loop.
 
 ## Time step at ff and -40 C
 

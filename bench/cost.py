@@ -2,6 +2,7 @@
 """Projected CPU time of every sign-off bench at every corner, from short slices of the whole
 transistor loop and one timed run of each deck bench at the typical corner."""
 
+import os
 import resource
 import subprocess
 import sys
@@ -33,15 +34,10 @@ def write_header(folder, corner):
     lines += [f".param {name}={value}" for name, value in corner["params"].items()]
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text("\n".join(lines).replace("$PDK_ROOT", ngspice_pdk()) + "\n")
+    header.write_text("\n".join(lines).replace("$PDK_ROOT", os.environ["PDK_ROOT"]) + "\n")
     netlist = folder / "cells.spice"
     netlist.write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS if (ROOT / "spice" / f"{cell}.sp").exists()))
     return header, netlist
-
-
-def ngspice_pdk():
-    import os
-    return os.environ["PDK_ROOT"]
 
 
 def loop_slice(corner):
@@ -77,7 +73,7 @@ def main():
         minutes = (BAND_RUNS * band_cpu + (stop_ns + 14) * per_ns) / 60
         jobs.append(("loop", corner["name"], minutes))
         print(f"| loop | {corner['name']} | {minutes:.1f} | {per_ns:.1f} s per simulated ns, "
-              f"{1e3 * lock_cpu / points:.1f} ms per time point, {stop_ns} ns run |")
+              f"{1e3 * lock_cpu / points:.1f} ms per time point with the operating point, {stop_ns} ns run |")
     # vco runs at three temperatures a corner; gate runs once a corner and again under its fault
     for bench, runs in (("vco", 3), ("gate", 2)):
         seconds = deck_bench(bench)

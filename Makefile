@@ -1,6 +1,5 @@
 PYTHON ?= python3
 CONFIG := signoff/dalrail.toml
-SIM := build/signoff/dalrail.sim
 
 BLOCKS := bench/blocks.toml
 

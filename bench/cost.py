@@ -36,7 +36,7 @@ def write_header(folder, corner):
     header = folder / "header.spice"
     header.write_text("\n".join(lines).replace("$PDK_ROOT", os.environ["PDK_ROOT"]) + "\n")
     netlist = folder / "cells.spice"
-    netlist.write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS if (ROOT / "spice" / f"{cell}.sp").exists()))
+    netlist.write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS))
     return header, netlist
 
 
@@ -46,10 +46,10 @@ def loop_slice(corner):
     ngspice.write_spiceinit(folder)
     setting = {"corner": corner["name"], "vdd": corner["vdd"], "temp": corner["temp"], **corner["params"],
                "header": header, "netlist": netlist, "dir": folder}
-    _, band_cpu = ngspice.run(loop.band_deck(setting, 16, loop.VCTRL_PRESET, 4e-9), folder, "band",
-                              data="band.txt", stop=4e-9)
-    table, lock_cpu = ngspice.run(loop.lock_deck(setting, 16, 21, 1e-9, 0.5e-9, SLICE), folder, "slice",
-                                  data="lock.txt", stop=SLICE)
+    _, band_cpu = loop.simulate(loop.band_deck(setting, 16, loop.VCTRL_PRESET, 4e-9), folder, "band", "band.txt",
+                                4e-9)
+    table, lock_cpu = loop.simulate(loop.lock_deck(setting, 16, 21, 1e-9, 0.5e-9, SLICE), folder, "slice",
+                                    "lock.txt", SLICE)
     points = table["time"].size
     return band_cpu, lock_cpu, points
 

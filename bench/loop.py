@@ -198,16 +198,12 @@ def simulate(deck, folder, name, data, stop):
     """Run a deck; where ngspice gives up on a time step, run it again with gmin raised from 1e-12
     to 1e-10 S, then with a 2 ps and a 1 ps step. At ff and -40 C band runs stopped so at one time
     point, each time naming the bias cell's EN inverter, and each ran clean with one of these."""
-    try:
-        return ngspice.run(deck, folder, name, data=data, stop=stop)
-    except ngspice.SimulationError as error:
-        if "timestep too small" not in str(error):
-            raise
-        failure = error
-    for label, old, new in FALLBACKS:
-        print(f"# {name}: time step too small, run again with {label}", file=sys.stderr)
+    attempts = (("", None, None),) + FALLBACKS
+    for label, old, new in attempts:
+        if label:
+            print(f"# {name}: time step too small, run again with {label}", file=sys.stderr)
         try:
-            return ngspice.run(deck.replace(old, new), folder, name, data=data, stop=stop)
+            return ngspice.run(deck if old is None else deck.replace(old, new), folder, name, data=data, stop=stop)
         except ngspice.SimulationError as error:
             if "timestep too small" not in str(error):
                 raise

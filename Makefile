@@ -1,28 +1,39 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIG := signoff/dalrail.toml
 
 BLOCKS := bench/blocks.toml
 
 .PHONY: check test signoff typical plots reg startup coldstart bias pump pfd divider cost clean
 
+# PYTHON ENVIRONMENT
+# The benches run python3 from the PATH, so every target that simulates puts the venv first.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
 # Unit tests, then the whole sign-off; only SIGNOFF PASS is signed off, OPEN lists signoff/pending
 check: test signoff
 
-test:
+test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(VENV)/ready
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG)
 
 # MAIN JOB AT THE TYPICAL CORNER
-typical:
+typical: $(VENV)/ready
 	signoff sim $(CONFIG) vco --corner tt --at temp=25
 	signoff sim $(CONFIG) loop --corner tt
 	$(MAKE) plots
 
-plots:
+plots: $(VENV)/ready
 	$(PYTHON) doc/plots.py
 
 # BLOCK BENCHES OUTSIDE CI
@@ -46,7 +57,7 @@ divider:
 	signoff sim $(BLOCKS) divider --corner ss
 	signoff sim $(BLOCKS) divider --corner ff
 
-cost:
+cost: $(VENV)/ready
 	$(PYTHON) bench/cost.py
 
 clean:

@@ -1,47 +1,292 @@
 Controller
 ==========
 
-The controller is not built yet. This note holds the rules that its logic and its bench must
-follow, so that the cases found in review are not lost before it exists.
+The controller is synthesisable SystemVerilog in ``rtl/``, one module a file, with ``ctrl`` at the
+top. It runs from the 250 MHz reference, starts the bias and the ring, calibrates a band and a
+pump trim for every N from 6 to 12, relocks on a new N, flags lock and loss of lock, and gates the
+output. Yosys reads it with ``read_slang`` and with its own ``read_verilog -sv``, and Icarus 13
+compiles it with ``-g2012``. Synthesis gives about 470 flip-flops and 2,400 simple gates.
 
-The controller runs from the reference (250 MHz) and drives BAND, TRIM, N, FS, PFD_EN, PRE_EN,
-PRE_SEL and CLK_EN. It reads FB, through a Gray-coded counter, and LDW.
+Design
+------
 
-Start-up
---------
+Nearly everything is clocked by the reference. Two small pieces run from FB, and every signal
+that crosses between the domains is a Gray code or a level with a two-flop synchroniser:
 
-- Bias and regulators are enabled with FS asserted, VCTRL is preset to 0.30 V and BAND is set to 16.
-- FS stays asserted until the 64-cycle counts of FB are non-zero, within the range that the bands
-  can give, and two in a row agree within one count. A stopped ring reads zero and never passes.
-- FS is then released, and the controller waits at least five time constants of the bias
-  low-passes (at least 5.3 us for a 150 kHz pole) before calibration.
-- Calibration starts only when two 1024-cycle counts agree within one count. After 16384 cycles
-  without agreement, CAL_FAIL is set and the output stays gated.
+- a 12-bit Gray counter of FB edges (``ctrl_fb_counter``), which the reference side samples
+  through two flops and decodes. Every frequency count is the difference of two samples taken
+  64 or 1024 reference cycles apart (``ctrl_frequency_counter``);
+- the reference watchdog (``ctrl_watchdog``). The reference side steps a 2-bit Gray counter every
+  cycle, and the watchdog samples it through two FB-clocked flops;
+- LDW and the watchdog's alarm, each through two reference-clocked flops.
 
-Calibration and relock
-----------------------
+The sequencer (``ctrl_sequencer``) is one state machine with a next-state process. A search
+step, a gain count, the trim and the table all belong to it. The lock detector
+(``ctrl_lock_detect``) counts LDW, the FB check (``ctrl_fb_check``) watches the synchronised Gray
+count, the trim unit (``ctrl_trim``) divides by repeated subtraction, and ``ctrl_registers`` holds
+the register port.
 
-- For each N from 6 to 12, a binary band search of 5 steps (4 cycles to settle and a 64-cycle count
-  each), one more count of the neighbouring band to keep the nearer, then the gain from two
-  1024-cycle counts at VCTRL = 0.20 and 0.40 V. The table keeps BAND and TRIM for each N with a
-  valid bit.
-- A valid write of N repeats the search at the new N and loads TRIM from the table. A write during
-  calibration waits for it to finish.
+With the reference stopped, the sequencer is frozen, so the watchdog acts on the outputs itself.
+Its alarm gates CLK_EN and LOCK at once and sets LOL, and 3 FB edges later it gates PFD_EN.
+The alarm holds until the sequencer has cleared its own CLK_EN and dropped its arm (``watch``),
+so CLK_EN cannot rise again when the reference comes back.
 
-Lock and loss of lock
----------------------
+BAND, N, FS, EN, PFD_EN, PRE_EN and PRE_SEL are the analog controls. They change only after CLK_EN
+has been low for 2 reference cycles, in every sequence. In reset this holds as well. CLK_EN, LOCK,
+LOL and TRIM clear as soon as ``rst_n`` falls, and the analog controls take their reset values on
+the third reference edge after it, from a reset delayed by a 3-flop chain with no reset of its
+own. Note that at power-up the analog controls are therefore unknown in simulation for the first
+3 reference edges of reset.
 
-- Lock is 64 consecutive cycles of LDW.
-- Loss of lock is any of: LDW low in 4 of 16 cycles; 4 FB cycles without a reference edge (the
-  watchdog clocked by FB); 4 reference cycles in which the FB Gray counter has not changed. The
-  last catches a stopped divider or ring, during which LDW holds its last narrow comparison and
-  the FB-clocked watchdog is stopped too.
-- Loss of lock clears LOCK, drops CLK_EN and PFD_EN, so that VCTRL holds.
+Ports
+-----
 
-Ordering
---------
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 8 72
 
-- CLK_EN falls first. BAND, N, PFD_EN, PRE_EN and PRE_SEL change only after CLK_EN has been low for
-  2 cycles, in every sequence, reset included.
-- A write of N outside 6 to 12, or to an unknown address, changes nothing and sets a sticky error
-  bit.
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - clk_ref
+     - in
+     - 1
+     - reference, 250 MHz
+   * - rst_n
+     - in
+     - 1
+     - reset, active low, asserts at once and is released on the second clk_ref edge
+   * - fb
+     - in
+     - 1
+     - divider output, a clock domain of its own
+   * - ldw
+     - in
+     - 1
+     - PFD lock window, at 0.7 V logic levels (the level shifter sits ahead of the controller)
+   * - addr, wdata, we
+     - in
+     - 4, 16, 1
+     - register port, written on the clk_ref edge with ``we`` high
+   * - rdata
+     - out
+     - 16
+     - register addressed on the previous clk_ref edge
+   * - band
+     - out
+     - 5
+     - ring band
+   * - trim
+     - out
+     - 5
+     - pump current, TRIM x 2 uA
+   * - n
+     - out
+     - 4
+     - divider modulus, 6 to 12
+   * - fs
+     - out
+     - 1
+     - fast settle of the bias low-passes
+   * - en
+     - out
+     - 1
+     - bias and regulator enable
+   * - pfd_en
+     - out
+     - 1
+     - PFD enable, low holds VCTRL
+   * - pre_en, pre_sel
+     - out
+     - 1, 2
+     - VCTRL preset and its level: 0 is 0.30 V, 1 is 0.20 V, 2 is 0.40 V
+   * - clk_en
+     - out
+     - 1
+     - output enable to outbuf, high only with LOCK
+   * - lock
+     - out
+     - 1
+     - lock flag
+   * - lol
+     - out
+     - 1
+     - loss of lock, sticky
+
+Register map
+------------
+
+Reads of an unknown address return 0. A write to an unknown or read-only address, or a write of
+N outside 6 to 12, changes nothing and sets ERR.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 10 12 56
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Bits
+   * - 0x0
+     - N
+     - read, write
+     - 12
+     - [3:0] N. A valid write relocks at the new N. During start-up, calibration or a relock
+       search the write is held pending and applied when that ends. A read returns the last valid
+       write.
+   * - 0x1
+     - COMMAND
+     - write
+     - 0
+     - [0] writing 1 recalibrates: FS, start-up and calibration again, then a relock at N.
+       Held pending like N. Reads 0.
+   * - 0x2
+     - STATUS
+     - read, write one to clear
+     - 0
+     - [0] LOCK, [1] LOL (sticky, cleared by writing 1), [2] CAL_FAIL, [3] ERR (sticky, cleared by
+       writing 1), [4] CAL_DONE, [5] BUSY (start-up or calibration), [6] PENDING (a write of N or
+       COMMAND waits). A new event in the cycle of the clearing write wins.
+   * - 0x3
+     - BAND
+     - read
+     - 16
+     - [4:0] BAND now
+   * - 0x4
+     - TRIM
+     - read
+     - 21
+     - [4:0] TRIM now
+   * - 0x8 to 0xE
+     - TABLE
+     - read
+     - 0
+     - one entry for each N from 6 (0x8) to 12 (0xE): [4:0] BAND, [9:5] TRIM, [10] valid
+
+Sequences
+---------
+
+**Start-up.** After reset, EN rises with FS high, the preset at 0.30 V, BAND 16 and N 12. The
+controller repeats 64-cycle counts of FB. FS stays high until two counts in a row lie between 17
+and 106 (0.8 to 5.0 GHz at N = 12) and agree within one count, so a stopped ring, which reads 0,
+never passes. FS then falls, and the controller waits 1325 cycles (5.3 us, five time constants of
+a 150 kHz low-pass, parameter ``SETTLE_WAIT``). It then repeats 1024-cycle counts until two in a
+row agree within one count. Each of the two phases sets CAL_FAIL after 16384 cycles without
+agreement.
+
+**Calibration.** For each N from 6 to 12 the controller sets N and runs the band search at
+0.30 V. Each step sets a band, waits 4 cycles and counts 64 cycles, and the target is 64 FB edges.
+Five binary steps keep the highest band whose count is at most 64. A sixth count goes to
+whichever of the kept band and the band above it the fifth step did not count, and the nearer of
+the two is kept. The search finds no band when the kept band is 31 and its count lies below 64,
+or when it is 0 and its count lies above 64. The preset then goes to 0.20 V and to 0.40 V, each
+for 4 cycles and a 1024-cycle count (c_low, c_high). With d = c_high - c_low in FB edges, the trim
+rule is applied to the counts of the output clock, which are N times larger:
+
+    TRIM = (2 x 2560 x N + N x d) / (2 x N x d), rounded down, then held to 1..31
+
+This is the model's ``trim_rule(N, N x c_low, N x c_high)`` exactly, and it gives 2560 / d rounded
+half up. The quotient comes from at most 33 subtractions. A search that finds no band, or d <= 0,
+sets CAL_FAIL. The output then stays gated, with the PFD off and the preset on, until a
+recalibration or a reset.
+
+**Relock.** After calibration, after a valid write of N and after a loss of lock, the controller
+sets N, turns the preset on at 0.30 V and the PFD off, and runs the same search at N. It loads TRIM
+from the table, releases the preset and enables the PFD in one cycle. LOCK rises after 64
+consecutive cycles of LDW, and CLK_EN 2 cycles later. A relock that is asked for while locked first
+clears LOCK and CLK_EN, waits 2 cycles and does not set LOL.
+
+**Loss of lock.** While locked, any of these clears LOCK and CLK_EN and sets LOL:
+
+- LDW low in 4 of the last 16 cycles;
+- the FB Gray count unchanged for 4 reference cycles (a stopped ring or divider);
+- 4 FB edges without a reference step seen by the watchdog (a stopped reference).
+
+PFD_EN falls 2 cycles later, so VCTRL holds. A stopped FB or reference during acquisition
+restarts the relock in the same way without setting LOL. The controller waits until the watchdog's alarm has
+cleared and FB has moved for 16 cycles without a stall, and then relocks. The watchdog and the FB
+check are armed during acquisition and lock, where FB runs near the reference. During
+calibration FB can run at 2.5 times the reference, so the watchdog would not be reliable there,
+and a reference that stops during calibration is not seen. A recalibration repeats it.
+
+**Reset.** CLK_EN falls with ``rst_n``. The analog controls take their reset values on the third
+reference edge (BAND 16, N 12, FS high, EN low, PFD_EN low, preset on at 0.30 V).
+
+Logic bench
+-----------
+
+``python3 bench/logic.py`` runs the whole bench with no corners and prints a line for each case,
+``cases`` and ``failures``. It exits non-zero when Icarus or cocotb cannot run or a case is missing
+from the results. The cocotb cases (``tests/logic/controller_cases.py``, cocotb 2.1 and Icarus 13)
+close the controller around the model's cycle-step mode. At each reference period the bench gives
+the model the controller's outputs, steps it once, and plays its FB edges and LDW into the
+controller one period later. A monitor in every case checks that the analog controls move only
+after CLK_EN has been low for 8 ns, that CLK_EN is never high without LOCK, and that no output is
+unknown. The band table is ``tests/cases/bands_tt.csv``, fitted to the vco bench at tt 25 C. The
+LDW windows of both signs are ``tests/cases/ldw_window.csv``, from the pfd block bench at each
+corner and temperature. ``tests/logic/ctrl_reset_tb.sv`` is the reset test in Icarus.
+``tests/test_trim_rtl.py`` runs the trim block in Icarus against the model's rule for every N and
+every band of the table, and ``tests/logic/test_checks.py`` tests the bench's own rules.
+
+Results
+-------
+
+All figures come from one run of the logic bench (``python3 bench/logic.py``, no corners, tt band
+table), which took about 37 s of CPU on one core. Every case passed (cases = 13, failures = 0).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Case
+     - Result
+   * - cold start and calibration
+     - LOCK at N = 12 after 21,680 cycles (86.7 us), no CLK_EN before it. Every entry valid, TRIM
+       equal to the trim rule on the controller's counts, counts within 2 of the band table:
+       BAND 3, 6, 8, 11, 14, 17, 20 and TRIM 23, 23, 24, 23, 24, 24, 24 for N = 6 to 12. The bands
+       equal the model's ``calibrate``.
+   * - no band reaches (ring 1.5 times fast)
+     - CAL_FAIL at N = 6, CLK_EN never high, PFD off
+   * - falling gain (g = -0.54 per V)
+     - CAL_FAIL at N = 6, CLK_EN never high
+   * - dead ring
+     - CAL_FAIL after 16384 cycles, FS held, BAND never moved
+   * - slow start (ring from 4 us, 5% bias error decaying in 3 us)
+     - FS fell 182 cycles after the ring started, calibration began 4,472 cycles after FS, every
+       entry valid
+   * - relock 6 to 12 and back
+     - 2.056 us for 6 to 12 (the model's ``relock_time`` gives 2.204 us), 2.312 us for 12 to 6;
+       LOL stays clear
+   * - reference stopped while locked
+     - LOL after 7 FB edges, CLK_EN, LOCK and PFD_EN low, relock after the reference returned,
+       LOL sticky and cleared by writing 1. VCTRL fell from 321 to 246 mV, because the PFD holds
+       DN while FB edges arrive without a reference edge, until PFD_EN falls 10 FB edges after
+       the stop.
+   * - FB stopped while locked
+     - LOCK fell 8 cycles after the last FB edge, relock after FB returned
+   * - bad register writes (N = 5, 13, 0x106, addresses 0x5, 0xF, 0x3)
+     - ERR set by each, cleared by writing 1, no register or output moved
+   * - write during calibration, recalibration while locked
+     - N went 8, 9, 10, 11, 12 and then 9, the write of 9 held pending; the recalibration
+       restarted FS and a write of 11 during it was applied afterwards
+   * - LDW at the window's edge, 7 windows, both signs
+     - LOCK followed the LDW rule on every cycle. Each window held lock through 13 to 28 LDW
+       lows, lost it once as the error passed the edge, and did not lock again.
+   * - reset while locked
+     - CLK_EN fell with ``rst_n``, the analog controls moved 8 ns or more later
+   * - reset test in Icarus
+     - CLK_EN, LOCK, LOL, TRIM and RDATA known from the first picosecond of reset, every output
+       known from the third edge on and after release, with FB running and stopped (149,800
+       checks, none failed)
+
+Design failures
+---------------
+
+- Icarus 13 does not take ``inside`` or a conditional expression between enum values, so the
+  sequencer uses a case statement and if/else.
+- Yosys's own Verilog front end does not take ``return`` in a function. The Gray decoder became a
+  generate loop of reduction XORs, and the count agreement a pair of wires.
+- The first bench waited for LOCK right after a write of N and found the old lock still high.
+  Every relock in the bench now waits for LOCK to fall first.

@@ -4,7 +4,7 @@ CONFIG := signoff/dalrail.toml
 
 BLOCKS := bench/blocks.toml
 
-.PHONY: check test signoff typical plots reg startup coldstart bias pump pfd divider cost clean
+.PHONY: check test signoff typical plots reg startup coldstart bias pump pfd divider ldw cost clean
 
 # PYTHON ENVIRONMENT
 # The benches run python3 from the PATH, so every target that simulates puts the venv first.
@@ -52,6 +52,10 @@ bias:
 
 pump pfd:
 	for corner in tt ss ff; do signoff sim $(BLOCKS) $@ --corner $$corner || exit 1; done
+
+ldw:
+	for corner in ss ff; do signoff sim $(BLOCKS) ldw --corner $$corner --at temp=-40,125 || exit 1; done
+	signoff sim $(BLOCKS) ldw --corner tt --at temp=25
 
 divider:
 	signoff sim $(BLOCKS) divider --corner ss

@@ -7,9 +7,12 @@ Xreg2 VDD VSS EN VREF IREF_REG2 VDD_VCO reg2
 
 * PHASE DETECTION ON VDD_CP
 Xrefbuf VDD VSS REF REFB refbuf
-Xpfd VDD_CP VSS PFD_EN REFB FB UP DN LDW pfd
+Xpfd VDD_CP VSS PFD_EN REFB FB UP DN LDW_CP pfd
 Xpump VDD_CP VSS UP DN IREF_CP T0 T1 T2 T3 T4 VCTRL pump
 Xfilter VCTRL VZ VSS filter
+
+* LOCK FLAG TO VDD
+Xldwshift VDD VDD_CP VSS LDW_CP LDW ldwshift
 
 * OSCILLATOR ON VDD_VCO
 Xring VDD_VCO VSS VCTRL IREF_VCO FS B0 B1 B2 B3 B4 RING_OUT ring
@@ -30,6 +33,7 @@ Cw_vddvco VDD_VCO VSS {cwire*cap_scale}
 Cw_refb REFB VSS {cwire*cap_scale}
 Cw_up UP VSS {cwire*cap_scale}
 Cw_dn DN VSS {cwire*cap_scale}
+Cw_ldwcp LDW_CP VSS {cwire*cap_scale}
 Cw_vz VZ VSS {cwire*cap_scale}
 Cw_ring RING_OUT VSS {cwire*cap_scale}
 Cw_ckdiv CKDIV VSS {cwire*cap_scale}

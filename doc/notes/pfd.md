@@ -20,8 +20,8 @@ them at once. Both outputs pulse for the reset delay in lock, which removes the 
 | LDW | out | high while the last comparison's pulses were both narrower than about 100 ps, VDD_CP levels |
 
 REF and FB arrive at 0.7 V levels. A 0.7 V gate on a PMOS whose source is at 0.60 V turns it off
-fully, so no level shifter is needed. LDW swings to VDD_CP and reaches the controller's 0.7 V input
-0.1 V short of its rail.
+fully, so no level shifter is needed. LDW leaves the cell at VDD_CP levels, and the level-up
+stage of the LDW note brings it to the controller's 0.7 V logic.
 
 Weak keepers hold upb and dnb, which otherwise float for up to 2 ns while the input is low. With EN
 high and both inputs low, the DC point is then the symmetric metastable state (UP and DN near

@@ -1,0 +1,206 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
+
+import model_noise as noise  # noqa: E402
+from model_noise import F_TARGET, NoiseError  # noqa: E402
+
+AC_RUN = """ac {sweep}
+{lets}
+wrdata {file} {vectors}"""
+
+
+def ac_analysis(name, signals, runs=(("all", ""),)):
+    """AC runs of one deck, each after its alter lines, written to NAME_<label>.txt; signals
+    maps a name to an expression."""
+    lets = "\n".join(f"let {key}_re = real({value})\nlet {key}_im = imag({value})" for key, value in signals.items())
+    vectors = " ".join(f"{key}_re {key}_im" for key in signals)
+    parts = [f"{alter}\n" + AC_RUN.format(sweep=noise.SWEEP, lets=lets, file=f"{name}_{label}.txt", vectors=vectors)
+             for label, alter in runs]
+    return ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n" + "\n".join(parts) + "\n.endc"
+
+
+def read_ac(folder, name, signals):
+    table = noise.read_columns(Path(folder, name), "frequency")
+    frequency = table["frequency"]
+    if frequency[0] > noise.F_LOW * 1.01 or frequency[-1] < noise.F_HIGH * 0.99:
+        raise NoiseError(f"{name}: AC sweep covers {frequency[0]:.3g} to {frequency[-1]:.3g} Hz only")
+    values = {}
+    for key in signals:
+        if f"{key}_re" not in table or f"{key}_im" not in table:
+            raise NoiseError(f"{name}: no AC vector {key}")
+        values[key] = table[f"{key}_re"] + 1j * table[f"{key}_im"]
+    return frequency, values
+
+
+# REG2, VREF AND IREF_VCO INTO THE RING
+
+def ring_paths(corner, folder, band):
+    """Ring frequency per volt of VDD (Hz/V, complex) through REG2 with VREF from its bias cell,
+    through the IREF_VCO line, and through the gates of the band switches, each driven alone,
+    from AC runs of the held ring weighted by the gains the free-running ring showed."""
+    folder = Path(folder)
+    ring = noise.ring_windows(corner, folder / "ring", band)
+    cpu = ring["cpu"]
+    signals = {"w": "v(w)", "vco": "v(vddvco)"}
+    runs = (("reg2", "alter vddb ac = 0\nalter vband ac = 0"),
+            ("iref", "alter vdd ac = 0\nalter vddb ac = 1"),
+            ("band", "alter vddb ac = 0\nalter vband ac = 1"))
+    deck = noise.core_deck(corner, ring["ring"], band, ring["current"], ac_analysis("core_ac", signals, runs),
+                           (ring["kv"], ring["kpb"], ring["knb"]))
+    _, seconds = noise.run(deck, folder / "core", "core_ac")
+    cpu += seconds
+    scale = F_TARGET / ring["frequency"]
+    paths, h_reg2 = {}, None
+    for label, _ in runs:
+        frequency, values = read_ac(folder / "core", f"core_ac_{label}.txt", signals)
+        paths[f"{label}_ring"] = ("ring", frequency, values["w"] * scale)
+        if label == "reg2":
+            h_reg2 = values["vco"]
+    return paths, {"ring": ring, "frequency": frequency, "h_reg2": h_reg2}, cpu
+
+
+# REG1 INTO THE PUMP
+
+def pump_path(corner, folder, trim):
+    """Current into VCTRL per volt of VDD (A/V, complex) through REG1 and the pump's bias while
+    both switches are on, times the lock duty."""
+    folder = Path(folder)
+    prints = noise.echo_lines({"vddcp": "v(vddcp)", "sink": "abs(i(vsink))"})
+    analysis = ac_analysis("pump_ac", {"i": f"v(vctrl) / {noise.HOLD_OHM}"}).replace(
+        ".control\n", f".control\nop\n{prints}\n", 1)
+    _, cpu = noise.run(noise.pump_deck(corner, trim, analysis), folder, "pump_ac")
+    vddcp, sink = noise.need(noise.read_figures(folder, "pump_ac"), ["vddcp", "sink"], "pump_ac")
+    frequency, values = read_ac(folder, "pump_ac_all.txt", {"i": ""})
+    duty, widths, seconds = noise.lock_duty(corner, folder, trim, vddcp, sink)
+    cpu += seconds
+    return {"pump": ("current", frequency, values["i"] * duty)}, {"duty": duty, "vddcp": vddcp}, cpu
+
+
+# DIRECT PATHS ON VDD
+
+def chain_delays(chain):
+    return {node: moment - chain[0][1] for node, moment in chain}
+
+
+def delay_as_ring(frequency, delay):
+    """Output frequency per volt (Hz/V) that moves the output edges as a delay per volt (s/V)
+    does: a later edge is a phase lag of 2 pi F delay, whose rate of change is the frequency."""
+    return -2j * math.pi * np.asarray(frequency, dtype=float) * F_TARGET * delay
+
+
+def edge_paths(corner, folder, supply_v, ring_edge, vddcp, frequency):
+    """Edge delay per volt of VDD (s/V, later positive) of the reference buffer, the divider and
+    the output buffer, from one edge before and one after a step of VDD_STEP in each run.
+    outbuf's stages that both FB and CLKOUT pass through move the output as the ring does, so
+    they are handed over as ring frequency per volt: -j 2 pi f F delay. A later FB edge moves
+    the output as an earlier REF edge does, so the divider goes over as an input delay of
+    opposite sign."""
+    folder = Path(folder)
+    cpu, paths, figures = 0.0, {}, {}
+    step_v = corner["vdd"] * noise.VDD_STEP
+    ones = np.ones_like(frequency, dtype=complex)
+    for which in ("reference", "feedback"):
+        flat, _, _, table, seconds = noise.path_run(corner, folder, which, supply_v, ring_edge, vddcp, True)
+        cpu += seconds
+        times = noise.SCHEDULE[which]
+        before = noise.path_chains(flat, table, which, 0.2e-9, times["step"])
+        after = noise.path_chains(flat, table, which, times["step"] + 0.3e-9, times["stop"])
+        for first, second in zip(before, after):
+            if [node for node, _ in first] != [node for node, _ in second]:
+                raise NoiseError(f"{which}: the edge takes another path after the VDD step")
+        if which == "reference":
+            delays = [chain_delays(chain[0])[chain[0][-1][0]] for chain in (before, after)]
+            figures["reference_delay_ps"] = delays[0] * 1e12
+            paths["reference"] = ("input", frequency, (delays[1] - delays[0]) / step_v * ones)
+            continue
+        shared, _, _ = noise.split_chains(before)
+        split = shared[-1]
+        segments = {}
+        for label, chains in (("before", before), ("after", after)):
+            feedback, output = (chain_delays(chain) for chain in chains)
+            segments[label] = {"shared": feedback[split], "divider": feedback[chains[0][-1][0]] - feedback[split],
+                               "outbuf": output[chains[1][-1][0]] - output[split]}
+        change = {name: (segments["after"][name] - segments["before"][name]) / step_v for name in segments["before"]}
+        for name, value in segments["before"].items():
+            figures[f"{name}_delay_ps"] = value * 1e12
+        paths["divider"] = ("input", frequency, -change["divider"] * ones)
+        paths["outbuf"] = ("output", frequency, change["outbuf"] * ones)
+        paths["outbuf_shared"] = ("ring", frequency, delay_as_ring(frequency, change["shared"]))
+        figures.update({f"{name}_s_per_v": value for name, value in change.items()})
+    figures["reference_s_per_v"] = float(np.real(paths["reference"][2][0]))
+    return paths, figures, cpu
+
+
+# SUPPLY PATHS FOR THE MODEL
+
+def measure_all(corner, folder, band, trim):
+    """Every supply path and the figures behind them, from runs under folder/supply."""
+    folder = Path(folder) / "supply"
+    paths, ring, cpu = ring_paths(corner, folder, band)
+    frequency = ring["frequency"]
+    pump, pump_figures, seconds = pump_path(corner, folder / "pump", trim)
+    cpu += seconds
+    paths.update(pump)
+    direct, figures, seconds = edge_paths(corner, folder / "paths", ring["ring"]["supply_v"], ring["ring"]["ring_edge"],
+                                          pump_figures["vddcp"], frequency)
+    cpu += seconds
+    paths.update(direct)
+    noise.check_sources(paths)
+    figures.update(pump_figures)
+    return paths, {"ring": ring, "figures": figures, "cpu": cpu}
+
+
+def characterise(corner, folder, band, trim):
+    """Supply paths at the corner for the model, {name: (kind, f, transfer)} per volt of VDD:
+    REG2 with VREF into the ring and the IREF_VCO line into the ring (Hz of output per V), REG1
+    and the pump's bias into VCTRL in lock (A per V), and the edge delay of the reference
+    buffer, the divider and the output buffer (s per V)."""
+    paths, _ = measure_all(corner, folder, band, trim)
+    return paths
+
+
+# DIRECT RUN
+
+def main():
+    import argparse
+    import loop as loop_bench
+    parser = argparse.ArgumentParser(description="supply paths of the model at the corner in SIGNOFF_*")
+    parser.add_argument("--band", type=int, required=True, help="band that serves 3.0 GHz at this corner")
+    parser.add_argument("--trim", type=int, required=True, help="TRIM of that band")
+    parser.add_argument("--folder", help="run folder (default: SIGNOFF_DIR)")
+    args = parser.parse_args()
+    corner = loop_bench.corner_from_environment()
+    folder = Path(args.folder or corner["dir"])
+    paths, details = measure_all(corner, folder, args.band, args.trim)
+    ring = details["ring"]["ring"]
+    frequency = details["ring"]["frequency"]
+    h_reg2 = details["ring"]["h_reg2"]
+    print(f"s_ring_fast = {ring['s_ring']:.4f}")
+    for point in (1e6, 10e6):
+        label = f"{int(point / 1e6)}mhz"
+        index = int(np.argmin(np.abs(frequency - point)))
+        print(f"h_reg2_db_{label} = {20 * math.log10(abs(h_reg2[index])):.2f}")
+        print(f"s_h_reg2_db_{label} = {20 * math.log10(abs(ring['s_ring'] * h_reg2[index])):.2f}")
+        for name, (kind, f_path, transfer) in paths.items():
+            print(f"{name}_{kind}_{label} = {abs(transfer[index]):.4g}")
+    for name, value in details["figures"].items():
+        print(f"{name} = {value:.4g}")
+    loop = noise.loop_at(corner, args.trim, ring["gain"])
+    worst = noise.model.deterministic_jitter_pp(loop, paths)
+    print(f"dj_pp_ps = {worst[0] * 1e12:.3f}")
+    print(f"dj_worst_mhz = {worst[1] / 1e6:.3f}")
+    print(f"# paths added as {worst.combination}")
+    for name, share in worst.by_path.items():
+        print(f"dj_{name}_ps = {share * 1e12:.3f}")
+    print(f"cpu_s = {details['cpu']:.1f}")
+
+
+if __name__ == "__main__":
+    main()

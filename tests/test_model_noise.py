@@ -1,0 +1,366 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+import model_noise as noise  # noqa: E402
+import model_supply as supply  # noqa: E402
+
+ORDER = [0, 3, 4, 7, 8, 1, 2, 5, 6, 9]  # crossing labels of a five-stage ring in time order
+PERIOD = 1 / 3e9
+
+
+# SYNTHETIC RING EDGES
+
+def steady_edges(count, period=PERIOD, start=0.0):
+    offsets = np.array([0.0, -1.3, -0.6, -1.2, -0.4, -1.3, -0.6, -1.35, -0.66, -1.3]) * 1e-12
+    index = np.arange(count)
+    labels = np.array([ORDER[n % 10] for n in index])
+    return start + index * period / 10 + offsets[labels], labels, offsets
+
+
+def kicked_edges(response, drift=0.0):
+    """Edges of a ring kicked at the schedule's times; response(phase) in rad/C. Each kick also
+    changes the period by drift (relative), as a slow node would."""
+    kicks, charges, stop = noise.kick_schedule(PERIOD)
+    count = int(stop / PERIOD * 10) + 20
+    times, labels, offsets = steady_edges(count)
+    index = np.arange(count)
+    expected = []
+    for kick, charge in zip(kicks, charges):
+        reference = times[(labels == 2) & (times < kick - noise.KICK_WIDTH)][-1]
+        phase = 2 * math.pi * ((kick - reference) / PERIOD % 1.0)
+        value = response(phase)
+        expected.append((phase, value))
+        after = times > kick
+        middle = np.interp(kick, times, index)
+        times = times + after * (-value * charge * PERIOD / (2 * math.pi) + drift * PERIOD / 10 * (index - middle))
+    return times, labels, offsets, kicks, charges, np.array(expected)
+
+
+def test_kick_response_recovers_the_sensitivity_with_its_sign():
+    def response(phase):
+        return 4e12 * math.cos(phase) + 1e12 * math.sin(2 * phase) + 3e11
+
+    times, labels, offsets, kicks, charges, expected = kicked_edges(response)
+    phases, values, residual = noise.kick_response(times, labels, kicks, charges, 2, offsets, PERIOD)
+    assert phases == pytest.approx(expected[:, 0], abs=1e-9)
+    assert values == pytest.approx(expected[:, 1], rel=1e-6, abs=1e3)
+    assert residual < 1e-18
+
+
+def test_kick_response_ignores_a_slow_frequency_nudge():
+    times, labels, offsets, kicks, charges, expected = kicked_edges(lambda phase: 2e12, drift=1e-5)
+    _, values, _ = noise.kick_response(times, labels, kicks, charges, 2, offsets, PERIOD)
+    assert values == pytest.approx(np.full(values.size, 2e12), rel=1e-4)
+
+
+def test_late_edges_after_a_positive_kick_give_a_negative_response():
+    times, labels, offsets, kicks, charges, _ = kicked_edges(lambda phase: -2e12)
+    _, values, _ = noise.kick_response(times, labels, kicks, charges, 2, offsets, PERIOD)
+    assert np.all(values < 0)
+    assert values == pytest.approx(np.full(values.size, -2e12), rel=1e-6)
+
+
+def test_kick_response_refuses_bad_kicks():
+    times, labels, offsets, kicks, charges, _ = kicked_edges(lambda phase: 1e12)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_response(times, labels, kicks, charges[:-1], 2, offsets, PERIOD)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_response(times, labels, kicks, np.zeros_like(charges), 2, offsets, PERIOD)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_response(times, labels, kicks[0] + 0.5 * (kicks - kicks[0]), charges, 2, offsets, PERIOD)
+
+
+def test_kick_phases_step_evenly():
+    kicks, charges, stop = noise.kick_schedule(PERIOD)
+    steps = ((kicks - kicks[0]) / PERIOD) % 1.0
+    assert np.sort(steps) == pytest.approx(np.arange(noise.KICKS) / noise.KICKS, abs=1e-9)
+    assert np.abs(charges) == pytest.approx(np.full(noise.KICKS, noise.KICK_CHARGE))
+    assert charges[0] == -charges[1]
+    assert stop > kicks[-1]
+
+
+def test_label_offsets_and_period():
+    times, labels, offsets = steady_edges(60, start=1e-9)
+    found, period = noise.label_offsets(times, labels, 10)
+    assert period == pytest.approx(PERIOD, rel=1e-9)
+    assert found - found[0] == pytest.approx(offsets - offsets[0], abs=1e-18)
+
+
+def test_labelled_crossings_need_a_steady_order():
+    time = np.linspace(0, 4e-9, 8001)
+    waves = [0.55 * (np.sin(2 * math.pi * 3e9 * time - 2 * math.pi * k * 2 / 5) > 0) for k in range(5)]
+    times, labels = noise.labelled_crossings(time, waves, 0.275)
+    assert set(labels) == set(range(10))
+    assert np.all(labels[10:] == labels[:-10])
+    waves[2] = 0.55 * (np.sin(2 * math.pi * 4.1e9 * time) > 0)
+    with pytest.raises(noise.NoiseError):
+        noise.labelled_crossings(time, waves, 0.275)
+
+
+def test_isf_summary_from_even_samples():
+    phases = 2 * math.pi * np.arange(36) / 36
+    mean, rms = noise.isf_summary(phases, 1 + 2 * np.cos(phases))
+    assert mean == pytest.approx(1.0)
+    assert rms == pytest.approx(math.sqrt(3.0))
+    with pytest.raises(noise.NoiseError):
+        noise.isf_summary(phases / 2, 1 + 2 * np.cos(phases))
+
+
+# NOISE ARITHMETIC
+
+def snapshots(white, flicker, count=36):
+    return [{"n.x.m1": (white[k] + flicker[k], flicker[k])} for k in range(count)]
+
+
+def test_ring_phase_psd_white_noise_known_answer():
+    frequency = np.array([1e5, 1e6, 1e7])
+    phases = 2 * math.pi * np.arange(36) / 36
+    white = [np.full(3, 4e-24)] * 36
+    flicker = [np.zeros(3)] * 36
+    total, fast, slow = noise.ring_phase_psd(frequency, np.full(36, 5e12), snapshots(white, flicker), 5)
+    assert total == pytest.approx(5 * 25e24 * 4e-24 / (2 * math.pi * frequency) ** 2, rel=1e-12)
+    assert np.all(slow == 0)
+    total, _, _ = noise.ring_phase_psd(frequency, 5e12 * np.cos(phases), snapshots(white, flicker), 5)
+    assert total == pytest.approx(5 * 12.5e24 * 4e-24 / (2 * math.pi * frequency) ** 2, rel=1e-9)
+
+
+def test_ring_phase_psd_flicker_follows_the_mean_sensitivity():
+    frequency = np.array([1e5, 1e6])
+    phases = 2 * math.pi * np.arange(36) / 36
+    level = np.array([1e-21, 1e-22])
+    white = [np.zeros(2)] * 36
+    even = [level] * 36
+    _, _, slow = noise.ring_phase_psd(frequency, 3e12 * np.cos(phases), snapshots(white, even), 5)
+    assert slow == pytest.approx(np.zeros(2), abs=1e-30)
+    shaped = [level * (1 + math.cos(phase)) ** 2 for phase in phases]
+    _, _, slow = noise.ring_phase_psd(frequency, 3e12 * np.cos(phases), snapshots(white, shaped), 5)
+    assert slow == pytest.approx(5 * (3e12 / 2) ** 2 * level / (2 * math.pi * frequency) ** 2, rel=1e-9)
+
+
+def test_ring_phase_psd_refuses_mismatched_snapshots():
+    frequency = np.array([1e6])
+    with pytest.raises(noise.NoiseError):
+        noise.ring_phase_psd(frequency, np.ones(35), snapshots([np.ones(1)] * 36, [np.zeros(1)] * 36), 5)
+    broken = snapshots([np.ones(1)] * 36, [np.zeros(1)] * 36)
+    broken[3] = {"n.x.m2": (np.ones(1), np.zeros(1))}
+    with pytest.raises(noise.NoiseError):
+        noise.ring_phase_psd(frequency, np.ones(36), broken, 5)
+
+
+def test_gated_noise_scales_white_by_duty_and_flicker_by_its_square():
+    assert noise.gated(np.array([4.0]), np.array([8.0]), 0.25) == pytest.approx([1.5])
+    with pytest.raises(noise.NoiseError):
+        noise.gated(np.array([4.0]), np.array([8.0]), 0.0)
+    with pytest.raises(noise.NoiseError):
+        noise.gated(np.array([4.0]), np.array([8.0]), 1.5)
+
+
+def test_edge_psd_is_single_sided():
+    slow = np.array([1e-35, 0.0])
+    assert noise.edge_psd(1e-26, slow, 250e6) == pytest.approx([8e-35 + 1e-35, 8e-35])
+
+
+def test_sensitivities_solve_both_bias_lines_and_the_supply():
+    base = {"period": PERIOD, "pb": 0.22, "nb": 0.31, "supply": 0.55}
+    kpb, knb = -2e10, 3e10
+    frequency = 1 / PERIOD
+
+    def window(dpb, dnb, dv=0.0, dfrequency=0.0):
+        move = kpb * dpb + knb * dnb + dfrequency
+        return {"period": 1 / (frequency + move), "pb": 0.22 + dpb, "nb": 0.31 + dnb, "supply": 0.55 + dv}
+
+    windows = {"pb": window(1e-3, 2e-4), "nb": window(0.0, 1e-3),
+               "supply": window(5e-3, 3e-4, 5.5e-3, dfrequency=-0.2 * frequency * 0.01 - kpb * 5e-3 - knb * 3e-4)}
+    found_pb, found_nb, s_ring = noise.sensitivities(base, windows)
+    assert found_pb == pytest.approx(kpb, rel=1e-6)
+    assert found_nb == pytest.approx(knb, rel=1e-6)
+    assert s_ring == pytest.approx(-0.2, rel=1e-6)
+    windows["nb"] = window(2e-3, 4e-4)
+    with pytest.raises(noise.NoiseError):
+        noise.sensitivities(base, windows)
+
+
+# EDGE PATHS
+
+TOY = """.subckt toy VDD VSS IREF OUT
+Np0 IREF IREF VDD VDD pmos_lvt l=40n nfin=6 ; diode
+Np1 NG IREF VDD VDD pmos_lvt l=40n nfin=8 ; copy
+Nn0 NG NG VSS VSS nmos_lvt l=40n nfin=5 ; diode
+Rf NG NF {1meg*res_scale}
+Cf NF VSS {2p*cap_scale}
+Nleg PB NF VSS VSS nmos_lvt l=40n nfin=5 ; leg
+Npd PB PB VDD VDD pmos_lvt l=40n nfin=10 ; diode
+Nps1 S1 PB VDD VDD pmos_lvt l=40n nfin=80 ; source
+Npi1 R2 R1 S1 VDD pmos_lvt l=20n nfin=100 ; switch
+Nni1 R2 R1 T1 VSS nmos_lvt l=20n nfin=100 ; switch
+Nns1 T1 PB VSS VSS nmos_lvt l=40n nfin=80 ; source
+Ninv OUT R2 VSS VSS nmos_lvt l=20n nfin=1 ; load
+.ends toy
+.subckt inv2 VDD VSS IN OUT
+Nmp1 mid IN VDD VDD pmos_lvt l=20n nfin=2
+Nmn1 mid IN VSS VSS nmos_lvt l=20n nfin=1
+Nmp2 OUT mid VDD VDD pmos_lvt l=20n nfin=4
+Nmn2 OUT mid s2 VSS nmos_lvt l=20n nfin=2
+Nmn3 s2 VDD VSS VSS nmos_lvt l=20n nfin=2
++ ; continued
+.ends inv2
+"""
+
+
+@pytest.fixture
+def toy(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text(TOY)
+    return path
+
+
+def test_subcircuit_groups(toy):
+    ports, devices = noise.subcircuit(toy, "toy")
+    assert ports == ["vdd", "vss", "iref", "out"]
+    line = {device.name for device in noise.line_group(devices, "iref", {"vdd", "vss"})}
+    assert line == {"np0", "np1", "nn0", "rf"}
+    stage = {device.name for device in noise.channel_group(devices, "r2", set(ports) | {"r1", "r2"})}
+    assert stage == {"nps1", "npi1", "nni1", "nns1"}
+    assert "s1" in noise.internal_nodes(ports, devices) and "iref" not in noise.internal_nodes(ports, devices)
+
+
+def test_subcircuit_refuses_unknown_lines_and_cells(toy, tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.subcircuit(toy, "missing")
+    broken = tmp_path / "broken.sp"
+    broken.write_text(".subckt bad A B\nQ1 A B 0 npn\n.ends bad\n")
+    with pytest.raises(noise.NoiseError):
+        noise.subcircuit(broken, "bad")
+
+
+def ramp(time, start, rising, width=10e-12, high=0.7):
+    share = np.clip((time - start) / width, 0, 1)
+    return high * (share if rising else 1 - share)
+
+
+def test_trace_edge_follows_the_last_input_to_switch(toy):
+    flat = noise.Flat(toy, [("x1", "inv2", ["vdd", "0", "a", "b"])], {"vdd"})
+    assert "x1.s2" in flat.series
+    time = np.linspace(0, 100e-12, 1001)
+    table = {"time": time, "v(a)": ramp(time, 15e-12, True), "v(x1.mid)": ramp(time, 25e-12, False),
+             "v(b)": ramp(time, 35e-12, True)}
+    chain = noise.trace_edge(flat, table, "b", 40e-12, "a")
+    assert [node for node, _ in chain] == ["a", "x1.mid", "b"]
+    assert [moment for _, moment in chain] == pytest.approx([20e-12, 30e-12, 40e-12])
+    table["v(x1.mid)"] = np.full_like(time, 0.7)
+    with pytest.raises(noise.NoiseError):
+        noise.trace_edge(flat, table, "b", 40e-12, "a")
+
+
+def test_edge_rise_time_counts_from_the_rail():
+    time = np.linspace(0, 100e-12, 10001)
+    table = {"time": time, "v(n)": ramp(time, 30e-12, True, width=20e-12)}
+    assert noise.edge_rise_time(table, "n", 40e-12) == pytest.approx(8e-12, abs=0.02e-12)
+    table = {"time": time, "v(n)": ramp(time, 30e-12, False, width=20e-12)}
+    assert noise.edge_rise_time(table, "n", 40e-12) == pytest.approx(8e-12, abs=0.02e-12)
+
+
+def test_split_chains():
+    feedback = [("in", 0), ("a", 1), ("b", 2), ("d", 3), ("fb", 4)]
+    output = [("in", 0), ("a", 1), ("b", 2), ("c", 3), ("out", 4)]
+    assert noise.split_chains([feedback, output]) == (["a", "b"], ["d", "fb"], ["c", "out"])
+    with pytest.raises(noise.NoiseError):
+        noise.split_chains([feedback, [("in", 0), ("a", 1), ("c", 2), ("b", 3), ("out", 4)]])
+
+
+def test_delay_as_ring_moves_the_edge_by_the_delay():
+    frequency = np.array([1e5, 1e7])
+    transfer = supply.delay_as_ring(frequency, 2e-12)
+    # the model turns ring frequency into output edge time as -K / (j f) / (2 pi F) outside the loop
+    edge = -transfer / (1j * frequency) / (2 * math.pi * noise.F_TARGET)
+    assert edge == pytest.approx(np.full(2, 2e-12 + 0j))
+    assert np.all(transfer.imag < 0)
+
+
+# READING RESULTS
+
+def write_noise(folder, name, frequency, vectors, log="Using SPARSE 1.3 as Direct Linear Solver\n"):
+    names = ["frequency"] + list(vectors)
+    rows = [" ".join(f"{value:.6e}" for value in [f] + [vectors[key][k] for key in vectors])
+            for k, f in enumerate(frequency)]
+    Path(folder, f"{name}_noise.txt").write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+    Path(folder, f"{name}.log").write_text(log)
+
+
+def test_read_columns_refuses_garbled_tables(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.read_columns(tmp_path / "missing.txt", "frequency")
+    path = tmp_path / "table.txt"
+    path.write_text("frequency a\n1e3 2\n1e4 x\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_columns(path, "frequency")
+    path.write_text("frequency a\n1e3 2\n1e4\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_columns(path, "frequency")
+    path.write_text("time a\n1e3 2\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_columns(path, "frequency")
+    path.write_text("frequency a a\n1e3 2 3\n")
+    assert noise.read_columns(path, "frequency")["a"] == pytest.approx([2])
+
+
+def test_noise_table_checks_solver_and_sweep(tmp_path):
+    frequency = np.logspace(math.log10(noise.F_LOW), math.log10(noise.F_HIGH), 45)
+    vectors = {"onoise_spectrum": np.ones(45), "inoise_spectrum": np.ones(45)}
+    write_noise(tmp_path, "good", frequency, vectors)
+    assert noise.noise_table(tmp_path, "good")["frequency"] == pytest.approx(frequency)
+    write_noise(tmp_path, "klu", frequency, vectors, log="Using KLU as Direct Linear Solver\n")
+    with pytest.raises(noise.NoiseError):
+        noise.noise_table(tmp_path, "klu")
+    write_noise(tmp_path, "short", frequency[:30], {key: value[:30] for key, value in vectors.items()})
+    with pytest.raises(noise.NoiseError):
+        noise.noise_table(tmp_path, "short")
+
+
+def test_group_noise_attributes_every_device(tmp_path):
+    frequency = np.array([1e4, 1e5])
+    table = {"frequency": frequency, "onoise_spectrum": np.ones(2),
+             "onoise_n.xa.m1": np.array([3.0, 2.0]), "onoise_n.xa.m1_1overf": np.array([2.0, 1.0]),
+             "onoise_n.xa.m1_id": np.array([2.2, 1.7]), "onoise_r.xa.r1": np.array([4.0, 4.0]),
+             "onoise_n.xb.m2": np.array([5.0, 5.0])}
+    groups = {"a": noise.within("xa"), "m1": noise.within("xa", {"m1"})}
+    with pytest.raises(noise.NoiseError):
+        noise.group_noise(table, groups, lambda device: False)
+    groups = {"a": noise.within("xa", {"r1"}), "m1": noise.within("xa", {"m1"})}
+    with pytest.raises(noise.NoiseError):
+        noise.group_noise(table, groups, lambda device: False)
+    result = noise.group_noise(table, groups, noise.within("xb"), transfer=np.array([2.0, 2.0]))
+    assert result["m1"][0] == pytest.approx([9 / 4, 4 / 4])
+    assert result["m1"][1] == pytest.approx([4 / 4, 1 / 4])
+    assert result["a"][0] == pytest.approx([16 / 4, 16 / 4])
+
+
+def test_check_sources_refuses_bad_tables():
+    frequency = np.logspace(math.log10(noise.F_LOW), math.log10(noise.F_HIGH), 45)
+    good = {"ring": ("vco", frequency, np.full(45, 1e-12))}
+    assert noise.check_sources(good) is good
+    for bad in ({"ring": ("phase", frequency, np.full(45, 1e-12))},
+                {"ring": ("vco", frequency[:20], np.full(20, 1e-12))},
+                {"ring": ("vco", frequency, np.full(45, -1e-12))},
+                {"ring": ("vco", frequency, np.full(44, 1e-12))},
+                {"ring": ("vco", frequency, np.full(45, np.nan))}):
+        with pytest.raises(noise.NoiseError):
+            noise.check_sources(bad)
+
+
+def test_read_figures_and_need(tmp_path):
+    Path(tmp_path, "run.log").write_text("noise\nvreg = 0.5536\niref = 5.0e-6\n")
+    figures = noise.read_figures(tmp_path, "run")
+    assert noise.need(figures, ["vreg", "iref"], "run") == [0.5536, 5e-6]
+    with pytest.raises(noise.NoiseError):
+        noise.need(figures, ["vreg", "missing"], "run")
+    Path(tmp_path, "bad.log").write_text("vreg = nonsense\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_figures(tmp_path, "bad")

@@ -89,8 +89,8 @@ Nmn_cp IREF_CP nunit VSS VSS nmos_lvt l=60n nfin=16 ; 10 uA
 Nmn_pre IREF_PRE nunit VSS VSS nmos_lvt l=60n nfin=8 ; 5 uA
 
 * OSCILLATOR SINK FILTER
-Rgf nunit nvco {2.2meg*res_scale}
-Cgf nvco VSS {1p*cap_scale}
+Rgf nunit nvco {750k*res_scale}
+Cgf nvco VSS {3p*cap_scale}
 Nmn_gfs nunit FS nvco VSS nmos_lvt l=20n nfin=8 ; fast settle
 Nmn_gfd nvco fsb nvco VSS nmos_lvt l=20n nfin=4 ; half-size dummy takes back the switch charge at release
 Nmn_vco IREF_VCO nvco VSS VSS nmos_lvt l=60n nfin=8 ; 5 uA

@@ -2,44 +2,68 @@
 
 * REFERENCE MIRROR
 Np0 IREF IREF VDD_VCO VDD_VCO pmos_lvt l=40n nfin=6 ; holds the IREF pin near 0.25 V at 5 uA
-Np1 NG IREF VDD_VCO VDD_VCO pmos_lvt l=40n nfin=8 ; 6.7 uA copy of the reference
-Nn0 NG NG VSS VSS nmos_lvt l=40n nfin=5 ; same density as the main legs
+Np1 NG IREF VDD_VCO VDD_VCO pmos_lvt l=40n nfin=40 ; 33 uA copy, so FS charges Cf quickly
+Nn0 NG NG VSS VSS nmos_lvt l=40n nfin=25 ; same density as the main legs
 
 * NOISE FILTER
-Rf NG NF {1meg*res_scale}
-Cf NF VSS {2p*cap_scale}
-Nfs NG FS NF VSS nmos_lvt l=20n nfin=2 ; shorts the filter while FS is high
+* R is kept low and C large for the 80 kHz pole, because the resistor's noise above the pole falls as 1/(R C^2).
+Rf NG NF {125k*res_scale}
+Cf NF VSS {16p*cap_scale}
+Nfs NG FS NF VSS nmos_lvt l=20n nfin=4 ; shorts the filter while FS is high
 
 * CONTROL TRANSCONDUCTOR
-Nnv PV VCTRL SV VSS nmos_slvt l=20n nfin=80 ; wide so the window starts above the knee
-Rv SV VSS {7.5k*res_scale}
-Npv PV PV VDD_VCO VDD_VCO pmos_slvt l=20n nfin=48 ; low Vsg keeps the transconductor saturated
-Npm NV PV VDD_VCO VDD_VCO pmos_slvt l=20n nfin=48 ; unit copy into the control diode
-Nnvd NV NV VSS VSS nmos_lvt l=40n nfin=19 ; nineteen unit control legs
+Nnv PV VCTRL SV VSS nmos_slvt l=20n nfin=320 ; wide so the window starts above the knee
+Rv SV VSS {1.875k*res_scale}
+Npv PV PV VDD_VCO VDD_VCO pmos_slvt l=20n nfin=192 ; low Vsg keeps the transconductor saturated
+Npm NV PV VDD_VCO VDD_VCO pmos_slvt l=20n nfin=192 ; unit copy into the control diode
+Nnvd NV NV VSS VSS nmos_lvt l=40n nfin=76 ; nineteen control units
+
+* BAND DRIVERS
+* The switch gates swing to VDD_VCO, so VDD ripple on B0 to B4 never reaches the leg drains.
+Nbn0p BN0 B0 VDD_VCO VDD_VCO pmos_lvt l=20n nfin=1 ; a 0.7 V input holds it off
+Nbn0n BN0 B0 VSS VSS nmos_lvt l=20n nfin=1 ; minimum logic
+Nbd0p BD0 BN0 VDD_VCO VDD_VCO pmos_lvt l=20n nfin=2 ; switch gate at VDD_VCO
+Nbd0n BD0 BN0 VSS VSS nmos_lvt l=20n nfin=2 ; switch gate at VDD_VCO
+Nbn1p BN1 B1 VDD_VCO VDD_VCO pmos_lvt l=20n nfin=1 ; a 0.7 V input holds it off
+Nbn1n BN1 B1 VSS VSS nmos_lvt l=20n nfin=1 ; minimum logic
+Nbd1p BD1 BN1 VDD_VCO VDD_VCO pmos_lvt l=20n nfin=2 ; switch gate at VDD_VCO
+Nbd1n BD1 BN1 VSS VSS nmos_lvt l=20n nfin=2 ; switch gate at VDD_VCO
+Nbn2p BN2 B2 VDD_VCO VDD_VCO pmos_lvt l=20n nfin=1 ; a 0.7 V input holds it off
+Nbn2n BN2 B2 VSS VSS nmos_lvt l=20n nfin=1 ; minimum logic
+Nbd2p BD2 BN2 VDD_VCO VDD_VCO pmos_lvt l=20n nfin=2 ; switch gate at VDD_VCO
+Nbd2n BD2 BN2 VSS VSS nmos_lvt l=20n nfin=2 ; switch gate at VDD_VCO
+Nbn3p BN3 B3 VDD_VCO VDD_VCO pmos_lvt l=20n nfin=1 ; a 0.7 V input holds it off
+Nbn3n BN3 B3 VSS VSS nmos_lvt l=20n nfin=1 ; minimum logic
+Nbd3p BD3 BN3 VDD_VCO VDD_VCO pmos_lvt l=20n nfin=2 ; switch gate at VDD_VCO
+Nbd3n BD3 BN3 VSS VSS nmos_lvt l=20n nfin=2 ; switch gate at VDD_VCO
+Nbn4p BN4 B4 VDD_VCO VDD_VCO pmos_lvt l=20n nfin=1 ; a 0.7 V input holds it off
+Nbn4n BN4 B4 VSS VSS nmos_lvt l=20n nfin=1 ; minimum logic
+Nbd4p BD4 BN4 VDD_VCO VDD_VCO pmos_lvt l=20n nfin=2 ; switch gate at VDD_VCO
+Nbd4n BD4 BN4 VSS VSS nmos_lvt l=20n nfin=2 ; switch gate at VDD_VCO
 
 * BAND DAC
-Nmf PB NF VSS VSS nmos_lvt l=40n nfin=50 ; ten fixed units
-Ncf PB NV VSS VSS nmos_lvt l=40n nfin=10 ; ten fixed units
-Nm0 D0 NF VSS VSS nmos_lvt l=40n nfin=5 ; one unit
-Nc0 D0 NV VSS VSS nmos_lvt l=40n nfin=1 ; one unit
-Ns0 PB B0 D0 VSS nmos_lvt l=20n nfin=1 ; drain switch
-Nm1 D1 NF VSS VSS nmos_lvt l=40n nfin=10 ; two units
-Nc1 D1 NV VSS VSS nmos_lvt l=40n nfin=2 ; two units
-Ns1 PB B1 D1 VSS nmos_lvt l=20n nfin=2 ; drain switch
-Nm2 D2 NF VSS VSS nmos_lvt l=40n nfin=20 ; four units
-Nc2 D2 NV VSS VSS nmos_lvt l=40n nfin=4 ; four units
-Ns2 PB B2 D2 VSS nmos_lvt l=20n nfin=4 ; drain switch
-Nm3 D3 NF VSS VSS nmos_lvt l=40n nfin=40 ; eight units
-Nc3 D3 NV VSS VSS nmos_lvt l=40n nfin=8 ; eight units
-Ns3 PB B3 D3 VSS nmos_lvt l=20n nfin=8 ; drain switch
-Nm4 D4 NF VSS VSS nmos_lvt l=40n nfin=80 ; sixteen units
-Nc4 D4 NV VSS VSS nmos_lvt l=40n nfin=16 ; sixteen units
-Ns4 PB B4 D4 VSS nmos_lvt l=20n nfin=16 ; drain switch
+Nmf PB NF VSS VSS nmos_lvt l=40n nfin=200 ; ten fixed units of 20 fins
+Ncf PB NV VSS VSS nmos_lvt l=40n nfin=40 ; ten fixed units of 4 fins
+Nm0 D0 NF VSS VSS nmos_lvt l=40n nfin=20 ; one unit
+Nc0 D0 NV VSS VSS nmos_lvt l=40n nfin=4 ; one unit
+Ns0 PB BD0 D0 VSS nmos_lvt l=20n nfin=8 ; drain switch, wide for the 0.55 V gate
+Nm1 D1 NF VSS VSS nmos_lvt l=40n nfin=40 ; two units
+Nc1 D1 NV VSS VSS nmos_lvt l=40n nfin=8 ; two units
+Ns1 PB BD1 D1 VSS nmos_lvt l=20n nfin=16 ; drain switch, wide for the 0.55 V gate
+Nm2 D2 NF VSS VSS nmos_lvt l=40n nfin=80 ; four units
+Nc2 D2 NV VSS VSS nmos_lvt l=40n nfin=16 ; four units
+Ns2 PB BD2 D2 VSS nmos_lvt l=20n nfin=32 ; drain switch, wide for the 0.55 V gate
+Nm3 D3 NF VSS VSS nmos_lvt l=40n nfin=160 ; eight units
+Nc3 D3 NV VSS VSS nmos_lvt l=40n nfin=32 ; eight units
+Ns3 PB BD3 D3 VSS nmos_lvt l=20n nfin=64 ; drain switch, wide for the 0.55 V gate
+Nm4 D4 NF VSS VSS nmos_lvt l=40n nfin=320 ; sixteen units
+Nc4 D4 NV VSS VSS nmos_lvt l=40n nfin=64 ; sixteen units
+Ns4 PB BD4 D4 VSS nmos_lvt l=20n nfin=128 ; drain switch, wide for the 0.55 V gate
 
 * STAGE BIAS
-Npd PB PB VDD_VCO VDD_VCO pmos_lvt l=40n nfin=114 ; a seventh of a stage source
-Npc NB PB VDD_VCO VDD_VCO pmos_lvt l=20n nfin=70 ; short channel lifts the NMOS current with VDD_VCO, offsets the swing term of S
-Nnd NB NB VSS VSS nmos_lvt l=40n nfin=114 ; a seventh of a stage source
+Npd PB PB VDD_VCO VDD_VCO pmos_lvt l=40n nfin=456 ; four sevenths of a stage source, for low relative noise
+Npc NB PB VDD_VCO VDD_VCO pmos_lvt l=20n nfin=280 ; short channel lifts the NMOS current with VDD_VCO, offsets the swing term of S
+Nnd NB NB VSS VSS nmos_lvt l=40n nfin=456 ; four sevenths of a stage source, for low relative noise
 
 * RING
 Nps1 S1 PB VDD_VCO VDD_VCO pmos_lvt l=40n nfin=800 ; stage source
@@ -98,5 +122,20 @@ Cw_r3 R3 VSS {cwire*cap_scale}
 Cw_r4 R4 VSS {cwire*cap_scale}
 Cw_r5 R5 VSS {cwire*cap_scale}
 Cw_x1 X1 VSS {cwire*cap_scale}
+Cw_b0 B0 VSS {cwire*cap_scale}
+Cw_b1 B1 VSS {cwire*cap_scale}
+Cw_b2 B2 VSS {cwire*cap_scale}
+Cw_b3 B3 VSS {cwire*cap_scale}
+Cw_b4 B4 VSS {cwire*cap_scale}
+Cw_bn0 BN0 VSS {cwire*cap_scale}
+Cw_bd0 BD0 VSS {cwire*cap_scale}
+Cw_bn1 BN1 VSS {cwire*cap_scale}
+Cw_bd1 BD1 VSS {cwire*cap_scale}
+Cw_bn2 BN2 VSS {cwire*cap_scale}
+Cw_bd2 BD2 VSS {cwire*cap_scale}
+Cw_bn3 BN3 VSS {cwire*cap_scale}
+Cw_bd3 BD3 VSS {cwire*cap_scale}
+Cw_bn4 BN4 VSS {cwire*cap_scale}
+Cw_bd4 BD4 VSS {cwire*cap_scale}
 
 .ends ring

@@ -17,7 +17,7 @@ VREF across 40 kohm, and the resulting 10 uA unit is mirrored to NMOS sinks, so 
 VREF/R and scales with 1/res_scale. The mirror copy has a 12 kohm lift resistor so that both PMOS
 of the converter see the same drain voltage.
 
-VREF leaves through 4.4 Mohm and 0.5 pF, and the IREF_VCO sink gate through 2.2 Mohm and 1 pF,
+VREF leaves through 4.4 Mohm and 0.5 pF, and the IREF_VCO sink gate through 750 kohm and 3 pF,
 both near 72 kHz at tt (113 kHz at ff). FS closes a switch across each resistor. The VCO-line
 switch has a half-size dummy driven from FS inverted, which takes back the switch charge when FS
 falls. A start-up device pulls the mirror gate down while VREF is low and is held off by a sense
@@ -95,7 +95,8 @@ Open points:
   as a numerical weakness of the kit's models near -40 C.
 - VREF first drew 1 uA from the core into a 1.5 pF filter, so it was still 3% low at the end of the
   32-cycle FS window. The reference branch now carries 16 times the core current into 0.5 pF, and
-  the sink mirror carries 10 uA into the 1 pF VCO filter.
+  the sink mirror carries 10 uA into the VCO filter (1 pF then, 3 pF since the noise rework in the
+  ring note).
 - At ff and -40 C the core oscillated with the start-up device re-engaging on every swing. The
   mirror-gate capacitor went from 0.3 pF to 1 pF and the start-up sense device from 2 to 8 fins.
 - The FS switch on the VCO line injected enough charge at release to move IREF_VCO by 0.7% at ff,

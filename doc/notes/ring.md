@@ -8,8 +8,9 @@ the node swing is rail to rail and the stage delay is set by the source current.
 large against its own load, which keeps the fixed part of the delay small and lets the frequency
 follow the current over the 5:1 that the band DAC spans.
 
-The stage sources mirror two diodes, PB and NB, at one seventh of a source. The band DAC sinks the
-PB diode current. Every leg is a pair of NMOS devices under one drain switch:
+The stage sources mirror two diodes, PB and NB, each four sevenths of a source, so the bias network
+carries about 1.75 times the current of one stage source and its own noise stays small against it.
+The band DAC sinks the PB diode current. Every leg is a pair of NMOS devices under one drain switch:
 
 - a main device on the filtered line NF, a copy of IREF_VCO (5 uA, VREF/R);
 - a control device on the line NV, a copy of the VCTRL transconductor.
@@ -17,17 +18,21 @@ PB diode current. Every leg is a pair of NMOS devices under one drain switch:
 The fixed leg holds ten units and the switched legs hold 1, 2, 4, 8 and 16 units for B0 to B4.
 Because the main and the control part of each leg switch together, VCTRL scales the current of
 every band by the same share, so the relative gain g stays near-constant across bands. The
-switches sit in the leg drains and are driven by B0 to B4 directly at 0.7 V levels. A code change
-puts no charge on NF, and the switch resistance does not set the current.
+switches sit in the leg drains. Each bit passes through two small inverters on VDD_VCO, so a switch
+gate sits at VDD_VCO or at ground and VDD ripple on B0 to B4 does not reach the legs. A 0.7 V input
+holds the first inverter's PMOS off, since its source sits at 0.55 V. The switches are twice as wide
+per unit as a 0.7 V gate would need, which keeps the leg drains at 0.175 V (0.171 V with 0.7 V
+gates). A code change puts no charge on NF, and the switch resistance does not set the current.
 
 VCTRL drives only the gate of one slvt NMOS with a source resistor (80 fins, 7.5 kohm), so the
 loop filter sees no DC load. Its current runs through a PMOS mirror into the control diode. The
 resistor tracks the IREF resistor, so the control share holds over the resistor spread.
 
 IREF_VCO enters a diode-connected PMOS (the IREF pin sits near 0.25 V at 5 uA) and is copied
-into the NMOS diode that sets NF. NF is low-passed by 1 Mohm and 2 pF (80 kHz), since the ring
-current is the reference multiplied several hundred times. FS shorts the filter resistor during
-start-up.
+into the NMOS diode that sets NF at 33 uA. NF is low-passed by 125 kohm and 16 pF (80 kHz), since
+the ring current is the reference multiplied several hundred times. Above the pole the resistor's
+noise on NF falls as 1/(R C^2), so the resistor is kept low and the capacitor large. FS shorts the
+filter resistor during start-up, and the 33 uA copy charges the 16 pF in about 140 ns (C V / I).
 
 OUT is buffered by two small inverters on VDD_VCO and swings 0 to 0.55 V.
 
@@ -115,3 +120,95 @@ same way, so this is not trap ringing alone. The vco bench uses 1 ps.
 The vco bench takes 12 minutes of CPU at 1.5 ps and about 18 at 1 ps, against a 3 minute
 budget. One step of the whole deck (about 250 BSIM-CMG devices, a third of them in the second
 bias and REG2 of the AC run) costs about 6 ms, and the 64 band segments need about 190 ns.
+
+## Noise and supply rework
+
+The model's characterisation of the first cut put random jitter at 6.45 ps rms at tt (limit 5 ps)
+and deterministic jitter at 24.6 ps pp at ss for 10 mV pp on VDD (limit 12 ps). Three causes sat
+in this block and the bias cell:
+
+- The band switch gates were driven at 0.7 V from VDD. Their ripple moved the leg drains and the
+  ring by 9% per volt at ss, which gave 26.5 ps pp alone and 0.058% of the 0.065% supply step.
+- The NF filter resistor (1 Mohm, 2 pF) and the bias cell's IREF_VCO gate resistor (2.2 Mohm,
+  1 pF) put their thermal noise on the DAC gate line (4.75 ps).
+- The white noise of the DAC legs, the transconductor and the PB and NB diodes, each at a seventh
+  of a stage source, was mirrored seven times into the stage sources (4.08 ps).
+
+The changes are:
+
+- Two inverters per band bit on VDD_VCO drive the switch gates. The switches are twice as wide per
+  unit, so the leg drains sit at 0.175 V against 0.171 V before.
+- NF is filtered by 125 kohm and 16 pF, and the bias cell's IREF_VCO gate by 750 kohm and 3 pF,
+  both at their former poles (80 and 71 kHz). The ring's reference copy carries 33 uA instead of
+  6.7 uA into a 25-fin diode, at the same density as the legs, so FS still charges the larger
+  capacitor in about 140 ns (C V / I). The filter switch is 4 fins.
+- The whole bias network is four times wider at the same density: DAC legs, control legs,
+  switches, the transconductor (with Rv at 1.875 kohm), and the PB, NB and Npc devices. Every band
+  keeps its current, and the mirror ratio into the stage sources falls from 7 to 1.75.
+
+The added capacitance is 16 pF (14 pF in the ring, 2 pF in the bias cell), about 800 um2 at
+20 fF/um2, and the design's total ideal capacitance goes from 1.084 to 1.100 nF. The ring draws
+3.55 mA at tt (2.09 mA before), about 1.0 mW more from VDD through REG2.
+
+Each attempt was characterised with `bench/model_noise.py` and `bench/model_supply.py` at tt 25 C
+and ss 125 C (band 19 and 21, TRIM 23 and 26 as for the first cut), and jitter was computed with
+the model's loop at N = 12 with the measured gain. Every jitter figure is an estimate from
+simulated sensitivities and device noise.
+
+| attempt | change | RJ tt (ps rms) | iref_vco, ring_bias at tt (ps) | DJ ss (ps pp) | band lines at ss (ps pp) | S x abs(H_REG2) ss, 1 and 10 MHz (dB) | ring current tt (mA) |
+|---|---|---|---|---|---|---|---|
+| 0 | first cut | 6.45 | 4.75, 4.08 | 24.6 | 26.5 | -47.9, -46.6 | 2.09 |
+| 1 | band drivers on VDD_VCO | 6.44 | 4.75, 4.09 | 2.36 | 0.00 | -48.6, -47.3 | 2.09 |
+| 2 | attempt 1, filters and line current | not run | | | | | |
+| 3 | attempt 2, bias network four times wider | 3.14 | 1.82, 2.05 | 2.70 | 0.00 | -46.0, -44.9 | 3.55 |
+
+Random jitter by source for attempt 3 (fs rms, 10 kHz to 125 MHz, TRIM 23 at tt and 26 at ss):
+
+| source | tt | ss |
+|---|---|---|
+| ring | 1060 | 1175 |
+| ring_bias | 2050 | 2215 |
+| iref_vco | 1822 | 1430 |
+| vref_reg2 | 765 | 899 |
+| reg2 | 509 | 748 |
+| pump, pump_bias, reg1 | 288, 189, 5 | 382, 579, 13 |
+| filter resistor (model) | 472 | 533 |
+| reference, divider | 62, 63 | 83, 108 |
+| outbuf, outbuf_shared | 25, 26 | 44, 36 |
+| total | 3137 | 3238 |
+
+At ss the deterministic jitter of attempt 3 peaks at 7.7 MHz, of which REG2 into the ring gives
+2.38 ps, outbuf 1.48 ps and the divider 0.70 ps. The band-line path is zero within the AC run's
+resolution. With TRIM from the trim rule on the fast gain (22 at tt, 25 at ss) the figures are
+3.23 ps rms and 2.74 ps pp. S x abs(H_REG2) loses about 2 dB against the first cut because REG2
+now carries 3.55 mA, and it stays inside the -41 dB budget.
+
+The largest random terms are now the bias network's own white noise and the IREF_VCO line. A
+further halving of either would cost another doubling of the bias current or of the capacitors.
+
+vco bench with attempt 3 (the bench's committed deck, with supply step and REG2 path, run on the
+deck that `signoff sim` wrote for ss 125 C, 16 minutes of CPU):
+
+| figure | ss 125 C | limit |
+|---|---|---|
+| f_low_ghz | 1.003 | at most 1.5 |
+| f_high_ghz | 3.825 | at least 3.0 |
+| overlap_min_pct | 56.0 | at least 25 |
+| supply_step_pct | 0.010 | at most 0.05 |
+| sh_reg2_db, 1 to 100 MHz | -54.8 to -53.5 | budget -41 |
+| band nearest 3 GHz | 21 | |
+| ring current at that band (mA) | 3.55 | |
+| S of the ring | -0.13 | magnitude 0.3 |
+
+The supply step at ss 125 C falls from 0.065% to 0.010%, so the band lines carried most of the
+first cut's miss. A run of the bench's faster deck at tt 25 C on attempt 3 without the pin wire
+loads below was stopped after 40 minutes of CPU in its second band sweep. With them, the faster
+deck ran through at tt 25 C (f_low 1.102 GHz, f_high 4.187 GHz, overlap 57.6%, 229 s of CPU) and at
+ff 125 C (1.270 GHz, 4.948 GHz, 54.0%, 205 s of CPU). The other corners and temperatures come from
+the sign-off run.
+
+### Design failure
+
+With the band inverters in place, each band pin carried two fins of gate and nothing else. The vco
+bench at ss 125 C then stopped with a time step too small at node b0 at 5.1 ns, in every retry.
+A wire load on each of B0 to B4 inside the ring lets the same deck run through.

@@ -31,6 +31,7 @@ signoff: $(VENV)/ready
 typical: $(VENV)/ready
 	signoff sim $(CONFIG) vco --corner tt --at temp=25
 	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) model --corner tt
 	$(MAKE) plots
 
 plots: $(VENV)/ready

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Whole-loop bench: band and trim found by short runs, then the transistor loop from preset
-codes and a 100 ps phase error, judged for lock, reference spur and power."""
+"""Whole-loop bench: band, trim, pump current and static offset found by short runs, then the
+transistor loop from preset codes and a 100 ps phase error, run until it has settled and judged for
+lock, reference spur and power, and the phase-domain model run from the same start beside it."""
 
 import argparse
 import math
@@ -14,18 +15,27 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from dalrail import measure, ngspice  # noqa: E402
+from dalrail import measure, model, ngspice  # noqa: E402
 
 F_REF = 250e6
+PERIOD = 1 / F_REF
 RATIO = 12
 F_TARGET = F_REF * RATIO
 VCTRL_PRESET = 0.30
+GAIN_POINTS = (0.20, 0.30, 0.40)
 LOOP_GAIN_TARGET = 0.15  # Icp x R x g, the filter's R taken at 6 kohm nominal
 ICP_STEP = 2e-6
 R_NOMINAL = 6e3
 PHASE_ERROR = 100e-12
 LOCK_CYCLES = 16
+SLOPE_LIMIT = 0.1e-12  # per cycle, least-squares trend over the lock window
+OFFSET_LIMIT = 5e-12  # window mean against the predicted static offset
+CHARGE_ERRORS = (-20e-12, -10e-12, 0.0)
+MODEL_CYCLES = 400
+FIRST_STOP_LIMIT = 900e-9
+STOP_LIMIT = 1300e-9  # simulated time with the one extension
 MAX_STEP = 4e-12  # 83 steps a 3 GHz cycle, above the 50 that frequency and phase need
+CHARGE_STEP = 2e-12  # the detector bench's step for charge and pulse width
 BEHAVIOURAL_STEP = 1e-12  # the behavioural PFD's bridges add up to one step of jitter
 
 
@@ -50,12 +60,12 @@ def bits(value, count):
     return [(value >> place) & 1 for place in range(count)]
 
 
-def drivers(pins):
-    """Each pin held at a logic level by an inverter on the bench's VDD, as the controller does."""
+def drivers(pins, supply="vbench"):
+    """Each pin held at a logic level by an inverter, as the controller does."""
     lines = []
     for pin, level in pins.items():
         lines.append(f"V{pin}_in {pin}_in 0 {'0' if level else '{vdd}'}")
-        lines.append(f"Xdrive_{pin} vbench 0 {pin}_in {pin} logic_drive")
+        lines.append(f"Xdrive_{pin} {supply} 0 {pin}_in {pin} logic_drive")
     return "\n".join(lines)
 
 
@@ -67,6 +77,26 @@ Nmn OUT IN VSS VSS nmos_lvt l=20n nfin=1
 SPINE_LOAD = """Cspine clkout 0 {spine_f*cap_scale}
 Nspine_p spine clkout vbench vbench pmos_lvt l=20n nfin={spine_fins}
 Nspine_n spine clkout 0 0 nmos_lvt l=20n nfin={spine_fins}"""
+
+# Bias, REG1 and pump as the loop has them. The bias cell's REG2 and ring sinks are loaded by
+# diode-connected PMOS, as in the pump bench, and its preset sink is left open, as in the loop.
+CHARGE_PATH = """Xbias vdd 0 en fs vref ireg1 ireg2 icp ivco ipre bias
+Xreg1 vdd 0 en vref ireg1 vddcp reg1
+Nmp_reg2 ireg2 ireg2 vdd vdd pmos_lvt l=60n nfin=8
+Nmp_vco ivco ivco vdd vdd pmos_lvt l=40n nfin=6
+Xpump vddcp 0 up dn icp t0 t1 t2 t3 t4 vctrl pump
+Xfilter vctrl vz 0 filter
+Vhold vctrl 0 {vhold}
+Cw_vref vref 0 {cwire*cap_scale}
+Cw_ireg1 ireg1 0 {cwire*cap_scale}
+Cw_ireg2 ireg2 0 {cwire*cap_scale}
+Cw_icp icp 0 {cwire*cap_scale}
+Cw_ivco ivco 0 {cwire*cap_scale}
+Cw_ipre ipre 0 {cwire*cap_scale}
+Cw_vddcp vddcp 0 {cwire*cap_scale}
+Cw_up up 0 {cwire*cap_scale}
+Cw_dn dn 0 {cwire*cap_scale}
+Cw_vz vz 0 {cwire*cap_scale}"""
 
 
 def internal_nets(netlist, cell):
@@ -88,6 +118,12 @@ def internal_nets(netlist, cell):
     return sorted(nets - ports - {"0"})
 
 
+def enable_start(corner, prefix):
+    """EN gets a first guess, and the bias cell's EN inverter output is held low for the operating
+    point, which failed at tt naming that node even with a first guess for it."""
+    return f".nodeset v(en)={corner['vdd']}\n.ic v({prefix}xbias.enb)=0"
+
+
 def start_conditions(corner, prefix):
     """Initial conditions that the operating point holds and the transient releases. The
     divider's dynamic nodes float at DC, so they are held at zero, and two ring nodes are set
@@ -96,7 +132,7 @@ def start_conditions(corner, prefix):
     divider = " ".join(f"v({prefix}xdivider.{net})=0" for net in internal_nets(corner["netlist"], "divider"))
     supplies = "vdd_vco" if prefix else "vddvco"
     return (f".ic {divider}\n.ic v({prefix}xring.r1)=0 v({prefix}xring.r2)=0.5\n"
-            f".nodeset v({prefix}{supplies})=0.55 v({prefix}vref)=0.4")
+            f".nodeset v({prefix}{supplies})=0.55 v({prefix}vref)=0.4\n{enable_start(corner, prefix)}")
 
 
 def head(corner):
@@ -108,6 +144,10 @@ def head(corner):
 Vdd vdd 0 {{vdd}}
 Vbench vbench 0 {{vdd}}
 """
+
+
+def trim_pins(trim):
+    return {f"t{i}": bit for i, bit in enumerate(bits(trim, 5))}
 
 
 def band_deck(corner, band, vctrl, stop):
@@ -140,7 +180,76 @@ wrdata band.txt v(ckdiv)
 """
 
 
-def lock_deck(corner, band, trim, ref_delay, enable_time, stop, behavioural=False):
+def pump_deck(corner, trim, vctrl, switch):
+    """One pump switch held on by an inverter on VDD_CP; the operating point is the DC current,
+    and a short transient shows that nothing moves."""
+    levels = {"up": int(switch == "up"), "dn": int(switch == "dn")}
+    return f"""pump current with one switch held on
+{head(corner)}
+.param vhold={vctrl}
+{CHARGE_PATH}
+{drivers({"en": 1, "fs": 0, **trim_pins(trim)})}
+Vup_in up_in 0 {'0' if levels['up'] else '{vdd}'}
+Vdn_in dn_in 0 {'0' if levels['dn'] else '{vdd}'}
+Xdrive_up vddcp 0 up_in up logic_drive
+Xdrive_dn vddcp 0 dn_in dn logic_drive
+.nodeset v(vref)=0.4 v(vddcp)=0.6
+{enable_start(corner, '')}
+.option method=trap
+.save i(vhold) v(vddcp)
+.tran 1p 200p 0 {CHARGE_STEP}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata pump.txt i(vhold) v(vddcp)
+.endc
+.end
+"""
+
+
+def charge_deck(corner, trim, vctrl, error):
+    """Detector and pump on REG1 with VCTRL held. REF and FB come through equal buffers from
+    equal sources, FB delayed by the phase error. The detector is enabled after the operating
+    point, and the second comparison, at 5 ns, is the one measured."""
+    edge = corner["ref_edge_s"] / 0.8
+    return f"""detector and pump charge at one phase error
+{head(corner)}
+.param vhold={vctrl}
+{CHARGE_PATH}
+Xrefbuf vdd 0 ref refb refbuf
+Xfbbuf vdd 0 fbin fb refbuf
+Xpfd vddcp 0 pfden refb fb up dn ldw pfd
+Cw_refb refb 0 {{cwire*cap_scale}}
+Cw_fb fb 0 {{cwire*cap_scale}}
+Cw_ldw ldw 0 {{cwire*cap_scale}}
+{drivers({"en": 1, "fs": 0, **trim_pins(trim)})}
+Vpfden_in pfden_in 0 pwl(0 {{vdd}} 0.3n {{vdd}} 0.33n 0)
+Xdrive_pfden vbench 0 pfden_in pfden logic_drive
+Rref ref_source ref {{ref_ohm}}
+Vref ref_source 0 pulse(0 {{vdd}} 1n {edge} {edge} {0.5 * PERIOD - edge} {PERIOD})
+Rfb fb_source fbin {{ref_ohm}}
+Vfb fb_source 0 pulse(0 {{vdd}} {1e-9 + error} {edge} {edge} {0.5 * PERIOD - edge} {PERIOD})
+.nodeset v(vref)=0.4 v(vddcp)=0.6
+{enable_start(corner, '')}
+.option method=trap
+.save i(vhold) v(refb) v(fb)
+.tran 1p 8.8n 0 {CHARGE_STEP}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata charge.txt i(vhold) v(refb) v(fb)
+.endc
+.end
+"""
+
+
+def lock_deck(corner, band, trim, ref_delay, enable_time, stop, behavioural=False, resume=None):
+    """The lock run. resume names a file of node voltages written at the end of an earlier run,
+    which this run continues from; the reference's delay is then counted from that point."""
     if behavioural:
         core = f"""Xvco vctrl ckdiv vco_behav fnom={F_TARGET} fcentre={corner['f_centre']} gain={corner['gain']} vhigh={{vdd}}
 Xdivider ckdiv fb divider_behav ratio={RATIO}
@@ -150,29 +259,32 @@ Rref_load ref refb 1
 Rclkout ckdiv clkout 1
 Vldw ldw 0 {{vdd}}"""
         behavioural_include = f".include {ROOT}/bench/behavioural/blocks.sp\n"
-        probes = "v(refb) v(fb) v(clkout) v(ldw) v(vctrl) v(vdd)"
+        probes = "v(refb) v(fb) v(clkout) v(ldw) v(vctrl)"
         supply = "v(vdd)"
+        start = f".ic v(vctrl)={VCTRL_PRESET} v(vz)={VCTRL_PRESET}"
     else:
         pins = {f"b{i}": bit for i, bit in enumerate(bits(band, 5))}
-        pins.update({f"t{i}": bit for i, bit in enumerate(bits(trim, 5))})
+        pins.update(trim_pins(trim))
         pins.update({f"n{i}": bit for i, bit in enumerate(bits(RATIO, 4))})
         pins.update({"en": 1, "fs": 0, "clken": 1, "rstb": 1})
+        enable = (f"pwl(0 {{vdd}} {enable_time} {{vdd}} {enable_time + 30e-12} 0)" if resume is None else "0")
+        start = (f".include {resume}" if resume is not None else
+                 f"{start_conditions(corner, 'xpll.')}\n.ic v(vctrl)={VCTRL_PRESET} v(xpll.vz)={VCTRL_PRESET}")
         core = f"""Xpll vdd 0 ref en fs b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 n0 n1 n2 n3 pfden clken rstb clkout fb ldw vctrl pll
 {drivers(pins)}
-Vpfden_in pfden_in 0 pwl(0 {{vdd}} {enable_time} {{vdd}} {enable_time + 30e-12} 0)
+Vpfden_in pfden_in 0 {enable}
 Xdrive_pfden vbench 0 pfden_in pfden logic_drive
-{SPINE_LOAD}
-{start_conditions(corner, "xpll.")}"""
+{SPINE_LOAD}"""
         behavioural_include = ""
-        probes = "v(xpll.refb) v(fb) v(clkout) v(ldw) v(vctrl) v(xpll.vdd_cp) i(vdd)"
+        probes = "v(xpll.refb) v(fb) v(clkout) v(ldw) v(vctrl) v(xpll.vz) v(xpll.vdd_cp)"
         supply = "i(vdd)"
     edge = corner["ref_edge_s"] / 0.8
     return f"""whole loop from preset codes and a phase error
 {head(corner)}{behavioural_include}
 {core}
 Rref ref_source ref {{ref_ohm}}
-Vref ref_source 0 pulse(0 {{vdd}} {ref_delay} {edge} {edge} {0.5 / F_REF - edge} {1 / F_REF})
-.ic v(vctrl)={VCTRL_PRESET} v({'vz' if behavioural else 'xpll.vz'})={VCTRL_PRESET}
+Vref ref_source 0 pulse(0 {{vdd}} {ref_delay} {edge} {edge} {0.5 * PERIOD - edge} {PERIOD})
+{start}
 .option method=trap
 .save {probes} {supply}
 .tran 1p {stop} 0 {BEHAVIOURAL_STEP if behavioural else MAX_STEP}
@@ -182,6 +294,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata lock.txt {probes} {supply}
+{'' if behavioural else 'wrnodev end.ic'}
 .endc
 .end
 """
@@ -189,21 +302,38 @@ wrdata lock.txt {probes} {supply}
 
 # MEASUREMENTS
 
+# Damping comes before the smaller steps, because a 2 ps step moves the ring's frequency by about
+# 0.1% against the 4 ps step, and a continued run must keep the frequency of the run it continues.
 FALLBACKS = (("gmin = 1e-10 S", ".option method=trap\n", ".option method=trap gmin=1e-10\n"),
+             ("trapezoidal damping xmu = 0.49", ".option method=trap\n", ".option method=trap xmu=0.49\n"),
              ("a 2 ps step", f" 0 {MAX_STEP}\n", " 0 2e-12\n"),
              ("a 1 ps step", f" 0 {MAX_STEP}\n", " 0 1e-12\n"))
 
 
 def simulate(deck, folder, name, data, stop):
     """Run a deck; where ngspice gives up on a time step, run it again with gmin raised from 1e-12
-    to 1e-10 S, then with a 2 ps and a 1 ps step. At ff and -40 C band runs stopped so at one time
-    point, each time naming the bias cell's EN inverter, and each ran clean with one of these."""
+    to 1e-10 S, then with slight trapezoidal damping, then with a 2 ps and a 1 ps step. Band and
+    lock runs stopped so at one time point at tt and ff, each time naming the bias cell's EN
+    inverter, and each ran clean with one of these."""
+    table, cpu, _ = simulate_from(deck, folder, name, data, stop)
+    return table, cpu
+
+
+def simulate_from(deck, folder, name, data, stop, first=0):
+    """simulate() from the attempt numbered first, which also returns the attempt that ran."""
     attempts = (("", None, None),) + FALLBACKS
-    for label, old, new in attempts:
-        if label:
+    failure = None
+    for number, (label, old, new) in enumerate(attempts):
+        if number < first or (old is not None and old not in deck):
+            continue
+        if number > first:
             print(f"# {name}: time step too small, run again with {label}", file=sys.stderr)
+        elif label:
+            print(f"# {name}: run with {label}, as the run it continues", file=sys.stderr)
         try:
-            return ngspice.run(deck if old is None else deck.replace(old, new), folder, name, data=data, stop=stop)
+            table, cpu = ngspice.run(deck if old is None else deck.replace(old, new), folder, name, data=data,
+                                     stop=stop)
+            return table, cpu, number
         except ngspice.SimulationError as error:
             if "timestep too small" not in str(error):
                 raise
@@ -240,22 +370,107 @@ def trim_for(gain):
     return max(1, min(31, round(LOOP_GAIN_TARGET / (ICP_STEP * R_NOMINAL * gain))))
 
 
-def analyse_lock(corner, table, behavioural):
+def lock_voltage(points, frequencies):
+    """Control voltage at which the band reaches the target, piecewise linear through its
+    measured points and extended beyond them."""
+    points = np.asarray(points, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if np.any(np.diff(frequencies) <= 0):
+        raise SystemExit("loop: the band's frequency does not rise with VCTRL")
+    place = int(np.clip(np.searchsorted(frequencies, F_TARGET) - 1, 0, points.size - 2))
+    slope = (frequencies[place + 1] - frequencies[place]) / (points[place + 1] - points[place])
+    return float(points[place] + (F_TARGET - frequencies[place]) / slope)
+
+
+def pump_current(corner, folder, trim, vctrl):
+    """UP and DN currents at the trim code, each with its switch held on (A, out of and into VCTRL)."""
+    currents = {}
+    cpu = 0.0
+    for switch in ("up", "dn"):
+        table, seconds = simulate(pump_deck(corner, trim, vctrl, switch), Path(folder) / "pump", f"icp_{switch}",
+                                  "pump.txt", 200e-12)
+        cpu += seconds
+        current = table["i(vhold)"]
+        if abs(current[-1] - current[0]) > 0.005 * abs(current[0]):
+            raise SystemExit(f"loop: the pump's {switch} current moved from {current[0]:.4g} to "
+                             f"{current[-1]:.4g} A after its operating point")
+        currents[switch] = current[0] if switch == "up" else -current[0]
+    if min(currents.values()) <= 0:
+        raise SystemExit(f"loop: pump currents {currents} are not both positive")
+    return currents["up"], currents["dn"], cpu
+
+
+def cycle_charge(corner, table):
+    """Phase error (FB - REF at the detector's inputs) and net charge into VCTRL over the
+    second comparison."""
+    time = table["time"]
+    level = corner["vdd"] / 2
+    ref = measure.edges_within(measure.crossings(time, table["v(refb)"], level), 4.5e-9, 8.5e-9)
+    fb = measure.edges_within(measure.crossings(time, table["v(fb)"], level), 4.5e-9, 8.5e-9)
+    if ref.size != 1 or fb.size != 1:
+        raise SystemExit(f"loop: {ref.size} REF and {fb.size} FB edges in the measured comparison")
+    mask = (time >= 4.5e-9) & (time <= 8.5e-9)
+    return float(fb[0] - ref[0]), float(np.trapezoid(table["i(vhold)"][mask], time[mask]))
+
+
+def static_offset(corner, folder, trim, vctrl):
+    """Phase error at which detector and pump put no net charge on VCTRL, from a few short runs
+    near zero error, with the detector gain between the points that bracket it."""
+    errors, charges = [], []
+    cpu = 0.0
+    for error in CHARGE_ERRORS:
+        name = f"charge_{error * 1e12:+.0f}ps"
+        table, seconds = simulate(charge_deck(corner, trim, vctrl, error), Path(folder) / "charge", name,
+                                  "charge.txt", 8.8e-9)
+        cpu += seconds
+        measured, charge = cycle_charge(corner, table)
+        errors.append(measured)
+        charges.append(charge)
+        print(f"# charge at {measured * 1e12:+.2f} ps of phase error: {charge * 1e15:+.3f} fC")
+    offset, gain = measure.static_offset(errors, charges)
+    return offset, gain, cpu
+
+
+def ldw_supply(ldw, supplies):
+    """The supply that LDW swings to, chosen as the one nearest its highest level, so that the
+    threshold follows the output stage whichever supply it runs from."""
+    top = float(np.max(ldw))
+    return min(supplies.items(), key=lambda item: abs(float(np.mean(item[1])) - top))
+
+
+def compared_offsets(corner, table, behavioural, enable_time):
+    """REF edges that the detector compares, and FB - REF at each."""
+    time = table["time"]
+    level = corner["vdd"] / 2
+    ref = measure.crossings(time, table["v(refb)" if behavioural else "v(xpll.refb)"], level)
+    fb = measure.crossings(time, table["v(fb)"], level)
+    ref = ref[ref > enable_time]
+    return ref, measure.phase_offsets(ref, fb)
+
+
+def analyse_lock(corner, table, behavioural, enable_time, static_offset_s):
     time = table["time"]
     vdd = corner["vdd"]
-    ref = measure.crossings(time, table["v(refb)" if behavioural else "v(xpll.refb)"], vdd / 2)
+    ref, offsets = compared_offsets(corner, table, behavioural, enable_time)
     fb = measure.crossings(time, table["v(fb)"], vdd / 2)
     out = measure.crossings(time, table["v(clkout)"], vdd / 2)
-    ldw_level = (vdd if behavioural else table["v(xpll.vdd_cp)"]) / 2
-    ldw_high = table["v(ldw)"] > ldw_level
-    samples = [bool(ldw_high[min(time.searchsorted(edge + 0.5 / F_REF), time.size - 1)]) for edge in ref]
-    status = measure.lock_status(ref, fb, out, samples, F_TARGET, cycles=LOCK_CYCLES)
+    supplies = {"VDD": np.full_like(time, vdd)}
+    if not behavioural:
+        supplies["VDD_CP"] = table["v(xpll.vdd_cp)"]
+    ldw_name, ldw_rail = ldw_supply(table["v(ldw)"], supplies)
+    ldw_high = table["v(ldw)"] > ldw_rail / 2
+    samples = [bool(ldw_high[min(time.searchsorted(edge + 0.5 * PERIOD), time.size - 1)]) for edge in ref]
+    status = measure.lock_status(ref, fb, out, samples, F_TARGET, static_offset_s, cycles=LOCK_CYCLES,
+                                 slope_limit=SLOPE_LIMIT, settle_limit=OFFSET_LIMIT)
+    status["ldw_supply"] = ldw_name
     window = ref[-(LOCK_CYCLES + 1):]
     in_window = measure.edges_within(out, window[0], window[-1])
     # Off lock the edges span no whole number of REF periods, so no spur is given.
     status["spur_dbc"] = measure.spur_dbc(in_window[:LOCK_CYCLES * RATIO], F_REF) if status["locked"] else None
-    settled = measure.first_settled_cycle(ref, fb, cycles=LOCK_CYCLES)
-    status["lock_time_ns"] = (ref[settled] * 1e9) if settled is not None else math.nan
+    start = measure.settled_from(offsets, static_offset_s, cycles=LOCK_CYCLES, slope_limit=SLOPE_LIMIT,
+                                 offset_limit=OFFSET_LIMIT)
+    status["lock_time_ns"] = (ref[start] - ref[0]) * 1e9 if start is not None else math.nan
+    status["ref"], status["offsets"] = ref, offsets
     if not behavioural:
         # VDD is an ideal DC source, so its voltage is the corner's
         supply = np.full_like(time, vdd)
@@ -270,27 +485,157 @@ def behavioural_corner(folder, f_centre, gain, res_scale=1.0):
             "dir": folder, "f_centre": f_centre, "gain": gain}
 
 
-def run_lock(corner, folder, name, band, trim, ref_delay, enable_time, stop, behavioural):
-    deck = lock_deck(corner, band, trim, ref_delay, enable_time, stop, behavioural=behavioural)
-    table, cpu = simulate(deck, folder, name, "lock.txt", stop)
-    return analyse_lock(corner, table, behavioural), cpu
+def joined(first, second, offset):
+    """Two tables of one run, the second continuing the first from time offset."""
+    later = second["time"] + offset > first["time"][-1]
+    return {name: np.concatenate([first[name], second[name][later] + (offset if name == "time" else 0)])
+            for name in first}
 
 
-def predicted_stop(folder, f_centre, gain, trim):
-    """Length of the transistor run: the behavioural loop fitted to the measured band, plus the
-    lock window and a margin, within 250 to 800 ns."""
-    corner = behavioural_corner(folder, f_centre, gain)
-    status, cpu = run_lock(corner, Path(folder) / "predict", "predict", 0, trim, 1 / F_REF - PHASE_ERROR,
-                           0.0, 800e-9, True)
-    settle = status["lock_time_ns"] * 1e-9
-    if math.isnan(settle):
-        return 800e-9, cpu
-    return min(800e-9, max(250e-9, 1.7 * settle + (LOCK_CYCLES + 2) / F_REF)), cpu
+def lock_stop(first_edge, cycles):
+    """A stop time a quarter period before a REF edge, where REF is low, so that a continued run
+    can start its reference source cleanly."""
+    return first_edge + (math.ceil(cycles) + 0.75) * PERIOD
+
+
+def first_stop(first_edge, cycles):
+    """End of the first lock run from the model's settling count (None when it never settles)."""
+    longest = math.floor((FIRST_STOP_LIMIT - first_edge) / PERIOD - 0.75)
+    return lock_stop(first_edge, longest if cycles is None else min(longest, 1.25 * cycles + 4))
+
+
+def extension(first_edge, stop):
+    """Length of the one continued run: half the first, at least two lock windows, whole periods,
+    and no further than STOP_LIMIT in all."""
+    run_cycles = (stop - first_edge) / PERIOD
+    more = min(STOP_LIMIT - stop, max(0.5 * run_cycles, 2 * LOCK_CYCLES) * PERIOD)
+    return math.floor(more / PERIOD + 1e-9) * PERIOD
+
+
+# MODEL
+
+def model_trajectory(bands, icp, trim, corner, band, static_offset_s, first_error, cycles):
+    """FB - REF at each REF edge from the cycle-step model, started as the transistor loop is:
+    VCTRL and VZ at the preset, the ring at the band's frequency there, and the same first error."""
+    icp_per_trim = [icp * code / trim for code in range(32)]
+    loop_filter = model.Filter(model.R_FILTER * corner["res_scale"], model.C1_FILTER * corner["cap_scale"],
+                               model.C2_FILTER * corner["cap_scale"])
+    # The model's static offset is the charge at zero error over Icp, so its loop settles at
+    # minus that offset.
+    cycle_model = model.CycleModel(bands, icp_per_trim, loop_filter, n=RATIO, band=band, trim=trim,
+                                   vctrl=VCTRL_PRESET, vz=VCTRL_PRESET, static_offset_s=-static_offset_s,
+                                   f_ref=F_REF)
+    cycle_model.pfd_en = True
+    cycle_model.place_fb_edge(first_error)
+    return np.array([cycle_model.step().phase_error_s for _ in range(cycles)])
+
+
+def model_bands(band, points, frequencies):
+    table = np.full((32, len(points)), np.nan)
+    table[band] = frequencies
+    return model.Bands(np.asarray(points, dtype=float), table)
+
+
+def predicted_cycles(trajectory, static_offset_s):
+    """Cycles from the first compared edge until the model's trajectory has settled and held one
+    lock window, or None."""
+    start = measure.settled_from(trajectory, static_offset_s, cycles=LOCK_CYCLES, slope_limit=SLOPE_LIMIT,
+                                 offset_limit=OFFSET_LIMIT)
+    return None if start is None else start + LOCK_CYCLES
+
+
+def write_trajectory(path, ref, transistor, predicted):
+    with open(path, "w") as handle:
+        handle.write("cycle time_ns transistor_ps model_ps\n")
+        for cycle, (time, first, second) in enumerate(zip(ref, transistor, predicted)):
+            handle.write(f"{cycle} {time * 1e9:.4f} {first * 1e12:.4f} {second * 1e12:.4f}\n")
+
+
+# RUN
+
+def prepare_transistor(corner, folder):
+    """Band, gain, trim, pump current, static offset and the divider's phase, each from its own
+    short run at this corner."""
+    log = []
+    band, found = search_band(corner, folder, log)
+    frequencies = [frequency_at(corner, folder, band, vctrl, log) if vctrl != VCTRL_PRESET else found[band]
+                   for vctrl in GAIN_POINTS]
+    gain = (frequencies[2] - frequencies[0]) / 0.20 / frequencies[1]
+    trim = trim_for(gain)
+    cpu = sum(entry[3] for entry in log)
+    for entry in log:
+        print(f"# band {entry[0]} at {entry[1]:.2f} V: {entry[2] / 1e9:.4f} GHz ({entry[3]:.0f} s)")
+    vctrl = lock_voltage(GAIN_POINTS, frequencies)
+    print(f"# VCTRL for {F_TARGET / 1e9:.1f} GHz in band {band}: {vctrl:.4f} V")
+
+    up, down, seconds = pump_current(corner, folder, trim, vctrl)
+    cpu += seconds
+    offset, detector_gain, seconds = static_offset(corner, folder, trim, vctrl)
+    cpu += seconds
+
+    ref_delay, enable_time, first_edge, seconds = place_reference(corner, folder, band, trim, False)
+    cpu += seconds
+    return {"band": band, "frequencies": frequencies, "gain": gain, "trim": trim, "vctrl": vctrl,
+            "icp_up": up, "icp_dn": down, "icp": (up + down) / 2, "static_offset": offset,
+            "detector_gain": detector_gain, "ref_delay": ref_delay, "enable_time": enable_time,
+            "first_edge": first_edge, "cpu": cpu}
+
+
+def place_reference(corner, folder, band, trim, behavioural):
+    """A free run finds the divider's phase, so that the first compared REF edge can be placed
+    100 ps ahead of an FB edge. On transistors the detector stays off in the free run and REF
+    runs, which gives the reference buffer's delay, and the lock run enables the detector 2 ns
+    before that edge. The behavioural detector has no enable, so REF must come before the
+    divider's first FB edge there, and its REF input is the source itself."""
+    edge = corner["ref_edge_s"] / 0.8
+    if behavioural:
+        stop = 6e-9
+        table, cpu = simulate(lock_deck(corner, band, trim, 1.0, 0.0, stop, behavioural=True), folder, "phase",
+                              "lock.txt", stop)
+        fb = measure.crossings(table["time"], table["v(fb)"], corner["vdd"] / 2)
+        latency = edge / 2
+        enable_time = 0.0
+    else:
+        stop = 14e-9
+        source_delay = 1e-9
+        table, cpu = simulate(lock_deck(corner, band, trim, source_delay, stop + 1e-9, stop), folder, "phase",
+                              "lock.txt", stop)
+        fb = measure.edges_within(measure.crossings(table["time"], table["v(fb)"], corner["vdd"] / 2), 10e-9, stop)
+        ref = measure.crossings(table["time"], table["v(xpll.refb)"], corner["vdd"] / 2)
+        if ref.size == 0:
+            raise SystemExit("loop: no REF edge at the detector in the free run")
+        latency = float(np.median((ref - source_delay) % PERIOD))
+        enable_time = None
+    if fb.size == 0:
+        raise SystemExit("loop: no FB edge in the free run; the ring or divider did not start")
+    compared = fb[0]
+    if behavioural:
+        ref_delay = compared - PHASE_ERROR - latency
+        if ref_delay <= 0:
+            raise SystemExit(f"loop: the first FB edge at {compared * 1e12:.0f} ps leaves no room for REF before it")
+    else:
+        ref_delay = (compared - PHASE_ERROR - latency) % PERIOD
+        enable_time = compared - 2e-9
+    print(f"# REF reaches the detector {latency * 1e12:.1f} ps after its source; first compared FB edge at "
+          f"{compared * 1e9:.4f} ns")
+    return ref_delay, enable_time, compared - PHASE_ERROR, cpu
+
+
+def prepare_behavioural(corner, folder, args):
+    """The behavioural oscillator is linear and its pump ideal, so its band, pump current and
+    static offset (zero) are known without a run."""
+    trim = trim_for(args.gain)
+    frequencies = [args.f_centre * (1 + args.gain * (vctrl - VCTRL_PRESET)) for vctrl in GAIN_POINTS]
+    ref_delay, enable_time, first_edge, cpu = place_reference(corner, folder, 0, trim, True)
+    return {"band": 0, "frequencies": frequencies, "gain": args.gain, "trim": trim,
+            "vctrl": lock_voltage(GAIN_POINTS, frequencies), "icp_up": trim * ICP_STEP, "icp_dn": trim * ICP_STEP,
+            "icp": trim * ICP_STEP, "static_offset": 0.0, "detector_gain": trim * ICP_STEP,
+            "ref_delay": ref_delay, "enable_time": enable_time, "first_edge": first_edge, "cpu": cpu}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stop", type=float, help="length of the lock run (s); default: predicted")
+    parser.add_argument("--stop", type=float, help="length of the first lock run (s); default: predicted")
     parser.add_argument("--behavioural", action="store_true",
                         help="close the loop on the behavioural blocks of bench/behavioural")
     parser.add_argument("--f-centre", type=float, default=3.05e9, help="behavioural oscillator at 0.30 V")
@@ -304,56 +649,88 @@ def main():
         corner = corner_from_environment()
     folder = Path(args.folder or corner["dir"])
     ngspice.write_spiceinit(folder)
-    ngspice.write_spiceinit(folder / "predict")
+    for part in ("pump", "charge", "extension"):
+        ngspice.write_spiceinit(folder / part)
 
-    cpu = 0.0
-    if args.behavioural:
-        band, gain = 0, args.gain
-        trim = trim_for(gain)
-        ref_delay = 1 / F_REF - PHASE_ERROR
-        enable_time = 0.0
-        stop = args.stop or 400e-9
+    setup = prepare_behavioural(corner, folder, args) if args.behavioural else prepare_transistor(corner, folder)
+    cpu = setup["cpu"]
+    band, trim, offset = setup["band"], setup["trim"], setup["static_offset"]
+    bands = model_bands(band, GAIN_POINTS, setup["frequencies"])
+
+    # RUN LENGTH FROM THE MODEL
+    prediction = model_trajectory(bands, setup["icp"], trim, corner, band, offset, PHASE_ERROR, MODEL_CYCLES)
+    cycles = predicted_cycles(prediction, offset)
+    if args.stop:
+        stop = lock_stop(setup["first_edge"], (args.stop - setup["first_edge"]) / PERIOD - 0.75)
     else:
-        log = []
-        band, found = search_band(corner, folder, log)
-        low = frequency_at(corner, folder, band, 0.20, log)
-        high = frequency_at(corner, folder, band, 0.40, log)
-        gain = (high - low) / 0.20 / found[band]
-        trim = trim_for(gain)
-        cpu += sum(entry[3] for entry in log)
-        for entry in log:
-            print(f"# band {entry[0]} at {entry[1]:.2f} V: {entry[2] / 1e9:.4f} GHz ({entry[3]:.0f} s)")
-        stop, seconds = predicted_stop(folder, found[band], gain, trim)
-        stop = args.stop or stop
-        cpu += seconds
+        stop = first_stop(setup["first_edge"], cycles)
+    if cycles is None:
+        print(f"# the model does not settle within {MODEL_CYCLES} cycles", file=sys.stderr)
+    if cycles is not None:
+        print(f"# the model settles {cycles} cycles after the first compared edge")
+    print(f"# first lock run to {stop * 1e9:.0f} ns")
 
-        # A free run with the PFD off finds the divider's phase, so the first compared REF edge
-        # can be placed 100 ps ahead of an FB edge.
-        first_stop = 14e-9
-        table, seconds = simulate(lock_deck(corner, band, trim, 1.0, first_stop + 1e-9, first_stop),
-                                  folder, "phase", "lock.txt", first_stop)
-        cpu += seconds
-        fb = measure.edges_within(measure.crossings(table["time"], table["v(fb)"], corner["vdd"] / 2),
-                                  10e-9, first_stop)
-        if fb.size == 0:
-            raise SystemExit("loop: no FB edge in the free run; the ring or divider did not start")
-        compared = fb[0]
-        ref_delay = (compared - PHASE_ERROR) % (1 / F_REF)
-        enable_time = compared - 2e-9
+    def lock_run(name, run_folder, ref_delay, enable_time, run_stop, resume=None, first=0):
+        deck = lock_deck(corner, band, trim, ref_delay, enable_time, run_stop, behavioural=args.behavioural,
+                         resume=resume)
+        return simulate_from(deck, run_folder, name, "lock.txt", run_stop, first)
 
-    status, seconds = run_lock(corner, folder, "lock", band, trim, ref_delay, enable_time, stop,
-                               args.behavioural)
+    table, seconds, attempt = lock_run("lock", folder, setup["ref_delay"], setup["enable_time"], stop)
     cpu += seconds
 
+    # ONE EXTENSION
+    extended = False
+    _, offsets = compared_offsets(corner, table, args.behavioural, setup["enable_time"])
+    end = offsets[-(LOCK_CYCLES + 1):]
+    if offsets.size > LOCK_CYCLES:
+        trend = measure.settled(end, offset, slope_limit=SLOPE_LIMIT, offset_limit=OFFSET_LIMIT)
+    else:
+        trend = {"settled": False, "slope": math.nan, "mean": math.nan}
+    more = extension(setup["first_edge"], stop)
+    if not trend["settled"] and not args.behavioural and more > LOCK_CYCLES * PERIOD:
+        print(f"# not settled at {stop * 1e9:.0f} ns (trend {trend['slope'] * 1e12:+.3f} ps a cycle, "
+              f"mean {trend['mean'] * 1e12:+.2f} ps); continued for {more * 1e9:.0f} ns")
+        next_edge = setup["ref_delay"] + math.ceil((stop - setup["ref_delay"]) / PERIOD) * PERIOD
+        # The ring's frequency moves by about 0.1% between a 4 ps and a 2 ps step, so the continued
+        # run starts with the options of the run it continues.
+        rest, seconds, later = lock_run("lock", folder / "extension", next_edge - stop, 0.0, more,
+                                        resume=(folder / "end.ic").resolve(), first=attempt)
+        cpu += seconds
+        if later != attempt:
+            print("# the continued run needed other options than the first, so its ring frequency "
+                  "may step at the join", file=sys.stderr)
+        table = joined(table, rest, stop)
+        stop += more
+        extended = True
+    status = analyse_lock(corner, table, args.behavioural, setup["enable_time"], offset)
+
+    # MODEL AGAINST SCHEMATIC
+    transistor = status["offsets"]
+    predicted = model_trajectory(bands, setup["icp"], trim, corner, band, offset, transistor[0], transistor.size)
+    step_error = measure.step_error_pct(transistor, predicted, PHASE_ERROR)
+    write_trajectory(folder / "trajectory.txt", status["ref"], transistor, predicted)
+
     print(f"band = {band}")
-    print(f"gain_per_v = {gain:.4f}")
+    print(f"gain_per_v = {setup['gain']:.4f}")
     print(f"trim = {trim}")
+    print(f"icp_ua = {setup['icp'] * 1e6:.3f}")
+    print(f"icp_up_ua = {setup['icp_up'] * 1e6:.3f}")
+    print(f"icp_dn_ua = {setup['icp_dn'] * 1e6:.3f}")
+    print(f"detector_gain_fc_per_ps = {setup['detector_gain'] * 1e3:.4f}")
+    print(f"static_offset_predicted_ps = {offset * 1e12:.3f}")
+    print(f"static_offset_measured_ps = {status['offset_mean_ps']:.3f}")
+    if cycles is not None:
+        print(f"model_settle_cycles = {cycles}")
     print(f"stop_ns = {stop * 1e9:.0f}")
+    print(f"extended = {1 if extended else 0}")
     print(f"locked = {1 if status['locked'] else 0}")
+    print(f"settled = {1 if status['settled'] else 0}")
+    print(f"trend_ps_per_cycle = {status['trend_ps_per_cycle']:.4f}")
     print(f"offset_spread_ps = {status['offset_spread_ps']:.3f}")
     print(f"offset_mean_ps = {status['offset_mean_ps']:.3f}")
     print(f"frequency_error_ppm = {status['frequency_error_ppm']:.1f}")
     print(f"ldw_high = {1 if status['ldw_high'] else 0}")
+    print(f"# LDW swings to {status['ldw_supply']}; its threshold is half that supply")
     print(f"lock_time_ns = {status['lock_time_ns']:.1f}")
     if status["spur_dbc"] is not None:
         print(f"spur_dbc = {status['spur_dbc']:.2f}")
@@ -361,6 +738,9 @@ def main():
         print("loop: no spur figure, because the loop is not locked", file=sys.stderr)
     if "power_mw" in status:
         print(f"power_mw = {status['power_mw']:.4f}")
+    print(f"# model against schematic, FB - REF over {transistor.size} cycles: "
+          f"largest difference {step_error:.2f}% of the {PHASE_ERROR * 1e12:.0f} ps step")
+    print(f"step_error_pct = {step_error:.2f}")
     print(f"cpu_s = {cpu:.0f}")
 
 

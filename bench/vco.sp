@@ -1,6 +1,6 @@
-vco bench: bias, REG2 and ring over every band, supply step and REG2 supply path
+vco bench: bias, REG2 and ring over every band, with the supply step and REG2 supply path at the slow corner
 
-.param step=0 sense=0 iring=2m main_off=0
+.param step=0 sense=0 iring=2m main_off=0 path=0
 .param vsup={vdd*(1+0.01*step)}
 .options method=trap
 
@@ -69,9 +69,19 @@ Cw_vreg vreg 0 {cwire*cap_scale}
 Cw_ring ring_out 0 {cwire*cap_scale}
 Cw_ckdiv ckdiv 0 {cwire*cap_scale}
 
+* START STATE
+* The ring starts from two of its stage nodes. At its balanced DC point the ring draws several
+* milliamperes of crowbar current and the operating point does not converge.
+.ic v(xring.r1)=0 v(xring.r2)=0.5
+.nodeset v(vref)=0.4 v(vreg)=0.55 v(vdd_vco)=0.55
+.nodeset v(xout.master)=0 v(xout.master_n)=0.7 v(xout.en_ret)=0 v(xout.slave_n)=0.7
+
 * REG2 SUPPLY PATH
 * A second bias and REG2 carry the ring's mean current for the AC run. The sink is a mirror from
-* a bench current, since an ideal current source on VOUT upsets the operating point.
+* a bench current, since an ideal current source on VOUT upsets the operating point. They are
+* read in for that run alone (path = 1), because carried through the transients they cost a
+* third of every time step.
+.if (path == 1)
 Vdda vdda 0 dc {vdd} ac 1
 Vena ena_src 0 0
 Nena_p ena ena_src vdda vdda pmos_lvt l=20n nfin=2 ; controller output stage
@@ -88,13 +98,11 @@ Nla_reg1 ir1a ir1a vdda vdda pmos_lvt l=40n nfin=4 ; REG1 reference diode
 Nla_cp icpa icpa vdda vdda pmos_lvt l=40n nfin=8 ; pump reference diode
 Nla_pre iprea iprea vdda vdda pmos_lvt l=40n nfin=4 ; preset reference diode
 Nla_vco ivcoa ivcoa vcoa vcoa pmos_lvt l=40n nfin=6 ; ring reference diode
+.nodeset v(vrefa)=0.4 v(vcoa)=0.55
+.save v(vcoa)
+.endif
 
-* START STATE
-* The ring starts from two of its stage nodes. At its balanced DC point the ring draws several
-* milliamperes of crowbar current and the operating point does not converge.
-.ic v(xring.r1)=0 v(xring.r2)=0.5
-.nodeset v(vref)=0.4 v(vrefa)=0.4 v(vreg)=0.55 v(vdd_vco)=0.55 v(vcoa)=0.55
-.nodeset v(xout.master)=0 v(xout.master_n)=0.7 v(xout.en_ret)=0 v(xout.slave_n)=0.7
+.save v(ring_out) v(vdd_vco) i(vsense)
 
 .control
 set num_threads=1
@@ -103,11 +111,27 @@ set num_threads=1
 setplot const
 let fail = 0
 let vh = @vdd[dc]
+let spread = @rctl[resistance]/1e3
+let tau = @rctl[resistance]*@cctl[capacitance]
 let edge = 50e-12
 let settle = 0.6e-9
+let hold = 2.3
+let ceiling = 1e-12
+if spread > 1.1
+  let ceiling = 1.5e-12
+end
 let half = 0
 let t_end = 0
+let t_stop = 0
 let t_from = 0
+let t_next = 0
+let t_switch = 0
+let f_zero = 0
+let f_est = 0
+let code = 0
+let level = 0
+let seg_start = vector(64)
+let seg_code = vector(64)
 let f_seg = vector(64)
 let flo = vector(32)
 let fhi = vector(32)
@@ -129,11 +153,46 @@ let sh100 = 0
 let fl = 0
 let fh = 0
 
+* BAND 0 ALONE
+* Band 0 at 0.15 V differs by a third between corners, so a short run of it sets the frequency
+* estimate from which the sweep's segments are sized.
+* The step ceiling is 1 ps, and 1.5 ps at ss, whose edges are the slowest. Above that a run can
+* stop with a step too small, as at 1.5 ps in band 0 at tt -40 C and ff -40 C, and a retry at a
+* smaller step cannot help, because signoff voids a run in which any analysis stopped.
+let wc = vector(4)
+let wc[0] = 0
+let wc[1] = 0.15
+let wc[2] = 1
+let wc[3] = 0.15
+alter @vctl[pwl] = wc
+let t_stop = 0.3e-9 + settle + hold/0.95e9
+tran 1p $&t_stop 0 $&ceiling
+let t_end = time[length(time) - 1]
+let half = v(vdd_vco)[0]/2
+let t_from = 0.3e-9 + settle
+let t1 = -1
+let t2 = -1
+meas tran t1 when v(ring_out)=$&half rise=1 from=$&t_from
+meas tran t2 when v(ring_out)=$&half rise=2 from=$&t_from
+if t1 > t_from and t2 > t1 and t2 < t_end
+  let f_zero = 1/(t2 - t1)
+else
+  let f_zero = 0.95e9
+  let fail = fail + 1
+  echo band 0 run did not give one period
+end
+destroy all
+
 * SWEEP SCHEDULE
-* Bands 0 to 31 at 0.15 V, then 31 down to 0 at 0.45 V, one segment each. A segment settles for
-* 0.6 ns and then holds about four periods at the slowest corner, of which three are measured.
-let seg_start = vector(64)
-let seg_code = vector(64)
+* Bands 0 to 31 at 0.15 V, then 31 down to 0 at 0.45 V, one segment each, in one run from the
+* operating point of band 0. A segment settles for 0.6 ns and holds 2.3 periods of the estimate,
+* so that an estimate up to 15% high still leaves one whole period to measure. The estimate at
+* 0.15 V has been up to 5% high (ss -40 C), and at 0.45 V it is 1.1 times that at 0.15 V, where
+* every band has run at least 1.13 times faster.
+* VCTRL sits behind an RC of 1 ns at tt and 1.44 ns at ss, which a plain step would need seven RC
+* to follow within 0.1%. Its source is therefore driven to 0.75 V for ln 2 of the RC, which brings
+* VCTRL to 0.45 V, and then held at 0.45 V. Two more RC let the gate load of the transconductor
+* settle before band 31 is measured.
 let t = 0.3e-9
 let n = 0
 while n < 64
@@ -142,11 +201,16 @@ while n < 64
     let code = 63 - n
   end
   if n = 32
-    let t = t + 1.5e-9
+    let t_switch = t
+    let t = t + edge + (0.6931 + 2)*tau
   end
   let seg_start[n] = t
   let seg_code[n] = code
-  let t = t + settle + 4.0/(0.95e9*((10 + code)/10)^0.85)
+  let f_est = f_zero*((10 + code)/10)^0.85
+  if n > 31
+    let f_est = 1.1*f_est
+  end
+  let t = t + settle + hold/f_est
   let n = n + 1
 end
 let t_stop = t
@@ -192,15 +256,17 @@ while n < 64
   let w4[4*n+3] = level
   let n = n + 1
 end
-let wc = vector(8)
+let wc = vector(10)
 let wc[0] = 0
 let wc[1] = 0.15
-let wc[2] = seg_start[32] - 1.5e-9
+let wc[2] = t_switch
 let wc[3] = 0.15
-let wc[4] = seg_start[32] - 1.3e-9
-let wc[5] = 0.45
-let wc[6] = t_stop
-let wc[7] = 0.45
+let wc[4] = t_switch + edge
+let wc[5] = 0.75
+let wc[6] = t_switch + 0.6931*tau
+let wc[7] = 0.75
+let wc[8] = t_switch + 0.6931*tau + edge
+let wc[9] = 0.45
 alter @vb0[pwl] = w0
 alter @vb1[pwl] = w1
 alter @vb2[pwl] = w2
@@ -209,9 +275,7 @@ alter @vb4[pwl] = w4
 alter @vctl[pwl] = wc
 
 * BAND SWEEP
-* The step is held to 1 ps. At 1.5 ps and above the run can stop with a step too small
-* (seen at ff and -40 C at 1.5 ps, and at tt at 2 ps).
-tran 1p $&t_stop 0 1p
+tran 1p $&t_stop 0 $&ceiling
 let t_end = time[length(time) - 1]
 if t_end < t_stop*0.999
   let fail = fail + 1
@@ -221,15 +285,19 @@ let half = v(vdd_vco)[0]/2
 let n = 0
 while n < 64
   let t_from = seg_start[n] + settle
+  let t_next = t_stop
+  if n < 63
+    let t_next = seg_start[n+1]
+  end
   let t1 = -1
-  let t4 = -1
+  let t2 = -1
   meas tran t1 when v(ring_out)=$&half rise=1 from=$&t_from
-  meas tran t4 when v(ring_out)=$&half rise=4 from=$&t_from
-  if t1 > t_from and t4 > t1
-    let f_seg[n] = 3/(t4 - t1)
+  meas tran t2 when v(ring_out)=$&half rise=2 from=$&t_from
+  if t1 > t_from and t2 > t1 and t2 < t_next
+    let f_seg[n] = 1/(t2 - t1)
   else
     let fail = fail + 1
-    echo segment $&n did not oscillate
+    echo segment $&n did not give one whole period
   end
   let n = n + 1
 end
@@ -262,126 +330,133 @@ while k < 32
   end
   let k = k + 1
 end
-
-* SUPPLY STEP AND RING SENSITIVITY
-* Three runs at that band with VCTRL held at 0.30 V: as is, VDD up 1%, VDD_VCO alone up 5.5 mV.
-* Fifteen periods are measured after 3.5 ns.
-* Each starts from its own settled operating point, so VREF and the filters have settled too.
-let r = 0
-while r < 3
-  if r = 0
-    alterparam step = 0
-    alterparam sense = 0
-  end
-  if r = 1
-    alterparam step = 1
-    alterparam sense = 0
-  end
-  if r = 2
-    alterparam step = 0
-    alterparam sense = 5.5e-3
-  end
-  reset
-  let vh = @vdd[dc]
-  let wb = vector(4)
-  let wb[2] = 1
-  let wb[1] = vh*(1 - (band - 2*floor(band/2)))
-  let wb[3] = wb[1]
-  alter @vb0[pwl] = wb
-  let wb[1] = vh*(1 - (floor(band/2) - 2*floor(band/4)))
-  let wb[3] = wb[1]
-  alter @vb1[pwl] = wb
-  let wb[1] = vh*(1 - (floor(band/4) - 2*floor(band/8)))
-  let wb[3] = wb[1]
-  alter @vb2[pwl] = wb
-  let wb[1] = vh*(1 - (floor(band/8) - 2*floor(band/16)))
-  let wb[3] = wb[1]
-  alter @vb3[pwl] = wb
-  let wb[1] = vh*(1 - (floor(band/16) - 2*floor(band/32)))
-  let wb[3] = wb[1]
-  alter @vb4[pwl] = wb
-  let wb[1] = 0.3
-  let wb[3] = 0.3
-  alter @vctl[pwl] = wb
-  tran 1p 10n 0 1p
-  let t_end = time[length(time) - 1]
-  if t_end < 9.99e-9
-    let fail = fail + 1
-    echo supply run $&r stopped early at $&t_end
-  end
-  let half = v(vdd_vco)[0]/2
-  let t1 = -1
-  let t2 = -1
-  meas tran t1 when v(ring_out)=$&half rise=1 from=3.5n
-  meas tran t2 when v(ring_out)=$&half rise=16 from=3.5n
-  meas tran i_mean avg i(vsense) from=$&t1 to=$&t2
-  meas tran v_mean avg v(vdd_vco) from=$&t1 to=$&t2
-  if t1 > 3.5e-9 and t2 > t1
-    let f_run[r] = 15/(t2 - t1)
-    let i_run[r] = i_mean
-    let v_run[r] = v_mean
-  else
-    let fail = fail + 1
-    echo supply run $&r did not oscillate
-  end
-  destroy all
-  let r = r + 1
-end
-let s_ring = (f_run[2] - f_run[0])/f_run[0]/(5.5e-3/v_run[0])
-let step_pct = 100*abs(f_run[1] - f_run[0])/f_run[0]
-let g_band = (fhi[band] - flo[band])/0.3/f_run[0]
-
-* FIGURES
 if fail = 0
   let f_low = flo[0]/1e9
   let f_high = fhi[31]/1e9
   let reserve_low = 100*(1.5 - f_low)/1.5
   let reserve_high = 100*(f_high - 3.0)/3.0
-  let f_band = f_run[0]/1e9
-  let i_band = i_run[0]*1e3
   echo f_low_ghz = $&f_low
   echo f_high_ghz = $&f_high
   echo overlap_min_pct = $&overlap
   echo reserve_low_pct = $&reserve_low
   echo reserve_high_pct = $&reserve_high
-  echo supply_step_pct = $&step_pct
   echo band_3ghz = $&band
-  echo f_band_3ghz_ghz = $&f_band
-  echo ring_ma_3ghz = $&i_band
-  echo s_ring = $&s_ring
-  echo g_3ghz_per_v = $&g_band
 else
   echo vco bench: $&fail measurements failed, no figures
 end
 
-* REG2 SUPPLY PATH
-* The main bias and REG2 are disabled for this run. The ring then draws nothing and the operating
-* point needs no start state. Below 0 C the AC operating point of the second bias and REG2 does not
-* converge in ngspice, so the path is taken at 25 and 125 C only and said so.
-let temperature = @rctl[temp]
-if temperature lt 0
-  echo vco bench: REG2 supply path not run at $&temperature C, its AC operating point does not converge
-else
-  alterparam step = 0
-  alterparam sense = 0
-  alterparam main_off = 1
-  let i_set = i_run[0]
-  alterparam iring = $&i_set
-  reset
-  ac lin 100 1e6 100e6
-  let h = mag(v(vcoa))
-  let sh = 20*log10(abs(s_ring)*h)
-  let sh1 = sh[0]
-  let sh3 = sh[2]
-  let sh10 = sh[9]
-  let sh30 = sh[29]
-  let sh100 = sh[99]
+* SUPPLY STEP AND RING SENSITIVITY
+* The supply step is a row of the slow corner alone, and the REG2 supply path is budgeted there,
+* so these runs are made only at that corner. The deck knows it by its resistor spread of 1.2.
+* Three runs at the band nearest 3 GHz with VCTRL held at 0.30 V: as is, VDD up 1%, VDD_VCO alone
+* up 5.5 mV. Fifteen periods are measured after 3.5 ns. Each starts from its own settled operating
+* point, so VREF and the filters have settled too.
+if spread > 1.1
+  let r = 0
+  while r < 3
+    if r = 0
+      alterparam step = 0
+      alterparam sense = 0
+    end
+    if r = 1
+      alterparam step = 1
+      alterparam sense = 0
+    end
+    if r = 2
+      alterparam step = 0
+      alterparam sense = 5.5e-3
+    end
+    reset
+    let vh = @vdd[dc]
+    let wb = vector(4)
+    let wb[0] = 0
+    let wb[2] = 1
+    let wb[1] = vh*(1 - (band - 2*floor(band/2)))
+    let wb[3] = wb[1]
+    alter @vb0[pwl] = wb
+    let wb[1] = vh*(1 - (floor(band/2) - 2*floor(band/4)))
+    let wb[3] = wb[1]
+    alter @vb1[pwl] = wb
+    let wb[1] = vh*(1 - (floor(band/4) - 2*floor(band/8)))
+    let wb[3] = wb[1]
+    alter @vb2[pwl] = wb
+    let wb[1] = vh*(1 - (floor(band/8) - 2*floor(band/16)))
+    let wb[3] = wb[1]
+    alter @vb3[pwl] = wb
+    let wb[1] = vh*(1 - (floor(band/16) - 2*floor(band/32)))
+    let wb[3] = wb[1]
+    alter @vb4[pwl] = wb
+    let wb[1] = 0.3
+    let wb[3] = 0.3
+    alter @vctl[pwl] = wb
+    tran 1p 10n 0 $&ceiling
+    let t_end = time[length(time) - 1]
+    if t_end < 9.99e-9
+      let fail = fail + 1
+      echo supply run $&r stopped early at $&t_end
+    end
+    let half = v(vdd_vco)[0]/2
+    let t1 = -1
+    let t2 = -1
+    meas tran t1 when v(ring_out)=$&half rise=1 from=3.5n
+    meas tran t2 when v(ring_out)=$&half rise=16 from=3.5n
+    meas tran i_mean avg i(vsense) from=$&t1 to=$&t2
+    meas tran v_mean avg v(vdd_vco) from=$&t1 to=$&t2
+    if t1 > 3.5e-9 and t2 > t1
+      let f_run[r] = 15/(t2 - t1)
+      let i_run[r] = i_mean
+      let v_run[r] = v_mean
+    else
+      let fail = fail + 1
+      echo supply run $&r did not oscillate
+    end
+    destroy all
+    let r = r + 1
+  end
+  let s_ring = (f_run[2] - f_run[0])/f_run[0]/(5.5e-3/v_run[0])
+  let step_pct = 100*abs(f_run[1] - f_run[0])/f_run[0]
+  let g_band = (fhi[band] - flo[band])/0.3/f_run[0]
   if fail = 0
-    echo sh_reg2_db_1mhz = $&sh1
-    echo sh_reg2_db_3mhz = $&sh3
-    echo sh_reg2_db_10mhz = $&sh10
-    echo sh_reg2_db_30mhz = $&sh30
-    echo sh_reg2_db_100mhz = $&sh100
+    let f_band = f_run[0]/1e9
+    let i_band = i_run[0]*1e3
+    echo supply_step_pct = $&step_pct
+    echo f_band_3ghz_ghz = $&f_band
+    echo ring_ma_3ghz = $&i_band
+    echo s_ring = $&s_ring
+    echo g_3ghz_per_v = $&g_band
+  end
+
+  * REG2 SUPPLY PATH
+  * The main bias and REG2 are disabled for this run and the second pair is read in. The ring then
+  * draws nothing and the operating point needs no start state. Below 0 C the AC operating point
+  * of the second bias and REG2 does not converge in ngspice, so the path is taken at 25 and
+  * 125 C only and said so.
+  let temperature = @rctl[temp]
+  if temperature lt 0
+    echo vco bench: REG2 supply path not run at $&temperature C, its AC operating point does not converge
+  else
+    alterparam step = 0
+    alterparam sense = 0
+    alterparam main_off = 1
+    alterparam path = 1
+    let i_set = i_run[0]
+    alterparam iring = $&i_set
+    reset
+    ac lin 100 1e6 100e6
+    let h = mag(v(vcoa))
+    let sh = 20*log10(abs(s_ring)*h)
+    let sh1 = sh[0]
+    let sh3 = sh[2]
+    let sh10 = sh[9]
+    let sh30 = sh[29]
+    let sh100 = sh[99]
+    if fail = 0
+      echo sh_reg2_db_1mhz = $&sh1
+      echo sh_reg2_db_3mhz = $&sh3
+      echo sh_reg2_db_10mhz = $&sh10
+      echo sh_reg2_db_30mhz = $&sh30
+      echo sh_reg2_db_100mhz = $&sh100
+    end
   end
 end
 

@@ -89,16 +89,18 @@ def phase_offsets(ref_edges, fb_edges):
     return np.array(offsets)
 
 
-def lock_status(ref_edges, fb_edges, out_edges, ldw_samples, f_target, cycles=16,
-                offset_limit=15e-12, ppm_limit=500.0):
-    """Lock over the last cycles REF periods: REF to FB offset steady, mean output frequency on
-    target, and LDW high at every sample taken in that window."""
+def lock_status(ref_edges, fb_edges, out_edges, ldw_samples, f_target, static_offset, cycles=16,
+                offset_limit=15e-12, ppm_limit=500.0, slope_limit=0.1e-12, settle_limit=5e-12):
+    """Lock over the last cycles REF periods: REF to FB offset settled (flat, within its spread
+    limit, and near the static offset), mean output frequency on target, and LDW high at every
+    sample taken in that window."""
     ref_edges = np.asarray(ref_edges, dtype=float)
     if ref_edges.size < cycles + 1:
         raise MeasurementError(f"{ref_edges.size} REF edges, need {cycles + 1}")
     window = ref_edges[-(cycles + 1):]
     offsets = phase_offsets(window, fb_edges)
     spread = float(offsets.max() - offsets.min())
+    trend = settled(offsets, static_offset, slope_limit=slope_limit, offset_limit=settle_limit)
     out = edges_within(out_edges, window[0], window[-1])
     frequency = mean_frequency(out)
     error_ppm = (frequency / f_target - 1.0) * 1e6
@@ -106,24 +108,93 @@ def lock_status(ref_edges, fb_edges, out_edges, ldw_samples, f_target, cycles=16
     if ldw_samples.size < cycles:
         raise MeasurementError(f"{ldw_samples.size} LDW samples, need {cycles}")
     ldw_high = bool(np.all(ldw_samples[-cycles:]))
-    locked = spread <= offset_limit and abs(error_ppm) <= ppm_limit and ldw_high
+    locked = trend["settled"] and spread <= offset_limit and abs(error_ppm) <= ppm_limit and ldw_high
     return {
         "locked": locked,
+        "settled": trend["settled"],
+        "trend_ps_per_cycle": trend["slope"] * 1e12,
         "offset_spread_ps": spread * 1e12,
-        "offset_mean_ps": float(offsets.mean()) * 1e12,
+        "offset_mean_ps": trend["mean"] * 1e12,
         "frequency_error_ppm": error_ppm,
         "ldw_high": ldw_high,
     }
 
 
-def first_settled_cycle(ref_edges, fb_edges, cycles=16, offset_limit=15e-12):
-    """Index of the first REF edge from which the next cycles offsets stay within the limit."""
-    offsets = phase_offsets(ref_edges, fb_edges)
+def trend_slope(offsets):
+    """Least-squares slope of a sequence of phase offsets, in seconds a cycle."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < 3:
+        raise MeasurementError(f"{offsets.size} offsets, need 3 for a trend")
+    if not np.all(np.isfinite(offsets)):
+        raise MeasurementError("non-finite phase offset")
+    return float(np.polyfit(np.arange(offsets.size), offsets, 1)[0])
+
+
+def settled(offsets, static_offset, slope_limit=0.1e-12, offset_limit=5e-12):
+    """A window of phase offsets is settled when its trend is flat and its mean lies near the
+    static offset that the detector and pump predict. A short window can be flat at the top of an
+    overshoot, which is why the mean is checked too."""
+    if not math.isfinite(static_offset):
+        raise MeasurementError("no static offset to settle on")
+    slope = trend_slope(offsets)
+    mean = float(np.mean(offsets))
+    return {
+        "settled": abs(slope) <= slope_limit and abs(mean - static_offset) <= offset_limit,
+        "slope": slope,
+        "mean": mean,
+    }
+
+
+def settled_from(offsets, static_offset, cycles=16, **limits):
+    """First index from which every window of cycles + 1 offsets is settled, or None."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < cycles + 1:
+        raise MeasurementError(f"{offsets.size} offsets, need {cycles + 1}")
+    first = None
     for start in range(offsets.size - cycles):
-        span = offsets[start:start + cycles + 1]
-        if span.max() - span.min() <= offset_limit:
-            return start
-    return None
+        if settled(offsets[start:start + cycles + 1], static_offset, **limits)["settled"]:
+            if first is None:
+                first = start
+        else:
+            first = None
+    return first
+
+
+def static_offset(errors, charges):
+    """Phase error at which the net charge a cycle crosses zero, interpolated between the two
+    points that bracket it, and the detector gain (charge per error) between them."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or errors.size < 2:
+        raise MeasurementError("errors and charges must be equal arrays of two points or more")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasurementError("non-finite error or charge")
+    order = np.argsort(errors)
+    errors, charges = errors[order], charges[order]
+    if np.any(np.diff(errors) <= 0):
+        raise MeasurementError("two charge points at the same phase error")
+    for place in range(errors.size - 1):
+        low, high = charges[place], charges[place + 1]
+        if low <= 0 <= high:
+            gain = (high - low) / (errors[place + 1] - errors[place])
+            if gain <= 0:
+                break
+            return float(errors[place] - low / gain), float(gain)
+    raise MeasurementError("the charge does not rise through zero between the points given")
+
+
+def step_error_pct(first, second, initial_error):
+    """Largest difference between two phase trajectories taken at the same reference edges, as a
+    share of the initial error."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.shape != second.shape or first.ndim != 1 or first.size == 0:
+        raise MeasurementError(f"trajectories of {first.size} and {second.size} cycles cannot be compared")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasurementError("non-finite value in a trajectory")
+    if not initial_error:
+        raise MeasurementError("no initial error to scale by")
+    return float(100 * np.max(np.abs(first - second)) / abs(initial_error))
 
 
 # SPUR

@@ -24,15 +24,16 @@ First review
      - Breaks the upper bandwidth limit
      - Centre 9.2 MHz with C2 and the delay in the loop: Icp x R near 0.25 V, C1 22 pF, C2 1 pF.
        Gain counts of 1024 cycles.
-     - The filter block in the first cut. The model's bandwidth rows at 0.72 and 1.36 times
-       loop gain and the known-answer test of the -3 dB point come with the model (pending).
+     - The model's tests (the -3 dB point of a zeta 0.707 loop at 2.058 wn, and the loop gain at
+       0.72 and 1.36 times nominal). The model bench's bandwidth rows at every corner, after trim.
    * - DR-2
      - The gain measured at N = 6 was reused at N = 12, where a fixed stage delay lowers it, and a
        relock before any measurement divided by zero.
      - Breaks bandwidth and lock
      - Measure the gain at the band of every N at cold start and keep a trim table with valid bits.
-     - Controller and model (pending). The loop bench measures the gain at its own band and sets
-       TRIM from it.
+     - The controller keeps BAND and TRIM for every N with valid bits. The logic bench's cold start
+       and relock cases, and a test that the RTL's trim equals the model's for every N and band.
+       The model bench's bandwidth rows take each N's own band and gain.
    * - DR-3
      - The ring's 5 uA reference line, mirrored about 200 times, gave 14 to 22 ps rms, and the
        low-pass that cures it outlasts the start-up wait.
@@ -40,7 +41,8 @@ First review
      - Low-passes of 150 kHz or less on IREF_VCO and VREF with a fast-settle switch, band legs
        switched in their drains, start-up that repeats counts until two agree.
      - bias block with FS; the cold-start bench at ss and ff (settled 418 ns after EN at ff and
-       -40 C, not settled after 1.3 us at ss and 125 C, pending); the model's noise path (pending).
+       -40 C, not settled after 1.3 us at ss and 125 C, pending); the model bench's IREF_VCO noise
+       path, which led to the ring's lower-noise line filter.
    * - DR-4
      - Above REG2's bandwidth the rejection is only the pass device's output conductance against
        the load and the decap, which gave 31 to 61 ps pp for a 10 mV sine.
@@ -60,12 +62,13 @@ First review
      - With the reference stopped while locked, LOCK and CLK_EN stayed high.
      - Breaks loss of lock
      - A watchdog clocked by FB.
-     - Logic bench (pending).
+     - Logic bench, reference stopped while locked.
    * - DR-7
      - The preset had to slew 22 pF in 16 ns from a 5 uA bias.
      - Breaks relock and band choice
      - The preset drives VCTRL only, and C1 follows through R.
-     - Preset bench and model relock (pending).
+     - The model's relock takes the preset as VCTRL driven through 1 kohm with C1 following through
+       R. The preset cell and its bench are not built yet (pending).
    * - DR-8
      - (12 + BAND) covered 4.38:1, while the resistor spread alone needs 4.5:1.
      - Breaks range
@@ -87,7 +90,8 @@ First review
        of the window.
      - Degrades margin
      - Count the neighbouring band once more and keep the nearer.
-     - The loop bench's own band search does this. Controller and model sweep (pending).
+     - The controller, the model and the loop bench each count the neighbouring band. The unit
+       frequency sweep in 0.5% steps is not built yet.
    * - DR-12
      - The vco bench fed VREF and IREF from sources, so VREF's share of the supply step was not
        seen.
@@ -119,15 +123,18 @@ Second review
      - Breaks cold start
      - Keep FS on until FB counts are non-zero, plausible and stable, then release it, wait five
        low-pass time constants and require agreement of 1024-cycle counts.
-     - Rule written into the controller's description. The cold-start bench shows the case at
-       ss and 125 C (the ring still 3.4% from its final frequency 1.3 us after EN). Controller and
-       logic bench case are not built yet (pending).
+     - The controller holds FS until two 64-cycle counts are non-zero, plausible and agree, waits
+       1325 cycles, and requires two agreeing 1024-cycle counts. Logic bench cases: a slow start
+       where the ring runs late (FS stays on, no false calibration) and a calibration that cannot
+       succeed. The cold-start bench shows the analog case at ss and 125 C.
    * - R2-2
      - The loop row looked only at the REF to FB offset, so a loop that never raises LDW could pass.
      - Breaks lock detection
      - The loop bench counts lock only with LDW high at every one of the last 16 reference cycles.
        The PFD bench measures LDW's window against phase error for both signs.
-     - loop bench (lock_typical), pfd bench.
+     - loop bench (lock_typical), pfd bench. The LDW level-up stage keeps the window at the
+       controller's input (ldw block bench), and the logic bench's chattering case takes each
+       corner's window of both signs.
    * - R2-3
      - A band chosen at one temperature end can need a control voltage outside the window at the
        other.
@@ -140,4 +147,70 @@ Second review
      - Breaks loss of lock
      - A reference-clocked check that declares loss of lock and drops CLK_EN when the FB Gray
        counter has not moved for 4 reference cycles.
-     - Rule written into the controller's description. Logic bench case (pending).
+     - The controller's FB check. Logic bench case, FB stopped while locked.
+
+Review of the first loop
+------------------------
+
+The first whole loop was read again after it landed, from its netlists, benches, lock transient and
+notes and one whole sign-off run on a clean clone. Its cases and what now covers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - FL-1
+     - The tt lock run ended at 250 ns with FB - REF at -22 ps, still moving about 1 ps a cycle on
+       the R x C1 tail. The 15 ps spread over 16 cycles passed during that tail, and the spur was
+       taken there.
+     - Lock and spur judged before settling
+     - Settled now means a least-squares trend under 0.1 ps a cycle over the last window and a mean
+       within reach of the static offset, which the loop bench measures at its corner on the PFD
+       and pump. The run length comes from the model's cycle-step loop, with one extension if the
+       end has not settled. The spur is taken from the settled window.
+     - loop bench at every corner (lock_typical, lock_corners, reference_spur), with the model
+       against the schematic over the whole trajectory (model_agreement).
+   * - FL-2
+     - One sign-off run on a clean clone took about 105 minutes of wall time on 8 cores, because
+       the vco run at ff and 125 C took about 85 minutes.
+     - CI can fail on time alone
+     - The vco bench's segments are shorter, its step ceiling was measured, the second bias and
+       REG2 of the AC run are read in only for that run, and the supply step and REG2 path run at
+       the slow corner alone.
+     - ``make cost`` projects the whole CI run at every corner on 2 and 8 cores. The README gives
+       the projection and the time of the last whole run.
+   * - FL-3
+     - The supply step missed at ss and 125 C (0.065%).
+     - Breaks supply_step
+     - The model bench's supply paths showed the band switch gates on VDD as the cause (0.058% of
+       it). The ring now drives them from VDD_VCO.
+     - vco bench at ss (supply_step), model bench supply paths.
+   * - FL-4
+     - A band chosen at one temperature end needs about 78 mV beyond the window at the other.
+     - Breaks lock across temperature
+     - Not built yet.
+     - Pending (held_band_drift).
+   * - FL-5
+     - The loop bench held CLK_EN high from the start.
+     - Test gap on the first output edge
+     - The controller exists. Its run in the transistor loop through d_cosim is not built yet.
+     - Logic bench (no CLK_EN before LOCK in every case). Pending for the transistor loop.
+   * - FL-6
+     - The whole-loop deck at ff and -40 C stops at its operating point.
+     - No loop figure at ff
+     - Not found yet.
+     - Pending (lock_corners, reference_spur, model_agreement at ff).
+   * - FL-7
+     - The README's two commands failed on a fresh machine, since only CI made the Python
+       environment. ``make check`` stopped for want of pytest, and ``make typical`` failed in its
+       plot step after 30 minutes of simulation.
+     - Breaks the documented use
+     - The Makefile makes its own environment (a venv under build/ with the packages the project
+       imports, at pinned versions) as a prerequisite of both targets. CI installs only the system
+       packages and calls ``make check``.
+     - CI on a clean clone with an empty HOME.

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Makes the datasheet plots from the runs of make typical: the tuning curves from the vco bench at
-tt 25 C and the lock transient from the loop bench at tt. Generated PNGs go beside this script."""
+tt 25 C, the lock transient from the loop bench at tt, and the phase noise by source from the model
+bench at tt. Generated PNGs go beside this script."""
 
 import sys
 from pathlib import Path
@@ -18,6 +19,7 @@ from dalrail import measure  # noqa: E402
 
 LOOP_RUN = ROOT / "build/signoff/dalrail.sim.loop/spec/loop/tt"
 VCO_RUNS = ROOT / "build/signoff/dalrail.sim.vco/spec/vco"
+MODEL_RUN = ROOT / "build/signoff/dalrail.sim.model/spec/model/tt"
 VOLTAGES = (0.15, 0.45)
 
 
@@ -49,26 +51,51 @@ def tuning_curves(log):
 def lock_transient(run):
     table = measure.read_table(Path(run) / "lock.txt")
     time = table["time"]
-    ref = measure.crossings(time, table["v(xpll.refb)"], 0.35)
-    fb = measure.crossings(time, table["v(fb)"], 0.35)
-    offsets = measure.phase_offsets(ref, fb)
-    compared = np.abs(offsets) < 1e-9  # REF edges before the PFD is enabled have no FB partner
-    ref, offsets = ref[compared], offsets[compared]
+    trajectory = np.loadtxt(Path(run) / "trajectory.txt", skiprows=1, ndmin=2)
+    if trajectory.shape[1] != 4:
+        raise SystemExit(f"plots: {run}/trajectory.txt is not cycle, time, transistor and model columns")
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     step = max(1, time.size // 20000)
     top.plot(time[::step] * 1e9, table["v(vctrl)"][::step], linewidth=0.8)
     top.set_ylabel("VCTRL (V)")
-    top.set_title("Lock at N = 12, 3.0 GHz, tt 25 C (whole loop on transistors)")
-    bottom.plot(ref * 1e9, offsets * 1e12, marker=".", linewidth=0.8)
+    top.set_title("Lock at N = 12, 3.0 GHz, tt 25 C (transistor loop and model)", fontsize=10)
+    bottom.plot(trajectory[:, 1], trajectory[:, 2], marker=".", linewidth=0.8, label="schematic")
+    bottom.plot(trajectory[:, 1], trajectory[:, 3], linewidth=1.0, label="model")
     bottom.set_ylabel("FB - REF (ps)")
     bottom.set_xlabel("time (ns)")
+    bottom.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/lock_tt.png")
 
 
+def phase_noise(run):
+    path = Path(run) / "phase_noise.txt"
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    names = lines[0].split()[1:]
+    data = np.array([[float(value) for value in line.split()] for line in lines[1:]])
+    if data.ndim != 2 or data.shape[1] != len(names) + 1:
+        raise SystemExit(f"plots: {path} is not a table of frequency and {len(names)} sources")
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for column, name in enumerate(names, start=1):
+        style = {"color": "black", "linewidth": 1.6} if name == "total" else {"color": plt.cm.tab20(column % 20),
+                                                                              "linewidth": 0.9}
+        if name == "total" or data[:, column].max() > -160:
+            axes.semilogx(data[:, 0], data[:, column], label=name, **style)
+    axes.set_ylim(-160, -80)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title("Phase noise by source at 3.0 GHz, tt (model bench, estimate from device noise)",
+                   fontsize=9)
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/phase_noise_tt.png")
+
+
 if __name__ == "__main__":
-    # plots.py [tuning|lock [RUN]]: RUN is another vco log or loop run folder, such as a sign-off run's
-    what = sys.argv[1:2] or ["tuning", "lock"]
+    # plots.py [tuning|lock|noise [RUN]]: RUN is another vco log, loop or model run folder, such as a
+    # sign-off run's
+    what = sys.argv[1:2] or ["tuning", "lock", "noise"]
     source = sys.argv[2:3]
     if "tuning" in what:
         logs = sorted(VCO_RUNS.glob("tt_temp_25*/run.log"))
@@ -77,3 +104,5 @@ if __name__ == "__main__":
         tuning_curves(source[0] if source else logs[0])
     if "lock" in what:
         lock_transient(source[0] if source else LOOP_RUN)
+    if "noise" in what:
+        phase_noise(source[0] if source else MODEL_RUN)

@@ -1,13 +1,16 @@
+import math
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 
 import loop  # noqa: E402
+from dalrail import measure, model  # noqa: E402
 
 
 def run_behavioural(folder, *options):
@@ -21,18 +24,32 @@ def run_behavioural(folder, *options):
     return figures
 
 
-def test_behavioural_loop_locks(tmp_path):
-    figures = run_behavioural(tmp_path, "--stop", "600e-9")
-    assert figures["locked"] == 1
-    assert figures["lock_time_ns"] < 550
+# BEHAVIOURAL LOOP
+
+def test_behavioural_loop_settles_in_the_predicted_run(tmp_path):
+    figures = run_behavioural(tmp_path)
+    assert figures["locked"] == 1 and figures["settled"] == 1
+    assert abs(figures["trend_ps_per_cycle"]) <= 0.1
+    assert abs(figures["static_offset_measured_ps"] - figures["static_offset_predicted_ps"]) <= 5
     assert figures["spur_dbc"] < -50
     assert abs(figures["frequency_error_ppm"]) < 500
+    assert figures["step_error_pct"] < 20
+    table = (tmp_path / "trajectory.txt").read_text().splitlines()
+    assert table[0].split() == ["cycle", "time_ns", "transistor_ps", "model_ps"]
+    first = [float(value) for value in table[1].split()]
+    assert first[2] == pytest.approx(100, abs=2) and first[3] == pytest.approx(first[2])
 
 
-def test_behavioural_loop_not_yet_settled_is_not_locked(tmp_path):
-    figures = run_behavioural(tmp_path, "--stop", "150e-9")
-    assert figures["locked"] == 0
+def test_behavioural_loop_on_its_tail_is_not_locked(tmp_path):
+    # at 400 ns the last 16 offsets lie within 15 ps, but they still move about 1 ps a cycle
+    figures = run_behavioural(tmp_path, "--stop", "400e-9")
+    assert figures["offset_spread_ps"] < 15
+    assert figures["trend_ps_per_cycle"] > 0.1
+    assert figures["settled"] == 0 and figures["locked"] == 0
+    assert "spur_dbc" not in figures
 
+
+# BENCH ARITHMETIC
 
 def test_trim_follows_the_gain():
     assert loop.trim_for(0.6) == 21
@@ -46,7 +63,108 @@ def test_bits_are_lsb_first():
     assert loop.bits(21, 5) == [1, 0, 1, 0, 1]
 
 
+def test_lock_voltage_inside_and_beyond_the_points():
+    points = (0.20, 0.30, 0.40)
+    assert loop.lock_voltage(points, (2.6e9, 2.8e9, 3.2e9)) == pytest.approx(0.35)
+    assert loop.lock_voltage(points, (2.9e9, 3.1e9, 3.3e9)) == pytest.approx(0.25)
+    assert loop.lock_voltage(points, (3.1e9, 3.2e9, 3.3e9)) == pytest.approx(0.10)
+    with pytest.raises(SystemExit):
+        loop.lock_voltage(points, (3.2e9, 3.1e9, 3.0e9))
+
+
+@pytest.mark.parametrize("top,name", [(0.60, "VDD_CP"), (0.70, "VDD"), (0.0, "VDD_CP")])
+def test_ldw_threshold_follows_its_own_supply(top, name):
+    time = np.linspace(0, 1e-9, 11)
+    ldw = np.where(time > 0.5e-9, top, 0.0)
+    supplies = {"VDD": np.full_like(time, 0.70), "VDD_CP": np.full_like(time, 0.60)}
+    chosen, rail = loop.ldw_supply(ldw, supplies)
+    assert chosen == name
+    assert rail[0] == pytest.approx(0.70 if name == "VDD" else 0.60)
+
+
+def test_cycle_charge_from_a_known_current():
+    corner = {"vdd": 0.7}
+    time = np.linspace(0, 8.8e-9, 8801)
+    table = {"time": time,
+             "v(refb)": np.where((time % 4e-9) >= 1e-9, 0.7, 0.0) * (time < 8e-9),
+             "v(fb)": np.where(((time - 10e-12) % 4e-9) >= 1e-9, 0.7, 0.0) * (time < 8e-9),
+             "i(vhold)": np.where((time > 5e-9) & (time < 6e-9), 0.4e-6, 0.0)}
+    error, charge = loop.cycle_charge(corner, table)
+    assert error == pytest.approx(10e-12, abs=1e-12)
+    assert charge == pytest.approx(0.4e-15, rel=0.01)
+    table["i(vhold)"] = -table["i(vhold)"]
+    assert loop.cycle_charge(corner, table)[1] == pytest.approx(-0.4e-15, rel=0.01)
+    table["v(fb)"] = np.zeros_like(time)
+    with pytest.raises(SystemExit):
+        loop.cycle_charge(corner, table)
+
+
+def test_lock_stop_falls_while_ref_is_low():
+    stop = loop.lock_stop(10e-9, 100.2)
+    assert stop == pytest.approx(10e-9 + 101.75 * 4e-9)
+    assert ((stop - 10e-9) % 4e-9) / 4e-9 == pytest.approx(0.75)
+
+
+def test_first_stop_from_the_model_and_its_limit():
+    assert loop.first_stop(12e-9, 100) == pytest.approx(12e-9 + 129.75 * 4e-9)
+    assert loop.first_stop(12e-9, 1000) == loop.first_stop(12e-9, None)
+    assert loop.first_stop(12e-9, None) <= loop.FIRST_STOP_LIMIT < loop.first_stop(12e-9, None) + 4e-9
+
+
+def test_extension_half_the_run_within_the_limit():
+    assert loop.extension(12e-9, loop.lock_stop(12e-9, 100)) == pytest.approx(50 * 4e-9)
+    assert loop.extension(12e-9, loop.lock_stop(12e-9, 20)) == pytest.approx(32 * 4e-9)
+    stop = loop.lock_stop(12e-9, 300)
+    assert stop + loop.extension(12e-9, stop) <= loop.STOP_LIMIT
+
+
+def test_joined_tables_drop_the_repeated_point():
+    first = {"time": np.array([0.0, 1.0, 2.0]), "v(a)": np.array([0.0, 1.0, 2.0])}
+    second = {"time": np.array([0.0, 0.5, 1.0]), "v(a)": np.array([2.0, 2.5, 3.0])}
+    table = loop.joined(first, second, 2.0)
+    assert table["time"] == pytest.approx([0.0, 1.0, 2.0, 2.5, 3.0])
+    assert table["v(a)"] == pytest.approx([0.0, 1.0, 2.0, 2.5, 3.0])
+
+
+# MODEL FROM THE BENCH'S OWN FIGURES
+
+def model_run(first_error, static_offset, cycles=300):
+    bands = loop.model_bands(18, loop.GAIN_POINTS, (2.70e9, 3.02e9, 3.35e9))
+    corner = {"res_scale": 1.0, "cap_scale": 1.0}
+    return loop.model_trajectory(bands, 43.5e-6, 21, corner, 18, static_offset, first_error, cycles)
+
+
+def test_model_starts_at_the_first_error_and_settles_on_the_static_offset():
+    trajectory = model_run(100e-12, -8e-12)
+    assert trajectory[0] == pytest.approx(100e-12)
+    assert trajectory[-1] == pytest.approx(-8e-12, abs=0.1e-12)
+    assert model_run(100e-12, 8e-12)[-1] == pytest.approx(8e-12, abs=0.1e-12)
+    assert model_run(60e-12, -8e-12)[0] == pytest.approx(60e-12)
+
+
+def test_predicted_cycles_cover_the_window():
+    trajectory = model_run(100e-12, -8e-12)
+    cycles = loop.predicted_cycles(trajectory, -8e-12)
+    start = cycles - loop.LOCK_CYCLES
+    assert measure.settled(trajectory[start:cycles + 1], -8e-12)["settled"]
+    assert not measure.settled(trajectory[start - 20:cycles - 19], -8e-12)["settled"]
+    assert loop.predicted_cycles(trajectory[:40], -8e-12) is None
+
+
+def test_trajectory_table(tmp_path):
+    path = tmp_path / "trajectory.txt"
+    loop.write_trajectory(path, [4e-9, 8e-9], [100e-12, 50e-12], [100e-12, 45e-12])
+    lines = path.read_text().splitlines()
+    assert lines[0] == "cycle time_ns transistor_ps model_ps"
+    assert [float(value) for value in lines[2].split()] == pytest.approx([1, 8.0, 50.0, 45.0])
+
+
 def test_corner_must_come_from_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SystemExit):
         loop.corner_from_environment()
+
+
+def test_model_rejects_a_garbled_first_error():
+    with pytest.raises(model.ModelError):
+        model_run(math.nan, -8e-12, cycles=3)

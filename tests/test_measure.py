@@ -51,11 +51,30 @@ def test_lock_status_locked_signal():
     ref = np.arange(40) * 4e-9
     fb = ref + 20e-12
     out = np.arange(40 * 12) * 4e-9 / 12
-    status = measure.lock_status(ref, fb, out, np.ones(40), 3e9)
-    assert status["locked"]
+    status = measure.lock_status(ref, fb, out, np.ones(40), 3e9, 18e-12)
+    assert status["locked"] and status["settled"]
     assert status["offset_spread_ps"] == pytest.approx(0.0, abs=1e-6)
     assert status["offset_mean_ps"] == pytest.approx(20.0)
+    assert status["trend_ps_per_cycle"] == pytest.approx(0.0, abs=1e-6)
     assert abs(status["frequency_error_ppm"]) < 1
+
+
+def test_lock_status_needs_the_static_offset():
+    ref = np.arange(40) * 4e-9
+    out = np.arange(40 * 12) * 4e-9 / 12
+    status = measure.lock_status(ref, ref + 20e-12, out, np.ones(40), 3e9, 8e-12)
+    assert not status["locked"] and not status["settled"]
+
+
+def test_lock_status_rejects_a_tail_within_the_spread():
+    # 0.5 ps a cycle over 16 cycles is 8 ps, inside the 15 ps spread, yet still moving
+    ref = np.arange(40) * 4e-9
+    fb = ref - 8e-12 + 0.5e-12 * (np.arange(40) - 39)
+    out = np.arange(40 * 12) * 4e-9 / 12
+    status = measure.lock_status(ref, fb, out, np.ones(40), 3e9, -8e-12)
+    assert status["offset_spread_ps"] == pytest.approx(8.0)
+    assert status["trend_ps_per_cycle"] == pytest.approx(0.5)
+    assert not status["locked"] and not status["settled"]
 
 
 @pytest.mark.parametrize("wander", [[0.0, 16e-12], [16e-12, 0.0]])
@@ -65,7 +84,7 @@ def test_lock_status_finds_the_worst_offset_in_either_order(wander):
     fb[-10] += wander[0]
     fb[-5] += wander[1]
     out = np.arange(40 * 12) * 4e-9 / 12
-    status = measure.lock_status(ref, fb, out, np.ones(40), 3e9)
+    status = measure.lock_status(ref, fb, out, np.ones(40), 3e9, 0.0)
     assert not status["locked"]
     assert status["offset_spread_ps"] == pytest.approx(16.0)
 
@@ -73,18 +92,18 @@ def test_lock_status_finds_the_worst_offset_in_either_order(wander):
 def test_lock_status_rejects_wrong_frequency_and_low_ldw():
     ref = np.arange(40) * 4e-9
     out_fast = np.arange(40 * 12) * 4e-9 / 12 / 1.001
-    assert not measure.lock_status(ref, ref, out_fast, np.ones(40), 3e9)["locked"]
+    assert not measure.lock_status(ref, ref, out_fast, np.ones(40), 3e9, 0.0)["locked"]
     out = np.arange(40 * 12) * 4e-9 / 12
     ldw = np.ones(40)
     ldw[-3] = 0
-    status = measure.lock_status(ref, ref, out, ldw, 3e9)
+    status = measure.lock_status(ref, ref, out, ldw, 3e9, 0.0)
     assert not status["locked"] and not status["ldw_high"]
 
 
 def test_lock_status_needs_enough_cycles():
     ref = np.arange(10) * 4e-9
     with pytest.raises(measure.MeasurementError):
-        measure.lock_status(ref, ref, ref, np.ones(10), 3e9)
+        measure.lock_status(ref, ref, ref, np.ones(10), 3e9, 0.0)
 
 
 def test_spur_of_a_known_phase_modulation():
@@ -109,6 +128,123 @@ def test_average_power_sign_and_scale():
     assert measure.average_power(time, voltage, -current, 1e-9, 9e-9) == pytest.approx(-1.4e-3)
     with pytest.raises(measure.MeasurementError):
         measure.average_power(time, voltage, current, 1e-9, 11e-9)
+
+
+# SETTLING AND THE STATIC OFFSET
+
+@pytest.mark.parametrize("slope", [0.3e-12, -0.3e-12])
+def test_trend_slope_keeps_its_sign_and_scale(slope):
+    offsets = -8e-12 + slope * np.arange(17)
+    assert measure.trend_slope(offsets) == pytest.approx(slope)
+
+
+def test_trend_slope_sees_through_alternating_noise():
+    offsets = -8e-12 + 0.05e-12 * np.arange(17) + 1e-12 * (-1.0) ** np.arange(17)
+    assert measure.trend_slope(offsets) == pytest.approx(0.05e-12, abs=0.02e-12)
+
+
+@pytest.mark.parametrize("offsets", [[1e-12, 2e-12], [1e-12, math.nan, 2e-12], []])
+def test_trend_slope_rejects_short_or_garbled_input(offsets):
+    with pytest.raises(measure.MeasurementError):
+        measure.trend_slope(offsets)
+
+
+def test_settled_flat_and_on_the_offset():
+    result = measure.settled(-8e-12 + 0.05e-12 * np.arange(17), -8.4e-12)
+    assert result["settled"]
+    assert result["slope"] == pytest.approx(0.05e-12)
+    assert result["mean"] == pytest.approx(-7.6e-12)
+
+
+@pytest.mark.parametrize("slope", [0.2e-12, -0.2e-12])
+def test_settled_not_while_the_trend_moves(slope):
+    assert not measure.settled(-8e-12 + slope * (np.arange(17) - 8), -8e-12)["settled"]
+
+
+@pytest.mark.parametrize("mean", [-20e-12, 4e-12])
+def test_settled_not_away_from_the_offset(mean):
+    assert not measure.settled(np.full(17, mean), -8e-12)["settled"]
+
+
+def test_settled_needs_an_offset():
+    with pytest.raises(measure.MeasurementError):
+        measure.settled(np.zeros(17), math.nan)
+
+
+def test_settled_from_a_decaying_tail():
+    # 30 ps decaying over 30 cycles: the slope falls below 0.1 ps a cycle about 5.8 time
+    # constants in, less half the window, where the mean is within 5 ps too
+    cycle = np.arange(300)
+    offsets = -8e-12 - 30e-12 * np.exp(-cycle / 30)
+    start = measure.settled_from(offsets, -8e-12, cycles=16)
+    slope_at = [abs(measure.trend_slope(offsets[s:s + 17])) for s in (start - 1, start)]
+    assert slope_at[0] > 0.1e-12 >= slope_at[1]
+    assert 30 * math.log(30 / 3) - 8 - 3 < start < 30 * math.log(30 / 3) - 8 + 3
+
+
+def test_settled_from_ignores_a_flat_overshoot():
+    # flat at the top of an overshoot, then moving again, then settled
+    offsets = np.concatenate([np.full(20, -60e-12), np.linspace(-60e-12, -8e-12, 40), np.full(40, -8e-12)])
+    start = measure.settled_from(offsets, -8e-12, cycles=16)
+    assert 55 <= start <= 60
+
+
+def test_settled_from_never():
+    assert measure.settled_from(-8e-12 + 1e-12 * np.arange(40), -8e-12, cycles=16) is None
+
+
+def test_static_offset_of_the_detector_bench_at_tt():
+    # the detector bench's charge at tt: 0.36 fC at zero error, -0.54 fC at -20 ps
+    offset, gain = measure.static_offset([-20e-12, -10e-12, 0.0], [-0.54e-15, -0.11e-15, 0.36e-15])
+    assert offset == pytest.approx(-10e-12 + 0.11 / 0.47 * 10e-12)
+    assert gain == pytest.approx(0.047e-15 / 1e-12)
+
+
+def test_static_offset_keeps_its_sign_in_any_order():
+    offset, gain = measure.static_offset([10e-12, 0.0, -10e-12], [0.2e-15, -0.2e-15, -0.6e-15])
+    assert offset == pytest.approx(5e-12)
+    assert gain == pytest.approx(0.04e-15 / 1e-12)
+
+
+@pytest.mark.parametrize("errors,charges", [
+    ([-20e-12, 0.0], [0.1e-15, 0.3e-15]),                # no crossing
+    ([-20e-12, 0.0], [0.3e-15, -0.1e-15]),               # falling: a swapped sign
+    ([-20e-12, 0.0], [-0.1e-15, math.nan]),
+    ([0.0], [0.1e-15]),
+    ([0.0, 0.0], [-0.1e-15, 0.1e-15]),
+    ([-20e-12, 0.0], [-0.1e-15]),
+])
+def test_static_offset_rejects_bad_points(errors, charges):
+    with pytest.raises(measure.MeasurementError):
+        measure.static_offset(errors, charges)
+
+
+# MODEL AGAINST TRANSISTORS
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_step_error_is_the_largest_difference_in_either_order(order):
+    first = np.array([100e-12, 40e-12, -20e-12, -8e-12])
+    second = np.array([100e-12, 52e-12, -25e-12, -8e-12])
+    pair = (first, second) if order == 0 else (second, first)
+    assert measure.step_error_pct(*pair, 100e-12) == pytest.approx(12.0)
+
+
+def test_step_error_scales_by_the_initial_error():
+    first = np.array([50e-12, 10e-12])
+    second = np.array([50e-12, 20e-12])
+    assert measure.step_error_pct(first, second, 50e-12) == pytest.approx(20.0)
+    assert measure.step_error_pct(first, second, -50e-12) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("first,second,initial", [
+    ([1e-12, 2e-12], [1e-12], 100e-12),
+    ([], [], 100e-12),
+    ([1e-12, math.nan], [1e-12, 2e-12], 100e-12),
+    ([1e-12, 2e-12], [1e-12, 2e-12], 0.0),
+])
+def test_step_error_rejects_bad_trajectories(first, second, initial):
+    with pytest.raises(measure.MeasurementError):
+        measure.step_error_pct(first, second, initial)
 
 
 # MISSING OR GARBLED INPUT

@@ -16,7 +16,7 @@ Aadc [CK] [ckd] adc_ck
 Adiv ckd fbd div_n
 Adac [fbd] [FB] dac_fb
 .model adc_ck adc_bridge(in_low=0.25 in_high=0.3 rise_delay=1e-12 fall_delay=1e-12)
-.model div_n d_fdiv(div_factor={ratio} high_cycles={ratio/2} i_count=0 rise_delay={tdelay} fall_delay={tdelay})
+.model div_n d_fdiv(div_factor={ratio} high_cycles={ratio/2} i_count=1 rise_delay={tdelay} fall_delay={tdelay})
 .model dac_fb dac_bridge(out_low=0 out_high={vhigh} t_rise={tedge} t_fall={tedge})
 .ends divider_behav
 

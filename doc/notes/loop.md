@@ -4,18 +4,95 @@
 
 We closed the loop first on behavioural blocks in ngspice: an oscillator that integrates its excess
 phase, a counting divider (XSPICE d_fdiv) and a tri-state PFD with a 60 ps reset delay driving an
-ideal pump. These are kept under bench/behavioural. They fixed the deck, the lock measurement and
-the run length before any transistor existed, and the loop bench still uses them to choose the
-length of each transistor run from the band's measured frequency and gain.
+ideal pump. These are kept under bench/behavioural. They fixed the deck and the lock measurement
+before any transistor existed, and they still give a fast check of the bench's arithmetic against
+the phase-domain model.
 
-The loop bench then finds its band and trim at its corner by short runs of bias, REG2, ring, outbuf
-and divider (a binary search at 0.30 V, the neighbouring band, and the gain from 0.20 and 0.40 V),
-with no code typed per corner. A free run with the PFD disabled finds the divider's phase, and the
-lock run places the first compared reference edge 100 ps ahead of an FB edge, from VCTRL and VZ
-preset to 0.30 V.
+The loop bench measures everything it needs at its own corner, with no figure typed per corner and
+none taken from another bench:
+
+| step | runs | gives |
+|---|---|---|
+| band | bias, REG2, ring, outbuf, divider at fixed VCTRL; binary search at 0.30 V, the neighbour, then 0.20 and 0.40 V | band, its three frequencies, gain, TRIM, the VCTRL for 3.0 GHz |
+| pump current | bias, REG1 and pump at that VCTRL, UP or DN held on by an inverter on VDD_CP; the operating point, then 200 ps to show that nothing moves | Icp (mean of UP and DN) at the chosen TRIM |
+| static offset | bias, REG1, PFD and pump, VCTRL held, REF and FB through equal buffers at -20, -10 and 0 ps; charge over the second comparison | the phase error at zero net charge and the detector gain there |
+| divider phase | the whole loop with the PFD off and REF running | the FB edge to compare and the reference buffer's delay |
+| lock | the whole loop from VCTRL = VZ = 0.30 V, the first compared REF edge 100 ps ahead of FB | lock, offset, spur, power, trajectory |
+
+The phase error in the static offset runs is taken as in the loop, FB minus REF at half VDD on the
+PFD's inputs, so the predicted offset is directly comparable with the loop's.
+
+## Settling and run length
+
+The loop is settled when the least-squares trend of FB - REF over the last 16 reference cycles is
+under 0.1 ps a cycle and its mean lies within 5 ps of the predicted static offset. Lock also needs
+those 16 offsets within 15 ps of each other, the output within 500 ppm of 3.0 GHz, and LDW high at
+every one of those cycles. The spur is taken from the same window. LDW's threshold is half the
+supply that it swings to, chosen as whichever of VDD_CP and VDD lies nearer its highest level, so
+it holds with the detector's own output and with a stage that lifts LDW to VDD. The lock time is
+counted from the first compared edge to the start of the first window from which every later
+window is settled.
+
+The run length comes from the model's cycle-step mode, fed with the band's three frequencies, the
+measured Icp, the filter at the corner's scales and the predicted static offset, and started as
+the transistor loop starts. The first run ends 1.25 times the model's settling count (window
+included) after the first compared edge, plus 4 cycles, at most 900 ns. If its last window is not
+settled, the run is continued once from the node voltages at its end (`wrnodev`, read back as
+.ic) by half its length or 32 cycles, whichever is longer, and at most to 1300 ns in all. Each run
+stops about a quarter period before a REF edge, where REF is low, so the continued run starts its
+reference source cleanly. A 24 ns run at tt continued from 12 ns gave FB edges within 0.05 ps of
+one straight run, and a lock run at tt stopped at 103 ns and continued to 231 ns shows no step in
+FB - REF at the join.
+
+## Model against schematic
+
+The bench runs the model from the transistor loop's own first error, at the same REF edges, over
+the whole run. The figure step_error_pct is the largest difference of the two FB - REF
+trajectories as a share of the 100 ps step. The model's static offset is the charge at zero error
+over Icp, so the bench hands it the measured offset with its sign turned. Both trajectories are
+kept in the run folder as trajectory.txt:
+
+| column | contents |
+|---|---|
+| cycle | REF edge count from the first compared edge |
+| time_ns | time of that REF edge at the detector (ns) |
+| transistor_ps | FB - REF of the transistor loop (ps) |
+| model_ps | FB - REF of the cycle-step model (ps) |
+
+## Results
+
+Bench loop, N = 12, 3.0 GHz. Offsets are FB - REF, negative with FB early.
+
+| corner | band | TRIM | Icp (uA) | detector gain (fC/ps) | static offset predicted (ps) | measured (ps) | trend (ps a cycle) | spread (ps) | frequency (ppm) | lock time (ns) | spur (dBc) | power (mW) | step_error_pct | stop (ns) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 25 C | 19 | 22 | 45.55 | 0.0486 | -7.71 | -8.67 | +0.082 | 1.24 | -10.4 | 380 | -76.3 | 1.872 | 5.57 | 587 | 1462 |
+
+At tt the model predicted 111 cycles to settle, and the transistor loop settled after 380 ns (95
+cycles). The model runs a few picoseconds ahead of the transistors on the tail, and the largest
+difference, 5.6 ps, lies on the first undershoot.
 
 ## Design failures
 
+- The first lock runs ended at 250 ns at tt, where FB - REF was -22 ps and still moving about
+  1 ps a cycle on the R x C1 tail (mean -27.7 ps). The 15 ps spread over 16 cycles passed on
+  that tail, and the spur (-59.7 dBc) was taken there. The behavioural loop that chose the run
+  length had no static offset and judged settling by the same spread. Lock now needs a flat trend
+  and a mean at the predicted static offset, and the model chooses the run length. At tt the loop
+  then settles at -8.7 ps and the spur is -76.3 dBc.
+- The behavioural divider raised FB on the oscillator's first edge, 0.13 ns into the run, before
+  any REF edge. The behavioural detector has no enable, so it held DN for almost a period and
+  pulled VCTRL from 0.30 to 0.20 V, and the loop did not start from the preset. The divider now
+  starts one count later, its first FB edge comes near 3.7 ns, and REF is placed 100 ps ahead of
+  it.
+- The lock run's first REF edge was placed from its source's delay, but REF reaches the detector
+  about 48 ps later at tt (edge and reference buffer), so the first error was about 50 ps, not
+  100 ps. The free run now lets REF run with the detector off and measures that delay.
+- After the ring's band switch gates moved to VDD_VCO and the bias network was widened, the
+  operating point of band 18 at 0.30 V and of the whole loop failed at tt, naming the bias cell's
+  EN inverter output, with every fallback down to a 1 ps step. A first guess of 0 V on that node
+  (.nodeset) fixed the band run but not the whole loop. Holding it at 0 V for the operating point
+  (.ic, released at the start of the transient) fixed both. EN is high in every deck, so 0 V is
+  the node's own value.
 - The whole deck's operating point did not converge. The TSPC divider's dynamic nodes float at DC,
   and the operating point diverged to NaN in every node. The loop bench now holds the divider's
   internal nodes at zero for the operating point (.ic, released at the start of the transient).
@@ -29,20 +106,34 @@ preset to 0.30 V.
 
 ## Cost
 
-Bench loop at tt: 7.3 ms of CPU a time point for the whole transistor loop with a 2 ps step (a
-4 ns slice, 2027 points in 14.9 s), and about 2 s of CPU a simulated nanosecond with the 4 ps step
-that the bench uses. In one whole sign-off run the loop bench took 672 CPU seconds at tt (250 ns
-lock run) and 995 at ss (439 ns), band search and free run included. That run's spec check took
-40 minutes of wall time on 8 cores, set by the vco bench (12 to 27 minutes a run) more than by the
-loop.
+The whole transistor loop costs about 2.2 s of CPU a simulated nanosecond at tt with the 4 ps step
+(8.7 ms a time point), and the short runs before it (band search, pump current, static offset and
+free run) about 150 s. The loop bench took 1517 CPU seconds at tt (619 ns) and SS_CPU at ss
+(SS_STOP ns). The model's settling count sets the run length, so a corner that settles more slowly
+costs more.
 
-## Time step at ff and -40 C
+## Time step
 
 Band runs at ff and -40 C stopped with "timestep too small" at one time point, each time naming the
-bias cell's EN inverter output or a logic line. One ran clean with gmin raised from 1e-12 to
-1e-10 S (at most 70 pA at 0.7 V on any node), another only with a 2 ps step. The loop bench runs a
-deck that stops so once more with the larger gmin, then with a 2 ps and a 1 ps step, and says so in
-its log. The cause inside the compiled model was not found.
+bias cell's EN inverter output or a logic line. At tt the same happens to three of the seven band
+runs, and it happened to a lock run near 60 ns and to a continued lock run, always at the EN
+inverter output. One ran clean with gmin raised from 1e-12 to 1e-10 S (at most 70 pA at 0.7 V on
+any node), others only with a 2 ps step. Raising the iteration limit (itl4 = 50) did not move the
+stop. Slight damping of the trapezoidal rule (xmu = 0.49 in place of 0.5) took all three tt band
+runs through with the 4 ps step, and left band 19 at 0.30 V within 0.01% of the undamped run. The
+cause inside the compiled model was not found.
+
+A deck that stops so is run again with the larger gmin, then with that damping, then with a 2 ps
+and a 1 ps step, and the log says which. The order matters for the ring, whose frequency depends on
+the step. At tt, band 19 at 0.30 V reads 3.0060 GHz with the 4 ps step, 3.0091 GHz with 2 ps and
+3.0099 GHz with 1 ps (over 2 to 4 ns). In a continued lock run, a 2 ps step in place of 4 ps turned
+FB - REF from +1 to -3 ps a cycle at the join. The continued run therefore starts with the options
+of the run it continues. Band runs that fall back to a 2 ps step still read about 0.1% high
+against the others, which moves the gain by about 1%.
+
+A node shunt is no remedy here. With 10 Gohm on every node (rshunt), band 19 at 0.30 V ran 0.4%
+slow (2.9941 GHz), through the bias cell's high-impedance nodes, and a band search that used it
+chose TRIM 24 in place of 22.
 
 ## Whole loop at ff and -40 C
 

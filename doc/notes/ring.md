@@ -113,13 +113,86 @@ operating point of bias, REG2 and ring does not converge. Benches start the ring
 nodes, for example `.ic v(xring.r1)=0 v(xring.r2)=0.5`. An AC run needs the ring unpowered.
 
 With trap and a step ceiling of 3 ps, a ring-only run with an ideal supply stops with a step too
-small within 2 ns, and at 2 ps it runs through 25 ns. With bias, REG2 and outbuf around it, 2 ps
-stops after 2 to 16 ns and 1.5 ps stopped once at ff -40 C after 11 ns. Gear at 3 ps fails the
-same way, so this is not trap ringing alone. The vco bench uses 1 ps.
+small within 2 ns, and at 2 ps it runs through 25 ns. With bias, REG2 and outbuf around it, 3 ps
+stops within 0.1 to 5 ns and 2 ps within 0.1 to 75 ns, always naming node vreg. The time points
+just before such a stop show outbuf's level shifter and divider drivers moving 0.2 to 0.3 V in
+one step. None of itl4 = 100, gmin, rshunt, reltol, abstol, chgtol, trtol, vntol or gear got a
+3 ps run at ff 125 C past 5 ns. The vco bench uses 1.5 ps, at which no run has stopped since the
+second bias and REG2 left its transients (14 runs). signoff voids a run in which any analysis
+stopped, even when the deck runs it again at a smaller step, so a stop at any corner is a failed
+row, not a slower run.
 
-The vco bench takes 12 minutes of CPU at 1.5 ps and about 18 at 1 ps, against a 3 minute
-budget. One step of the whole deck (about 250 BSIM-CMG devices, a third of them in the second
-bias and REG2 of the AC run) costs about 6 ms, and the 64 band segments need about 190 ns.
+The sweep runs about 100 ns from the operating point, while NF (2 us) and VREF (2.2 us) are far
+from settled, so the band table depends on the path that led to each band. Measuring the 0.45 V
+window from its own operating point read it 0.3 to 0.5% lower than the one run does, because the
+operating point with the ring held still puts VDD_VCO and NG, and so NF, elsewhere. The rows have
+far more margin than this, but two benches that measure the same band by different paths can
+disagree at that level.
+
+## Cost
+
+The vco bench runs ten times in a sign-off: at -40, 25 and 125 C at each corner for the range and
+overlap rows, and once more at ss at the corner's own conditions for the supply step, which
+signoff keeps apart from the ss 125 C run although the two are the same. CPU time of whole runs
+(`signoff sim`, user time):
+
+| run | ring | old deck | this deck |
+|---|---|---|---|
+| vco, tt 25 C | first cut | 703 s | 211 s |
+| vco, ff 125 C | first cut | 1886 s | 167 s |
+| vco, ff 125 C | rework | 812 s | 190 s |
+| vco, tt 25 C | rework | stops at its operating point | 205 s |
+| vco, ss, all four runs | first cut | not run | 1108 s |
+
+In a 1 ps run every time point sat at the ceiling (218366 points for 218 ns at tt, none
+rejected), so the number of points is the simulated time over the ceiling. A point costs 2.6 to
+2.8 ms, nine tenths of it in loading the BSIM-CMG devices, at 3.1 to 4.1 iterations a point. The
+bench was cut as follows:
+
+- The second bias and REG2 are read in (`.if`) only for the AC run of the REG2 supply path, and
+  the transients save three vectors. A point at tt went from 3.2 to 2.6 ms.
+- The step ceiling is 1.5 ps instead of 1 ps.
+- Each segment measures one period after 0.6 ns instead of three, and holds 2.3 periods of an
+  estimate scaled from a short run of band 0 instead of four periods of the slowest corner.
+  Against a 1 ps run whose segments settled for 2.5 ns and held eight periods (tt 25 C, 0.15 V),
+  one period after 0.6 ns is within 0.018% of the settled period in every band. After 0.5 ns it
+  is off by up to 0.15% (band 1).
+- The supply step runs and the AC run are made only at ss, the corner that holds those figures.
+  The deck knows it by the resistor spread of 1.2. At tt and ff the bench no longer prints
+  supply_step_pct, s_ring, g_3ghz_per_v, f_band_3ghz_ghz and ring_ma_3ghz.
+
+The sweep is now about 105 ns at ff 125 C, of which 38 ns is the 0.6 ns settling of 64
+segments. An ss run adds three 10 ns supply runs, about 60 s of CPU.
+
+Figures of the two decks on the same cells, within 0.06% in every band but the last at 0.45 V:
+
+| figure | tt 25 C, first cut, old | new | ff 125 C, rework, old | new |
+|---|---|---|---|---|
+| f_low_ghz | 1.1151 | 1.1151 | 1.2700 | 1.2700 |
+| f_high_ghz | 4.1343 | 4.1788 | 4.9493 | 4.9598 |
+| overlap_min_pct | 58.09 | 58.39 | 55.00 | 55.15 |
+| band 30 at 0.45 V (GHz) | 4.1022 | 4.1093 | | |
+
+The old deck measured band 31 at 0.45 V short of its control voltage (below), which moves
+f_high and the overlap of bands 30 and 31.
+
+### Design failures
+
+- The old deck stepped VCTRL from 0.15 to 0.45 V through its 1 kohm and 1 pF (1.44 ns at ss) and
+  measured band 31 1.9 ns later, with VCTRL still about 45 mV short at tt and 80 mV at ss. It gave
+  f_high 1.1% low at tt 25 C, 0.2% at ff 125 C and 2.8% at ss -40 C (3.436 against 3.531 GHz), and
+  band 30 0.2% low at tt. The source is now driven to 0.75 V for ln 2 of the RC and then held at
+  0.45 V, and VCTRL is within 0.03 mV of 0.45 V when band 31 is measured.
+- A version that ran each window from its own operating point read the 0.45 V window 0.3 to 0.5%
+  low (see the simulation notes), and restarting a stopped run from its own operating point moved
+  later bands by 0.55%. The sweep is one run again.
+- In ngspice's control language `let flo[seg_code[n]] = value` does nothing and says nothing, so
+  a version sized the 0.45 V segments from an empty table and ran without end. An index must be a
+  plain variable. `vector(n)` holds 0 to n-1, not zeros, and `@rctl[temp]` before the first
+  analysis reads -273.15 C.
+- The faster deck quoted in the rework section was an intermediate version. The run stopped after
+  40 minutes most likely had the empty table above, and the two that ran through measured each
+  window from its own operating point.
 
 ## Noise and supply rework
 

@@ -102,7 +102,7 @@ Nla_vco ivcoa ivcoa vcoa vcoa pmos_lvt l=40n nfin=6 ; ring reference diode
 .save v(vcoa)
 .endif
 
-.save v(ring_out) v(vdd_vco) i(vsense)
+.save v(ring_out) v(vdd_vco) i(vsense) v(ckdiv)
 
 .control
 set num_threads=1
@@ -115,11 +115,9 @@ let spread = @rctl[resistance]/1e3
 let tau = @rctl[resistance]*@cctl[capacitance]
 let edge = 50e-12
 let settle = 0.6e-9
-let hold = 2.3
+let hold = 3.0
 let ceiling = 1e-12
-if spread > 1.1
-  let ceiling = 1.5e-12
-end
+let rise = 0
 let half = 0
 let t_end = 0
 let t_stop = 0
@@ -156,9 +154,11 @@ let fh = 0
 * BAND 0 ALONE
 * Band 0 at 0.15 V differs by a third between corners, so a short run of it sets the frequency
 * estimate from which the sweep's segments are sized.
-* The step ceiling is 1 ps, and 1.5 ps at ss, whose edges are the slowest. Above that a run can
-* stop with a step too small, as at 1.5 ps in band 0 at tt -40 C and ff -40 C, and a retry at a
-* smaller step cannot help, because signoff voids a run in which any analysis stopped.
+* This run also sets the step ceiling of the others from the 10-90% rise of CKDIV, the fastest
+* full-swing edge, at 4.5 steps a rise and at most 1.5 ps. Runs stopped with a step too small at
+* 3.7 steps a rise or fewer (1.4 and 1.5 ps at tt -40 C, ff -40 C and ff 25 C) and ran through at
+* 3.9 and more. A retry at a smaller step cannot help, because signoff voids a run in which any
+* analysis stopped.
 let wc = vector(4)
 let wc[0] = 0
 let wc[1] = 0.15
@@ -181,12 +181,30 @@ else
   let fail = fail + 1
   echo band 0 run did not give one period
 end
+let level = 0.1*vh
+let t1 = -1
+meas tran t1 when v(ckdiv)=$&level rise=2 from=$&t_from
+let level = 0.9*vh
+let t2 = -1
+meas tran t2 when v(ckdiv)=$&level rise=2 from=$&t_from
+if t1 > t_from and t2 > t1 and t2 < t_end
+  let rise = t2 - t1
+  let ceiling = 0.05e-12*floor(rise/4.5/0.05e-12)
+  if ceiling > 1.5e-12
+    let ceiling = 1.5e-12
+  end
+else
+  let fail = fail + 1
+  echo band 0 run gave no CKDIV edge
+end
+let step_ps = ceiling*1e12
+echo vco bench: step ceiling $&step_ps ps
 destroy all
 
 * SWEEP SCHEDULE
 * Bands 0 to 31 at 0.15 V, then 31 down to 0 at 0.45 V, one segment each, in one run from the
-* operating point of band 0. A segment settles for 0.6 ns and holds 2.3 periods of the estimate,
-* so that an estimate up to 15% high still leaves one whole period to measure. The estimate at
+* operating point of band 0. A segment settles for 0.6 ns and holds 3.0 periods of the estimate,
+* so that an estimate up to 50% high still leaves one whole period to measure. The estimate at
 * 0.15 V has been up to 5% high (ss -40 C), and at 0.45 V it is 1.1 times that at 0.15 V, where
 * every band has run at least 1.13 times faster.
 * VCTRL sits behind an RC of 1 ns at tt and 1.44 ns at ss, which a plain step would need seven RC

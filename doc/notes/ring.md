@@ -152,7 +152,7 @@ bench was cut as follows:
 - The second bias and REG2 are read in (`.if`) only for the AC run of the REG2 supply path, and
   the transients save three vectors. A point at tt went from 3.2 to 2.6 ms.
 - The step ceiling is 1.5 ps instead of 1 ps.
-- Each segment measures one period after 0.6 ns instead of three, and holds 2.3 periods of an
+- Each segment measures one period after 0.6 ns instead of three, and holds 3.0 periods of an
   estimate scaled from a short run of band 0 instead of four periods of the slowest corner.
   Against a 1 ps run whose segments settled for 2.5 ns and held eight periods (tt 25 C, 0.15 V),
   one period after 0.6 ns is within 0.018% of the settled period in every band. After 0.5 ns it
@@ -190,6 +190,11 @@ f_high and the overlap of bands 30 and 31.
   a version sized the 0.45 V segments from an empty table and ran without end. An index must be a
   plain variable. `vector(n)` holds 0 to n-1, not zeros, and `@rctl[temp]` before the first
   analysis reads -273.15 C.
+- With 2.3 periods a segment, the sign-off run at ff -40 C on the reworked ring failed at segment
+  33 (band 30 at 0.45 V), whose second rising edge fell after the next segment's start, so the run
+  gave no range figures. It failed the same way when run again. With 3.0 periods, which leave one
+  whole period for an estimate up to 50% high, the same corner ran through (f_low 1.204 GHz,
+  f_high 4.469 GHz, overlap 59.5%, vco bench at ff -40 C).
 - The faster deck quoted in the rework section was an intermediate version. The run stopped after
   40 minutes most likely had the empty table above, and the two that ran through measured each
   window from its own operating point.

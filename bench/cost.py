@@ -111,11 +111,11 @@ def cpu_seconds():
 
 
 def timed(command, cwd=ROOT):
-    """CPU seconds of a command and its children, its wall seconds and its exit code."""
+    """CPU seconds of a command and its children, its wall seconds, exit code and output."""
     before = cpu_seconds()
     start = time.monotonic()
     result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
-    return cpu_seconds() - before, time.monotonic() - start, result.returncode
+    return cpu_seconds() - before, time.monotonic() - start, result.returncode, result.stdout
 
 
 def install_job():
@@ -128,7 +128,7 @@ def install_job():
              [python, "-m", "pip", "install", "-q", "--no-cache-dir", "-r", "requirements.txt"]]
     cpu = wall = 0.0
     for step in steps:
-        seconds, elapsed, code = timed(step)
+        seconds, elapsed, code, _ = timed(step)
         cpu += seconds
         wall += elapsed
         if code != 0:
@@ -138,7 +138,7 @@ def install_job():
 
 
 def tests_job():
-    cpu, wall, code = timed([str(ROOT / "build/venv/bin/python"), "-m", "pytest", "-q", "tests"])
+    cpu, wall, code, _ = timed([str(ROOT / "build/venv/bin/python"), "-m", "pytest", "-q", "tests"])
     note = "" if code == 0 else f", pytest exit {code}"
     return Job("unit tests", "", cpu / 60, f"one whole run in {wall / 60:.1f} min{note}"), wall / 60
 
@@ -148,9 +148,16 @@ def sim_job(bench, corner, temperature, own):
     command = ["signoff", "sim", CONFIG, bench["name"], "--out", str(out)]
     if "no_corners" not in bench:
         command += ["--corner", corner["name"], "--at", f"temp={temperature:g}"]
-    cpu, _, code = timed(command)
-    basis = "one whole run" if code == 0 else f"one whole run, signoff sim exit {code} (see {out})"
-    return Job(bench["name"], where(corner, temperature, own), cpu / 60, basis)
+    cpu, _, code, output = timed(command)
+    # signoff names ngspice in its summary where an error voided the run, which then stopped early
+    failed = ": ngspice: " in output
+    if failed:
+        basis = f"the run failed in ngspice (see {out}); CPU until it failed"
+    elif code != 0:
+        basis = f"one whole run; signoff sim exit {code}, a row missed or not measured there (see {out})"
+    else:
+        basis = "one whole run"
+    return Job(bench["name"], where(corner, temperature, own), cpu / 60, basis), failed
 
 
 def loop_setting(corner, temperature, cells, folder):
@@ -246,7 +253,9 @@ def main():
                 if failed:
                     incomplete.append(f"loop at {job.where}")
             else:
-                job = sim_job(bench, corner, temperature, own)
+                job, failed = sim_job(bench, corner, temperature, own)
+                if failed:
+                    incomplete.append(f"{bench['name']} at {job.where}")
             if bench.get("minutes") and job.minutes > bench["minutes"]:
                 job.basis += f"; over the bench's {bench['minutes']}-minute limit"
             spec_jobs.append(job)
@@ -293,7 +302,7 @@ def main():
               f"Critical path: {path}.")
 
     if incomplete:
-        print(f"\nIncomplete: the bench stops at {', '.join(incomplete)}, so only the CPU until it stops is counted.")
+        print(f"\nIncomplete: runs stop at {', '.join(incomplete)}, so only the CPU until they stop is counted.")
         sys.exit(1)
 
 

@@ -169,10 +169,11 @@ notes and one whole sign-off run on a clean clone. Its cases and what now covers
        the R x C1 tail. The 15 ps spread over 16 cycles passed during that tail, and the spur was
        taken there.
      - Lock and spur judged before settling
-     - Settled now means a least-squares trend under 0.1 ps a cycle over the last window and a mean
-       within reach of the static offset, which the loop bench measures at its corner on the PFD
-       and pump. The run length comes from the model's cycle-step loop, with one extension if the
-       end has not settled. The spur is taken from the settled window.
+     - Settled now means a least-squares trend under 0.1 ps a cycle over the last 16 cycles and a
+       mean within 5 ps of the static offset, which the loop bench predicts from its own short run
+       of bias, REG1, PFD and pump at its corner. The run length comes from the model's cycle-step
+       loop, with at most one extension. The spur is taken from the settled window. At tt the loop
+       settles at -8.0 ps against -7.7 ps predicted, at ss at -11.2 against -12.5 ps.
      - loop bench at every corner (lock_typical, lock_corners, reference_spur), with the model
        against the schematic over the whole trajectory (model_agreement).
    * - FL-2
@@ -182,14 +183,15 @@ notes and one whole sign-off run on a clean clone. Its cases and what now covers
      - The vco bench's segments are shorter, its step ceiling was measured, the second bias and
        REG2 of the AC run are read in only for that run, and the supply step and REG2 path run at
        the slow corner alone.
-     - ``make cost`` projects the whole CI run at every corner on 2 and 8 cores. The README gives
-       the projection and the time of the last whole run.
+     - ``make cost`` projects the whole CI run at every corner on 2 and 8 cores. The last whole run
+       took 54 minutes on 8 cores and 173 CPU minutes, about 87 minutes on 2 cores, which is still
+       over the 75-minute aim and stands in the pending list.
    * - FL-3
      - The supply step missed at ss and 125 C (0.065%).
      - Breaks supply_step
      - The model bench's supply paths showed the band switch gates on VDD as the cause (0.058% of
        it). The ring now drives them from VDD_VCO.
-     - vco bench at ss (supply_step), model bench supply paths.
+     - vco bench at ss (supply_step, 0.010% at ss 125 C), model bench supply paths.
    * - FL-4
      - A band chosen at one temperature end needs about 78 mV beyond the window at the other.
      - Breaks lock across temperature

@@ -11,6 +11,7 @@ Bout OUT 0 V={vhigh/2*(1+tanh(sin(2*pi*(fnom*time+v(excess)-0.25))*vhigh/(2*pi*t
 .ends vco_behav
 
 * COUNTING DIVIDER
+* The count starts at one, so FB first rises near 3.7 ns and the bench can place REF ahead of it.
 .subckt divider_behav CK FB params: ratio=12 vhigh=0.7 tdelay=40p tedge=20p
 Aadc [CK] [ckd] adc_ck
 Adiv ckd fbd div_n

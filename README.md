@@ -4,8 +4,11 @@ dalrail is a clock PLL for the PHY of a wide stacked-memory interface. It synthe
 3.0 GHz (integer N = 6 to 12) from a 250 MHz reference on the ASAP7 0.7 V FinFET models, and it
 carries its own regulators so that it stays quiet beside noisy logic: REG1 feeds the PFD and the
 charge pump at 0.60 V, and REG2 feeds the ring oscillator alone at 0.55 V through a gate low-pass
-that keeps the pass device's gate-source voltage quiet above the regulator's bandwidth. It is a
-pre-layout design, written as hand-made SPICE subcircuits for ngspice.
+that keeps the pass device's gate-source voltage quiet above the regulator's bandwidth. A small
+controller in SystemVerilog starts the loop, calibrates a band and a pump trim for every N, flags
+lock and loss of lock, and gates the output. The analog blocks are hand-made SPICE subcircuits for
+ngspice, pre-layout, and a Python phase-domain model carries the loop's dynamics, noise and supply
+paths from what the benches measure at each corner.
 
 ```
             VDD 0.7 V (noisy) ----+-----------------+--------------------------------+
@@ -13,31 +16,43 @@ pre-layout design, written as hand-made SPICE subcircuits for ngspice.
                 bias --VREF,IREF (filtered)--> REG1 0.60 V (VDD_CP)      REG2 0.55 V (VDD_VCO)
                                                  |                            |
  REF --[refbuf]--> pfd --UP,DN--> pump --> filter --VCTRL--> ring --OUT--> outbuf --CLKOUT--> spine
-                    ^                                          ^ BAND        |  ^ CLK_EN, RSTB
-                    +------FB-------------------[divider]<-----|---CKDIV-----+  |
+                    | LDW                                      ^ BAND        |  ^ CLK_EN, RSTB
+                 [ldwshift]  ^---FB-----------------[divider]<-|---CKDIV-----+  |
+                    |        |                                 |                |
+                    +--> controller (rtl/): BAND, TRIM, N, FS, PFD_EN, CLK_EN, LOCK, LOL, registers
 ```
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with estimated wire loads, no
-layout). The run that made it is named as bench and corner. The sign-off benches (loop, vco, gate)
-are from one whole `signoff run` of this configuration (verdict SIGNOFF OPEN, 40 minutes of wall
-time on 8 cores); a block bench runs outside CI (`make reg`, `make pump` and so on). Random
-jitter, bandwidth, phase margin, deterministic jitter and relock come from the phase-domain model,
-which is not built yet, so those rows are open.
+Every figure comes from the schematic (hand-written SPICE with estimated wire loads, no layout) or
+from the model fed by schematic benches at the same corner, as the run column says. The rows come
+from one whole sign-off run on a clean clone of this project (`.ci/run`, 8 cores), except the three
+range rows: that run's vco deck gave no range figures at ff -40 C (a segment too short to hold one
+period), and the rows below come from all ten vco runs made again with the mended deck. Random
+jitter and phase noise are estimates from simulated sensitivities and device noise.
 
 | row | limit | result | run | status |
 |---|---|---|---|---|
-| whole loop locks at N = 12, 3.0 GHz | locked | locked, REF to FB offset moving 11.6 ps over the last 16 cycles, LDW high | loop, tt | met |
-| whole loop locks at every corner | locked | locked at ss 125 C (offset moving 10.0 ps); the ff -40 C deck stops in ngspice | loop, ss and ff | open |
-| reference spur at 3.0 GHz | at most -35 dBc | -59.7 dBc at tt, -63.1 dBc at ss | loop, tt and ss | met at tt and ss, open at ff |
-| power at 3.0 GHz, regulators included | at most 13 mW | 1.87 mW | loop, tt | met |
-| lowest frequency, band 0 at 0.15 V | at most 1.5 GHz | 1.115 GHz at tt 25 C, worst 1.279 GHz at ff 125 C | vco, every corner and temperature | met |
-| highest frequency, band 31 at 0.45 V | at least 3.0 GHz | 4.134 GHz at tt 25 C, worst 3.436 GHz at ss -40 C | vco, every corner and temperature | met |
-| least band overlap | at least 25% | 58.1% at tt 25 C, worst 54.6% at ff 125 C | vco, every corner and temperature | met |
-| supply step, 1%, VCTRL held | at most 0.05% | 0.065% | vco, ss 125 C | open |
-| output gate glitches | 0 | 0 | gate, tt, ss and ff | met |
-| S x abs(H_REG2), 1 to 100 MHz | budget -41 dB | -55.0 to -53.9 dB | vco, ss 125 C | within budget |
+| whole loop locks at N = 12, 3.0 GHz | locked | locked and settled, trend 0.054 ps a cycle, mean offset -8.0 ps against -7.7 ps predicted, LDW high | loop, tt | met |
+| whole loop locks at every corner | locked | locked and settled at ss (-11.2 ps against -12.5 ps predicted); the ff -40 C deck stops in ngspice | loop, tt, ss and ff | open |
+| reference spur at 3.0 GHz | at most -35 dBc | -77.9 dBc at tt, -77.6 dBc at ss, from the settled window | loop, tt and ss | met at tt and ss, open at ff |
+| power at 3.0 GHz, regulators included | at most 13 mW | 2.95 mW | loop, tt | met |
+| model against schematic, phase step | at most 20% | 4.26% at tt, 4.63% at ss | loop, tt and ss | met at tt and ss, open at ff |
+| lowest frequency, band 0 at 0.15 V | at most 1.5 GHz | 1.102 GHz at tt 25 C, worst 1.270 GHz at ff 125 C | vco, every corner and temperature | met |
+| highest frequency, band 31 at 0.45 V | at least 3.0 GHz | 4.193 GHz at tt 25 C, worst 3.540 GHz at ss -40 C | vco, every corner and temperature | met |
+| least band overlap | at least 25% | 58.4% at tt 25 C, worst 55.2% at ff 125 C | vco, every corner and temperature | met |
+| supply step, 1%, VCTRL held | at most 0.05% | 0.0100% | vco, ss 125 C | met |
+| bandwidth after trim, N = 6 to 12 | 6 to 14 MHz | 9.45 to 9.67 MHz at tt, 8.98 (ff) to 10.58 MHz (ss) over corners | model, every corner | met |
+| phase margin after trim, N = 6 to 12 | at least 50 deg | 62.1 deg at tt, worst 59.9 deg at ss | model, every corner | met |
+| random jitter, 10 kHz to 125 MHz, 3.0 GHz | at most 5 ps rms | 3.14 ps rms (estimate) | model, tt | met |
+| deterministic jitter, 10 mV pp on VDD | at most 12 ps pp (stretch 8) | 2.69 ps pp at 8.2 MHz | model, ss | met, stretch met |
+| relock, N 6 to 12, band search included | at most 3 us | 2.22 us at tt, worst 2.22 us | model, every corner | met |
+| output gate glitches | 0 | 0, shortest pulse 47.3% of a period | gate, tt, ss and ff | met |
+| logic bench cases and failures | at least 6, 0 failures | 13 cases, 0 failures | logic | met |
+
+The model's loop at each N takes that N's band, its measured gain and the pump current that its
+TRIM gives at the corner. The relock figure takes the preset as 1 kohm to its level with C1
+following through R, since the preset cell is not built yet.
 
 Block results against their first-cut targets:
 
@@ -46,56 +61,89 @@ Block results against their first-cut targets:
 | bias | VREF | 0.40 V within 3% | 0.402 V, 0.396 to 0.404 V over corners and temperatures | block bench bias |
 | REG1 | loop gain at 300 uA, ss 0.660 V, VREF +3% | at least 25 dB | 26.4 dB (24.9 dB at 1.5 times load) | block bench reg, ss |
 | REG2 | dropout at 5 mA, ss 0.660 V, VREF +3% | regulates | 94 mV, loop gain 37.5 dB, phase margin 78 deg | block bench reg, ss |
-| pump | UP/DN mismatch at 0.15 and 0.45 V, VDD_CP 0.582 V | within 5% | 0.05% and 0.26% (worst 2.8% at ff 125 C) | block bench pump, tt |
-| pump | Icp at TRIM 21 | 42 uA | 42.5 uA | block bench pump, tt |
-| PFD | lock pulse, LDW window | no dead zone, 100 ps | 43.5 ps, LDW high to +-54.7 ps of phase error | block bench pfd, tt |
-| ring | range at tt 25 C | 1.2 to 3.6 GHz | 1.115 to 4.134 GHz, g 0.54 per V at 3 GHz, 2.09 mA | vco, tt 25 C |
+| pump | Icp at TRIM 22, 0.30 V | 44 uA | 45.5 uA at tt, 45.8 uA at TRIM 25 at ss | loop, tt and ss |
+| PFD | static offset at zero charge | near -8 ps at tt | -7.7 ps at tt, -12.5 ps at ss (predicted by the loop bench's own run) | loop, tt and ss |
+| LDW level-up | window at the controller's input | equal to the PFD's | equal within 1.4 ps, levels within 0.01% of the rails | block bench ldw, tt, ss and ff |
+| ring | current at 3 GHz, S x abs(H_REG2) | 3.2 mW budget, -41 dB | 3.55 mA, -54.8 to -53.5 dB at ss 125 C | vco, ss 125 C |
+| filter | R, C1, C2 as measured | 6 k, 22 p, 1 p | 6.0 k, 22.0 p, 1.0 p at tt | model, tt |
 | divider | N = 6, 9, 12 at 1.2 and 4.5 GHz | exact | exact at tt, ss, ff | block bench divider |
-| outbuf | shortest output pulse | at least 40% of a period | 47.8% | gate, tt |
+| controller | cold start to LOCK | calibrates every N | 86.7 us, every table entry valid | logic |
 
-The tuning curves at tt (doc/tuning_tt.png, from the vco bench at tt 25 C) and the lock transient
-at tt (doc/lock_tt.png, from the loop bench at tt) are made by doc/plots.py. Each block's design,
-its results at every corner and the failures met on the way are in doc/notes/, and the review of
-the plan is in doc/design_review.rst.
+The tuning curves at tt (doc/tuning_tt.png, vco bench at tt 25 C), the lock transient with the
+model's trajectory beside it (doc/lock_tt.png, loop bench at tt) and the phase noise by source at
+3.0 GHz (doc/phase_noise_tt.png, model bench at tt, an estimate from device noise) are made by
+doc/plots.py from the runs of `make typical`, or from a sign-off run's folders. Each block's design,
+its results at every corner and the failures met on the way are in doc/notes/. The controller is
+described in doc/controller.rst and the reviews of the plan and of the first loop are in
+doc/design_review.rst.
+
+## Register port
+
+The port is synchronous to the reference: `addr` (4 bits), `wdata` (16 bits) and `we` are taken on
+a rising edge, and `rdata` returns the register addressed on the previous edge. A write to an
+unknown or read-only address, or a write of N outside 6 to 12, changes nothing and sets ERR. A
+write of N or COMMAND during start-up, calibration or a relock search waits and is applied when it
+ends.
+
+| address | name | access | reset | bits |
+|---|---|---|---|---|
+| 0x0 | N | read, write | 12 | [3:0] N; a valid write relocks at the new N |
+| 0x1 | COMMAND | write | 0 | [0] writing 1 recalibrates (start-up and calibration again, then a relock at N) |
+| 0x2 | STATUS | read, write one to clear | 0 | [0] LOCK, [1] LOL sticky, [2] CAL_FAIL, [3] ERR sticky, [4] CAL_DONE, [5] BUSY, [6] PENDING |
+| 0x3 | BAND | read | 16 | [4:0] band now |
+| 0x4 | TRIM | read | 21 | [4:0] pump trim now (TRIM x 2 uA) |
+| 0x8 to 0xE | TABLE | read | 0 | one entry a N from 6 (0x8) to 12 (0xE): [4:0] BAND, [9:5] TRIM, [10] valid |
 
 ## Open points
 
-- The whole-loop deck at ff and -40 C stops in ngspice with "timestep too small" at its operating
-  point, whatever gmin or step is tried, so the loop has no figure there. A shunt of 10 Gohm on
-  every node with a 3 ps step got a slice through, but it is not in the bench yet.
-- The supply step misses its limit at ss and 125 C. Work on the bias cell alone cannot close it,
-  since REG2's line share and the direct paths into the ring add up to more than the limit.
+- The whole-loop deck at ff and -40 C does not run in ngspice: its operating point stops with
+  "timestep too small" at the bias cell's EN inverter, whatever gmin or step is tried. A node
+  shunt of 10 Gohm gets it through but slows band 19 at tt by 0.4%, so it is not harmless and is
+  not used. Lock, spur and the model's agreement have no figure there.
 - A cold start at ss and 125 C leaves the ring far from its frequency long after the 128 ns
-  fast-settle window of the start-up plan, so the controller must hold FS until its counts agree.
+  fast-settle window of the start-up plan. The controller holds FS until its counts agree, and the
+  logic bench covers the slow start; the transistor cold start at ss is not yet settled.
 - A band chosen at one temperature end needs about 78 mV beyond the control window at the other
   (an estimate, not yet a bench).
-- The controller, the preset, the phase-domain model, the mismatch bench and the logic's flow are
-  not built yet. signoff/pending lists every open row and part with its reason.
+- The preset, the mismatch bench, the controller's flow, the doubled wire loads and the
+  supply-rejection sweep are not built yet. The controller is not yet in the transistor loop, so the
+  loop bench still drives CLK_EN itself. signoff/pending lists every open row and part with its
+  reason.
 
 ## Running it
 
-Two commands cover the usual work. The first runs the main job at the typical corner (the vco bench
-and the whole transistor loop) and makes the plots. The second runs the unit tests and the whole
-sign-off, which is what CI runs.
+Two commands cover the usual work. The first runs the main job at the typical corner (the vco
+bench, the whole transistor loop and the model bench) and makes the plots. The second runs the
+unit tests and the whole sign-off, which is what CI runs.
 
 ```
 make typical
 make check
 ```
 
-`make check` needs `signoff`, the project's sign-off tool, on the PATH, with ngspice 45 and the
-ASAP7 kit under `$PDK_ROOT`. Its last line is the verdict: only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make check`
-prints first. The blocks' own benches outside CI are `make reg`, `make pump`, `make pfd` and
-`make divider`, and `make cost` projects the CPU time of every sign-off bench at every corner.
+Both make their own Python environment first (a venv under build/ with the pinned packages of
+requirements.txt: NumPy, SciPy, Matplotlib, pytest and cocotb). `make check` needs `signoff`, the
+project's sign-off tool, on the PATH, with ngspice 45, Icarus Verilog and the ASAP7 kit under
+`$PDK_ROOT`. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed is listed in `signoff/pending`, which `make check` prints first. The
+blocks' own benches outside CI are `make reg`, `make bias`, `make startup`, `make coldstart`,
+`make pump`, `make pfd`, `make ldw` and `make divider`.
+
+`make cost` projects the whole CI run (install, unit tests, every sign-off bench at every corner
+and temperature, and each fault's reruns) from measured CPU times, and gives the wall time on 2 and
+on 8 cores. The last whole `.ci/run` on a clean clone took 54 minutes of wall time on 8 cores
+that other simulations shared, 43 of them on the specification's rows and 10 on the faults, and
+173 CPU minutes. That is about 87 minutes on 2 cores, over the 75 we aim at, so it stands in
+signoff/pending. The loop bench at tt and ss (30 and 35 CPU minutes) is the largest part.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one leaf block a file, and `pll.sp`, the top that connects them |
-| bench/ | ngspice decks of the benches, the loop bench script and the behavioural blocks it can close the loop on |
-| dalrail/ | the Python measurement code (edges, lock, spur, power) and the ngspice runner |
+| rtl/ | the controller, one SystemVerilog module a file, `ctrl` at the top |
+| bench/ | ngspice decks of the benches, the loop and model bench scripts, the logic bench, the cost projection and the behavioural blocks |
+| dalrail/ | the phase-domain model, the Python measurement code (edges, lock, settling, spur, power) and the ngspice runner |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurement code, test cases and planted faults |
-| doc/ | the design review, design notes, block results and plots with their generator |
+| tests/ | unit tests of the model and the measurement code, the cocotb cases and the Icarus reset test, test cases and planted faults |
+| doc/ | the controller's note, the design review, design notes, plots with their generator |

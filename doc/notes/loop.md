@@ -61,15 +61,24 @@ kept in the run folder as trajectory.txt:
 
 ## Results
 
-Bench loop, N = 12, 3.0 GHz. Offsets are FB - REF, negative with FB early.
+Bench loop, N = 12, 3.0 GHz, with the ring's band switch gates on VDD_VCO and LDW lifted to VDD.
+Offsets are FB - REF, negative with FB early.
 
 | corner | band | TRIM | Icp (uA) | detector gain (fC/ps) | static offset predicted (ps) | measured (ps) | trend (ps a cycle) | spread (ps) | frequency (ppm) | lock time (ns) | spur (dBc) | power (mW) | step_error_pct | stop (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 25 C | 19 | 22 | 45.55 | 0.0486 | -7.71 | -8.67 | +0.082 | 1.24 | -10.4 | 380 | -76.3 | 1.872 | 5.57 | 587 | 1462 |
+| tt 25 C | 19 | 22 | 45.57 | 0.0486 | -7.71 | -8.03 | +0.054 | 0.88 | +1.7 | 384 | -77.9 | 2.945 | 4.26 | 619 | 1517 |
+| ss 125 C | 21 | 25 | 45.75 | 0.0470 | -12.47 | -11.25 | -0.028 | 0.44 | +12.1 | 512 | -77.6 | 2.783 | 4.63 | 791 | 1834 |
 
-At tt the model predicted 111 cycles to settle, and the transistor loop settled after 380 ns (95
-cycles). The model runs a few picoseconds ahead of the transistors on the tail, and the largest
-difference, 5.6 ps, lies on the first undershoot.
+The model predicted 117 cycles to settle at tt and 152 at ss, window included, against 112 and 144
+for the transistor loop. The largest difference between the two trajectories lies on the first
+swing at both corners: at tt the model undershoots to -61.8 ps where the transistors reach
+-57.5 ps (cycle 10), and at ss it overshoots to +74.4 ps against +69.7 ps (cycle 20). The ss loop
+swings positive first, because band 21 runs 14.4 MHz slow at the preset. Before the ring's change,
+the same bench gave at tt a static offset of -8.67 ps, a spur of -76.3 dBc, 1.872 mW and a
+step_error_pct of 5.62, with TRIM 22.
+
+At ff and -40 C the band search, the pump current and the static offset runs complete (predicted
+offset -6.4 ps), and the whole loop's operating point still fails, see below.
 
 ## Design failures
 
@@ -78,7 +87,7 @@ difference, 5.6 ps, lies on the first undershoot.
   that tail, and the spur (-59.7 dBc) was taken there. The behavioural loop that chose the run
   length had no static offset and judged settling by the same spread. Lock now needs a flat trend
   and a mean at the predicted static offset, and the model chooses the run length. At tt the loop
-  then settles at -8.7 ps and the spur is -76.3 dBc.
+  now settles at -8.0 ps against -7.7 ps predicted, and the spur is -77.9 dBc.
 - The behavioural divider raised FB on the oscillator's first edge, 0.13 ns into the run, before
   any REF edge. The behavioural detector has no enable, so it held DN for almost a period and
   pulled VCTRL from 0.30 to 0.20 V, and the loop did not start from the preset. The divider now
@@ -108,16 +117,16 @@ difference, 5.6 ps, lies on the first undershoot.
 
 The whole transistor loop costs about 2.2 s of CPU a simulated nanosecond at tt with the 4 ps step
 (8.7 ms a time point), and the short runs before it (band search, pump current, static offset and
-free run) about 150 s. The loop bench took 1517 CPU seconds at tt (619 ns) and SS_CPU at ss
-(SS_STOP ns). The model's settling count sets the run length, so a corner that settles more slowly
+free run) about 150 s. The loop bench took 1517 CPU seconds at tt (619 ns) and 1834 at ss
+(791 ns). The model's settling count sets the run length, so a corner that settles more slowly
 costs more.
 
 ## Time step
 
 Band runs at ff and -40 C stopped with "timestep too small" at one time point, each time naming the
-bias cell's EN inverter output or a logic line. At tt the same happens to three of the seven band
-runs, and it happened to a lock run near 60 ns and to a continued lock run, always at the EN
-inverter output. One ran clean with gmin raised from 1e-12 to 1e-10 S (at most 70 pA at 0.7 V on
+bias cell's EN inverter output or a logic line. At tt the same happens to one to three of the
+seven band runs, and it happened to a lock run near 60 ns and to a continued lock run, always at
+the EN inverter output. One ran clean with gmin raised from 1e-12 to 1e-10 S (at most 70 pA at 0.7 V on
 any node), others only with a 2 ps step. Raising the iteration limit (itl4 = 50) did not move the
 stop. Slight damping of the trapezoidal rule (xmu = 0.49 in place of 0.5) took all three tt band
 runs through with the 4 ps step, and left band 19 at 0.30 V within 0.01% of the undamped run. The
@@ -141,9 +150,13 @@ The whole-loop deck at ff and -40 C still stops. Its operating point fails outri
 `rshunt=1e9` it converges but the transient stops at 73 ps with the 4 ps step, again naming the
 bias cell's EN inverter. Neither the larger gmin nor a 1 ps step rescues it. In a 1.5 ns slice of
 the free run (bench loop, ff), `rshunt=1e10` with a 3 ps step ran clean, and so did `rshunt=1e9`
-or `1e10` with a 2 ps step. The loop bench does not use a shunt yet, because every node would then
-leak to ground through 10 Gohm and that has not been checked against the bias cell's
-high-impedance nodes, so the ff loop stays open in the pending list.
+or `1e10` with a 2 ps step. The loop bench does not use a shunt, because 10 Gohm on every node
+slows the ring by 0.4% at tt through the bias cell's high-impedance nodes (see Time step), so the
+ff loop stays open in the pending list.
+
+With the ring's new band switch gates, the whole-loop operating point fails at ff in the same way
+even with the bias cell's EN inverter output held at 0 V, which cured it at tt, and with every
+fallback down to a 1 ps step.
 
 In the same deck, removing any one of three bias devices that EN's inverter drives (the start-up
 pull-up, the start-up off switch, or the core sink's off switch) made the run go through. These

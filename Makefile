@@ -4,7 +4,7 @@ CONFIG := signoff/dalrail.toml
 
 BLOCKS := bench/blocks.toml
 
-.PHONY: check test signoff typical plots reg startup coldstart bias pump pfd divider ldw cost clean
+.PHONY: check test signoff typical plots reg startup coldstart bias pump pfd divider ldw cost wireloads clean
 
 # PYTHON ENVIRONMENT
 # The benches run python3 from the PATH, so every target that simulates puts the venv first.
@@ -64,6 +64,13 @@ divider:
 
 cost: $(VENV)/ready
 	$(PYTHON) bench/cost.py
+
+# DOUBLED WIRE LOADS
+# Every sign-off bench at 0.30 fF and at 0.15 fF, or against BASELINE (a sign-off run folder) when it is given.
+WIRELOAD_JOBS ?= 4
+
+wireloads: $(VENV)/ready
+	$(PYTHON) doc/wire_loads.py --jobs $(WIRELOAD_JOBS) $(if $(BASELINE),--baseline $(BASELINE))
 
 clean:
 	rm -rf build

@@ -47,13 +47,17 @@ echo "idd_ua = $&idd_ua"
 
 * LINE
 * A 1% supply step, the case of the specification's supply-step row, as a share of each output.
+* EN steps with the supply, as its driver on VDD does, because an EN left at the old level lets the
+* parking devices leak and reads VREF's line figure low.
 alter vdd dc = $stepped
+alter vens dc = $stepped
 op
 let vref_line_pct = (v(vref) / $vref0 - 1) * 100
 let ivco_line_pct = (i(vam4) / $ivco0 - 1) * 100
 echo "vref_line_pct = $&vref_line_pct"
 echo "ivco_line_pct = $&ivco_line_pct"
 alter vdd dc = $supply
+alter vens dc = $supply
 
 * COMPLIANCE
 dc vdiode 0.3 0.75 0.002

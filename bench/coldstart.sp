@@ -73,15 +73,15 @@ save v(en) v(fs) v(ring_out) v(vreg) v(vref) v(xbias.nvco) v(xring.nf)
 
 * COLD START
 * The step is held to 1.5 ps, and to 1 ps at the fast corner's supply. Longer steps stop with a
-* time step too small while the ring starts. Each run takes 40 to 50 CPU minutes.
+* time step too small while the ring starts. Each run takes 40 to 65 CPU minutes.
 let t_end = 0
 let vh = @vdd[dc]
 if vh gt 0.72
   let t_stop = 0.7e-6
   tran 1p 0.7u 0 1p
 else
-  let t_stop = 1.3e-6
-  tran 1p 1.3u 0 1.5p
+  let t_stop = 1.6e-6
+  tran 1p 1.6u 0 1.5p
 end
 let fail = 0
 let n = length(time)

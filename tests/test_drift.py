@@ -1,0 +1,127 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+import drift  # noqa: E402
+from dalrail import measure  # noqa: E402
+
+
+def table_of(frequencies):
+    return lambda band: frequencies[band]
+
+
+def counted(frequencies, visited):
+    def frequency_at(band):
+        visited.append(band)
+        return frequencies[band]
+    return frequency_at
+
+
+# BAND CHOICE
+
+def test_search_keeps_the_nearer_of_the_kept_band_and_the_next():
+    frequencies = [1.0e9 + 0.1e9 * band for band in range(32)]
+    # 2.25 GHz lies between band 12 (2.2) and band 13 (2.3), nearer to 12 by 0.05 against 0.05 + 1 Hz
+    frequencies[13] += 1
+    assert drift.search_band(table_of(frequencies), 2.25e9) == 12
+    frequencies[12] -= 2
+    assert drift.search_band(table_of(frequencies), 2.25e9) == 13
+
+
+def test_search_takes_the_band_above_when_nearer():
+    frequencies = [1.0e9 + 0.1e9 * band for band in range(32)]
+    assert drift.search_band(table_of(frequencies), 2.29e9) == 13
+    assert drift.search_band(table_of(frequencies), 2.21e9) == 12
+
+
+def test_search_visits_five_steps_and_one_neighbour():
+    frequencies = [1.0e9 + 0.1e9 * band for band in range(32)]
+    visited = []
+    assert drift.search_band(counted(frequencies, visited), 2.21e9) == 12
+    assert visited[:5] == [16, 8, 12, 14, 13]
+    assert set(visited) == {16, 8, 12, 14, 13}
+
+
+def test_search_finds_no_band_beyond_either_end():
+    frequencies = [1.0e9 + 0.1e9 * band for band in range(32)]
+    assert drift.search_band(table_of(frequencies), 4.5e9) is None
+    assert drift.search_band(table_of(frequencies), 0.9e9) is None
+    assert drift.search_band(table_of(frequencies), 4.1e9) == 31
+    assert drift.search_band(table_of(frequencies), 1.0e9) == 0
+
+
+# HELD BAND AND MARGIN
+
+def test_find_vctrl_on_a_curved_band():
+    def frequency_at(vctrl):
+        return 2.0e9 * (1 + 0.8 * vctrl - 0.3 * vctrl ** 2)
+    target = frequency_at(0.41)
+    vctrl = drift.find_vctrl(frequency_at, target, frequency_at(drift.VCTRL_PRESET))
+    assert vctrl == pytest.approx(0.41, abs=1e-3)
+    target = frequency_at(0.18)
+    assert drift.find_vctrl(frequency_at, target, frequency_at(0.30)) == pytest.approx(0.18, abs=1e-3)
+
+
+def test_find_vctrl_outside_the_window():
+    def frequency_at(vctrl):
+        return 2.0e9 * (1 + 0.5 * vctrl)
+    assert drift.find_vctrl(frequency_at, frequency_at(0.53), frequency_at(0.30)) == pytest.approx(0.53, abs=1e-3)
+    assert drift.find_vctrl(frequency_at, frequency_at(0.08), frequency_at(0.30)) == pytest.approx(0.08, abs=1e-3)
+
+
+def test_margin_from_the_nearer_edge():
+    assert drift.margin_mv(0.30) == pytest.approx(150)
+    assert drift.margin_mv(0.20) == pytest.approx(50)
+    assert drift.margin_mv(0.42) == pytest.approx(30)
+    assert drift.margin_mv(0.528) == pytest.approx(-78)
+    assert drift.margin_mv(0.10) == pytest.approx(-50)
+
+
+def test_interpolate_needs_a_slope():
+    with pytest.raises(ValueError):
+        drift.interpolate([(0.3, 2e9), (0.45, 2e9)], 2.1e9)
+    with pytest.raises(ValueError):
+        drift.interpolate([(0.3, 2e9)], 2.1e9)
+
+
+# DECK AND MEASUREMENT
+
+def test_header_temperature_is_replaced_once():
+    header = ".include models.pm\n.temp 125\n.param vdd=0.665\n"
+    text = drift.header_at(header, -40)
+    assert ".temp -40\n" in text and ".temp 125" not in text and ".param vdd=0.665" in text
+    with pytest.raises(ValueError):
+        drift.header_at(".include models.pm\n", 25)
+    with pytest.raises(ValueError):
+        drift.header_at(".temp 25\n.temp 125\n", 25)
+
+
+def square_wave(frequency, stop, step=1e-12, high=0.55):
+    time = np.arange(0, stop, step)
+    voltage = np.where((time * frequency) % 1 < 0.5, high, 0.0)
+    return {"time": time, "v(ring_out)": voltage, "v(vdd_vco)": np.full(time.size, high),
+            "v(ckdiv)": voltage}
+
+
+def test_ring_frequency_known_answer():
+    table = square_wave(2.0e9, 3e-9)
+    assert drift.ring_frequency(table, drift.SETTLE) == pytest.approx(2.0e9, rel=1e-3)
+
+
+def test_ring_frequency_fails_without_enough_edges():
+    table = square_wave(0.5e9, 2.5e-9)
+    with pytest.raises(measure.MeasurementError):
+        drift.ring_frequency(table, drift.SETTLE)
+    table.pop("v(ring_out)")
+    with pytest.raises(measure.MeasurementError):
+        drift.ring_frequency(table, drift.SETTLE)
+
+
+def test_step_ceiling_rule():
+    assert drift.step_ceiling(6.0e-12) == pytest.approx(1.30e-12)
+    assert drift.step_ceiling(20e-12) == pytest.approx(1.5e-12)

@@ -72,7 +72,14 @@ Open points:
 - Every sink loses about 7% of its current between 0.30 V and 0.15 V on the pin. Longer devices
   did not help in this kit, and a cascode does not fit under 0.15 V.
 - At ss and 125 C a 1% supply step moves VREF by 0.042%, over the 0.01% share that the supply-step
-  budget gives VREF. IREF_VCO moves by 0.006% in the same run.
+  budget gives VREF. IREF_VCO moves by 0.006% in the same run. These two figures were taken with
+  EN held at the old supply. Bench bias now steps EN with VDD, and the same run (bench bias, ss,
+  125 C) gives 0.0495% for VREF and 0.0287% for IREF_VCO, with every other figure unchanged. The
+  other rows of the table were not rerun. The vco bench's supply_step row, which sees the whole
+  path, is met (0.0100% at ss and 125 C after the ring's rework).
+- The same run gives an IREF_VCO start-up of 948 ns at ss and 125 C, both with EN held and with EN
+  stepped, against 128 ns in the table above, which was measured before the line filter's rework.
+  The table's start-up column predates that rework.
 - At ss and -40 C, VREF is 0.15% high when FS falls and then settles with the filter's 2.6 us
   time constant.
 - The delta-Vgs is 67 mV, and a 10 mV threshold sigma on 16 fins gives about 3.5 mV of sigma on

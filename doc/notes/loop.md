@@ -162,3 +162,27 @@ In the same deck, removing any one of three bias devices that EN's inverter driv
 pull-up, the start-up off switch, or the core sink's off switch) made the run go through. These
 devices are off or idle in normal operation, which points at the compiled model's behaviour near
 zero gate bias at -40 C rather than at the circuit.
+
+A further set of runs on the failing phase deck of the last sign-off run (bench loop, ff, each an
+operating point of 5 to 40 CPU s) gave these results:
+
+- The operating point fails with and without the deck's `.ic` and `.nodeset` lines on the bias
+  cell's EN inverter. With `gminsteps=100 srcsteps=100` the named node moves from `enb` to `fsb`, so
+  the named node is likely the first unconverged one rather than the cause.
+- Without the divider's all-zero `.ic` the phase deck converges at ff (and at tt and ss), but the
+  band deck of the same run then fails at its operating point. With `itl1=1000` the band deck
+  converges and the phase deck does not.
+- `rshunt=1e10` after the existing fallbacks, at the 4 ps step, gives an operating point for the
+  phase deck, but its transient stops at 2.74 ns with a step of 5e-24 s, again at `enb`.
+- At -39 C the deck fails in the same way, so the fault is not tied to the model's -40 C end.
+
+The next step is to find which device model returns a non-finite value, by swapping the bias
+cell's parking devices one at a time at ff and -40 C.
+
+## The controller in the loop
+
+Not built yet. One hazard was found by reading the PFD against the controller's timing. The RTL
+raises PFD_EN a few tens of ps after a REF edge, and the bench starts with FB 100 ps late, so the
+detector would be enabled between that REF edge and its FB edge. The FB half would then fire alone
+and pump down for most of a period. Starting with FB 100 ps early instead keeps the same error size
+and enables the detector while both inputs are high, so the next pair is the first compared.

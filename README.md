@@ -97,18 +97,24 @@ ends.
 ## Open points
 
 - The whole-loop deck at ff and -40 C does not run in ngspice: its operating point stops with
-  "timestep too small" at the bias cell's EN inverter, whatever gmin or step is tried. A node
-  shunt of 10 Gohm gets it through but slows band 19 at tt by 0.4%, so it is not harmless and is
-  not used. Lock, spur and the model's agreement have no figure there.
+  "timestep too small" near the bias cell's EN inverter, whatever gmin or step is tried, and a
+  10 Gohm node shunt gives an operating point but the transient still stops at 2.74 ns. Lock, spur
+  and the model's agreement have no figure there. Bench drift stops in the same way at ff and
+  -40 C.
 - A cold start at ss and 125 C leaves the ring far from its frequency long after the 128 ns
-  fast-settle window of the start-up plan. The controller holds FS until its counts agree, and the
-  logic bench covers the slow start; the transistor cold start at ss is not yet settled.
-- A band chosen at one temperature end needs about 78 mV beyond the control window at the other
-  (an estimate, not yet a bench).
-- The preset, the mismatch bench, the controller's flow, the doubled wire loads and the
-  supply-rejection sweep are not built yet. The controller is not yet in the transistor loop, so the
-  loop bench still drives CLK_EN itself. signoff/pending lists every open row and part with its
-  reason.
+  fast-settle window of the start-up plan (bench coldstart, ss: still rising about 0.9% every
+  120 ns at 1.5 us after EN). The controller holds FS until its counts agree, and the logic bench
+  covers the slow start.
+- A band chosen at one temperature end falls out of the control window at the other. Bench drift
+  at ss gives a margin of -137 mV: band 21, chosen for 3.0 GHz at 125 C, needs 0.587 V at -40 C
+  (see the held-band note). The ring's control transconductor is not mended yet.
+- The doubled wire loads have their target, `make wireloads`, which writes
+  [doc/wire_loads.md](doc/wire_loads.md). The committed table comes from a first run of the vco
+  bench at tt and 25 C and the gate bench at tt alone. The whole run is not made yet.
+- The crossings of each block's shortest bench are in [doc/notes/crossings.md](doc/notes/crossings.md).
+- The preset, the mismatch bench, the controller's flow and the supply-rejection sweep are not
+  built yet. The controller is not yet in the transistor loop, so the loop bench still drives
+  CLK_EN itself. signoff/pending lists every open row and part with its reason.
 
 ## Running it
 
@@ -127,7 +133,8 @@ project's sign-off tool, on the PATH, with ngspice 45, Icarus Verilog and the AS
 `$PDK_ROOT`. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is listed in `signoff/pending`, which `make check` prints first. The
 blocks' own benches outside CI are `make reg`, `make bias`, `make startup`, `make coldstart`,
-`make pump`, `make pfd`, `make ldw` and `make divider`.
+`make pump`, `make pfd`, `make ldw` and `make divider`; `make wireloads` reruns every sign-off
+bench with every wire load doubled.
 
 `make cost` projects the whole CI run (install, unit tests, every sign-off bench at every corner
 and temperature, and each fault's reruns) from measured CPU times, and gives the wall time on 2 and

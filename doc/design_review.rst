@@ -139,8 +139,11 @@ Second review
      - A band chosen at one temperature end can need a control voltage outside the window at the
        other.
      - Breaks lock across temperature
-     - Check held-band drift across the temperature range.
-     - vco bench where built, otherwise pending.
+     - Check held-band drift across the temperature range, then mend the ring's control
+       transconductor (not yet done).
+     - Bench drift and its row held_band_drift at ss and ff. At ss the margin is -137 mV (band 21
+       chosen at 125 C for 3.0 GHz needs 0.587 V at -40 C). At ff the -40 C run stops at its
+       operating point. Open in the pending list.
    * - R2-4
      - With FB stopped, LDW keeps the last narrow comparison and the FB-clocked watchdog stops too,
        so lock stays flagged.

@@ -1,7 +1,7 @@
 # Crossings
 
 We ran each block's shortest bench once, outside CI, at the four crossings that the specification's
-ranges allow (the specification, section on corners):
+ranges allow:
 
 | condition | process | VDD (V) | temp (C) | res_scale, cap_scale |
 |---|---|---|---|---|

@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
-from dalrail import measure, ngspice  # noqa: E402
-from loop import corner_from_environment  # noqa: E402
+from dalrail import measure, model, ngspice  # noqa: E402
+from loop import bits, corner_from_environment  # noqa: E402
 
 F_REF = 250e6
 RATIOS = (6, 9, 12)
@@ -34,18 +34,10 @@ VOLTAGE_TOLERANCE = 2e-3
 # CONTROLLER RULE
 
 def search_band(frequency_at, target):
-    """Five binary steps keep the highest band at or below target at the preset, then the nearer
-    of the kept band and the band above it. Returns None when no band reaches target."""
-    band = 0
-    for place in (16, 8, 4, 2, 1):
-        if frequency_at(band + place) <= target:
-            band += place
-    if band == 31 and frequency_at(31) < target:
-        return None
-    if band == 0 and frequency_at(0) > target:
-        return None
-    candidates = [b for b in (band, band + 1) if b <= 31]
-    return min(candidates, key=lambda b: abs(frequency_at(b) - target))
+    """The model's search with frequencies in place of counts. Returns None when no band reaches
+    target."""
+    band, valid, _ = model.search_band(frequency_at, target)
+    return band if valid else None
 
 
 # HELD BAND
@@ -94,7 +86,7 @@ def header_at(text, temperature):
 
 
 def band_deck(header, netlist, band, vctrl, stop, ceiling):
-    levels = [(band >> place) & 1 for place in range(5)]
+    levels = bits(band, 5)
     band_lines = "\n".join(
         f"Vb{i} b{i}_src 0 {{{'0' if level else 'vdd'}}}\n"
         f"Nb{i}_p b{i} b{i}_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage\n"

@@ -262,7 +262,7 @@ def report(config, baseline_folders, doubled_folders, command, baseline_made, fa
             problems += trouble
     problems += list(failures)
 
-    source = "the baseline run that the target made" if baseline_made else "the named sign-off run"
+    source = "the baseline run that the target made" if baseline_made else "the runs named on the command line"
     lines = [
         "# Doubled wire loads",
         "",

@@ -31,7 +31,8 @@ and FS falls 128 ns after EN.
 | corner, temperature | ring start (ns) | error at FS release (%) | settled frequency (GHz) | settling to 0.1% (ns) | tail drift (%) | run length (us) | CPU (s) |
 |---|---|---|---|---|---|---|---|
 | ff -40 C | 33.4 | -0.39 | 2.866 | 418 | 0.015 | 0.70 | 2427 |
-| ss 125 C | 79.4 | not settled | not settled (0.860 at the end) | not settled | 3.4 | 1.30 | 2951 |
+| ss 125 C, first-cut ring | 79.4 | not settled | not settled (0.860 at the end) | not settled | 3.4 | 1.30 | 2951 |
+| ss 125 C, present ring | 114.3 | not settled | not settled (0.540 at the end) | not settled | 1.38 | 1.60 | about 3300 |
 
 At ff and -40 C the ring starts 33 ns after EN, well inside the FS window. When FS falls the
 frequency is 0.39% low and it then rises with a time constant of roughly 200 ns, far shorter than
@@ -51,6 +52,43 @@ bring to its final value within the 128 ns window. The bench saves both lines, b
 not print them and the line at fault is not yet confirmed. The run gives no settled value, so no
 settling time or error at FS release is reported for it. This is a design failure of the start-up
 at ss and 125 C and is open.
+
+On the present ring (larger NF filter) at ss and 125 C the ring starts 114 ns after EN and runs
+at about 0.54 GHz at band 16, against 2.60 GHz in the model bench at the same corner. After FS
+falls the window error goes from -5.6% to +0.95% of the tail mean over 1.2 us, climbing about 0.8%
+per window and not yet slowing, so no settling time or error at FS release can be given. VREF ends at
+0.3983 V and VDD_VCO at 0.5526 V. The climb matches the NF line still charging through Rf. The
+33 uA copy needs about 175 ns to slew the 19.2 pF of Cf at this corner, longer than the bench's
+128 ns FS window. The controller does not release FS after 128 ns. It holds FS until two 64-cycle
+counts are plausible (17 to 106) and agree, which is at least 131 cycles (524 ns), and a ring at
+0.54 GHz gives counts of about 11, so FS would stay high. The bench's FS window should therefore
+follow the controller's rule before its ss figure is taken as the design's.
+
+## Model
+
+The model's cold start (dalrail/coldstart.py) follows the sequencer edge by edge at N = 12 with
+two synchroniser stages, and then places the band search and both gain counts of every N on the
+same drift. The drift is one decaying term from FS release, held at its release value while FS is
+high. Its time constant is the slower of two poles fitted to the model bench's IREF_VCO line
+transfer (core_ac_iref.txt), which passes the bias cell's oscillator sink filter and the ring's
+NF filter. Both poles come from the model bench runs of the last whole sign-off run. The g error adds the drift
+between the two gain counts to one count of quantisation, against the 2% of the g estimate.
+
+| corner | line poles (us) | drift at release | FS release (us) | calibration start (us) | error then (%) | worst g error (%) | band changes |
+|---|---|---|---|---|---|---|---|
+| tt | 2.28, 1.95 | -5% (assumed) | 0.784 | 18.38 | -0.002 | 0.87 | 0 |
+| ss | 3.33, 2.89 | -5% (assumed) | 0.784 | 18.38 | -0.025 | 0.97 | 0 |
+| ss | 3.33, 2.89 | -19.2% (fit to the ss window log) | 0.784 | 26.58 | -0.008 | 0.97 | 0 |
+| ff | 1.42, 1.30 | -5% (assumed) | 0.784 | 14.28 | -0.0004 | 0.84 | 0 |
+
+The release edge is the rule's minimum plus one short count (the ring starts after the first
+count begins). The 1024-cycle agreement holds calibration back until the drift between counts is
+below one count (about 0.1% at ss), so the error left at calibration is small at every corner.
+Note that the ss row fitted to the window log is a poor fit. The free time constant was not
+resolved (its spread is 7 times its value), so the pole's 3.33 us was taken, and the log rises
+almost linearly. The model also takes the band-16 frequency of the model bench, 2.60 GHz at ss,
+so its FS release does not see the 0.54 GHz of the cold-start bench. The ss model figures are
+therefore not yet a match for the transistors.
 
 ## Not run
 

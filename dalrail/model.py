@@ -905,3 +905,45 @@ def deterministic_jitter_pp(loop, paths, amplitude_pp=10e-3, frequencies=None):
                    frozenset([True, False]): "phasors, then magnitudes"}[frozenset(kinds)]
     by_path = {name: float(share[worst]) for name, share in shares.items()}
     return WorstJitter(float(pp[worst]), float(f[worst]), combination, by_path, pp, f)
+
+
+# REFERENCE SPUR FROM A STATIC OFFSET
+
+def offset_spur_dbc(i_up, i_dn, static_offset_s, kvco, filter, f_ref=F_REF):
+    """Reference spur (dBc) of a loop locked at a static phase offset, from narrow pump pulses.
+
+    In lock the loop sits at the static offset t_s (FB - REF), where detector and pump put no net
+    charge on VCTRL over a period. One source runs alone for |t_s| before the other joins it, UP
+    when t_s > 0 and DN when t_s < 0, and the overlap that follows returns its charge:
+
+        Q = i_up t_s      (t_s >= 0)
+        Q = i_dn |t_s|    (t_s < 0)
+
+    Q is taken as one narrow pulse a period with its return spread over the period. A train of
+    narrow pulses has i(t) = Q f_ref [1 + 2 sum_k cos(2 pi k f_ref t)], so the first harmonic's
+    amplitude is 2 Q f_ref and the ripple on VCTRL is
+
+        v1 = 2 Q f_ref |Z(j 2 pi f_ref)|,    Z = (R + 1/(s C1)) || 1/(s C2).
+
+    The ring's frequency then swings by Kvco v1, a phase modulation of index
+    beta = Kvco v1 / f_ref, whose first sidebands stand at J1(beta)/J0(beta), about beta/2:
+
+        spur = 20 log10(beta / 2) dBc.
+
+    The real return is a second narrow pulse tau later, whose pair has a first harmonic of
+    4 Q f_ref sin(pi f_ref tau). That stays below 2 Q f_ref while tau is under a sixth of a period,
+    so the estimate is an upper bound for pulses of tens of picoseconds.
+    """
+    i_up = _positive(i_up, "UP current")
+    i_dn = _positive(i_dn, "DN current")
+    kvco = _positive(kvco, "Kvco")
+    f_ref = _positive(f_ref, "f_ref")
+    static_offset_s = float(static_offset_s)
+    if not math.isfinite(static_offset_s) or abs(static_offset_s) * f_ref >= 0.5:
+        raise ModelError(f"static offset {static_offset_s} s is not a fraction of half a period")
+    charge = i_up * static_offset_s if static_offset_s >= 0 else -i_dn * static_offset_s
+    if charge == 0:
+        return -math.inf
+    ripple = 2 * charge * f_ref * abs(filter.impedance([f_ref])[0])
+    beta = kvco * ripple / f_ref
+    return 20 * math.log10(beta / 2)

@@ -1,0 +1,102 @@
+.subckt preset VDD_CP VSS EN SEL0 SEL1 IREF VCTRL
+
+* CONTROL INVERTERS
+Nmp_enb enb EN VDD_CP VDD_CP pmos_lvt l=20n nfin=1 ; minimum logic
+Nmn_enb enb EN VSS VSS nmos_lvt l=20n nfin=1 ; minimum logic
+Nmp_enp enp enb VDD_CP VDD_CP pmos_lvt l=20n nfin=1 ; minimum logic
+Nmn_enp enp enb VSS VSS nmos_lvt l=20n nfin=1 ; minimum logic
+Nmp_s0b s0b SEL0 VDD_CP VDD_CP pmos_lvt l=20n nfin=1 ; minimum logic
+Nmn_s0b s0b SEL0 VSS VSS nmos_lvt l=20n nfin=1 ; minimum logic
+Nmp_s0 s0 s0b VDD_CP VDD_CP pmos_lvt l=20n nfin=1 ; minimum logic
+Nmn_s0 s0 s0b VSS VSS nmos_lvt l=20n nfin=1 ; minimum logic
+Nmp_s1b s1b SEL1 VDD_CP VDD_CP pmos_lvt l=20n nfin=1 ; minimum logic
+Nmn_s1b s1b SEL1 VSS VSS nmos_lvt l=20n nfin=1 ; minimum logic
+Nmp_s1 s1 s1b VDD_CP VDD_CP pmos_lvt l=20n nfin=1 ; minimum logic
+Nmn_s1 s1 s1b VSS VSS nmos_lvt l=20n nfin=1 ; minimum logic
+Cw_enb enb VSS {cwire*cap_scale}
+Cw_enp enp VSS {cwire*cap_scale}
+Cw_s0b s0b VSS {cwire*cap_scale}
+Cw_s0 s0 VSS {cwire*cap_scale}
+Cw_s1b s1b VSS {cwire*cap_scale}
+Cw_s1 s1 VSS {cwire*cap_scale}
+
+* LADDER
+* Six equal steps of VDD_CP, so the levels are a third, a half and two thirds of the rail. The
+* ladder stays on when disabled. Switched off, its taps rose to VDD_CP and the amplifier drove
+* VCTRL up at every enable until they came back.
+Rl1 VDD_CP tap5 {200k*res_scale}
+Rl2 tap5 tap4 {200k*res_scale}
+Rl3 tap4 tap3 {200k*res_scale}
+Rl4 tap3 tap2 {200k*res_scale}
+Rl5 tap2 tap1 {200k*res_scale}
+Rl6 tap1 VSS {200k*res_scale}
+Cw_tap5 tap5 VSS {cwire*cap_scale}
+Cw_tap4 tap4 VSS {cwire*cap_scale}
+Cw_tap3 tap3 VSS {cwire*cap_scale}
+Cw_tap2 tap2 VSS {cwire*cap_scale}
+Cw_tap1 tap1 VSS {cwire*cap_scale}
+
+* LEVEL SELECT
+* Code 0 takes the half tap, code 1 the third and code 2 or 3 the two-thirds tap. The switches
+* feed a gate only, so minimum transmission gates do.
+Nmn_mid1 tap3 s0b midsel VSS nmos_lvt l=20n nfin=1 ; gate load only
+Nmp_mid1 tap3 s0 midsel VDD_CP pmos_lvt l=20n nfin=1 ; gate load only
+Nmn_mid2 midsel s1b level VSS nmos_lvt l=20n nfin=1 ; gate load only
+Nmp_mid2 midsel s1 level VDD_CP pmos_lvt l=20n nfin=1 ; gate load only
+Nmn_low1 tap2 s0 lowsel VSS nmos_lvt l=20n nfin=1 ; gate load only
+Nmp_low1 tap2 s0b lowsel VDD_CP pmos_lvt l=20n nfin=1 ; gate load only
+Nmn_low2 lowsel s1b level VSS nmos_lvt l=20n nfin=1 ; gate load only
+Nmp_low2 lowsel s1 level VDD_CP pmos_lvt l=20n nfin=1 ; gate load only
+Nmn_high tap4 s1 level VSS nmos_lvt l=20n nfin=1 ; gate load only
+Nmp_high tap4 s1b level VDD_CP pmos_lvt l=20n nfin=1 ; gate load only
+Cw_midsel midsel VSS {cwire*cap_scale}
+Cw_lowsel lowsel VSS {cwire*cap_scale}
+Cw_level level VSS {cwire*cap_scale}
+
+* REFERENCE MIRROR
+* The series switch opens the IREF path when disabled, so the bias sink draws nothing in lock.
+Nmp_ref pref pref VDD_CP VDD_CP pmos_lvt l=40n nfin=5 ; 5 uA, 1 uA a fin
+Nmn_refsw pref enp IREF VSS nmos_lvt l=20n nfin=2 ; series switch, 0.6 V gate
+Nmp_refoff pref enp VDD_CP VDD_CP pmos_lvt l=20n nfin=1 ; parks the mirror off
+Nmp_copy nbias pref VDD_CP VDD_CP pmos_lvt l=40n nfin=10 ; 10 uA for the tail
+Nmn_bias nbias nbias VSS VSS nmos_lvt l=40n nfin=10 ; 1 uA a fin
+Nmn_biasoff nbias enb VSS VSS nmos_lvt l=20n nfin=1 ; parks the tail off
+Cw_pref pref VSS {cwire*cap_scale}
+Cw_nbias nbias VSS {cwire*cap_scale}
+
+* AMPLIFIER
+* Symmetrical OTA in unity gain. The output copies take six times each half of the tail, so the
+* output sources or sinks up to 60 uA while it charges C1 through R, and 1/Gm is near 1 kohm.
+Nmn_tail tail nbias VSS VSS nmos_lvt l=40n nfin=10 ; 10 uA tail
+Nmn_inp dref level tail VSS nmos_slvt l=20n nfin=12 ; low threshold and wide, so the tail keeps its current at a 0.19 V input
+Nmn_inn dfb VCTRL tail VSS nmos_slvt l=20n nfin=12 ; matches inp
+Nmp_lref dref dref VDD_CP VDD_CP pmos_slvt l=40n nfin=5 ; low drop keeps the pair saturated at 0.40 V
+Nmp_lfb dfb dfb VDD_CP VDD_CP pmos_slvt l=40n nfin=5 ; matches lref
+Nmp_cfb nsink dfb VDD_CP VDD_CP pmos_slvt l=40n nfin=5 ; 5 uA into the sink diode
+Nmn_nsink nsink nsink VSS VSS nmos_lvt l=40n nfin=5 ; 1 uA a fin
+Nmp_lrefoff dref enp VDD_CP VDD_CP pmos_lvt l=20n nfin=1 ; parks the source side off
+Nmp_lfboff dfb enp VDD_CP VDD_CP pmos_lvt l=20n nfin=1 ; parks the sink copy off
+Nmn_nsinkoff nsink enb VSS VSS nmos_lvt l=20n nfin=1 ; parks the sink off
+* The load gates float for a moment at enable, and the park devices kicked them 0.14 V above
+* VDD_CP, where the transient stopped. These capacitors hold them.
+Cdref dref VDD_CP {20f*cap_scale}
+Cdfb dfb VDD_CP {20f*cap_scale}
+Cw_tail tail VSS {cwire*cap_scale}
+Cw_dref dref VSS {cwire*cap_scale}
+Cw_dfb dfb VSS {cwire*cap_scale}
+Cw_nsink nsink VSS {cwire*cap_scale}
+
+* OUTPUT
+* Each output device reaches VCTRL through a series switch. When disabled, the node between them
+* is pulled to the far rail, so each switch sees its gate beyond both of its terminals and
+* leaks far less than a device with zero gate drive.
+Nmp_src psrc dref VDD_CP VDD_CP pmos_slvt l=40n nfin=30 ; six times lref, 30 uA
+Nmp_srcsw VCTRL enb psrc VDD_CP pmos_lvt l=20n nfin=8 ; series switch, about 10 mV at 60 uA
+Nmn_srcpark psrc enb VSS VSS nmos_lvt l=20n nfin=1 ; pulls the node to VSS when disabled
+Nmn_snk nsnk nsink VSS VSS nmos_lvt l=40n nfin=30 ; six times nsink, 30 uA
+Nmn_snksw VCTRL enp nsnk VSS nmos_lvt l=20n nfin=8 ; series switch, about 10 mV at 60 uA
+Nmp_snkpark nsnk enp VDD_CP VDD_CP pmos_lvt l=20n nfin=1 ; pulls the node to VDD_CP when disabled
+Cw_psrc psrc VSS {cwire*cap_scale}
+Cw_nsnk nsnk VSS {cwire*cap_scale}
+
+.ends preset

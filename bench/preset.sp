@@ -178,7 +178,7 @@ set peak_current_ua = "$&peak_current_ua"
 * Every plot is dropped first, so a failed operating point leaves no old VCTRL to read.
 alter vpre_en dc = 0
 alter rhold = 1
-foreach hold 015 045
+foreach hold 15 45
   alter vhold dc = 0.$hold
   destroy all
   let done = 0
@@ -189,7 +189,7 @@ foreach hold 015 045
     quit 1
   end
   let leak = i(vhold)*1e12
-  set leak_$hold = "$&leak"
+  set leak_0$hold = "$&leak"
   let off_current = -i(vcp)*1e9
   set off_current_na = "$&off_current"
 end

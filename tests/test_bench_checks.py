@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -173,3 +174,106 @@ def test_a_silent_feedback_fails(tmp_path):
     figures, log = simulate(divider_deck([]), tmp_path, DIVIDER_STOP)
     assert figures["div_ok"] == 0
     assert log.count("fewer than two FB periods") == 3
+
+
+# PRESET BENCH SETTLING
+
+PRESET = "bench/preset.sp"
+PRESET_BLOCKS = {
+    "* BENCH LINES: SETTLING": bench_lines(PRESET, "* SETTLING AND LEVELS", until="* OFF-STATE LEAKAGE"),
+    "* BENCH LINES: FIGURES": bench_lines(PRESET, "* FIGURES", until=".endc"),
+}
+# The steps start at 50 ns (low), 2.05 us (high) and 4.25 us (mid, after 200 ns disabled). VZ
+# moves exponentially to each end value, which stands 2, -3 and 1 mV off a third, two thirds and a
+# half of 0.582 V, and VCTRL stands off the end by a fixed share of VZ's error, as behind an
+# output resistance against the filter's 6 kohm.
+PRESET_STARTS = (50e-9, 2.05e-6, 4.25e-6)
+PRESET_ENDS = (0.196, 0.385, 0.292)
+PRESET_START_LEVEL = 0.291
+
+
+def divider_share(rout):
+    return rout / (6e3 + rout)
+
+
+def preset_sources(taus, routs):
+    """B-sources for VZ, and VCTRL as the end value plus its divider share of VZ's error."""
+    levels = [PRESET_START_LEVEL] + list(PRESET_ENDS)
+    vz = [f"{after} + {before - after:.6g}*exp(-(time - {begin:g})/{tau:g})"
+          for begin, before, after, tau in zip(PRESET_STARTS, levels, levels[1:], taus)]
+    vctrl = [f"{after} + {divider_share(rout):.9g}*({piece} - {after})"
+             for after, piece, rout in zip(PRESET_ENDS, vz, routs)]
+
+    def chain(pieces):
+        expression = pieces[2]
+        for index in (1, 0):
+            expression = f"(time < {PRESET_STARTS[index + 1]:g} ? {pieces[index]} : {expression})"
+        return f"(time < {PRESET_STARTS[0]:g} ? {PRESET_START_LEVEL} : {expression})"
+
+    return f"Bvz vz 0 v = {chain(vz)}\nBvctrl vctrl 0 v = {chain(vctrl)}"
+
+
+def simulate_figures(deck, folder):
+    """Figures of a check deck that may end with quit 1, and its log."""
+    try:
+        ngspice.run(deck, folder, "case")
+    except ngspice.SimulationError:
+        pass
+    text = (Path(folder) / "case.log").read_text()
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures, text
+
+
+def preset_deck(taus, routs):
+    return assemble("preset_settling_check.sp", PRESET_BLOCKS, sources=preset_sources(taus, routs))
+
+
+def settling(tau, step, rout=None):
+    """Time for an exponential step to come within 1 mV, in ns, at VZ or behind the divider."""
+    share = 1.0 if rout is None else divider_share(rout)
+    return tau * 1e9 * math.log(share * step / 1e-3)
+
+
+def test_exponential_steps_give_settling_levels_and_resistance(tmp_path):
+    figures, _ = simulate_figures(preset_deck((150e-9, 170e-9, 160e-9), (1.5e3, 1e3, 2e3)), tmp_path)
+    assert figures["settle_vz_low_ns"] == pytest.approx(settling(150e-9, 0.095), abs=2)
+    assert figures["settle_vz_high_ns"] == pytest.approx(settling(170e-9, 0.189), abs=2)
+    assert figures["settle_vz_mid_ns"] == pytest.approx(settling(160e-9, 0.093), abs=2)
+    assert figures["settle_vctrl_low_ns"] == pytest.approx(settling(150e-9, 0.095, 1.5e3), abs=2)
+    assert figures["settle_vctrl_high_ns"] == pytest.approx(settling(170e-9, 0.189, 1e3), abs=2)
+    assert figures["settle_vctrl_mid_ns"] == pytest.approx(settling(160e-9, 0.093, 2e3), abs=2)
+    assert figures["settle_vz_ns"] == pytest.approx(settling(170e-9, 0.189), abs=2)
+    assert figures["level_error_low_mv"] == pytest.approx(2, abs=0.01)
+    assert figures["level_error_high_mv"] == pytest.approx(-3, abs=0.01)
+    assert figures["level_error_mid_mv"] == pytest.approx(1, abs=0.01)
+    assert figures["level_error_mv"] == pytest.approx(3, abs=0.01)
+    assert figures["rout_low_kohm"] == pytest.approx(1.5, rel=0.01)
+    assert figures["rout_high_kohm"] == pytest.approx(1.0, rel=0.01)
+    assert figures["rout_mid_kohm"] == pytest.approx(2.0, rel=0.01)
+    assert figures["rout_kohm"] == pytest.approx(2.0, rel=0.01)
+
+
+@pytest.mark.parametrize("first, last", [(3e3, 0.5e3), (0.5e3, 3e3)])
+def test_the_worst_step_is_found_at_either_end(tmp_path, first, last):
+    taus = (200e-9, 150e-9, 100e-9) if first > last else (100e-9, 150e-9, 200e-9)
+    figures, _ = simulate_figures(preset_deck(taus, (first, 1e3, last)), tmp_path)
+    assert figures["rout_kohm"] == pytest.approx(max(first, last) / 1e3, rel=0.01)
+    slowest = settling(taus[0], 0.095) if first > last else settling(taus[2], 0.093)
+    assert figures["settle_vz_ns"] == pytest.approx(slowest, abs=2)
+
+
+def test_a_node_still_moving_at_the_end_of_a_step_gives_no_figures(tmp_path):
+    figures, log = simulate_figures(preset_deck((150e-9, 1e-6, 150e-9), (1e3, 1e3, 1e3)), tmp_path)
+    assert "settle_vz_ns" not in figures
+    assert "VZ had not settled well before the end of step 1" in log
+    assert "no figures" in log
+
+
+def test_vctrl_beyond_vz_gives_no_figures(tmp_path):
+    figures, log = simulate_figures(preset_deck((150e-9, 150e-9, 150e-9), (1e3, -7e3, 1e3)), tmp_path)
+    assert "rout_kohm" not in figures
+    assert "VCTRL does not lie between VZ and its end in step 1" in log

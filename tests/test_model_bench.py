@@ -117,6 +117,54 @@ def test_a_falling_missing_or_garbled_law_fails(codes, currents):
         bench.trim_table(codes, currents)
 
 
+# PRESET OUTPUT RESISTANCE
+
+def preset_voltages(resistances, levels=None, load=bench.PRESET_LOAD):
+    levels = levels or bench.PRESET_LEVELS
+    return {code: (levels[code] - resistance * load, levels[code] + resistance * load)
+            for code, resistance in resistances.items()}
+
+
+def test_preset_resistance_comes_back_from_the_load_steps():
+    largest, by_code = bench.preset_resistance(preset_voltages({0: 1.2e3, 1: 0.8e3, 2: 2.5e3}))
+    assert by_code == pytest.approx({0: 1.2e3, 1: 0.8e3, 2: 2.5e3}, rel=1e-9)
+    assert largest == pytest.approx(2.5e3, rel=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(0.8e3, 3.1e3), (3.1e3, 0.8e3)])
+def test_the_largest_preset_resistance_is_found_at_either_end(low, high):
+    largest, _ = bench.preset_resistance(preset_voltages({2: high, 0: 1e3, 1: low}))
+    assert largest == pytest.approx(max(low, high), rel=1e-9)
+
+
+def test_a_swapped_load_sign_fails():
+    voltages = {code: (pushed, drawn) for code, (drawn, pushed) in preset_voltages({0: 1e3, 1: 1e3, 2: 1e3}).items()}
+    with pytest.raises(bench.BenchError, match="does not rise"):
+        bench.preset_resistance(voltages)
+
+
+def test_a_wrong_level_or_missing_code_fails():
+    swapped = {0: model.VCTRL_PRESET, 1: model.VCTRL_HIGH, 2: model.VCTRL_LOW}
+    with pytest.raises(bench.BenchError, match="code 1 holds"):
+        bench.preset_resistance(preset_voltages({0: 1e3, 1: 1e3, 2: 1e3}, swapped))
+    with pytest.raises(bench.BenchError, match="codes"):
+        bench.preset_resistance(preset_voltages({0: 1e3, 1: 1e3}))
+    voltages = preset_voltages({0: 1e3, 1: 1e3, 2: 1e3})
+    voltages[2] = (math.nan, 0.4)
+    with pytest.raises(bench.BenchError, match="not finite"):
+        bench.preset_resistance(voltages)
+
+
+def test_the_preset_deck_asks_for_every_code_drawn_and_pushed():
+    corner = {"header": "header.spice", "netlist": "cells.spice", "spine_fins": 8, "vdd": 0.7}
+    deck = bench.preset_deck(corner)
+    for code in bench.PRESET_LEVELS:
+        for name in ("drawn", "pushed"):
+            assert deck.count(f"echo preset_{code}_{name} = ") == 1
+    assert "alterparam sel0_on=1\nalterparam sel1_on=0" in deck
+    assert "alterparam sel0_on=0\nalterparam sel1_on=1" in deck
+
+
 # OSCILLATOR SEGMENTS
 
 def ring_wave(plan, frequencies, step=0.5e-12):

@@ -54,19 +54,18 @@ Cw_lowsel lowsel VSS {cwire*cap_scale}
 Cw_level level VSS {cwire*cap_scale}
 
 * REFERENCE MIRROR
-* The series switch opens the IREF path when disabled, so the bias sink draws nothing in lock.
-Nmp_ref pref pref VDD_CP VDD_CP pmos_lvt l=40n nfin=5 ; 5 uA, 1 uA a fin
-Nmn_refsw pref enp IREF VSS nmos_lvt l=20n nfin=2 ; series switch, 0.6 V gate
-Nmp_refoff pref enp VDD_CP VDD_CP pmos_lvt l=20n nfin=1 ; parks the mirror off
-Nmp_copy nbias pref VDD_CP VDD_CP pmos_lvt l=40n nfin=10 ; 10 uA for the tail
+* IREF keeps flowing when disabled. Switching it made the bias cell's shared sink gate jump at every
+* enable, and that line also feeds the regulators, the pump and the ring.
+Nmp_ref IREF IREF VDD_CP VDD_CP pmos_lvt l=40n nfin=5 ; 5 uA, 1 uA a fin
+Nmp_copysw copysrc enb VDD_CP VDD_CP pmos_lvt l=20n nfin=4 ; cuts the tail copy when disabled
+Nmp_copy nbias IREF copysrc VDD_CP pmos_lvt l=40n nfin=10 ; 10 uA for the tail
 Nmn_bias nbias nbias VSS VSS nmos_lvt l=40n nfin=10 ; 1 uA a fin
-Nmn_biasoff nbias enb VSS VSS nmos_lvt l=20n nfin=1 ; parks the tail off
-Cw_pref pref VSS {cwire*cap_scale}
+Cw_copysrc copysrc VSS {cwire*cap_scale}
 Cw_nbias nbias VSS {cwire*cap_scale}
 
 * AMPLIFIER
 * Symmetrical OTA in unity gain. The output copies take six times each half of the tail, so the
-* output sources or sinks up to 60 uA while it charges C1 through R, and 1/Gm is near 1 kohm.
+* output sources or sinks up to 60 uA while it charges C1 through R, and 1/Gm is 1 to 2 kohm.
 Nmn_tail tail nbias VSS VSS nmos_lvt l=40n nfin=10 ; 10 uA tail
 Nmn_inp dref level tail VSS nmos_slvt l=20n nfin=12 ; low threshold and wide, so the tail keeps its current at a 0.19 V input
 Nmn_inn dfb VCTRL tail VSS nmos_slvt l=20n nfin=12 ; matches inp
@@ -74,11 +73,9 @@ Nmp_lref dref dref VDD_CP VDD_CP pmos_slvt l=40n nfin=5 ; low drop keeps the pai
 Nmp_lfb dfb dfb VDD_CP VDD_CP pmos_slvt l=40n nfin=5 ; matches lref
 Nmp_cfb nsink dfb VDD_CP VDD_CP pmos_slvt l=40n nfin=5 ; 5 uA into the sink diode
 Nmn_nsink nsink nsink VSS VSS nmos_lvt l=40n nfin=5 ; 1 uA a fin
-Nmp_lrefoff dref enp VDD_CP VDD_CP pmos_lvt l=20n nfin=1 ; parks the source side off
-Nmp_lfboff dfb enp VDD_CP VDD_CP pmos_lvt l=20n nfin=1 ; parks the sink copy off
-Nmn_nsinkoff nsink enb VSS VSS nmos_lvt l=20n nfin=1 ; parks the sink off
-* The load gates float for a moment at enable, and the park devices kicked them 0.14 V above
-* VDD_CP, where the transient stopped. These capacitors hold them.
+* The mirrors have no park devices. With EN low the tail copy is cut and each diode drifts off on
+* its own, and the series switches below keep VCTRL isolated. Parked gates were kicked past the
+* rails at every enable, and the transient stopped there at tt and -40 C.
 Cdref dref VDD_CP {20f*cap_scale}
 Cdfb dfb VDD_CP {20f*cap_scale}
 Cw_tail tail VSS {cwire*cap_scale}
@@ -91,11 +88,15 @@ Cw_nsink nsink VSS {cwire*cap_scale}
 * is pulled to the far rail, so each switch sees its gate beyond both of its terminals and
 * leaks far less than a device with zero gate drive.
 Nmp_src psrc dref VDD_CP VDD_CP pmos_slvt l=40n nfin=30 ; six times lref, 30 uA
-Nmp_srcsw VCTRL enb psrc VDD_CP pmos_lvt l=20n nfin=8 ; series switch, about 10 mV at 60 uA
+Nmp_srcsw VCTRL enb psrc VDD_CP pmos_rvt l=20n nfin=8 ; series switch, about 10 mV at 60 uA
 Nmn_srcpark psrc enb VSS VSS nmos_lvt l=20n nfin=1 ; pulls the node to VSS when disabled
 Nmn_snk nsnk nsink VSS VSS nmos_lvt l=40n nfin=30 ; six times nsink, 30 uA
-Nmn_snksw VCTRL enp nsnk VSS nmos_lvt l=20n nfin=8 ; series switch, about 10 mV at 60 uA
+Nmn_snksw VCTRL enp nsnk VSS nmos_rvt l=20n nfin=8 ; series switch, about 10 mV at 60 uA
 Nmp_snkpark nsnk enp VDD_CP VDD_CP pmos_lvt l=20n nfin=1 ; pulls the node to VDD_CP when disabled
+* The switch nodes float for a moment at every enable edge. Without these capacitors the
+* transient stopped there at ff and -40 C.
+Cpsrc psrc VSS {20f*cap_scale}
+Cnsnk nsnk VSS {20f*cap_scale}
 Cw_psrc psrc VSS {cwire*cap_scale}
 Cw_nsnk nsnk VSS {cwire*cap_scale}
 

@@ -4,7 +4,7 @@ CONFIG := signoff/dalrail.toml
 
 BLOCKS := bench/blocks.toml
 
-.PHONY: check test signoff typical plots reg startup coldstart bias pump pfd divider ldw cost wireloads clean
+.PHONY: check test signoff typical plots reg startup coldstart bias pump pfd divider ldw preset cost wireloads clean
 
 # PYTHON ENVIRONMENT
 # The benches run python3 from the PATH, so every target that simulates puts the venv first.
@@ -61,6 +61,10 @@ ldw:
 divider:
 	signoff sim $(BLOCKS) divider --corner ss
 	signoff sim $(BLOCKS) divider --corner ff
+
+preset:
+	for corner in tt ss ff; do signoff sim $(BLOCKS) preset --corner $$corner --at temp=-40,125 || exit 1; done
+	signoff sim $(BLOCKS) preset --corner tt --at temp=25
 
 cost: $(VENV)/ready
 	$(PYTHON) bench/cost.py

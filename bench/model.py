@@ -39,6 +39,9 @@ JITTER_N = 12
 DJ_AMPLITUDE = 10e-3
 DJ_FREQUENCIES = np.logspace(5, math.log10(200e6), 241)
 RJ_BAND = (10e3, 125e6)
+PRESET_START = 20e-9
+PRESET_HOLD = 2e-6  # VZ within PRESET_WITHIN by about 1 us at ss and 125 C
+PRESET_WITHIN = 5e-3
 
 
 class BenchError(RuntimeError):
@@ -256,6 +259,94 @@ def measure_pump(corner, folder, vctrl=model.VCTRL_PRESET):
     table, unit, departure = trim_table(TRIM_CODES, currents)
     return {"table": table, "unit": unit, "departure": departure, "mismatch": mismatch,
             "measured": dict(zip(TRIM_CODES, currents))}, cpu
+
+
+# PRESET OUTPUT RESISTANCE
+
+def preset_deck(corner):
+    """Bias, REG1 and the preset as the loop has them, driving the filter from the mid level to the
+    low level and then to the high level, each held for PRESET_HOLD."""
+    edge = corner["ref_edge_s"] / 0.8
+    low, high = PRESET_START, PRESET_START + PRESET_HOLD
+    stop = PRESET_START + 2 * PRESET_HOLD
+    sel0 = pwl([(0, 0), (low, 0), (low + edge, "{vdd}"), (high, "{vdd}"), (high + edge, 0)])
+    sel1 = pwl([(0, 0), (high, 0), (high + edge, "{vdd}")])
+    deck = f"""preset driving the filter from one level to the next
+{loop.head(corner)}
+Xbias vdd 0 en fs vref ireg1 ireg2 icp ivco ipre bias
+Xreg1 vdd 0 en vref ireg1 vddcp reg1
+Nmp_reg2 ireg2 ireg2 vdd vdd pmos_lvt l=60n nfin=8
+Nmp_cp icp icp vdd vdd pmos_lvt l=40n nfin=8
+Nmp_vco ivco ivco vdd vdd pmos_lvt l=40n nfin=6
+Xpreset vddcp 0 preen sel0 sel1 ipre vctrl preset
+Xfilter vctrl vz 0 filter
+Cw_vref vref 0 {{cwire*cap_scale}}
+Cw_ireg1 ireg1 0 {{cwire*cap_scale}}
+Cw_ireg2 ireg2 0 {{cwire*cap_scale}}
+Cw_icp icp 0 {{cwire*cap_scale}}
+Cw_ivco ivco 0 {{cwire*cap_scale}}
+Cw_ipre ipre 0 {{cwire*cap_scale}}
+Cw_vddcp vddcp 0 {{cwire*cap_scale}}
+Cw_vctrl vctrl 0 {{cwire*cap_scale}}
+Cw_vz vz 0 {{cwire*cap_scale}}
+{loop.drivers({"en": 1, "fs": 0, "preen": 1})}
+Vsel0_in sel0_source 0 {sel0}
+Vsel1_in sel1_source 0 {sel1}
+Rsel0 sel0_source sel0 {{ref_ohm}}
+Rsel1 sel1_source sel1 {{ref_ohm}}
+Cw_sel0 sel0 0 {{cwire*cap_scale}}
+Cw_sel1 sel1 0 {{cwire*cap_scale}}
+{loop.enable_start(corner, "")}
+.nodeset v(vref)=0.4 v(vddcp)=0.6
+.option method=trap
+.save v(vctrl) v(vz)
+.tran 5e-10 {stop:.12g} 0 2e-09
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata preset.txt v(vctrl) v(vz)
+.endc
+.end
+"""
+    return deck, stop, [(low, high), (high, stop)]
+
+
+def divider_resistance(time, vctrl, vz, start, end, r_filter, within=PRESET_WITHIN):
+    """Output resistance from one settling step of the preset into the filter. Once VZ stands
+    within `within` of its end value the current in R is small, and VCTRL stands off its own end
+    value by the divider of the output resistance against R."""
+    time, vctrl, vz = (np.asarray(x, dtype=float) for x in (time, vctrl, vz))
+    inside = np.flatnonzero((time > start) & (time < end))
+    if inside.size < 10:
+        raise BenchError(f"preset: {inside.size} points between {start * 1e9:.1f} and {end * 1e9:.1f} ns")
+    vctrl_end, vz_end = vctrl[inside[-1]], vz[inside[-1]]
+    away = inside[np.abs(vz[inside] - vz_end) > within]
+    if away.size == 0:
+        raise BenchError(f"preset: VZ did not move in the step from {start * 1e9:.1f} ns")
+    late = away[-1] + 1
+    if time[late] > start + 0.8 * (end - start):
+        raise BenchError(f"preset: VZ still moves at {time[late] * 1e9:.1f} ns, late in the step to {end * 1e9:.1f} ns")
+    ratio = (vctrl[late] - vctrl_end) / (vz[late] - vz_end)
+    if not 0 < ratio < 1:
+        raise BenchError(f"preset: VCTRL does not lie between VZ and its end value (share {ratio:.3g})")
+    return float(r_filter * ratio / (1 - ratio)), float(vctrl_end)
+
+
+def preset_resistance(table, steps, r_filter):
+    """The largest output resistance over the steps, which the model takes at every level, with
+    each step's resistance and end level."""
+    results = [divider_resistance(table["time"], table["v(vctrl)"], table["v(vz)"], start, end, r_filter)
+               for start, end in steps]
+    return max(resistance for resistance, _ in results), results
+
+
+def measure_preset(corner, folder, r_filter):
+    deck, stop, steps = preset_deck(corner)
+    table, _, cpu = run_deck(deck, folder, "preset", "preset.txt", stop)
+    resistance, results = preset_resistance(table, steps, r_filter)
+    return {"resistance": resistance, "steps": results}, cpu
 
 
 # OSCILLATOR SWEEPS
@@ -533,7 +624,7 @@ def figure(name, value, digits):
     print(f"{name} = {value:.{digits}f}", flush=True)
 
 
-def calibrated_bands(corner, folder, pump, loop_filter, clock):
+def calibrated_bands(corner, folder, pump, loop_filter, preset_ohm, clock):
     """Band table measured where the controller's rule needs it, and the rule's {n: (band,
     trim, valid)} on it."""
     coarse_points = [(band, model.VCTRL_PRESET) for band in COARSE_BANDS]
@@ -545,7 +636,7 @@ def calibrated_bands(corner, folder, pump, loop_filter, clock):
 
     frequencies = dict(coarse)
     measured = {band: frequency for (band, _), frequency in coarse.items()}
-    first = model.calibrate(provisional_bands(measured), pump["table"], loop_filter)
+    first = model.calibrate(provisional_bands(measured), pump["table"], loop_filter, preset_ohm=preset_ohm)
     wanted = sorted({band for band, _, _ in first.values()})
     budget = len(wanted) + EXTRA_BANDS
     while True:
@@ -561,7 +652,7 @@ def calibrated_bands(corner, folder, pump, loop_filter, clock):
             print(f"# band {band}: " + ", ".join(f"{result[(band, v)] / 1e9:.4f} GHz at {v:.2f} V"
                                                 for v in GAIN_POINTS))
         bands = band_table(frequencies)
-        table = model.calibrate(bands, pump["table"], loop_filter)
+        table = model.calibrate(bands, pump["table"], loop_filter, preset_ohm=preset_ohm)
         wanted = sorted({band for band, _, _ in table.values()} - complete_bands(frequencies))
         if not wanted:
             clock.lap("band sweeps")
@@ -587,7 +678,14 @@ def run(corner, folder, clock):
     figure("icp_unit_ua", pump["unit"] * 1e6, 4)
     clock.lap("pump")
 
-    bands, table = calibrated_bands(corner, folder, pump, loop_filter, clock)
+    preset, _ = measure_preset(corner, folder, loop_filter.r)
+    print("# preset on REG1 into the filter: " + ", ".join(f"{level:.4f} V with {resistance / 1e3:.3f} kohm"
+                                                           for resistance, level in preset["steps"])
+          + " (the model takes the largest)")
+    figure("preset_kohm", preset["resistance"] / 1e3, 4)
+    clock.lap("preset")
+
+    bands, table = calibrated_bands(corner, folder, pump, loop_filter, preset["resistance"], clock)
     invalid = [n for n, (_, _, valid) in table.items() if not valid]
     if invalid:
         raise BenchError(f"the controller's rule finds no valid band and trim for N = {invalid}")
@@ -626,13 +724,14 @@ def run(corner, folder, clock):
     # RELOCK
     result = model.relock(bands, pump["table"], loop_filter, table, RELOCK_FROM, RELOCK_TO,
                           static_offset_s=-detector["offset"],
-                          ldw_window_s=(-detector["window"], detector["window"]))
+                          ldw_window_s=(-detector["window"], detector["window"]),
+                          preset_ohm=preset["resistance"])
     if not math.isfinite(result.time_s):
         raise BenchError(f"no relock from N {RELOCK_FROM} to {RELOCK_TO} (band {result.band}, "
                          f"valid {result.valid})")
     print(f"# relock N {RELOCK_FROM} to {RELOCK_TO}: band {result.band} found by the search, trim {result.trim}, "
-          f"VCTRL {result.vctrl:.3f} V at LOCK; the preset is modelled as {model.PRESET_OHM / 1e3:.0f} kohm "
-          f"to its level with C1 following through R")
+          f"VCTRL {result.vctrl:.3f} V at LOCK; the preset is modelled as its measured "
+          f"{preset['resistance'] / 1e3:.3f} kohm to its level with C1 following through R")
     figure("relock_us", result.time_s * 1e6, 3)
     clock.lap("relock")
 

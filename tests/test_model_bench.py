@@ -119,50 +119,54 @@ def test_a_falling_missing_or_garbled_law_fails(codes, currents):
 
 # PRESET OUTPUT RESISTANCE
 
-def preset_voltages(resistances, levels=None, load=bench.PRESET_LOAD):
-    levels = levels or bench.PRESET_LEVELS
-    return {code: (levels[code] - resistance * load, levels[code] + resistance * load)
-            for code, resistance in resistances.items()}
+def preset_step(rout, r_filter=6e3, tau=180e-9, start=20e-9, end=1.62e-6, before=0.30, after=0.20):
+    """VZ relaxing to its end value, and VCTRL its divider share of VZ's error off the same end."""
+    time = np.arange(0, end + 1e-9, 0.5e-9)
+    vz = np.where(time < start, before, after + (before - after) * np.exp(-(time - start) / tau))
+    vctrl = after + rout / (r_filter + rout) * (vz - after)
+    return time, vctrl, vz
 
 
-def test_preset_resistance_comes_back_from_the_load_steps():
-    largest, by_code = bench.preset_resistance(preset_voltages({0: 1.2e3, 1: 0.8e3, 2: 2.5e3}))
-    assert by_code == pytest.approx({0: 1.2e3, 1: 0.8e3, 2: 2.5e3}, rel=1e-9)
-    assert largest == pytest.approx(2.5e3, rel=1e-9)
+def test_the_divider_gives_back_the_output_resistance():
+    time, vctrl, vz = preset_step(2.2e3)
+    resistance, level = bench.divider_resistance(time, vctrl, vz, 20e-9, 1.62e-6, 6e3)
+    assert resistance == pytest.approx(2.2e3, rel=1e-3)
+    assert level == pytest.approx(0.20, abs=1e-4)
 
 
-@pytest.mark.parametrize("low, high", [(0.8e3, 3.1e3), (3.1e3, 0.8e3)])
-def test_the_largest_preset_resistance_is_found_at_either_end(low, high):
-    largest, _ = bench.preset_resistance(preset_voltages({2: high, 0: 1e3, 1: low}))
-    assert largest == pytest.approx(max(low, high), rel=1e-9)
+def test_a_rising_step_gives_the_same_resistance():
+    time, vctrl, vz = preset_step(1.3e3, before=0.20, after=0.40)
+    resistance, _ = bench.divider_resistance(time, vctrl, vz, 20e-9, 1.62e-6, 6e3)
+    assert resistance == pytest.approx(1.3e3, rel=1e-3)
 
 
-def test_a_swapped_load_sign_fails():
-    voltages = {code: (pushed, drawn) for code, (drawn, pushed) in preset_voltages({0: 1e3, 1: 1e3, 2: 1e3}).items()}
-    with pytest.raises(bench.BenchError, match="does not rise"):
-        bench.preset_resistance(voltages)
+@pytest.mark.parametrize("first, second", [(0.8e3, 2.9e3), (2.9e3, 0.8e3)])
+def test_the_largest_preset_resistance_is_found_in_either_step(first, second):
+    one = preset_step(first, end=1.62e-6)
+    two = preset_step(second, start=1.62e-6, end=3.22e-6, before=0.20, after=0.40)
+    table = {"time": np.concatenate((one[0], two[0][two[0] > one[0][-1]])),
+             "v(vctrl)": np.concatenate((one[1], two[1][two[0] > one[0][-1]])),
+             "v(vz)": np.concatenate((one[2], two[2][two[0] > one[0][-1]]))}
+    largest, steps = bench.preset_resistance(table, [(20e-9, 1.62e-6), (1.62e-6, 3.22e-6)], 6e3)
+    assert largest == pytest.approx(max(first, second), rel=1e-3)
+    assert [level for _, level in steps] == pytest.approx([0.20, 0.40], abs=1e-4)
 
 
-def test_a_wrong_level_or_missing_code_fails():
-    swapped = {0: model.VCTRL_PRESET, 1: model.VCTRL_HIGH, 2: model.VCTRL_LOW}
-    with pytest.raises(bench.BenchError, match="code 1 holds"):
-        bench.preset_resistance(preset_voltages({0: 1e3, 1: 1e3, 2: 1e3}, swapped))
-    with pytest.raises(bench.BenchError, match="codes"):
-        bench.preset_resistance(preset_voltages({0: 1e3, 1: 1e3}))
-    voltages = preset_voltages({0: 1e3, 1: 1e3, 2: 1e3})
-    voltages[2] = (math.nan, 0.4)
-    with pytest.raises(bench.BenchError, match="not finite"):
-        bench.preset_resistance(voltages)
+def test_vz_and_vctrl_swapped_fail():
+    time, vctrl, vz = preset_step(2e3)
+    with pytest.raises(bench.BenchError, match="between VZ"):
+        bench.divider_resistance(time, vz, vctrl, 20e-9, 1.62e-6, 6e3)
 
 
-def test_the_preset_deck_asks_for_every_code_drawn_and_pushed():
-    corner = {"header": "header.spice", "netlist": "cells.spice", "spine_fins": 8, "vdd": 0.7}
-    deck = bench.preset_deck(corner)
-    for code in bench.PRESET_LEVELS:
-        for name in ("drawn", "pushed"):
-            assert deck.count(f"echo preset_{code}_{name} = ") == 1
-    assert "alterparam sel0_on=1\nalterparam sel1_on=0" in deck
-    assert "alterparam sel0_on=0\nalterparam sel1_on=1" in deck
+def test_a_step_still_moving_or_not_moving_fails():
+    time, vctrl, vz = preset_step(2e3, tau=900e-9)
+    with pytest.raises(bench.BenchError, match="still moves"):
+        bench.divider_resistance(time, vctrl, vz, 20e-9, 1.62e-6, 6e3)
+    flat = np.full(time.shape, 0.3)
+    with pytest.raises(bench.BenchError, match="did not move"):
+        bench.divider_resistance(time, flat, flat, 20e-9, 1.62e-6, 6e3)
+    with pytest.raises(bench.BenchError, match="points"):
+        bench.divider_resistance(time[:5], vctrl[:5], vz[:5], 20e-9, 1.62e-6, 6e3)
 
 
 # OSCILLATOR SEGMENTS

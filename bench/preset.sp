@@ -83,6 +83,8 @@ end
 
 * SETTLING AND LEVELS
 * Settling is the last time a node stands more than 1 mV from its value at the end of the step.
+* The early error is VCTRL's distance from its end value 16 ns (4 reference cycles) after the
+* step, when the controller's first count begins.
 * Once VZ is within 5 mV, the current through R is small and VCTRL stands off its end value by
 * the divider of the output resistance and R, which gives the resistance that the model takes.
 linearize
@@ -103,6 +105,7 @@ let settle_vctrl = vector(3)
 let settle_vz = vector(3)
 let level_error = vector(3)
 let rout = vector(3)
+let early = vector(3)
 let k = 0
 repeat 3
   let last = floor((ends[k] - 1n)/ts)
@@ -114,6 +117,7 @@ repeat 3
   let settle_vctrl[k] = (vecmax(vctrl_out * time) - starts[k])*1e9
   let settle_vz[k] = (vecmax(vz_out * time) - starts[k])*1e9
   let level_error[k] = (vctrl_end - shares[k]*v(vdd_cp)[last])*1e3
+  let early[k] = abs(v(vctrl)[floor((starts[k] + 16n)/ts)] - vctrl_end)*1e3
   let late = floor(vecmax(inside * (abs(v(vz) - vz_end) gt 5m) * time)/ts) + 1
   let ratio = (v(vctrl)[late] - vctrl_end)/(v(vz)[late] - vz_end)
   let rout[k] = rfilter*ratio/(1 - ratio)/1e3
@@ -170,6 +174,8 @@ let value = rout[2]
 set rout_mid_kohm = "$&value"
 let worst = vecmax(rout)
 set rout_kohm = "$&worst"
+let worst = vecmax(early)
+set early_error_mv = "$&worst"
 set on_current_ua = "$&on_current_ua"
 set peak_current_ua = "$&peak_current_ua"
 
@@ -215,6 +221,7 @@ echo "rout_low_kohm = $rout_low_kohm"
 echo "rout_high_kohm = $rout_high_kohm"
 echo "rout_mid_kohm = $rout_mid_kohm"
 echo "rout_kohm = $rout_kohm"
+echo "early_error_mv = $early_error_mv"
 echo "leak_015_pa = $leak_015"
 echo "leak_045_pa = $leak_045"
 echo "on_current_ua = $on_current_ua"

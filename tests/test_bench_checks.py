@@ -255,6 +255,9 @@ def test_exponential_steps_give_settling_levels_and_resistance(tmp_path):
     assert figures["rout_high_kohm"] == pytest.approx(1.0, rel=0.01)
     assert figures["rout_mid_kohm"] == pytest.approx(2.0, rel=0.01)
     assert figures["rout_kohm"] == pytest.approx(2.0, rel=0.01)
+    early = [divider_share(rout) * step * math.exp(-16e-9 / tau) * 1e3
+             for rout, step, tau in ((1.5e3, 0.095, 150e-9), (1e3, 0.189, 170e-9), (2e3, 0.093, 160e-9))]
+    assert figures["early_error_mv"] == pytest.approx(max(early), rel=0.01)
 
 
 @pytest.mark.parametrize("first, last", [(3e3, 0.5e3), (0.5e3, 3e3)])

@@ -49,6 +49,12 @@ Nmn_low2 lowsel s1b level VSS nmos_lvt l=20n nfin=1 ; gate load only
 Nmp_low2 lowsel s1 level VDD_CP pmos_lvt l=20n nfin=1 ; gate load only
 Nmn_high tap4 s1 level VSS nmos_lvt l=20n nfin=1 ; gate load only
 Nmp_high tap4 s1b level VDD_CP pmos_lvt l=20n nfin=1 ; gate load only
+* The gate nodes float for a moment while the code changes over, and the transient stopped there
+* at ff, 125 C and a 0.665 V VDD, and then at tt and -40 C. These capacitors hold them and add
+* about 3 ns to the tap.
+Clevel level VSS {10f*cap_scale}
+Cmidsel midsel VSS {10f*cap_scale}
+Clowsel lowsel VSS {10f*cap_scale}
 Cw_midsel midsel VSS {cwire*cap_scale}
 Cw_lowsel lowsel VSS {cwire*cap_scale}
 Cw_level level VSS {cwire*cap_scale}
@@ -78,6 +84,14 @@ Nmn_nsink nsink nsink VSS VSS nmos_lvt l=40n nfin=5 ; 1 uA a fin
 * rails at every enable, and the transient stopped there at tt and -40 C.
 Cdref dref VDD_CP {20f*cap_scale}
 Cdfb dfb VDD_CP {20f*cap_scale}
+* Disabled, these nodes are held only by leakage, and the transient stopped at the enable edge at
+* ss, -40 C and a 0.735 V VDD. The park resistors define them and take under 0.1% of each branch.
+Rpark_nbias nbias VSS {100meg*res_scale}
+Rpark_nsink nsink VSS {100meg*res_scale}
+Rpark_copysrc copysrc VDD_CP {100meg*res_scale}
+Rpark_dref dref VDD_CP {100meg*res_scale}
+Rpark_dfb dfb VDD_CP {100meg*res_scale}
+Rpark_tail tail VSS {100meg*res_scale}
 Cw_tail tail VSS {cwire*cap_scale}
 Cw_dref dref VSS {cwire*cap_scale}
 Cw_dfb dfb VSS {cwire*cap_scale}

@@ -1,9 +1,7 @@
 VCTRL preset: level steps into the loop filter, level error, output resistance and off-state leakage
 
-* The preset runs on VDD_CP at the REG1 trough and drives the loop filter alone. It starts settled
-* at the mid level, steps to the low and then the high level, and is disabled for 200 ns before it
-* comes back at the mid level, as a relock starts from the lock voltage. Levels are judged against
-* their share of VDD_CP.
+* VDD_CP sits at the REG1 trough, and each level is judged against its share of VDD_CP. The last
+* step starts from the disabled state, as a relock does.
 
 .param step_time=2u off_time=200n first=50n
 .param t1={first} t2={first+step_time} t3={first+2*step_time} t4={first+2*step_time+off_time}

@@ -71,9 +71,9 @@ Cw_nbias nbias VSS {cwire*cap_scale}
 
 * AMPLIFIER
 * Symmetrical OTA in unity gain. The output copies take six times each half of the tail, so the
-* output sources or sinks up to 60 uA while it charges C1 through R, and 1/Gm is 1 to 2 kohm.
+* output sources or sinks up to 60 uA while it charges C1 through R, and 1/Gm is 1.5 to 3 kohm.
 Nmn_tail tail nbias VSS VSS nmos_lvt l=40n nfin=10 ; 10 uA tail
-Nmn_inp dref level tail VSS nmos_slvt l=20n nfin=12 ; low threshold and wide, so the tail keeps its current at a 0.19 V input
+Nmn_inp dref level tail VSS nmos_slvt l=20n nfin=12 ; wide slvt, so the tail keeps its current near a 0.19 V input
 Nmn_inn dfb VCTRL tail VSS nmos_slvt l=20n nfin=12 ; matches inp
 Nmp_lref dref dref VDD_CP VDD_CP pmos_slvt l=40n nfin=5 ; low drop keeps the pair saturated at 0.40 V
 Nmp_lfb dfb dfb VDD_CP VDD_CP pmos_slvt l=40n nfin=5 ; matches lref

@@ -22,8 +22,9 @@ never wraps.
 Each step() starts at a REF edge and ends just before the next. The filter has two states, VCTRL
 on C2 and VZ on C1. With the pump off it has a charge mode (rate 0) and a difference mode with
 time constant R C1 C2/(C1 + C2), 5.7 ns at nominal. With the preset on, VCTRL is driven through the
-preset's output resistance (1 kohm assumed, `preset_ohm`) and both states relax to the preset
-level, VZ in about (R + 1 kohm) C1. Both modes are integrated in closed form from their
+preset's output resistance (`preset_ohm`, 1 kohm unless given) and both states relax to the
+preset level, VZ in about (R + preset_ohm) C1. The model bench passes the resistance that it
+measures on the preset cell at the corner. Both modes are integrated in closed form from their
 eigenvectors, so a step costs a few exponentials.
 
 The pump's pulse is short against the period, so its charge Icp x error goes onto C2 as an impulse
@@ -127,4 +128,5 @@ the pump's sampling, worth about 4 degrees of margin at nominal.
   PFD has no reset-delay dead time beyond what static_offset_s carries.
 - The band's straight piece is chosen once an interval, at the interval's mean VCTRL, so a
   breakpoint crossed within one period is not followed.
-- The preset's output resistance is assumed until the preset has a bench.
+- The preset is a fixed resistance to an exact level. The cell's level error (up to -5.7 mV at
+  125 C) and the slewing of its output at the start of a large step are not modelled.

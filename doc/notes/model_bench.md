@@ -47,8 +47,11 @@ half-period sampling delay, and the phase margin is taken at the crossover. The 
 falls by about 10% from 0.15 to 0.45 V (see the pump note), which the bandwidth here leaves out.
 
 Relock runs the controller's sequence in the cycle-step mode from lock at N = 6 to LOCK at N = 12,
-band search included, with the measured static offset and LDW window. The preset cell is not built
-yet, so it is modelled as 1 kohm to its level with C1 following through R.
+band search included, with the measured static offset and LDW window. The preset is modelled as a
+resistance to its level with C1 following through R. A short deck of bias, REG1, the preset and the
+filter steps the preset from 0.30 to 0.20 V and then to 0.40 V, and once VZ is within 5 mV of its
+end value VCTRL stands off its own by the divider of the output resistance against the measured R.
+The larger of the two steps is passed to calibration and to the relock (preset_kohm).
 
 Random jitter is integrated from 10 kHz to 125 MHz at N = 12 (3.0 GHz). It is an estimate from
 simulated sensitivities and device noise, not a jitter measurement, and the log says so.

@@ -22,8 +22,8 @@ Cw_s1 s1 VSS {cwire*cap_scale}
 
 * LADDER
 * Six equal steps of VDD_CP, so the levels are a third, a half and two thirds of the rail. The
-* ladder stays on when disabled. Switched off, its taps rose to VDD_CP and the amplifier drove
-* VCTRL up at every enable until they came back.
+* ladder stays on when disabled, so the amplifier's input is at its level at the enable edge.
+* Switched off with EN, the taps rose to VDD_CP.
 Rl1 VDD_CP tap5 {200k*res_scale}
 Rl2 tap5 tap4 {200k*res_scale}
 Rl3 tap4 tap3 {200k*res_scale}
@@ -79,13 +79,13 @@ Nmp_lref dref dref VDD_CP VDD_CP pmos_slvt l=40n nfin=5 ; low drop keeps the pai
 Nmp_lfb dfb dfb VDD_CP VDD_CP pmos_slvt l=40n nfin=5 ; matches lref
 Nmp_cfb nsink dfb VDD_CP VDD_CP pmos_slvt l=40n nfin=5 ; 5 uA into the sink diode
 Nmn_nsink nsink nsink VSS VSS nmos_lvt l=40n nfin=5 ; 1 uA a fin
-* The mirrors have no park devices. With EN low the tail copy is cut and each diode drifts off on
-* its own, and the series switches below keep VCTRL isolated. Parked gates were kicked past the
-* rails at every enable, and the transient stopped there at tt and -40 C.
+* The mirror gates are not switched off. With EN low the tail copy is cut and each diode drifts
+* off on its own, while the series switches below isolate VCTRL. Switched park devices kicked the
+* gates past the rails at every enable. The capacitors and the 100 Mohm resistors hold these nodes,
+* without which the transient stopped at the enable edge at tt and at ss, -40 C. The resistors
+* take under 0.1% of each branch.
 Cdref dref VDD_CP {20f*cap_scale}
 Cdfb dfb VDD_CP {20f*cap_scale}
-* Disabled, these nodes are held only by leakage, and the transient stopped at the enable edge at
-* ss, -40 C and a 0.735 V VDD. The park resistors define them and take under 0.1% of each branch.
 Rpark_nbias nbias VSS {100meg*res_scale}
 Rpark_nsink nsink VSS {100meg*res_scale}
 Rpark_copysrc copysrc VDD_CP {100meg*res_scale}
@@ -102,10 +102,10 @@ Cw_nsink nsink VSS {cwire*cap_scale}
 * is pulled to the far rail, so each switch sees its gate beyond both of its terminals and
 * leaks far less than a device with zero gate drive.
 Nmp_src psrc dref VDD_CP VDD_CP pmos_slvt l=40n nfin=30 ; six times lref, 30 uA
-Nmp_srcsw VCTRL enb psrc VDD_CP pmos_rvt l=20n nfin=8 ; series switch, about 10 mV at 60 uA
+Nmp_srcsw VCTRL enb psrc VDD_CP pmos_rvt l=20n nfin=8 ; series switch, rvt for low leakage, about 0.1 V at rest
 Nmn_srcpark psrc enb VSS VSS nmos_lvt l=20n nfin=1 ; pulls the node to VSS when disabled
 Nmn_snk nsnk nsink VSS VSS nmos_lvt l=40n nfin=30 ; six times nsink, 30 uA
-Nmn_snksw VCTRL enp nsnk VSS nmos_rvt l=20n nfin=8 ; series switch, about 10 mV at 60 uA
+Nmn_snksw VCTRL enp nsnk VSS nmos_rvt l=20n nfin=8 ; series switch, rvt for low leakage, about 0.1 V at rest
 Nmp_snkpark nsnk enp VDD_CP VDD_CP pmos_lvt l=20n nfin=1 ; pulls the node to VDD_CP when disabled
 * The switch nodes float for a moment at every enable edge. Without these capacitors the
 * transient stopped there at ff and -40 C.

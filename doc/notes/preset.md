@@ -112,7 +112,9 @@ current in a 4 ns period, under 0.03 ps.
 
 The level error is below 1 mV at -40 C and grows to -5.7 mV at the high level at 125 C. It is an
 offset of the amplifier, whose copies and diodes sit at different drain voltages at the ends of
-the range. Mirror devices of twice the length (80 nm) gave -5.8 mV at tt and 125 C as well. At
+the range. Mirror devices of twice the length (80 nm) gave -5.8 mV at tt and 125 C as well. The
+rvt series switches drop about 0.1 V at rest, and switches of 24 fins in place of 8 brought the
+error to -4.6 mV at ff and 125 C but tripled the leakage (0.89 nA out of VCTRL), so we kept 8. At
 125 C the span between the two gain levels is therefore 3% short of a third of VDD_CP.
 
 ## Model
@@ -125,13 +127,13 @@ the cycle-step model in place of the 1 kohm it assumed, both for calibration and
 
 Model bench at tt, before the change with the assumed 1 kohm (commit ee58aca, the project's
 configuration, build/mine/model_tt_before, stopped after the relock figure) and after it (commit
-50ad589, build/mine/model_tt_after, 328 CPU seconds, of which 2.8 for the preset deck). The second
+a26ecd2, build/mine/model_tt_final, 280 CPU seconds, of which 2.9 for the preset deck). The second
 run needs the preset in the configuration's library and in the model bench's cells, and used a
 private copy of the configuration with both added.
 
 | figure | 1 kohm assumed | measured preset |
 |---|---|---|
-| preset output resistance | 1 kohm | 1.850 kohm (1.850 at 0.20 V, 1.502 at 0.40 V) |
+| preset output resistance | 1 kohm | 1.851 kohm (1.851 at 0.20 V, 1.501 at 0.40 V) |
 | relock, N 6 to 12 | 2.216 us | 2.236 us |
 | trim at N 8, 10, 12 | 20, 21, 22 | 21, 22, 23 |
 | band at N 8 | 8 | 7 |
@@ -143,7 +145,18 @@ gain count, so the counts give a lower gain and the trim rule picks a code one h
 the seven N. The search at each N starts right after the count at 0.40 V, and at N 8 it settles
 on the band below, most likely for the same reason.
 
-MODEL_CORNERS
+Model bench with the measured preset at each corner, commit 39a1882's circuit (a26ecd2 for tt),
+folders build/mine/model_tt_final, model_ss_final and model_ff_after. The corners run at their own
+temperature (tt 25 C, ss 125 C, ff -40 C).
+
+| corner | preset at 0.20 / 0.40 V (kohm) | relock, N 6 to 12 | bandwidth after trim | least phase margin | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 1.851 / 1.501 | 2.236 us | 9.497 to 9.985 MHz | 61.97 deg | 280 |
+| ss | 2.444 / 2.230 | 1.948 us | 9.972 to 10.943 MHz | 59.51 deg | 201 |
+| ff | 1.436 / 1.023 | 2.172 us | 9.063 to 9.476 MHz | 60.23 deg | 260 |
+
+The relock stays under the specification's 3 us at every corner, and the bandwidth and phase
+margin stay inside their limits.
 
 ## Design failures
 

@@ -16,7 +16,8 @@ The amplifier is a symmetrical OTA in unity gain. Its pair is slvt NMOS (12 fins
 the tail keeps most of its current with 0.19 V at the input on a 0.582 V rail. The slvt PMOS loads
 are copied six times to the output, directly on the source side and through an NMOS mirror on the
 sink side. The 10 uA tail gives 30 uA in each output branch at rest and up to 60 uA in one
-direction while C1 charges through R. 1/Gm sets the output resistance, 1.6 to 2.9 kohm over the corners.
+direction while C1 charges through R. 1/Gm sets the output resistance, 1.6 to 2.9 kohm over the
+corners.
 
 Each output device reaches VCTRL through an rvt series switch. With EN low, the node between the
 source device and its switch is pulled to VSS and the node on the sink side to VDD_CP. Each switch

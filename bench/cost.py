@@ -182,7 +182,7 @@ def lock_length(setting, setup):
     with a quarter added, within its limit."""
     bands = loop.model_bands(setup["band"], loop.GAIN_POINTS, setup["frequencies"])
     prediction = loop.model_trajectory(bands, setup["icp"], setup["trim"], setting, setup["band"],
-                                       setup["static_offset"], loop.PHASE_ERROR, loop.MODEL_CYCLES)
+                                       setup["static_offset"], setup["first_error"], loop.MODEL_CYCLES)
     cycles = loop.predicted_cycles(prediction, setup["static_offset"])
     longest = math.floor((loop.FIRST_STOP_LIMIT - setup["first_edge"]) / loop.PERIOD - 0.75)
     return loop.lock_stop(setup["first_edge"], longest if cycles is None else min(longest, 1.25 * cycles + 4))
@@ -199,9 +199,11 @@ def loop_job(bench, corner, temperature, own):
             setup = loop.prepare_transistor(setting, folder)
         prepared = cpu_seconds() - start
         stop = lock_length(setting, setup)
+        levels = loop.start_levels(setup["band"], setup["trim"])
+        controller = (loop.compile_controller(folder / "slice", setup["band"], setup["trim"], levels), levels)
         _, sliced = loop.simulate(loop.lock_deck(setting, setup["band"], setup["trim"], setup["ref_delay"],
-                                                 setup["enable_time"], SLICE), folder / "slice", "slice",
-                                  "lock.txt", SLICE)
+                                                 setup["enable_time"], SLICE, controller=controller),
+                                  folder / "slice", "slice", "lock.txt", SLICE)
     except (ngspice.SimulationError, SystemExit) as error:
         spent = (cpu_seconds() - start) / 60
         basis = f"the bench stops: {error}; CPU until it stops"

@@ -7,6 +7,8 @@ import argparse
 import math
 import os
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -37,6 +39,16 @@ STOP_LIMIT = 1300e-9  # simulated time with the one extension
 MAX_STEP = 4e-12  # 83 steps a 3 GHz cycle, above the 50 that frequency and phase need
 CHARGE_STEP = 2e-12  # the detector bench's step for charge and pulse width
 BEHAVIOURAL_STEP = 1e-12  # the behavioural PFD's bridges add up to one step of jitter
+
+# The controller's RTL runs in Icarus through d_cosim. Its outputs are listed in the wrapper's port
+# order, each with the pin or probe that it drives; PRE_EN, LOCK and LOL reach no pin of the pll.
+CONTROLLER = ROOT / "bench/loop_ctrl.sv"
+CONTROLLER_INPUTS = ("xpll.refb", "fb", "ldw", "rstb")
+CONTROLLER_OUTPUTS = ("b0", "b1", "b2", "b3", "b4", "t0", "t1", "t2", "t3", "t4", "n0", "n1", "n2", "n3",
+                      "en", "fs", "pfden", "preen", "clken", "lock", "lol")
+PROBES = ("preen", "lock", "lol")
+BRIDGE_DELAY = 20e-12
+STATE_FILE = "controller.state"
 
 
 def corner_from_environment():
@@ -247,9 +259,87 @@ wrdata charge.txt i(vhold) v(refb) v(fb)
 """
 
 
-def lock_deck(corner, band, trim, ref_delay, enable_time, stop, behavioural=False, resume=None):
+# CONTROLLER
+
+def start_levels(band, trim):
+    """Every controller output as a relock search at N = 12 leaves it, one cycle before acquisition."""
+    levels = {f"b{i}": bit for i, bit in enumerate(bits(band, 5))}
+    levels.update({f"t{i}": bit for i, bit in enumerate(bits(trim, 5))})
+    levels.update({f"n{i}": bit for i, bit in enumerate(bits(RATIO, 4))})
+    levels.update({"en": 1, "fs": 0, "pfden": 0, "preen": 1, "clken": 0, "lock": 0, "lol": 0})
+    return levels
+
+
+def levels_word(levels):
+    return sum(levels[pin] << place for place, pin in enumerate(CONTROLLER_OUTPUTS))
+
+
+def read_state(path, stop):
+    """Output levels from the state file that the wrapper writes at every fall of REF. The file
+    must come from the last REF period before stop, so that the continued run starts from the
+    controller's state at the join."""
+    try:
+        lines = Path(path).read_text().splitlines()
+        saved_at = int(lines[0].split()[0]) * 1e-12
+        word = lines[1].strip()
+    except (OSError, ValueError, IndexError) as error:
+        raise SystemExit(f"loop: no controller state in {path} ({error})") from error
+    if len(word) != len(CONTROLLER_OUTPUTS) or set(word) - {"0", "1"}:
+        raise SystemExit(f"loop: garbled output levels '{word}' in {path}")
+    if not stop - PERIOD < saved_at <= stop:
+        raise SystemExit(f"loop: the controller state in {path} is from {saved_at * 1e9:.3f} ns, not from the "
+                         f"last REF period before {stop * 1e9:.3f} ns")
+    return {pin: int(bit) for pin, bit in zip(CONTROLLER_OUTPUTS, reversed(word))}
+
+
+def compile_controller(folder, band, trim, levels, resume=None):
+    """The wrapper and the controller's RTL compiled by Icarus into the run folder."""
+    if shutil.which("iverilog") is None:
+        raise SystemExit("loop: iverilog is not on the PATH, so the controller cannot run in the loop")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "loop_ctrl.vvp"
+    image.unlink(missing_ok=True)
+    parameters = {"BAND": band, "TRIM": trim, "LEVELS": f"{len(CONTROLLER_OUTPUTS)}'d{levels_word(levels)}",
+                  "SAVE": f'"{folder / STATE_FILE}"'}
+    if resume is not None:
+        parameters["RESUME"] = f'"{Path(resume).resolve()}"'
+    sources = [CONTROLLER, *sorted((ROOT / "rtl").glob("*.sv"))]
+    command = ["iverilog", "-g2012", "-o", str(image), "-s", "loop_ctrl",
+               *(f"-Ploop_ctrl.{name}={value}" for name, value in parameters.items()), *map(str, sources)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not image.is_file():
+        raise SystemExit(f"loop: iverilog failed on the controller\n{result.stdout}{result.stderr}")
+    return image
+
+
+def controller_lines(corner, image, levels):
+    """REF at the detector, FB, LDW and RSTB reach the controller through adc_bridge, and each
+    output reaches its pin or probe through dac_bridge and a logic_drive inverter. d_cosim holds
+    every output at ZERO through the operating point, and the wrapper gives each output's change
+    from its level in levels, so the ports of outputs that start low are inverted here."""
+    vdd = corner["vdd"]
+    ports = ("clk_ref", "fb", "ldw", "rst_n")
+    inputs = " ".join(f"{port}_logic" for port in ports)
+    outputs = " ".join(f"{'' if levels[pin] else '~'}{pin}_logic" for pin in CONTROLLER_OUTPUTS)
+    lines = [f"Ainputs [{' '.join(CONTROLLER_INPUTS)}] [{inputs}] to_logic",
+             f"Acontroller [{inputs}] [{outputs}] controller",
+             f"Aoutputs [{' '.join(f'{pin}_logic' for pin in CONTROLLER_OUTPUTS)}] "
+             f"[{' '.join(f'{pin}_in' for pin in CONTROLLER_OUTPUTS)}] from_logic"]
+    lines += [f"Xdrive_{pin} vbench 0 {pin}_in {pin} logic_drive" for pin in CONTROLLER_OUTPUTS]
+    lines += [f"Cw_{pin} {pin} 0 {{cwire*cap_scale}}" for pin in PROBES]
+    lines += [f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay={BRIDGE_DELAY} "
+              f"fall_delay={BRIDGE_DELAY}",
+              f".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise={BRIDGE_DELAY} t_fall={BRIDGE_DELAY}",
+              f'.model controller d_cosim simulation="ivlng" sim_args=["{image}"] delay={BRIDGE_DELAY}']
+    return "\n".join(lines)
+
+
+def lock_deck(corner, band, trim, ref_delay, enable_time, stop, behavioural=False, resume=None, controller=None):
     """The lock run. resume names a file of node voltages written at the end of an earlier run,
-    which this run continues from; the reference's delay is then counted from that point."""
+    which this run continues from; the reference's delay is then counted from that point.
+    controller, the compiled wrapper and its start levels, drives every logic pin but RSTB; without
+    it bench drivers hold them, with the detector enabled at enable_time."""
     if behavioural:
         core = f"""Xvco vctrl ckdiv vco_behav fnom={F_TARGET} fcentre={corner['f_centre']} gain={corner['gain']} vhigh={{vdd}}
 Xdivider ckdiv fb divider_behav ratio={RATIO}
@@ -266,17 +356,23 @@ Vldw ldw 0 {{vdd}}"""
         pins = {f"b{i}": bit for i, bit in enumerate(bits(band, 5))}
         pins.update(trim_pins(trim))
         pins.update({f"n{i}": bit for i, bit in enumerate(bits(RATIO, 4))})
-        pins.update({"en": 1, "fs": 0, "clken": 1, "rstb": 1})
-        enable = (f"pwl(0 {{vdd}} {enable_time} {{vdd}} {enable_time + 30e-12} 0)" if resume is None else "0")
+        pins.update({"en": 1, "fs": 0, "clken": 0, "rstb": 1})
+        if controller is None:
+            enable = (f"pwl(0 {{vdd}} {enable_time} {{vdd}} {enable_time + 30e-12} 0)" if resume is None else "0")
+            logic = f"""{drivers(pins)}
+Vpfden_in pfden_in 0 {enable}
+Xdrive_pfden vbench 0 pfden_in pfden logic_drive"""
+        else:
+            logic = f"{drivers({'rstb': 1})}\n{controller_lines(corner, *controller)}"
         start = (f".include {resume}" if resume is not None else
                  f"{start_conditions(corner, 'xpll.')}\n.ic v(vctrl)={VCTRL_PRESET} v(xpll.vz)={VCTRL_PRESET}")
         core = f"""Xpll vdd 0 ref en fs b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 n0 n1 n2 n3 pfden clken rstb clkout fb ldw vctrl pll
-{drivers(pins)}
-Vpfden_in pfden_in 0 {enable}
-Xdrive_pfden vbench 0 pfden_in pfden logic_drive
+{logic}
 {SPINE_LOAD}"""
         behavioural_include = ""
         probes = "v(xpll.refb) v(fb) v(clkout) v(ldw) v(vctrl) v(xpll.vz) v(xpll.vdd_cp)"
+        if controller is not None:
+            probes += " v(pfden) v(clken) v(preen) v(lock) v(lol)"
         supply = "i(vdd)"
     edge = corner["ref_edge_s"] / 0.8
     return f"""whole loop from preset codes and a phase error
@@ -478,6 +574,51 @@ def analyse_lock(corner, table, behavioural, enable_time, static_offset_s):
     return status
 
 
+def first_crossing(time, voltage, level, rising=True):
+    """Time of the first crossing of level, or None."""
+    edges = measure.crossings(time, voltage, level, rising=rising)
+    return float(edges[0]) if edges.size else None
+
+
+def edges_before(time, voltage, level, moment):
+    """Rising and falling crossings of level before moment."""
+    rising = measure.crossings(time, voltage, level)
+    falling = measure.crossings(time, voltage, level, rising=False)
+    return int(np.count_nonzero(rising < moment) + np.count_nonzero(falling < moment))
+
+
+def detector_enable(corner, table):
+    """The rise of PFD_EN at the pll's pin."""
+    moment = first_crossing(table["time"], table["v(pfden)"], corner["vdd"] / 2)
+    if moment is None:
+        raise SystemExit("loop: the controller never enabled the detector (PFD_EN stayed low)")
+    return moment
+
+
+def clock_enabled(corner, table, start):
+    """CLK_EN and LOCK both high at every point from start to the end of the run."""
+    later = table["time"] >= start
+    level = corner["vdd"] / 2
+    return bool(np.all(table["v(clken)"][later] > level) and np.all(table["v(lock)"][later] > level))
+
+
+def controller_events(corner, table):
+    """Preset release and LOCK from the controller's probes, and the CLKOUT edges before LOCK.
+    A run in which the preset is never released or LOCK never rises gives no figure."""
+    time = table["time"]
+    level = corner["vdd"] / 2
+    release = first_crossing(time, table["v(preen)"], level, rising=False)
+    if release is None:
+        raise SystemExit("loop: the controller never released the preset (PRE_EN stayed high)")
+    lock = first_crossing(time, table["v(lock)"], level)
+    if lock is None:
+        raise SystemExit(f"loop: LOCK did not rise in {time[-1] * 1e9:.0f} ns")
+    return {"lock_from_preset_ns": (lock - release) * 1e9,
+            "clkout_edges_before_lock": edges_before(time, table["v(clkout)"], level, lock),
+            "lock_held": bool(np.all(table["v(lock)"][time > lock] > level)),
+            "lol": bool(np.any(table["v(lol)"] > level))}
+
+
 def behavioural_corner(folder, f_centre, gain, res_scale=1.0):
     return {"corner": "behavioural", "vdd": 0.7, "temp": 25, "res_scale": res_scale, "cap_scale": 1.0,
             "ref_ohm": 200, "ref_edge_s": 50e-12, "spine_f": 20e-15, "spine_fins": 8,
@@ -573,20 +714,22 @@ def prepare_transistor(corner, folder):
     offset, detector_gain, seconds = static_offset(corner, folder, trim, vctrl)
     cpu += seconds
 
-    ref_delay, enable_time, first_edge, seconds = place_reference(corner, folder, band, trim, False)
+    ref_delay, enable_time, first_edge, first_error, seconds = place_reference(corner, folder, band, trim, False)
     cpu += seconds
     return {"band": band, "frequencies": frequencies, "gain": gain, "trim": trim, "vctrl": vctrl,
             "icp_up": up, "icp_dn": down, "icp": (up + down) / 2, "static_offset": offset,
             "detector_gain": detector_gain, "ref_delay": ref_delay, "enable_time": enable_time,
-            "first_edge": first_edge, "cpu": cpu}
+            "first_edge": first_edge, "first_error": first_error, "cpu": cpu}
 
 
 def place_reference(corner, folder, band, trim, behavioural):
     """A free run finds the divider's phase, so that the first compared REF edge can be placed
-    100 ps ahead of an FB edge. On transistors the detector stays off in the free run and REF
-    runs, which gives the reference buffer's delay, and the lock run enables the detector 2 ns
-    before that edge. The behavioural detector has no enable, so REF must come before the
-    divider's first FB edge there, and its REF input is the source itself."""
+    100 ps from an FB edge. On transistors the detector stays off in the free run and REF runs,
+    which gives the reference buffer's delay. There the controller acquires on the first REF edge
+    and enables the detector just after the second, which must find FB already high, so FB leads
+    the third REF edge, the first compared, by 100 ps. The behavioural detector has no enable, so
+    REF must come 100 ps before the divider's first FB edge there, and its REF input is the source
+    itself."""
     edge = corner["ref_edge_s"] / 0.8
     if behavioural:
         stop = 6e-9
@@ -610,15 +753,16 @@ def place_reference(corner, folder, band, trim, behavioural):
         raise SystemExit("loop: no FB edge in the free run; the ring or divider did not start")
     compared = fb[0]
     if behavioural:
-        ref_delay = compared - PHASE_ERROR - latency
+        first_error = PHASE_ERROR
+        ref_delay = compared - first_error - latency
         if ref_delay <= 0:
             raise SystemExit(f"loop: the first FB edge at {compared * 1e12:.0f} ps leaves no room for REF before it")
     else:
-        ref_delay = (compared - PHASE_ERROR - latency) % PERIOD
-        enable_time = compared - 2e-9
+        first_error = -PHASE_ERROR
+        ref_delay = compared - first_error - latency - 2 * PERIOD
     print(f"# REF reaches the detector {latency * 1e12:.1f} ps after its source; first compared FB edge at "
           f"{compared * 1e9:.4f} ns")
-    return ref_delay, enable_time, compared - PHASE_ERROR, cpu
+    return ref_delay, enable_time, compared - first_error, first_error, cpu
 
 
 def prepare_behavioural(corner, folder, args):
@@ -626,11 +770,12 @@ def prepare_behavioural(corner, folder, args):
     static offset (zero) are known without a run."""
     trim = trim_for(args.gain)
     frequencies = [args.f_centre * (1 + args.gain * (vctrl - VCTRL_PRESET)) for vctrl in GAIN_POINTS]
-    ref_delay, enable_time, first_edge, cpu = place_reference(corner, folder, 0, trim, True)
+    ref_delay, enable_time, first_edge, first_error, cpu = place_reference(corner, folder, 0, trim, True)
     return {"band": 0, "frequencies": frequencies, "gain": args.gain, "trim": trim,
             "vctrl": lock_voltage(GAIN_POINTS, frequencies), "icp_up": trim * ICP_STEP, "icp_dn": trim * ICP_STEP,
             "icp": trim * ICP_STEP, "static_offset": 0.0, "detector_gain": trim * ICP_STEP,
-            "ref_delay": ref_delay, "enable_time": enable_time, "first_edge": first_edge, "cpu": cpu}
+            "ref_delay": ref_delay, "enable_time": enable_time, "first_edge": first_edge,
+            "first_error": first_error, "cpu": cpu}
 
 
 def main():
@@ -658,7 +803,8 @@ def main():
     bands = model_bands(band, GAIN_POINTS, setup["frequencies"])
 
     # RUN LENGTH FROM THE MODEL
-    prediction = model_trajectory(bands, setup["icp"], trim, corner, band, offset, PHASE_ERROR, MODEL_CYCLES)
+    first_error = setup["first_error"]
+    prediction = model_trajectory(bands, setup["icp"], trim, corner, band, offset, first_error, MODEL_CYCLES)
     cycles = predicted_cycles(prediction, offset)
     if args.stop:
         stop = lock_stop(setup["first_edge"], (args.stop - setup["first_edge"]) / PERIOD - 0.75)
@@ -670,31 +816,44 @@ def main():
         print(f"# the model settles {cycles} cycles after the first compared edge")
     print(f"# first lock run to {stop * 1e9:.0f} ns")
 
-    def lock_run(name, run_folder, ref_delay, enable_time, run_stop, resume=None, first=0):
-        deck = lock_deck(corner, band, trim, ref_delay, enable_time, run_stop, behavioural=args.behavioural,
-                         resume=resume)
+    def lock_run(name, run_folder, ref_delay, run_stop, resume=None, first=0, levels=None, state=None):
+        controller = None
+        if levels is not None:
+            controller = (compile_controller(run_folder, band, trim, levels, resume=state), levels)
+        deck = lock_deck(corner, band, trim, ref_delay, setup["enable_time"], run_stop, behavioural=args.behavioural,
+                         resume=resume, controller=controller)
         return simulate_from(deck, run_folder, name, "lock.txt", run_stop, first)
 
-    table, seconds, attempt = lock_run("lock", folder, setup["ref_delay"], setup["enable_time"], stop)
+    levels = None if args.behavioural else start_levels(band, trim)
+    table, seconds, attempt = lock_run("lock", folder, setup["ref_delay"], stop, levels=levels)
     cpu += seconds
+    enable_time = setup["enable_time"] if args.behavioural else detector_enable(corner, table)
 
     # ONE EXTENSION
     extended = False
-    _, offsets = compared_offsets(corner, table, args.behavioural, setup["enable_time"])
+    ref, offsets = compared_offsets(corner, table, args.behavioural, enable_time)
     end = offsets[-(LOCK_CYCLES + 1):]
     if offsets.size > LOCK_CYCLES:
         trend = measure.settled(end, offset, slope_limit=SLOPE_LIMIT, offset_limit=OFFSET_LIMIT)
     else:
         trend = {"settled": False, "slope": math.nan, "mean": math.nan}
+    gated = False
+    if not args.behavioural:
+        window_start = ref[-(LOCK_CYCLES + 1)] if ref.size > LOCK_CYCLES else table["time"][0]
+        gated = not clock_enabled(corner, table, window_start)
+        if gated:
+            print(f"# CLKOUT is not enabled over the last {LOCK_CYCLES} cycles at {stop * 1e9:.0f} ns")
     more = extension(setup["first_edge"], stop)
-    if not trend["settled"] and not args.behavioural and more > LOCK_CYCLES * PERIOD:
-        print(f"# not settled at {stop * 1e9:.0f} ns (trend {trend['slope'] * 1e12:+.3f} ps a cycle, "
-              f"mean {trend['mean'] * 1e12:+.2f} ps); continued for {more * 1e9:.0f} ns")
+    if (gated or not trend["settled"]) and not args.behavioural and more > LOCK_CYCLES * PERIOD:
+        print(f"# at {stop * 1e9:.0f} ns trend {trend['slope'] * 1e12:+.3f} ps a cycle, mean "
+              f"{trend['mean'] * 1e12:+.2f} ps, settled {1 if trend['settled'] else 0}; continued for "
+              f"{more * 1e9:.0f} ns")
         next_edge = setup["ref_delay"] + math.ceil((stop - setup["ref_delay"]) / PERIOD) * PERIOD
         # The ring's frequency moves by about 0.1% between a 4 ps and a 2 ps step, so the continued
         # run starts with the options of the run it continues.
-        rest, seconds, later = lock_run("lock", folder / "extension", next_edge - stop, 0.0, more,
-                                        resume=(folder / "end.ic").resolve(), first=attempt)
+        rest, seconds, later = lock_run("lock", folder / "extension", next_edge - stop, more,
+                                        resume=(folder / "end.ic").resolve(), first=attempt,
+                                        levels=read_state(folder / STATE_FILE, stop), state=folder / STATE_FILE)
         cpu += seconds
         if later != attempt:
             print("# the continued run needed other options than the first, so its ring frequency "
@@ -702,12 +861,13 @@ def main():
         table = joined(table, rest, stop)
         stop += more
         extended = True
-    status = analyse_lock(corner, table, args.behavioural, setup["enable_time"], offset)
+    status = analyse_lock(corner, table, args.behavioural, enable_time, offset)
+    events = None if args.behavioural else controller_events(corner, table)
 
     # MODEL AGAINST SCHEMATIC
     transistor = status["offsets"]
     predicted = model_trajectory(bands, setup["icp"], trim, corner, band, offset, transistor[0], transistor.size)
-    step_error = measure.step_error_pct(transistor, predicted, PHASE_ERROR)
+    step_error = measure.step_error_pct(transistor, predicted, first_error)
     write_trajectory(folder / "trajectory.txt", status["ref"], transistor, predicted)
 
     print(f"band = {band}")
@@ -732,6 +892,11 @@ def main():
     print(f"ldw_high = {1 if status['ldw_high'] else 0}")
     print(f"# LDW swings to {status['ldw_supply']}; its threshold is half that supply")
     print(f"lock_time_ns = {status['lock_time_ns']:.1f}")
+    if events is not None:
+        print(f"lock_from_preset_ns = {events['lock_from_preset_ns']:.1f}")
+        print(f"clkout_edges_before_lock = {events['clkout_edges_before_lock']}")
+        print(f"lock_held = {1 if events['lock_held'] else 0}")
+        print(f"lol = {1 if events['lol'] else 0}")
     if status["spur_dbc"] is not None:
         print(f"spur_dbc = {status['spur_dbc']:.2f}")
     else:

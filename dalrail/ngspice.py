@@ -11,7 +11,7 @@ OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
 # ngspice drops a line it cannot read with only a warning and runs on, so that counts as a failure too
 FAILURE_MARKS = ("timestep too small", "simulation(s) aborted", "could not be simulated", "no such vector",
                  "iteration limit reached", "error:", "fatal error", "simulation interrupted",
-                 "is not a valid", "unknown subckt")
+                 "is not a valid", "unknown subckt", "d_cosim failed", "mismatched xspice/co-simulator")
 
 
 class SimulationError(RuntimeError):

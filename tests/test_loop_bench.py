@@ -168,3 +168,182 @@ def test_corner_must_come_from_signoff(monkeypatch):
 def test_model_rejects_a_garbled_first_error():
     with pytest.raises(model.ModelError):
         model_run(math.nan, -8e-12, cycles=3)
+
+
+def test_model_starts_with_fb_early_and_settles():
+    trajectory = model_run(-100e-12, -8e-12)
+    assert trajectory[0] == pytest.approx(-100e-12)
+    assert trajectory[-1] == pytest.approx(-8e-12, abs=0.1e-12)
+
+
+# CONTROLLER IN THE LOOP
+
+def test_start_levels_in_port_order():
+    levels = loop.start_levels(19, 22)
+    assert [levels[f"b{i}"] for i in range(5)] == [1, 1, 0, 0, 1]
+    assert [levels[f"t{i}"] for i in range(5)] == [0, 1, 1, 0, 1]
+    assert [levels[f"n{i}"] for i in range(4)] == [0, 0, 1, 1]
+    assert loop.levels_word(levels) == 19 + (22 << 5) + (12 << 10) + (1 << 14) + (1 << 17)
+    assert loop.levels_word(loop.start_levels(22, 19)) == 22 + (19 << 5) + (12 << 10) + (1 << 14) + (1 << 17)
+
+
+def test_ports_that_start_low_are_inverted():
+    corner = {"vdd": 0.7}
+    text = loop.controller_lines(corner, Path("/run/loop_ctrl.vvp"), loop.start_levels(19, 22))
+    outputs = text.splitlines()[1].split("[")[2].split("]")[0].split()
+    assert outputs[:5] == ["b0_logic", "b1_logic", "~b2_logic", "~b3_logic", "b4_logic"]
+    assert outputs[-7:] == ["en_logic", "~fs_logic", "~pfden_logic", "preen_logic", "~clken_logic", "~lock_logic",
+                            "~lol_logic"]
+    models = [line for line in text.splitlines() if line.startswith(".model")]
+    assert len(models) == 3
+    assert all(line.count("2e-11") == 2 for line in models[:2]) and "delay=2e-11" in models[2]
+    assert "in_low=0.35 in_high=0.35" in models[0] and "out_high=0.7" in models[1]
+
+
+def write_state(path, saved_ps, word):
+    path.write_text(f"{saved_ps} 1f3a\n{word}\n")
+    return path
+
+
+def test_state_file_gives_the_levels_at_the_join(tmp_path):
+    levels = loop.start_levels(19, 22)
+    levels.update({"pfden": 1, "preen": 0, "clken": 1, "lock": 1})
+    word = format(loop.levels_word(levels), "021b")
+    path = write_state(tmp_path / "controller.state", 610_000, word)
+    assert loop.read_state(path, 611e-9) == levels
+    assert loop.read_state(path, 613e-9) == levels
+    with pytest.raises(SystemExit):
+        loop.read_state(path, 615e-9)
+    with pytest.raises(SystemExit):
+        loop.read_state(path, 609e-9)
+
+
+@pytest.mark.parametrize("text", ["", "610000\n", "610000 1f3a\n0102\n", "late 1f3a\n" + "0" * 21 + "\n",
+                                  "610000 1f3a\n" + "0" * 20 + "\n"])
+def test_garbled_state_file_fails(tmp_path, text):
+    path = tmp_path / "controller.state"
+    path.write_text(text)
+    with pytest.raises(SystemExit):
+        loop.read_state(path, 611e-9)
+    with pytest.raises(SystemExit):
+        loop.read_state(tmp_path / "missing.state", 611e-9)
+
+
+def square(time, first, period):
+    """A clock at 0.7 V that starts high at first."""
+    return np.where((time >= first) & (((time - first) % period) < period / 2), 0.7, 0.0)
+
+
+def test_edges_before_a_moment():
+    time = np.linspace(0, 20e-9, 20001)
+    clock = square(time, 10e-9, 1e-9)
+    assert loop.edges_before(time, clock, 0.35, 5e-9) == 0
+    assert loop.edges_before(time, clock, 0.35, 12.25e-9) == 5
+    assert loop.edges_before(time, clock, 0.35, 12.75e-9) == 6
+    with pytest.raises(measure.MeasurementError):
+        loop.edges_before(time[:-1], clock, 0.35, 12e-9)
+
+
+def controller_table(lock_at, clock_at, release_at=10e-9, lol_at=None):
+    time = np.linspace(0, 600e-9, 60001)
+    return {"time": time,
+            "v(preen)": np.where(time < release_at, 0.7, 0.0),
+            "v(pfden)": np.where(time < release_at, 0.0, 0.7),
+            "v(lock)": np.where(time >= lock_at, 0.7, 0.0),
+            "v(clken)": np.where(time >= clock_at, 0.7, 0.0),
+            "v(lol)": np.where(time >= (lol_at or 1.0), 0.7, 0.0),
+            "v(clkout)": square(time, clock_at + 0.1e-9, 1 / 3e9)}
+
+
+def test_lock_from_the_preset_and_no_edge_before_it():
+    corner = {"vdd": 0.7}
+    events = loop.controller_events(corner, controller_table(430e-9, 438e-9))
+    assert events["lock_from_preset_ns"] == pytest.approx(420, abs=0.02)
+    assert events["clkout_edges_before_lock"] == 0
+    assert events["lock_held"] and not events["lol"]
+    early = loop.controller_events(corner, controller_table(430e-9, 420e-9))
+    assert early["clkout_edges_before_lock"] == 60
+    assert loop.detector_enable(corner, controller_table(430e-9, 438e-9)) == pytest.approx(10e-9, abs=0.02e-9)
+
+
+def test_no_lock_or_no_release_fails():
+    corner = {"vdd": 0.7}
+    with pytest.raises(SystemExit):
+        loop.controller_events(corner, controller_table(700e-9, 710e-9))
+    with pytest.raises(SystemExit):
+        loop.controller_events(corner, controller_table(430e-9, 438e-9, release_at=700e-9))
+    with pytest.raises(SystemExit):
+        loop.detector_enable(corner, controller_table(430e-9, 438e-9, release_at=700e-9))
+    assert loop.controller_events(corner, controller_table(430e-9, 438e-9, lol_at=500e-9))["lol"]
+
+
+def test_clock_enabled_over_the_window():
+    corner = {"vdd": 0.7}
+    table = controller_table(430e-9, 438e-9)
+    assert loop.clock_enabled(corner, table, 500e-9)
+    assert not loop.clock_enabled(corner, table, 435e-9)
+    assert not loop.clock_enabled(corner, table, 420e-9)
+
+
+def test_controller_needs_icarus(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop.shutil, "which", lambda name: None)
+    with pytest.raises(SystemExit):
+        loop.compile_controller(tmp_path, 19, 22, loop.start_levels(19, 22))
+
+
+def test_a_failed_compile_fails(tmp_path, monkeypatch):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module loop_ctrl (input logic clk_ref\n")
+    monkeypatch.setattr(loop, "CONTROLLER", broken)
+    with pytest.raises(SystemExit):
+        loop.compile_controller(tmp_path, 19, 22, loop.start_levels(19, 22))
+    assert not (tmp_path / "loop_ctrl.vvp").exists()
+
+
+# WRAPPER IN ICARUS
+
+def run_wrapper(folder, levels, **parameters):
+    """Port changes of the wrapper under tests/cases/loop_ctrl_tb.sv as (time in ps, word)."""
+    image = folder / "tb.vvp"
+    settings = {"LEVELS": f"21'd{loop.levels_word(levels)}", "SAVE": f'"{folder / "controller.state"}"',
+                **parameters}
+    sources = [loop.CONTROLLER, *sorted((ROOT / "rtl").glob("*.sv")), ROOT / "tests/cases/loop_ctrl_tb.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "loop_ctrl_tb",
+                    *(f"-Ploop_ctrl_tb.{name}={value}" for name, value in settings.items()), *map(str, sources)],
+                   check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True, cwd=folder)
+    assert "error" not in result.stdout.lower()
+    changes = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("ports ")]
+    return [(int(time), int(word, 2)) for time, word in changes]
+
+
+PFD_EN_PORT = 1 << loop.CONTROLLER_OUTPUTS.index("pfden")
+PRE_EN_PORT = 1 << loop.CONTROLLER_OUTPUTS.index("preen")
+CLK_EN_PORT = 1 << loop.CONTROLLER_OUTPUTS.index("clken")
+LOCK_PORT = 1 << loop.CONTROLLER_OUTPUTS.index("lock")
+
+
+def test_wrapper_acquires_on_the_second_edge_and_locks_after_64_cycles(tmp_path):
+    # REF rises at 2, 6, 10 ns ... and LDW at 151 ns, seen through two flops from 162 ns
+    changes = run_wrapper(tmp_path, loop.start_levels(19, 22), STOP=500000)
+    assert changes == [(0, 0), (6000, PFD_EN_PORT | PRE_EN_PORT),
+                       (162000 + 64 * 4000, PFD_EN_PORT | PRE_EN_PORT | LOCK_PORT),
+                       (162000 + 66 * 4000, PFD_EN_PORT | PRE_EN_PORT | LOCK_PORT | CLK_EN_PORT)]
+
+
+def test_wrapper_continues_from_its_saved_state(tmp_path):
+    first = run_wrapper(tmp_path, loop.start_levels(19, 22), STOP=301000)
+    assert first[-1] == (6000, PFD_EN_PORT | PRE_EN_PORT)
+    levels = loop.read_state(tmp_path / "controller.state", 301e-9)
+    assert levels["pfden"] == 1 and levels["preen"] == 0 and levels["lock"] == 0
+    # the second run starts at 301 ns of the first, where REF has been low for 1 ns
+    resumed = run_wrapper(tmp_path, levels, RESUME=f'"{tmp_path / "controller.state"}"', FIRST_EDGE=1000,
+                          LDW_AT=0, STOP=200000, SAVE=f'"{tmp_path / "second.state"}"')
+    assert resumed == [(0, 0), (418000 - 301000, LOCK_PORT), (426000 - 301000, LOCK_PORT | CLK_EN_PORT)]
+
+
+def test_wrapper_rejects_levels_that_do_not_match_its_start(tmp_path):
+    levels = loop.start_levels(19, 22)
+    levels["fs"] = 1
+    with pytest.raises(AssertionError):
+        run_wrapper(tmp_path, levels, STOP=10000)

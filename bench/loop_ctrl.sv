@@ -1,6 +1,6 @@
+// Controller of the loop bench, started at the end of a relock search or from a saved state.
 `timescale 1ps/1ps
 
-// Controller of the loop bench, started at the end of a relock search or from a saved state.
 module loop_ctrl #(
   parameter int          BAND   = 16,
   parameter int          TRIM   = 21,

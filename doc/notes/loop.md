@@ -17,7 +17,7 @@ none taken from another bench:
 | pump current | bias, REG1 and pump at that VCTRL, UP or DN held on by an inverter on VDD_CP; the operating point, then 200 ps to show that nothing moves | Icp (mean of UP and DN) at the chosen TRIM |
 | static offset | bias, REG1, PFD and pump, VCTRL held, REF and FB through equal buffers at -20, -10 and 0 ps; charge over the second comparison | the phase error at zero net charge and the detector gain there |
 | divider phase | the whole loop with the PFD off and REF running | the FB edge to compare and the reference buffer's delay |
-| lock | the whole loop from VCTRL = VZ = 0.30 V, the first compared REF edge 100 ps ahead of FB | lock, offset, spur, power, trajectory |
+| lock | the whole loop from VCTRL = VZ = 0.30 V with the controller's RTL on its logic pins, the first compared FB edge 100 ps ahead of REF | lock, offset, spur, power, trajectory, LOCK and the output edges before it |
 
 The phase error in the static offset runs is taken as in the loop, FB minus REF at half VDD on the
 PFD's inputs, so the predicted offset is directly comparable with the loop's.
@@ -37,8 +37,9 @@ The run length comes from the model's cycle-step mode, fed with the band's three
 measured Icp, the filter at the corner's scales and the predicted static offset, and started as
 the transistor loop starts. The first run ends 1.25 times the model's settling count (window
 included) after the first compared edge, plus 4 cycles, at most 900 ns. If its last window is not
-settled, the run is continued once from the node voltages at its end (`wrnodev`, read back as
-.ic) by half its length or 32 cycles, whichever is longer, and at most to 1300 ns in all. Each run
+settled, or if LOCK and CLK_EN are not both high over that window, the run is continued once from
+the node voltages at its end (`wrnodev`, read back as .ic) and the controller's saved state, by
+half its length or 32 cycles, whichever is longer, and at most to 1300 ns in all. Each run
 stops about a quarter period before a REF edge, where REF is low, so the continued run starts its
 reference source cleanly. A 24 ns run at tt continued from 12 ns gave FB edges within 0.05 ps of
 one straight run, and a lock run at tt stopped at 103 ns and continued to 231 ns shows no step in
@@ -61,21 +62,38 @@ kept in the run folder as trajectory.txt:
 
 ## Results
 
-Bench loop, N = 12, 3.0 GHz, with the ring's band switch gates on VDD_VCO and LDW lifted to VDD.
-Offsets are FB - REF, negative with FB early.
+Bench loop, N = 12, 3.0 GHz, with the ring's band switch gates on VDD_VCO, LDW lifted to VDD and the
+controller's RTL on the logic pins (runs build/loop_tt and build/loop_ss of `signoff sim`, commit
+aca57e2). Offsets are FB - REF, negative with FB early.
 
 | corner | band | TRIM | Icp (uA) | detector gain (fC/ps) | static offset predicted (ps) | measured (ps) | trend (ps a cycle) | spread (ps) | frequency (ppm) | lock time (ns) | spur (dBc) | power (mW) | step_error_pct | stop (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 25 C | 19 | 22 | 45.57 | 0.0486 | -7.71 | -8.03 | +0.054 | 0.88 | +1.7 | 384 | -77.9 | 2.945 | 4.26 | 619 | 1517 |
-| ss 125 C | 21 | 25 | 45.75 | 0.0470 | -12.47 | -11.25 | -0.028 | 0.44 | +12.1 | 512 | -77.6 | 2.783 | 4.63 | 791 | 1834 |
+| tt 25 C | 19 | 22 | 45.57 | 0.0486 | -7.71 | -8.74 | +0.087 | 1.30 | -11.2 | 336 | -76.2 | 2.944 | 7.82 | 531 | 1610 |
+| ss 125 C | 21 | 25 | 45.75 | 0.0470 | -12.47 | -11.29 | -0.026 | 0.41 | +11.5 | 556 | -77.6 | 2.783 | 4.63 | 847 | 2250 |
 
-The model predicted 117 cycles to settle at tt and 152 at ss, window included, against 112 and 144
-for the transistor loop. The largest difference between the two trajectories lies on the first
-swing at both corners: at tt the model undershoots to -61.8 ps where the transistors reach
--57.5 ps (cycle 10), and at ss it overshoots to +74.4 ps against +69.7 ps (cycle 20). The ss loop
-swings positive first, because band 21 runs 14.4 MHz slow at the preset. Before the ring's change,
-the same bench gave at tt a static offset of -8.67 ps, a spur of -76.3 dBc, 1.872 mW and a
-step_error_pct of 5.62, with TRIM 22.
+The controller's flags in the same runs, with times from the start of the lock run:
+
+| corner | PRE_EN falls (ns) | LDW high from (ns) | LOCK rises (ns) | lock_from_preset_ns | CLK_EN rises (ns) | CLKOUT edges before LOCK | LOL |
+|---|---|---|---|---|---|---|---|
+| tt 25 C | 8.21 | 108.3 | 376.2 | 368.0 | 384.2 | 0 | low |
+| ss 125 C | 8.32 | 128.5 | 396.3 | 388.0 | 404.3 | 0 | low |
+
+LOCK rises 67 cycles after LDW comes up to stay, and CLK_EN 2 cycles after LOCK. Neither run needed
+the extension. The first CLKOUT edge follows CLK_EN by 0.27 ns at tt and 0.29 ns at ss.
+
+The model predicted 100 cycles to settle at tt and 163 at ss, window included, against 100 and 155
+for the transistor loop. With FB early the tt loop approaches the static offset from below
+without crossing it: FB - REF goes from -105.7 ps to -113.0 ps on the second compared edge and then
+rises slowly, and the model runs up to 7.8 ps ahead of the transistors on that rise (cycle 11,
+-76.4 ps against -84.2 ps). The ss loop still swings positive, because band 21 runs slow at the
+preset, to +100.6 ps against +104.0 ps in the model, and the largest difference is 4.6 ps at cycle
+30. The tt lock run needed two fallbacks (larger gmin, then xmu = 0.49), so its ring ran slightly
+off the free run's frequency and the first compared error was -105.7 ps instead of -100 ps. At ss
+it was -99.9 ps.
+
+With bench drivers and FB 100 ps late, the same bench gave at tt an offset of -8.03 ps, a spur of
+-77.9 dBc, 2.945 mW and a step_error_pct of 4.26, and at ss -11.25 ps, -77.6 dBc, 2.783 mW and
+4.63.
 
 At ff and -40 C the band search, the pump current and the static offset runs complete (predicted
 offset -6.4 ps), and the whole loop's operating point still fails, see below.
@@ -115,11 +133,13 @@ offset -6.4 ps), and the whole loop's operating point still fails, see below.
 
 ## Cost
 
-The whole transistor loop costs about 2.2 s of CPU a simulated nanosecond at tt with the 4 ps step
-(8.7 ms a time point), and the short runs before it (band search, pump current, static offset and
-free run) about 150 s. The loop bench took 1517 CPU seconds at tt (619 ns) and 1834 at ss
-(791 ns). The model's settling count sets the run length, so a corner that settles more slowly
-costs more.
+The whole transistor loop with the controller in Icarus costs about 2.7 s of CPU a simulated
+nanosecond at tt with the 4 ps step and trapezoidal damping, and about 2.5 s at ss, against 2.2 s at
+tt with bench drivers. The short runs before it (band search, pump current, static offset and free
+run) take about 160 s. The loop bench took 1610 CPU seconds at tt (531 ns) and 2250 at ss (847 ns).
+The tt figure leaves out the two lock attempts that stopped with "timestep too small" before the
+damped one ran through. The model's settling count sets the run length, so a corner that settles
+more slowly costs more.
 
 ## Time step
 
@@ -181,8 +201,59 @@ cell's parking devices one at a time at ff and -40 C.
 
 ## The controller in the loop
 
-Not built yet. One hazard was found by reading the PFD against the controller's timing. The RTL
-raises PFD_EN a few tens of ps after a REF edge, and the bench starts with FB 100 ps late, so the
-detector would be enabled between that REF edge and its FB edge. The FB half would then fire alone
-and pump down for most of a period. Starting with FB 100 ps early instead keeps the same error size
-and enables the detector while both inputs are high, so the next pair is the first compared.
+The lock run takes every logic pin of the pll but RSTB from the controller's RTL, which runs in
+Icarus inside ngspice through the XSPICE d_cosim model (`simulation="ivlng"`). A wrapper that
+belongs to the bench, not to the product, instantiates `ctrl` and starts it in the last step of a
+relock search at N = 12. Calibration is done, and the table entry for N = 12 holds the band and
+TRIM that the bench's own band search found. The bench compiles the wrapper and rtl/ with
+`iverilog -g2012` into the run folder, with the band, TRIM and start levels as parameters. A
+missing Icarus, a failed compile or a d_cosim that cannot load the image stops the bench.
+
+| signal | path |
+|---|---|
+| REF at the detector, FB, LDW, RSTB | adc_bridge at half VDD with 20 ps delays, into the wrapper |
+| BAND, TRIM, N, EN, FS, PFD_EN, CLK_EN | wrapper (20 ps output delay), dac_bridge with 20 ps edges, logic_drive inverter onto the pll's pin |
+| PRE_EN, LOCK, LOL | the same path onto a probe node with its wire load |
+
+The controller's rst_n is read from the RSTB pin, which a bench driver holds at VDD. The first REF
+edge moves the sequencer into acquisition. The second loads TRIM from the table, releases the
+preset and enables the PFD, and LOCK follows 64 cycles of LDW and the two synchroniser flops
+later. The bench prints these figures from the probes:
+
+| figure | meaning |
+|---|---|
+| lock_from_preset_ns | LOCK's rise less PRE_EN's fall, both at half VDD |
+| clkout_edges_before_lock | rising and falling crossings of CLKOUT at half VDD before LOCK rises |
+| lock_held | LOCK stays high from its rise to the end of the run |
+| lol | LOL is high anywhere in the run |
+
+A run in which PFD_EN never rises, the preset is never released or LOCK never rises stops the
+bench without figures. The compared REF edges are those after PFD_EN's rise at the pin.
+
+The RTL raises PFD_EN a few tens of ps after a REF edge. The earlier bench started with FB 100 ps
+late, so the detector would have been enabled between that REF edge and its FB edge, and the FB
+half would have fired alone and pumped down for most of a period. The lock run now starts with FB
+100 ps early, which keeps the error size and enables the detector while both inputs are high. The
+free run places REF so that the third REF edge at the detector, the first compared, comes 100 ps
+after an FB edge. The free run holds CLK_EN low, as the controller does before lock, so that
+both runs start from the same operating point. The model's cycle-step mode takes a negative first
+error as an FB edge before the REF edge with DN pending, and step_error_pct is scaled by the size
+of that error.
+
+In a 30 ns slice of the lock deck at tt (folder build/mine/slice_tt) PFD_EN crossed half VDD 56 ps
+after the REF edge at the detector, and the first compared FB - REF was -100.2 ps. The whole runs
+are in Results.
+
+Two things about d_cosim shaped the wrapper:
+
+- d_cosim holds its outputs at ZERO through the operating point and runs the Verilog only from the
+  first time step. The wrapper therefore writes every register of the controller at time 0 rather
+  than going through a reset, which would put EN low and the reset codes on the pins. Each port
+  gives its output's change from the start level, and the deck inverts the ports of outputs that
+  start low, so every pin holds its start level through the operating point. The wrapper stops
+  the run with an error if its outputs at 1 ps differ from the levels that the deck assumes.
+- A continued run cannot carry the Verilog's state through `wrnodev`. The wrapper writes every
+  register to a state file at each fall of REF, which lies a quarter period before the stop of a
+  lock run, and the continued run loads that file and takes its start levels from it. The bench
+  checks that the file comes from the last REF period before the join. A 10 ns continuation of
+  the slice above kept PFD_EN high and FB - REF went on from -98.0 to -94.9 ps without a step.

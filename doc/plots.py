@@ -58,11 +58,16 @@ def lock_transient(run):
     step = max(1, time.size // 20000)
     top.plot(time[::step] * 1e9, table["v(vctrl)"][::step], linewidth=0.8)
     top.set_ylabel("VCTRL (V)")
-    top.set_title("Lock at N = 12, 3.0 GHz, tt 25 C (transistor loop and model)", fontsize=10)
+    top.set_title("Lock at N = 12, 3.0 GHz, tt 25 C (transistor loop with the controller, and model)", fontsize=10)
     bottom.plot(trajectory[:, 1], trajectory[:, 2], marker=".", linewidth=0.8, label="schematic")
     bottom.plot(trajectory[:, 1], trajectory[:, 3], linewidth=1.0, label="model")
     bottom.set_ylabel("FB - REF (ps)")
     bottom.set_xlabel("time (ns)")
+    if "v(lock)" in table:
+        rise = measure.crossings(time, table["v(lock)"], table["v(lock)"].max() / 2)
+        if rise.size:
+            for axes in (top, bottom):
+                axes.axvline(rise[0] * 1e9, color="0.4", linestyle="--", linewidth=0.8, label="LOCK")
     bottom.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/lock_tt.png")

@@ -160,6 +160,13 @@ FB - REF from +1 to -3 ps a cycle at the join. The continued run therefore start
 of the run it continues. Band runs that fall back to a 2 ps step still read about 0.1% high
 against the others, which moves the gain by about 1%.
 
+The lock run at tt with the controller in the loop (build/loop_tt) stopped without options at
+32.107 ns and with the larger gmin at 36.107 ns, each exactly on a rise of the REF source
+(4.107 ns plus whole periods), with a step of 5e-24 s and the branch of RSTB's drive source
+named. The damped run went through. A 40 ns run of the same deck with bench drivers in place of the
+controller (build/mine/probe_drivers) stops at 32.107 ns in the same way, so the controller is not
+the cause.
+
 A node shunt is no remedy here. With 10 Gohm on every node (rshunt), band 19 at 0.30 V ran 0.4%
 slow (2.9941 GHz), through the bias cell's high-impedance nodes, and a band search that used it
 chose TRIM 24 in place of 22.

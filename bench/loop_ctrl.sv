@@ -5,6 +5,8 @@ module loop_ctrl #(
   parameter int          BAND   = 16,
   parameter int          TRIM   = 21,
   parameter logic [20:0] LEVELS = '0,  // every output at time 0, band0 in bit 0
+  // The file names are untyped, because Icarus 13 cannot bind a string parameter to another
+  // module's string parameter, which the wrapper's own testbench does.
   parameter              RESUME = "",  // state file of the run that this one continues
   parameter              SAVE   = "controller.state"
 ) (

@@ -41,12 +41,12 @@ CHARGE_STEP = 2e-12  # the detector bench's step for charge and pulse width
 BEHAVIOURAL_STEP = 1e-12  # the behavioural PFD's bridges add up to one step of jitter
 
 # The controller's RTL runs in Icarus through d_cosim. Its outputs are listed in the wrapper's port
-# order, each with the pin or probe that it drives; PRE_EN, LOCK and LOL reach no pin of the pll.
+# order, each with the pin or probe that it drives; LOCK and LOL reach no pin of the pll.
 CONTROLLER = ROOT / "bench/loop_ctrl.sv"
 CONTROLLER_INPUTS = ("xpll.refb", "fb", "ldw", "rstb")
 CONTROLLER_OUTPUTS = ("b0", "b1", "b2", "b3", "b4", "t0", "t1", "t2", "t3", "t4", "n0", "n1", "n2", "n3",
-                      "en", "fs", "pfden", "preen", "clken", "lock", "lol")
-PROBES = ("preen", "lock", "lol")
+                      "en", "fs", "pfden", "preen", "presel0", "presel1", "clken", "lock", "lol")
+PROBES = ("lock", "lol")
 BRIDGE_DELAY = 20e-12
 STATE_FILE = "controller.state"
 
@@ -91,9 +91,10 @@ Nspine_p spine clkout vbench vbench pmos_lvt l=20n nfin={spine_fins}
 Nspine_n spine clkout 0 0 nmos_lvt l=20n nfin={spine_fins}"""
 
 # Bias, REG1 and pump as the loop has them. The bias cell's REG2 and ring sinks are loaded by
-# diode-connected PMOS, as in the pump bench, and its preset sink is left open, as in the loop.
+# diode-connected PMOS, as in the pump bench, and the preset is off, as in lock.
 CHARGE_PATH = """Xbias vdd 0 en fs vref ireg1 ireg2 icp ivco ipre bias
 Xreg1 vdd 0 en vref ireg1 vddcp reg1
+Xpreset vddcp 0 0 0 0 ipre vctrl preset
 Nmp_reg2 ireg2 ireg2 vdd vdd pmos_lvt l=60n nfin=8
 Nmp_vco ivco ivco vdd vdd pmos_lvt l=40n nfin=6
 Xpump vddcp 0 up dn icp t0 t1 t2 t3 t4 vctrl pump
@@ -266,7 +267,8 @@ def start_levels(band, trim):
     levels = {f"b{i}": bit for i, bit in enumerate(bits(band, 5))}
     levels.update({f"t{i}": bit for i, bit in enumerate(bits(trim, 5))})
     levels.update({f"n{i}": bit for i, bit in enumerate(bits(RATIO, 4))})
-    levels.update({"en": 1, "fs": 0, "pfden": 0, "preen": 1, "clken": 0, "lock": 0, "lol": 0})
+    levels.update({"en": 1, "fs": 0, "pfden": 0, "preen": 1, "presel0": 0, "presel1": 0, "clken": 0, "lock": 0,
+                   "lol": 0})
     return levels
 
 
@@ -356,17 +358,21 @@ Vldw ldw 0 {{vdd}}"""
         pins = {f"b{i}": bit for i, bit in enumerate(bits(band, 5))}
         pins.update(trim_pins(trim))
         pins.update({f"n{i}": bit for i, bit in enumerate(bits(RATIO, 4))})
-        pins.update({"en": 1, "fs": 0, "clken": 0, "rstb": 1})
+        pins.update({"en": 1, "fs": 0, "presel0": 0, "presel1": 0, "clken": 0, "rstb": 1})
         if controller is None:
+            # the preset holds VCTRL until the detector is enabled, as the controller does
             enable = (f"pwl(0 {{vdd}} {enable_time} {{vdd}} {enable_time + 30e-12} 0)" if resume is None else "0")
+            release = (f"pwl(0 0 {enable_time} 0 {enable_time + 30e-12} {{vdd}})" if resume is None else "{vdd}")
             logic = f"""{drivers(pins)}
 Vpfden_in pfden_in 0 {enable}
-Xdrive_pfden vbench 0 pfden_in pfden logic_drive"""
+Xdrive_pfden vbench 0 pfden_in pfden logic_drive
+Vpreen_in preen_in 0 {release}
+Xdrive_preen vbench 0 preen_in preen logic_drive"""
         else:
             logic = f"{drivers({'rstb': 1})}\n{controller_lines(corner, *controller)}"
         start = (f".include {resume}" if resume is not None else
                  f"{start_conditions(corner, 'xpll.')}\n.ic v(vctrl)={VCTRL_PRESET} v(xpll.vz)={VCTRL_PRESET}")
-        core = f"""Xpll vdd 0 ref en fs b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 n0 n1 n2 n3 pfden clken rstb clkout fb ldw vctrl pll
+        core = f"""Xpll vdd 0 ref en fs b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 n0 n1 n2 n3 pfden preen presel0 presel1 clken rstb clkout fb ldw vctrl pll
 {logic}
 {SPINE_LOAD}"""
         behavioural_include = ""

@@ -4,7 +4,7 @@
 module loop_ctrl #(
   parameter int          BAND   = 16,
   parameter int          TRIM   = 21,
-  parameter logic [20:0] LEVELS = '0,  // every output at time 0, band0 in bit 0
+  parameter logic [22:0] LEVELS = '0,  // every output at time 0, band0 in bit 0
   // The file names are untyped, because Icarus 13 cannot bind a string parameter to another
   // module's string parameter, which the wrapper's own testbench does.
   parameter              RESUME = "",  // state file of the run that this one continues
@@ -20,7 +20,7 @@ module loop_ctrl #(
   output logic band0, band1, band2, band3, band4,
   output logic trim0, trim1, trim2, trim3, trim4,
   output logic n0, n1, n2, n3,
-  output logic en, fs, pfd_en, pre_en, clk_en, lock, lol
+  output logic en, fs, pfd_en, pre_en, pre_sel0, pre_sel1, clk_en, lock, lol
 );
 
   localparam int N = 12;
@@ -32,7 +32,7 @@ module loop_ctrl #(
   logic [3:0]  n;
   logic        fs_out, en_out, pfd_en_out, pre_en_out, clk_en_out, lock_out, lol_out;
   logic [1:0]  pre_sel;
-  logic [20:0] outputs;
+  logic [22:0] outputs;
 
   ctrl controller (
     .clk_ref(clk_ref), .rst_n(rst_n), .fb(fb), .ldw(ldw),
@@ -41,8 +41,8 @@ module loop_ctrl #(
     .pre_en(pre_en_out), .pre_sel(pre_sel), .clk_en(clk_en_out), .lock(lock_out), .lol(lol_out)
   );
 
-  assign outputs = {lol_out, lock_out, clk_en_out, pre_en_out, pfd_en_out, fs_out, en_out, n, trim, band};
-  assign {lol, lock, clk_en, pre_en, pfd_en, fs, en, n3, n2, n1, n0,
+  assign outputs = {lol_out, lock_out, clk_en_out, pre_sel, pre_en_out, pfd_en_out, fs_out, en_out, n, trim, band};
+  assign {lol, lock, clk_en, pre_sel1, pre_sel0, pre_en, pfd_en, fs, en, n3, n2, n1, n0,
           trim4, trim3, trim2, trim1, trim0, band4, band3, band2, band1, band0} = outputs ^ LEVELS;
 
   // EVERY REGISTER OF THE CONTROLLER

@@ -1,5 +1,5 @@
-.subckt pll VDD VSS REF EN FS B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 N0 N1 N2 N3 PFD_EN CLK_EN RSTB
-+ CLKOUT FB LDW VCTRL
+.subckt pll VDD VSS REF EN FS B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 N0 N1 N2 N3 PFD_EN PRE_EN PRE_SEL0
++ PRE_SEL1 CLK_EN RSTB CLKOUT FB LDW VCTRL
 * BIAS AND REGULATORS
 Xbias VDD VSS EN FS VREF IREF_REG1 IREF_REG2 IREF_CP IREF_VCO IREF_PRE bias
 Xreg1 VDD VSS EN VREF IREF_REG1 VDD_CP reg1
@@ -10,6 +10,7 @@ Xrefbuf VDD VSS REF REFB refbuf
 Xpfd VDD_CP VSS PFD_EN REFB FB UP DN LDW_CP pfd
 Xpump VDD_CP VSS UP DN IREF_CP T0 T1 T2 T3 T4 VCTRL pump
 Xfilter VCTRL VZ VSS filter
+Xpreset VDD_CP VSS PRE_EN PRE_SEL0 PRE_SEL1 IREF_PRE VCTRL preset
 
 * LOCK FLAG TO VDD
 Xldwshift VDD VDD_CP VSS LDW_CP LDW ldwshift

@@ -192,8 +192,8 @@ def test_ports_that_start_low_are_inverted():
     text = loop.controller_lines(corner, Path("/run/loop_ctrl.vvp"), loop.start_levels(19, 22))
     outputs = text.splitlines()[1].split("[")[2].split("]")[0].split()
     assert outputs[:5] == ["b0_logic", "b1_logic", "~b2_logic", "~b3_logic", "b4_logic"]
-    assert outputs[-7:] == ["en_logic", "~fs_logic", "~pfden_logic", "preen_logic", "~clken_logic", "~lock_logic",
-                            "~lol_logic"]
+    assert outputs[-9:] == ["en_logic", "~fs_logic", "~pfden_logic", "preen_logic", "~presel0_logic",
+                            "~presel1_logic", "~clken_logic", "~lock_logic", "~lol_logic"]
     models = [line for line in text.splitlines() if line.startswith(".model")]
     assert len(models) == 3
     assert all(line.count("2e-11") == 2 for line in models[:2]) and "delay=2e-11" in models[2]
@@ -208,7 +208,7 @@ def write_state(path, saved_ps, word):
 def test_state_file_gives_the_levels_at_the_join(tmp_path):
     levels = loop.start_levels(19, 22)
     levels.update({"pfden": 1, "preen": 0, "clken": 1, "lock": 1})
-    word = format(loop.levels_word(levels), "021b")
+    word = format(loop.levels_word(levels), "023b")
     path = write_state(tmp_path / "controller.state", 610_000, word)
     assert loop.read_state(path, 611e-9) == levels
     assert loop.read_state(path, 613e-9) == levels
@@ -218,7 +218,7 @@ def test_state_file_gives_the_levels_at_the_join(tmp_path):
         loop.read_state(path, 609e-9)
 
 
-@pytest.mark.parametrize("text", ["", "610000\n", "610000 1f3a\n0102\n", "late 1f3a\n" + "0" * 21 + "\n",
+@pytest.mark.parametrize("text", ["", "610000\n", "610000 1f3a\n0102\n", "late 1f3a\n" + "0" * 23 + "\n",
                                   "610000 1f3a\n" + "0" * 20 + "\n"])
 def test_garbled_state_file_fails(tmp_path, text):
     path = tmp_path / "controller.state"
@@ -305,7 +305,7 @@ def test_a_failed_compile_fails(tmp_path, monkeypatch):
 def run_wrapper(folder, levels, **parameters):
     """Port changes of the wrapper under tests/cases/loop_ctrl_tb.sv as (time in ps, word)."""
     image = folder / "tb.vvp"
-    settings = {"LEVELS": f"21'd{loop.levels_word(levels)}", "SAVE": f'"{folder / "controller.state"}"',
+    settings = {"LEVELS": f"23'd{loop.levels_word(levels)}", "SAVE": f'"{folder / "controller.state"}"',
                 **parameters}
     sources = [loop.CONTROLLER, *sorted((ROOT / "rtl").glob("*.sv")), ROOT / "tests/cases/loop_ctrl_tb.sv"]
     subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "loop_ctrl_tb",

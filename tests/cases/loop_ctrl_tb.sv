@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 module loop_ctrl_tb #(
-  parameter logic [20:0] LEVELS     = '0,
+  parameter logic [22:0] LEVELS     = '0,
   parameter              RESUME     = "",
   parameter              SAVE       = "controller.state",
   parameter int          FIRST_EDGE = 2000,    // first rise of REF
@@ -38,12 +38,12 @@ module loop_ctrl_tb #(
 
   // WRAPPER
   wire band0, band1, band2, band3, band4, trim0, trim1, trim2, trim3, trim4, n0, n1, n2, n3;
-  wire en, fs, pfd_en, pre_en, clk_en, lock, lol;
+  wire en, fs, pfd_en, pre_en, pre_sel0, pre_sel1, clk_en, lock, lol;
 
   loop_ctrl #(.BAND(19), .TRIM(22), .LEVELS(LEVELS), .RESUME(RESUME), .SAVE(SAVE)) wrapper (.*);
 
   // PORT CHANGES
-  wire [20:0] ports = {lol, lock, clk_en, pre_en, pfd_en, fs, en, n3, n2, n1, n0,
+  wire [22:0] ports = {lol, lock, clk_en, pre_sel1, pre_sel0, pre_en, pfd_en, fs, en, n3, n2, n1, n0,
                        trim4, trim3, trim2, trim1, trim0, band4, band3, band2, band1, band0};
 
   always @(ports) $display("ports %0d %b", $time, ports);

@@ -35,6 +35,7 @@ MODEL_CYCLES = 400
 FIRST_STOP_LIMIT = 900e-9
 STOP_LIMIT = 1300e-9  # simulated time with the one extension
 MAX_STEP = 4e-12  # 83 steps a 3 GHz cycle, above the 50 that frequency and phase need
+FAST_STEP = 2e-12  # shorter than the divider clock's edge at ff
 CHARGE_STEP = 2e-12  # the detector bench's step for charge and pulse width
 BEHAVIOURAL_STEP = 1e-12  # the behavioural PFD's bridges add up to one step of jitter
 
@@ -118,20 +119,32 @@ def internal_nets(netlist, cell):
     return sorted(nets - ports - {"0"})
 
 
+def max_step(corner):
+    """Largest time step of the band and whole-loop runs. It must stay shorter than CKDIV's edge,
+    which at ff and -40 C rises from 20 to 80% in 2.7 to 3.1 ps. A step that spans a whole edge
+    lets the first Newton iteration throw the prescaler's stacked nodes below ground, the compiled
+    model has no voltage limiting, and the iteration runs away to NaN, from which ngspice does not
+    recover by shortening the step."""
+    return FAST_STEP if corner.get("corner") == "ff" else MAX_STEP
+
+
 def enable_start(corner, prefix):
     """EN gets a first guess, and the bias cell's EN inverter output is held low for the operating
-    point, which failed at tt naming that node even with a first guess for it."""
+    point, which is its own value with EN high."""
     return f".nodeset v(en)={corner['vdd']}\n.ic v({prefix}xbias.enb)=0"
 
 
-def start_conditions(corner, prefix):
+def start_conditions(corner, prefix, hold_divider=True):
     """Initial conditions that the operating point holds and the transient releases. The
-    divider's dynamic nodes float at DC, so they are held at zero, and two ring nodes are set
-    apart, since the ring's exact DC point is an unstable balance. The regulated supplies and VREF
-    get a first guess near their settled values, without which the operating point can diverge."""
+    divider's dynamic nodes float at DC, so they are held at zero where asked, and two ring nodes
+    are set apart, since the ring's exact DC point is an unstable balance. The regulated supplies
+    and VREF get a first guess near their settled values, without which the operating point can
+    diverge. The whole loop's operating point at ff and -40 C diverges with the divider held at
+    zero and converges without it, so the whole-loop decks leave the divider free."""
     divider = " ".join(f"v({prefix}xdivider.{net})=0" for net in internal_nets(corner["netlist"], "divider"))
     supplies = "vdd_vco" if prefix else "vddvco"
-    return (f".ic {divider}\n.ic v({prefix}xring.r1)=0 v({prefix}xring.r2)=0.5\n"
+    held = f".ic {divider}\n" if hold_divider else ""
+    return (f"{held}.ic v({prefix}xring.r1)=0 v({prefix}xring.r2)=0.5\n"
             f".nodeset v({prefix}{supplies})=0.55 v({prefix}vref)=0.4\n{enable_start(corner, prefix)}")
 
 
@@ -168,7 +181,7 @@ Rctrl vctrl_source vctrl 1k
 {start_conditions(corner, "")}
 .option method=trap
 .save v(ckdiv)
-.tran 1p {stop} 0 {MAX_STEP}
+.tran 1p {stop} 0 {max_step(corner)}
 .control
 run
 set wr_singlescale
@@ -269,7 +282,8 @@ Vldw ldw 0 {{vdd}}"""
         pins.update({"en": 1, "fs": 0, "clken": 1, "rstb": 1})
         enable = (f"pwl(0 {{vdd}} {enable_time} {{vdd}} {enable_time + 30e-12} 0)" if resume is None else "0")
         start = (f".include {resume}" if resume is not None else
-                 f"{start_conditions(corner, 'xpll.')}\n.ic v(vctrl)={VCTRL_PRESET} v(xpll.vz)={VCTRL_PRESET}")
+                 f"{start_conditions(corner, 'xpll.', hold_divider=False)}\n"
+                 f".ic v(vctrl)={VCTRL_PRESET} v(xpll.vz)={VCTRL_PRESET}")
         core = f"""Xpll vdd 0 ref en fs b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 n0 n1 n2 n3 pfden clken rstb clkout fb ldw vctrl pll
 {drivers(pins)}
 Vpfden_in pfden_in 0 {enable}
@@ -287,7 +301,7 @@ Vref ref_source 0 pulse(0 {{vdd}} {ref_delay} {edge} {edge} {0.5 * PERIOD - edge
 {start}
 .option method=trap
 .save {probes} {supply}
-.tran 1p {stop} 0 {BEHAVIOURAL_STEP if behavioural else MAX_STEP}
+.tran 1p {stop} 0 {BEHAVIOURAL_STEP if behavioural else max_step(corner)}
 .control
 run
 set wr_singlescale
@@ -304,24 +318,34 @@ wrdata lock.txt {probes} {supply}
 
 # Damping comes before the smaller steps, because a 2 ps step moves the ring's frequency by about
 # 0.1% against the 4 ps step, and a continued run must keep the frequency of the run it continues.
-FALLBACKS = (("gmin = 1e-10 S", ".option method=trap\n", ".option method=trap gmin=1e-10\n"),
-             ("trapezoidal damping xmu = 0.49", ".option method=trap\n", ".option method=trap xmu=0.49\n"),
-             ("a 2 ps step", f" 0 {MAX_STEP}\n", " 0 2e-12\n"),
-             ("a 1 ps step", f" 0 {MAX_STEP}\n", " 0 1e-12\n"))
+def fallbacks(step):
+    """Settings tried in turn when a run with the largest step `step` stops."""
+    return (("gmin = 1e-10 S", ".option method=trap\n", ".option method=trap gmin=1e-10\n"),
+            ("trapezoidal damping xmu = 0.49", ".option method=trap\n", ".option method=trap xmu=0.49\n"),
+            (f"a {step / 2 * 1e12:g} ps step", f" 0 {step}\n", f" 0 {step / 2}\n"),
+            (f"a {step / 4 * 1e12:g} ps step", f" 0 {step}\n", f" 0 {step / 4}\n"))
+
+
+def deck_step(deck):
+    """The largest time step on the deck's .tran line."""
+    match = re.search(r"^\.tran \S+ \S+ 0 (\S+)$", deck, re.M)
+    if not match:
+        raise ngspice.SimulationError("loop: no .tran line with a largest step in the deck")
+    return float(match.group(1))
 
 
 def simulate(deck, folder, name, data, stop):
     """Run a deck; where ngspice gives up on a time step, run it again with gmin raised from 1e-12
-    to 1e-10 S, then with slight trapezoidal damping, then with a 2 ps and a 1 ps step. Band and
-    lock runs stopped so at one time point at tt and ff, each time naming the bias cell's EN
-    inverter, and each ran clean with one of these."""
+    to 1e-10 S, then with slight trapezoidal damping, then with half and a quarter of the largest
+    step. Each of these moves the time points, so that a Newton runaway on a fast edge may not
+    happen again."""
     table, cpu, _ = simulate_from(deck, folder, name, data, stop)
     return table, cpu
 
 
 def simulate_from(deck, folder, name, data, stop, first=0):
     """simulate() from the attempt numbered first, which also returns the attempt that ran."""
-    attempts = (("", None, None),) + FALLBACKS
+    attempts = (("", None, None),) + fallbacks(deck_step(deck))
     failure = None
     for number, (label, old, new) in enumerate(attempts):
         if number < first or (old is not None and old not in deck):

@@ -126,6 +126,42 @@ def test_joined_tables_drop_the_repeated_point():
     assert table["v(a)"] == pytest.approx([0.0, 1.0, 2.0, 2.5, 3.0])
 
 
+
+# TIME STEP AND FALLBACKS
+
+def test_step_shorter_than_the_ff_clock_edge():
+    assert loop.max_step({"corner": "ff"}) == pytest.approx(2e-12)
+    assert loop.max_step({"corner": "tt"}) == pytest.approx(4e-12)
+    assert loop.max_step({"corner": "ss"}) == pytest.approx(4e-12)
+
+
+def test_fallbacks_halve_and_quarter_the_step():
+    deck = "title\n.option method=trap\n.tran 1p 4e-09 0 2e-12\n.end\n"
+    assert loop.deck_step(deck) == pytest.approx(2e-12)
+    steps = [deck.replace(old, new) for _, old, new in loop.fallbacks(loop.deck_step(deck))[2:]]
+    assert [loop.deck_step(step) for step in steps] == pytest.approx([1e-12, 0.5e-12])
+    labels = [label for label, _, _ in loop.fallbacks(4e-12)]
+    assert labels[2:] == ["a 2 ps step", "a 1 ps step"]
+
+
+def test_deck_without_a_largest_step_fails():
+    with pytest.raises(loop.ngspice.SimulationError):
+        loop.deck_step("title\n.tran 1p 4e-09\n.end\n")
+    with pytest.raises(loop.ngspice.SimulationError):
+        loop.deck_step("title\n.op\n.end\n")
+
+
+def test_whole_loop_leaves_the_divider_free(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt divider VDD VSS CK N0 N1 N2 N3 FB\nNm1 a1 CK VSS VSS nmos_lvt l=20n nfin=1\n"
+                       "Cw_a1 a1 VSS 1f\n.ends divider\n")
+    corner = {"netlist": netlist, "vdd": 0.735}
+    assert "v(xdivider.a1)=0" in loop.start_conditions(corner, "")
+    free = loop.start_conditions(corner, "xpll.", hold_divider=False)
+    assert "xdivider" not in free
+    assert "v(xpll.xring.r2)=0.5" in free
+
+
 # MODEL FROM THE BENCH'S OWN FIGURES
 
 def model_run(first_error, static_offset, cycles=300):

@@ -100,6 +100,11 @@ Open points:
   temperature we tried. A later start-up pull-up of l = 100n gave the same NaN in the ff -40 C
   transient at the EN edge; l = 120n does not. We found no circuit reason for either and treat it
   as a numerical weakness of the kit's models near -40 C.
+- The whole loop's stops at ff and -40 C named this cell's EN inverter output and went away when
+  one of its parking devices was removed. The cell is not their cause. A Newton iteration runs away
+  on a fast CKDIV edge in the divider, every node turns NaN, and ngspice names its first node,
+  which is enb. Removing a device only moved the runaway. The whole loop's note gives the trace
+  (section Cause of the stops). The cell was not changed.
 - VREF first drew 1 uA from the core into a 1.5 pF filter, so it was still 3% low at the end of the
   32-cycle FS window. The reference branch now carries 16 times the core current into 0.5 pF, and
   the sink mirror carries 10 uA into the VCO filter (1 pF then, 3 pF since the noise rework in the

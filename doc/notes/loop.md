@@ -130,10 +130,10 @@ the EN inverter output. One ran clean with gmin raised from 1e-12 to 1e-10 S (at
 any node), others only with a 2 ps step. Raising the iteration limit (itl4 = 50) did not move the
 stop. Slight damping of the trapezoidal rule (xmu = 0.49 in place of 0.5) took all three tt band
 runs through with the 4 ps step, and left band 19 at 0.30 V within 0.01% of the undamped run. The
-cause inside the compiled model was not found.
+cause is a Newton runaway on a fast clock edge, described under Cause of the stops.
 
-A deck that stops so is run again with the larger gmin, then with that damping, then with a 2 ps
-and a 1 ps step, and the log says which. The order matters for the ring, whose frequency depends on
+A deck that stops so is run again with the larger gmin, then with that damping, then with half
+and a quarter of its largest step, and the log says which. The order matters for the ring, whose frequency depends on
 the step. At tt, band 19 at 0.30 V reads 3.0060 GHz with the 4 ps step, 3.0091 GHz with 2 ps and
 3.0099 GHz with 1 ps (over 2 to 4 ns). In a continued lock run, a 2 ps step in place of 4 ps turned
 FB - REF from +1 to -3 ps a cycle at the join. The continued run therefore starts with the options
@@ -160,8 +160,8 @@ fallback down to a 1 ps step.
 
 In the same deck, removing any one of three bias devices that EN's inverter drives (the start-up
 pull-up, the start-up off switch, or the core sink's off switch) made the run go through. These
-devices are off or idle in normal operation, which points at the compiled model's behaviour near
-zero gate bias at -40 C rather than at the circuit.
+devices are off or idle in normal operation, which pointed at the compiled model's behaviour near
+zero gate bias at -40 C rather than at the circuit. That reading was wrong, see Cause of the stops.
 
 A further set of runs on the failing phase deck of the last sign-off run (bench loop, ff, each an
 operating point of 5 to 40 CPU s) gave these results:
@@ -176,8 +176,62 @@ operating point of 5 to 40 CPU s) gave these results:
   phase deck, but its transient stops at 2.74 ns with a step of 5e-24 s, again at `enb`.
 - At -39 C the deck fails in the same way, so the fault is not tied to the model's -40 C end.
 
-The next step is to find which device model returns a non-finite value, by swapping the bias
-cell's parking devices one at a time at ff and -40 C.
+## Cause of the stops
+
+The stops come from Newton iterations that run away on a fast clock edge. The bias cell plays no
+part in them. We traced them on the band deck of bench loop at ff and -40 C, band 16 at 0.30 V
+with the 4 ps step, which stops at 0.397 ns after 6 CPU s, and on the same deck with xmu = 0.49,
+which stops at 1.765 ns. For the trace we compiled a private copy of the kit's BSIM-CMG source
+that prints each device's terminal voltages and currents and changes nothing else. The runs we
+traced with it stop at the same time points as with the kit's own compiled model.
+
+- Both runs stop on a rising edge of CKDIV. At ff and -40 C this edge rises from 20 to 80% in 2.7
+  to 3.1 ps (the same deck with a 1 ps step), so one 4 ps step spans all of it.
+- The first Newton iteration of that step puts CKDIV at 0.93 V and pulls the prescaler's evaluate
+  nodes a4 and b2, which sit between the CK-gated NMOS and the device above it, to -0.2 V. The
+  model has no voltage limiting, so the iterations swing wider each time. They reach 50 V after 4
+  iterations and 8e15 V after 16, and at the next one every node is NaN.
+- ngspice evaluates OSDI devices at the previous Newton iterate, also after it rejects a step.
+  Every shorter step is therefore started from NaN and fails at once, down to 5e-24 s. A larger
+  gmin, damping, another iteration limit or a smaller step cannot rescue a run after that. They
+  only move the time points, so that the runaway happens elsewhere or not at all. With itl4 = 5
+  or 8 the stop stayed where it was, and each attempt still made 100 iterations.
+- ngspice then reports the first node in its list that holds NaN (`set ngdebug` prints "node
+  xbias.enb is nan"). The bias cell is instanced first and its EN inverter output is its first
+  node, so that node is named whatever fails. With gminsteps and srcsteps the name moved to fsb,
+  another node near the top of the list, and with the bias cell replaced by ideal sources the
+  damped deck named ireg2.
+- Restarted from the node voltages of its last accepted point, the deck passes that edge and stops
+  2.05 ns later.
+- Removing a bias device changes the order and rounding of every iteration, so it moves the stop
+  by chance. Without the start-up pull-up, this band deck failed in its operating point instead.
+
+The whole-loop operating point at ff fails in the same way. In the free-run deck of the loop bench
+at ff, with the divider's internal nodes held at zero, the iterations drive the output buffer's
+chain to about 1e6 V. Without that hold the same deck converges.
+
+The runaway needs a step that spans an edge, so it is occasional at tt and frequent at ff and
+-40 C, where the edges are fastest. These runs at ff and -40 C show the effect of the step:
+
+| deck | largest step | result | CPU (s) |
+|---|---|---|---|
+| band 16 at 0.30 V, 4 ns | 4 ps | stops at 0.397 ns | 6 |
+| band 16 at 0.30 V, 40 ns | 2 ps | reaches its stop | 112 |
+| band 16 at 0.30 V, 40 ns | 1 ps | reaches its stop | 267 |
+| free run, divider held at zero | 1 ps | operating point fails | 16 |
+| free run, divider free, 14 ns, first guesses from band 16 | 4 ps | stops at 53 ps | not timed |
+| free run, divider free, 14 ns | 2 ps | reaches its stop | not timed |
+| free run, divider free, 14 ns | 1 ps | stops at 9.000 ns | not timed |
+
+The 1 ps free run stops exactly on the REF edge at 9 ns, with no device voltage out of range in
+the last 11 ps and no NaN, so it is a different stop. We did not trace it further.
+
+The loop bench therefore runs its band and whole-loop decks at ff with a 2 ps step, shorter than
+the CKDIV edge, and keeps 4 ps at tt and ss. The whole-loop decks no longer hold the divider at
+zero, while the band decks still do, because the band 16 deck's operating point fails without it.
+The bias cell was not changed. The .ic that holds its EN inverter output at 0 V stays, since that
+is the node's own value with EN high. A device model compiled with voltage limiting, or a simulator
+that restarts a rejected step from the last accepted point, would remove the cause itself.
 
 ## The controller in the loop
 

@@ -61,24 +61,31 @@ kept in the run folder as trajectory.txt:
 
 ## Results
 
-Bench loop, N = 12, 3.0 GHz, with the ring's band switch gates on VDD_VCO and LDW lifted to VDD.
-Offsets are FB - REF, negative with FB early.
+Bench loop, N = 12, 3.0 GHz, with the ring's band switch gates on VDD_VCO and LDW lifted to VDD,
+the whole-loop decks starting with the divider free, and a 2 ps step at ff (see Cause of the stops).
+Offsets are FB - REF, negative with FB early. The tt and ff rows come from bench loop at commit
+3e2058a.
 
 | corner | band | TRIM | Icp (uA) | detector gain (fC/ps) | static offset predicted (ps) | measured (ps) | trend (ps a cycle) | spread (ps) | frequency (ppm) | lock time (ns) | spur (dBc) | power (mW) | step_error_pct | stop (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 25 C | 19 | 22 | 45.57 | 0.0486 | -7.71 | -8.03 | +0.054 | 0.88 | +1.7 | 384 | -77.9 | 2.945 | 4.26 | 619 | 1517 |
+| tt 25 C | 19 | 22 | 45.57 | 0.0486 | -7.71 | -7.95 | +0.050 | 1.00 | -1.5 | 384 | -76.3 | 2.945 | 4.26 | 619 | 1577 |
 | ss 125 C | 21 | 25 | 45.75 | 0.0470 | -12.47 | -11.25 | -0.028 | 0.44 | +12.1 | 512 | -77.6 | 2.783 | 4.63 | 791 | 1834 |
+| ff -40 C | 17 | 21 | 51.97 | 0.0557 | -6.35 | -6.17 | -0.003 | 0.05 | -0.6 | 272 | -79.0 | 3.374 | 5.08 | 463 | 2024 |
 
-The model predicted 117 cycles to settle at tt and 152 at ss, window included, against 112 and 144
-for the transistor loop. The largest difference between the two trajectories lies on the first
+The model predicted 117 cycles to settle at tt, 152 at ss and 86 at ff, window included, against
+112, 144 and 84 for the transistor loop. The largest difference between the two trajectories lies on the first
 swing at both corners: at tt the model undershoots to -61.8 ps where the transistors reach
 -57.5 ps (cycle 10), and at ss it overshoots to +74.4 ps against +69.7 ps (cycle 20). The ss loop
-swings positive first, because band 21 runs 14.4 MHz slow at the preset. Before the ring's change,
+swings positive first, because band 21 runs 14.4 MHz slow at the preset. At ff band 17 runs
+12.5 MHz fast at the preset, and the transistors reach -108.8 ps on the first swing against
+-104.7 ps for the model, with the largest difference at cycle 11 (-98.0 against -92.9 ps).
+The ss row predates the divider-free start and the new step rule. At tt the divider-free start
+moved the settled offset from -8.03 to -7.95 ps and the spur from -77.9 to -76.3 dBc, and left
+the lock time, power and step_error_pct as they were. Before the ring's change,
 the same bench gave at tt a static offset of -8.67 ps, a spur of -76.3 dBc, 1.872 mW and a
 step_error_pct of 5.62, with TRIM 22.
 
-At ff and -40 C the band search, the pump current and the static offset runs complete (predicted
-offset -6.4 ps), and the whole loop's operating point still fails, see below.
+At ff and -40 C every run of the bench went through at the 2 ps step without a fallback.
 
 ## Design failures
 
@@ -117,8 +124,9 @@ offset -6.4 ps), and the whole loop's operating point still fails, see below.
 
 The whole transistor loop costs about 2.2 s of CPU a simulated nanosecond at tt with the 4 ps step
 (8.7 ms a time point), and the short runs before it (band search, pump current, static offset and
-free run) about 150 s. The loop bench took 1517 CPU seconds at tt (619 ns) and 1834 at ss
-(791 ns). The model's settling count sets the run length, so a corner that settles more slowly
+free run) about 150 s. The loop bench took 1577 CPU seconds at tt (619 ns) and 1834 at ss
+(791 ns). At ff the 2 ps step doubles the cost of a nanosecond, and the bench took 2024 CPU seconds
+for its 463 ns. The model's settling count sets the run length, so a corner that settles more slowly
 costs more.
 
 ## Time step
@@ -146,13 +154,14 @@ chose TRIM 24 in place of 22.
 
 ## Whole loop at ff and -40 C
 
-The whole-loop deck at ff and -40 C still stops. Its operating point fails outright, and with
+The runs below were made before the cause was found, with the 4 ps step and the divider held at
+zero. The whole-loop deck at ff and -40 C stopped. Its operating point fails outright, and with
 `rshunt=1e9` it converges but the transient stops at 73 ps with the 4 ps step, again naming the
 bias cell's EN inverter. Neither the larger gmin nor a 1 ps step rescues it. In a 1.5 ns slice of
 the free run (bench loop, ff), `rshunt=1e10` with a 3 ps step ran clean, and so did `rshunt=1e9`
 or `1e10` with a 2 ps step. The loop bench does not use a shunt, because 10 Gohm on every node
-slows the ring by 0.4% at tt through the bias cell's high-impedance nodes (see Time step), so the
-ff loop stays open in the pending list.
+slows the ring by 0.4% at tt through the bias cell's high-impedance nodes (see Time step). No
+shunt is needed since the step rule.
 
 With the ring's new band switch gates, the whole-loop operating point fails at ff in the same way
 even with the bias cell's EN inverter output held at 0 V, which cured it at tt, and with every

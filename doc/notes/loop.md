@@ -73,8 +73,8 @@ Offsets are FB - REF, negative with FB early. The tt and ff rows come from bench
 | ff -40 C | 17 | 21 | 51.97 | 0.0557 | -6.35 | -6.17 | -0.003 | 0.05 | -0.6 | 272 | -79.0 | 3.374 | 5.08 | 463 | 2024 |
 
 The model predicted 117 cycles to settle at tt, 152 at ss and 86 at ff, window included, against
-112, 144 and 84 for the transistor loop. The largest difference between the two trajectories lies on the first
-swing at both corners: at tt the model undershoots to -61.8 ps where the transistors reach
+112, 144 and 84 for the transistor loop. The largest difference between the two trajectories
+lies on the first swing at every corner: at tt the model undershoots to -61.8 ps where the transistors reach
 -57.5 ps (cycle 10), and at ss it overshoots to +74.4 ps against +69.7 ps (cycle 20). The ss loop
 swings positive first, because band 21 runs 14.4 MHz slow at the preset. At ff band 17 runs
 12.5 MHz fast at the preset, and the transistors reach -108.8 ps on the first swing against
@@ -117,6 +117,10 @@ At ff and -40 C every run of the bench went through at the 2 ps step without a f
   VDD_VCO (0.55 V) and VREF (0.40 V) as .nodeset fixed it at every band tried.
 - The ring sits at its balanced DC point after the operating point and starts only from numerical
   noise, several nanoseconds late. Two ring stage nodes are set apart by .ic.
+- At ff and -40 C the band, free-run and lock decks stopped with "timestep too small", naming the
+  bias cell's EN inverter output. A 4 ps step spanned the 3 ps CKDIV edge, and the Newton
+  iteration ran away to NaN in the prescaler (see Cause of the stops). The band and whole-loop
+  decks now take a 2 ps step at ff, and the whole-loop decks leave the divider free.
 - The behavioural loop's offsets jumped by exactly the 4 ps time step, because XSPICE bridges add up
   to one step of jitter. The behavioural runs use a 1 ps step.
 

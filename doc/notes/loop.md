@@ -64,12 +64,15 @@ kept in the run folder as trajectory.txt:
 
 Bench loop, N = 12, 3.0 GHz, with the ring's band switch gates on VDD_VCO, LDW lifted to VDD and the
 controller's RTL on the logic pins (runs build/loop_tt and build/loop_ss of `signoff sim`, commit
-aca57e2). Offsets are FB - REF, negative with FB early.
+aca57e2). The ff row comes from bench loop at commit 3e2058a, with bench drivers on the logic pins,
+FB 100 ps late, the whole-loop decks starting with the divider free and a 2 ps step (see Cause of
+the stops). Offsets are FB - REF, negative with FB early.
 
 | corner | band | TRIM | Icp (uA) | detector gain (fC/ps) | static offset predicted (ps) | measured (ps) | trend (ps a cycle) | spread (ps) | frequency (ppm) | lock time (ns) | spur (dBc) | power (mW) | step_error_pct | stop (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt 25 C | 19 | 22 | 45.57 | 0.0486 | -7.71 | -8.74 | +0.087 | 1.30 | -11.2 | 336 | -76.2 | 2.944 | 7.82 | 531 | 1610 |
 | ss 125 C | 21 | 25 | 45.75 | 0.0470 | -12.47 | -11.29 | -0.026 | 0.41 | +11.5 | 556 | -77.6 | 2.783 | 4.63 | 847 | 2250 |
+| ff -40 C | 17 | 21 | 51.97 | 0.0557 | -6.35 | -6.17 | -0.003 | 0.05 | -0.6 | 272 | -79.0 | 3.374 | 5.08 | 463 | 2024 |
 
 The controller's flags in the same runs, with times from the start of the lock run:
 
@@ -95,8 +98,15 @@ With bench drivers and FB 100 ps late, the same bench gave at tt an offset of -8
 -77.9 dBc, 2.945 mW and a step_error_pct of 4.26, and at ss -11.25 ps, -77.6 dBc, 2.783 mW and
 4.63.
 
-At ff and -40 C the band search, the pump current and the static offset runs complete (predicted
-offset -6.4 ps), and the whole loop's operating point still fails, see below.
+At ff the model predicted 86 cycles to settle, window included, against 84 for the transistor
+loop. Band 17 runs 12.5 MHz fast at the preset, and the transistors reach -108.8 ps on the first
+swing against -104.7 ps for the model, with the largest difference at cycle 11 (-98.0 against
+-92.9 ps). At tt the divider-free start (bench drivers, commit 3e2058a) moved the settled offset
+from -8.03 to -7.95 ps and the spur from -77.9 to -76.3 dBc, and left the lock time, power and
+step_error_pct as they were. No run here has yet combined the controller, the divider-free start,
+the ff step rule and the preset cell in the pll; the sign-off run is the first.
+
+At ff and -40 C every run of the bench went through at the 2 ps step without a fallback.
 
 ## Design failures
 
@@ -128,6 +138,10 @@ offset -6.4 ps), and the whole loop's operating point still fails, see below.
   VDD_VCO (0.55 V) and VREF (0.40 V) as .nodeset fixed it at every band tried.
 - The ring sits at its balanced DC point after the operating point and starts only from numerical
   noise, several nanoseconds late. Two ring stage nodes are set apart by .ic.
+- At ff and -40 C the band, free-run and lock decks stopped with "timestep too small", naming the
+  bias cell's EN inverter output. A 4 ps step spanned the 3 ps CKDIV edge, and the Newton
+  iteration ran away to NaN in the prescaler (see Cause of the stops). The band and whole-loop
+  decks now take a 2 ps step at ff, and the whole-loop decks leave the divider free.
 - The behavioural loop's offsets jumped by exactly the 4 ps time step, because XSPICE bridges add up
   to one step of jitter. The behavioural runs use a 1 ps step.
 
@@ -139,7 +153,8 @@ tt with bench drivers. The short runs before it (band search, pump current, stat
 run) take about 160 s. The loop bench took 1610 CPU seconds at tt (531 ns) and 2250 at ss (847 ns).
 The tt figure leaves out the two lock attempts that stopped with "timestep too small" before the
 damped one ran through. The model's settling count sets the run length, so a corner that settles
-more slowly costs more.
+more slowly costs more. At ff the 2 ps step doubles the cost of a nanosecond, and the bench with
+bench drivers took 2024 CPU seconds for its 463 ns.
 
 ## Time step
 
@@ -150,10 +165,10 @@ the EN inverter output. One ran clean with gmin raised from 1e-12 to 1e-10 S (at
 any node), others only with a 2 ps step. Raising the iteration limit (itl4 = 50) did not move the
 stop. Slight damping of the trapezoidal rule (xmu = 0.49 in place of 0.5) took all three tt band
 runs through with the 4 ps step, and left band 19 at 0.30 V within 0.01% of the undamped run. The
-cause inside the compiled model was not found.
+cause is a Newton runaway on a fast clock edge, described under Cause of the stops.
 
-A deck that stops so is run again with the larger gmin, then with that damping, then with a 2 ps
-and a 1 ps step, and the log says which. The order matters for the ring, whose frequency depends on
+A deck that stops so is run again with the larger gmin, then with that damping, then with half
+and a quarter of its largest step, and the log says which. The order matters for the ring, whose frequency depends on
 the step. At tt, band 19 at 0.30 V reads 3.0060 GHz with the 4 ps step, 3.0091 GHz with 2 ps and
 3.0099 GHz with 1 ps (over 2 to 4 ns). In a continued lock run, a 2 ps step in place of 4 ps turned
 FB - REF from +1 to -3 ps a cycle at the join. The continued run therefore starts with the options
@@ -173,13 +188,14 @@ chose TRIM 24 in place of 22.
 
 ## Whole loop at ff and -40 C
 
-The whole-loop deck at ff and -40 C still stops. Its operating point fails outright, and with
+The runs below were made before the cause was found, with the 4 ps step and the divider held at
+zero. The whole-loop deck at ff and -40 C stopped. Its operating point fails outright, and with
 `rshunt=1e9` it converges but the transient stops at 73 ps with the 4 ps step, again naming the
 bias cell's EN inverter. Neither the larger gmin nor a 1 ps step rescues it. In a 1.5 ns slice of
 the free run (bench loop, ff), `rshunt=1e10` with a 3 ps step ran clean, and so did `rshunt=1e9`
 or `1e10` with a 2 ps step. The loop bench does not use a shunt, because 10 Gohm on every node
-slows the ring by 0.4% at tt through the bias cell's high-impedance nodes (see Time step), so the
-ff loop stays open in the pending list.
+slows the ring by 0.4% at tt through the bias cell's high-impedance nodes (see Time step). No
+shunt is needed since the step rule.
 
 With the ring's new band switch gates, the whole-loop operating point fails at ff in the same way
 even with the bias cell's EN inverter output held at 0 V, which cured it at tt, and with every
@@ -187,8 +203,8 @@ fallback down to a 1 ps step.
 
 In the same deck, removing any one of three bias devices that EN's inverter drives (the start-up
 pull-up, the start-up off switch, or the core sink's off switch) made the run go through. These
-devices are off or idle in normal operation, which points at the compiled model's behaviour near
-zero gate bias at -40 C rather than at the circuit.
+devices are off or idle in normal operation, which pointed at the compiled model's behaviour near
+zero gate bias at -40 C rather than at the circuit. That reading was wrong, see Cause of the stops.
 
 A further set of runs on the failing phase deck of the last sign-off run (bench loop, ff, each an
 operating point of 5 to 40 CPU s) gave these results:
@@ -203,8 +219,62 @@ operating point of 5 to 40 CPU s) gave these results:
   phase deck, but its transient stops at 2.74 ns with a step of 5e-24 s, again at `enb`.
 - At -39 C the deck fails in the same way, so the fault is not tied to the model's -40 C end.
 
-The next step is to find which device model returns a non-finite value, by swapping the bias
-cell's parking devices one at a time at ff and -40 C.
+## Cause of the stops
+
+The stops come from Newton iterations that run away on a fast clock edge. The bias cell plays no
+part in them. We traced them on the band deck of bench loop at ff and -40 C, band 16 at 0.30 V
+with the 4 ps step, which stops at 0.397 ns after 6 CPU s, and on the same deck with xmu = 0.49,
+which stops at 1.765 ns. For the trace we compiled a private copy of the kit's BSIM-CMG source
+that prints each device's terminal voltages and currents and changes nothing else. The runs we
+traced with it stop at the same time points as with the kit's own compiled model.
+
+- Both runs stop on a rising edge of CKDIV. At ff and -40 C this edge rises from 20 to 80% in 2.7
+  to 3.1 ps (the same deck with a 1 ps step), so one 4 ps step spans all of it.
+- The first Newton iteration of that step puts CKDIV at 0.93 V and pulls the prescaler's evaluate
+  nodes a4 and b2, which sit between the CK-gated NMOS and the device above it, to -0.2 V. The
+  model has no voltage limiting, so the iterations swing wider each time. They reach 50 V after 4
+  iterations and 8e15 V after 16, and at the next one every node is NaN.
+- ngspice evaluates OSDI devices at the previous Newton iterate, also after it rejects a step.
+  Every shorter step is therefore started from NaN and fails at once, down to 5e-24 s. A larger
+  gmin, damping, another iteration limit or a smaller step cannot rescue a run after that. They
+  only move the time points, so that the runaway happens elsewhere or not at all. With itl4 = 5
+  or 8 the stop stayed where it was, and each attempt still made 100 iterations.
+- ngspice then reports the first node in its list that holds NaN (`set ngdebug` prints "node
+  xbias.enb is nan"). The bias cell is instanced first and its EN inverter output is its first
+  node, so that node is named whatever fails. With gminsteps and srcsteps the name moved to fsb,
+  another node near the top of the list, and with the bias cell replaced by ideal sources the
+  damped deck named ireg2.
+- Restarted from the node voltages of its last accepted point, the deck passes that edge and stops
+  2.05 ns later.
+- Removing a bias device changes the order and rounding of every iteration, so it moves the stop
+  by chance. Without the start-up pull-up, this band deck failed in its operating point instead.
+
+The whole-loop operating point at ff fails in the same way. In the free-run deck of the loop bench
+at ff, with the divider's internal nodes held at zero, the iterations drive the output buffer's
+chain to about 1e6 V. Without that hold the same deck converges.
+
+The runaway needs a step that spans an edge, so it is occasional at tt and frequent at ff and
+-40 C, where the edges are fastest. These runs at ff and -40 C show the effect of the step:
+
+| deck | largest step | result | CPU (s) |
+|---|---|---|---|
+| band 16 at 0.30 V, 4 ns | 4 ps | stops at 0.397 ns | 6 |
+| band 16 at 0.30 V, 40 ns | 2 ps | reaches its stop | 112 |
+| band 16 at 0.30 V, 40 ns | 1 ps | reaches its stop | 267 |
+| free run, divider held at zero | 1 ps | operating point fails | 16 |
+| free run, divider free, 14 ns, first guesses from band 16 | 4 ps | stops at 53 ps | not timed |
+| free run, divider free, 14 ns | 2 ps | reaches its stop | not timed |
+| free run, divider free, 14 ns | 1 ps | stops at 9.000 ns | not timed |
+
+The 1 ps free run stops exactly on the REF edge at 9 ns, with no device voltage out of range in
+the last 11 ps and no NaN, so it is a different stop. We did not trace it further.
+
+The loop bench therefore runs its band and whole-loop decks at ff with a 2 ps step, shorter than
+the CKDIV edge, and keeps 4 ps at tt and ss. The whole-loop decks no longer hold the divider at
+zero, while the band decks still do, because the band 16 deck's operating point fails without it.
+The bias cell was not changed. The .ic that holds its EN inverter output at 0 V stays, since that
+is the node's own value with EN high. A device model compiled with voltage limiting, or a simulator
+that restarts a rejected step from the last accepted point, would remove the cause itself.
 
 ## The controller in the loop
 

@@ -1,8 +1,8 @@
 .subckt ring VDD_VCO VSS VCTRL IREF FS B0 B1 B2 B3 B4 OUT
 
 * REFERENCE MIRROR
-Np0 IREF IREF VDD_VCO VDD_VCO pmos_lvt l=40n nfin=6 ; holds the IREF pin near 0.25 V at 5 uA
-Np1 NG IREF VDD_VCO VDD_VCO pmos_lvt l=40n nfin=40 ; 33 uA copy, so FS charges Cf quickly
+Np0 IREF IREF VDD_VCO VDD_VCO pmos_lvt l=160n nfin=6 ; long, so the copies hold their ratio while the pin moves 40 mV over temperature
+Np1 NG IREF VDD_VCO VDD_VCO pmos_lvt l=160n nfin=42 ; 33 uA copy, so FS charges Cf quickly
 Nn0 NG NG VSS VSS nmos_lvt l=40n nfin=25 ; same density as the main legs
 
 * NOISE FILTER
@@ -17,6 +17,25 @@ Rv SV VSS {1.875k*res_scale}
 Npv PV PV VDD_VCO VDD_VCO pmos_slvt l=20n nfin=192 ; low Vsg keeps the transconductor saturated
 Npm NV PV VDD_VCO VDD_VCO pmos_slvt l=20n nfin=192 ; unit copy into the control diode
 Nnvd NV NV VSS VSS nmos_lvt l=40n nfin=76 ; nineteen control units
+
+* CENTRE REPLICA
+* A copy of the transconductor at 0.30 V takes its own current back out of NV, so the threshold's
+* temperature slope cancels at the window centre and the centre current comes from IREF alone.
+Rc1 VDD_VCO VC {100k*res_scale}
+Rc2 VC VSS {120k*res_scale} ; VC is 0.30 V from the 0.55 V rail, which follows VREF
+Cc VC VSS {4p*cap_scale}
+Nnr PR VC SR VSS nmos_slvt l=20n nfin=320 ; as Nnv
+Rr SR VSS {1.875k*res_scale}
+Npr PR PR VDD_VCO VDD_VCO pmos_slvt l=20n nfin=192 ; as Npv
+Npy NQ PR VDD_VCO VDD_VCO pmos_slvt l=20n nfin=192 ; as Npm, so both copies carry the same ratio error
+Nqd NQ NQ VSS VSS nmos_lvt l=40n nfin=76 ; as Nnvd, so NQ sits near NV
+Nqs NV NQ VSS VSS nmos_lvt l=40n nfin=76 ; sinks the replica current from NV
+
+* CENTRE SHARE
+Rpf IREF PF {500k*res_scale}
+Cpf PF VDD_VCO {4p*cap_scale}
+Nps IREF FS PF VSS nmos_lvt l=20n nfin=2 ; shorts the filter while FS is high
+Np2 NV PF VDD_VCO VDD_VCO pmos_lvt l=160n nfin=100 ; 83 uA into NV, the control current at 0.30 V
 
 * BAND DRIVERS
 * The switch gates swing to VDD_VCO, so VDD ripple on B0 to B4 never reaches the leg drains.
@@ -98,6 +117,11 @@ Cw_ng NG VSS {cwire*cap_scale}
 Cw_nf NF VSS {cwire*cap_scale}
 Cw_sv SV VSS {cwire*cap_scale}
 Cw_pv PV VSS {cwire*cap_scale}
+Cw_vc VC VSS {cwire*cap_scale}
+Cw_sr SR VSS {cwire*cap_scale}
+Cw_pr PR VSS {cwire*cap_scale}
+Cw_nq NQ VSS {cwire*cap_scale}
+Cw_pf PF VSS {cwire*cap_scale}
 Cw_nv NV VSS {cwire*cap_scale}
 Cw_pb PB VSS {cwire*cap_scale}
 Cw_nb NB VSS {cwire*cap_scale}

@@ -20,7 +20,7 @@ Nnvd NV NV VSS VSS nmos_lvt l=40n nfin=76 ; nineteen control units
 
 * CENTRE REPLICA
 * A copy of the transconductor at 0.30 V takes its own current back out of NV, so the threshold's
-* temperature slope cancels at the window centre and the centre current comes from IREF alone.
+* temperature slope cancels at the window centre, where the current then comes mostly from IREF.
 Rc1 VDD_VCO VC {100k*res_scale}
 Rc2 VC VSS {120k*res_scale} ; VC is 0.30 V from the 0.55 V rail, which follows VREF
 Cc VC VSS {4p*cap_scale}
@@ -29,13 +29,13 @@ Rr SR VSS {1.875k*res_scale}
 Npr PR PR VDD_VCO VDD_VCO pmos_slvt l=20n nfin=192 ; as Npv
 Npy NQ PR VDD_VCO VDD_VCO pmos_slvt l=20n nfin=192 ; as Npm, so both copies carry the same ratio error
 Nqd NQ NQ VSS VSS nmos_lvt l=40n nfin=76 ; as Nnvd, so NQ sits near NV
-Nqs NV NQ VSS VSS nmos_lvt l=40n nfin=76 ; sinks the replica current from NV
+Nqs NV NQ VSS VSS nmos_lvt l=40n nfin=99 ; 30% above Nqd, so the centre current falls 6% from -40 to 125 C and the band current rises only as far as the delay cells slow
 
 * CENTRE SHARE
 Rpf IREF PF {500k*res_scale}
 Cpf PF VDD_VCO {4p*cap_scale}
 Nps IREF FS PF VSS nmos_lvt l=20n nfin=2 ; shorts the filter while FS is high
-Np2 NV PF VDD_VCO VDD_VCO pmos_lvt l=160n nfin=100 ; 83 uA into NV, the control current at 0.30 V
+Np2 NV PF VDD_VCO VDD_VCO pmos_lvt l=160n nfin=135 ; about 110 uA into NV at tt, the centre current and the replica's excess
 
 * BAND DRIVERS
 * The switch gates swing to VDD_VCO, so VDD ripple on B0 to B4 never reaches the leg drains.

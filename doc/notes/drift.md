@@ -17,7 +17,27 @@ which the ring note shows reads 0.3 to 0.5% off a continuous sweep, about 10 mV 
 
 ## Results
 
-Bench drift at ss (307 CPU s):
+Bench drift at ss on the ring with the centre replica (commit af9e277, run build/drift_ss_k13,
+205 CPU s):
+
+| N | chosen at | band | held at | needed VCTRL (V) | margin (mV) |
+|---|---|---|---|---|---|
+| 6 | -40 C | 5 | 125 C | 0.2944 | +144.4 |
+| 9 | -40 C | 14 | 125 C | 0.2738 | +123.8 |
+| 12 | -40 C | 25 | 125 C | 0.2399 | +89.9 |
+| 6 | 125 C | 5 | -40 C | 0.2729 | +122.9 |
+| 9 | 125 C | 14 | -40 C | 0.3107 | +139.3 |
+| 12 | 125 C | 24 | -40 C | 0.3475 | +102.5 |
+
+The least margin is +89.9 mV, so the row held_band_drift is met at ss. The same band now runs
+1.9% slower (band 4) to 3.5% faster (band 25) at 125 C than at -40 C, at 0.30 V. The chosen bands
+are the same at both ends except for N = 12 (25 at -40 C, 24 at 125 C). The ring note gives the
+cause and the change. A chosen band can sit up to half a step (1.4% near 3 GHz) from its target.
+Taken at the worst end of that half step with g near 0.5 per V, the two N = 12 cases would keep
+about 55 mV (an estimate, not a run).
+
+The ring before the change (commit ee58aca, run build/drift_ss_base, 229 CPU s) gave the
+following, the same as the first run of the bench:
 
 | N | chosen at | band | held at | needed VCTRL (V) | margin (mV) |
 |---|---|---|---|---|---|
@@ -28,11 +48,9 @@ Bench drift at ss (307 CPU s):
 | 9 | 125 C | 12 | -40 C | 0.4791 | -29.1 |
 | 12 | 125 C | 21 | -40 C | 0.5873 | -137.3 |
 
-The upper bands run much faster hot than cold at the same VCTRL, so four of the six cases leave
-the window, by up to 137 mV. This is larger than the 78 mV first estimated from the first-cut ring's
-band tables. At ff the operating point of the -40 C band run (band 20 at 0.30 V) stops with
-"timestep too small", the same stop as the whole loop at ff and -40 C, so there is no ff figure.
+An intermediate ring, with the replica's sink equal to its diode (commit cc4ff4b, run
+build/drift_ss_r1, 257 CPU s), gave +36.9 mV (band 26 chosen at -40 C needed 0.1869 V at 125 C).
 
-The cause lies in the ring's control transconductor, whose temperature slope moves every band.
-Referencing it to a replica biased at a fixed 0.30 V is the fix we will try first. No ring change
-has been made yet, so the row held_band_drift stays open.
+At ff the bench stops at the operating point of the -40 C run of band 18 at 0.30 V ("timestep too
+small" at node en), after ten bands had run (run build/drift_ff, 78 CPU s). This is the same stop
+as before the change, and as the whole loop at ff and -40 C, so there is still no ff figure.

@@ -13,7 +13,7 @@ carries about 1.75 times the current of one stage source and its own noise stays
 The band DAC sinks the PB diode current. Every leg is a pair of NMOS devices under one drain switch:
 
 - a main device on the filtered line NF, a copy of IREF_VCO (5 uA, VREF/R);
-- a control device on the line NV, a copy of the VCTRL transconductor.
+- a control device on the line NV, which carries the control current described below.
 
 The fixed leg holds ten units and the switched legs hold 1, 2, 4, 8 and 16 units for B0 to B4.
 Because the main and the control part of each leg switch together, VCTRL scales the current of
@@ -24,11 +24,22 @@ holds the first inverter's PMOS off, since its source sits at 0.55 V. The switch
 per unit as a 0.7 V gate would need, which keeps the leg drains at 0.175 V (0.171 V with 0.7 V
 gates). A code change puts no charge on NF, and the switch resistance does not set the current.
 
-VCTRL drives only the gate of one slvt NMOS with a source resistor (80 fins, 7.5 kohm), so the
+VCTRL drives only the gate of one slvt NMOS with a source resistor (320 fins, 1.875 kohm), so the
 loop filter sees no DC load. Its current runs through a PMOS mirror into the control diode. The
 resistor tracks the IREF resistor, so the control share holds over the resistor spread.
 
-IREF_VCO enters a diode-connected PMOS (the IREF pin sits near 0.25 V at 5 uA) and is copied
+A replica of the transconductor has its gate at 0.30 V, the window centre, and takes its own
+current back out of the control diode through a mirror of the same shape (Npr, Npy, Nqd, Nqs). A
+long PMOS copy of IREF (Np2) puts the centre current into the diode. At 0.30 V the two
+transconductor currents cancel together with their threshold's temperature slope, so the control
+current there follows IREF, and VCTRL adds or removes only the transconductor's change about the
+centre. The replica gate sits on a divider from VDD_VCO (100 and 120 kohm, 4 pF, 730 kHz), which
+REG2 sets from VREF. The Np2 gate is low-passed at 80 kHz like NF (500 kohm, 4 pF), and FS shorts
+that filter too. The replica's sink Nqs is 30% wider than its diode, so the centre current falls
+by 6% from -40 to 125 C. This takes back part of the reference mirror's own rise with
+temperature (see the temperature slope below).
+
+IREF_VCO enters a diode-connected PMOS (l = 160 nm, the IREF pin sits near 0.2 V) and is copied
 into the NMOS diode that sets NF at 33 uA. NF is low-passed by 125 kohm and 16 pF (80 kHz), since
 the ring current is the reference multiplied several hundred times. Above the pole the resistor's
 noise on NF falls as 1/(R C^2), so the resistor is kept low and the capacitor large. FS shorts the
@@ -78,13 +89,8 @@ ratio, so the ring current rose by about the same share, and the ring's own S ta
 0.14 of it. A VREF that moves by 0.01% or less for a 1% step, as budgeted, is needed; the ring
 cannot absorb it without an S near -1, which the REG2 ripple budget does not allow.
 
-The held-band drift was not run in the bench. An estimate from the ss band tables at -40 and
-125 C, with f taken as linear in VCTRL inside each band, gives a least margin of -78 mV: a band
-chosen at 125 C for 3.0 GHz would need 0.53 V at -40 C, and one chosen at -40 C for 2.25 and
-3.0 GHz would need 0.10 and 0.08 V at 125 C. The mid and upper bands run 12 to 16% faster at
-125 C than at -40 C, mostly because the control transconductor passes more current at a given
-VCTRL when hot. Referencing that transconductor to a replica biased at a fixed 0.30 V would
-remove most of it; this has not been done.
+These runs were made on the first cut, before the noise rework and the centre replica. The
+temperature slope section below gives the present ring's figures.
 
 ## Design failures
 
@@ -290,3 +296,60 @@ the sign-off run.
 With the band inverters in place, each band pin carried two fins of gate and nothing else. The vco
 bench at ss 125 C then stopped with a time step too small at node b0 at 5.1 ns, in every retry.
 A wire load on each of B0 to B4 inside the ring lets the same deck run through.
+
+## Temperature slope and the centre replica
+
+The controller keeps each N's band from cold start, so a band must reach its frequency inside the
+control window at both temperature ends (held-band note). On the ring of the noise rework, bench
+drift at ss gave -137 mV, because a band at 0.30 V ran 8.7% (band 4) to 12.5% (band 21) faster at
+125 C than at -40 C.
+
+### Cause
+
+We split the slope with operating-point runs at ss of bias, REG2 and the ring's bias network, in
+which the ring stages were replaced by a 300 ohm load on VDD_VCO and zero-volt sources were placed
+in the branches of interest. These decks are not benches of the project. They were run on commits
+ee58aca (before) and af9e277 (after). The frequencies come from bench drift at ss on the same
+commits (runs build/drift_ss_base and build/drift_ss_k13). The band current is the PB diode's
+current, and the stage sources carry 1.75 times that.
+
+| at VCTRL = 0.30 V, ss, before | -40 C | 125 C | change |
+|---|---|---|---|
+| IREF pin current (uA) | 4.10 | 4.26 | +4.0% |
+| IREF pin voltage (V) | 0.239 | 0.310 | |
+| NG reference copy (uA) | 26.7 | 28.8 | +7.9% |
+| transconductor current into NV (uA) | 54.7 | 94.0 | +72% |
+| VDD_VCO (V) | 0.5548 | 0.5508 | -0.7% |
+| band current, bands 4, 12, 24 (uA) | 328, 509, 775 | 391, 602, 909 | +19.2, +18.4, +17.4% |
+| frequency, bands 4, 12, 24 (GHz) | 1.397, 2.029, 2.851 | 1.518, 2.265, 3.205 | +8.7, +11.6, +12.4% |
+
+The band current rose by 17 to 19%, and about half of that was the transconductor. At a fixed
+VCTRL its threshold falls when hot, so its current rose by 72%, and it carried 12.6% of a band's
+current at -40 C. The other half came from the reference path. The IREF pin rose by 71 mV as the
+Vsg of Np0 fell, which drew 4% more from the bias cell's sink, and the copy from Np0 to Np1 (both
+40 nm long) gained another 3.8% because the drain voltages of the two devices cross over
+temperature. At a constant band current the delay cells run 8.9% (band 4), 5.7% (band 12) and 4.2%
+(band 24) slower at 125 C, which takes back part of the rise. REG2's level moved by 0.7%, which
+with S below 0.3 is less than 0.2% of frequency.
+
+### Change
+
+- The transconductor is referenced to a replica at 0.30 V, and the centre current comes from a
+  long copy of IREF, as described in the design section.
+- Np0 and Np1 are 160 nm long, which cuts the rise of the reference copy from 7.9% to 4.6%. Np1
+  has 42 fins instead of 40, so NF keeps its current.
+- The replica's sink is 30% wider than its diode. The centre current then falls by 6% when hot,
+  and the band current rises by 5.7 to 6.9%, which is about what the delay cells need.
+
+| at VCTRL = 0.30 V, ss, after | -40 C | 125 C | change |
+|---|---|---|---|
+| IREF pin current (uA) | 3.98 | 4.11 | +3.1% |
+| IREF pin voltage (V) | 0.179 | 0.216 | |
+| NG reference copy (uA) | 26.9 | 28.1 | +4.6% |
+| control current into NV (uA) | 68.2 | 64.2 | -5.9% |
+| band current, bands 4, 12, 24 (uA) | 340, 526, 801 | 363, 559, 847 | +6.9, +6.4, +5.7% |
+| frequency, bands 4, 12, 24 (GHz) | 1.439, 2.087, 2.926 | 1.413, 2.121, 3.028 | -1.9, +1.6, +3.5% |
+
+Bench drift at ss now gives a least margin of +89.9 mV (held-band note). The slope that is left
+comes from the delay cells, whose own slope depends on the band, while the current's slope is the
+same for every band.

@@ -35,7 +35,7 @@ Nqs NV NQ VSS VSS nmos_lvt l=40n nfin=99 ; 30% above Nqd, so the centre current 
 Rpf IREF PF {500k*res_scale}
 Cpf PF VDD_VCO {4p*cap_scale}
 Nps IREF FS PF VSS nmos_lvt l=20n nfin=2 ; shorts the filter while FS is high
-Np2 NV PF VDD_VCO VDD_VCO pmos_lvt l=160n nfin=135 ; about 110 uA into NV at tt, the centre current and the replica's excess
+Np2 NV PF VDD_VCO VDD_VCO pmos_lvt l=160n nfin=135 ; about 107 uA into NV at tt, the centre current and the replica's excess
 
 * BAND DRIVERS
 * The switch gates swing to VDD_VCO, so VDD ripple on B0 to B4 never reaches the leg drains.

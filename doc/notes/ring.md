@@ -353,3 +353,54 @@ with S below 0.3 is less than 0.2% of frequency.
 Bench drift at ss now gives a least margin of +89.9 mV (held-band note). The slope that is left
 comes from the delay cells, whose own slope depends on the band, while the current's slope is the
 same for every band.
+
+### Results
+
+vco bench on commit af9e277, one run at each corner and temperature (runs build/vco2_ss,
+build/vco2_tt and build/vco2_ff, 1077, 828 and 968 CPU s for the three runs of each corner). The
+supply step, S, g and the ring current are printed at ss alone, and the REG2 path's AC run does not
+reach an operating point at ss -40 C, as before.
+
+| figure | ss -40 C | ss 25 C | ss 125 C | tt -40 C | tt 25 C | tt 125 C | ff -40 C | ff 25 C | ff 125 C | limit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| f_low_ghz | 0.991 | 0.984 | 0.931 | 1.100 | 1.092 | 1.032 | 1.239 | 1.233 | 1.167 | at most 1.5 |
+| f_high_ghz | 3.609 | 3.697 | 3.722 | 4.038 | 4.150 | 4.176 | 4.532 | 4.669 | 4.702 | at least 3.0 |
+| overlap_min_pct | 56.1 | 56.9 | 56.5 | 56.6 | 57.1 | 56.2 | 56.8 | 57.0 | 55.8 | at least 25 |
+| band nearest 3 GHz | 25 | 24 | 23 | 20 | 19 | 19 | 16 | 15 | 15 | |
+| supply_step_pct | 0.013 | 0.016 | 0.007 | | | | | | | at most 0.05 at ss |
+| ring current at that band (mA) | 3.29 | 3.43 | 3.79 | | | | | | | |
+| S of the ring | +0.17 | -0.02 | -0.24 | | | | | | | magnitude 0.3 |
+| g at that band (1/V) | 0.494 | 0.498 | 0.503 | | | | | | | near 0.5 |
+| sh_reg2_db, 1 and 10 MHz | not run | -75.6, -74.2 | -49.1, -48.0 | | | | | | | budget -41 |
+
+Against the ring before the change, the worst range figures move from 1.270 to 1.239 GHz (f_low)
+and from 3.540 to 3.609 GHz (f_high), and the least overlap from 55.2 to 55.8%. A band now runs
+faster cold and slower hot than before, which helps both ends of the range. The gain g is that of
+the old path, because the transconductor and its mirror are unchanged.
+
+The centre replica lowers the band current's sensitivity to VDD_VCO (0.70 to 0.74 before, 0.56 to
+0.59 after, relative change over relative change, band 21 at ss in the operating-point runs), so S
+moves toward the delay cells' own negative value. At ss 125 C it goes from -0.13 to -0.24, and
+S x abs(H_REG2) from -54.8 to -49.1 dB at 1 MHz, still inside the -41 dB budget. The replica, its
+mirror, Np2 and the divider add about 0.25 mA to the ring's current at ss (3.79 mA at band 23 and
+125 C). The two new capacitors add 8 pF, so the design's total ideal capacitance goes from 1.100 to
+1.108 nF.
+
+Not run on this ring: the model bench's noise and supply characterisation, so the random and
+deterministic jitter rows still hold the figures of the noise rework. The replica and Np2 add two
+sources of about the transconductor's own noise to the control line, and that line carries a
+seventh of the band current. The loop bench and the cold-start bench were not run either. The
+replica's gate divider settles with a 218 ns time constant at tt and has no FS switch.
+
+### Design failures
+
+- A first replica took its centre current from NF, through an NMOS sink at the transconductor's
+  PMOS diode (PV). That node moves from 0.32 to 0.43 V over temperature, so both that sink and the
+  copy from PV to NV changed their ratio, and the centre current still rose by 22 to 29% when hot
+  (operating-point runs at ss only). The present replica subtracts at NV through a mirror of the
+  same shape as the transconductor's, so the two ratio errors are alike and cancel.
+- With the replica's sink equal to its diode and a 100-fin Np2 (commit cc4ff4b), the centre
+  current rose by 9% when hot, like the IREF copy, and the band current by 7.7 to 9.0%. The upper
+  bands still ran 5.1% faster at 125 C, and bench drift at ss gave +36.9 mV (run
+  build/drift_ss_r1). The vco bench at ss and tt on that commit met every row (runs build/vco_ss
+  and build/vco_tt, 1137 and 1088 CPU s). The wider sink brought the margin to +89.9 mV.

@@ -382,8 +382,8 @@ The centre replica lowers the band current's sensitivity to VDD_VCO (0.70 to 0.7
 0.59 after, relative change over relative change, band 21 at ss in the operating-point runs), so S
 moves toward the delay cells' own negative value. At ss 125 C it goes from -0.13 to -0.24, and
 S x abs(H_REG2) from -54.8 to -49.1 dB at 1 MHz, still inside the -41 dB budget. The replica, its
-mirror, Np2 and the divider add about 0.25 mA to the ring's current at ss (3.79 mA at band 23 and
-125 C). The two new capacitors add 8 pF, so the design's total ideal capacitance goes from 1.100 to
+mirror, Np2 and the divider draw about 0.2 mA more from VDD_VCO at ss (operating-point runs), and
+the vco bench reads 3.79 mA at band 23 and 125 C. The two new capacitors add 8 pF, so the design's total ideal capacitance goes from 1.100 to
 1.108 nF.
 
 Not run on this ring: the model bench's noise and supply characterisation, so the random and
@@ -400,7 +400,7 @@ replica's gate divider settles with a 218 ns time constant at tt and has no FS s
   (operating-point runs at ss only). The present replica subtracts at NV through a mirror of the
   same shape as the transconductor's, so the two ratio errors are alike and cancel.
 - With the replica's sink equal to its diode and a 100-fin Np2 (commit cc4ff4b), the centre
-  current rose by 9% when hot, like the IREF copy, and the band current by 7.7 to 9.0%. The upper
-  bands still ran 5.1% faster at 125 C, and bench drift at ss gave +36.9 mV (run
+  current rose by 9% when hot, like the IREF copy, and the band current by 7.7 to 9.0% (bands 24
+  and 4). The upper bands still ran 5.1% faster at 125 C, and bench drift at ss gave +36.9 mV (run
   build/drift_ss_r1). The vco bench at ss and tt on that commit met every row (runs build/vco_ss
   and build/vco_tt, 1137 and 1088 CPU s). The wider sink brought the margin to +89.9 mV.

@@ -373,20 +373,21 @@ reach an operating point at ss -40 C, as before.
 | g at that band (1/V) | 0.494 | 0.498 | 0.503 | | | | | | | near 0.5 |
 | sh_reg2_db, 1 and 10 MHz | not run | -75.6, -74.2 | -49.1, -48.0 | | | | | | | budget -41 |
 
-Against the ring before the change, the worst range figures move from 1.270 to 1.239 GHz (f_low)
-and from 3.540 to 3.609 GHz (f_high), and the least overlap from 55.2 to 55.8%. A band now runs
-faster cold and slower hot than before, which helps both ends of the range. The gain g is that of
-the old path, because the transconductor and its mirror are unchanged.
+Against the worst figures of the last sign-off run, made before the change, f_low
+goes from 1.270 GHz (ff 125 C) to 1.239 GHz (ff -40 C), f_high from 3.540 to 3.609 GHz (ss -40 C)
+and the least overlap from 55.2 to 55.8% (ff 125 C). The worst f_low moves to the cold end because
+a band now runs faster cold and slower hot than before. The gain g is that of the old path, since
+the transconductor and its mirror are unchanged.
 
-The centre replica lowers the band current's sensitivity to VDD_VCO (0.70 to 0.74 before, 0.56 to
-0.59 after, relative change over relative change, band 21 at ss in the operating-point runs), so S
-moves toward the delay cells' own negative value. At ss 125 C it goes from -0.13 to -0.24, and
+The change lowers the band current's sensitivity to VDD_VCO (relative change over relative
+change, band 21 at ss, 0.70 to 0.74 before and 0.56 to 0.59 after in the operating-point runs), so
+S moves toward the delay cells' own negative value. At ss 125 C it goes from -0.13 to -0.24, and
 S x abs(H_REG2) from -54.8 to -49.1 dB at 1 MHz, still inside the -41 dB budget. The replica, its
 mirror, Np2 and the divider draw about 0.2 mA more from VDD_VCO at ss (operating-point runs), and
-the vco bench reads 3.79 mA at band 23 and 125 C. The two new capacitors add 8 pF, so the design's total ideal capacitance goes from 1.100 to
-1.108 nF.
+the vco bench reads 3.79 mA at band 23 and 125 C. The two new capacitors add 8 pF, so the design's
+total ideal capacitance goes from 1.100 to 1.108 nF.
 
-Not run on this ring: the model bench's noise and supply characterisation, so the random and
+The model bench's noise and supply characterisation was not run on this ring, so the random and
 deterministic jitter rows still hold the figures of the noise rework. The replica and Np2 add two
 sources of about the transconductor's own noise to the control line, and that line carries a
 seventh of the band current. The loop bench and the cold-start bench were not run either. The

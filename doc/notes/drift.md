@@ -18,7 +18,7 @@ which the ring note shows reads 0.3 to 0.5% off a continuous sweep, about 10 mV 
 ## Results
 
 Bench drift at ss on the ring with the centre replica (commit af9e277, run build/drift_ss_k13,
-205 CPU s):
+205 CPU s, and the same figures on commit 81742fe, run build/drift_ss_final, 211 CPU s):
 
 | N | chosen at | band | held at | needed VCTRL (V) | margin (mV) |
 |---|---|---|---|---|---|
@@ -54,3 +54,9 @@ build/drift_ss_r1, 257 CPU s), gave +36.9 mV (band 26 chosen at -40 C needed 0.1
 At ff the bench stops at the operating point of the -40 C run of band 18 at 0.30 V ("timestep too
 small" at node en), after ten bands had run (run build/drift_ff, 78 CPU s). This is the same stop
 as before the change, and as the whole loop at ff and -40 C, so there is still no ff figure.
+
+A run at tt, which holds no row, stopped in the same way at the operating point of the -40 C run of
+band 3 at 0.292 V (run build/drift_tt, 178 CPU s). Before it stopped, the three bands chosen at
+-40 C (3, 11 and 20) needed 0.339, 0.289 and 0.263 V at 125 C, inside the window by 111, 139
+and 113 mV, and a band at 0.30 V ran 2.3% slower (band 4) to 3.6% faster (band 24) at 125 C than
+at -40 C.

@@ -63,13 +63,12 @@ kept in the run folder as trajectory.txt:
 
 Bench loop, N = 12, 3.0 GHz, with the ring's band switch gates on VDD_VCO and LDW lifted to VDD,
 the whole-loop decks starting with the divider free, and a 2 ps step at ff (see Cause of the stops).
-Offsets are FB - REF, negative with FB early. The tt and ff rows come from bench loop at commit
-3e2058a.
+Offsets are FB - REF, negative with FB early. Every row comes from bench loop at commit 3e2058a.
 
 | corner | band | TRIM | Icp (uA) | detector gain (fC/ps) | static offset predicted (ps) | measured (ps) | trend (ps a cycle) | spread (ps) | frequency (ppm) | lock time (ns) | spur (dBc) | power (mW) | step_error_pct | stop (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt 25 C | 19 | 22 | 45.57 | 0.0486 | -7.71 | -7.95 | +0.050 | 1.00 | -1.5 | 384 | -76.3 | 2.945 | 4.26 | 619 | 1577 |
-| ss 125 C | 21 | 25 | 45.75 | 0.0470 | -12.47 | -11.25 | -0.028 | 0.44 | +12.1 | 512 | -77.6 | 2.783 | 4.63 | 791 | 1834 |
+| ss 125 C | 21 | 25 | 45.75 | 0.0470 | -12.47 | -11.25 | -0.027 | 0.44 | +12.1 | 512 | -77.6 | 2.783 | 4.62 | 791 | 1738 |
 | ff -40 C | 17 | 21 | 51.97 | 0.0557 | -6.35 | -6.17 | -0.003 | 0.05 | -0.6 | 272 | -79.0 | 3.374 | 5.08 | 463 | 2024 |
 
 The model predicted 117 cycles to settle at tt, 152 at ss and 86 at ff, window included, against
@@ -79,9 +78,9 @@ lies on the first swing at every corner: at tt the model undershoots to -61.8 ps
 swings positive first, because band 21 runs 14.4 MHz slow at the preset. At ff band 17 runs
 12.5 MHz fast at the preset, and the transistors reach -108.8 ps on the first swing against
 -104.7 ps for the model, with the largest difference at cycle 11 (-98.0 against -92.9 ps).
-The ss row predates the divider-free start and the new step rule. At tt the divider-free start
-moved the settled offset from -8.03 to -7.95 ps and the spur from -77.9 to -76.3 dBc, and left
-the lock time, power and step_error_pct as they were. Before the ring's change,
+At tt the divider-free start moved the settled offset from -8.03 to -7.95 ps and the spur from
+-77.9 to -76.3 dBc, and left the lock time, power and step_error_pct as they were. At ss it moved
+step_error_pct from 4.63 to 4.62 and left every other figure as it was. Before the ring's change,
 the same bench gave at tt a static offset of -8.67 ps, a spur of -76.3 dBc, 1.872 mW and a
 step_error_pct of 5.62, with TRIM 22.
 
@@ -128,7 +127,7 @@ At ff and -40 C every run of the bench went through at the 2 ps step without a f
 
 The whole transistor loop costs about 2.2 s of CPU a simulated nanosecond at tt with the 4 ps step
 (8.7 ms a time point), and the short runs before it (band search, pump current, static offset and
-free run) about 150 s. The loop bench took 1577 CPU seconds at tt (619 ns) and 1834 at ss
+free run) about 150 s. The loop bench took 1577 CPU seconds at tt (619 ns) and 1738 at ss
 (791 ns). At ff the 2 ps step doubles the cost of a nanosecond, and the bench took 2024 CPU seconds
 for its 463 ns. The model's settling count sets the run length, so a corner that settles more slowly
 costs more.

@@ -103,7 +103,8 @@ loop. Band 17 runs 12.5 MHz fast at the preset, and the transistors reach -108.8
 swing against -104.7 ps for the model, with the largest difference at cycle 11 (-98.0 against
 -92.9 ps). At tt the divider-free start (bench drivers, commit 3e2058a) moved the settled offset
 from -8.03 to -7.95 ps and the spur from -77.9 to -76.3 dBc, and left the lock time, power and
-step_error_pct as they were. No run here has yet combined the controller, the divider-free start,
+step_error_pct as they were. At ss it moved step_error_pct from 4.63 to 4.62 (1738 CPU s)
+and left every other figure as it was. No run here has yet combined the controller, the divider-free start,
 the ff step rule and the preset cell in the pll; the sign-off run is the first.
 
 At ff and -40 C every run of the bench went through at the 2 ps step without a fallback.

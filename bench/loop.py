@@ -147,6 +147,12 @@ def enable_start(corner, prefix):
     return f".nodeset v(en)={corner['vdd']}\n.ic v({prefix}xbias.enb)=0"
 
 
+# The whole loop's operating point at ff and -40 C failed with the preset on until its output
+# stage had a first guess near the values it settles to with VCTRL at 0.30 V.
+PRESET_GUESS = (".nodeset v(xpll.xpreset.level)=0.3 v(xpll.xpreset.midsel)=0.3 v(xpll.xpreset.psrc)=0.35 "
+                "v(xpll.xpreset.nsnk)=0.25 v(xpll.xpreset.tail)=0.05")
+
+
 def start_conditions(corner, prefix, hold_divider=True):
     """Initial conditions that the operating point holds and the transient releases. The
     divider's dynamic nodes float at DC, so they are held at zero where asked, and two ring nodes
@@ -384,7 +390,7 @@ Xdrive_preen vbench 0 preen_in preen logic_drive"""
         else:
             logic = f"{drivers({'rstb': 1})}\n{controller_lines(corner, *controller)}"
         start = (f".include {resume}" if resume is not None else
-                 f"{start_conditions(corner, 'xpll.', hold_divider=False)}\n"
+                 f"{start_conditions(corner, 'xpll.', hold_divider=False)}\n{PRESET_GUESS}\n"
                  f".ic v(vctrl)={VCTRL_PRESET} v(xpll.vz)={VCTRL_PRESET}")
         core = f"""Xpll vdd 0 ref en fs b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 n0 n1 n2 n3 pfden preen presel0 presel1 clken rstb clkout fb ldw vctrl pll
 {logic}

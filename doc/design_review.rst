@@ -139,11 +139,11 @@ Second review
      - A band chosen at one temperature end can need a control voltage outside the window at the
        other.
      - Breaks lock across temperature
-     - Check held-band drift across the temperature range, then mend the ring's control
-       transconductor (not yet done).
-     - Bench drift and its row held_band_drift at ss and ff. At ss the margin is -137 mV (band 21
-       chosen at 125 C for 3.0 GHz needs 0.587 V at -40 C). At ff the -40 C run stops at its
-       operating point. Open in the pending list.
+     - Bench drift measures it. The ring's control transconductor is referenced to a replica at
+       0.30 V, with the centre current from IREF, and its reference mirror has 160 nm channels.
+     - Bench drift and its row held_band_drift at ss and ff. At ss the margin went from -137 mV to
+       +89.9 mV (signoff sim of bench drift on the new ring).
+       At ff the -40 C run stops at its operating point. Open at ff in the pending list.
    * - R2-4
      - With FB stopped, LDW keeps the last narrow comparison and the FB-clocked watchdog stops too,
        so lock stays flagged.
@@ -196,20 +196,26 @@ notes and one whole sign-off run on a clean clone. Its cases and what now covers
        it). The ring now drives them from VDD_VCO.
      - vco bench at ss (supply_step, 0.010% at ss 125 C), model bench supply paths.
    * - FL-4
-     - A band chosen at one temperature end needs about 78 mV beyond the window at the other.
+     - A band chosen at one temperature end needed up to 137 mV beyond the window at the other.
      - Breaks lock across temperature
-     - Not built yet.
-     - Pending (held_band_drift).
+     - Centre replica on the ring's control transconductor (ring note, temperature slope).
+     - Bench drift at ss (+89.9 mV). Pending at ff (held_band_drift).
    * - FL-5
      - The loop bench held CLK_EN high from the start.
      - Test gap on the first output edge
-     - The controller exists. Its run in the transistor loop through d_cosim is not built yet.
-     - Logic bench (no CLK_EN before LOCK in every case). Pending for the transistor loop.
+     - The loop bench runs the controller's RTL in Icarus through d_cosim on every logic pin but
+       RSTB, from the last step of a relock search, and counts CLKOUT edges before LOCK. FB starts
+       100 ps early, because the RTL raises PFD_EN after a REF edge.
+     - Logic bench (no CLK_EN before LOCK in every case) and the loop bench's row
+       edges_before_lock at every corner.
    * - FL-6
      - The whole-loop deck at ff and -40 C stops at its operating point.
      - No loop figure at ff
-     - Not found yet.
-     - Pending (lock_corners, reference_spur, model_agreement at ff).
+     - A 4 ps step spans the 3 ps CKDIV edge at ff and -40 C, and the Newton iteration runs away
+       to NaN in the prescaler, which ngspice does not recover from. The node named was only the
+       first in ngspice's list. The loop bench takes a 2 ps step at ff and leaves the divider free
+       in the whole-loop decks, with no shunt (loop note, cause of the stops).
+     - Loop bench at ff (lock_corners, reference_spur, model_agreement).
    * - FL-7
      - The README's two commands failed on a fresh machine, since only CI made the Python
        environment. ``make check`` stopped for want of pytest, and ``make typical`` failed in its

@@ -111,6 +111,11 @@ At ff and -40 C every run of the bench went through at the 2 ps step without a f
 
 ## Design failures
 
+- With the preset in the pll and on at the start, the whole loop's operating point failed again at
+  ff and -40 C (free run, bench loop at ff), and it converged with the preset held off. A first
+  guess for the preset's output stage (its level and tap nodes at 0.30 V, the source and sink
+  switch nodes at 0.35 and 0.25 V, the tail at 0.05 V) as .nodeset gives the operating point with
+  the preset on. The same guess leaves the tt operating point as it was.
 - The first lock runs ended at 250 ns at tt, where FB - REF was -22 ps and still moving about
   1 ps a cycle on the R x C1 tail (mean -27.7 ps). The 15 ps spread over 16 cycles passed on
   that tail, and the spur (-59.7 dBc) was taken there. The behavioural loop that chose the run

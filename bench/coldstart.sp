@@ -1,4 +1,4 @@
-coldstart bench: bias, REG2 and ring started from EN with the controller's fast-settle window
+coldstart bench: bias, REG2 and ring started from EN, with FS released by the controller's rule
 
 .options method=trap
 
@@ -6,12 +6,12 @@ coldstart bench: bias, REG2 and ring started from EN with the controller's fast-
 Vdd vdd 0 {vdd}
 
 * LOGIC INPUTS
-* Every pin is driven by an inverter on VDD, so every source holds the complement. EN rises at
-* 1 ns and FS is high from then for 32 reference cycles (128 ns).
+* Every pin is driven by an inverter on VDD, so every source holds the complement. EN and FS
+* rise at 1 ns. The control section adds the fall of FS to its source while the run is paused.
 Ven en_src 0 pwl(0 {vdd} 1n {vdd} {1n+ref_edge_s/0.8} 0)
 Nen_p en en_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
 Nen_n en en_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
-Vfs fs_src 0 pwl(0 {vdd} 1n {vdd} {1n+ref_edge_s/0.8} 0 129n 0 {129n+ref_edge_s/0.8} {vdd})
+Vfs fs_src 0 pwl(0 {vdd} 1n {vdd} {1n+ref_edge_s/0.8} 0)
 Nfs_p fs fs_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
 Nfs_n fs fs_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
 Vclken clk_en_src 0 {vdd}
@@ -69,24 +69,97 @@ Cw_ckdiv ckdiv 0 {cwire*cap_scale}
 
 .control
 set num_threads=1
-save v(en) v(fs) v(ring_out) v(vreg) v(vref) v(xbias.nvco) v(xring.nf)
+save v(en) v(fs) v(ring_out) v(vreg) v(vref) v(iref_vco) v(xbias.nvco) v(xring.nf) v(xring.ng)
 
-* COLD START
-* The step is held to 1.5 ps, and to 1 ps at the fast corner's supply. Longer steps stop with a
-* time step too small while the ring starts. Each run takes 40 to 65 CPU minutes.
-let t_end = 0
+* CONTROLLER TIMING
+let t_ref = 4e-9
+let en_wave = @ven[pwl]
+let t_zero = en_wave[2]
+let edge = en_wave[4] - en_wave[2]
 let vh = @vdd[dc]
+let count_min = 17
+let count_max = 106
+let count_limit = 8
+
+* RUN LENGTH
+* The step is held to 1.5 ps, and to 1 ps at the fast corner's supply. Longer steps stop with a
+* time step too small while the ring starts.
 if vh gt 0.72
-  let t_stop = 0.7e-6
-  tran 1p 0.7u 0 1p
+  let ceiling = 1e-12
+  let after_cycles = 120
 else
-  let t_stop = 1.6e-6
-  tran 1p 1.6u 0 1.5p
+  let ceiling = 1.5e-12
+  let after_cycles = 160
 end
+let t_limit = t_zero + (1 + 65*count_limit + after_cycles + 2)*t_ref
+
+* FAST SETTLE
+* FS is released as the controller releases it, judged from the deck's own ring edges. EN and FS
+* rise on reference edge 0. A count of the ring divided by 12 runs from edge b to edge b + 64 and
+* sees the ring two edges late through the synchroniser. FS falls on the edge after the first
+* count that is plausible (17 to 106) and within one of the previous plausible count, so never
+* before edge 131. The run pauses at each count's last sample to judge it.
 let fail = 0
+let released = 0
+let base = 1
+let previous = 0
+let have_previous = 0
+let t_release = 0
+let t_final = 0
+let k = 0
+let t_sample = t_zero + (base + 62)*t_ref
+stop when time = $&t_sample
+tran 1p $&t_limit 0 $&ceiling
+while k lt count_limit
+  let n = length(time)
+  let t_now = time[n - 1]
+  if t_now lt t_sample - 1e-13
+    let fail = 1
+    echo coldstart run stopped early at $&t_now s
+    break
+  end
+
+  let half = v(vreg)[n - 1]/2
+  let hi = v(ring_out) gt half
+  let last = n - 1
+  let before = n - 2
+  let rising = (hi[1,$&last] - hi[0,$&before]) gt 0.5
+  let t_rising = time[1,$&last]
+  let t_from = t_zero + (base - 2)*t_ref
+  let edges_end = floor(mean(rising)*length(rising) + 0.5)
+  let edges_from = floor(mean(rising*(t_rising le t_from))*length(rising) + 0.5)
+  let count = floor(edges_end/12) - floor(edges_from/12)
+  let plausible = (count ge count_min)*(count le count_max)
+  echo short count $&k from edge $&base counts $&count
+
+  if plausible*have_previous*(abs(count - previous) le 1) gt 0.5
+    let released = 1
+    let t_release = t_zero + (base + 65)*t_ref
+    let t_release_end = t_release + edge
+    let t_raised = t_zero + edge
+    alter @vfs[pwl] = [ 0 $&vh $&t_zero $&vh $&t_raised 0 $&t_release 0 $&t_release_end $&vh ]
+    let t_final = t_release + after_cycles*t_ref
+    stop when time = $&t_final
+    resume
+    break
+  end
+
+  let previous = count
+  let have_previous = plausible
+  let base = base + 65
+  let t_sample = t_zero + (base + 62)*t_ref
+  stop when time = $&t_sample
+  resume
+  let k = k + 1
+end
+if fail eq 0 and released eq 0
+  let fail = 1
+  echo coldstart: FS still held after $&count_limit short counts
+end
+
 let n = length(time)
 let t_end = time[n - 1]
-if t_end lt t_stop*0.9999
+if fail eq 0 and t_end lt t_final - 1e-13
   let fail = 1
   echo coldstart run stopped early at $&t_end s
 end
@@ -95,8 +168,14 @@ end
 if fail eq 0
   let vmid = v(en)[n - 1]/2
   let half = v(vreg)[n - 1]/2
+  let t_en = -1
+  let t_fs = -1
   meas tran t_en when v(en)=$&vmid rise=1
   meas tran t_fs when v(fs)=$&vmid fall=1
+  if t_en le 0 or t_fs le t_en
+    let fail = 1
+    echo coldstart: EN or FS edge not found
+  end
   let hi = v(ring_out) gt half
   let last = n - 1
   let before = n - 2
@@ -214,6 +293,34 @@ if fail eq 0
   let vreg_end_v = v(vreg)[n - 1]
   echo vref_end_v = $&vref_end_v
   echo vreg_end_v = $&vreg_end_v
+
+* BIAS LINES
+* The ring's NF line and the IREF_VCO line with its sink gate, just before FS falls and at the end.
+  let nf_release_v = -1
+  let ng_release_v = -1
+  let iref_vco_release_v = -1
+  let nvco_release_v = -1
+  let t_before = t_fs - edge
+  meas tran nf_release_v find v(xring.nf) at=$&t_before
+  meas tran ng_release_v find v(xring.ng) at=$&t_before
+  meas tran iref_vco_release_v find v(iref_vco) at=$&t_before
+  meas tran nvco_release_v find v(xbias.nvco) at=$&t_before
+  if nf_release_v lt 0 or ng_release_v lt 0 or iref_vco_release_v lt 0 or nvco_release_v lt 0
+    echo coldstart: a bias line was not found at FS release
+  else
+    echo nf_release_v = $&nf_release_v
+    echo ng_release_v = $&ng_release_v
+    echo iref_vco_release_v = $&iref_vco_release_v
+    echo nvco_release_v = $&nvco_release_v
+  end
+  let nf_end_v = v(xring.nf)[n - 1]
+  let ng_end_v = v(xring.ng)[n - 1]
+  let iref_vco_end_v = v(iref_vco)[n - 1]
+  let nvco_end_v = v(xbias.nvco)[n - 1]
+  echo nf_end_v = $&nf_end_v
+  echo ng_end_v = $&ng_end_v
+  echo iref_vco_end_v = $&iref_vco_end_v
+  echo nvco_end_v = $&nvco_end_v
 
 * WINDOW LOG
   let k = 0

@@ -231,22 +231,27 @@ def cold_start(drift, bands, f_ref=model.F_REF, n_values=model.N_VALUES):
     return ColdStart(start, release, cal_start, drift.error(cal_start, release), checks)
 
 
+def figure_values(result):
+    """(name, value, digits) of one start, without the refused start's calibration figures."""
+    values = [("refused", int(result.refused), 0)]
+    if result.start.release_edge is not None:
+        values.append(("fs_release_us", result.release_s * 1e6, 4))
+    if result.refused:
+        return values
+    worst = max(result.checks, key=lambda check: check.g_error)
+    values += [("cal_us", result.cal_start_s * 1e6, 4),
+               ("error_pct", result.error_at_cal * 100, 4),
+               ("g_drift_pct", max(abs(check.g_drift) for check in result.checks) * 100, 4),
+               ("g_error_pct", worst.g_error * 100, 4),
+               ("g_error_n", worst.n, 0),
+               ("band_changes", result.band_changes, 0),
+               ("within_budget", int(result.within_budget), 0)]
+    return values
+
+
 def figures(result, corner):
     """name = number lines of one corner."""
-    lines = [f"coldstart_{corner}_refused = {int(result.refused)}"]
-    if result.start.release_edge is not None:
-        lines.append(f"coldstart_{corner}_fs_release_us = {result.release_s * 1e6:.4f}")
-    if result.refused:
-        return lines
-    worst = max(result.checks, key=lambda check: check.g_error)
-    lines += [f"coldstart_{corner}_cal_start_us = {result.cal_start_s * 1e6:.4f}",
-              f"coldstart_{corner}_error_pct = {result.error_at_cal * 100:.4f}",
-              f"coldstart_{corner}_g_drift_pct = {max(abs(c.g_drift) for c in result.checks) * 100:.4f}",
-              f"coldstart_{corner}_g_error_pct = {worst.g_error * 100:.4f}",
-              f"coldstart_{corner}_g_error_n = {worst.n}",
-              f"coldstart_{corner}_band_changes = {result.band_changes}",
-              f"coldstart_{corner}_within_budget = {int(result.within_budget)}"]
-    return lines
+    return [f"coldstart_{corner}_{name} = {value:.{digits}f}" for name, value, digits in figure_values(result)]
 
 
 # DRIFT FROM TRANSISTOR RUNS
@@ -360,8 +365,10 @@ def fit_line_poles(frequency, response, f_max=2e6):
         relative = (shape(p) - h) / np.abs(h)
         return np.concatenate([relative.real, relative.imag])
 
-    start = [h[0].real, math.log(4e-6), math.log(1e-6), math.log(1e-7)]
-    fit = least_squares(residual, start)
+    # A single start at 4 and 1 us settles in a false minimum when the faster pole is below 1 us.
+    fits = [least_squares(residual, [h[0].real, math.log(slow), math.log(fast), math.log(1e-7)])
+            for slow, fast in ((4e-6, 1e-6), (2e-6, 0.3e-6), (10e-6, 3e-6))]
+    fit = min(fits, key=lambda candidate: candidate.cost)
     if not fit.success or np.max(np.abs(fit.fun)) > 0.1:
         raise ModelError(f"the two-pole shape misses the supply transfer by {np.max(np.abs(fit.fun)):.3g}")
     return tuple(sorted((math.exp(fit.x[1]), math.exp(fit.x[2])), reverse=True))

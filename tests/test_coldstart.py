@@ -98,3 +98,10 @@ def test_drift_input_checks():
         coldstart.Drift(0.0)
     with pytest.raises(ModelError):
         coldstart.Drift(1e9, ((-0.1, 0.0),))
+
+
+def test_poles_recovered_with_the_faster_one_below_a_microsecond():
+    f = np.logspace(3, 8, 51)
+    s = 2j * np.pi * f
+    response = 4e8 * (1 + s * 1e-7) / ((1 + s * 0.5e-6) * (1 + s * 2e-6))
+    assert coldstart.fit_line_poles(f, response) == pytest.approx((2e-6, 0.5e-6), rel=1e-3)

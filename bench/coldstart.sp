@@ -123,8 +123,8 @@ while k lt count_limit
   let hi = v(ring_out) gt half
   let last = n - 1
   let before = n - 2
-  let rising = (hi[1,$&last] - hi[0,$&before]) gt 0.5
-  let t_rising = time[1,$&last]
+  let rising = (hi[1,last] - hi[0,before]) gt 0.5
+  let t_rising = time[1,last]
   let t_from = t_zero + (base - 2)*t_ref
   let edges_end = floor(mean(rising)*length(rising) + 0.5)
   let edges_from = floor(mean(rising*(t_rising le t_from))*length(rising) + 0.5)
@@ -165,6 +165,8 @@ if fail eq 0 and t_end lt t_final - 1e-13
 end
 
 * EVENTS
+* Slices take their bounds as vectors. A bound written with $& keeps six digits, which cuts the
+* slice short once a run holds a million points.
 if fail eq 0
   let vmid = v(en)[n - 1]/2
   let half = v(vreg)[n - 1]/2
@@ -179,7 +181,7 @@ if fail eq 0
   let hi = v(ring_out) gt half
   let last = n - 1
   let before = n - 2
-  let step_up = hi[1,$&last] - hi[0,$&before]
+  let step_up = hi[1,last] - hi[0,before]
   let rises = mean(step_up gt 0.5)*length(step_up)
   let windows = floor((rises - 2)/64)
   if windows lt 8

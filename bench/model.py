@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
 import loop  # noqa: E402
-from dalrail import measure, model, ngspice  # noqa: E402
+from dalrail import coldstart, measure, model, ngspice  # noqa: E402
 
 F_REF = model.F_REF
 GAIN_POINTS = (model.VCTRL_LOW, model.VCTRL_PRESET, model.VCTRL_HIGH)
@@ -39,6 +39,10 @@ JITTER_N = 12
 DJ_AMPLITUDE = 10e-3
 DJ_FREQUENCIES = np.logspace(5, math.log10(200e6), 241)
 RJ_BAND = (10e3, 125e6)
+# The ring's start and its error at FS release come from bench coldstart at ss 125 C. Its short
+# counts (6, 37, 54, 55) match a ring at full speed from 340 ns, and it was 0.075% low at release.
+COLDSTART_RING_START = 340e-9
+COLDSTART_RELEASE_ERROR = -1e-3
 
 
 class BenchError(RuntimeError):
@@ -661,6 +665,31 @@ def run(corner, folder, clock):
           f"{worst[1] / 1e6:.3f} MHz, paths added as {worst.combination}; at that frequency "
           + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in worst.by_path.items()))
     figure("dj_pp_ps", worst[0] * 1e12, 3)
+    clock.lap("deterministic jitter")
+
+    # COLD START
+    poles, start = cold_start(bands, paths)
+    print(f"# cold start: IREF_VCO line poles {poles[0] * 1e6:.3f} and {poles[1] * 1e6:.3f} us, the ring starting "
+          f"{COLDSTART_RING_START * 1e9:.0f} ns after EN and {COLDSTART_RELEASE_ERROR * 100:+.1f}% off at FS release")
+    for check in start.checks:
+        print(f"# cold start N {check.n}: band {check.band} (settled {check.band_settled}), "
+              f"g drift {check.g_drift * 100:+.3f}%, quantisation {check.g_quantisation * 100:.3f}%")
+    if start.refused:
+        print(f"# cold start refused in its {start.start.failed} phase")
+    for name, value, digits in coldstart.figure_values(start):
+        figure(f"coldstart_{name}", value, digits)
+
+
+def cold_start(bands, paths):
+    """The controller's start-up and calibration with band 16 drifting on the IREF_VCO line's
+    slower pole, as (poles, coldstart.ColdStart)."""
+    if "iref_ring" not in paths:
+        raise BenchError("the supply paths have no IREF_VCO line")
+    _, frequency, transfer = paths["iref_ring"]
+    poles = coldstart.fit_line_poles(np.asarray(frequency, dtype=float), np.asarray(transfer))
+    f_start = bands.frequency_at(coldstart.START_BAND, model.VCTRL_PRESET)
+    drift = coldstart.Drift(f_start, ((COLDSTART_RELEASE_ERROR, poles[0]),), COLDSTART_RING_START)
+    return poles, coldstart.cold_start(drift, bands)
 
 
 def write_phase_noise(path, grid, spectra):

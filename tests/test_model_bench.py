@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 
 import model as bench  # noqa: E402
-from dalrail import model  # noqa: E402
+from dalrail import coldstart, model  # noqa: E402
 
 
 # ECHOED FIGURES
@@ -274,3 +274,53 @@ def test_a_rescue_never_coarsens_the_step():
 
 def test_a_deck_without_a_transient_has_no_rescue():
     assert bench.rescues("title\n.option method=trap\n.op\n.end\n") == []
+
+
+# COLD START
+
+def line_paths(tau_slow, tau_fast):
+    frequency = np.logspace(3, 8, 51)
+    s = 2j * np.pi * frequency
+    transfer = 4e8 * (1 + s * 1e-7) / ((1 + s * tau_fast) * (1 + s * tau_slow))
+    return {"iref_ring": ("ring", frequency, transfer)}
+
+
+BANDS = model.Bands([0.20, 0.30, 0.40], [[1e8 * (10 + band) * (1 + 0.6 * v) for v in (-0.1, 0.0, 0.1)]
+                                         for band in range(model.BAND_COUNT)])
+
+
+@pytest.mark.parametrize("slow, fast", [(3e-6, 1.5e-6), (1.5e-6, 3e-6)])
+def test_cold_start_drifts_on_the_slower_line_pole(slow, fast):
+    poles, start = bench.cold_start(BANDS, line_paths(slow, fast))
+    assert poles == pytest.approx((3e-6, 1.5e-6), rel=1e-3)
+    drift = coldstart.Drift(BANDS.frequency_at(16, 0.30), ((bench.COLDSTART_RELEASE_ERROR, 3e-6),),
+                            bench.COLDSTART_RING_START)
+    direct = coldstart.cold_start(drift, BANDS)
+    assert start.cal_start_s == pytest.approx(direct.cal_start_s, rel=1e-6)
+    assert start.g_error_worst == pytest.approx(direct.g_error_worst, rel=1e-3)
+
+
+def test_a_slower_line_starts_calibration_later(monkeypatch):
+    monkeypatch.setattr(bench, "COLDSTART_RELEASE_ERROR", -0.05)
+    _, quick = bench.cold_start(BANDS, line_paths(1e-6, 0.4e-6))
+    _, slow = bench.cold_start(BANDS, line_paths(8e-6, 0.5e-6))
+    assert slow.cal_start_s > quick.cal_start_s
+    assert not quick.refused and not slow.refused
+
+
+def test_cold_start_figures_carry_the_calibration_and_the_worst_n():
+    _, start = bench.cold_start(BANDS, line_paths(3e-6, 1.5e-6))
+    values = {name: value for name, value, _ in coldstart.figure_values(start)}
+    assert values["cal_us"] == pytest.approx(start.cal_start_s * 1e6)
+    assert values["g_error_pct"] == pytest.approx(max(check.g_error for check in start.checks) * 100)
+    assert values["band_changes"] == 0 and values["refused"] == 0
+
+
+def test_cold_start_without_a_usable_line_fails():
+    with pytest.raises(bench.BenchError):
+        bench.cold_start(BANDS, {})
+    frequency, transfer = line_paths(3e-6, 1e-6)["iref_ring"][1:]
+    transfer = transfer.copy()
+    transfer[:20] = np.nan
+    with pytest.raises(ValueError):
+        bench.cold_start(BANDS, {"iref_ring": ("ring", frequency, transfer)})

@@ -3,15 +3,23 @@
 ## Bench
 
 Bench coldstart starts bias, REG2 and the ring from EN on transistors, with outbuf on the ring's
-output (its EN low, RSTB asserted) and the same loads as the vco bench. The sequence follows the
-controller's start-up:
+output (its EN low, RSTB asserted) and the same loads as the vco bench. BAND is held at 16, and
+VCTRL is held at 0.30 V by a bench source through 1 kohm, standing for the preset. Every control
+pin is driven by an inverter on VDD from a bench source with 50 ps edges.
 
-- At t = 0 the supplies are up and EN is low.
-- EN rises at 1 ns and FS rises with it. Both come from inverters on VDD driven by bench sources
-  with 50 ps edges.
-- FS falls 128 ns later (32 reference cycles).
-- BAND is held at 16, and VCTRL is held at 0.30 V by a bench source through 1 kohm, standing for
-  the preset.
+FS is released as the controller releases it, and the deck judges the release from its own ring
+edges:
+
+- At t = 0 the supplies are up and EN is low. EN and FS rise at 1 ns, which is reference edge 0.
+- A short count of the ring divided by 12 runs over 64 reference cycles, from edge b to edge
+  b + 64, and sees the ring two edges late, as the synchroniser does. The next count starts on
+  edge b + 65.
+- FS falls on the edge after the first count that lies within 17 to 106 and within one count of
+  the previous plausible count. The earliest release is edge 131 (524 ns).
+- The run pauses at the last sample of each count, counts the ring's rising edges so far and, on
+  agreement, adds the fall of FS to its source before it resumes. The deck gives up after 8 short
+  counts with FS still high.
+- After the release the run goes on for 160 reference cycles at ss and 120 at ff.
 
 The operating point with EN low converges without a start state, since VDD_VCO is down and the
 ring draws nothing. A 1 Gohm shunt on every node (rshunt) is needed at ff and -40 C.
@@ -19,85 +27,129 @@ ring draws nothing. A 1 Gohm shunt on every node (rshunt) is needed at ff and -4
 The frequency is taken from the ring output's rising edges at half of VDD_VCO, averaged over
 windows of 64 periods, and each window is dated by its last edge. The settled value is the mean of
 the last fifth of the windows. It counts as settled only if the two halves of that tail agree
-within 0.02% and every window in it lies within 0.1%. The settling time is then the end of the last
+within 0.02% and every window in it lies within 0.1%. The settling time is the end of the last
 window outside 0.1%, counted from EN. The error at FS release is that of the window in which FS
-falls.
+falls. The deck also prints the ring's NF line, the IREF_VCO line and the gate of the bias cell's
+IREF_VCO sink (nvco), just before FS falls and at the end.
 
 ## Results
 
-Bench coldstart, one run per corner at the corner's own temperature. Settling is counted from EN
-and FS falls 128 ns after EN.
+Bench coldstart, one run per corner at the corner's own temperature, on commit bd93f23 (folders
+build/mine/coldstart_ss and build/mine/coldstart_ff). Times are counted from EN.
 
-| corner, temperature | ring start (ns) | error at FS release (%) | settled frequency (GHz) | settling to 0.1% (ns) | tail drift (%) | run length (us) | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| ff -40 C | 33.4 | -0.39 | 2.866 | 418 | 0.015 | 0.70 | 2427 |
-| ss 125 C, first-cut ring | 79.4 | not settled | not settled (0.860 at the end) | not settled | 3.4 | 1.30 | 2951 |
-| ss 125 C, present ring | 114.3 | not settled | not settled (0.540 at the end) | not settled | 1.38 | 1.60 | about 3300 |
+| corner, temperature | ss 125 C | ff -40 C |
+|---|---|---|
+| ring start (ns) | 114.2 | 63.8 |
+| short counts | 6, 37, 54, 55 | 22, 62, 62 |
+| FS release (ns) | 1044 | 784 |
+| settling to 0.1% (ns) | 982 | 358 |
+| error at FS release (%) | -0.075 | +0.027 |
+| settled frequency (GHz) | 2.6036 | 2.9276 |
+| tail drift (%) | 0.016 | -0.019 |
+| VREF, VDD_VCO at the end (V) | 0.3992, 0.5500 | 0.4003, 0.5502 |
+| run length (us) | 1.685 | 1.265 |
+| CPU (s) | 2879 | 3306 |
 
-At ff and -40 C the ring starts 33 ns after EN, well inside the FS window. When FS falls the
-frequency is 0.39% low and it then rises with a time constant of roughly 200 ns, far shorter than
-the 1.4 us of the filtered lines at this corner. Its last window outside 0.1% ends 418 ns after
-EN. The two halves of the tail still differ by 0.015%, and the window log shows the steps between
-windows shrinking by about 0.6 per 90 ns, so the true final value is likely about 0.03% above the
-tail mean and the settling time to 0.1% of it somewhat later than 418 ns. VREF ends at 0.4001 V and
-VDD_VCO at 0.5503 V.
+With FS held by the controller's rule, the ring is within 0.1% of its settled frequency before FS
+falls at both corners. At ss the first two counts are 6 and 37, because the lines are still
+charging through their FS switches (the window log closes in with a time constant of roughly 100 ns
+from 500 ns on), so FS stays high for four counts instead of the minimum three. At ff the first
+count is short, since the ring starts 64 ns after EN, and the next two agree, so FS falls at edge
+196.
 
-At ss and 125 C the ring starts 79 ns after EN, 49 ns before FS falls, but it is still far from
-its frequency at the end of the run. The first whole window (ending 185 ns after EN) is 30% below
-the tail mean, and the frequency then climbs over the whole run, still by 3.4% between the two
-halves of the tail, where the windows are about 0.86 GHz. VREF (0.3987 V) and VDD_VCO (0.5537 V)
-have settled by then, so the slow climb must come from a filtered current line, the bias cell's
-IREF_VCO line or the ring's own NF line (time constants of 3.2 and 2.9 us at ss), that FS did not
-bring to its final value within the 128 ns window. The bench saves both lines, but this run did
-not print them and the line at fault is not yet confirmed. The run gives no settled value, so no
-settling time or error at FS release is reported for it. This is a design failure of the start-up
-at ss and 125 C and is open.
+The lines at FS release match the vco bench's operating point at band 16 and 0.30 V at ss 125 C.
+That point comes from a copy of the vco deck's netlist with BAND at 16 and a 3 ns transient from
+the deck's start state, which printed the lines at t = 0 and ran at 2.6017 GHz (6 CPU s, not
+committed).
 
-On the present ring (larger NF filter) at ss and 125 C the ring starts 114 ns after EN and runs
-at about 0.54 GHz at band 16, against 2.60 GHz in the model bench at the same corner. After FS
-falls the window error goes from -5.6% to +0.95% of the tail mean over 1.2 us, climbing about 0.8%
-per window and not yet slowing, so no settling time or error at FS release can be given. VREF ends at
-0.3983 V and VDD_VCO at 0.5526 V. The climb matches the NF line still charging through Rf. The
-33 uA copy needs about 175 ns to slew the 19.2 pF of Cf at this corner, longer than the bench's
-128 ns FS window. The controller does not release FS after 128 ns. It holds FS until two 64-cycle
-counts are plausible (17 to 106) and agree, which is at least 131 cycles (524 ns), and a ring at
-0.54 GHz gives counts of about 11, so FS would stay high. The bench's FS window should therefore
-follow the controller's rule before its ss figure is taken as the design's.
+| line | coldstart, ss 125 C, at FS release (V) | vco bench operating point, ss 125 C (V) |
+|---|---|---|
+| NF | 0.2752 | 0.2751 |
+| IREF_VCO | 0.3099 | 0.3091 |
+| nvco | 0.2514 | 0.2514 |
+
+After the release the ss ring still rises slowly, from -0.07% to +0.007% of the tail mean over the
+last 500 ns, and the ff ring falls from +0.03% to -0.008% over 350 ns. Both tails pass the 0.02%
+test, but their final values are likely a few hundredths of a percent beyond the tail means. VREF
+and VDD_VCO have settled at both corners.
+
+The ss run's figures are read from its log. `signoff sim` voided that run for a warning of the
+deck's own post-processing (see the simulation failures below). The ff run passed.
 
 ## Model
 
 The model's cold start (dalrail/coldstart.py) follows the sequencer edge by edge at N = 12 with
 two synchroniser stages, and then places the band search and both gain counts of every N on the
 same drift. The drift is one decaying term from FS release, held at its release value while FS is
-high. Its time constant is the slower of two poles fitted to the model bench's IREF_VCO line
-transfer (core_ac_iref.txt), which passes the bias cell's oscillator sink filter and the ring's
-NF filter. Both poles come from the model bench runs of the last whole sign-off run. The g error adds the drift
+high. Its time constant is the slower of two poles fitted to the IREF_VCO line's transfer, which
+passes the bias cell's oscillator sink filter and the ring's NF filter. The g error adds the drift
 between the two gain counts to one count of quantisation, against the 2% of the g estimate.
 
-| corner | line poles (us) | drift at release | FS release (us) | calibration start (us) | error then (%) | worst g error (%) | band changes |
+The model bench runs the cold start at every corner, after the supply characterisation, on the
+IREF_VCO line transfer and the band table that it has just measured. It prints these figures:
+
+| figure | meaning |
+|---|---|
+| model.coldstart_refused | 1 when the start-up times out to CAL_FAIL |
+| model.coldstart_fs_release_us | FS release after EN |
+| model.coldstart_cal_us | start of calibration after EN |
+| model.coldstart_error_pct | ring error when calibration starts |
+| model.coldstart_g_drift_pct | largest g error from the drift alone |
+| model.coldstart_g_error_pct | worst g error, drift and quantisation |
+| model.coldstart_g_error_n | N of the worst g error |
+| model.coldstart_band_changes | N whose band differs from the search on a settled ring |
+| model.coldstart_within_budget | 1 when nothing is refused or changed and the g error is within 2% |
+
+The ring's start and its error at release are taken from bench coldstart at ss 125 C. Its short
+counts (6, 37, 54, 55) are those of a ring at full speed from 340 ns after EN, and the ring was
+0.075% low at release, which the model takes as -0.1%. At ff the model therefore releases FS one
+count later than the ff run did, which delays calibration by 260 ns and errs on the safe side.
+
+Bench model at each corner through `signoff sim` on commit 4e987a8 (folders build/mine/model_tt,
+model_ss and model_ff). The cold start adds less than 0.1 s to the bench's CPU.
+
+| corner | line poles (us) | FS release (us) | calibration start (us) | error then (%) | worst g error (%) | band changes | bench CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.28, 1.95 | -5% (assumed) | 0.784 | 18.38 | -0.002 | 0.87 | 0 |
-| ss | 3.33, 2.89 | -5% (assumed) | 0.784 | 18.38 | -0.025 | 0.97 | 0 |
-| ss | 3.33, 2.89 | -19.2% (fit to the ss window log) | 0.784 | 26.58 | -0.008 | 0.97 | 0 |
-| ff | 1.42, 1.30 | -5% (assumed) | 0.784 | 14.28 | -0.0004 | 0.84 | 0 |
+| tt | 2.276, 2.028 | 1.044 | 14.544 | -0.0003 | 0.871 (N 12) | 0 | 250 |
+| ss | 3.330, 2.886 | 1.044 | 14.544 | -0.0017 | 0.972 (N 12) | 0 | 186 |
+| ff | 1.388, 1.337 | 1.044 | 14.544 | 0.0000 | 0.835 (N 12) | 0 | 262 |
 
-The release edge is the rule's minimum plus one short count (the ring starts after the first
-count begins). The 1024-cycle agreement holds calibration back until the drift between counts is
-below one count (about 0.1% at ss), so the error left at calibration is small at every corner.
-Note that the ss row fitted to the window log is a poor fit. The free time constant was not
-resolved (its spread is 7 times its value), so the pole's 3.33 us was taken, and the log rises
-almost linearly. The model also takes the band-16 frequency of the model bench, 2.60 GHz at ss,
-so its FS release does not see the 0.54 GHz of the cold-start bench. The ss model figures are
-therefore not yet a match for the transistors.
+The model releases FS at the same edge as the ss run (edge 261). With the ring this close to its
+frequency at release, the drift between the two gain counts is at most 0.003%, so the g error is
+one count of quantisation at every corner, well within the 2% of the g estimate. The earlier
+model figures assumed a -5% error at a release after three counts and gave a worst g error of
+0.97% at ss and calibration from 14.3 to 26.6 us.
 
-## Not run
+## Why the ring ran at 0.54 GHz
 
-- ss at -40 C and ff at 125 C, the other temperature end of each corner, and tt. Each run takes
-  about 40 CPU minutes and only two could run at once in the time available.
-- Runs long enough for the filtered lines to settle fully. The low-passes on IREF_VCO, VREF and
-  the ring's own bias line have time constants of 1.3 to 1.4 us at ff and 2.9 to 3.2 us at ss,
-  and at 1 to 1.5 ps steps a run of several time constants would take hours.
+The earlier bench released FS 128 ns after EN, the 32 reference cycles of the architecture's
+start-up, and the ss 125 C run then gave 0.54 GHz at band 16 and 1.5 us, still climbing. A run of
+a copy of that deck, stopped at 400 ns, printed the lines (ss 125 C, 565 CPU s, not committed).
+Times are from t = 0, with EN at 1 ns.
 
+| time (ns) | VDD_VCO (V) | bias unit sink gate (V) | nvco (V) | IREF_VCO (V) | NG (V) | NF (V) |
+|---|---|---|---|---|---|---|
+| 50 | 0.078 | 0.008 | 0.006 | 0.067 | 0.049 | 0.049 |
+| 100 | 0.132 | 0.122 | 0.113 | 0.057 | 0.050 | 0.049 |
+| 120 | 0.356 | 0.167 | 0.158 | 0.226 | 0.056 | 0.050 |
+| 128 | 0.500 | 0.182 | 0.174 | 0.352 | 0.062 | 0.052 |
+| 135 | 0.555 | 0.251 | 0.176 | 0.404 | 0.190 | 0.053 |
+| 200 | 0.557 | 0.251 | 0.177 | 0.405 | 0.192 | 0.056 |
+| 399 | 0.556 | 0.251 | 0.182 | 0.399 | 0.197 | 0.065 |
+| final (vco bench) | 0.551 | 0.251 | 0.251 | 0.309 | 0.275 | 0.275 |
+
+At ss 125 C the bias core and REG2 are barely up when the 128 ns window ends. The bias cell's 10 uA
+unit current charges the 3.6 pF of the oscillator sink filter through the FS switch, and the ring's
+33 uA copy has no current until VDD_VCO and IREF_VCO are up. When FS falls, nvco is left 75 mV low
+behind 900 kohm, the starved IREF_VCO sink lets the IREF_VCO line float up to 0.40 V, and the copy
+into NG falls to a few microamperes. NF then charges from 0.05 V through Rf towards the low NG, and
+both lines recover with time constants near 3 us. Meanwhile the control leg (NV) is already at its
+final 0.279 V, so the ring runs mostly on it.
+
+No cell is at fault. Every filtered line has its FS switch, and each reaches its final value
+within the FS time that the controller gives. The fix is in the bench, which now holds FS as the
+controller does. Note that a controller releasing FS after a fixed 32 cycles would leave the ring
+this slow for microseconds at ss 125 C.
 
 ## Simulation failures
 
@@ -115,30 +167,27 @@ soon as the ring starts, unless the step is held very short:
 
 The failure is abrupt. The step stays at its ceiling up to the last point and then collapses, so it
 looks like a bad model evaluation rather than a stiff waveform. It does not depend on REG2. It
-stays with REG2 replaced by an ideal supply ramp, with outbuf replaced by a small capacitor, with REG2's MOS resistor and
-MOS capacitor replaced by ideal parts, with Gear or backward Euler, with KLU, and with a larger
-itl4, abstol, gmin or a smaller xmu. The ring itself starts from a balanced state, and a small bench
-current on one stage node did not help either. With the step held to 1.5 ps at ss and 1 ps at ff
-the runs go through. Short slices cost 1.7 CPU seconds per simulated nanosecond at ss and 3.2 at
-ff, and the run lengths of 1.3 and 0.7 us were chosen from them for about 40 CPU minutes. Once the
-ring runs the cost rises, and the whole runs took 2.3 and 3.5 CPU seconds per nanosecond.
+stays with REG2 replaced by an ideal supply ramp, with outbuf replaced by a small capacitor, with
+REG2's MOS resistor and MOS capacitor replaced by ideal parts, with Gear or backward Euler, with
+KLU, and with a larger itl4, abstol, gmin or a smaller xmu. With the step held to 1.5 ps at ss and
+1 ps at ff the runs go through, at 1.7 to 3.5 CPU seconds per simulated nanosecond.
 
-## Against the start-up plan
+Other failures met with the present deck:
 
-The architecture's start-up releases FS after 32 reference cycles and then repeats 64-cycle
-counts of FB until two in a row agree within one count. Those counts start when FS falls, 128 ns
-after EN. At ff and -40 C the frequency is then 0.39% low and reaches 0.1% of its final value only
-about 290 ns later, so the first count runs entirely, and the second partly, while the frequency
-is outside 0.1%. The counts could therefore start, and agree, before the frequency is within 0.1%.
-A 64-cycle count resolves only about 1.6% (one count in 64), so two counts will agree on a
-frequency that is still 0.4% off, and a band search that trusted them would carry that error.
+- The first pause of every run is reported as "Too many iterations without convergence" instead
+  of "pause requested". The run had reached the pause time and resumed normally, so the message
+  appears to be left over from an earlier step cut.
+- A slice bound written as `$&last` is printed with six digits, so once a run holds more than a
+  million points the bound is rounded past the vector's end and ngspice warns. The ss run (1.12
+  million points) hit this in its edge count and `signoff sim` voided it. The count only sets the
+  number of windows, so the figures are not changed, but the deck now gives slice bounds as
+  vectors. The mended deck was checked on a behavioural stand-in of the same length and has not
+  been run on transistors.
+- The first ss and ff runs with the controller's rule stopped at the bench's default 30 minutes,
+  before `minutes` was set in the block benches' configuration.
 
-The controller's start-up rules keep FS asserted until the counts are non-zero and stable, then
-wait at least five time constants of the bias low-passes (5.3 us) before the 1024-cycle counts
-that start calibration. At ff the frequency is within 0.1% about 420 ns after EN, well inside
-that wait.
+## Not run
 
-At ss and 125 C the frequency is still rising by several percent a microsecond 1.3 us after EN.
-Counts started at FS release would measure a frequency 20 to 30% low, and even the 5.3 us wait
-covers fewer than two time constants of the slowest line, which is not enough for 0.1% unless
-FS leaves that line much closer to its final value.
+- ss at -40 C and ff at 125 C, the other temperature end of each corner, and tt. Each run takes
+  about 50 CPU minutes.
+- The mended deck at ss, for a run that `signoff sim` accepts.

@@ -165,8 +165,8 @@ if fail eq 0 and t_end lt t_final - 1e-13
 end
 
 * EVENTS
-* Slices take their bounds as vectors. A bound written with $& keeps six digits, which cuts the
-* slice short once a run holds a million points.
+* Slices take their bounds as vectors. A bound written with $& keeps six digits, so past a
+* million points it is rounded beyond the vector's end.
 if fail eq 0
   let vmid = v(en)[n - 1]/2
   let half = v(vreg)[n - 1]/2

@@ -5,6 +5,7 @@ other end, must still reach its frequency inside the control window."""
 import argparse
 import math
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -29,6 +30,9 @@ FIRST_ESTIMATE = 1.6e9  # band 16 at the preset, below every corner's
 CEILING_LIMIT = 1.5e-12
 STEPS_PER_RISE = 4.5
 VOLTAGE_TOLERANCE = 2e-3
+# At ff a few starts in a hundred run away in Newton, each hold on different decks, so a failed
+# start is run again with the next pair held. Band 16 at ff -40 C reads the same to 1 ppm with r1 or r3 held.
+RING_HOLDS = (("r1", "r2"), ("r3", "r4"), ("r5", "r1"))
 
 
 # CONTROLLER RULE
@@ -85,7 +89,7 @@ def header_at(text, temperature):
     return "\n".join(lines) + "\n"
 
 
-def band_deck(header, netlist, band, vctrl, stop, ceiling):
+def band_deck(header, netlist, band, vctrl, stop, ceiling, hold=RING_HOLDS[0]):
     levels = bits(band, 5)
     band_lines = "\n".join(
         f"Vb{i} b{i}_src 0 {{{'0' if level else 'vdd'}}}\n"
@@ -140,9 +144,9 @@ Cw_ckdiv ckdiv 0 {{cwire*cap_scale}}
 
 * START STATE
 * The ring's balanced DC point draws milliamperes of crowbar current and does not converge, so
-* two stage nodes are held apart for the operating point. The operating point failed at ff -40 C
-* naming EN, as in the loop bench, so EN gets a first guess and its inverter output is held low.
-.ic v(xring.r1)=0 v(xring.r2)=0.5
+* two adjacent stage nodes are held apart for the operating point.
+.ic v(xring.{hold[0]})=0 v(xring.{hold[1]})=0.5
+* EN and its inverter output start at their enabled levels
 .nodeset v(vref)=0.4 v(vdd_vco)=0.55 v(en)={{vdd}}
 .ic v(xbias.enb)=0
 .nodeset v(xout.master)=0 v(xout.master_n)=0.7 v(xout.en_ret)=0 v(xout.slave_n)=0.7
@@ -218,10 +222,7 @@ class Oscillator:
         if key in self.cache:
             return self.cache[key]
         stop = float(f"{SETTLE + (PERIODS + 1) / (SHORTFALL * predicted(self.reference, band, vctrl)):.4g}")
-        name = f"b{band}_{1e3 * vctrl:.1f}mV"
-        deck = band_deck(self.header, self.corner["netlist"], band, vctrl, stop, self.ceiling)
-        table, cpu = ngspice.run(deck, self.folder, name, data="band.txt", stop=stop)
-        self.cpu += cpu
+        table, name, cpu = self.run_band(band, vctrl, stop)
         log = (self.folder / f"{name}.log").read_text()
         match = re.search(r"drift temperature = (\S+)", log)
         if not match or abs(float(match.group(1)) - self.temperature) > 1e-6:
@@ -234,6 +235,28 @@ class Oscillator:
         print(f"# {self.temperature:+.0f} C band {band} {vctrl:.4f} V {frequency / 1e9:.4f} GHz {cpu:.1f} s",
               file=sys.stderr)
         return frequency
+
+    def run_band(self, band, vctrl, stop):
+        """Run one band deck, holding the next pair of ring stages when a start fails. Returns the
+        table, the name of the run that reached its stop and the CPU seconds of every attempt."""
+        name = f"b{band}_{1e3 * vctrl:.1f}mV"
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        failures = []
+        for hold in RING_HOLDS:
+            attempt = name if hold == RING_HOLDS[0] else f"{name}_{hold[0]}"
+            deck = band_deck(self.header, self.corner["netlist"], band, vctrl, stop, self.ceiling, hold)
+            try:
+                table, _ = ngspice.run(deck, self.folder, attempt, data="band.txt", stop=stop)
+            except ngspice.SimulationError as error:
+                failures.append(str(error))
+                print(f"# {self.temperature:+.0f} C band {band} {vctrl:.4f} V failed with {hold[0]} and {hold[1]} "
+                      f"held: {error}", file=sys.stderr)
+                continue
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+            self.cpu += cpu
+            return table, attempt, cpu
+        raise ngspice.SimulationError(f"{name}: every ring hold failed: " + "; ".join(failures))
 
 
 # CASES

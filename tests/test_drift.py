@@ -125,3 +125,57 @@ def test_ring_frequency_fails_without_enough_edges():
 def test_step_ceiling_rule():
     assert drift.step_ceiling(6.0e-12) == pytest.approx(1.30e-12)
     assert drift.step_ceiling(20e-12) == pytest.approx(1.5e-12)
+
+
+# START STATE
+
+def bare_oscillator(folder):
+    oscillator = object.__new__(drift.Oscillator)
+    oscillator.folder = folder
+    oscillator.header = folder / "header.spice"
+    oscillator.corner = {"netlist": folder / "cells.spice"}
+    oscillator.temperature = -40.0
+    oscillator.ceiling = 1e-12
+    oscillator.cpu = 0.0
+    return oscillator
+
+
+def fake_run(failing, names, decks):
+    def run(deck, folder, name, data=None, stop=None):
+        names.append(name)
+        decks.append(deck)
+        held = [hold for hold in drift.RING_HOLDS if f"v(xring.{hold[0]})=0 v(xring.{hold[1]})=0.5" in deck]
+        assert len(held) == 1
+        if held[0] in failing:
+            raise drift.ngspice.SimulationError(f"{name}: 'timestep too small'")
+        return {"time": np.array([0.0, stop])}, 1.0
+    return run
+
+
+def test_first_hold_runs_alone_when_it_starts(tmp_path, monkeypatch):
+    names, decks = [], []
+    monkeypatch.setattr(drift.ngspice, "run", fake_run(set(), names, decks))
+    table, name, _ = bare_oscillator(tmp_path).run_band(18, 0.30, 1e-9)
+    assert names == ["b18_300.0mV"] and name == "b18_300.0mV"
+    assert ".ic v(xring.r1)=0 v(xring.r2)=0.5" in decks[0]
+    assert table["time"][-1] == 1e-9
+
+
+def test_failed_start_takes_the_next_hold(tmp_path, monkeypatch):
+    names, decks = [], []
+    monkeypatch.setattr(drift.ngspice, "run", fake_run({("r1", "r2")}, names, decks))
+    _, name, _ = bare_oscillator(tmp_path).run_band(18, 0.30, 1e-9)
+    assert names == ["b18_300.0mV", "b18_300.0mV_r3"] and name == "b18_300.0mV_r3"
+    assert ".ic v(xring.r3)=0 v(xring.r4)=0.5" in decks[1]
+    names, decks = [], []
+    monkeypatch.setattr(drift.ngspice, "run", fake_run({("r1", "r2"), ("r3", "r4")}, names, decks))
+    _, name, _ = bare_oscillator(tmp_path).run_band(18, 0.30, 1e-9)
+    assert name == "b18_300.0mV_r5" and ".ic v(xring.r5)=0 v(xring.r1)=0.5" in decks[2]
+
+
+def test_every_hold_failing_stops_the_bench(tmp_path, monkeypatch):
+    names, decks = [], []
+    monkeypatch.setattr(drift.ngspice, "run", fake_run(set(drift.RING_HOLDS), names, decks))
+    with pytest.raises(drift.ngspice.SimulationError, match="every ring hold failed"):
+        bare_oscillator(tmp_path).run_band(18, 0.30, 1e-9)
+    assert len(names) == len(drift.RING_HOLDS)

@@ -15,6 +15,12 @@ the frequency at the other end. The figure margin_mv is the least distance of th
 the window's nearer edge, negative when outside. Each run starts from its own operating point,
 which the ring note shows reads 0.3 to 0.5% off a continuous sweep, about 10 mV of VCTRL.
 
+For the operating point two adjacent ring stages (r1 and r2) are held at 0 and 0.5 V. A deck that
+stops in its operating point or its first steps is run again with r3 and r4 held, then with r5 and
+r1, and the log keeps each failed attempt. The hold does not move the figure, since band 16 at ff
+and -40 C read 2.98443 GHz with r1 and r2 held and with r3 and r4 held (1 ppm apart, 2.8 ns runs in
+build/rotcheck).
+
 ## Results
 
 Bench drift at ss on the ring with the centre replica (commit af9e277, run build/drift_ss_k13,
@@ -51,12 +57,56 @@ following, the same as the first run of the bench:
 An intermediate ring, with the replica's sink equal to its diode (commit cc4ff4b, run
 build/drift_ss_r1, 257 CPU s), gave +36.9 mV (band 26 chosen at -40 C needed 0.1869 V at 125 C).
 
-At ff the bench stops at the operating point of the -40 C run of band 18 at 0.30 V ("timestep too
-small" at node en), after ten bands had run (run build/drift_ff, 78 CPU s). This is the same stop
-as before the change, and as the whole loop at ff and -40 C, so there is still no ff figure.
+Bench drift at ff with the ring holds of the Bench section (commit 78a5fb0, run
+build/drift_ff_hold, 277 CPU s):
+
+| N | chosen at | band | held at | needed VCTRL (V) | margin (mV) |
+|---|---|---|---|---|---|
+| 6 | -40 C | 1 | 125 C | 0.3931 | +56.9 |
+| 9 | -40 C | 8 | 125 C | 0.3178 | +132.2 |
+| 12 | -40 C | 16 | 125 C | 0.2632 | +113.2 |
+| 6 | 125 C | 2 | -40 C | 0.2110 | +61.0 |
+| 9 | 125 C | 8 | -40 C | 0.3204 | +129.6 |
+| 12 | 125 C | 15 | -40 C | 0.3647 | +85.3 |
+
+The least margin is +56.9 mV, so the row held_band_drift is met at ff as well. Two of the 37 decks
+(band 18 at 0.30 V and band 2 at 0.15 V, both at -40 C) failed in their operating point with r1
+and r2 held and ran with r3 and r4 held. At 0.30 V, band 1 runs 4.2% slower at 125 C than at -40 C, band 2
+3.4% slower, band 4 2.0% slower (1.9% at ss), band 8 the same and band 16 2.7% faster. N = 6 falls
+on bands 1 and 2 at ff, where the slope is steepest, so it keeps the least margin. The same bench at ss on this commit (run
+build/drift_ss_hold, 217 CPU s, no failed start) gave the ss table above again, +89.9 mV.
 
 A run at tt, which holds no row, stopped in the same way at the operating point of the -40 C run of
 band 3 at 0.292 V (run build/drift_tt, 178 CPU s). Before it stopped, the three bands chosen at
 -40 C (3, 11 and 20) needed 0.339, 0.289 and 0.263 V at 125 C, inside the window by 111, 139
 and 113 mV, and a band at 0.30 V ran 2.3% slower (band 4) to 3.6% faster (band 24) at 125 C than
-at -40 C.
+at -40 C. The tt run was not repeated with the ring holds.
+
+## Stops at ff
+
+At ff the bench stopped at the operating point of the -40 C run of band 18 at 0.30 V, with
+"timestep too small" at node en. The cause is the Newton runaway of the loop note (Cause of the
+stops), and no single line of the start state is to blame. We ran the operating point and the
+first 30 ps of every band at 0.30 V at both temperatures with the decks of run build/drift_ff_base
+(64 decks a start state at ff, 59 to 93 CPU s a set, in build/sweep):
+
+| start state | failed decks |
+|---|---|
+| the bench's own | band 18 at -40 C |
+| the same, with `itl1=500` | band 18 at -40 C |
+| r3 and r4 held in place of r1 and r2 | band 2 at -40 C |
+| r5 and r1 held | band 3 at -40 C |
+| every node given the converged values of band 16 as first guesses | bands 19 and 22 at -40 C |
+
+Every failure in the table is in the operating point. With the bench's own start the first plain
+Newton solve failed in all 64 decks, and gmin stepping found the point in all but one. The
+suspects in the start state were tried on 2 ps runs, which only moved the failures:
+
+- With the bench's own start, band 8 (in its first step) and band 18 at -40 C failed.
+- With outbuf's latch nodes set to VDD in place of 0.7 V, band 13 at -40 C and bands 6 and 20 at
+  125 C failed.
+- Without the latch lines, bands 14 and 26 at -40 C and band 30 at 125 C failed.
+
+The latch lines and EN's first guess were therefore kept as they were. Because each start state
+fails on different decks, a failed deck is run again with the ring held at another pair of
+stages, as described under Bench. A deck that fails with all three holds still stops the bench.

@@ -30,9 +30,9 @@ FIRST_ESTIMATE = 1.6e9  # band 16 at the preset, below every corner's
 CEILING_LIMIT = 1.5e-12
 STEPS_PER_RISE = 4.5
 VOLTAGE_TOLERANCE = 2e-3
-# At ff a few starts in a hundred run away in Newton, each hold on different decks, so a failed
-# start is run again with the next pair held. Band 16 at ff -40 C reads the same to 1 ppm with
-# r1 or r3 held.
+# At ff a few starts in a hundred run away in Newton, and each hold fails on other decks, so a
+# failed start is run again with the next pair held. Band 16 at ff -40 C reads the same to 1 ppm
+# with r1 or r3 held.
 RING_HOLDS = (("r1", "r2"), ("r3", "r4"), ("r5", "r1"))
 
 

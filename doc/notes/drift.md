@@ -77,10 +77,19 @@ on bands 1 and 2 at ff, where the slope is steepest, so it keeps the least margi
 build/drift_ss_hold, 217 CPU s, no failed start) gave the ss table above again, +89.9 mV.
 
 A run at tt, which holds no row, stopped in the same way at the operating point of the -40 C run of
-band 3 at 0.292 V (run build/drift_tt, 178 CPU s). Before it stopped, the three bands chosen at
--40 C (3, 11 and 20) needed 0.339, 0.289 and 0.263 V at 125 C, inside the window by 111, 139
-and 113 mV, and a band at 0.30 V ran 2.3% slower (band 4) to 3.6% faster (band 24) at 125 C than
-at -40 C. The tt run was not repeated with the ring holds.
+band 3 at 0.292 V (run build/drift_tt, 178 CPU s). With the ring holds the same deck ran with r3
+and r4 held, and the bench gave +83.7 mV (commit 09a3cde, run build/drift_tt_hold, 213 CPU s):
+
+| N | chosen at | band | held at | needed VCTRL (V) | margin (mV) |
+|---|---|---|---|---|---|
+| 6 | -40 C | 3 | 125 C | 0.3388 | +111.2 |
+| 9 | -40 C | 11 | 125 C | 0.2893 | +139.3 |
+| 12 | -40 C | 20 | 125 C | 0.2629 | +112.9 |
+| 6 | 125 C | 3 | -40 C | 0.2929 | +142.9 |
+| 9 | 125 C | 11 | -40 C | 0.3067 | +143.3 |
+| 12 | 125 C | 19 | -40 C | 0.3663 | +83.7 |
+
+At tt a band at 0.30 V runs 2.3% slower (band 4) to 3.6% faster (band 24) at 125 C than at -40 C.
 
 ## Stops at ff
 

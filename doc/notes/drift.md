@@ -89,7 +89,7 @@ and r4 held, and the bench gave +83.7 mV (commit 09a3cde, run build/drift_tt_hol
 | 9 | 125 C | 11 | -40 C | 0.3067 | +143.3 |
 | 12 | 125 C | 19 | -40 C | 0.3663 | +83.7 |
 
-At tt a band at 0.30 V runs 2.3% slower (band 4) to 3.6% faster (band 24) at 125 C than at -40 C.
+At tt a band at 0.30 V runs 3.7% slower (band 2) to 3.6% faster (band 24) at 125 C than at -40 C.
 
 ## Stops at ff
 

@@ -16,8 +16,8 @@ the window's nearer edge, negative when outside. Each run starts from its own op
 which the ring note shows reads 0.3 to 0.5% off a continuous sweep, about 10 mV of VCTRL.
 
 For the operating point two adjacent ring stages (r1 and r2) are held at 0 and 0.5 V. A deck that
-stops in its operating point or its first steps is run again with r3 and r4 held, then with r5 and
-r1, and the log keeps each failed attempt. The hold does not move the figure, since band 16 at ff
+stops short of its stop time is run again with r3 and r4 held, then with r5 and r1, and the log
+keeps each failed attempt. So far every such stop was in the operating point. The hold does not move the figure, since band 16 at ff
 and -40 C read 2.98443 GHz with r1 and r2 held and with r3 and r4 held (1 ppm apart, 2.8 ns runs in
 build/rotcheck).
 

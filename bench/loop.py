@@ -428,7 +428,8 @@ wrdata lock.txt {probes} {supply}
 # 0.1% against the 4 ps step, and a continued run must keep the frequency of the run it continues.
 def fallbacks(step):
     """Settings tried in turn when a run with the largest step `step` stops."""
-    return (("gmin = 1e-10 S", ".option method=trap\n", ".option method=trap gmin=1e-10\n"),
+    return (("vntol = 10 uV", ".option method=trap\n", ".option method=trap vntol=1e-5\n"),
+            ("gmin = 1e-10 S", ".option method=trap\n", ".option method=trap gmin=1e-10\n"),
             ("trapezoidal damping xmu = 0.49", ".option method=trap\n", ".option method=trap xmu=0.49\n"),
             (f"a {step / 2 * 1e12:g} ps step", f" 0 {step}\n", f" 0 {step / 2}\n"),
             (f"a {step / 4 * 1e12:g} ps step", f" 0 {step}\n", f" 0 {step / 4}\n"))

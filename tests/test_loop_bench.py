@@ -138,10 +138,11 @@ def test_step_shorter_than_the_ff_clock_edge():
 def test_fallbacks_halve_and_quarter_the_step():
     deck = "title\n.option method=trap\n.tran 1p 4e-09 0 2e-12\n.end\n"
     assert loop.deck_step(deck) == pytest.approx(2e-12)
-    steps = [deck.replace(old, new) for _, old, new in loop.fallbacks(loop.deck_step(deck))[2:]]
+    steps = [deck.replace(old, new) for _, old, new in loop.fallbacks(loop.deck_step(deck))[3:]]
     assert [loop.deck_step(step) for step in steps] == pytest.approx([1e-12, 0.5e-12])
     labels = [label for label, _, _ in loop.fallbacks(4e-12)]
-    assert labels[2:] == ["a 2 ps step", "a 1 ps step"]
+    assert labels[0] == "vntol = 10 uV"
+    assert labels[3:] == ["a 2 ps step", "a 1 ps step"]
 
 
 def test_deck_without_a_largest_step_fails():

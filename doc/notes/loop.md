@@ -111,6 +111,11 @@ At ff and -40 C every run of the bench went through at the 2 ps step without a f
 
 ## Design failures
 
+- With the controller's wrapper in the deck, the lock run's operating point at ff and -40 C failed
+  although the free run's converged, and the two decks differ at DC only by the inverters that
+  drive the LOCK and LOL probes. The same deck converged with vntol raised from 1 to 10 uV, which
+  is far below anything the bench measures. A deck that stops is now run first with that setting,
+  before the larger gmin, the damping and the shorter steps, because it moves no frequency.
 - With the preset in the pll and on at the start, the whole loop's operating point failed again at
   ff and -40 C (free run, bench loop at ff), and it converged with the preset held off. A first
   guess for the preset's output stage (its level and tap nodes at 0.30 V, the source and sink

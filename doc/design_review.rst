@@ -142,8 +142,9 @@ Second review
      - Bench drift measures it. The ring's control transconductor is referenced to a replica at
        0.30 V, with the centre current from IREF, and its reference mirror has 160 nm channels.
      - Bench drift and its row held_band_drift at ss and ff. At ss the margin went from -137 mV to
-       +89.9 mV (signoff sim of bench drift on the new ring).
-       At ff the -40 C run stops at its operating point. Open at ff in the pending list.
+       +89.9 mV, and at ff it is +56.9 mV (N = 6, band 1 chosen at -40 C needs 0.393 V at
+       125 C), each from signoff sim of bench drift on the new ring. A deck whose operating point
+       runs away is run again with another pair of ring stages held.
    * - R2-4
      - With FB stopped, LDW keeps the last narrow comparison and the FB-clocked watchdog stops too,
        so lock stays flagged.
@@ -199,7 +200,7 @@ notes and one whole sign-off run on a clean clone. Its cases and what now covers
      - A band chosen at one temperature end needed up to 137 mV beyond the window at the other.
      - Breaks lock across temperature
      - Centre replica on the ring's control transconductor (ring note, temperature slope).
-     - Bench drift at ss (+89.9 mV). Pending at ff (held_band_drift).
+     - Bench drift at ss (+89.9 mV) and ff (+56.9 mV), row held_band_drift.
    * - FL-5
      - The loop bench held CLK_EN high from the start.
      - Test gap on the first output edge

@@ -51,8 +51,8 @@ jitter and phase noise are estimates from simulated sensitivities and device noi
 | logic bench cases and failures | at least 6, 0 failures | 13 cases, 0 failures | logic | met |
 
 The model's loop at each N takes that N's band, its measured gain and the pump current that its
-TRIM gives at the corner. The relock figure takes the preset as 1 kohm to its level with C1
-following through R, since the preset cell is not built yet.
+TRIM gives at the corner. The relock figure takes the preset as the output resistance that the
+model bench measures on the cell at the corner, with C1 following through R.
 
 Block results against their first-cut targets:
 
@@ -96,25 +96,21 @@ ends.
 
 ## Open points
 
-- The whole-loop deck at ff and -40 C does not run in ngspice: its operating point stops with
-  "timestep too small" near the bias cell's EN inverter, whatever gmin or step is tried, and a
-  10 Gohm node shunt gives an operating point but the transient still stops at 2.74 ns. Lock, spur
-  and the model's agreement have no figure there. Bench drift stops in the same way at ff and
-  -40 C.
-- A cold start at ss and 125 C leaves the ring far from its frequency long after the 128 ns
-  fast-settle window of the start-up plan (bench coldstart, ss: still rising about 0.9% every
-  120 ns at 1.5 us after EN). The controller holds FS until its counts agree, and the logic bench
-  covers the slow start.
-- A band chosen at one temperature end falls out of the control window at the other. Bench drift
-  at ss gives a margin of -137 mV: band 21, chosen for 3.0 GHz at 125 C, needs 0.587 V at -40 C
-  (see the held-band note). The ring's control transconductor is not mended yet.
+- A cold start now holds FS as the controller does, until two short counts of the ring agree. The
+  ring is then within 0.1% of its frequency before FS falls: 982 ns after EN at ss 125 C (FS at
+  1044 ns) and 358 ns at ff -40 C (FS at 784 ns), bench coldstart on the ring before its centre
+  replica. The ss run was voided by a warning of the deck's own post-processing, which is mended
+  and not run again, and neither corner has been run on the present ring.
+- The preset's level at 0.40 V is 5.3 to 5.7 mV low at 125 C (block bench preset at ss and ff),
+  more than the 2% share of the gain estimate that the plan gives it.
 - The doubled wire loads have their target, `make wireloads`, which writes
   [doc/wire_loads.md](doc/wire_loads.md). The committed table comes from a first run of the vco
-  bench at tt and 25 C and the gate bench at tt alone. The whole run is not made yet.
-- The crossings of each block's shortest bench are in [doc/notes/crossings.md](doc/notes/crossings.md).
-- The preset, the mismatch bench, the controller's flow and the supply-rejection sweep are not
-  built yet. The controller is not yet in the transistor loop, so the loop bench still drives
-  CLK_EN itself. signoff/pending lists every open row and part with its reason.
+  bench at tt and 25 C and the gate bench at tt alone, on an earlier ring. The whole run is not
+  made yet.
+- The crossings of each block's shortest bench are in [doc/notes/crossings.md](doc/notes/crossings.md),
+  with the cases that are still missed.
+- The controller's flow and the supply-rejection sweep are not built yet. signoff/pending lists
+  every open row and part with its reason.
 
 ## Running it
 
@@ -133,7 +129,7 @@ project's sign-off tool, on the PATH, with ngspice 45, Icarus Verilog and the AS
 `$PDK_ROOT`. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is listed in `signoff/pending`, which `make check` prints first. The
 blocks' own benches outside CI are `make reg`, `make bias`, `make startup`, `make coldstart`,
-`make pump`, `make pfd`, `make ldw` and `make divider`; `make wireloads` reruns every sign-off
+`make pump`, `make pfd`, `make ldw`, `make divider` and `make preset`; `make wireloads` reruns every sign-off
 bench with every wire load doubled.
 
 `make cost` projects the whole CI run (install, unit tests, every sign-off bench at every corner

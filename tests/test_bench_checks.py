@@ -53,8 +53,7 @@ def pwl(name, node, level, edges, stop):
     return f"V{name} {node} 0 pwl(\n+ " + "\n+ ".join(rows) + ")"
 
 
-def simulate(deck, folder, stop):
-    ngspice.run(deck, folder, "case", data="waveform.txt", stop=stop)
+def log_figures(folder):
     text = (Path(folder) / "case.log").read_text()
     figures = {}
     for line in text.splitlines():
@@ -62,6 +61,11 @@ def simulate(deck, folder, stop):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures, text
+
+
+def simulate(deck, folder, stop):
+    ngspice.run(deck, folder, "case", data="waveform.txt", stop=stop)
+    return log_figures(folder)
 
 
 # GATE BENCH GLITCH COUNTER
@@ -219,13 +223,7 @@ def simulate_figures(deck, folder):
         ngspice.run(deck, folder, "case")
     except ngspice.SimulationError:
         pass
-    text = (Path(folder) / "case.log").read_text()
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures, text
+    return log_figures(folder)
 
 
 def preset_deck(taus, routs):

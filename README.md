@@ -26,29 +26,40 @@ paths from what the benches measure at each corner.
 
 Every figure comes from the schematic (hand-written SPICE with estimated wire loads, no layout) or
 from the model fed by schematic benches at the same corner, as the run column says. The rows come
-from one whole sign-off run on a clean clone of this project (`.ci/run`, 8 cores), except the three
-range rows: that run's vco deck gave no range figures at ff -40 C (a segment too short to hold one
-period), and the rows below come from all ten vco runs made again with the mended deck. Random
-jitter and phase noise are estimates from simulated sensitivities and device noise.
+from one whole sign-off run on a clean clone of commit 770ffac (`.ci/run`, 8 cores), except the
+two mismatch rows. That run's mismatch bench stopped at its first deck, because the bench's cells
+did not yet hold the preset, and the rows below come from the bench's own run at commit 9e334df,
+on the ring before its centre replica. Random jitter and phase noise are estimates from simulated
+sensitivities and device noise.
 
 | row | limit | result | run | status |
 |---|---|---|---|---|
-| whole loop locks at N = 12, 3.0 GHz | locked | locked and settled, trend 0.054 ps a cycle, mean offset -8.0 ps against -7.7 ps predicted, LDW high | loop, tt | met |
-| whole loop locks at every corner | locked | locked and settled at ss (-11.2 ps against -12.5 ps predicted); the ff -40 C deck stops in ngspice | loop, tt, ss and ff | open |
-| reference spur at 3.0 GHz | at most -35 dBc | -77.9 dBc at tt, -77.6 dBc at ss, from the settled window | loop, tt and ss | met at tt and ss, open at ff |
-| power at 3.0 GHz, regulators included | at most 13 mW | 2.95 mW | loop, tt | met |
-| model against schematic, phase step | at most 20% | 4.26% at tt, 4.63% at ss | loop, tt and ss | met at tt and ss, open at ff |
-| lowest frequency, band 0 at 0.15 V | at most 1.5 GHz | 1.102 GHz at tt 25 C, worst 1.270 GHz at ff 125 C | vco, every corner and temperature | met |
-| highest frequency, band 31 at 0.45 V | at least 3.0 GHz | 4.193 GHz at tt 25 C, worst 3.540 GHz at ss -40 C | vco, every corner and temperature | met |
-| least band overlap | at least 25% | 58.4% at tt 25 C, worst 55.2% at ff 125 C | vco, every corner and temperature | met |
-| supply step, 1%, VCTRL held | at most 0.05% | 0.0100% | vco, ss 125 C | met |
-| bandwidth after trim, N = 6 to 12 | 6 to 14 MHz | 9.45 to 9.67 MHz at tt, 8.98 (ff) to 10.58 MHz (ss) over corners | model, every corner | met |
-| phase margin after trim, N = 6 to 12 | at least 50 deg | 62.1 deg at tt, worst 59.9 deg at ss | model, every corner | met |
-| random jitter, 10 kHz to 125 MHz, 3.0 GHz | at most 5 ps rms | 3.14 ps rms (estimate) | model, tt | met |
-| deterministic jitter, 10 mV pp on VDD | at most 12 ps pp (stretch 8) | 2.69 ps pp at 8.2 MHz | model, ss | met, stretch met |
-| relock, N 6 to 12, band search included | at most 3 us | 2.22 us at tt, worst 2.22 us | model, every corner | met |
-| output gate glitches | 0 | 0, shortest pulse 47.3% of a period | gate, tt, ss and ff | met |
+| whole loop locks at N = 12, 3.0 GHz | locked | locked and settled, trend -0.012 ps a cycle, mean offset -6.8 ps against -7.5 ps predicted, LDW high | loop, tt | met |
+| whole loop locks at every corner | locked | locked and settled at ss (-14.2 ps against -13.0 ps predicted) and ff -40 C (-6.0 ps against -6.1 ps) | loop, tt, ss and ff | met |
+| no CLKOUT edge before LOCK, controller RTL in the loop | 0 | 0 at every corner; LOCK 468, 504 and 420 ns after the preset release at tt, ss and ff | loop, tt, ss and ff | met |
+| reference spur at 3.0 GHz | at most -35 dBc | -82.9 dBc at tt, worst -71.7 dBc at ss, from the settled window | loop, tt, ss and ff | met |
+| power at 3.0 GHz, regulators included | at most 13 mW | 3.17 mW | loop, tt | met |
+| model against schematic, phase step | at most 20% | 7.57% at tt, 3.07% at ss, 5.67% at ff | loop, tt, ss and ff | met |
+| lowest frequency, band 0 at 0.15 V | at most 1.5 GHz | 1.092 GHz at tt 25 C, worst 1.239 GHz at ff -40 C | vco, every corner and temperature | met |
+| highest frequency, band 31 at 0.45 V | at least 3.0 GHz | 4.150 GHz at tt 25 C, worst 3.609 GHz at ss -40 C | vco, every corner and temperature | met |
+| least band overlap | at least 25% | 57.1% at tt 25 C, worst 55.8% at ff 125 C | vco, every corner and temperature | met |
+| least band overlap, 8 mismatch seeds | at least 25% | 54.9% (worst seed 7) | mismatch, tt, commit 9e334df | met there, not measured in the sign-off run |
+| reference spur from pump mismatch, 8 seeds | at most -35 dBc | -62.3 dBc (worst seed 1, an upper-bound estimate) | mismatch, tt, commit 9e334df | met there, not measured in the sign-off run |
+| supply step, 1%, VCTRL held | at most 0.05% | 0.0073% | vco, ss 125 C | met |
+| band held from one temperature end to the other | VCTRL within 0.15 to 0.45 V | least margin 89.9 mV at ss, 56.9 mV at ff | drift, ss and ff | met |
+| bandwidth after trim, N = 6 to 12 | 6 to 14 MHz | 9.46 to 9.90 MHz at tt, 9.07 (ff) to 10.76 MHz (ss) over corners | model, every corner | met |
+| phase margin after trim, N = 6 to 12 | at least 50 deg | 62.0 deg at tt, worst 59.7 deg at ss | model, every corner | met |
+| random jitter, 10 kHz to 125 MHz, 3.0 GHz | at most 5 ps rms | 3.62 ps rms (estimate) | model, tt | met |
+| deterministic jitter, 10 mV pp on VDD | at most 12 ps pp (stretch 8) | 3.14 ps pp | model, ss | met, stretch met |
+| relock, N 6 to 12, band search included | at most 3 us | 2.16 us at tt, worst 2.20 us at ss | model, every corner | met |
+| output gate glitches | 0 | 0 | gate, tt, ss and ff | met |
 | logic bench cases and failures | at least 6, 0 failures | 13 cases, 0 failures | logic | met |
+
+The loop bench runs the controller's RTL in Icarus through d_cosim on every logic pin of the pll
+but RSTB, from the last step of a relock search at N = 12, and counts the CLKOUT edges before LOCK.
+Its band and whole-loop decks take a 2 ps step at ff, shorter than the divider clock's edge there,
+because a step that spans that edge sets off a Newton runaway that ngspice does not recover from
+(loop note).
 
 The model's loop at each N takes that N's band, its measured gain and the pump current that its
 TRIM gives at the corner. The relock figure takes the preset as the output resistance that the
@@ -61,12 +72,14 @@ Block results against their first-cut targets:
 | bias | VREF | 0.40 V within 3% | 0.402 V, 0.396 to 0.404 V over corners and temperatures | block bench bias |
 | REG1 | loop gain at 300 uA, ss 0.660 V, VREF +3% | at least 25 dB | 26.4 dB (24.9 dB at 1.5 times load) | block bench reg, ss |
 | REG2 | dropout at 5 mA, ss 0.660 V, VREF +3% | regulates | 94 mV, loop gain 37.5 dB, phase margin 78 deg | block bench reg, ss |
-| pump | Icp at TRIM 22, 0.30 V | 44 uA | 45.5 uA at tt, 45.8 uA at TRIM 25 at ss | loop, tt and ss |
-| PFD | static offset at zero charge | near -8 ps at tt | -7.7 ps at tt, -12.5 ps at ss (predicted by the loop bench's own run) | loop, tt and ss |
+| pump | Icp at the lock point and the chosen TRIM | TRIM x 2 uA | 47.3 uA at TRIM 23 at tt, 44.3 uA at TRIM 24 at ss, 56.5 uA at TRIM 23 at ff | loop, tt, ss and ff |
+| PFD | static offset at zero charge | near -8 ps at tt | -7.5 ps at tt, -13.0 ps at ss, -6.1 ps at ff (predicted by the loop bench's own run) | loop, tt, ss and ff |
 | LDW level-up | window at the controller's input | equal to the PFD's | equal within 1.4 ps, levels within 0.01% of the rails | block bench ldw, tt, ss and ff |
-| ring | current at 3 GHz, S x abs(H_REG2) | 3.2 mW budget, -41 dB | 3.55 mA, -54.8 to -53.5 dB at ss 125 C | vco, ss 125 C |
+| ring | current at 3 GHz, S x abs(H_REG2) | 3.2 mW budget, -41 dB | 3.79 mA, -49.1 to -47.8 dB at ss 125 C (signoff sim of vco on the centre replica) | vco, ss 125 C |
 | filter | R, C1, C2 as measured | 6 k, 22 p, 1 p | 6.0 k, 22.0 p, 1.0 p at tt | model, tt |
 | divider | N = 6, 9, 12 at 1.2 and 4.5 GHz | exact | exact at tt, ss, ff | block bench divider |
+| preset | VZ within 1 mV after a relock step, leakage into VCTRL | before the PFD is enabled, small against the pump's | 1.14 us worst (ss 125 C), at most 0.3 nA (1.2% of the pump's) | block bench preset, tt, ss and ff at -40 and 125 C |
+| cold start | ring within 0.1% from EN | before FS falls | 982 ns at ss 125 C (FS at 1044 ns), 358 ns at ff -40 C (FS at 784 ns), ring before its centre replica | block bench coldstart, ss and ff |
 | controller | cold start to LOCK | calibrates every N | 86.7 us, every table entry valid | logic |
 
 The tuning curves at tt (doc/tuning_tt.png, vco bench at tt 25 C), the lock transient with the

@@ -74,6 +74,19 @@ the stops). Offsets are FB - REF, negative with FB early.
 | ss 125 C | 21 | 25 | 45.75 | 0.0470 | -12.47 | -11.29 | -0.026 | 0.41 | +11.5 | 556 | -77.6 | 2.783 | 4.63 | 847 | 2250 |
 | ff -40 C | 17 | 21 | 51.97 | 0.0557 | -6.35 | -6.17 | -0.003 | 0.05 | -0.6 | 272 | -79.0 | 3.374 | 5.08 | 463 | 2024 |
 
+The whole sign-off run on a clean clone of commit 770ffac is the first with the controller, the
+divider-free start, the ff step rule, the preset cell in the pll and the ring's centre replica
+together. Its loop bench gave:
+
+| corner | band | TRIM | Icp (uA) | static offset predicted (ps) | measured (ps) | trend (ps a cycle) | spread (ps) | spur (dBc) | power (mW) | step_error_pct | lock_from_preset_ns | CLKOUT edges before LOCK | stop (ns) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 25 C | 19 | 23 | 47.34 | -7.51 | -6.78 | -0.012 | 0.19 | -82.9 | 3.167 | 7.57 | 468 | 0 | 720 | 2058 |
+| ss 125 C | 24 | 24 | 44.33 | -12.99 | -14.20 | +0.039 | 0.62 | -71.7 | 2.962 | 3.07 | 504 | 0 | 899 | 2363 |
+| ff -40 C | 16 | 23 | 56.55 | -6.11 | -6.02 | +0.002 | 0.03 | -79.6 | 3.639 | 5.67 | 420 | 0 | 692 | 3347 |
+
+At ff the first run settled by 468 ns but LOCK had not yet risen, so the run was continued once.
+The tables below come from earlier runs.
+
 The controller's flags in the same runs, with times from the start of the lock run:
 
 | corner | PRE_EN falls (ns) | LDW high from (ns) | LOCK rises (ns) | lock_from_preset_ns | CLK_EN rises (ns) | CLKOUT edges before LOCK | LOL |

@@ -102,3 +102,11 @@ same conditions. Fewer seeds or a shorter sweep would change what the rows judge
   f_low 0.95 to 1.17 GHz), and both range rows would still hold at every seed. The band chosen for
   3.0 GHz moves from 17 to 24, and TRIM from 20 to 25 with it. Which devices set the shift has not
   been looked into.
+
+## Design failures
+
+- In the first whole sign-off run with the bench (clean clone of commit 770ffac) it stopped at the
+  pump deck of seed 1 with "unknown subckt preset". Its pump and detector decks carry the loop
+  bench's charge path, which now holds the preset cell off as in lock, and the bench's cells in the
+  configuration did not list the preset. The preset was added to its cells. The figures above come
+  from the bench's own run at commit 9e334df, before the preset and the ring's centre replica.

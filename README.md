@@ -147,10 +147,12 @@ bench with every wire load doubled.
 
 `make cost` projects the whole CI run (install, unit tests, every sign-off bench at every corner
 and temperature, and each fault's reruns) from measured CPU times, and gives the wall time on 2 and
-on 8 cores. The last whole `.ci/run` on a clean clone (commit eff36f5) took 46 minutes of wall time on 8
-cores that other simulations shared, 37 of them on the specification's rows and 8 on the faults,
-and 173 CPU minutes. That is about 87 minutes on 2 cores, over the 75 we aim at, so it stands in
-signoff/pending. The loop bench at tt and ss (27 and 31 CPU minutes) is the largest part.
+on 8 cores. The last whole `.ci/run` on a clean clone (commit 770ffac) took 77 minutes of wall time on 8 cores,
+64 of them on the specification's rows and 12 on the faults, and 255 CPU minutes. Its mismatch
+bench stopped at its first deck, because the preset was missing from the bench's cells, and the
+8 seeds add about 50 CPU minutes. That is about 150 minutes on 2 cores, twice the 75 we aim at,
+so it stands in signoff/pending. The loop bench at tt, ss and ff (34, 39 and 56 CPU minutes) is the
+largest part, and ff costs most because its decks take a 2 ps step.
 
 ## Layout of the repository
 

@@ -188,8 +188,9 @@ notes and one whole sign-off run on a clean clone. Its cases and what now covers
        REG2 of the AC run are read in only for that run, and the supply step and REG2 path run at
        the slow corner alone.
      - ``make cost`` projects the whole CI run at every corner on 2 and 8 cores. The last whole run
-       took 54 minutes on 8 cores and 173 CPU minutes, about 87 minutes on 2 cores, which is still
-       over the 75-minute aim and stands in the pending list.
+       (clean clone of commit 770ffac) took 77 minutes on 8 cores and 255 CPU minutes, and its
+       mismatch bench, which stopped at its first deck there, adds about 50. That is about 150
+       minutes on 2 cores, twice the 75-minute aim, and stands in the pending list.
    * - FL-3
      - The supply step missed at ss and 125 C (0.065%).
      - Breaks supply_step

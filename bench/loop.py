@@ -284,7 +284,7 @@ wrdata charge.txt i(vhold) v(refb) v(fb)
 def start_levels(band, trim):
     """Every controller output as a relock search at N = 12 leaves it, one cycle before acquisition."""
     levels = {f"b{i}": bit for i, bit in enumerate(bits(band, 5))}
-    levels.update({f"t{i}": bit for i, bit in enumerate(bits(trim, 5))})
+    levels.update(trim_pins(trim))
     levels.update({f"n{i}": bit for i, bit in enumerate(bits(RATIO, 4))})
     levels.update({"en": 1, "fs": 0, "pfden": 0, "preen": 1, "presel0": 0, "presel1": 0, "clken": 0, "lock": 0,
                    "lol": 0})
@@ -444,9 +444,9 @@ def deck_step(deck):
 
 
 def simulate(deck, folder, name, data, stop):
-    """Run a deck; where ngspice gives up on a time step, run it again with gmin raised from 1e-12
-    to 1e-10 S, then with slight trapezoidal damping, then with half and a quarter of the largest
-    step. Each of these moves the time points, so that a Newton runaway on a fast edge may not
+    """Run a deck; where ngspice gives up on a time step, run it again with vntol raised from 1 to
+    10 uV, then with gmin raised from 1e-12 to 1e-10 S, then with slight trapezoidal damping, then
+    with half and a quarter of the largest step. Each of these moves the time points, so that a Newton runaway on a fast edge may not
     happen again."""
     table, cpu, _ = simulate_from(deck, folder, name, data, stop)
     return table, cpu
@@ -692,12 +692,17 @@ def extension(first_edge, stop):
 
 # MODEL
 
+def corner_filter(corner):
+    """The loop filter's R, C1 and C2 at the corner's passive spread."""
+    return model.Filter(model.R_FILTER * corner["res_scale"], model.C1_FILTER * corner["cap_scale"],
+                        model.C2_FILTER * corner["cap_scale"])
+
+
 def model_trajectory(bands, icp, trim, corner, band, static_offset_s, first_error, cycles):
     """FB - REF at each REF edge from the cycle-step model, started as the transistor loop is:
     VCTRL and VZ at the preset, the ring at the band's frequency there, and the same first error."""
     icp_per_trim = [icp * code / trim for code in range(32)]
-    loop_filter = model.Filter(model.R_FILTER * corner["res_scale"], model.C1_FILTER * corner["cap_scale"],
-                               model.C2_FILTER * corner["cap_scale"])
+    loop_filter = corner_filter(corner)
     # The model's static offset is the charge at zero error over Icp, so its loop settles at
     # minus that offset.
     cycle_model = model.CycleModel(bands, icp_per_trim, loop_filter, n=RATIO, band=band, trim=trim,

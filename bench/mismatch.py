@@ -19,12 +19,10 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import model as model_bench  # noqa: E402
 from dalrail import model, ngspice  # noqa: E402
-from loop import corner_from_environment  # noqa: E402
+from loop import F_TARGET, RATIO, corner_filter, corner_from_environment  # noqa: E402
 
 SEEDS = tuple(range(1, 9))
 MIN_LENGTH = 20e-9  # length of the device that sigma_vt is given for
-RATIO = 12
-F_TARGET = RATIO * model.F_REF
 WINDOW = (0.15, 0.45)  # the vco bench's sweep ends
 VCO_DECK = ROOT / "bench" / "vco.sp"
 SUPPLY_PART = "* SUPPLY STEP AND RING SENSITIVITY"
@@ -196,9 +194,7 @@ def run_seed(corner, folder, seed, sigma_vt, vco_deck):
     cpu += seconds
     detector, seconds = model_bench.measure_detector(seeded, folder, trim, vctrl)
     cpu += seconds
-    loop_filter = model.Filter(model.R_FILTER * corner["res_scale"], model.C1_FILTER * corner["cap_scale"],
-                               model.C2_FILTER * corner["cap_scale"])
-    spur = model.offset_spur_dbc(up, down, detector["offset"], kvco, loop_filter)
+    spur = model.offset_spur_dbc(up, down, detector["offset"], kvco, corner_filter(corner))
 
     print(f"# seed {seed}: {draws.size} draws, largest {1e3 * np.max(np.abs(draws)):.2f} mV; "
           f"least overlap {overlap:.2f}%; band {band} at {vctrl:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V, "

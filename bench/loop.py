@@ -34,8 +34,10 @@ SLOPE_LIMIT = 0.1e-12  # per cycle, least-squares trend over the lock window
 OFFSET_LIMIT = 5e-12  # window mean against the predicted static offset
 CHARGE_ERRORS = (-20e-12, -10e-12, 0.0)
 MODEL_CYCLES = 400
-FIRST_STOP_LIMIT = 900e-9
-STOP_LIMIT = 1300e-9  # simulated time with the one extension
+STOP_LIMIT = 1300e-9  # simulated time with every continued piece
+PIECE_CYCLES = 8  # each continued run
+LOCK_COUNT_CYCLES = 67  # the controller's 64 LDW cycles and its synchroniser
+CLOCK_ENABLE_CYCLES = 2  # CLK_EN after LOCK
 MAX_STEP = 4e-12  # 83 steps a 3 GHz cycle, above the 50 that frequency and phase need
 FAST_STEP = 2e-12  # shorter than the divider clock's edge at ff
 CHARGE_STEP = 2e-12  # the detector bench's step for charge and pulse width
@@ -48,8 +50,18 @@ CONTROLLER_INPUTS = ("xpll.refb", "fb", "ldw", "rstb")
 CONTROLLER_OUTPUTS = ("b0", "b1", "b2", "b3", "b4", "t0", "t1", "t2", "t3", "t4", "n0", "n1", "n2", "n3",
                       "en", "fs", "pfden", "preen", "presel0", "presel1", "clken", "lock", "lol")
 PROBES = ("lock", "lol")
+# Outputs that hold one level through a lock run reach their pins through a bridge and a series
+# resistor. The transistor inverters stay on the outputs that switch in the run.
+STATIC_OUTPUTS = ("b0", "b1", "b2", "b3", "b4", "t0", "t1", "t2", "t3", "t4", "n0", "n1", "n2", "n3",
+                  "en", "fs", "presel0", "presel1", "lock", "lol")
+PIN_OHM = 2e3  # about the on-resistance of a two-fin output stage
 BRIDGE_DELAY = 20e-12
 STATE_FILE = "controller.state"
+
+# The whole loop starts with C1 at the band run's own lock voltage, a phase step alone, except at
+# the corners named here, which start from the preset cell's own level so that acquisition from
+# it is shown on transistors.
+START_FROM_PRESET = ("tt",)
 
 
 def corner_from_environment():
@@ -167,14 +179,13 @@ def start_conditions(corner, prefix, hold_divider=True):
             f".nodeset v({prefix}{supplies})=0.55 v({prefix}vref)=0.4\n{enable_start(corner, prefix)}")
 
 
-def head(corner):
+def head(corner, tone=None):
     return f""".include {corner['header']}
 .include {corner['netlist']}
 .include {ROOT}/spice/pll.sp
 .param spine_fins={corner['spine_fins']}
 {LOGIC_DRIVE}
-Vdd vdd 0 {{vdd}}
-Vbench vbench 0 {{vdd}}
+{supply_sources(tone)}
 """
 
 
@@ -334,20 +345,34 @@ def compile_controller(folder, band, trim, levels, resume=None):
     return image
 
 
-def controller_lines(corner, image, levels):
-    """REF at the detector, FB, LDW and RSTB reach the controller through adc_bridge, and each
-    output reaches its pin or probe through dac_bridge and a logic_drive inverter. d_cosim holds
-    every output at ZERO through the operating point, and the wrapper gives each output's change
-    from its level in levels, so the ports of outputs that start low are inverted here."""
+def controller_lines(corner, image, levels, bridged=STATIC_OUTPUTS):
+    """REF at the detector, FB, LDW and RSTB reach the controller through adc_bridge. Each output
+    reaches its pin or probe through dac_bridge, and then through a series resistor where it is
+    in bridged or through a logic_drive inverter on the bench supply elsewhere. d_cosim holds every
+    output at ZERO through the operating point, and the wrapper gives each output's change from
+    its level in levels, so the ports are inverted here wherever that change must start at the
+    pin's own level."""
     vdd = corner["vdd"]
     ports = ("clk_ref", "fb", "ldw", "rst_n")
     inputs = " ".join(f"{port}_logic" for port in ports)
-    outputs = " ".join(f"{'' if levels[pin] else '~'}{pin}_logic" for pin in CONTROLLER_OUTPUTS)
+
+    def polarity(pin):
+        # the inverter's input carries the complement, the resistor's the level itself
+        return "~" if bool(levels[pin]) == (pin in bridged) else ""
+
+    outputs = " ".join(f"{polarity(pin)}{pin}_logic" for pin in CONTROLLER_OUTPUTS)
+    driven = [pin for pin in CONTROLLER_OUTPUTS if pin not in bridged]
+    resisted = [pin for pin in CONTROLLER_OUTPUTS if pin in bridged]
     lines = [f"Ainputs [{' '.join(CONTROLLER_INPUTS)}] [{inputs}] to_logic",
-             f"Acontroller [{inputs}] [{outputs}] controller",
-             f"Aoutputs [{' '.join(f'{pin}_logic' for pin in CONTROLLER_OUTPUTS)}] "
-             f"[{' '.join(f'{pin}_in' for pin in CONTROLLER_OUTPUTS)}] from_logic"]
-    lines += [f"Xdrive_{pin} vbench 0 {pin}_in {pin} logic_drive" for pin in CONTROLLER_OUTPUTS]
+             f"Acontroller [{inputs}] [{outputs}] controller"]
+    if driven:
+        lines.append(f"Aoutputs [{' '.join(f'{pin}_logic' for pin in driven)}] "
+                     f"[{' '.join(f'{pin}_in' for pin in driven)}] from_logic")
+        lines += [f"Xdrive_{pin} vbench 0 {pin}_in {pin} logic_drive" for pin in driven]
+    if resisted:
+        lines.append(f"Astatic [{' '.join(f'{pin}_logic' for pin in resisted)}] "
+                     f"[{' '.join(f'{pin}_drive' for pin in resisted)}] from_logic")
+        lines += [f"Rdrive_{pin} {pin}_drive {pin} {PIN_OHM:g}" for pin in resisted]
     lines += [f"Cw_{pin} {pin} 0 {{cwire*cap_scale}}" for pin in PROBES]
     lines += [f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay={BRIDGE_DELAY} "
               f"fall_delay={BRIDGE_DELAY}",
@@ -356,11 +381,22 @@ def controller_lines(corner, image, levels):
     return "\n".join(lines)
 
 
-def lock_deck(corner, band, trim, ref_delay, enable_time, stop, behavioural=False, resume=None, controller=None):
+def supply_sources(tone=None):
+    """VDD and the bench supply of the logic-pin drivers and the spine stage, which the chip
+    shares with the IP, both with the same tone (peak-to-peak volts, hertz) where one is given."""
+    level = "{vdd}" if tone is None else f"sin({{vdd}} {tone[0] / 2:g} {tone[1]:g})"
+    return f"Vdd vdd 0 {level}\nVbench vbench 0 {level}"
+
+
+def lock_deck(corner, band, trim, ref_delay, enable_time, stop, behavioural=False, resume=None, controller=None,
+              vz_start=VCTRL_PRESET, tone=None):
     """The lock run. resume names a file of node voltages written at the end of an earlier run,
     which this run continues from; the reference's delay is then counted from that point.
     controller, the compiled wrapper and its start levels, drives every logic pin but RSTB; without
-    it bench drivers hold them, with the detector enabled at enable_time."""
+    it bench drivers hold them, with the detector enabled at enable_time. The preset holds VCTRL
+    at its level until the detector is enabled, and C1 starts at vz_start. A tone (peak-to-peak
+    volts, hertz) rides on VDD and on the bench supply, and every controller output then drives
+    its pin through an inverter on that supply."""
     if behavioural:
         core = f"""Xvco vctrl ckdiv vco_behav fnom={F_TARGET} fcentre={corner['f_centre']} gain={corner['gain']} vhigh={{vdd}}
 Xdivider ckdiv fb divider_behav ratio={RATIO}
@@ -388,10 +424,11 @@ Xdrive_pfden vbench 0 pfden_in pfden logic_drive
 Vpreen_in preen_in 0 {release}
 Xdrive_preen vbench 0 preen_in preen logic_drive"""
         else:
-            logic = f"{drivers({'rstb': 1})}\n{controller_lines(corner, *controller)}"
+            bridged = STATIC_OUTPUTS if tone is None else ()
+            logic = f"{drivers({'rstb': 1})}\n{controller_lines(corner, *controller, bridged=bridged)}"
         start = (f".include {resume}" if resume is not None else
                  f"{start_conditions(corner, 'xpll.', hold_divider=False)}\n{PRESET_GUESS}\n"
-                 f".ic v(vctrl)={VCTRL_PRESET} v(xpll.vz)={VCTRL_PRESET}")
+                 f".ic v(vctrl)={VCTRL_PRESET} v(xpll.vz)={vz_start}")
         core = f"""Xpll vdd 0 ref en fs b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 n0 n1 n2 n3 pfden preen presel0 presel1 clken rstb clkout fb ldw vctrl pll
 {logic}
 {SPINE_LOAD}"""
@@ -399,10 +436,10 @@ Xdrive_preen vbench 0 preen_in preen logic_drive"""
         probes = "v(xpll.refb) v(fb) v(clkout) v(ldw) v(vctrl) v(xpll.vz) v(xpll.vdd_cp)"
         if controller is not None:
             probes += " v(pfden) v(clken) v(preen) v(lock) v(lol)"
-        supply = "i(vdd)"
+        supply = "i(vdd)" if tone is None else "i(vdd) v(vdd)"
     edge = corner["ref_edge_s"] / 0.8
     return f"""whole loop from preset codes and a phase error
-{head(corner)}{behavioural_include}
+{head(corner, tone)}{behavioural_include}
 {core}
 Rref ref_source ref {{ref_ohm}}
 Vref ref_source 0 pulse(0 {{vdd}} {ref_delay} {edge} {edge} {0.5 * PERIOD - edge} {PERIOD})
@@ -605,8 +642,8 @@ def analyse_lock(corner, table, behavioural, enable_time, static_offset_s):
     status["lock_time_ns"] = (ref[start] - ref[0]) * 1e9 if start is not None else math.nan
     status["ref"], status["offsets"] = ref, offsets
     if not behavioural:
-        # VDD is an ideal DC source, so its voltage is the corner's
-        supply = np.full_like(time, vdd)
+        # VDD is an ideal source, so its voltage is the corner's unless a tone rides on it
+        supply = table["v(vdd)"] if "v(vdd)" in table else np.full_like(time, vdd)
         status["power_mw"] = 1e3 * measure.average_power(time, supply, table["i(vdd)"], window[0], window[-1])
     return status
 
@@ -677,17 +714,26 @@ def lock_stop(first_edge, cycles):
 
 
 def first_stop(first_edge, cycles):
-    """End of the first lock run from the model's settling count (None when it never settles)."""
-    longest = math.floor((FIRST_STOP_LIMIT - first_edge) / PERIOD - 0.75)
-    return lock_stop(first_edge, longest if cycles is None else min(longest, 1.25 * cycles + 4))
+    """End of the first lock run at the model's count (None when it never settles or locks), and
+    never beyond STOP_LIMIT."""
+    longest = math.floor((STOP_LIMIT - first_edge) / PERIOD - 0.75)
+    return lock_stop(first_edge, longest if cycles is None else min(longest, cycles))
 
 
-def extension(first_edge, stop):
-    """Length of the one continued run: half the first, at least two lock windows, whole periods,
-    and no further than STOP_LIMIT in all."""
-    run_cycles = (stop - first_edge) / PERIOD
-    more = min(STOP_LIMIT - stop, max(0.5 * run_cycles, 2 * LOCK_CYCLES) * PERIOD)
-    return math.floor(more / PERIOD + 1e-9) * PERIOD
+def run_in_pieces(run, judged, stop, limit, piece=PIECE_CYCLES * PERIOD):
+    """The stop rule. run(start, stop) simulates from start (None for the first run) to stop, and
+    judged(stop) says whether the run so far can be judged. Pieces follow until it can or until
+    the next piece would pass limit. Returns the last stop, whether it was judged, and the number
+    of continued pieces."""
+    run(None, stop)
+    pieces = 0
+    while not judged(stop):
+        if stop + piece > limit * (1 + 1e-9):
+            return stop, False, pieces
+        run(stop, stop + piece)
+        stop += piece
+        pieces += 1
+    return stop, True, pieces
 
 
 # MODEL
@@ -698,19 +744,29 @@ def corner_filter(corner):
                         model.C2_FILTER * corner["cap_scale"])
 
 
-def model_trajectory(bands, icp, trim, corner, band, static_offset_s, first_error, cycles):
-    """FB - REF at each REF edge from the cycle-step model, started as the transistor loop is:
-    VCTRL and VZ at the preset, the ring at the band's frequency there, and the same first error."""
+def cycle_model(bands, icp, trim, corner, band, static_offset_s, first_error, vz=VCTRL_PRESET):
+    """The cycle-step model started as the transistor loop is: VCTRL at the preset, C1 at vz, the
+    ring at the band's frequency there, and the same first error."""
     icp_per_trim = [icp * code / trim for code in range(32)]
-    loop_filter = corner_filter(corner)
     # The model's static offset is the charge at zero error over Icp, so its loop settles at
     # minus that offset.
-    cycle_model = model.CycleModel(bands, icp_per_trim, loop_filter, n=RATIO, band=band, trim=trim,
-                                   vctrl=VCTRL_PRESET, vz=VCTRL_PRESET, static_offset_s=-static_offset_s,
-                                   f_ref=F_REF)
-    cycle_model.pfd_en = True
-    cycle_model.place_fb_edge(first_error)
-    return np.array([cycle_model.step().phase_error_s for _ in range(cycles)])
+    model_loop = model.CycleModel(bands, icp_per_trim, corner_filter(corner), n=RATIO, band=band, trim=trim,
+                                  vctrl=VCTRL_PRESET, vz=vz, static_offset_s=-static_offset_s, f_ref=F_REF)
+    model_loop.pfd_en = True
+    model_loop.place_fb_edge(first_error)
+    return model_loop
+
+
+def model_trajectory(bands, icp, trim, corner, band, static_offset_s, first_error, cycles, vz=VCTRL_PRESET):
+    """FB - REF at each REF edge from the cycle-step model."""
+    model_loop = cycle_model(bands, icp, trim, corner, band, static_offset_s, first_error, vz)
+    return np.array([model_loop.step().phase_error_s for _ in range(cycles)])
+
+
+def model_lock_flags(bands, icp, trim, corner, band, static_offset_s, first_error, cycles, vz=VCTRL_PRESET):
+    """The detector's lock window (LDW) at each REF edge from the cycle-step model."""
+    model_loop = cycle_model(bands, icp, trim, corner, band, static_offset_s, first_error, vz)
+    return np.array([model_loop.step().ldw for _ in range(cycles)])
 
 
 def model_bands(band, points, frequencies):
@@ -725,6 +781,28 @@ def predicted_cycles(trajectory, static_offset_s):
     start = measure.settled_from(trajectory, static_offset_s, cycles=LOCK_CYCLES, slope_limit=SLOPE_LIMIT,
                                  offset_limit=OFFSET_LIMIT)
     return None if start is None else start + LOCK_CYCLES
+
+
+def predicted_lock_cycles(ldw):
+    """Cycles from the first compared edge until CLK_EN has been high for one lock window, with
+    LOCK counted from the first cycle after which LDW stays high, or None."""
+    ldw = np.asarray(ldw, dtype=bool)
+    if ldw.size == 0 or not ldw[-1]:
+        return None
+    low = np.flatnonzero(~ldw)
+    start = 0 if low.size == 0 else int(low[-1]) + 1
+    cycles = start + LOCK_COUNT_CYCLES + CLOCK_ENABLE_CYCLES + LOCK_CYCLES
+    return cycles if start + LOCK_COUNT_CYCLES <= ldw.size else None
+
+
+def judgement_cycles(trajectory, ldw, static_offset_s, controller=True):
+    """The model's count for a lock run that can be judged: settled over a lock window and, with
+    the controller in the loop, LOCK and CLK_EN high over it."""
+    settle = predicted_cycles(trajectory, static_offset_s)
+    if not controller or settle is None:
+        return settle
+    lock = predicted_lock_cycles(ldw)
+    return None if lock is None else max(settle, lock)
 
 
 def write_trajectory(path, ref, transistor, predicted):
@@ -756,15 +834,17 @@ def prepare_transistor(corner, folder):
     offset, detector_gain, seconds = static_offset(corner, folder, trim, vctrl)
     cpu += seconds
 
-    ref_delay, enable_time, first_edge, first_error, seconds = place_reference(corner, folder, band, trim, False)
+    vz_start = VCTRL_PRESET if corner["corner"] in START_FROM_PRESET else vctrl
+    ref_delay, enable_time, first_edge, first_error, seconds = place_reference(corner, folder, band, trim, False,
+                                                                               vz_start)
     cpu += seconds
-    return {"band": band, "frequencies": frequencies, "gain": gain, "trim": trim, "vctrl": vctrl,
+    return {"band": band, "frequencies": frequencies, "gain": gain, "trim": trim, "vctrl": vctrl, "vz_start": vz_start,
             "icp_up": up, "icp_dn": down, "icp": (up + down) / 2, "static_offset": offset,
             "detector_gain": detector_gain, "ref_delay": ref_delay, "enable_time": enable_time,
             "first_edge": first_edge, "first_error": first_error, "cpu": cpu}
 
 
-def place_reference(corner, folder, band, trim, behavioural):
+def place_reference(corner, folder, band, trim, behavioural, vz_start=VCTRL_PRESET):
     """A free run finds the divider's phase, so that the first compared REF edge can be placed
     100 ps from an FB edge. On transistors the detector stays off in the free run and REF runs,
     which gives the reference buffer's delay. There the controller acquires on the first REF edge
@@ -783,8 +863,8 @@ def place_reference(corner, folder, band, trim, behavioural):
     else:
         stop = 14e-9
         source_delay = 1e-9
-        table, cpu = simulate(lock_deck(corner, band, trim, source_delay, stop + 1e-9, stop), folder, "phase",
-                              "lock.txt", stop)
+        table, cpu = simulate(lock_deck(corner, band, trim, source_delay, stop + 1e-9, stop, vz_start=vz_start),
+                              folder, "phase", "lock.txt", stop)
         fb = measure.edges_within(measure.crossings(table["time"], table["v(fb)"], corner["vdd"] / 2), 10e-9, stop)
         ref = measure.crossings(table["time"], table["v(xpll.refb)"], corner["vdd"] / 2)
         if ref.size == 0:
@@ -814,7 +894,8 @@ def prepare_behavioural(corner, folder, args):
     frequencies = [args.f_centre * (1 + args.gain * (vctrl - VCTRL_PRESET)) for vctrl in GAIN_POINTS]
     ref_delay, enable_time, first_edge, first_error, cpu = place_reference(corner, folder, 0, trim, True)
     return {"band": 0, "frequencies": frequencies, "gain": args.gain, "trim": trim,
-            "vctrl": lock_voltage(GAIN_POINTS, frequencies), "icp_up": trim * ICP_STEP, "icp_dn": trim * ICP_STEP,
+            "vctrl": lock_voltage(GAIN_POINTS, frequencies), "vz_start": VCTRL_PRESET,
+            "icp_up": trim * ICP_STEP, "icp_dn": trim * ICP_STEP,
             "icp": trim * ICP_STEP, "static_offset": 0.0, "detector_gain": trim * ICP_STEP,
             "ref_delay": ref_delay, "enable_time": enable_time, "first_edge": first_edge,
             "first_error": first_error, "cpu": cpu}
@@ -836,7 +917,7 @@ def main():
         corner = corner_from_environment()
     folder = Path(args.folder or corner["dir"])
     ngspice.write_spiceinit(folder)
-    for part in ("pump", "charge", "extension"):
+    for part in ("pump", "charge"):
         ngspice.write_spiceinit(folder / part)
 
     setup = prepare_behavioural(corner, folder, args) if args.behavioural else prepare_transistor(corner, folder)
@@ -846,16 +927,24 @@ def main():
 
     # RUN LENGTH FROM THE MODEL
     first_error = setup["first_error"]
-    prediction = model_trajectory(bands, setup["icp"], trim, corner, band, offset, first_error, MODEL_CYCLES)
-    cycles = predicted_cycles(prediction, offset)
+    vz_start = setup["vz_start"]
+    model_inputs = (bands, setup["icp"], trim, corner, band, offset, first_error, MODEL_CYCLES)
+    prediction = model_trajectory(*model_inputs, vz=vz_start)
+    flags = model_lock_flags(*model_inputs, vz=vz_start)
+    cycles = judgement_cycles(prediction, flags, offset, controller=not args.behavioural)
     if args.stop:
         stop = lock_stop(setup["first_edge"], (args.stop - setup["first_edge"]) / PERIOD - 0.75)
+    elif args.behavioural:
+        # the behavioural loop has no saved state to continue from, so its one run has a margin
+        stop = first_stop(setup["first_edge"], None if cycles is None else 1.25 * cycles + 4)
     else:
         stop = first_stop(setup["first_edge"], cycles)
+    print(f"# C1 starts at {vz_start:.4f} V, "
+          f"{'the preset level' if vz_start == VCTRL_PRESET else 'the band run lock voltage'}")
     if cycles is None:
-        print(f"# the model does not settle within {MODEL_CYCLES} cycles", file=sys.stderr)
-    if cycles is not None:
-        print(f"# the model settles {cycles} cycles after the first compared edge")
+        print(f"# the model does not settle and lock within {MODEL_CYCLES} cycles", file=sys.stderr)
+    else:
+        print(f"# the model can be judged {cycles} cycles after the first compared edge")
     print(f"# first lock run to {stop * 1e9:.0f} ns")
 
     def lock_run(name, run_folder, ref_delay, run_stop, resume=None, first=0, levels=None, state=None):
@@ -863,52 +952,68 @@ def main():
         if levels is not None:
             controller = (compile_controller(run_folder, band, trim, levels, resume=state), levels)
         deck = lock_deck(corner, band, trim, ref_delay, setup["enable_time"], run_stop, behavioural=args.behavioural,
-                         resume=resume, controller=controller)
+                         resume=resume, controller=controller, vz_start=vz_start)
         return simulate_from(deck, run_folder, name, "lock.txt", run_stop, first)
 
-    levels = None if args.behavioural else start_levels(band, trim)
-    table, seconds, attempt = lock_run("lock", folder, setup["ref_delay"], stop, levels=levels)
-    cpu += seconds
-    enable_time = setup["enable_time"] if args.behavioural else detector_enable(corner, table)
+    # STOP RULE
+    # The first run ends at the model's count, and pieces continue it from the node voltages and
+    # the controller's state at its end until the last window can be judged.
+    run_state = {"table": None, "cpu": 0.0, "attempt": 0, "folder": folder, "enable": setup["enable_time"]}
 
-    # ONE EXTENSION
-    extended = False
-    ref, offsets = compared_offsets(corner, table, args.behavioural, enable_time)
-    end = offsets[-(LOCK_CYCLES + 1):]
-    if offsets.size > LOCK_CYCLES:
-        trend = measure.settled(end, offset, slope_limit=SLOPE_LIMIT, offset_limit=OFFSET_LIMIT)
+    def run(start, run_stop):
+        if start is None:
+            levels = None if args.behavioural else start_levels(band, trim)
+            table, seconds, attempt = lock_run("lock", folder, setup["ref_delay"], run_stop, levels=levels)
+            run_state.update(table=table, attempt=attempt)
+            if not args.behavioural:
+                run_state["enable"] = detector_enable(corner, table)
+        else:
+            previous = run_state["folder"]
+            piece_folder = folder / f"piece{int(round((start - setup['first_edge']) / PERIOD)):03d}"
+            ngspice.write_spiceinit(piece_folder)
+            next_edge = setup["ref_delay"] + math.ceil((start - setup["ref_delay"]) / PERIOD) * PERIOD
+            # The ring's frequency moves by about 0.1% between a 4 ps and a 2 ps step, so a piece
+            # starts with the options of the run it continues.
+            levels = None if args.behavioural else read_state(previous / STATE_FILE, start)
+            rest, seconds, later = lock_run("lock", piece_folder, next_edge - start, run_stop - start,
+                                            resume=(previous / "end.ic").resolve(), first=run_state["attempt"],
+                                            levels=levels, state=previous / STATE_FILE)
+            if later != run_state["attempt"]:
+                print("# a continued piece needed other options than the run before it, so its ring "
+                      "frequency may step at the join", file=sys.stderr)
+            run_state.update(table=joined(run_state["table"], rest, start), folder=piece_folder, attempt=later)
+        run_state["cpu"] += seconds
+
+    def judged(run_stop):
+        table = run_state["table"]
+        ref, offsets = compared_offsets(corner, table, args.behavioural, run_state["enable"])
+        if offsets.size <= LOCK_CYCLES:
+            return False
+        trend = measure.settled(offsets[-(LOCK_CYCLES + 1):], offset, slope_limit=SLOPE_LIMIT,
+                                offset_limit=OFFSET_LIMIT)
+        enabled = args.behavioural or clock_enabled(corner, table, ref[-(LOCK_CYCLES + 1)])
+        print(f"# at {run_stop * 1e9:.0f} ns trend {trend['slope'] * 1e12:+.3f} ps a cycle, mean "
+              f"{trend['mean'] * 1e12:+.2f} ps, settled {1 if trend['settled'] else 0}, LOCK and CLK_EN "
+              f"over the window {1 if enabled else 0}")
+        return trend["settled"] and enabled
+
+    if args.behavioural:
+        run(None, stop)
+        pieces, complete = 0, judged(stop)
     else:
-        trend = {"settled": False, "slope": math.nan, "mean": math.nan}
-    gated = False
-    if not args.behavioural:
-        window_start = ref[-(LOCK_CYCLES + 1)] if ref.size > LOCK_CYCLES else table["time"][0]
-        gated = not clock_enabled(corner, table, window_start)
-        if gated:
-            print(f"# CLKOUT is not enabled over the last {LOCK_CYCLES} cycles at {stop * 1e9:.0f} ns")
-    more = extension(setup["first_edge"], stop)
-    if (gated or not trend["settled"]) and not args.behavioural and more > LOCK_CYCLES * PERIOD:
-        print(f"# at {stop * 1e9:.0f} ns trend {trend['slope'] * 1e12:+.3f} ps a cycle, mean "
-              f"{trend['mean'] * 1e12:+.2f} ps, settled {1 if trend['settled'] else 0}; continued for "
-              f"{more * 1e9:.0f} ns")
-        next_edge = setup["ref_delay"] + math.ceil((stop - setup["ref_delay"]) / PERIOD) * PERIOD
-        # The ring's frequency moves by about 0.1% between a 4 ps and a 2 ps step, so the continued
-        # run starts with the options of the run it continues.
-        rest, seconds, later = lock_run("lock", folder / "extension", next_edge - stop, more,
-                                        resume=(folder / "end.ic").resolve(), first=attempt,
-                                        levels=read_state(folder / STATE_FILE, stop), state=folder / STATE_FILE)
-        cpu += seconds
-        if later != attempt:
-            print("# the continued run needed other options than the first, so its ring frequency "
-                  "may step at the join", file=sys.stderr)
-        table = joined(table, rest, stop)
-        stop += more
-        extended = True
+        stop, complete, pieces = run_in_pieces(run, judged, stop, STOP_LIMIT)
+    if not complete:
+        print(f"# the run reached {stop * 1e9:.0f} ns, the longest allowed, before it could be judged",
+              file=sys.stderr)
+    table, enable_time = run_state["table"], run_state["enable"]
+    cpu += run_state["cpu"]
     status = analyse_lock(corner, table, args.behavioural, enable_time, offset)
     events = None if args.behavioural else controller_events(corner, table)
 
     # MODEL AGAINST SCHEMATIC
     transistor = status["offsets"]
-    predicted = model_trajectory(bands, setup["icp"], trim, corner, band, offset, transistor[0], transistor.size)
+    predicted = model_trajectory(bands, setup["icp"], trim, corner, band, offset, transistor[0], transistor.size,
+                                 vz=vz_start)
     step_error = measure.step_error_pct(transistor, predicted, first_error)
     write_trajectory(folder / "trajectory.txt", status["ref"], transistor, predicted)
 
@@ -924,7 +1029,7 @@ def main():
     if cycles is not None:
         print(f"model_settle_cycles = {cycles}")
     print(f"stop_ns = {stop * 1e9:.0f}")
-    print(f"extended = {1 if extended else 0}")
+    print(f"pieces = {pieces}")
     print(f"locked = {1 if status['locked'] else 0}")
     print(f"settled = {1 if status['settled'] else 0}")
     print(f"trend_ps_per_cycle = {status['trend_ps_per_cycle']:.4f}")

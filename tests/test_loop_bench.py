@@ -105,17 +105,101 @@ def test_lock_stop_falls_while_ref_is_low():
     assert ((stop - 10e-9) % 4e-9) / 4e-9 == pytest.approx(0.75)
 
 
-def test_first_stop_from_the_model_and_its_limit():
-    assert loop.first_stop(12e-9, 100) == pytest.approx(12e-9 + 129.75 * 4e-9)
+def test_first_stop_at_the_model_count_and_its_limit():
+    assert loop.first_stop(12e-9, 100) == pytest.approx(12e-9 + 100.75 * 4e-9)
     assert loop.first_stop(12e-9, 1000) == loop.first_stop(12e-9, None)
-    assert loop.first_stop(12e-9, None) <= loop.FIRST_STOP_LIMIT < loop.first_stop(12e-9, None) + 4e-9
+    assert loop.first_stop(12e-9, None) <= loop.STOP_LIMIT < loop.first_stop(12e-9, None) + 4e-9
 
 
-def test_extension_half_the_run_within_the_limit():
-    assert loop.extension(12e-9, loop.lock_stop(12e-9, 100)) == pytest.approx(50 * 4e-9)
-    assert loop.extension(12e-9, loop.lock_stop(12e-9, 20)) == pytest.approx(32 * 4e-9)
-    stop = loop.lock_stop(12e-9, 300)
-    assert stop + loop.extension(12e-9, stop) <= loop.STOP_LIMIT
+# STOP RULE
+
+def settling_offsets(settle_cycle, cycles=400):
+    """FB - REF that ramps 2 ps a cycle onto -8 ps and stays there from settle_cycle on."""
+    index = np.arange(cycles)
+    return -8e-12 + 2e-12 * np.clip(settle_cycle - index, 0, None)
+
+
+def stop_rule_on(offsets, first_cycles, limit_cycles):
+    runs = []
+
+    def run(start, stop):
+        runs.append((start, stop))
+
+    def judged(stop):
+        cycle = int(round(stop / loop.PERIOD - 0.75))
+        window = offsets[cycle - loop.LOCK_CYCLES:cycle + 1]
+        return measure.settled(window, -8e-12)["settled"]
+
+    first = (first_cycles + 0.75) * loop.PERIOD
+    stop, judged_at_end, pieces = loop.run_in_pieces(run, judged, first, (limit_cycles + 0.75) * loop.PERIOD)
+    return int(round(stop / loop.PERIOD - 0.75)), judged_at_end, pieces, runs
+
+
+def test_stop_rule_ends_at_the_first_piece_after_the_settling_cycle():
+    cycle, judged, pieces, runs = stop_rule_on(settling_offsets(150), 120, 300)
+    assert judged
+    # the window of 16 cycles after the settling cycle ends in the piece that follows cycle 166
+    assert cycle == 120 + 8 * math.ceil((150 + loop.LOCK_CYCLES - 120) / 8)
+    assert pieces == (cycle - 120) // 8
+    assert runs[0] == (None, pytest.approx((120 + 0.75) * loop.PERIOD))
+    assert all(start == pytest.approx(previous[1]) for start, previous in zip((run[0] for run in runs[1:]), runs))
+
+
+def test_stop_rule_needs_no_piece_when_the_model_count_holds():
+    cycle, judged, pieces, runs = stop_rule_on(settling_offsets(100), 120, 300)
+    assert (cycle, judged, pieces, len(runs)) == (120, True, 0, 1)
+
+
+def test_stop_rule_runs_to_the_limit_and_says_so():
+    offsets = -8e-12 + 1e-12 * np.arange(400)[::-1]
+    cycle, judged, pieces, runs = stop_rule_on(offsets, 120, 300)
+    assert not judged
+    assert cycle <= 300 < cycle + 8
+    assert pieces == len(runs) - 1 == (300 - 120) // 8
+
+
+def test_lock_prediction_counts_from_the_last_ldw_low():
+    ldw = np.ones(200, dtype=bool)
+    ldw[:30] = False
+    ldw[40] = False
+    assert loop.predicted_lock_cycles(ldw) == 41 + loop.LOCK_COUNT_CYCLES + loop.CLOCK_ENABLE_CYCLES + loop.LOCK_CYCLES
+    assert loop.predicted_lock_cycles(ldw[:100]) is None
+    ldw[-1] = False
+    assert loop.predicted_lock_cycles(ldw) is None
+
+
+def test_judgement_waits_for_the_later_of_settling_and_lock():
+    trajectory = settling_offsets(150)
+    early = np.ones(400, dtype=bool)
+    late = np.zeros(400, dtype=bool)
+    late[200:] = True
+    settle = loop.predicted_cycles(trajectory, -8e-12)
+    assert loop.judgement_cycles(trajectory, early, -8e-12) == max(settle, 85)
+    assert loop.judgement_cycles(trajectory, late, -8e-12) == 200 + 85
+    assert loop.judgement_cycles(trajectory, late, -8e-12, controller=False) == settle
+
+
+# DECK PIECES
+
+def test_static_pins_through_resistors_and_switching_pins_through_inverters():
+    levels = loop.start_levels(19, 23)
+    lines = loop.controller_lines({"vdd": 0.7}, "image.vvp", levels)
+    assert "Rdrive_b0 b0_drive b0 2000" in lines and "Xdrive_b0" not in lines
+    assert "Xdrive_pfden vbench 0 pfden_in pfden logic_drive" in lines and "Rdrive_pfden" not in lines
+    ports = lines.splitlines()[1].split("[")[2].split()
+    named = dict(zip(loop.CONTROLLER_OUTPUTS, ports))
+    # band 19 has b0 high: the resistor path carries the level itself, so its port is inverted
+    assert named["b0"] == "~b0_logic" and named["b2"] == "b2_logic"
+    # PRE_EN starts high and PFD_EN low: the inverter path carries the complement
+    assert named["preen"] == "preen_logic" and named["pfden"] == "~pfden_logic"
+    every = loop.controller_lines({"vdd": 0.7}, "image.vvp", levels, bridged=())
+    assert "Rdrive" not in every and every.count("logic_drive") == len(loop.CONTROLLER_OUTPUTS)
+
+
+def test_tone_rides_on_every_supply():
+    assert loop.supply_sources() == "Vdd vdd 0 {vdd}\nVbench vbench 0 {vdd}"
+    toned = loop.supply_sources((0.01, 6.75e6)).splitlines()
+    assert toned == ["Vdd vdd 0 sin({vdd} 0.005 6.75e+06)", "Vbench vbench 0 sin({vdd} 0.005 6.75e+06)"]
 
 
 def test_joined_tables_drop_the_repeated_point():
@@ -224,15 +308,15 @@ def test_start_levels_in_port_order():
     assert loop.levels_word(loop.start_levels(22, 19)) == 22 + (19 << 5) + (12 << 10) + (1 << 14) + (1 << 17)
 
 
-def test_ports_that_start_low_are_inverted():
+def test_inverter_ports_that_start_low_are_inverted():
     corner = {"vdd": 0.7}
-    text = loop.controller_lines(corner, Path("/run/loop_ctrl.vvp"), loop.start_levels(19, 22))
+    text = loop.controller_lines(corner, Path("/run/loop_ctrl.vvp"), loop.start_levels(19, 22), bridged=())
     outputs = text.splitlines()[1].split("[")[2].split("]")[0].split()
     assert outputs[:5] == ["b0_logic", "b1_logic", "~b2_logic", "~b3_logic", "b4_logic"]
     assert outputs[-9:] == ["en_logic", "~fs_logic", "~pfden_logic", "preen_logic", "~presel0_logic",
                             "~presel1_logic", "~clken_logic", "~lock_logic", "~lol_logic"]
     models = [line for line in text.splitlines() if line.startswith(".model")]
-    assert len(models) == 3
+    assert len(models) == 3 and "Astatic" not in text
     assert all(line.count("2e-11") == 2 for line in models[:2]) and "delay=2e-11" in models[2]
     assert "in_low=0.35 in_high=0.35" in models[0] and "out_high=0.7" in models[1]
 

@@ -61,7 +61,28 @@ worst frequency, each source's share and a line for every N.
 
 ## Results
 
-Bench model at tt through `signoff sim` (3 min 37 s of wall time), and at ss and ff run directly
+The model's rows of the present design come from the model bench of the whole sign-off runs, each
+a `.ci/run` on a clean clone. Deterministic jitter at ss, 10 mV pp on VDD at N = 12:
+
+| run | dj_pp_ps at ss |
+|---|---|
+| sign-off run, clean clone of commit 7f15578 | 2.685 |
+| sign-off run, clean clone of commit 770ffac | 3.14 |
+| sign-off run, clean clone of commit eef48b7, the last | 3.14 |
+
+Every run meets the specification's 12 ps and its 8 ps stretch. The ring gained its centre
+replica between the first two runs, and we have not split the rise from 2.685 to 3.14 ps by
+source. The split for the reworked ring before its centre replica (2.70 ps pp at ss, with REG2
+into the ring as the largest term) is in the ring note's noise and supply rework.
+
+### First cut (superseded)
+
+The two tables below come from runs made while the bench was written, on the first cut of the
+ring, before commit 39cbfc4 moved the band drivers to VDD_VCO and widened the ring's bias network.
+The preset was still modelled as 1 kohm. The bench and this note were committed in 7f15578. The
+sign-off runs above supersede both tables.
+
+Bench model ran at tt through `signoff sim` (3 min 37 s of wall time), and at ss and ff directly
 with the signoff variables set by hand (header and netlist made as signoff makes them). The CPU
 figure is the bench's own count, simulators and the model included, and about a third of it is
 the noise and supply characterisation. The rows for random and deterministic jitter hold only at
@@ -86,10 +107,11 @@ and one band was measured beyond the first choice. An earlier ff run, with longe
 now, two decks run again and two bands beyond the first choice, took 289 s, close to the 5 minutes
 a corner that the bench is allowed.
 
-Bandwidth, phase margin and relock meet their rows at every corner. Random jitter misses its 5 ps
-at tt, and the IREF_VCO line (4.6 ps) and the ring's bias sources (4.0 ps) carry most of it.
-Deterministic jitter at ss misses its 12 ps, and the path from VDD through the band lines into the
-ring (25.6 ps at the worst frequency, partly cancelled by the others) carries most of it.
+In these runs bandwidth, phase margin and relock met their rows at every corner. Random jitter
+missed its 5 ps at tt, and the IREF_VCO line (4.6 ps) and the ring's bias sources (4.0 ps) carried
+most of it. Deterministic jitter at ss missed its 12 ps, and the path from VDD through the band
+lines into the ring (25.6 ps at the worst frequency, partly cancelled by the others) carried most
+of it. The noise rework (ring note) took the band-line path out and lowered both bias terms.
 
 The pump's current departs from TRIM x unit by up to 10.6% at tt and 18.6% at ss. Low codes lie
 above the line and TRIM 31 below it, because the output copy compresses at high current. The

@@ -95,6 +95,17 @@ paths are flat and carry their signs as complex values.
 
 ## Results
 
+Every table in this section comes from runs on the first cut of the ring, before commit 39cbfc4
+moved the band drivers to VDD_VCO, widened the ring's bias network and gave the IREF_VCO line
+lower-noise filters. The runs were committed with the two functions in bc5c373. For the present ring they are
+superseded in two steps:
+
+- the noise rework's own runs at tt and ss, whose random jitter by source and deterministic
+  jitter (3.14 ps rms at tt, 2.70 ps pp at ss) are in the ring note's noise and supply rework;
+- the model bench of every whole sign-off run, which characterises the ring again at each corner
+  and gave a deterministic jitter at ss of 2.685 ps pp (clean clone of commit 7f15578) and
+  3.14 ps pp (clean clones of 770ffac and eef48b7), within the specification's 12 ps.
+
 Band and TRIM were taken from the vco bench (band nearest 3 GHz, g): 19 and 23 at tt, 21 and 26 at
 ss, 17 and 22 at ff. Runs are `bench/model_noise.py` and `bench/model_supply.py` at each corner
 with the SIGNOFF variables set by hand. Jitter is the model's output_phase_noise and
@@ -138,7 +149,8 @@ Random jitter by source, 10 kHz to 125 MHz (fs rms, an estimate):
 | outbuf, outbuf_shared | 26, 26 | 44, 36 | 16, 16 | 400 |
 | total | 6449 | 6086 | 6894 | 2500 (limit 5000 at tt) |
 
-Supply paths at 1 and 10 MHz and deterministic jitter for 10 mV pp (paths as phasors):
+Supply paths of the first cut at 1 and 10 MHz, and its deterministic jitter for 10 mV pp (paths as
+phasors). Like the tables above, this one is superseded for the present ring.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -157,13 +169,14 @@ at ff, and 82 s at tt in a second run while the shared machine was busier.
 
 ## Design findings
 
-- The band switches' gates sit on VDD, and their ripple moves the ring's frequency by 9% per volt
-  at ss, flat from 100 kHz to 200 MHz. A free-running check at ss, the band lines stepped by 1%
-  alone, moved the frequency by 0.058% (2.6e8 Hz/V against 2.7e8 Hz/V from the AC run). This one
-  path gives 26.5 ps pp at ss against the 12 ps limit, and it also accounts for most of the
-  0.065% supply step of the vco bench at ss. The switches set the leg drain voltage through
-  their on-resistance, and the short legs pass it on. Driving the band switches from VDD_VCO, or
-  cascoding the legs under the switches, would remove it.
+- In the first cut the band switches' gates sat on VDD, and their ripple moved the ring's
+  frequency by 9% per volt at ss, flat from 100 kHz to 200 MHz. A free-running check at ss, the
+  band lines stepped by 1% alone, moved the frequency by 0.058% (2.6e8 Hz/V against 2.7e8 Hz/V
+  from the AC run). This one path gave 26.5 ps pp at ss against the specification's 12 ps, and it
+  also accounted for most of the 0.065% supply step of the vco bench at ss. The switches set the
+  leg drain voltage through their on-resistance, and the short legs passed it on. Two inverters
+  per band bit on VDD_VCO now drive the switches (ring note), and the noise rework's run at ss
+  put this path at zero within the AC run's resolution.
 - The NF filter resistor (1 Mohm) and the bias cell's 2.2 Mohm resistor put their thermal noise
   straight on the DAC's gate line, flat to 80 kHz and falling at only 20 dB a decade above it.
   After the loop this leaves about -87 dBc/Hz from 30 kHz to 1 MHz and 4.7 ps rms at tt. A larger

@@ -97,11 +97,12 @@ paths are flat and carry their signs as complex values.
 
 Every table in this section comes from runs on the first cut of the ring, before commit 39cbfc4
 moved the band drivers to VDD_VCO, widened the ring's bias network and gave the IREF_VCO line
-lower-noise filters. The runs were committed with the two functions in bc5c373. For the present ring they are
-superseded in two steps:
+lower-noise filters. The runs were committed with the two functions in bc5c373. For the present
+ring they are superseded in two steps:
 
-- the noise rework's own runs at tt and ss, whose random jitter by source and deterministic
-  jitter (3.14 ps rms at tt, 2.70 ps pp at ss) are in the ring note's noise and supply rework;
+- the noise rework's own runs at tt and ss on the ring of commit 39cbfc4, whose random jitter by
+  source and deterministic jitter (3.14 ps rms at tt, 2.70 ps pp at ss) are in the ring note's
+  noise and supply rework;
 - the model bench of every whole sign-off run, which characterises the ring again at each corner
   and gave a deterministic jitter at ss of 2.685 ps pp (clean clone of commit 7f15578) and
   3.14 ps pp (clean clones of 770ffac and eef48b7), within the specification's 12 ps.

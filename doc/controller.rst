@@ -26,17 +26,21 @@ step, a gain count, the trim and the table all belong to it. The lock detector
 count, the trim unit (``ctrl_trim``) divides by repeated subtraction, and ``ctrl_registers`` holds
 the register port.
 
-With the reference stopped, the sequencer is frozen, so the watchdog acts on the outputs itself.
-Its alarm gates CLK_EN and LOCK at once and sets LOL, and 3 FB edges later it gates PFD_EN.
-The alarm holds until the sequencer has cleared its own CLK_EN and dropped its arm (``watch``),
-so CLK_EN cannot rise again when the reference comes back.
+BAND, N, FS, EN, PFD_EN, PRE_EN and PRE_SEL are the analog controls. While the reference runs,
+they change only after CLK_EN has been low for 2 reference cycles (``GUARD_CYCLES``). Every
+sequence of the sequencer keeps this order, and so does a reset. CLK_EN, LOCK, LOL and TRIM clear
+as soon as ``rst_n`` falls, and the analog controls take their reset values on the third reference
+edge after it, from a reset delayed by a 3-flop chain with no reset of its own. Note that at
+power-up the analog controls are therefore unknown in simulation for the first 3 reference edges
+of reset.
 
-BAND, N, FS, EN, PFD_EN, PRE_EN and PRE_SEL are the analog controls. They change only after CLK_EN
-has been low for 2 reference cycles, in every sequence. In reset this holds as well. CLK_EN, LOCK,
-LOL and TRIM clear as soon as ``rst_n`` falls, and the analog controls take their reset values on
-the third reference edge after it, from a reset delayed by a 3-flop chain with no reset of its
-own. Note that at power-up the analog controls are therefore unknown in simulation for the first
-3 reference edges of reset.
+A stopped reference is the one exception, since there are no reference cycles to count. The
+sequencer is frozen, so the watchdog acts on the outputs itself. Its alarm gates CLK_EN and LOCK
+at once and raises LOL if the loop was locked, and 3 FB edges later (``CUT_DELAY``) it gates
+PFD_EN, about 12 ns with FB near the reference rate. No other analog control moves while the
+reference is stopped. Once it returns, the sequencer sees the alarm and runs the loss-of-lock
+sequence with the 2-cycle guard. The alarm holds until the sequencer has cleared its own CLK_EN
+and dropped its arm (``watch``), so CLK_EN cannot rise again when the reference comes back.
 
 Ports
 -----
@@ -204,15 +208,19 @@ clears LOCK and CLK_EN, waits 2 cycles and does not set LOL.
 - the FB Gray count unchanged for 4 reference cycles (a stopped ring or divider);
 - 4 FB edges without a reference step seen by the watchdog (a stopped reference).
 
-PFD_EN falls 2 cycles later, so VCTRL holds. A stopped FB or reference during acquisition
-restarts the relock in the same way without setting LOL. The controller waits until the watchdog's alarm has
-cleared and FB has moved for 16 cycles without a stall, and then relocks. The watchdog and the FB
-check are armed during acquisition and lock, where FB runs near the reference. During
+PFD_EN falls 2 cycles later, so VCTRL holds. With the reference stopped the watchdog gates
+PFD_EN 3 FB edges after its alarm instead. A stopped FB or reference during acquisition restarts
+the relock in the same way without setting LOL. The controller waits until the watchdog's alarm
+has cleared and FB has moved for 16 cycles without a stall, and then relocks. The watchdog and the
+FB check are armed during acquisition and lock, where FB runs near the reference. During
 calibration FB can run at 2.5 times the reference, so the watchdog would not be reliable there,
 and a reference that stops during calibration is not seen. A recalibration repeats it.
 
 **Reset.** CLK_EN falls with ``rst_n``. The analog controls take their reset values on the third
-reference edge (BAND 16, N 12, FS high, EN low, PFD_EN low, preset on at 0.30 V).
+reference edge (BAND 16, N 12, FS high, EN low, PFD_EN low, preset on at 0.30 V). Note that a
+reset while the reference is stopped clears the watchdog at once. Its gate on PFD_EN is then
+released, so PFD_EN returns to the sequencer's value (high after a lock). The analog controls then
+hold until the third reference edge after the reference comes back.
 
 Logic bench
 -----------
@@ -223,8 +231,10 @@ from the results. The cocotb cases (``tests/logic/controller_cases.py``, cocotb 
 close the controller around the model's cycle-step mode. At each reference period the bench gives
 the model the controller's outputs, steps it once, and plays its FB edges and LDW into the
 controller one period later. A monitor in every case checks that the analog controls move only
-after CLK_EN has been low for 8 ns, that CLK_EN is never high without LOCK, and that no output is
-unknown. The band table is ``tests/cases/bands_tt.csv``, fitted to the vco bench at tt 25 C. The
+after CLK_EN has been low for 8 ns (2 reference periods), that CLK_EN is never high without LOCK,
+and that no output is unknown. With the reference stopped the monitor holds the watchdog's cut to
+the same 8 ns, which is 2 FB periods at lock, so it would not tell a cut after 2 FB edges from one
+after 3. The band table is ``tests/cases/bands_tt.csv``, fitted to the vco bench at tt 25 C. The
 LDW windows of both signs are ``tests/cases/ldw_window.csv``, from the pfd block bench at each
 corner and temperature. ``tests/logic/ctrl_reset_tb.sv`` is the reset test in Icarus.
 ``tests/test_trim_rtl.py`` runs the trim block in Icarus against the model's rule for every N and
@@ -233,8 +243,9 @@ every band of the table, and ``tests/logic/test_checks.py`` tests the bench's ow
 Results
 -------
 
-All figures come from one run of the logic bench (``python3 bench/logic.py``, no corners, tt band
-table), which took about 37 s of CPU on one core. Every case passed (cases = 13, failures = 0).
+All figures come from one run of the logic bench on commit 737ed59, no corners, tt band table
+(``signoff sim signoff/dalrail.toml logic``). It took 72 s of CPU on one core of a shared
+machine. Every case passed (cases = 13, failures = 0).
 
 .. list-table::
    :header-rows: 1
@@ -262,8 +273,8 @@ table), which took about 37 s of CPU on one core. Every case passed (cases = 13,
    * - reference stopped while locked
      - LOL after 7 FB edges, CLK_EN, LOCK and PFD_EN low, relock after the reference returned,
        LOL sticky and cleared by writing 1. VCTRL fell from 321 to 246 mV, because the PFD holds
-       DN while FB edges arrive without a reference edge, until PFD_EN falls 10 FB edges after
-       the stop.
+       DN while FB edges arrive without a reference edge, until the watchdog gates PFD_EN 3 FB
+       edges after its alarm.
    * - FB stopped while locked
      - LOCK fell 8 cycles after the last FB edge, relock after FB returned
    * - bad register writes (N = 5, 13, 0x106, addresses 0x5, 0xF, 0x3)

@@ -66,8 +66,11 @@ preset:
 	for corner in tt ss ff; do signoff sim $(BLOCKS) preset --corner $$corner --at temp=-40,125 || exit 1; done
 	signoff sim $(BLOCKS) preset --corner tt --at temp=25
 
+# Every bench run measured once, COST_JOBS side by side, and the whole CI run projected from them
+COST_JOBS ?= 2
+
 cost: $(VENV)/ready
-	$(PYTHON) bench/cost.py
+	$(PYTHON) bench/cost.py --jobs $(COST_JOBS)
 
 # DOUBLED WIRE LOADS
 # Every sign-off bench at 0.30 fF and at 0.15 fF, or against BASELINE (a sign-off run folder) when it is given.

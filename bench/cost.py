@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-import contextlib
-import io
-import math
+import argparse
 import os
 import resource
 import shutil
@@ -9,20 +7,18 @@ import subprocess
 import sys
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "bench"))
-
-import loop  # noqa: E402
-from dalrail import ngspice  # noqa: E402
 
 CONFIG = "signoff/dalrail.toml"
 FOLDER = ROOT / "build/cost"
-SLICE = 4e-9
 CORES = (2, 8)
+BUDGET_MINUTES = 180  # the whole CI run, user and system CPU
+FLOW_RESERVE_MINUTES = 15  # kept for the controller's flow
+RUN_LIMIT_MINUTES = 40  # any one bench run
 
 
 @dataclass
@@ -111,11 +107,16 @@ def cpu_seconds():
 
 
 def timed(command, cwd=ROOT):
-    """CPU seconds of a command and its children, its wall seconds, exit code and output."""
-    before = cpu_seconds()
+    """CPU seconds of a command and every child that it waits for, its wall seconds, exit code
+    and output. The usage comes from the command's own wait, so jobs can run side by side."""
     start = time.monotonic()
-    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
-    return cpu_seconds() - before, time.monotonic() - start, result.returncode, result.stdout
+    with open(os.devnull) as nothing:
+        process = subprocess.Popen(command, cwd=cwd, stdin=nothing, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+        output = process.stdout.read()
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return usage.ru_utime + usage.ru_stime, time.monotonic() - start, process.returncode, output
 
 
 def install_job():
@@ -160,64 +161,6 @@ def sim_job(bench, corner, temperature, own):
     return Job(bench["name"], where(corner, temperature, own), cpu / 60, basis), failed
 
 
-def loop_setting(corner, temperature, cells, folder):
-    """The corner as the loop bench reads it from signoff, with the header and cells written here."""
-    model = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}[corner["process"]]
-    lines = [f".include {os.environ['PDK_ROOT']}/asap7/models/ngspice/{model}", ".option seed=1",
-             f".temp {temperature}", f".param vdd={corner['vdd']}"]
-    lines += [f".param {name}={value}" for name, value in corner["params"].items()]
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text("\n".join(lines) + "\n")
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells))
-    for part in ("", "pump", "charge", "slice"):
-        ngspice.write_spiceinit(folder / part)
-    return {"corner": corner["name"], "vdd": corner["vdd"], "temp": temperature, **corner["params"],
-            "header": header, "netlist": netlist, "dir": folder}
-
-
-def lock_length(setting, setup):
-    """The first lock run's stop time, by the loop bench's own rule: the model's settling time
-    with a quarter added, within its limit."""
-    bands = loop.model_bands(setup["band"], loop.GAIN_POINTS, setup["frequencies"])
-    prediction = loop.model_trajectory(bands, setup["icp"], setup["trim"], setting, setup["band"],
-                                       setup["static_offset"], setup["first_error"], loop.MODEL_CYCLES)
-    cycles = loop.predicted_cycles(prediction, setup["static_offset"])
-    longest = math.floor((loop.FIRST_STOP_LIMIT - setup["first_edge"]) / loop.PERIOD - 0.75)
-    return loop.lock_stop(setup["first_edge"], longest if cycles is None else min(longest, 1.25 * cycles + 4))
-
-
-def loop_job(bench, corner, temperature, own):
-    """The loop bench's short runs (band search, gains, pump, charge, free run) measured whole; the
-    lock run projected from a slice of its own deck over the length that the bench chooses."""
-    folder = FOLDER / "loop" / f"{corner['name']}_{temperature:g}"
-    setting = loop_setting(corner, temperature, bench["cell"], folder)
-    start = cpu_seconds()
-    try:
-        with contextlib.redirect_stdout(io.StringIO()):
-            setup = loop.prepare_transistor(setting, folder)
-        prepared = cpu_seconds() - start
-        stop = lock_length(setting, setup)
-        levels = loop.start_levels(setup["band"], setup["trim"])
-        controller = (loop.compile_controller(folder / "slice", setup["band"], setup["trim"], levels), levels)
-        _, sliced = loop.simulate(loop.lock_deck(setting, setup["band"], setup["trim"], setup["ref_delay"],
-                                                 setup["enable_time"], SLICE, controller=controller),
-                                  folder / "slice", "slice", "lock.txt", SLICE)
-    except (ngspice.SimulationError, SystemExit) as error:
-        spent = (cpu_seconds() - start) / 60
-        basis = f"the bench stops: {error}; CPU until it stops"
-        return Job("loop", where(corner, temperature, own), spent, basis), True
-    per_ns = sliced / (SLICE * 1e9)
-    lock = per_ns * stop * 1e9
-    cycles = (stop - setup["first_edge"]) / loop.PERIOD
-    extension = per_ns * min(loop.STOP_LIMIT - stop, max(0.5 * cycles, 2 * loop.LOCK_CYCLES) * loop.PERIOD) * 1e9
-    basis = (f"short runs measured whole, {prepared / 60:.1f} min; {per_ns:.2f} s per simulated ns in a "
-             f"{SLICE * 1e9:.0f} ns slice of the lock deck, its operating point included, over a "
-             f"{stop * 1e9:.0f} ns lock run; an extension would add up to {extension / 60:.0f} min")
-    return Job("loop", where(corner, temperature, own), (prepared + lock) / 60, basis), False
-
-
 # SCHEDULE
 
 def schedule(jobs, cores):
@@ -234,6 +177,9 @@ def schedule(jobs, cores):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Projects the whole CI run from measured CPU times.")
+    parser.add_argument("--jobs", type=int, default=1, help="bench runs measured side by side")
+    arguments = parser.parse_args()
     config = read_configuration()
     FOLDER.mkdir(parents=True, exist_ok=True)
     incomplete = []
@@ -241,27 +187,33 @@ def main():
     install, install_wall = install_job()
     tests, tests_wall = tests_job()
 
+    # MEASURED RUNS
+    planned = [(bench, corner, temperature, own) for bench in config.get("bench", [])
+               for corner, temperature, own in bench_runs(bench, config)]
+    first_runs = {}
+    for bench, corner, temperature, own in planned:
+        first_runs.setdefault((bench["name"], corner["name"], temperature), (bench, corner, temperature, own))
+    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        results = dict(zip(first_runs, pool.map(lambda run: sim_job(*run), first_runs.values())))
+
     spec_jobs = []
     measured = {}
-    for bench in config.get("bench", []):
-        for corner, temperature, own in bench_runs(bench, config):
-            key = bench["name"], corner["name"], temperature
-            if key in measured:
-                first = measured[key]
-                job = Job(bench["name"], where(corner, temperature, own), first.minutes,
-                          f"as the {first.where} run, at the same conditions")
-            elif bench["name"] == "loop":
-                job, failed = loop_job(bench, corner, temperature, own)
-                if failed:
-                    incomplete.append(f"loop at {job.where}")
-            else:
-                job, failed = sim_job(bench, corner, temperature, own)
-                if failed:
-                    incomplete.append(f"{bench['name']} at {job.where}")
-            if bench.get("minutes") and job.minutes > bench["minutes"]:
-                job.basis += f"; over the bench's {bench['minutes']}-minute limit"
-            spec_jobs.append(job)
-            measured.setdefault(key, job)
+    for bench, corner, temperature, own in planned:
+        key = bench["name"], corner["name"], temperature
+        if key in measured:
+            first = measured[key]
+            job = Job(bench["name"], where(corner, temperature, own), first.minutes,
+                      f"as the {first.where} run, at the same conditions")
+        else:
+            job, failed = results[key]
+            if failed:
+                incomplete.append(f"{bench['name']} at {job.where}")
+        if bench.get("minutes") and job.minutes > bench["minutes"]:
+            job.basis += f"; over the bench's {bench['minutes']}-minute limit"
+        if job.minutes > RUN_LIMIT_MINUTES:
+            job.basis += f"; over the {RUN_LIMIT_MINUTES} minutes that any one run may take"
+        spec_jobs.append(job)
+        measured.setdefault(key, job)
 
     benches = {bench["name"] for bench in config.get("bench", [])}
     missing = sorted({row["figure"].split(".")[0] for row in config.get("spec", [])} - benches)
@@ -283,6 +235,7 @@ def main():
                 fault_jobs.append(Job(f"fault {fault_name(fault)}", where(corner, temperature, own), clean.minutes,
                                       f"as the clean {bench} run there"))
 
+    # PROJECTION
     print("| job | corner | CPU min | basis |")
     print("|---|---|---|---|")
     for job in [install, tests] + spec_jobs + fault_jobs + unmeasured:
@@ -290,8 +243,15 @@ def main():
         print(f"| {job.name} | {job.where} | {minutes} | {job.basis} |")
 
     known = [job for job in [install, tests] + spec_jobs + fault_jobs if job.minutes is not None]
-    print(f"\nTotal {sum(job.minutes for job in known):.0f} CPU minutes over {len(known)} jobs; "
-          f"{len(unmeasured)} not measured and left out.")
+    total = sum(job.minutes for job in known)
+    print(f"\nTotal {total:.0f} CPU minutes over {len(known)} jobs; {len(unmeasured)} not measured and left out.")
+    allowed = BUDGET_MINUTES - FLOW_RESERVE_MINUTES
+    verdict = "within" if total <= allowed else "over"
+    print(f"Budget: {BUDGET_MINUTES} CPU minutes for the whole run, {FLOW_RESERVE_MINUTES} of them kept for the "
+          f"controller's flow, so {allowed} for the rest; this projection is {verdict} it.")
+    longest = max(spec_jobs + fault_jobs, key=lambda job: job.minutes)
+    print(f"Longest run: {longest.name} at {longest.where}, {longest.minutes:.1f} CPU minutes "
+          f"(at most {RUN_LIMIT_MINUTES}).")
     setup = install_wall + tests_wall
     for cores in CORES:
         spec_end, spec_last = schedule(spec_jobs, cores)
@@ -305,6 +265,8 @@ def main():
 
     if incomplete:
         print(f"\nIncomplete: runs stop at {', '.join(incomplete)}, so only the CPU until they stop is counted.")
+        sys.exit(1)
+    if total > allowed or longest.minutes > RUN_LIMIT_MINUTES:
         sys.exit(1)
 
 

@@ -54,7 +54,7 @@ PROBES = ("lock", "lol")
 # resistor. The transistor inverters stay on the outputs that switch in the run.
 STATIC_OUTPUTS = ("b0", "b1", "b2", "b3", "b4", "t0", "t1", "t2", "t3", "t4", "n0", "n1", "n2", "n3",
                   "en", "fs", "presel0", "presel1", "lock", "lol")
-PIN_OHM = 2e3  # about the on-resistance of a two-fin output stage
+PIN_OHM = 4e3  # the inverter it replaces: 3.7 kohm two-fin PMOS, 5.4 kohm one-fin NMOS at tt
 BRIDGE_DELAY = 20e-12
 STATE_FILE = "controller.state"
 
@@ -805,6 +805,15 @@ def judgement_cycles(trajectory, ldw, static_offset_s, controller=True):
     return None if lock is None else max(settle, lock)
 
 
+def write_whole_run(path, table):
+    """VCTRL and LOCK over the first run and every piece, joined, for the lock plot."""
+    names = [name for name in ("time", "v(vctrl)", "v(lock)") if name in table]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(table[name] for name in names)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
 def write_trajectory(path, ref, transistor, predicted):
     with open(path, "w") as handle:
         handle.write("cycle time_ns transistor_ps model_ps\n")
@@ -1007,6 +1016,7 @@ def main():
               file=sys.stderr)
     table, enable_time = run_state["table"], run_state["enable"]
     cpu += run_state["cpu"]
+    write_whole_run(folder / "whole.txt", table)
     status = analyse_lock(corner, table, args.behavioural, enable_time, offset)
     events = None if args.behavioural else controller_events(corner, table)
 

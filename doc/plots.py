@@ -48,8 +48,21 @@ def tuning_curves(log):
     figure.savefig(ROOT / "doc/tuning_tt.png")
 
 
+def read_whole_run(path):
+    """The loop bench's joined lock run: a header of names, then one row of numbers a time point."""
+    try:
+        lines = Path(path).read_text().splitlines()
+        names = lines[0].split()
+        values = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except (OSError, ValueError, IndexError) as error:
+        raise SystemExit(f"plots: cannot read {path} ({error})") from error
+    if names[:2] != ["time", "v(vctrl)"] or values.ndim != 2 or values.shape[1] != len(names) or len(values) < 2:
+        raise SystemExit(f"plots: {path} is not a table of time, VCTRL and LOCK")
+    return {name: values[:, place] for place, name in enumerate(names)}
+
+
 def lock_transient(run):
-    table = measure.read_table(Path(run) / "lock.txt")
+    table = read_whole_run(Path(run) / "whole.txt")
     time = table["time"]
     trajectory = np.loadtxt(Path(run) / "trajectory.txt", skiprows=1, ndmin=2)
     if trajectory.shape[1] != 4:

@@ -184,7 +184,7 @@ def test_judgement_waits_for_the_later_of_settling_and_lock():
 def test_static_pins_through_resistors_and_switching_pins_through_inverters():
     levels = loop.start_levels(19, 23)
     lines = loop.controller_lines({"vdd": 0.7}, "image.vvp", levels)
-    assert "Rdrive_b0 b0_drive b0 2000" in lines and "Xdrive_b0" not in lines
+    assert "Rdrive_b0 b0_drive b0 4000" in lines and "Xdrive_b0" not in lines
     assert "Xdrive_pfden vbench 0 pfden_in pfden logic_drive" in lines and "Rdrive_pfden" not in lines
     ports = lines.splitlines()[1].split("[")[2].split()
     named = dict(zip(loop.CONTROLLER_OUTPUTS, ports))
@@ -468,3 +468,21 @@ def test_wrapper_rejects_levels_that_do_not_match_its_start(tmp_path):
     levels["fs"] = 1
     with pytest.raises(AssertionError):
         run_wrapper(tmp_path, levels, STOP=10000)
+
+
+def test_whole_run_table_reads_back_for_the_plot(tmp_path):
+    sys.path.insert(0, str(ROOT / "doc"))
+    import plots
+
+    table = {"time": np.array([0.0, 1e-9, 2e-9]), "v(vctrl)": np.array([0.30, 0.31, 0.305]),
+             "v(lock)": np.array([0.0, 0.0, 0.7]), "v(fb)": np.array([0.0, 0.7, 0.0])}
+    path = tmp_path / "whole.txt"
+    loop.write_whole_run(path, table)
+    read = plots.read_whole_run(path)
+    assert list(read) == ["time", "v(vctrl)", "v(lock)"]
+    assert read["v(vctrl)"] == pytest.approx([0.30, 0.31, 0.305])
+    path.write_text("time v(vctrl)\n0 0.3\n1e-9\n")
+    with pytest.raises(SystemExit):
+        plots.read_whole_run(path)
+    with pytest.raises(SystemExit):
+        plots.read_whole_run(tmp_path / "missing.txt")

@@ -1,8 +1,10 @@
 """Edge, lock, spur and power measurements on ngspice transient data."""
 
+import functools
 import math
 
 import numpy as np
+from scipy import stats
 
 
 class MeasurementError(ValueError):
@@ -90,17 +92,19 @@ def phase_offsets(ref_edges, fb_edges):
 
 
 def lock_status(ref_edges, fb_edges, out_edges, ldw_samples, f_target, static_offset, cycles=16,
-                offset_limit=15e-12, ppm_limit=500.0, slope_limit=0.1e-12, settle_limit=5e-12):
+                offset_limit=15e-12, ppm_limit=500.0, slope_limit=0.1e-12, settle_limit=5e-12, tone_period=None,
+                false_alarm=1e-3):
     """Lock over the last cycles REF periods: REF to FB offset settled (flat, within its spread
     limit, and near the static offset), mean output frequency on target, and LDW high at every
-    sample taken in that window."""
+    sample taken in that window. The spread is taken on the offsets as they are, tone included."""
     ref_edges = np.asarray(ref_edges, dtype=float)
     if ref_edges.size < cycles + 1:
         raise MeasurementError(f"{ref_edges.size} REF edges, need {cycles + 1}")
     window = ref_edges[-(cycles + 1):]
     offsets = phase_offsets(window, fb_edges)
     spread = float(offsets.max() - offsets.min())
-    trend = settled(offsets, static_offset, slope_limit=slope_limit, offset_limit=settle_limit)
+    trend = settled(offsets, static_offset, slope_limit=slope_limit, offset_limit=settle_limit,
+                    tone_period=tone_period, false_alarm=false_alarm)
     out = edges_within(out_edges, window[0], window[-1])
     frequency = mean_frequency(out)
     error_ppm = (frequency / f_target - 1.0) * 1e6
@@ -113,6 +117,9 @@ def lock_status(ref_edges, fb_edges, out_edges, ldw_samples, f_target, static_of
         "locked": locked,
         "settled": trend["settled"],
         "trend_ps_per_cycle": trend["slope"] * 1e12,
+        "trend_limit_ps_per_cycle": trend["slope_limit"] * 1e12,
+        "scatter_ps": trend["scatter"] * 1e12,
+        "tone_ps": trend["tone"] * 1e12,
         "offset_spread_ps": spread * 1e12,
         "offset_mean_ps": trend["mean"] * 1e12,
         "frequency_error_ppm": error_ppm,
@@ -130,25 +137,148 @@ def trend_slope(offsets):
     return float(np.polyfit(np.arange(offsets.size), offsets, 1)[0])
 
 
-def settled(offsets, static_offset, slope_limit=0.1e-12, offset_limit=5e-12):
-    """A window of phase offsets is settled when its trend is flat and its mean lies near the
+SCATTER_DOF = 5  # fewest degrees of freedom for the scatter limit
+TONE_INFLATION = 1.5  # largest rise of the trend's standard error from fitting a tone
+SHORTEST_SEARCHED_PERIOD = 4.0  # cycles, shorter tones lie where the scatter is taken
+
+
+@functools.lru_cache(maxsize=1024)
+def _window_fit(count, tone_period):
+    """Design of a trend, with a tone where given, over count offsets centred on the window, its
+    pseudo-inverse, and an orthonormal basis for the scatter. The basis is the half of the space
+    left by the fit with the most curvature. Being orthogonal to the fit, it is independent of the
+    trend under white noise, so the trend over its standard error follows Student's t."""
+    cycle = np.arange(count) - (count - 1) / 2
+    columns = [np.ones(count), cycle]
+    if tone_period is not None:
+        angle = 2 * math.pi * cycle / tone_period
+        columns += [np.cos(angle), np.sin(angle)]
+    design = np.column_stack(columns)
+    if np.linalg.cond(design / np.linalg.norm(design, axis=0)) > 1e6:
+        raise MeasurementError(f"a tone of {tone_period} cycles cannot be fitted in {count} offsets")
+    inverse = np.linalg.pinv(design)
+
+    full, _ = np.linalg.qr(design, mode="complete")
+    complement = full[:, design.shape[1]:]
+    curvature = np.diff(np.eye(count), n=2, axis=0) @ complement
+    _, directions = np.linalg.eigh(curvature.T @ curvature)
+    scatter_basis = complement @ directions[:, -(complement.shape[1] // 2):]
+    return design, inverse, scatter_basis
+
+
+@functools.lru_cache(maxsize=64)
+def _t_quantile(probability, dof):
+    return float(stats.t.ppf(probability, dof))
+
+
+def _searched_periods(count):
+    """Tone periods from SHORTEST_SEARCHED_PERIOD cycles to half the window, on a frequency grid
+    an eighth of the window's own resolution apart."""
+    cycles = count - 1
+    lowest, highest = 2 / cycles, 1 / SHORTEST_SEARCHED_PERIOD
+    if lowest > highest:
+        raise MeasurementError(f"a window of {cycles} cycles holds two periods of no tone of "
+                               f"{SHORTEST_SEARCHED_PERIOD:g} cycles or more")
+    frequencies = np.append(np.arange(lowest, highest, 1 / (8 * cycles)), highest)
+    return [float(1 / frequency) for frequency in frequencies]
+
+
+def settled(offsets, static_offset, slope_limit=0.1e-12, offset_limit=5e-12, tone_period=None, false_alarm=1e-3,
+            cycles=None):
+    """A window of phase offsets is settled when its trend is flat and its level lies near the
     static offset that the detector and pump predict. A short window can be flat at the top of an
-    overshoot, which is why the mean is checked too."""
+    overshoot, which is why the level is checked too.
+
+    The trend is the least-squares slope, fitted together with a tone of tone_period reference
+    cycles where one is given ("unknown" searches for one), and the level is the fitted line at
+    the window centre. The trend fails only when it exceeds both slope_limit and the bound that
+    white noise of the window's own scatter exceeds with probability false_alarm (None leaves
+    slope_limit alone). Returns settled,
+    slope, mean (the level), slope_limit (the limit applied), scatter, and tone and tone_period
+    (0 and None without a tone), all in seconds and cycles.
+
+    What a window can separate:
+
+    - Edge noise. Over 16 cycles the trend's standard error is 0.05 ps a cycle for each ps rms, so
+      1 ps rms alone exceeds 0.1 ps a cycle about one window in 20. The bound (7 degrees of
+      freedom) is 0.27 ps a cycle there, and a smaller trend cannot be told from that noise. Over
+      32 cycles the bound is 0.074 ps a cycle and slope_limit governs.
+    - A tone. Over less than a period a tone is hard to tell from a trend with some curvature,
+      and fitting it raises the trend's standard error, 4.2 times for a 25-cycle tone in 16
+      cycles. A rise above TONE_INFLATION is refused, so the window must span about one period
+      of the tone (32 cycles for 10 MHz). An unknown tone is searched from 4 cycles to half the
+      window, and the search raises the false alarm rate up to 1.6 times (33 and 65 offsets).
+    - The transient. The scatter is taken from the upper half of the spectrum that the fit
+      leaves, where the start-up response puts little. For exponentials of 1.5 cycles or longer
+      and ringing of 15 cycles or longer at a damping of 0.4 or more, the bound that the
+      response raises itself stays under 0.3 of its trend. A tone within a few cycles of the
+      ringing period can absorb part of the ringing."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1:
+        raise MeasurementError(f"offsets of shape {offsets.shape}, need one row")
+    if cycles is not None and offsets.size != cycles + 1:
+        raise MeasurementError(f"{offsets.size} offsets, need {cycles + 1} for {cycles} cycles")
+    if not np.all(np.isfinite(offsets)):
+        raise MeasurementError("non-finite phase offset")
     if not math.isfinite(static_offset):
         raise MeasurementError("no static offset to settle on")
-    slope = trend_slope(offsets)
-    mean = float(np.mean(offsets))
+    if false_alarm is not None and not 0 < false_alarm < 1:
+        raise MeasurementError(f"false alarm rate {false_alarm} is not a probability")
+
+    # TONE
+    if tone_period == "unknown":
+        periods = _searched_periods(offsets.size)
+    elif tone_period is None:
+        periods = [None]
+    else:
+        try:
+            tone_period = float(tone_period)
+        except (TypeError, ValueError) as error:
+            raise MeasurementError(f"tone period {tone_period!r} is not a number of cycles") from error
+        if not tone_period > 2 or not math.isfinite(tone_period):
+            raise MeasurementError(f"tone period of {tone_period} cycles, need more than 2")
+        periods = [tone_period]
+    minimum = 2 + (0 if periods == [None] else 2) + 2 * SCATTER_DOF
+    if offsets.size < minimum:
+        raise MeasurementError(f"{offsets.size} offsets, need {minimum} for the trend and its scatter")
+
+    def residual_power(period):
+        design, inverse, _ = _window_fit(offsets.size, period)
+        residual = offsets - design @ (inverse @ offsets)
+        return float(residual @ residual)
+
+    period = min(periods, key=residual_power) if len(periods) > 1 else periods[0]
+    design, inverse, scatter_basis = _window_fit(offsets.size, period)
+    plain_error = math.sqrt(12 / (offsets.size * (offsets.size ** 2 - 1)))
+    inflation = float(np.linalg.norm(inverse[1])) / plain_error
+    if inflation > TONE_INFLATION:
+        raise MeasurementError(f"a tone of {period:g} cycles raises the trend's error {inflation:.1f} times "
+                               f"in {offsets.size - 1} cycles, a longer window is needed")
+
+    # TREND AND ITS SCATTER
+    coefficients = inverse @ offsets
+    dof = scatter_basis.shape[1]
+    scatter = float(np.linalg.norm(scatter_basis.T @ offsets)) / math.sqrt(dof)
+    limit = slope_limit
+    if false_alarm is not None:
+        limit = max(slope_limit, _t_quantile(1 - false_alarm / 2, dof) * scatter * float(np.linalg.norm(inverse[1])))
+    slope, level = float(coefficients[1]), float(coefficients[0])
     return {
-        "settled": abs(slope) <= slope_limit and abs(mean - static_offset) <= offset_limit,
+        "settled": abs(slope) <= limit and abs(level - static_offset) <= offset_limit,
         "slope": slope,
-        "mean": mean,
+        "mean": level,
+        "slope_limit": limit,
+        "scatter": scatter,
+        "tone": float(np.hypot(*coefficients[2:4])) if period is not None else 0.0,
+        "tone_period": period,
     }
 
 
 def settled_from(offsets, static_offset, cycles=16, **limits):
-    """First index from which every window of cycles + 1 offsets is settled, or None."""
+    """First index from which every window of cycles + 1 offsets is settled, or None. The limits
+    and the tone are those of settled."""
     offsets = np.asarray(offsets, dtype=float)
-    if offsets.size < cycles + 1:
+    if offsets.ndim != 1 or offsets.size < cycles + 1:
         raise MeasurementError(f"{offsets.size} offsets, need {cycles + 1}")
     first = None
     for start in range(offsets.size - cycles):

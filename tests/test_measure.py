@@ -193,6 +193,213 @@ def test_settled_from_never():
     assert measure.settled_from(-8e-12 + 1e-12 * np.arange(40), -8e-12, cycles=16) is None
 
 
+# SETTLING WITH A TONE AND WITH EDGE NOISE
+
+STATIC = -8e-12
+TONE_PERIOD = 25.0  # cycles, 10 MHz on the 250 MHz reference
+CYCLE = np.arange(200)
+
+
+def tail(amplitude, time_constant):
+    return amplitude * np.exp(-CYCLE / time_constant)
+
+
+def ringing(amplitude, period, damping):
+    angular = 2 * math.pi / period
+    return amplitude * np.exp(-damping * angular / math.sqrt(1 - damping ** 2) * CYCLE) * np.cos(angular * CYCLE)
+
+
+def tone(amplitude, period=TONE_PERIOD, phase=0.7):
+    return amplitude * np.sin(2 * math.pi * CYCLE / period + phase)
+
+
+def edge_noise(seed, rms=1e-12, count=CYCLE.size):
+    return rms * np.random.default_rng(seed).standard_normal(count)
+
+
+# transient, first offset of a 32-cycle window not yet settled and of one settled, tone amplitude
+TRANSIENTS = {
+    "tail larger than the tone": (tail(20e-12, 9), 5, 40, 2e-12),
+    "tone larger than the tail": (tail(10e-12, 20), 5, 80, 6e-12),
+    "ringing larger than the tone": (ringing(40e-12, 30, 0.5), 8, 45, 2e-12),
+}
+
+
+@pytest.mark.parametrize("case", TRANSIENTS)
+@pytest.mark.parametrize("disturbance", ["none", "tone", "noise", "tone and noise"])
+def test_settled_tells_the_transient_from_a_tone_and_noise(case, disturbance):
+    transient, moving, still, amplitude = TRANSIENTS[case]
+    offsets = STATIC + transient
+    period = None
+    if "tone" in disturbance:
+        offsets = offsets + tone(amplitude)
+        period = TONE_PERIOD
+    if "noise" in disturbance:
+        offsets = offsets + edge_noise(7)
+
+    # not settled, and on the trend, not the level
+    result = measure.settled(offsets[moving:moving + 33], STATIC, tone_period=period)
+    assert not result["settled"]
+    assert abs(result["slope"]) > result["slope_limit"] >= 0.1e-12
+    assert abs(result["mean"] - STATIC) < 5e-12
+    assert abs(measure.trend_slope(transient[moving:moving + 33])) > 1.5 * 0.1e-12
+
+    result = measure.settled(offsets[still:still + 33], STATIC, tone_period=period)
+    assert result["settled"]
+    assert abs(measure.trend_slope(transient[still:still + 33])) < 0.1 * 0.1e-12
+
+
+@pytest.mark.parametrize("case", TRANSIENTS)
+def test_settled_from_a_transient_under_a_tone(case):
+    transient, _, _, amplitude = TRANSIENTS[case]
+    alone = measure.settled_from(STATIC + transient, STATIC, cycles=32)
+    offsets = STATIC + transient + tone(amplitude)
+    assert measure.settled_from(offsets, STATIC, cycles=32, tone_period=TONE_PERIOD) == pytest.approx(alone, abs=1)
+    noisy = measure.settled_from(offsets + edge_noise(3), STATIC, cycles=32, tone_period=TONE_PERIOD)
+    assert noisy == pytest.approx(alone, abs=4)
+
+
+def test_a_tone_alone_trips_the_plain_trend_over_16_cycles():
+    offsets = STATIC + tone(3e-12, phase=-0.64 * math.pi)
+    plain = measure.settled(offsets[:17], STATIC)
+    assert not plain["settled"] and plain["slope"] > 0.4e-12
+    with pytest.raises(measure.MeasurementError):
+        measure.settled(offsets[:17], STATIC, tone_period=TONE_PERIOD)
+    fitted = measure.settled(offsets[:33], STATIC, tone_period=TONE_PERIOD)
+    assert fitted["settled"]
+    assert fitted["slope"] == pytest.approx(0.0, abs=1e-18)
+    assert fitted["mean"] == pytest.approx(STATIC, abs=1e-18)
+    assert fitted["tone"] == pytest.approx(3e-12)
+
+
+@pytest.mark.parametrize("slope,passes", [(0.07e-12, True), (-0.07e-12, True), (0.14e-12, False), (-0.14e-12, False)])
+@pytest.mark.parametrize("period", [None, TONE_PERIOD, 7.0])
+def test_settled_trend_and_limit_keep_their_scale_and_sign(slope, passes, period):
+    offsets = STATIC + slope * (CYCLE[:33] - 16)
+    if period is not None:
+        offsets = offsets + tone(4e-12, period=period)[:33]
+    result = measure.settled(offsets, STATIC, tone_period=period)
+    assert result["slope"] == pytest.approx(slope, rel=1e-6)
+    assert result["mean"] == pytest.approx(STATIC, abs=1e-18)
+    assert result["slope_limit"] == pytest.approx(0.1e-12)
+    assert result["settled"] == passes
+
+
+@pytest.mark.parametrize("level,passes", [(4e-12, True), (-4e-12, True), (6e-12, False), (-6e-12, False)])
+def test_settled_level_with_the_tone_removed(level, passes):
+    # 33 offsets hold no whole number of tone periods, so the plain mean is off by 1.1 ps
+    offsets = STATIC + level + tone(8e-12)[:33]
+    result = measure.settled(offsets, STATIC, tone_period=TONE_PERIOD)
+    assert result["mean"] == pytest.approx(STATIC + level, abs=1e-18)
+    assert result["settled"] == passes
+    assert abs(np.mean(offsets) - (STATIC + level)) > 1e-12
+
+
+def test_settled_passes_edge_noise_that_trips_the_fixed_limit():
+    offsets = STATIC + edge_noise(8, count=17)
+    assert abs(measure.trend_slope(offsets)) > 0.1e-12
+    result = measure.settled(offsets, STATIC)
+    assert result["settled"]
+    assert result["slope_limit"] > abs(result["slope"])
+    moving = offsets + 0.6e-12 * (np.arange(17) - 8)
+    assert not measure.settled(moving, STATIC)["settled"]
+    assert not measure.settled(offsets, STATIC, false_alarm=None)["settled"]
+
+
+def test_settled_scatter_of_white_noise():
+    # over a long window the scatter is the noise's rms, and the bound its t quantile times the
+    # trend's standard error
+    count = 201
+    result = measure.settled(STATIC + edge_noise(1, count=count), STATIC, slope_limit=0.0)
+    assert result["scatter"] == pytest.approx(1e-12, rel=0.1)
+    error = result["scatter"] * math.sqrt(12 / (count * (count ** 2 - 1)))
+    assert result["slope_limit"] == pytest.approx(3.39 * error, rel=0.01)
+
+
+@pytest.mark.parametrize("count,period,false_alarm,low,high", [
+    (17, None, 0.05, 0.035, 0.065),
+    (33, TONE_PERIOD, 0.05, 0.035, 0.065),
+    (33, "unknown", 0.05, 0.035, 0.085),
+])
+def test_settled_false_alarm_rate_on_white_noise(count, period, false_alarm, low, high):
+    noise = edge_noise(11, count=2000 * count).reshape(2000, count)
+    failed = [not measure.settled(STATIC + row, STATIC, slope_limit=0.0, tone_period=period,
+                                  false_alarm=false_alarm)["settled"] for row in noise]
+    assert low < np.mean(failed) < high
+
+
+def test_settled_false_alarm_at_the_default_against_the_fixed_limit_alone():
+    noise = edge_noise(12, count=4000 * 17).reshape(4000, 17)
+    plain = np.mean([abs(measure.trend_slope(row)) > 0.1e-12 for row in noise])
+    failed = np.mean([not measure.settled(STATIC + row, STATIC)["settled"] for row in noise])
+    assert 0.035 < plain < 0.055
+    assert failed < 0.003
+
+
+@pytest.mark.parametrize("slope,passes", [(0.05e-12, True), (0.2e-12, False), (-0.2e-12, False)])
+def test_settled_finds_an_unknown_tone(slope, passes):
+    offsets = STATIC + slope * (CYCLE[:33] - 16) + tone(3e-12, period=7.0)[:33]
+    result = measure.settled(offsets, STATIC, tone_period="unknown")
+    assert result["tone_period"] == pytest.approx(7.0, abs=0.1)
+    assert result["tone"] == pytest.approx(3e-12, rel=0.05)
+    assert result["slope"] == pytest.approx(slope, abs=0.01e-12)
+    assert result["settled"] == passes
+
+
+def test_lock_status_with_a_supply_tone():
+    ref = np.arange(60) * 4e-9
+    fb = ref + STATIC + tone(3e-12, phase=0.2)[:60]
+    out = np.arange(60 * 12) * 4e-9 / 12
+    plain = measure.lock_status(ref, fb, out, np.ones(60), 3e9, STATIC)
+    assert not plain["locked"]
+    status = measure.lock_status(ref, fb, out, np.ones(60), 3e9, STATIC, cycles=32, tone_period=TONE_PERIOD)
+    assert status["locked"] and status["settled"]
+    assert status["tone_ps"] == pytest.approx(3.0)
+    assert status["offset_mean_ps"] == pytest.approx(STATIC * 1e12)
+    assert status["trend_ps_per_cycle"] == pytest.approx(0.0, abs=1e-6)
+    assert status["trend_limit_ps_per_cycle"] == pytest.approx(0.1)
+    with pytest.raises(measure.MeasurementError):
+        measure.lock_status(ref, fb, out, np.ones(60), 3e9, STATIC, tone_period=TONE_PERIOD)
+
+
+@pytest.mark.parametrize("offsets,arguments", [
+    (np.zeros(11), {}),                                   # too few for the scatter
+    (np.zeros(13), {"tone_period": TONE_PERIOD}),
+    (np.zeros(21), {"tone_period": TONE_PERIOD}),         # 20 cycles, shorter than the tone
+    (np.zeros(12), {"tone_period": "unknown"}),           # no two periods of 4 cycles or more
+    (np.zeros(20), {"cycles": 16}),
+    (np.zeros((2, 17)), {}),
+    (np.append(np.zeros(16), math.nan), {}),
+    (np.append(np.zeros(16), math.inf), {}),
+    (np.zeros(33), {"tone_period": 2.0}),
+    (np.zeros(33), {"tone_period": -25.0}),
+    (np.zeros(33), {"tone_period": math.nan}),
+    (np.zeros(33), {"tone_period": 1e8}),                 # no longer a tone in 32 cycles
+    (np.zeros(33), {"tone_period": "tone"}),
+    (np.zeros(17), {"false_alarm": 0.0}),
+    (np.zeros(17), {"false_alarm": 1.0}),
+    (np.zeros(17), {"false_alarm": math.nan}),
+])
+def test_settled_rejects_short_or_garbled_input(offsets, arguments):
+    with pytest.raises(measure.MeasurementError):
+        measure.settled(offsets, 0.0, **arguments)
+
+
+def test_settled_takes_the_window_it_is_given():
+    assert measure.settled(np.zeros(12), 0.0)["settled"]
+    assert measure.settled(np.zeros(26), 0.0, tone_period=TONE_PERIOD)["settled"]
+    assert measure.settled(np.zeros(65), 0.0, cycles=64)["settled"]
+
+
+def test_settled_from_rejects_garbled_input():
+    with pytest.raises(measure.MeasurementError):
+        measure.settled_from(np.zeros((2, 40)), 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.settled_from(np.zeros(30), 0.0, cycles=32, tone_period=TONE_PERIOD)
+    with pytest.raises(measure.MeasurementError):
+        measure.settled_from(np.zeros(40), 0.0, cycles=16, tone_period=TONE_PERIOD)
+
+
 def test_static_offset_of_the_detector_bench_at_tt():
     # the detector bench's charge at tt: 0.36 fC at zero error, -0.54 fC at -20 ps
     offset, gain = measure.static_offset([-20e-12, -10e-12, 0.0], [-0.54e-15, -0.11e-15, 0.36e-15])

@@ -36,6 +36,7 @@ CHARGE_ERRORS = (-20e-12, -10e-12, 0.0)
 MODEL_CYCLES = 400
 STOP_LIMIT = 1300e-9  # simulated time with every continued piece
 PIECE_CYCLES = 8  # each continued run
+CHUNK_CYCLES = 32  # each run up to the model's count, so that a stop costs at most this much again
 LOCK_COUNT_CYCLES = 67  # the controller's 64 LDW cycles and its synchroniser
 CLOCK_ENABLE_CYCLES = 2  # CLK_EN after LOCK
 MAX_STEP = 4e-12  # 83 steps a 3 GHz cycle, above the 50 that frequency and phase need
@@ -720,20 +721,25 @@ def first_stop(first_edge, cycles):
     return lock_stop(first_edge, longest if cycles is None else min(longest, cycles))
 
 
-def run_in_pieces(run, judged, stop, limit, piece=PIECE_CYCLES * PERIOD):
-    """The stop rule. run(start, stop) simulates from start (None for the first run) to stop, and
-    judged(stop) says whether the run so far can be judged. Pieces follow until it can or until
-    the next piece would pass limit. Returns the last stop, whether it was judged, and the number
-    of continued pieces."""
-    run(None, stop)
-    pieces = 0
-    while not judged(stop):
-        if stop + piece > limit * (1 + 1e-9):
-            return stop, False, pieces
-        run(stop, stop + piece)
-        stop += piece
-        pieces += 1
-    return stop, True, pieces
+def run_in_pieces(run, judged, stop, limit, earliest=0.0, piece=PIECE_CYCLES * PERIOD, chunk=CHUNK_CYCLES * PERIOD):
+    """The stop rule. run(start, end) simulates from start (None for the first run) to end, and
+    judged(end) says whether the run so far can be judged. The run up to stop, the model's count,
+    is made in chunks, the first of which ends after earliest, and pieces follow until the run can
+    be judged or until the next piece would pass limit. Every end lies a whole number of periods
+    from stop. Returns the last end, whether it was judged, and the number of runs after the
+    first."""
+    count = max(1, math.ceil((stop - earliest) / chunk - 1e-9))
+    ends = [stop - (count - 1 - place) * chunk for place in range(count)]
+    end, runs = None, 0
+    while True:
+        following = ends.pop(0) if ends else end + piece
+        if end is not None and following > limit * (1 + 1e-9):
+            return end, False, runs
+        run(end, following)
+        runs += end is not None
+        end = following
+        if judged(end):
+            return end, True, runs
 
 
 # MODEL
@@ -1010,7 +1016,7 @@ def main():
         run(None, stop)
         pieces, complete = 0, judged(stop)
     else:
-        stop, complete, pieces = run_in_pieces(run, judged, stop, STOP_LIMIT)
+        stop, complete, pieces = run_in_pieces(run, judged, stop, STOP_LIMIT, earliest=setup["first_edge"])
     if not complete:
         print(f"# the run reached {stop * 1e9:.0f} ns, the longest allowed, before it could be judged",
               file=sys.stderr)

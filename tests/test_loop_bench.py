@@ -119,7 +119,7 @@ def settling_offsets(settle_cycle, cycles=400):
     return -8e-12 + 2e-12 * np.clip(settle_cycle - index, 0, None)
 
 
-def stop_rule_on(offsets, first_cycles, limit_cycles):
+def stop_rule_on(offsets, first_cycles, limit_cycles, chunk_cycles=1000):
     runs = []
 
     def run(start, stop):
@@ -127,11 +127,14 @@ def stop_rule_on(offsets, first_cycles, limit_cycles):
 
     def judged(stop):
         cycle = int(round(stop / loop.PERIOD - 0.75))
+        if cycle < loop.LOCK_CYCLES:
+            return False
         window = offsets[cycle - loop.LOCK_CYCLES:cycle + 1]
         return measure.settled(window, -8e-12)["settled"]
 
     first = (first_cycles + 0.75) * loop.PERIOD
-    stop, judged_at_end, pieces = loop.run_in_pieces(run, judged, first, (limit_cycles + 0.75) * loop.PERIOD)
+    stop, judged_at_end, pieces = loop.run_in_pieces(run, judged, first, (limit_cycles + 0.75) * loop.PERIOD,
+                                                     chunk=chunk_cycles * loop.PERIOD)
     return int(round(stop / loop.PERIOD - 0.75)), judged_at_end, pieces, runs
 
 
@@ -143,6 +146,15 @@ def test_stop_rule_ends_at_the_first_piece_after_the_settling_cycle():
     assert pieces == (cycle - 120) // 8
     assert runs[0] == (None, pytest.approx((120 + 0.75) * loop.PERIOD))
     assert all(start == pytest.approx(previous[1]) for start, previous in zip((run[0] for run in runs[1:]), runs))
+
+
+def test_stop_rule_makes_the_first_run_in_chunks_and_may_end_before_the_count():
+    cycle, judged, pieces, runs = stop_rule_on(settling_offsets(150), 200, 300, chunk_cycles=32)
+    ends = [int(round(end / loop.PERIOD - 0.75)) for _, end in runs]
+    # chunks of 32 cycles end 200 - 32 k, the first after the start; the run is judged at 168
+    assert ends == [8, 40, 72, 104, 136, 168]
+    assert (cycle, judged, pieces) == (168, True, 5)
+    assert runs[0][0] is None and all(start is not None for start, _ in runs[1:])
 
 
 def test_stop_rule_needs_no_piece_when_the_model_count_holds():

@@ -55,7 +55,9 @@ PROBES = ("lock", "lol")
 # resistor. The transistor inverters stay on the outputs that switch in the run.
 STATIC_OUTPUTS = ("b0", "b1", "b2", "b3", "b4", "t0", "t1", "t2", "t3", "t4", "n0", "n1", "n2", "n3",
                   "en", "fs", "presel0", "presel1", "lock", "lol")
-PIN_OHM = 4e3  # the inverter it replaces: 3.7 kohm two-fin PMOS, 5.4 kohm one-fin NMOS at tt
+# About a four-fin output stage (3.7 kohm for the two-fin PMOS and 5.4 kohm for the one-fin NMOS
+# of the inverters at tt). With 4 kohm the whole loop's operating point at tt diverged to NaN.
+PIN_OHM = 2e3
 BRIDGE_DELAY = 20e-12
 STATE_FILE = "controller.state"
 
@@ -750,22 +752,23 @@ def corner_filter(corner):
                         model.C2_FILTER * corner["cap_scale"])
 
 
-def cycle_model(bands, icp, trim, corner, band, static_offset_s, first_error, vz=VCTRL_PRESET):
-    """The cycle-step model started as the transistor loop is: VCTRL at the preset, C1 at vz, the
-    ring at the band's frequency there, and the same first error."""
+def cycle_model(bands, icp, trim, corner, band, static_offset_s, first_error, vz=VCTRL_PRESET, vctrl=VCTRL_PRESET):
+    """The cycle-step model started as the transistor loop is at its first compared edge: VCTRL
+    and C1 at vctrl and vz, the ring at the band's frequency there, and the same first error."""
     icp_per_trim = [icp * code / trim for code in range(32)]
     # The model's static offset is the charge at zero error over Icp, so its loop settles at
     # minus that offset.
     model_loop = model.CycleModel(bands, icp_per_trim, corner_filter(corner), n=RATIO, band=band, trim=trim,
-                                  vctrl=VCTRL_PRESET, vz=vz, static_offset_s=-static_offset_s, f_ref=F_REF)
+                                  vctrl=vctrl, vz=vz, static_offset_s=-static_offset_s, f_ref=F_REF)
     model_loop.pfd_en = True
     model_loop.place_fb_edge(first_error)
     return model_loop
 
 
-def model_trajectory(bands, icp, trim, corner, band, static_offset_s, first_error, cycles, vz=VCTRL_PRESET):
+def model_trajectory(bands, icp, trim, corner, band, static_offset_s, first_error, cycles, vz=VCTRL_PRESET,
+                     vctrl=VCTRL_PRESET):
     """FB - REF at each REF edge from the cycle-step model."""
-    model_loop = cycle_model(bands, icp, trim, corner, band, static_offset_s, first_error, vz)
+    model_loop = cycle_model(bands, icp, trim, corner, band, static_offset_s, first_error, vz, vctrl)
     return np.array([model_loop.step().phase_error_s for _ in range(cycles)])
 
 
@@ -1028,8 +1031,16 @@ def main():
 
     # MODEL AGAINST SCHEMATIC
     transistor = status["offsets"]
+    # The model starts from the transistor loop's own filter state at the first compared edge. The
+    # preset holds VCTRL until the detector is enabled, and VCTRL has moved towards C1 by then.
+    if args.behavioural:
+        vctrl_first, vz_first = VCTRL_PRESET, vz_start
+    else:
+        vctrl_first, vz_first = (float(np.interp(status["ref"][0], table["time"], table[name]))
+                                 for name in ("v(vctrl)", "v(xpll.vz)"))
+    print(f"# at the first compared edge VCTRL {vctrl_first:.4f} V, C1 {vz_first:.4f} V")
     predicted = model_trajectory(bands, setup["icp"], trim, corner, band, offset, transistor[0], transistor.size,
-                                 vz=vz_start)
+                                 vz=vz_first, vctrl=vctrl_first)
     step_error = measure.step_error_pct(transistor, predicted, first_error)
     write_trajectory(folder / "trajectory.txt", status["ref"], transistor, predicted)
 

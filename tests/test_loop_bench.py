@@ -196,7 +196,7 @@ def test_judgement_waits_for_the_later_of_settling_and_lock():
 def test_static_pins_through_resistors_and_switching_pins_through_inverters():
     levels = loop.start_levels(19, 23)
     lines = loop.controller_lines({"vdd": 0.7}, "image.vvp", levels)
-    assert "Rdrive_b0 b0_drive b0 4000" in lines and "Xdrive_b0" not in lines
+    assert "Rdrive_b0 b0_drive b0 2000" in lines and "Xdrive_b0" not in lines
     assert "Xdrive_pfden vbench 0 pfden_in pfden logic_drive" in lines and "Rdrive_pfden" not in lines
     ports = lines.splitlines()[1].split("[")[2].split()
     named = dict(zip(loop.CONTROLLER_OUTPUTS, ports))

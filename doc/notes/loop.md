@@ -25,30 +25,50 @@ PFD's inputs, so the predicted offset is directly comparable with the loop's.
 ## Settling and run length
 
 The loop is settled when the least-squares trend of FB - REF over the last 16 reference cycles is
-under 0.1 ps a cycle and its mean lies within 5 ps of the predicted static offset. Lock also needs
-those 16 offsets within 15 ps of each other, the output within 500 ppm of 3.0 GHz, and LDW high at
-every one of those cycles. The spur is taken from the same window. LDW's threshold is half the
-supply that it swings to, chosen as whichever of VDD_CP and VDD lies nearer its highest level, so
-it holds with the detector's own output and with a stage that lifts LDW to VDD. The lock time is
-counted from the first compared edge to the start of the first window from which every later
-window is settled.
+flat and the level of that fit lies within 5 ps of the predicted static offset. Flat means under
+0.1 ps a cycle, or under the trend that the window's own scatter can make by chance at a false
+alarm rate of 1e-3, whichever is larger. The scatter is taken from the most curved half of what
+the fit leaves, so white edge noise shows up there in full and a start-up transient hardly at all.
+With 1 ps rms of white reference noise the bound is 0.27 ps a cycle in 16 cycles, and a window of
+that noise alone no longer fails one time in 20. Where a supply tone of known period moves the
+phase, the fit carries that tone too. A 16-cycle window cannot hold a 10 MHz tone (25 cycles), so a
+run with such a tone must be judged over a window of at least one tone period, and the measurement
+refuses a shorter one. Lock also needs the offsets within 15 ps of each other, the output within
+500 ppm of 3.0 GHz, and LDW high at every one of those cycles. The spur is taken from the same
+window. LDW's threshold is half the supply that it swings to, chosen as whichever of VDD_CP and VDD
+lies nearer its highest level, so it holds with the detector's own output and with a stage that
+lifts LDW to VDD. The lock time is counted from the first compared edge to the start of the first
+window from which every later window is settled.
 
-The run length comes from the model's cycle-step mode, fed with the band's three frequencies, the
-measured Icp, the filter at the corner's scales and the predicted static offset, and started as
-the transistor loop starts. The first run ends 1.25 times the model's settling count (window
-included) after the first compared edge, plus 4 cycles, at most 900 ns. If its last window is not
-settled, or if LOCK and CLK_EN are not both high over that window, the run is continued once from
-the node voltages at its end (`wrnodev`, read back as .ic) and the controller's saved state, by
-half its length or 32 cycles, whichever is longer, and at most to 1300 ns in all. Each run
-stops about a quarter period before a REF edge, where REF is low, so the continued run starts its
-reference source cleanly. A 24 ns run at tt continued from 12 ns gave FB edges within 0.05 ps of
-one straight run, and a lock run at tt stopped at 103 ns and continued to 231 ns shows no step in
-FB - REF at the join.
+The run stops as soon as it can be judged. The model's cycle-step mode, fed with the band's three
+frequencies, the measured Icp, the filter at the corner's scales and the predicted static offset,
+and started as the transistor loop starts, gives the count of cycles after the first compared edge
+at which the run can be judged: the later of its settling (a whole window settled) and the
+controller's lock. For the lock it takes the first cycle after which the model's LDW stays high,
+then the controller's 64 LDW cycles and its synchroniser (67 cycles, as the transistor runs show),
+CLK_EN 2 cycles after LOCK, and a window with both high. The lock run is made up to that count in
+chunks of 32 cycles, each continued from the node voltages at the end of the one before (`wrnodev`,
+read back as .ic) and the controller's saved state, so that a stop in ngspice costs one chunk
+again rather than the whole run. After each chunk the bench judges the last window, and if it is
+settled with LOCK and CLK_EN high over it the run ends there. Past the model's count, pieces of 8
+cycles follow until it is, or until 1300 ns, where the bench says that the run reached its limit
+unjudged. Every run stops about a quarter period before a REF edge, where REF is low, so the
+continued run starts its reference source cleanly. A 24 ns run at tt continued from 12 ns gave FB
+edges within 0.05 ps of one straight run, and a lock run at tt stopped at 103 ns and continued to
+231 ns shows no step in FB - REF at the join.
+
+The loop starts from the preset with a 100 ps phase error. At tt C1 starts at the preset cell's own
+level (0.30 V), so that acquisition from the preset is shown on transistors. At ss and ff C1 starts
+at the lock voltage that the band runs give, and the run is a phase step alone, which settles in
+fewer cycles. At every corner the preset holds VCTRL at its level until the controller enables the
+detector.
 
 ## Model against schematic
 
-The bench runs the model from the transistor loop's own first error, at the same REF edges, over
-the whole run. The figure step_error_pct is the largest difference of the two FB - REF
+The bench runs the model from the transistor loop's own first error and its own VCTRL and C1 at
+the first compared edge, at the same REF edges, over the whole run. By that edge VCTRL has moved
+from the preset's level towards C1 for one reference period, which a model started at the preset's
+level misses. The figure step_error_pct is the largest difference of the two FB - REF
 trajectories as a share of the 100 ps step. The model's static offset is the charge at zero error
 over Icp, so the bench hands it the measured offset with its sign turned. Both trajectories are
 kept in the run folder as trajectory.txt:

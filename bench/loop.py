@@ -133,11 +133,14 @@ def internal_nets(netlist, cell):
 
 
 def max_step(corner):
-    """Largest time step of the band and whole-loop runs. It must stay shorter than CKDIV's edge,
-    which at ff and -40 C rises from 20 to 80% in 2.7 to 3.1 ps. A step that spans a whole edge
-    lets the first Newton iteration throw the prescaler's stacked nodes below ground, the compiled
-    model has no voltage limiting, and the iteration runs away to NaN, from which ngspice does not
-    recover by shortening the step."""
+    """Largest time step of the band and whole-loop runs. At ff and -40 C a 4 ps step that spans a
+    CKDIV edge lets the first Newton iteration throw the prescaler's stacked nodes below ground,
+    the compiled model has no voltage limiting, and the iteration runs away to NaN, from which
+    ngspice does not recover by shortening the step. Runs also stop in the same way where the
+    prescaler's output switches, 18 to 21 ps after a CKDIV rise. Tighter truncation-error control,
+    damping, gear and breakpoints around the edges either stopped within 40 ns of a band run at ff
+    with a 4 ps ceiling or cost as much as 2 ps. The 2 ps step still stops a 40 ns band run now
+    and then, and the first fallback took that run through."""
     return FAST_STEP if corner.get("corner") == "ff" else MAX_STEP
 
 

@@ -187,8 +187,9 @@ bias cell's EN inverter output or a logic line. At tt the same happens to one to
 seven band runs, and it happened to a lock run near 60 ns and to a continued lock run, always at
 the EN inverter output. One ran clean with gmin raised from 1e-12 to 1e-10 S (at most 70 pA at 0.7 V on
 any node), others only with a 2 ps step. Raising the iteration limit (itl4 = 50) did not move the
-stop. Slight damping of the trapezoidal rule (xmu = 0.49 in place of 0.5) took all three tt band
-runs through with the 4 ps step, and left band 19 at 0.30 V within 0.01% of the undamped run. The
+stop, and cannot, because ngspice's Newton loop raises any iteration limit below 100 to 100.
+Slight damping of the trapezoidal rule (xmu = 0.49 in place of 0.5) took all three tt band runs
+through with the 4 ps step, and left band 19 at 0.30 V within 0.01% of the undamped run. The
 cause is a Newton runaway on a fast clock edge, described under Cause of the stops.
 
 A deck that stops so is run again with the larger gmin, then with that damping, then with half
@@ -291,14 +292,101 @@ The runaway needs a step that spans an edge, so it is occasional at tt and frequ
 | free run, divider free, 14 ns | 1 ps | stops at 9.000 ns | not timed |
 
 The 1 ps free run stops exactly on the REF edge at 9 ns, with no device voltage out of range in
-the last 11 ps and no NaN, so it is a different stop. We did not trace it further.
+the last 11 ps and no NaN, so it is a different stop. We did not trace it further. These runs used
+the cells of an earlier commit. The figures with the cells of commit 737ed59 follow.
 
-The loop bench therefore runs its band and whole-loop decks at ff with a 2 ps step, shorter than
-the CKDIV edge, and keeps 4 ps at tt and ss. The whole-loop decks no longer hold the divider at
-zero, while the band decks still do, because the band 16 deck's operating point fails without it.
-The bias cell was not changed. The .ic that holds its EN inverter output at 0 V stays, since that
-is the node's own value with EN high. A device model compiled with voltage limiting, or a simulator
-that restarts a rejected step from the last accepted point, would remove the cause itself.
+The loop bench therefore runs its band and whole-loop decks at ff with a 2 ps step and keeps 4 ps
+at tt and ss. The whole-loop decks no longer hold the divider at zero, while the band decks still
+do, because the band 16 deck's operating point fails without it. The bias cell was not changed.
+The .ic that holds its EN inverter output at 0 V stays, since that is the node's own value with EN
+high. A device model compiled with voltage limiting, or a simulator that restarts a rejected step
+from the last accepted point, would remove the cause itself.
+
+### Where the runs stop with the present cells
+
+The runs below are in build/ffstep. Their decks come from bench loop's own deck builders at commit
+737ed59, with the corner header and cells that `signoff sim signoff/dalrail.toml loop --corner ff`
+wrote. The tt and ss headers were written by hand in the same form, with those corners'
+parameters. The band decks are band 16 at
+0.30 V at ff and -40 C, band 19 at tt and band 24 at ss. The free-run deck is the whole loop with
+bench drivers, band 16 and TRIM 23. Each run is named as in build/ffstep/results.txt.
+
+| run | corner | deck | largest step | result | CPU (s) |
+|---|---|---|---|---|---|
+| r0_4ps | ff | band, 4 ns | 4 ps | stops at 0.069 ns | 11 |
+| s2_2ps | ff | band, 4 ns | 2 ps | reaches its stop, 2.98301 GHz over 2 to 4 ns | 27 |
+| L2_2ps_40 | ff | band, 40 ns | 2 ps | stops at 28.891 ns | 147 |
+| L1_1ps_40 | ff | band, 40 ns | 1 ps | reaches its stop, 2.98390 GHz over 2 to 4 ns, 2.98446 GHz over 20 to 40 ns | 383 |
+| w4_free20 | ff | free run, 20 ns | 4 ps | stops at 1.905 ns | 27 |
+| w2_free40 | ff | free run, 40 ns | 2 ps | reaches its stop, 2.98450 GHz over 20 to 40 ns | 347 |
+| tt19_4ps_40 | tt | band, 40 ns | 4 ps | stops at 28.313 ns | 95 |
+| ss24_4ps_40 | ss | band, 40 ns | 4 ps | reaches its stop, 3.02461 GHz over 20 to 40 ns | 117 |
+
+The machine carried a load average of 9 to 17 on 8 cores during these runs, so their CPU seconds
+run higher than those above for the same work. Time points and Newton iterations (below) compare
+better.
+
+Every stop lies on a CKDIV edge, rising or falling, or 13 to 25 ps after a CKDIV rise (13 to 18 ps
+at ff, 24.6 ps at tt). In a run of the band deck at ff with a 0.25 ps step (run fine), the
+prescaler's output po changes state 18 to 21 ps after each CKDIV rise, at up to 0.15 V/ps, the
+fastest slope in the circuit at that time. po clocks the counter's stages, whose stacked nodes are
+built like a4 and b2. The step that starts po's edge is therefore a second place where runs stop
+in the same way, with a step of 5e-24 s, although we did not trace the iterations there. A
+2 ps step is short enough for the CKDIV edge but still meets this second place now and then, as
+L2_2ps_40 shows. The bench's first fallback, vntol = 10 uV, took that deck through 40 ns with the
+2 ps step (L2v_2ps_vntol_40, 199 CPU s, 2.98371 GHz over 20 to 40 ns). The bench's band runs
+last 4 ns, and the whole-loop free run went 40 ns with the 2 ps step without a fallback.
+
+### Cures tried at ff
+
+We looked for a change that keeps the 4 ps ceiling for most of a run. Each candidate ran on the
+4 ns band deck first, and where that went through, on the same deck for 40 ns:
+
+| run | change, with the 4 ps ceiling | 4 ns deck | time points, Newton iterations (4 ns) | frequency, 2 to 4 ns (GHz) | 40 ns deck |
+|---|---|---|---|---|---|
+| s2_2ps | none, 2 ps ceiling (reference) | reaches its stop | 2009, 6751 | 2.98301 | stops at 28.891 ns |
+| a_trtol1, c_trtol05, h_trtol02 | trtol = 1, 0.5, 0.2 | stops at 1.732, 0.070, 0.069 ns | - | - | - |
+| d_reltol1e4 | reltol = 1e-4 | operating point fails | - | - | - |
+| l_chg3e16 | chgtol = 3e-16 | stops at 0.227 ns | - | - | - |
+| e_chgtol1e16, L3_chg1e16_40 | chgtol = 1e-16 | reaches its stop | 1536, 5756 | 2.98117 | stops at 5.083 ns |
+| j_chg3e17, L4_chg3e17_40 | chgtol = 3e-17 | reaches its stop | 1915 (371 rejected), 6938 | 2.98214 | stops at 24.884 ns |
+| i_chg1e17 | chgtol = 1e-17 | reaches its stop | 2355 (522 rejected), 8388 | 2.98181 | not run |
+| k_chg1e16_tr1 | chgtol = 1e-16, trtol = 1 | reaches its stop | 4254, 14038 | 2.98353 | not run |
+| g_xmu to p_xmu020 | xmu = 0.49, 0.45, 0.4, 0.3, 0.2 | stops at 0.069, 1.057, 0.065, 0.385, 0.369 ns | - | - | - |
+| b_gear | gear | stops at 2.409 ns | - | - | - |
+| f_gear_trtol1 | gear, trtol = 1 | reaches its stop | not kept | 2.97459 | not run |
+| t3_trap3, g3_gear3 | 3 ps ceiling, trap or gear | both stop at 0.068 ns | - | - | - |
+| x2_ring3, y2_ring3_40 | breakpoints 4 to 24 ps after each ring output crossing | reaches its stop | 1215, 4753 | 2.98139 | stops at 16.176 ns |
+| x3_ring6, y3_ring6_40 | breakpoints 2 to 24 ps after each ring output crossing, closer together | reaches its stop | 1498, 5623 | 2.98057 | stops at 8.789 ns |
+| z2_both, z2_both_40 | breakpoints ahead of both CKDIV edges and through the po edge, 8 ps apart | reaches its stop | 1305, 5032 | 2.97967 | stops at 32.276 ns |
+| z3_dense | the same, 4 ps apart | reaches its stop | 1675, 6319 | 2.97928 | not run |
+
+- chgtol defaults to 1e-14 C, far above the charge of a 7 nm device, so the truncation error
+  hardly limits the step in these decks, and trtol alone only moved the stops. From 1e-16 C down the
+  error control does shorten the steps across the edges (to at most 1.4 ps at 1e-17 C), but a
+  ring stage is always switching, so it shortens them everywhere else as well and rejects many
+  points. Such runs cost about as much as the 2 ps step and still stopped within 40 ns.
+- No damping of the trapezoidal rule took the 4 ns deck past 1.1 ns. Gear went further than
+  trapezoidal integration and still stopped. With trtol = 1 it went through, with the ring 0.28%
+  slower than with the 2 ps step. That run shared its output file with another one, so its
+  frequency was not kept as a result.
+- We found no option of ngspice 45 that restarts a rejected step from the last accepted point.
+- The breakpoints came from XSPICE bridges: an adc_bridge on the ring's output, then a dac_bridge
+  whose transitions are breakpoints, and ngspice cuts the step to a tenth after each. The ring
+  output leads the CKDIV rise by 14 ps and its fall by 17 ps, so the breakpoints can be placed
+  ahead of each CKDIV edge. Between breakpoints the step grows back by doubling. The sets that
+  ended 10 ps after the CKDIV rise left po's edge at 2.6 to 4 ps, and their 40 ns runs stopped
+  13 and 18 ps after a CKDIV rise. Reaching through po's edge with breakpoints 8 ps apart, the
+  step there still grew to 3.2 ps, and the 40 ns run stopped at po's edge after 32 ns. Set 4 ps
+  apart, which holds the step near 1 ps, they cost 6319 iterations against 6751 for the 2 ps
+  step everywhere. The ring read 0.1% slower than with 2 ps in these runs. The same elements in
+  the free-run deck made its operating point fail (z2_free20).
+
+None of these kept the 4 ps ceiling through a 40 ns band run. The ones that went through the 4 ns
+deck at 0.70 to 0.85 of the 2 ps step's iterations stopped later in the 40 ns run, and those that
+held the step short enough cost about as much as the 2 ps step. The loop bench therefore keeps
+FAST_STEP at ff. A cure would need the simulator to restart a failed step from its last accepted
+point, or a model compiled with voltage limiting.
 
 ## The controller in the loop
 

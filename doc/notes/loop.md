@@ -354,7 +354,7 @@ We looked for a change that keeps the 4 ps ceiling for most of a run. Each candi
 | k_chg1e16_tr1 | chgtol = 1e-16, trtol = 1 | reaches its stop | 4254, 14038 | 2.98353 | not run |
 | g_xmu to p_xmu020 | xmu = 0.49, 0.45, 0.4, 0.3, 0.2 | stops at 0.069, 1.057, 0.065, 0.385, 0.369 ns | - | - | - |
 | b_gear | gear | stops at 2.409 ns | - | - | - |
-| f_gear_trtol1 | gear, trtol = 1 | reaches its stop | not kept | 2.97459 | not run |
+| f2_gear_trtol1 | gear, trtol = 1 | reaches its stop | 1424 (272 rejected), 5835 | 2.97459 | not run |
 | t3_trap3, g3_gear3 | 3 ps ceiling, trap or gear | both stop at 0.068 ns | - | - | - |
 | x2_ring3, y2_ring3_40 | breakpoints 4 to 24 ps after each ring output crossing | reaches its stop | 1215, 4753 | 2.98139 | stops at 16.176 ns |
 | x3_ring6, y3_ring6_40 | breakpoints 2 to 24 ps after each ring output crossing, closer together | reaches its stop | 1498, 5623 | 2.98057 | stops at 8.789 ns |
@@ -368,8 +368,7 @@ We looked for a change that keeps the 4 ps ceiling for most of a run. Each candi
   points. Such runs cost about as much as the 2 ps step and still stopped within 40 ns.
 - No damping of the trapezoidal rule took the 4 ns deck past 1.1 ns. Gear went further than
   trapezoidal integration and still stopped. With trtol = 1 it went through, with the ring 0.28%
-  slower than with the 2 ps step. That run shared its output file with another one, so its
-  frequency was not kept as a result.
+  slower than with the 2 ps step.
 - We found no option of ngspice 45 that restarts a rejected step from the last accepted point.
 - The breakpoints came from XSPICE bridges: an adc_bridge on the ring's output, then a dac_bridge
   whose transitions are breakpoints, and ngspice cuts the step to a tenth after each. The ring

@@ -45,31 +45,25 @@ Nb4_p b4 b4_src vdd vdd pmos_lvt l=20n nfin=4 ; band line driver
 Nb4_n b4 b4_src 0 0 nmos_lvt l=20n nfin=4 ; band line driver
 
 * STATIC INPUTS
-* FS low, N = 12
+* FS low
 Rfs fs 0 {ref_ohm}
-Rn0 n0 0 {ref_ohm}
-Rn1 n1 0 {ref_ohm}
-Rn2 n2 vdd {ref_ohm}
-Rn3 n3 vdd {ref_ohm}
 
 * BLOCKS
 Xring vdd_vco 0 vctrl iref fs b0 b1 b2 b3 b4 ring_out ring
 Xout vdd vdd_vco 0 ring_out en rstb ckdiv clkout outbuf
-Xdiv vdd 0 ckdiv n0 n1 n2 n3 fb divider
 
 * LOADS
 Cspine clkout 0 {spine_f*cap_scale}
 Nspine_p spine clkout vdd vdd pmos_lvt l=20n nfin={spine_fins} ; next spine stage
 Nspine_n spine clkout 0 0 nmos_lvt l=20n nfin={spine_fins} ; next spine stage
 Cspine_next spine 0 {spine_f*cap_scale}
-Npfd_p pfd_in fb vdd vdd pmos_lvt l=20n nfin=1 ; PFD input, about 1 fF
-Npfd_n pfd_in fb 0 0 nmos_lvt l=20n nfin=1 ; PFD input, about 1 fF
+* The divider is replaced by its load on CKDIV, since it took over half of each run's CPU
+* time and the clock at the output nand does not see it.
+Cdiv_ck ckdiv 0 {0.7f*cap_scale} ; CKDIV edges as with the twelve clocked divider gates
 
 * WIRE LOADS
 Cw_ring ring_out 0 {cwire*cap_scale}
 Cw_ckdiv ckdiv 0 {cwire*cap_scale}
-Cw_fb fb 0 {cwire*cap_scale}
-Cw_pfd pfd_in 0 {cwire*cap_scale}
 Cw_spine spine 0 {cwire*cap_scale}
 Cw_en en 0 {cwire*cap_scale}
 Cw_rstb rstb 0 {cwire*cap_scale}
@@ -79,10 +73,6 @@ Cw_b2 b2 0 {cwire*cap_scale}
 Cw_b3 b3 0 {cwire*cap_scale}
 Cw_b4 b4 0 {cwire*cap_scale}
 Cw_fs fs 0 {cwire*cap_scale}
-Cw_n0 n0 0 {cwire*cap_scale}
-Cw_n1 n1 0 {cwire*cap_scale}
-Cw_n2 n2 0 {cwire*cap_scale}
-Cw_n3 n3 0 {cwire*cap_scale}
 Cw_vctrl vctrl 0 {cwire*cap_scale}
 Cw_iref iref 0 {cwire*cap_scale}
 Cw_vref vref 0 {cwire*cap_scale}
@@ -292,7 +282,8 @@ foreach run 0 1 2 3
     end
 
     * RUN TO THE NEXT STOP
-    * A 5 ps step aborts at ff and -40 C with a time step too small, 3 ps does not.
+    * A 5 ps step stops at ff and -40 C with a time step too small, also without the
+    * divider, and 3 ps does not.
     delete all
     stop when time > $&stop_at
     if seg = 0
@@ -467,14 +458,14 @@ foreach run 0 1 2 3
           end
           let q = 0
           while q < count
-            let rise_time = last_rise + (3*q + 4 + phase_edge)*period + (q - 10)*2p - inverter_delay
+            let rise_time = last_rise + (3*q + 2 + phase_edge)*period + (q - 10)*2p - inverter_delay
             let event_source[16+q] = rise_time
             let tr_en[old+2*q] = rise_time
             let lv_en[old+2*q] = 1
             let tr_en[old+2*q+1] = rise_time + 1.5*period
             let q = q + 1
           end
-          let stop_at = last_rise + (3*count + 5)*period
+          let stop_at = last_rise + (3*count + 3)*period
           let more = 1
         end
       end
@@ -576,9 +567,9 @@ foreach run 0 1 2 3
           let lv_b4[old] = 1
           let tr_b4[old+1] = up + 0.4n
           let lv_b4[old+1] = 0
-          let plan = up + 1.2n
+          let stop_at = up + 0.9n
+          let plan = stop_at + 0.1n
           let step = step + 1
-          let stop_at = plan - 0.3n
           let more = 1
         else
           if step = 16

@@ -36,11 +36,12 @@ The block has 46 devices.
 
 ## Gate testbench
 
-The gate testbench holds the bias cell, the ring, outbuf and the divider (N = 12), with
-VDD_VCO from an ideal 0.55 V source in place of REG2 and VCTRL at 0.30 V behind the loop
-filter's resistor. EN, RSTB and the band lines come from inverters on VDD. CLKOUT drives
-spine_f of wire and an 8-fin inverter. The testbench makes four runs, each started with the
-retiming latches in a different state by .ic and RSTB low for the first 1 ns:
+The gate testbench holds the bias cell, the ring and outbuf, with VDD_VCO from an ideal 0.55 V
+source in place of REG2 and VCTRL at 0.30 V behind the loop filter's resistor. EN, RSTB and the
+band lines come from inverters on VDD. CLKOUT drives spine_f of wire and an 8-fin inverter, and
+CKDIV drives 0.7 fF (scaled by cap_scale) in place of the divider. The testbench makes four
+runs, each started with the retiming latches in a different state by .ic and RSTB low for the
+first 1 ns:
 
 - run 0 measures bands 4, 12, 20 and 28 and picks the bands nearest 3.0 and 1.5 GHz;
 - runs 1 and 2 raise EN at 16 positions over one ring period, each held for 1.5 periods, and
@@ -53,6 +54,19 @@ period plus 150 ps after EN fell and before it rises again, or a high or low pul
 40% of the ring period around it. The transient runs from the stimuli set while it is paused,
 so the enable and band positions follow the simulated ring phase.
 
+The divider is left out because it only loads CKDIV, and its 136 devices took about half of
+each run's CPU time. In run 0 of the ss deck (commit 737ed59, run directly in ngspice), the
+delay from IN to the clock at the output nand was 25.13 ps both with the divider and with 0.8,
+1.5 or 2.5 fF in its place, and the four probed bands ran at the same frequencies to five
+digits. The divider gave CKDIV 20-80% edges of 5.9 ps rising and 5.7 ps falling, and 0.8 fF
+gave 6.1 and 6.0 ps, so about 0.7 fF stands for it.
+
+Every run is held to a maximum step of 3 ps, and the step stays at that ceiling, so a run costs
+in proportion to its simulated time. The four runs simulate about 120 ns. The fine sweep starts
+two periods after the coarse one ends, and each band step is placed 0.1 ns after the pause that
+reads the ring phase, which spares about 1 ns at ff. Every enable position, hold time and band
+step is kept, and only idle time between them is shorter.
+
 ## Design failures
 
 - The testbench's first operating point did not converge with an ideal 5 uA source on the
@@ -63,11 +77,29 @@ so the enable and band positions follow the simulated ring phase.
 - At ff and -40 C the operating point with the start state still failed, on internal nodes of
   off devices. A 10 Gohm shunt on every node (rshunt) cures it.
 - With a 5 ps maximum step the transient aborted at ff (time step too small, on quiet nodes
-  such as EN). A 3 ps step runs through, at about 1.5 times the CPU time.
+  such as EN). A 3 ps step runs through, at about 1.5 times the CPU time. Without the divider
+  the 5 ps step still stopped in each of the four runs at ff, between 1.0 and 6.2 ns.
+- The testbench took 418 CPU s at ss (commit 737ed59), most of it in the divider, which only
+  loads CKDIV. It is replaced by its CKDIV load, which halves the cost and moves no figure at
+  ss by more than 0.2 ps.
 
 ## Results
 
-Gate testbench (schematic, bias cell and ring from spice/, CPU seconds of one thread):
+Gate testbench at commit 7323014, with the divider replaced by its CKDIV load (schematic, bias
+cell and ring from spice/, `signoff sim signoff/dalrail.toml gate --corner C`, user and system
+CPU seconds of one thread, measured beside other runs on the machine):
+
+| corner | bands for 3.0 / 1.5 GHz | ring GHz | glitches (enable, band, start-up) | shortest pulse | IN to CLKOUT | sampling edge after IN rise | sampling window | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt, 25 C | 19 / 3 | 2.977 / 1.525 | 0 (0, 0, 0) | 47.8% | 48 ps | 190.5 ps | 1.95 ps | 199 s |
+| ss, 125 C | 24 / 5 | 3.023 / 1.507 | 0 (0, 0, 0) | 48.6% | 74 ps | 196.5 ps | 1.96 ps | 195 s |
+| ff, -40 C | 16 / 1 | 2.979 / 1.473 | 0 (0, 0, 0) | 47.2% | 33 ps | 187.2 ps | 1.76 ps | 217 s |
+
+At commit 737ed59, with the divider, the ss run picked the same bands at the same frequencies,
+counted no glitch, and gave a shortest pulse of 48.6%, 74 ps from IN to CLKOUT and the sampling
+edge at 196.6 ps with a 2.01 ps window, for 418 CPU s.
+
+Earlier runs, with the divider in the testbench:
 
 | corner | bands for 3.0 / 1.5 GHz | ring GHz | glitches (enable, band, start-up) | shortest pulse | IN to CLKOUT | sampling edge after IN rise | CPU |
 |---|---|---|---|---|---|---|---|
@@ -80,12 +112,20 @@ Gate testbench (schematic, bias cell and ring from spice/, CPU seconds of one th
 | tt, 125 C | 17 / 2 | 2.995 / 1.478 | 0 (0, 0, 0) | 48.1% | 53 ps | 190 ps | 305 s |
 
 The sampling edge is the enable position, at the EN pin, where the first output pulse moves
-one period later. In every run it moved between two neighbouring 2 ps steps (1.8 to 2.1 ps
-apart) with no pulse shortened on either side, so the sampling window is under 2 ps.
+one period later. In every run it moved between two neighbouring 2 ps steps (1.76 to 2.1 ps
+apart at the pin) with no pulse shortened on either side, so the sampling window is within one
+step.
 
-With the planted fault that feeds EN straight to the output nand, the same testbench at tt
-counts 38 glitches (36 in the enable sweep, 2 when the output is enabled after the band steps)
-and a shortest pulse of 1.8% of a period.
+With the planted fault that feeds EN straight to the output nand, the testbench at commit
+737ed59 counted 39 glitches at tt (37 in the enable sweeps, 2 when the output is enabled after
+the band steps) and a shortest pulse of 2.3% of a period, for 407 CPU s. At commit 7323014 the
+fault gives:
+
+| corner | glitches (enable, band, start-up) | shortest pulse | CPU |
+|---|---|---|---|
+| tt, 25 C | 39 (37, 2, 0) | 2.3% | 205 s |
+| ss, 125 C | 31 (29, 2, 0) | 0.1% | 206 s |
+| ff, -40 C | 36 (34, 2, 0) | 0.2% | 205 s |
 
 The band for 1.5 GHz is picked by interpolating four measured bands, so the run lands within
 about 0.09 GHz of 1.5 GHz rather than on the nearest band exactly. At ff and 125 C band 0 is

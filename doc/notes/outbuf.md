@@ -77,11 +77,12 @@ step is kept, and only idle time between them is shorter.
 - At ff and -40 C the operating point with the start state still failed, on internal nodes of
   off devices. A 10 Gohm shunt on every node (rshunt) cures it.
 - With a 5 ps maximum step the transient aborted at ff (time step too small, on quiet nodes
-  such as EN). A 3 ps step runs through, at about 1.5 times the CPU time. Without the divider
-  the 5 ps step still stopped in each of the four runs at ff, between 1.0 and 6.2 ns.
-- The testbench took 418 CPU s at ss (commit 737ed59), most of it in the divider, which only
-  loads CKDIV. It is replaced by its CKDIV load, which halves the cost and moves no figure at
-  ss by more than 0.2 ps.
+  such as EN). A 3 ps step runs through, at about 1.5 times the CPU time. In a trial at ff
+  with the divider already replaced, a 5 ps step still stopped each of the four runs, between
+  1.0 and 6.2 ns.
+- The testbench took 418 to 465 CPU s a run (commit 737ed59), most of it in the divider,
+  which only loads CKDIV. It is replaced by its CKDIV load, which halves the cost. No figure
+  moved by more than 0.4 ps or 0.3% of a period.
 
 ## Results
 
@@ -95,9 +96,14 @@ CPU seconds of one thread, measured beside other runs on the machine):
 | ss, 125 C | 24 / 5 | 3.023 / 1.507 | 0 (0, 0, 0) | 48.6% | 74 ps | 196.5 ps | 1.96 ps | 195 s |
 | ff, -40 C | 16 / 1 | 2.979 / 1.473 | 0 (0, 0, 0) | 47.2% | 33 ps | 187.2 ps | 1.76 ps | 217 s |
 
-At commit 737ed59, with the divider, the ss run picked the same bands at the same frequencies,
-counted no glitch, and gave a shortest pulse of 48.6%, 74 ps from IN to CLKOUT and the sampling
-edge at 196.6 ps with a 2.01 ps window, for 418 CPU s.
+The same runs at commit 737ed59, with the divider, picked the same bands at the same
+frequencies:
+
+| corner | glitches (enable, band, start-up) | shortest pulse | IN to CLKOUT | sampling edge after IN rise | sampling window | CPU |
+|---|---|---|---|---|---|---|
+| tt, 25 C | 0 (0, 0, 0) | 47.8% | 48 ps | 190.5 ps | 1.97 ps | 465 s |
+| ss, 125 C | 0 (0, 0, 0) | 48.6% | 74 ps | 196.6 ps | 2.01 ps | 418 s |
+| ff, -40 C | 0 (0, 0, 0) | 47.5% | 33 ps | 187.3 ps | 2.17 ps | 463 s |
 
 Earlier runs, with the divider in the testbench:
 
@@ -112,7 +118,7 @@ Earlier runs, with the divider in the testbench:
 | tt, 125 C | 17 / 2 | 2.995 / 1.478 | 0 (0, 0, 0) | 48.1% | 53 ps | 190 ps | 305 s |
 
 The sampling edge is the enable position, at the EN pin, where the first output pulse moves
-one period later. In every run it moved between two neighbouring 2 ps steps (1.76 to 2.1 ps
+one period later. In every run it moved between two neighbouring 2 ps steps (1.76 to 2.17 ps
 apart at the pin) with no pulse shortened on either side, so the sampling window is within one
 step.
 

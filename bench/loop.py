@@ -312,10 +312,11 @@ def levels_word(levels):
     return sum(levels[pin] << place for place, pin in enumerate(CONTROLLER_OUTPUTS))
 
 
-def read_state(path, stop):
+def read_state(path, stop, origin=0.0):
     """Output levels from the state file that the wrapper writes at every fall of REF. The file
     must come from the last REF period before stop, so that the continued run starts from the
-    controller's state at the join."""
+    controller's state at the join. The wrapper counts time from the start of its own run, which
+    began at origin."""
     try:
         lines = Path(path).read_text().splitlines()
         saved_at = int(lines[0].split()[0]) * 1e-12
@@ -324,6 +325,7 @@ def read_state(path, stop):
         raise SystemExit(f"loop: no controller state in {path} ({error})") from error
     if len(word) != len(CONTROLLER_OUTPUTS) or set(word) - {"0", "1"}:
         raise SystemExit(f"loop: garbled output levels '{word}' in {path}")
+    saved_at += origin
     if not stop - PERIOD < saved_at <= stop:
         raise SystemExit(f"loop: the controller state in {path} is from {saved_at * 1e9:.3f} ns, not from the "
                          f"last REF period before {stop * 1e9:.3f} ns")
@@ -979,7 +981,8 @@ def main():
     # STOP RULE
     # The first run ends at the model's count, and pieces continue it from the node voltages and
     # the controller's state at its end until the last window can be judged.
-    run_state = {"table": None, "cpu": 0.0, "attempt": 0, "folder": folder, "enable": setup["enable_time"]}
+    run_state = {"table": None, "cpu": 0.0, "attempt": 0, "folder": folder, "origin": 0.0,
+                 "enable": setup["enable_time"]}
 
     def run(start, run_stop):
         if start is None:
@@ -995,14 +998,15 @@ def main():
             next_edge = setup["ref_delay"] + math.ceil((start - setup["ref_delay"]) / PERIOD) * PERIOD
             # The ring's frequency moves by about 0.1% between a 4 ps and a 2 ps step, so a piece
             # starts with the options of the run it continues.
-            levels = None if args.behavioural else read_state(previous / STATE_FILE, start)
+            levels = None if args.behavioural else read_state(previous / STATE_FILE, start, run_state["origin"])
             rest, seconds, later = lock_run("lock", piece_folder, next_edge - start, run_stop - start,
                                             resume=(previous / "end.ic").resolve(), first=run_state["attempt"],
                                             levels=levels, state=previous / STATE_FILE)
             if later != run_state["attempt"]:
                 print("# a continued piece needed other options than the run before it, so its ring "
                       "frequency may step at the join", file=sys.stderr)
-            run_state.update(table=joined(run_state["table"], rest, start), folder=piece_folder, attempt=later)
+            run_state.update(table=joined(run_state["table"], rest, start), folder=piece_folder, attempt=later,
+                             origin=start)
         run_state["cpu"] += seconds
 
     def judged(run_stop):

@@ -351,6 +351,15 @@ def test_state_file_gives_the_levels_at_the_join(tmp_path):
         loop.read_state(path, 609e-9)
 
 
+def test_state_file_of_a_continued_piece_counts_from_its_start(tmp_path):
+    # a piece that started at 51.615 ns saves at 127.017 ns of its own time
+    levels = loop.start_levels(19, 22)
+    path = write_state(tmp_path / "controller.state", 127_017, format(loop.levels_word(levels), "023b"))
+    assert loop.read_state(path, 179.615e-9, origin=51.615e-9) == levels
+    with pytest.raises(SystemExit):
+        loop.read_state(path, 179.615e-9)
+
+
 @pytest.mark.parametrize("text", ["", "610000\n", "610000 1f3a\n0102\n", "late 1f3a\n" + "0" * 23 + "\n",
                                   "610000 1f3a\n" + "0" * 20 + "\n"])
 def test_garbled_state_file_fails(tmp_path, text):

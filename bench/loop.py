@@ -60,6 +60,7 @@ STATIC_OUTPUTS = ("b0", "b1", "b2", "b3", "b4", "t0", "t1", "t2", "t3", "t4", "n
 PIN_OHM = 2e3
 BRIDGE_DELAY = 20e-12
 STATE_FILE = "controller.state"
+EDGE_MARGIN = 20e-12  # filter state read this long before the first compared edge
 
 # The whole loop starts with C1 at the band run's own lock voltage, a phase step alone, except at
 # the corners named here, which start from the preset cell's own level so that acquisition from
@@ -497,13 +498,16 @@ def simulate(deck, folder, name, data, stop):
     return table, cpu
 
 
-def simulate_from(deck, folder, name, data, stop, first=0):
-    """simulate() from the attempt numbered first, which also returns the attempt that ran."""
+def simulate_from(deck, folder, name, data, stop, first=0, ladder=True):
+    """simulate() from the attempt numbered first, which also returns the attempt that ran. The
+    CPU time includes every failed attempt. Without ladder only the attempt numbered first runs."""
     attempts = (("", None, None),) + fallbacks(deck_step(deck))
-    failure = None
+    failure, spent = None, 0.0
     for number, (label, old, new) in enumerate(attempts):
         if number < first or (old is not None and old not in deck):
             continue
+        if failure is not None and not ladder:
+            break
         if number > first:
             print(f"# {name}: time step too small, run again with {label}", file=sys.stderr)
         elif label:
@@ -511,12 +515,21 @@ def simulate_from(deck, folder, name, data, stop, first=0):
         try:
             table, cpu = ngspice.run(deck if old is None else deck.replace(old, new), folder, name, data=data,
                                      stop=stop)
-            return table, cpu, number
+            return table, cpu + spent, number
         except ngspice.SimulationError as error:
             if "timestep too small" not in str(error):
                 raise
             failure = error
+            spent += error.cpu or 0.0
+    failure.cpu = spent
     raise failure
+
+
+def clean_stop_before(start, failed_at, stop):
+    """The last stop time before a failure at failed_at, at least half a period before it and a
+    whole number of periods before stop, or None when none lies a period after start."""
+    end = stop - math.ceil((stop - failed_at + PERIOD / 2) / PERIOD - 1e-9) * PERIOD
+    return end if end >= start + PERIOD else None
 
 
 def frequency_at(corner, folder, band, vctrl, log):
@@ -729,8 +742,9 @@ def first_stop(first_edge, cycles):
 
 
 def run_in_pieces(run, judged, stop, limit, earliest=0.0, piece=PIECE_CYCLES * PERIOD, chunk=CHUNK_CYCLES * PERIOD):
-    """The stop rule. run(start, end) simulates from start (None for the first run) to end, and
-    judged(end) says whether the run so far can be judged. The run up to stop, the model's count,
+    """The stop rule. run(start, end) simulates from start (None for the first run) to end, or to
+    an earlier end that it returns and from which the same end is run again, and judged(end) says
+    whether the run so far can be judged. The run up to stop, the model's count,
     is made in chunks, the first of which ends after earliest, and pieces follow until the run can
     be judged or until the next piece would pass limit. Every end lies a whole number of periods
     from stop. Returns the last end, whether it was judged, and the number of runs after the
@@ -742,9 +756,11 @@ def run_in_pieces(run, judged, stop, limit, earliest=0.0, piece=PIECE_CYCLES * P
         following = ends.pop(0) if ends else end + piece
         if end is not None and following > limit * (1 + 1e-9):
             return end, False, runs
-        run(end, following)
+        reached = run(end, following)
         runs += end is not None
-        end = following
+        if reached < following * (1 - 1e-9):
+            ends.insert(0, following)
+        end = reached
         if judged(end):
             return end, True, runs
 
@@ -817,6 +833,12 @@ def judgement_cycles(trajectory, ldw, static_offset_s, controller=True):
         return settle
     lock = predicted_lock_cycles(ldw)
     return None if lock is None else max(settle, lock)
+
+
+def filter_state_before(table, ref_edge, first_offset):
+    """VCTRL and C1 just before the earlier edge of the first comparison, FB - REF = first_offset."""
+    before = ref_edge + min(0.0, first_offset) - EDGE_MARGIN
+    return tuple(float(np.interp(before, table["time"], table[name])) for name in ("v(vctrl)", "v(xpll.vz)"))
 
 
 def write_whole_run(path, table):
@@ -970,24 +992,26 @@ def main():
         print(f"# the model can be judged {cycles} cycles after the first compared edge")
     print(f"# first lock run to {stop * 1e9:.0f} ns")
 
-    def lock_run(name, run_folder, ref_delay, run_stop, resume=None, first=0, levels=None, state=None):
+    def lock_run(name, run_folder, ref_delay, run_stop, resume=None, first=0, levels=None, state=None, ladder=True):
         controller = None
         if levels is not None:
             controller = (compile_controller(run_folder, band, trim, levels, resume=state), levels)
         deck = lock_deck(corner, band, trim, ref_delay, setup["enable_time"], run_stop, behavioural=args.behavioural,
                          resume=resume, controller=controller, vz_start=vz_start)
-        return simulate_from(deck, run_folder, name, "lock.txt", run_stop, first)
+        return simulate_from(deck, run_folder, name, "lock.txt", run_stop, first, ladder)
 
     # STOP RULE
     # The first run ends at the model's count, and pieces continue it from the node voltages and
     # the controller's state at its end until the last window can be judged.
-    run_state = {"table": None, "cpu": 0.0, "attempt": 0, "folder": folder, "origin": 0.0,
+    run_state = {"table": None, "cpu": 0.0, "attempt": 0, "folder": folder, "origin": 0.0, "failed": None,
                  "enable": setup["enable_time"]}
 
-    def run(start, run_stop):
+    def simulate_piece(start, run_stop, ladder):
+        """One run from start (None for the first) to run_stop at the present options."""
         if start is None:
             levels = None if args.behavioural else start_levels(band, trim)
-            table, seconds, attempt = lock_run("lock", folder, setup["ref_delay"], run_stop, levels=levels)
+            table, seconds, attempt = lock_run("lock", folder, setup["ref_delay"], run_stop, first=run_state["attempt"],
+                                               levels=levels, ladder=ladder)
             run_state.update(table=table, attempt=attempt)
             if not args.behavioural:
                 run_state["enable"] = detector_enable(corner, table)
@@ -1001,13 +1025,39 @@ def main():
             levels = None if args.behavioural else read_state(previous / STATE_FILE, start, run_state["origin"])
             rest, seconds, later = lock_run("lock", piece_folder, next_edge - start, run_stop - start,
                                             resume=(previous / "end.ic").resolve(), first=run_state["attempt"],
-                                            levels=levels, state=previous / STATE_FILE)
+                                            levels=levels, state=previous / STATE_FILE, ladder=ladder)
             if later != run_state["attempt"]:
                 print("# a continued piece needed other options than the run before it, so its ring "
                       "frequency may step at the join", file=sys.stderr)
             run_state.update(table=joined(run_state["table"], rest, start), folder=piece_folder, attempt=later,
                              origin=start)
         run_state["cpu"] += seconds
+
+    def run(start, run_stop):
+        """A step too small is first met by stopping a period or so before it and continuing from
+        there with the same options, since a new start takes other time points past that spot.
+        Only a second stop within a period of the first takes the next options, which move the
+        ring's frequency for the rest of the run."""
+        origin = 0.0 if start is None else start
+        try:
+            simulate_piece(start, run_stop, ladder=False)
+            return run_stop
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error) or args.behavioural:
+                raise
+            run_state["cpu"] += error.cpu or 0.0
+            failed = None if error.stopped_at is None else origin + error.stopped_at
+            earlier = run_state["failed"]
+            repeated = failed is None or (earlier is not None and abs(failed - earlier) < PERIOD)
+            clean = None if repeated else clean_stop_before(origin, failed, run_stop)
+            run_state["failed"] = failed
+            if clean is None:
+                simulate_piece(start, run_stop, ladder=True)
+                return run_stop
+        print(f"# lock: time step too small at {failed * 1e9:.3f} ns, so the run stops at {clean * 1e9:.0f} ns "
+              f"and continues from there with the same options", file=sys.stderr)
+        simulate_piece(start, clean, ladder=True)
+        return clean
 
     def judged(run_stop):
         table = run_state["table"]
@@ -1039,12 +1089,13 @@ def main():
     # MODEL AGAINST SCHEMATIC
     transistor = status["offsets"]
     # The model starts from the transistor loop's own filter state at the first compared edge. The
-    # preset holds VCTRL until the detector is enabled, and VCTRL has moved towards C1 by then.
+    # preset holds VCTRL until the detector is enabled, and VCTRL has moved towards C1 by then. The
+    # state is read just before the earlier of the two edges, since the pump's first pulse has
+    # already moved VCTRL by the later one.
     if args.behavioural:
         vctrl_first, vz_first = VCTRL_PRESET, vz_start
     else:
-        vctrl_first, vz_first = (float(np.interp(status["ref"][0], table["time"], table[name]))
-                                 for name in ("v(vctrl)", "v(xpll.vz)"))
+        vctrl_first, vz_first = filter_state_before(table, status["ref"][0], transistor[0])
     print(f"# at the first compared edge VCTRL {vctrl_first:.4f} V, C1 {vz_first:.4f} V")
     predicted = model_trajectory(bands, setup["icp"], trim, corner, band, offset, transistor[0], transistor.size,
                                  vz=vz_first, vctrl=vctrl_first)

@@ -1,6 +1,7 @@
 """Running ngspice decks in batch mode and reading back what they wrote."""
 
 import os
+import re
 import resource
 import subprocess
 from pathlib import Path
@@ -15,7 +16,16 @@ FAILURE_MARKS = ("timestep too small", "simulation(s) aborted", "could not be si
 
 
 class SimulationError(RuntimeError):
-    """ngspice stopped, failed a measure, or did not reach its stop time."""
+    """ngspice stopped, failed a measure, or did not reach its stop time. stopped_at is the
+    simulated time of a step too small, and cpu the seconds that the failed run took."""
+
+    def __init__(self, message, stopped_at=None, cpu=None):
+        super().__init__(message)
+        self.stopped_at = stopped_at
+        self.cpu = cpu
+
+
+STOPPED_AT = re.compile(r"timestep too small; time = ([-+0-9.e]+)")
 
 
 def write_spiceinit(folder):
@@ -45,7 +55,9 @@ def run(deck, folder, name, data=None, stop=None):
     text = (result.stdout + result.stderr).lower()
     for mark in FAILURE_MARKS:
         if mark in text:
-            raise SimulationError(f"{name}: '{mark}' in {log}")
+            found = STOPPED_AT.search(text)
+            raise SimulationError(f"{name}: '{mark}' in {log}", stopped_at=float(found.group(1)) if found else None,
+                                  cpu=cpu)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit code {result.returncode}, see {log}")
     if data is None:

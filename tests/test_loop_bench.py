@@ -119,11 +119,20 @@ def settling_offsets(settle_cycle, cycles=400):
     return -8e-12 + 2e-12 * np.clip(settle_cycle - index, 0, None)
 
 
-def stop_rule_on(offsets, first_cycles, limit_cycles, chunk_cycles=1000):
+def stop_rule_on(offsets, first_cycles, limit_cycles, chunk_cycles=1000, failures=()):
+    """The stop rule on a known trajectory; a run across a cycle in failures ends 2 cycles
+    before it, once."""
     runs = []
+    failures = list(failures)
 
     def run(start, stop):
         runs.append((start, stop))
+        for failure in failures:
+            if (start is None or start < (failure + 0.75) * loop.PERIOD) and stop > (failure + 0.75) * loop.PERIOD:
+                failures.remove(failure)
+                runs[-1] = (start, (failure - 2 + 0.75) * loop.PERIOD)
+                return runs[-1][1]
+        return stop
 
     def judged(stop):
         cycle = int(round(stop / loop.PERIOD - 0.75))
@@ -155,6 +164,25 @@ def test_stop_rule_makes_the_first_run_in_chunks_and_may_end_before_the_count():
     assert ends == [8, 40, 72, 104, 136, 168]
     assert (cycle, judged, pieces) == (168, True, 5)
     assert runs[0][0] is None and all(start is not None for start, _ in runs[1:])
+
+
+def test_stop_rule_continues_a_run_that_ended_early_to_the_same_end():
+    cycle, judged, pieces, runs = stop_rule_on(settling_offsets(150), 200, 300, chunk_cycles=32, failures=(50,))
+    ends = [int(round(end / loop.PERIOD - 0.75)) for _, end in runs]
+    assert ends == [8, 40, 48, 72, 104, 136, 168]
+    assert (cycle, judged) == (168, True)
+    assert all(start == pytest.approx(previous[1]) for start, previous in zip((run[0] for run in runs[1:]), runs))
+
+
+def test_clean_stop_lies_whole_periods_before_the_end_and_half_a_period_before_the_failure():
+    stop = (200 + 0.75) * loop.PERIOD
+    # a failure 0.3 periods after the stop point of cycle 90 is too close to it
+    end = loop.clean_stop_before(40e-9, (90 + 0.75 + 0.3) * loop.PERIOD, stop)
+    assert end == pytest.approx((89 + 0.75) * loop.PERIOD)
+    end = loop.clean_stop_before(40e-9, (90 + 0.75 + 0.6) * loop.PERIOD, stop)
+    assert end == pytest.approx((90 + 0.75) * loop.PERIOD)
+    # nothing a period after the start
+    assert loop.clean_stop_before((89 + 0.75) * loop.PERIOD, (90 + 0.75 + 0.3) * loop.PERIOD, stop) is None
 
 
 def test_stop_rule_needs_no_piece_when_the_model_count_holds():
@@ -507,3 +535,14 @@ def test_whole_run_table_reads_back_for_the_plot(tmp_path):
         plots.read_whole_run(path)
     with pytest.raises(SystemExit):
         plots.read_whole_run(tmp_path / "missing.txt")
+
+
+def test_model_starts_from_the_filter_before_the_first_pulse():
+    # FB 104 ps early: the pump's first pulse pulls VCTRL down 5.5 mV from FB's edge on
+    time = np.linspace(0, 20e-9, 20001)
+    fb_edge = 12.56e-9 - 104e-12
+    table = {"time": time, "v(vctrl)": np.where(time < fb_edge + 30e-12, 0.3065, 0.3010),
+             "v(xpll.vz)": np.full(time.size, 0.3091)}
+    assert loop.filter_state_before(table, 12.56e-9, -104e-12) == pytest.approx((0.3065, 0.3091))
+    table["v(vctrl)"] = np.where(time < 12.56e-9 + 30e-12, 0.3065, 0.3120)
+    assert loop.filter_state_before(table, 12.56e-9, +50e-12) == pytest.approx((0.3065, 0.3091))

@@ -50,7 +50,10 @@ def _frequencies(f, name="f"):
 
 
 def _positive(value, name):
-    value = float(value)
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} must be a number, not {value!r}") from None
     if not math.isfinite(value) or value <= 0:
         raise ModelError(f"{name} must be finite and positive, not {value}")
     return value
@@ -853,6 +856,33 @@ class WorstJitter(tuple):
 
 PATH_KINDS = {"ring": "ring", "current": "current", "pump": "current", "input": "ref",
               "ref": "ref", "divider": "divider", "output": "output"}
+
+
+def detector_offset_per_volt(up_width_s_per_v, dn_width_s_per_v, i_up, i_dn):
+    """Static offset (FB - REF, s) per volt of VDD_CP from the change of the lock pulses.
+
+    A change of the UP and DN widths puts i_up dw_up - i_dn dw_dn of charge on VCTRL at every
+    comparison, and the loop takes that charge back at the mean pump current, so a wider UP pulse
+    settles FB earlier.
+    """
+    widths = [float(up_width_s_per_v), float(dn_width_s_per_v)]
+    if not all(math.isfinite(width) for width in widths):
+        raise ModelError("the pulse widths per volt must be finite")
+    i_up, i_dn = _positive(i_up, "UP current"), _positive(i_dn, "DN current")
+    return -(i_up * widths[0] - i_dn * widths[1]) / ((i_up + i_dn) / 2)
+
+
+def detector_path(f, vddcp_per_vdd, offset_s_per_v):
+    """Supply path ("input", f, s per V of VDD) through the detector's timing on VDD_CP.
+
+    vddcp_per_vdd is REG1's complex transfer from VDD to VDD_CP. The static offset follows
+    VDD_CP by offset_s_per_v, and a later offset moves the output as a later REF edge does.
+    """
+    f, vddcp_per_vdd = _table(f, vddcp_per_vdd, "VDD_CP transfer", allow_complex=True)
+    offset_s_per_v = float(offset_s_per_v)
+    if not math.isfinite(offset_s_per_v):
+        raise ModelError("the detector's offset per volt must be finite")
+    return "input", f, offset_s_per_v * vddcp_per_vdd.astype(complex)
 
 
 def deterministic_jitter_pp(loop, paths, amplitude_pp=10e-3, frequencies=None):

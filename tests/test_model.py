@@ -505,6 +505,59 @@ def test_supply_paths_reject_garbled_input():
         model.deterministic_jitter_pp(loop, {})
 
 
+def test_detector_path_gives_its_offset_through_the_closed_loop():
+    loop = model.Loop(12, 42e-6, 1.8e9, model.Filter())
+    f = np.array([1e3, 1e9])
+    vddcp = np.array([0.12, 0.12], complex)
+    offset = 30e-12
+    fm = 6.75e6
+    pp, worst = model.deterministic_jitter_pp(loop, {"pfd": model.detector_path(f, vddcp, offset)},
+                                              frequencies=[fm])
+    h = abs(loop.closed_loop(np.array([fm]))[0])
+    assert worst == fm
+    assert pp == near(offset * 0.12 * 10e-3 * h, rel=1e-9)
+
+
+def test_a_wider_up_pulse_settles_fb_earlier():
+    assert model.detector_offset_per_volt(-40e-12, 0.0, 20e-6, 20e-6) == near(40e-12)
+    assert model.detector_offset_per_volt(0.0, -40e-12, 20e-6, 20e-6) == near(-40e-12)
+    assert model.detector_offset_per_volt(-40e-12, -40e-12, 20e-6, 20e-6) == 0.0
+    assert model.detector_offset_per_volt(-40e-12, -40e-12, 21e-6, 19e-6) == near(4e-12)
+    assert model.detector_offset_per_volt(-40e-12, -40e-12, 19e-6, 21e-6) == near(-4e-12)
+
+
+def test_detector_charge_and_pump_charge_add_with_their_signs():
+    loop = model.Loop(12, 40e-6, 1.8e9, model.Filter())
+    f = np.array([1e3, 1e9])
+    ones = np.ones(2, complex)
+    charge = 40e-6 * 2e-12 / 1e-3
+    detector = model.detector_path(f, ones, model.detector_offset_per_volt(2e-12 / 1e-3, 0.0, 40e-6, 40e-6))
+    against = {"pfd": detector, "pump": ("current", f, -charge * model.F_REF * ones)}
+    along = {"pfd": detector, "pump": ("current", f, charge * model.F_REF * ones)}
+    alone = model.deterministic_jitter_pp(loop, {"pfd": detector}, frequencies=[3e3])[0]
+    assert alone == near(2e-12 / 1e-3 * 10e-3, rel=1e-3)
+    assert model.deterministic_jitter_pp(loop, against, frequencies=[3e3])[0] < 1e-3 * alone
+    assert model.deterministic_jitter_pp(loop, along, frequencies=[3e3])[0] == near(2 * alone, rel=1e-3)
+
+
+def test_detector_path_needs_every_measurement():
+    f = np.array([1e3, 1e9])
+    with pytest.raises(ModelError):
+        model.detector_path(f, np.array([0.1, 0.1], complex), math.nan)
+    with pytest.raises(ModelError):
+        model.detector_path(f, np.array([0.1], complex), 30e-12)
+    with pytest.raises(ModelError):
+        model.detector_path(f, np.array([0.1, np.nan], complex), 30e-12)
+    with pytest.raises(ModelError):
+        model.detector_path([], [], 30e-12)
+    with pytest.raises(ModelError):
+        model.detector_offset_per_volt(math.nan, 0.0, 20e-6, 20e-6)
+    with pytest.raises(ModelError):
+        model.detector_offset_per_volt(-40e-12, 0.0, 0.0, 20e-6)
+    with pytest.raises(ModelError):
+        model.detector_offset_per_volt(-40e-12, 0.0, 20e-6, None)
+
+
 def test_every_estimate_says_so():
     assert "estimate" in model.ESTIMATE_NOTE and "device noise" in model.ESTIMATE_NOTE
     for function in (model.integrate_jitter, model.output_phase_noise):

@@ -261,8 +261,17 @@ def measure_pump(corner, folder, vctrl=model.VCTRL_PRESET):
     currents = [(figures[f"up_{code}"] + figures[f"dn_{code}"]) / 2 for code in TRIM_CODES]
     mismatch = max(abs(figures[f"up_{code}"] / figures[f"dn_{code}"] - 1) for code in TRIM_CODES if code)
     table, unit, departure = trim_table(TRIM_CODES, currents)
-    return {"table": table, "unit": unit, "departure": departure, "mismatch": mismatch,
+    up, dn = switch_tables(figures)
+    return {"table": table, "unit": unit, "departure": departure, "mismatch": mismatch, "up": up, "dn": dn,
             "measured": dict(zip(TRIM_CODES, currents))}, cpu
+
+
+def switch_tables(figures, codes=TRIM_CODES):
+    """UP and DN currents at every trim code, each straight between the measured codes."""
+    missing = [f"{switch}_{code}" for switch in ("up", "dn") for code in codes if f"{switch}_{code}" not in figures]
+    if missing:
+        raise BenchError(f"pump: no current for {', '.join(missing)}")
+    return tuple(trim_table(codes, [figures[f"{switch}_{code}"] for code in codes])[0] for switch in ("up", "dn"))
 
 
 # PRESET OUTPUT RESISTANCE
@@ -578,21 +587,22 @@ def measure_band(corner, folder, band, estimate):
 
 # NOISE AND SUPPLY PATHS
 
-def characterisation(module_name, corner, folder, band, trim):
-    """Noise sources or supply paths at one band and trim from the characterisation module's
-    characterise(), which runs its own decks in its own folder."""
+def characterisation(module_name, corner, folder, band, trim, **measured):
+    """Noise sources or supply paths at one band and trim, and the details behind them, from
+    the characterisation module's measure_all(). It runs its own decks in its own folder and
+    takes any further figures it needs from the bench by name."""
     try:
         module = __import__(module_name)
     except ImportError as error:
         raise BenchError(f"{module_name} is not available ({error})") from None
-    if not hasattr(module, "characterise"):
-        raise BenchError(f"{module_name} has no characterise()")
+    if not hasattr(module, "measure_all"):
+        raise BenchError(f"{module_name} has no measure_all()")
     Path(folder).mkdir(parents=True, exist_ok=True)
     ngspice.write_spiceinit(folder)
-    result = module.characterise(corner, Path(folder), band, trim)
+    result, details = module.measure_all(corner, Path(folder), band, trim, **measured)
     if not result:
         raise BenchError(f"{module_name} gave nothing")
-    return result
+    return result, details
 
 
 # RUN
@@ -742,7 +752,7 @@ def run(corner, folder, clock):
     # RANDOM JITTER
     jitter_band, jitter_trim, _ = table[JITTER_N]
     jitter_loop = loops[JITTER_N]
-    sources = characterisation("model_noise", corner, folder / "noise", jitter_band, jitter_trim)
+    sources, noise_details = characterisation("model_noise", corner, folder / "noise", jitter_band, jitter_trim)
     clock.lap("noise characterisation")
     grid = np.logspace(math.log10(RJ_BAND[0]), math.log10(RJ_BAND[1]), 400)
     spectra = model.output_phase_noise(jitter_loop, sources, grid, temperature_c=corner["temp"])
@@ -757,8 +767,11 @@ def run(corner, folder, clock):
     write_phase_noise(folder / "phase_noise.txt", grid, spectra)
 
     # DETERMINISTIC JITTER
-    paths = characterisation("model_supply", corner, folder / "supply", jitter_band, jitter_trim)
+    paths, supply_details = characterisation("model_supply", corner, folder / "supply", jitter_band, jitter_trim,
+                                             pump_currents=(pump["up"][jitter_trim], pump["dn"][jitter_trim]),
+                                             noise_details=noise_details)
     clock.lap("supply characterisation")
+    print_detector(supply_details, pump, jitter_trim)
     worst = model.deterministic_jitter_pp(jitter_loop, paths, DJ_AMPLITUDE, DJ_FREQUENCIES)
     print(f"# deterministic jitter at N {JITTER_N} for {DJ_AMPLITUDE * 1e3:.0f} mV pp on VDD: worst at "
           f"{worst[1] / 1e6:.3f} MHz, paths added as {worst.combination}; at that frequency "
@@ -777,6 +790,19 @@ def run(corner, folder, clock):
         print(f"# cold start refused in its {start.start.failed} phase")
     for name, value, digits in coldstart.figure_values(start):
         figure(f"coldstart_{name}", value, digits)
+
+
+def print_detector(details, pump, trim):
+    figures = details["figures"]
+    frequency, h_reg1 = details["ring"]["frequency"], details["ring"]["h_reg1"]
+    points = [int(np.argmin(np.abs(frequency - point))) for point in (1e6, 6.75e6, 10e6)]
+    print(f"# detector on VDD_CP {figures['vddcp']:.4f} V, lock pulses UP {figures['lock_up_s'] * 1e12:.2f} ps and "
+          f"DN {figures['lock_dn_s'] * 1e12:.2f} ps, widths per volt of VDD_CP UP "
+          f"{figures['detector_up_width_s_per_v'] * 1e12:+.2f} ps/V and DN {figures['detector_dn_width_s_per_v'] * 1e12:+.2f}"
+          f" ps/V; with UP {pump['up'][trim] * 1e6:.2f} uA and DN {pump['dn'][trim] * 1e6:.2f} uA at TRIM {trim} the static "
+          f"offset moves by {figures['detector_offset_s_per_v'] * 1e12:+.2f} ps/V")
+    print("# VDD_CP/VDD through REG1: " + ", ".join(f"{abs(h_reg1[index]):.4f} at {frequency[index] / 1e6:.3g} MHz"
+                                                   for index in points))
 
 
 def cold_start(bands, paths):

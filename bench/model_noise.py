@@ -926,11 +926,8 @@ wrdata pulse.txt v(up) v(dn)
 """, stop
 
 
-def lock_duty(corner, folder, trim, vddcp, sink):
-    """Share of the reference period for which the pump conducts in lock: the mean of the UP
-    and DN lock pulses over the reference period."""
-    deck, stop = lock_pulse_deck(corner, trim, vddcp, sink)
-    table, cpu = run(deck, folder, "lock_pulse", data="pulse.txt", stop=stop, step=PULSE_STEP)
+def lock_pulse_widths(table, vddcp, stop):
+    """Widths (s) of the UP and DN lock pulses, each crossing VDD_CP/2 once up and once down."""
     widths = []
     for name in ("v(up)", "v(dn)"):
         wave = measure.column(table, name)
@@ -938,7 +935,21 @@ def lock_duty(corner, folder, trim, vddcp, sink):
         fall = measure.edges_within(measure.crossings(table["time"], wave, vddcp / 2, rising=False), LOCK_EDGE, stop)
         if rise.size != 1 or fall.size != 1 or fall[0] <= rise[0]:
             raise NoiseError(f"lock pulse: {name} gives {rise.size} rising and {fall.size} falling edges")
-        widths.append(fall[0] - rise[0])
+        widths.append(float(fall[0] - rise[0]))
+    return widths
+
+
+def lock_pulses(corner, folder, trim, vddcp, sink):
+    """UP and DN lock pulse widths (s) with the detector and pump on VDD_CP at vddcp."""
+    deck, stop = lock_pulse_deck(corner, trim, vddcp, sink)
+    table, cpu = run(deck, folder, "lock_pulse", data="pulse.txt", stop=stop, step=PULSE_STEP)
+    return lock_pulse_widths(table, vddcp, stop), cpu
+
+
+def lock_duty(corner, folder, trim, vddcp, sink):
+    """Share of the reference period for which the pump conducts in lock: the mean of the UP
+    and DN lock pulses over the reference period."""
+    widths, cpu = lock_pulses(corner, folder, trim, vddcp, sink)
     return float(np.mean(widths)) * F_REF, widths, cpu
 
 
@@ -1319,7 +1330,8 @@ def measure_all(corner, folder, band, trim):
     paths, edges, seconds = path_noise(corner, folder / "paths", ring["supply_v"], ring["ring_edge"], point["vddcp"])
     cpu += seconds
     sources.update(paths)
-    details = {"ring": ring, "pump_point": point, "duty": duty, "lock_pulses": widths, "edges": edges, "cpu": cpu}
+    details = {"band": band, "trim": trim, "ring": ring, "pump_point": point, "duty": duty, "lock_pulses": widths,
+               "edges": edges, "cpu": cpu}
     return check_sources(sources), details
 
 

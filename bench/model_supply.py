@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
 import model_noise as noise  # noqa: E402
+from dalrail import model  # noqa: E402
 from model_noise import F_TARGET, NoiseError  # noqa: E402
 
 AC_RUN = """ac {sweep}
@@ -41,13 +42,17 @@ def read_ac(folder, name, signals):
 
 # REG2, VREF AND IREF_VCO INTO THE RING
 
-def ring_paths(corner, folder, band):
+def ring_paths(corner, folder, band, ring=None):
     """Ring frequency per volt of VDD (Hz/V, complex) through REG2 with VREF from its bias cell,
     through the IREF_VCO line, and through the gates of the band switches, each driven alone,
-    from AC runs of the held ring weighted by the gains the free-running ring showed."""
+    from AC runs of the held ring weighted by the gains the free-running ring showed. ring is
+    the noise characterisation's ring_windows result at this band, or None to run it here."""
     folder = Path(folder)
-    ring = noise.ring_windows(corner, folder / "ring", band)
-    cpu = ring["cpu"]
+    if ring is None:
+        ring = noise.ring_windows(corner, folder / "ring", band)
+        cpu = ring["cpu"]
+    else:
+        cpu = 0.0
     signals = {"w": "v(w)", "vco": "v(vddvco)"}
     runs = (("reg2", "alter vddb ac = 0\nalter vband ac = 0"),
             ("iref", "alter vdd ac = 0\nalter vddb ac = 1"),
@@ -66,21 +71,65 @@ def ring_paths(corner, folder, band):
     return paths, {"ring": ring, "frequency": frequency, "h_reg2": h_reg2}, cpu
 
 
-# REG1 INTO THE PUMP
+# REG1 INTO THE PUMP AND THE DETECTOR
 
-def pump_path(corner, folder, trim):
+def width_change(low, high, step_v):
+    """UP and DN lock pulse widths per volt of VDD_CP (s/V) from runs at -step_v and +step_v."""
+    if len(low) != 2 or len(high) != 2 or not step_v > 0:
+        raise NoiseError("detector: two widths at each VDD_CP and a positive step are needed")
+    change = [(after - before) / (2 * step_v) for before, after in zip(low, high)]
+    if not all(math.isfinite(value) for value in change):
+        raise NoiseError("detector: a lock pulse width is not finite")
+    return change
+
+
+def detector_timing(corner, folder, trim, vddcp, sink, pump_currents):
+    """Static offset per volt of VDD_CP (s/V) from the lock pulses with the detector and pump on
+    VDD_CP stepped down and up by VDD_STEP, and the pulse widths per volt behind it."""
+    step_v = vddcp * noise.VDD_STEP
+    widths, cpu = {}, 0.0
+    for label, level in (("low", vddcp - step_v), ("high", vddcp + step_v)):
+        widths[label], seconds = noise.lock_pulses(corner, Path(folder) / f"detector_{label}", trim, level, sink)
+        cpu += seconds
+    up, dn = width_change(widths["low"], widths["high"], step_v)
+    offset = model.detector_offset_per_volt(up, dn, *pump_currents)
+    figures = {"detector_up_width_s_per_v": up, "detector_dn_width_s_per_v": dn,
+               "detector_offset_s_per_v": offset}
+    return offset, figures, cpu
+
+
+def same_lock_deck(corner, trim, point, lock):
+    """Whether the noise characterisation's lock pulse ran the deck that this point gives."""
+    if lock is None:
+        return False
+    return (noise.lock_pulse_deck(corner, trim, point["vddcp"], point["sink"])
+            == noise.lock_pulse_deck(corner, trim, lock["vddcp"], lock["sink"]))
+
+
+def pump_path(corner, folder, trim, pump_currents, lock=None):
     """Current into VCTRL per volt of VDD (A/V, complex) through REG1 and the pump's bias while
-    both switches are on, times the lock duty."""
+    both switches are on, times the lock duty, and the detector's static offset through REG1
+    (s/V, complex) as a delay of REF. pump_currents are the pump's UP and DN currents at trim.
+    lock holds the noise characterisation's pump point (vddcp, sink), duty and lock pulse widths,
+    which are taken over where its lock pulse deck is this one."""
     folder = Path(folder)
     prints = noise.echo_lines({"vddcp": "v(vddcp)", "sink": "abs(i(vsink))"})
-    analysis = ac_analysis("pump_ac", {"i": f"v(vctrl) / {noise.HOLD_OHM}"}).replace(
-        ".control\n", f".control\nop\n{prints}\n", 1)
+    signals = {"i": f"v(vctrl) / {noise.HOLD_OHM}", "cp": "v(vddcp)"}
+    analysis = ac_analysis("pump_ac", signals).replace(".control\n", f".control\nop\n{prints}\n", 1)
     _, cpu = noise.run(noise.pump_deck(corner, trim, analysis), folder, "pump_ac")
     vddcp, sink = noise.need(noise.read_figures(folder, "pump_ac"), ["vddcp", "sink"], "pump_ac")
-    frequency, values = read_ac(folder, "pump_ac_all.txt", {"i": ""})
-    duty, widths, seconds = noise.lock_duty(corner, folder, trim, vddcp, sink)
+    frequency, values = read_ac(folder, "pump_ac_all.txt", signals)
+    if same_lock_deck(corner, trim, {"vddcp": vddcp, "sink": sink}, lock):
+        duty, widths = lock["duty"], lock["widths"]
+    else:
+        duty, widths, seconds = noise.lock_duty(corner, folder, trim, vddcp, sink)
+        cpu += seconds
+    offset, figures, seconds = detector_timing(corner, folder, trim, vddcp, sink, pump_currents)
     cpu += seconds
-    return {"pump": ("current", frequency, values["i"] * duty)}, {"duty": duty, "vddcp": vddcp}, cpu
+    paths = {"pump": ("current", frequency, values["i"] * duty),
+             "detector": model.detector_path(frequency, values["cp"], offset)}
+    figures.update({"duty": duty, "vddcp": vddcp, "lock_up_s": widths[0], "lock_dn_s": widths[1]})
+    return paths, figures, values["cp"], cpu
 
 
 # DIRECT PATHS ON VDD
@@ -140,12 +189,21 @@ def edge_paths(corner, folder, supply_v, ring_edge, vddcp, frequency):
 
 # SUPPLY PATHS FOR THE MODEL
 
-def measure_all(corner, folder, band, trim):
-    """Every supply path and the figures behind them, from runs under folder/supply."""
+def measure_all(corner, folder, band, trim, pump_currents, noise_details=None):
+    """Every supply path and the figures behind them, from runs under folder/supply. The ring
+    windows and the lock pulse of a noise characterisation at the same band and TRIM
+    (noise_details) are the same decks, and are taken over rather than run again."""
+    if pump_currents is None or len(pump_currents) != 2:
+        raise NoiseError("detector: the pump's UP and DN currents at TRIM are needed")
     folder = Path(folder) / "supply"
-    paths, ring, cpu = ring_paths(corner, folder, band)
+    ring, lock = None, None
+    if noise_details is not None and (noise_details["band"], noise_details["trim"]) == (band, trim):
+        ring = noise_details["ring"]
+        lock = {**noise_details["pump_point"], "duty": noise_details["duty"], "widths": noise_details["lock_pulses"]}
+    paths, ring, cpu = ring_paths(corner, folder, band, ring)
     frequency = ring["frequency"]
-    pump, pump_figures, seconds = pump_path(corner, folder / "pump", trim)
+    pump, pump_figures, h_reg1, seconds = pump_path(corner, folder / "pump", trim, pump_currents, lock)
+    ring["h_reg1"] = h_reg1
     cpu += seconds
     paths.update(pump)
     direct, figures, seconds = edge_paths(corner, folder / "paths", ring["ring"]["supply_v"], ring["ring"]["ring_edge"],
@@ -157,12 +215,13 @@ def measure_all(corner, folder, band, trim):
     return paths, {"ring": ring, "figures": figures, "cpu": cpu}
 
 
-def characterise(corner, folder, band, trim):
+def characterise(corner, folder, band, trim, pump_currents):
     """Supply paths at the corner for the model, {name: (kind, f, transfer)} per volt of VDD:
     REG2 with VREF into the ring and the IREF_VCO line into the ring (Hz of output per V), REG1
-    and the pump's bias into VCTRL in lock (A per V), and the edge delay of the reference
-    buffer, the divider and the output buffer (s per V)."""
-    paths, _ = measure_all(corner, folder, band, trim)
+    and the pump's bias into VCTRL in lock (A per V), REG1 into the detector's static offset and
+    the edge delay of the reference buffer, the divider and the output buffer (s per V).
+    pump_currents are the pump's UP and DN currents (A) at trim."""
+    paths, _ = measure_all(corner, folder, band, trim, pump_currents)
     return paths
 
 
@@ -174,11 +233,13 @@ def main():
     parser = argparse.ArgumentParser(description="supply paths of the model at the corner in SIGNOFF_*")
     parser.add_argument("--band", type=int, required=True, help="band that serves 3.0 GHz at this corner")
     parser.add_argument("--trim", type=int, required=True, help="TRIM of that band")
+    parser.add_argument("--up-ua", type=float, required=True, help="pump UP current at that TRIM (uA)")
+    parser.add_argument("--dn-ua", type=float, required=True, help="pump DN current at that TRIM (uA)")
     parser.add_argument("--folder", help="run folder (default: SIGNOFF_DIR)")
     args = parser.parse_args()
     corner = loop_bench.corner_from_environment()
     folder = Path(args.folder or corner["dir"])
-    paths, details = measure_all(corner, folder, args.band, args.trim)
+    paths, details = measure_all(corner, folder, args.band, args.trim, (args.up_ua * 1e-6, args.dn_ua * 1e-6))
     ring = details["ring"]["ring"]
     frequency = details["ring"]["frequency"]
     h_reg2 = details["ring"]["h_reg2"]
@@ -188,6 +249,7 @@ def main():
         index = int(np.argmin(np.abs(frequency - point)))
         print(f"h_reg2_db_{label} = {20 * math.log10(abs(h_reg2[index])):.2f}")
         print(f"s_h_reg2_db_{label} = {20 * math.log10(abs(ring['s_ring'] * h_reg2[index])):.2f}")
+        print(f"h_reg1_db_{label} = {20 * math.log10(abs(details['ring']['h_reg1'][index])):.2f}")
         for name, (kind, f_path, transfer) in paths.items():
             print(f"{name}_{kind}_{label} = {abs(transfer[index]):.4g}")
     for name, value in details["figures"].items():

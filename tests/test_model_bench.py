@@ -117,6 +117,22 @@ def test_a_falling_missing_or_garbled_law_fails(codes, currents):
         bench.trim_table(codes, currents)
 
 
+def test_up_and_dn_tables_keep_their_own_currents():
+    figures = {f"up_{code}": 2.02e-6 * code for code in CODES}
+    figures.update({f"dn_{code}": 1.98e-6 * code for code in CODES})
+    up, dn = bench.switch_tables(figures)
+    assert up[21] == pytest.approx(2.02e-6 * 21, rel=1e-12)
+    assert dn[21] == pytest.approx(1.98e-6 * 21, rel=1e-12)
+    assert dn[25] == pytest.approx(1.98e-6 * 25, rel=1e-12)
+
+
+def test_a_missing_switch_current_fails():
+    figures = {f"up_{code}": 2e-6 * code for code in CODES}
+    figures.update({f"dn_{code}": 2e-6 * code for code in CODES if code != 16})
+    with pytest.raises(bench.BenchError):
+        bench.switch_tables(figures)
+
+
 # PRESET OUTPUT RESISTANCE
 
 def preset_step(rout, r_filter=6e3, tau=180e-9, start=20e-9, end=1.62e-6, before=0.30, after=0.20):

@@ -10,9 +10,14 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import model_noise as noise  # noqa: E402
 import model_supply as supply  # noqa: E402
+from dalrail import measure  # noqa: E402
 
 ORDER = [0, 3, 4, 7, 8, 1, 2, 5, 6, 9]  # crossing labels of a five-stage ring in time order
 PERIOD = 1 / 3e9
+
+
+def near(expected, rel):
+    return pytest.approx(expected, rel=rel, abs=0)
 
 
 # SYNTHETIC RING EDGES
@@ -160,6 +165,73 @@ def test_gated_noise_scales_white_by_duty_and_flicker_by_its_square():
         noise.gated(np.array([4.0]), np.array([8.0]), 0.0)
     with pytest.raises(noise.NoiseError):
         noise.gated(np.array([4.0]), np.array([8.0]), 1.5)
+
+
+# LOCK PULSES AND THE DETECTOR ON VDD_CP
+
+def lock_table(pulses, level=0.6, step=0.5e-12):
+    """UP and DN as 10 ps ramps, each (rise, fall) in s after LOCK_EDGE, at VDD_CP level."""
+    time = np.arange(0, noise.LOCK_EDGE + 0.6e-9, step)
+    table = {"time": time}
+    for name, (rise, fall) in pulses.items():
+        up = np.clip((time - noise.LOCK_EDGE - rise) / 10e-12, 0, 1)
+        down = np.clip((time - noise.LOCK_EDGE - fall) / 10e-12, 0, 1)
+        table[name] = level * (up - down)
+    return table, noise.LOCK_EDGE + 0.6e-9
+
+
+def test_lock_pulse_widths_of_up_and_dn_in_order():
+    table, stop = lock_table({"v(up)": (20e-12, 78e-12), "v(dn)": (21e-12, 79.8e-12)})
+    assert noise.lock_pulse_widths(table, 0.6, stop) == [near(58e-12, 1e-6), near(58.8e-12, 1e-6)]
+    table, stop = lock_table({"v(up)": (21e-12, 79.8e-12), "v(dn)": (20e-12, 78e-12)})
+    assert noise.lock_pulse_widths(table, 0.6, stop) == [near(58.8e-12, 1e-6), near(58e-12, 1e-6)]
+
+
+def test_a_missing_or_doubled_lock_pulse_fails():
+    table, stop = lock_table({"v(up)": (20e-12, 78e-12), "v(dn)": (21e-12, 79.8e-12)})
+    table["v(dn)"] = np.zeros_like(table["time"])
+    with pytest.raises(noise.NoiseError):
+        noise.lock_pulse_widths(table, 0.6, stop)
+    table, stop = lock_table({"v(up)": (20e-12, 78e-12), "v(dn)": (21e-12, 79.8e-12)})
+    table["v(up)"] = table["v(up)"] + lock_table({"v(up)": (200e-12, 260e-12)})[0]["v(up)"]
+    with pytest.raises(noise.NoiseError):
+        noise.lock_pulse_widths(table, 0.6, stop)
+    table, stop = lock_table({"v(up)": (20e-12, 78e-12)})
+    with pytest.raises(measure.MeasurementError):
+        noise.lock_pulse_widths(table, 0.6, stop)
+
+
+def test_width_change_is_a_central_difference_with_its_sign():
+    low, high = [60e-12, 61e-12], [57e-12, 58.5e-12]
+    up, dn = supply.width_change(low, high, 0.018)
+    assert up == near(-3e-12 / 0.036, 1e-9)
+    assert dn == near(-2.5e-12 / 0.036, 1e-9)
+    assert supply.width_change(high, low, 0.018) == [near(3e-12 / 0.036, 1e-9), near(2.5e-12 / 0.036, 1e-9)]
+
+
+@pytest.mark.parametrize("low, high, step", [([60e-12], [57e-12, 58e-12], 0.018),
+                                             ([60e-12, 61e-12], [57e-12, math.nan], 0.018),
+                                             ([60e-12, 61e-12], [57e-12, 58e-12], 0.0)])
+def test_width_change_needs_both_widths_and_a_step(low, high, step):
+    with pytest.raises(noise.NoiseError):
+        supply.width_change(low, high, step)
+
+
+def test_supply_paths_need_the_pump_currents(tmp_path):
+    corner = {"header": "h.spice", "netlist": "n.spice", "ref_edge_s": 40e-12}
+    for currents in (None, (20e-6,)):
+        with pytest.raises(noise.NoiseError):
+            supply.measure_all(corner, tmp_path, 23, 25, currents)
+    assert not any(tmp_path.iterdir())
+
+
+def test_lock_deck_is_taken_over_only_when_it_is_the_same():
+    corner = {"header": "h.spice", "netlist": "n.spice", "ref_edge_s": 40e-12}
+    point = {"vddcp": 0.5962, "sink": 3.1e-6}
+    assert supply.same_lock_deck(corner, 25, point, {"vddcp": 0.59620001, "sink": 3.1e-6, "duty": 0.01})
+    assert not supply.same_lock_deck(corner, 25, point, {"vddcp": 0.5963, "sink": 3.1e-6, "duty": 0.01})
+    assert not supply.same_lock_deck(corner, 25, point, {"vddcp": 0.5962, "sink": 3.2e-6, "duty": 0.01})
+    assert not supply.same_lock_deck(corner, 25, point, None)
 
 
 def test_edge_psd_is_single_sided():

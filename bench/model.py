@@ -795,14 +795,18 @@ def run(corner, folder, clock):
 def print_detector(details, pump, trim):
     figures = details["figures"]
     frequency, h_reg1 = details["ring"]["frequency"], details["ring"]["h_reg1"]
-    points = [int(np.argmin(np.abs(frequency - point))) for point in (1e6, 6.75e6, 10e6)]
     print(f"# detector on VDD_CP {figures['vddcp']:.4f} V, lock pulses UP {figures['lock_up_s'] * 1e12:.2f} ps and "
           f"DN {figures['lock_dn_s'] * 1e12:.2f} ps, widths per volt of VDD_CP UP "
           f"{figures['detector_up_width_s_per_v'] * 1e12:+.2f} ps/V and DN {figures['detector_dn_width_s_per_v'] * 1e12:+.2f}"
           f" ps/V; with UP {pump['up'][trim] * 1e6:.2f} uA and DN {pump['dn'][trim] * 1e6:.2f} uA at TRIM {trim} the static "
           f"offset moves by {figures['detector_offset_s_per_v'] * 1e12:+.2f} ps/V")
-    print("# VDD_CP/VDD through REG1: " + ", ".join(f"{abs(h_reg1[index]):.4f} at {frequency[index] / 1e6:.3g} MHz"
-                                                   for index in points))
+    print(f"# net lock charge {figures['lock_charge_c_per_v'] * 1e15:+.3f} fC per volt of VDD_CP, "
+          f"{figures['lock_charge_offset_s_per_v'] * 1e12:+.2f} ps/V of static offset with the pump's own switching; "
+          f"the model takes the pulse widths alone")
+    magnitude = np.abs(h_reg1)
+    print("# VDD_CP/VDD through REG1: " + ", ".join(
+        f"{np.interp(np.log(point), np.log(frequency), magnitude):.4f} at {point / 1e6:.3g} MHz"
+        for point in (1e6, 6.75e6, 10e6)))
 
 
 def cold_start(bands, paths):

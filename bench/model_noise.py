@@ -913,14 +913,14 @@ Cw_up up 0 {{cwire*cap_scale}}
 Cw_dn dn 0 {{cwire*cap_scale}}
 Cw_ldw ldw 0 {{cwire*cap_scale}}
 .options method=trap rshunt=1e9
-.save v(up) v(dn)
+.save v(up) v(dn) i(vhold)
 .tran 1p {stop:.4e} 0 {PULSE_STEP}
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata pulse.txt v(up) v(dn)
+wrdata pulse.txt v(up) v(dn) i(vhold)
 .endc
 .end
 """, stop
@@ -939,17 +939,28 @@ def lock_pulse_widths(table, vddcp, stop):
     return widths
 
 
+def lock_charge(table, stop):
+    """Net charge (C) that the pump puts into VCTRL over the lock pulses, UP positive."""
+    time = measure.column(table, "time")
+    current = measure.column(table, "i(vhold)")
+    inside = (time >= LOCK_EDGE - 0.1e-9) & (time <= stop)
+    if inside.sum() < 10 or time[-1] < stop * (1 - 1e-6):
+        raise NoiseError("lock pulse: the run does not cover the comparison")
+    return float(np.trapezoid(current[inside], time[inside]))
+
+
 def lock_pulses(corner, folder, trim, vddcp, sink):
-    """UP and DN lock pulse widths (s) with the detector and pump on VDD_CP at vddcp."""
+    """UP and DN lock pulse widths (s) and the net lock charge (C) with the detector and pump on
+    VDD_CP at vddcp."""
     deck, stop = lock_pulse_deck(corner, trim, vddcp, sink)
     table, cpu = run(deck, folder, "lock_pulse", data="pulse.txt", stop=stop, step=PULSE_STEP)
-    return lock_pulse_widths(table, vddcp, stop), cpu
+    return lock_pulse_widths(table, vddcp, stop), lock_charge(table, stop), cpu
 
 
 def lock_duty(corner, folder, trim, vddcp, sink):
     """Share of the reference period for which the pump conducts in lock: the mean of the UP
     and DN lock pulses over the reference period."""
-    widths, cpu = lock_pulses(corner, folder, trim, vddcp, sink)
+    widths, _, cpu = lock_pulses(corner, folder, trim, vddcp, sink)
     return float(np.mean(widths)) * F_REF, widths, cpu
 
 

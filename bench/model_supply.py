@@ -85,16 +85,21 @@ def width_change(low, high, step_v):
 
 def detector_timing(corner, folder, trim, vddcp, sink, pump_currents):
     """Static offset per volt of VDD_CP (s/V) from the lock pulses with the detector and pump on
-    VDD_CP stepped down and up by VDD_STEP, and the pulse widths per volt behind it."""
+    VDD_CP stepped down and up by VDD_STEP, and the pulse widths per volt behind it. The net lock
+    charge per volt is given beside it: it also holds the pump's own switching, which the model
+    does not take."""
     step_v = vddcp * noise.VDD_STEP
-    widths, cpu = {}, 0.0
+    widths, charges, cpu = {}, {}, 0.0
     for label, level in (("low", vddcp - step_v), ("high", vddcp + step_v)):
-        widths[label], seconds = noise.lock_pulses(corner, Path(folder) / f"detector_{label}", trim, level, sink)
+        widths[label], charges[label], seconds = noise.lock_pulses(corner, Path(folder) / f"detector_{label}", trim,
+                                                                   level, sink)
         cpu += seconds
     up, dn = width_change(widths["low"], widths["high"], step_v)
     offset = model.detector_offset_per_volt(up, dn, *pump_currents)
+    charge = (charges["high"] - charges["low"]) / (2 * step_v)
     figures = {"detector_up_width_s_per_v": up, "detector_dn_width_s_per_v": dn,
-               "detector_offset_s_per_v": offset}
+               "detector_offset_s_per_v": offset, "lock_charge_c_per_v": charge,
+               "lock_charge_offset_s_per_v": -charge / (sum(pump_currents) / 2)}
     return offset, figures, cpu
 
 

@@ -171,7 +171,7 @@ def test_gated_noise_scales_white_by_duty_and_flicker_by_its_square():
 
 def lock_table(pulses, level=0.6, step=0.5e-12):
     """UP and DN as 10 ps ramps, each (rise, fall) in s after LOCK_EDGE, at VDD_CP level."""
-    time = np.arange(0, noise.LOCK_EDGE + 0.6e-9, step)
+    time = np.arange(0, noise.LOCK_EDGE + 0.6e-9 + step / 2, step)
     table = {"time": time}
     for name, (rise, fall) in pulses.items():
         up = np.clip((time - noise.LOCK_EDGE - rise) / 10e-12, 0, 1)
@@ -199,6 +199,25 @@ def test_a_missing_or_doubled_lock_pulse_fails():
     table, stop = lock_table({"v(up)": (20e-12, 78e-12)})
     with pytest.raises(measure.MeasurementError):
         noise.lock_pulse_widths(table, 0.6, stop)
+
+
+def test_lock_charge_counts_the_comparison_alone_with_up_positive():
+    table, stop = lock_table({"v(up)": (20e-12, 78e-12), "v(dn)": (21e-12, 79.8e-12)})
+    time = table["time"]
+    up = (time >= noise.LOCK_EDGE + 20e-12) & (time < noise.LOCK_EDGE + 70e-12)
+    dn = (time >= noise.LOCK_EDGE + 80e-12) & (time < noise.LOCK_EDGE + 100e-12)
+    early = time < noise.LOCK_EDGE - 0.2e-9
+    table["i(vhold)"] = np.where(up, 20e-6, 0.0) - np.where(dn, 10e-6, 0.0) + np.where(early, 1e-3, 0.0)
+    assert noise.lock_charge(table, stop) == pytest.approx(1e-15 - 0.2e-15, rel=0.02)
+
+
+def test_lock_charge_needs_the_current_and_the_whole_comparison():
+    table, stop = lock_table({"v(up)": (20e-12, 78e-12), "v(dn)": (21e-12, 79.8e-12)})
+    with pytest.raises(measure.MeasurementError):
+        noise.lock_charge(table, stop)
+    table["i(vhold)"] = np.zeros_like(table["time"])
+    with pytest.raises(noise.NoiseError):
+        noise.lock_charge(table, stop + 1e-9)
 
 
 def test_width_change_is_a_central_difference_with_its_sign():

@@ -25,30 +25,50 @@ PFD's inputs, so the predicted offset is directly comparable with the loop's.
 ## Settling and run length
 
 The loop is settled when the least-squares trend of FB - REF over the last 16 reference cycles is
-under 0.1 ps a cycle and its mean lies within 5 ps of the predicted static offset. Lock also needs
-those 16 offsets within 15 ps of each other, the output within 500 ppm of 3.0 GHz, and LDW high at
-every one of those cycles. The spur is taken from the same window. LDW's threshold is half the
-supply that it swings to, chosen as whichever of VDD_CP and VDD lies nearer its highest level, so
-it holds with the detector's own output and with a stage that lifts LDW to VDD. The lock time is
-counted from the first compared edge to the start of the first window from which every later
-window is settled.
+flat and the level of that fit lies within 5 ps of the predicted static offset. Flat means under
+0.1 ps a cycle, or under the trend that the window's own scatter can make by chance at a false
+alarm rate of 1e-3, whichever is larger. The scatter is taken from the most curved half of what
+the fit leaves, so white edge noise shows up there in full and a start-up transient hardly at all.
+With 1 ps rms of white reference noise the bound is 0.27 ps a cycle in 16 cycles, and a window of
+that noise alone no longer fails one time in 20. Where a supply tone of known period moves the
+phase, the fit carries that tone too. A 16-cycle window cannot hold a 10 MHz tone (25 cycles), so a
+run with such a tone must be judged over a window of at least one tone period, and the measurement
+refuses a shorter one. Lock also needs the offsets within 15 ps of each other, the output within
+500 ppm of 3.0 GHz, and LDW high at every one of those cycles. The spur is taken from the same
+window. LDW's threshold is half the supply that it swings to, chosen as whichever of VDD_CP and VDD
+lies nearer its highest level, so it holds with the detector's own output and with a stage that
+lifts LDW to VDD. The lock time is counted from the first compared edge to the start of the first
+window from which every later window is settled.
 
-The run length comes from the model's cycle-step mode, fed with the band's three frequencies, the
-measured Icp, the filter at the corner's scales and the predicted static offset, and started as
-the transistor loop starts. The first run ends 1.25 times the model's settling count (window
-included) after the first compared edge, plus 4 cycles, at most 900 ns. If its last window is not
-settled, or if LOCK and CLK_EN are not both high over that window, the run is continued once from
-the node voltages at its end (`wrnodev`, read back as .ic) and the controller's saved state, by
-half its length or 32 cycles, whichever is longer, and at most to 1300 ns in all. Each run
-stops about a quarter period before a REF edge, where REF is low, so the continued run starts its
-reference source cleanly. A 24 ns run at tt continued from 12 ns gave FB edges within 0.05 ps of
-one straight run, and a lock run at tt stopped at 103 ns and continued to 231 ns shows no step in
-FB - REF at the join.
+The run stops as soon as it can be judged. The model's cycle-step mode, fed with the band's three
+frequencies, the measured Icp, the filter at the corner's scales and the predicted static offset,
+and started as the transistor loop starts, gives the count of cycles after the first compared edge
+at which the run can be judged: the later of its settling (a whole window settled) and the
+controller's lock. For the lock it takes the first cycle after which the model's LDW stays high,
+then the controller's 64 LDW cycles and its synchroniser (67 cycles, as the transistor runs show),
+CLK_EN 2 cycles after LOCK, and a window with both high. The lock run is made up to that count in
+chunks of 32 cycles, each continued from the node voltages at the end of the one before (`wrnodev`,
+read back as .ic) and the controller's saved state, so that a stop in ngspice costs one chunk
+again rather than the whole run. After each chunk the bench judges the last window, and if it is
+settled with LOCK and CLK_EN high over it the run ends there. Past the model's count, pieces of 8
+cycles follow until it is, or until 1300 ns, where the bench says that the run reached its limit
+unjudged. Every run stops about a quarter period before a REF edge, where REF is low, so the
+continued run starts its reference source cleanly. A 24 ns run at tt continued from 12 ns gave FB
+edges within 0.05 ps of one straight run, and a lock run at tt stopped at 103 ns and continued to
+231 ns shows no step in FB - REF at the join.
+
+The loop starts from the preset with a 100 ps phase error. At tt C1 starts at the preset cell's own
+level (0.30 V), so that acquisition from the preset is shown on transistors. At ss and ff C1 starts
+at the lock voltage that the band runs give, and the run is a phase step alone, which settles in
+fewer cycles. At every corner the preset holds VCTRL at its level until the controller enables the
+detector.
 
 ## Model against schematic
 
-The bench runs the model from the transistor loop's own first error, at the same REF edges, over
-the whole run. The figure step_error_pct is the largest difference of the two FB - REF
+The bench runs the model from the transistor loop's own first error and its own VCTRL and C1 at
+the first compared edge, at the same REF edges, over the whole run. By that edge VCTRL has moved
+from the preset's level towards C1 for one reference period, which a model started at the preset's
+level misses. The figure step_error_pct is the largest difference of the two FB - REF
 trajectories as a share of the 100 ps step. The model's static offset is the charge at zero error
 over Icp, so the bench hands it the measured offset with its sign turned. Both trajectories are
 kept in the run folder as trajectory.txt:
@@ -187,8 +207,9 @@ bias cell's EN inverter output or a logic line. At tt the same happens to one to
 seven band runs, and it happened to a lock run near 60 ns and to a continued lock run, always at
 the EN inverter output. One ran clean with gmin raised from 1e-12 to 1e-10 S (at most 70 pA at 0.7 V on
 any node), others only with a 2 ps step. Raising the iteration limit (itl4 = 50) did not move the
-stop. Slight damping of the trapezoidal rule (xmu = 0.49 in place of 0.5) took all three tt band
-runs through with the 4 ps step, and left band 19 at 0.30 V within 0.01% of the undamped run. The
+stop, and cannot, because ngspice's Newton loop raises any iteration limit below 100 to 100.
+Slight damping of the trapezoidal rule (xmu = 0.49 in place of 0.5) took all three tt band runs
+through with the 4 ps step, and left band 19 at 0.30 V within 0.01% of the undamped run. The
 cause is a Newton runaway on a fast clock edge, described under Cause of the stops.
 
 A deck that stops so is run again with the larger gmin, then with that damping, then with half
@@ -291,14 +312,100 @@ The runaway needs a step that spans an edge, so it is occasional at tt and frequ
 | free run, divider free, 14 ns | 1 ps | stops at 9.000 ns | not timed |
 
 The 1 ps free run stops exactly on the REF edge at 9 ns, with no device voltage out of range in
-the last 11 ps and no NaN, so it is a different stop. We did not trace it further.
+the last 11 ps and no NaN, so it is a different stop. We did not trace it further. These runs used
+the cells of an earlier commit. The figures with the cells of commit 737ed59 follow.
 
-The loop bench therefore runs its band and whole-loop decks at ff with a 2 ps step, shorter than
-the CKDIV edge, and keeps 4 ps at tt and ss. The whole-loop decks no longer hold the divider at
-zero, while the band decks still do, because the band 16 deck's operating point fails without it.
-The bias cell was not changed. The .ic that holds its EN inverter output at 0 V stays, since that
-is the node's own value with EN high. A device model compiled with voltage limiting, or a simulator
-that restarts a rejected step from the last accepted point, would remove the cause itself.
+The loop bench therefore runs its band and whole-loop decks at ff with a 2 ps step and keeps 4 ps
+at tt and ss. The whole-loop decks no longer hold the divider at zero, while the band decks still
+do, because the band 16 deck's operating point fails without it. The bias cell was not changed.
+The .ic that holds its EN inverter output at 0 V stays, since that is the node's own value with EN
+high. A device model compiled with voltage limiting, or a simulator that restarts a rejected step
+from the last accepted point, would remove the cause itself.
+
+### Where the runs stop with the present cells
+
+The runs below are in build/ffstep. Their decks come from bench loop's own deck builders at commit
+737ed59, with the corner header and cells that `signoff sim signoff/dalrail.toml loop --corner ff`
+wrote. The tt and ss headers were written by hand in the same form, with those corners'
+parameters. The band decks are band 16 at
+0.30 V at ff and -40 C, band 19 at tt and band 24 at ss. The free-run deck is the whole loop with
+bench drivers, band 16 and TRIM 23. Each run is named as in build/ffstep/results.txt.
+
+| run | corner | deck | largest step | result | CPU (s) |
+|---|---|---|---|---|---|
+| r0_4ps | ff | band, 4 ns | 4 ps | stops at 0.069 ns | 11 |
+| s2_2ps | ff | band, 4 ns | 2 ps | reaches its stop, 2.98301 GHz over 2 to 4 ns | 27 |
+| L2_2ps_40 | ff | band, 40 ns | 2 ps | stops at 28.891 ns | 147 |
+| L1_1ps_40 | ff | band, 40 ns | 1 ps | reaches its stop, 2.98390 GHz over 2 to 4 ns, 2.98446 GHz over 20 to 40 ns | 383 |
+| w4_free20 | ff | free run, 20 ns | 4 ps | stops at 1.905 ns | 27 |
+| w2_free40 | ff | free run, 40 ns | 2 ps | reaches its stop, 2.98450 GHz over 20 to 40 ns | 347 |
+| tt19_4ps_40 | tt | band, 40 ns | 4 ps | stops at 28.313 ns | 95 |
+| ss24_4ps_40 | ss | band, 40 ns | 4 ps | reaches its stop, 3.02461 GHz over 20 to 40 ns | 117 |
+
+The machine carried a load average of 9 to 17 on 8 cores during these runs, so their CPU seconds
+run higher than those above for the same work. Time points and Newton iterations (below) compare
+better.
+
+Every stop lies on a CKDIV edge, rising or falling, or 13 to 25 ps after a CKDIV rise (13 to 18 ps
+at ff, 24.6 ps at tt). In a run of the band deck at ff with a 0.25 ps step (run fine), the
+prescaler's output po changes state 18 to 21 ps after each CKDIV rise, at up to 0.15 V/ps, the
+fastest slope in the circuit at that time. po clocks the counter's stages, whose stacked nodes are
+built like a4 and b2. The step that starts po's edge is therefore a second place where runs stop
+in the same way, with a step of 5e-24 s, although we did not trace the iterations there. A
+2 ps step is short enough for the CKDIV edge but still meets this second place now and then, as
+L2_2ps_40 shows. The bench's first fallback, vntol = 10 uV, took that deck through 40 ns with the
+2 ps step (L2v_2ps_vntol_40, 199 CPU s, 2.98371 GHz over 20 to 40 ns). The bench's band runs
+last 4 ns, and the whole-loop free run went 40 ns with the 2 ps step without a fallback.
+
+### Cures tried at ff
+
+We looked for a change that keeps the 4 ps ceiling for most of a run. Each candidate ran on the
+4 ns band deck first, and where that went through, on the same deck for 40 ns:
+
+| run | change, with the 4 ps ceiling | 4 ns deck | time points, Newton iterations (4 ns) | frequency, 2 to 4 ns (GHz) | 40 ns deck |
+|---|---|---|---|---|---|
+| s2_2ps | none, 2 ps ceiling (reference) | reaches its stop | 2009, 6751 | 2.98301 | stops at 28.891 ns |
+| a_trtol1, c_trtol05, h_trtol02 | trtol = 1, 0.5, 0.2 | stops at 1.732, 0.070, 0.069 ns | - | - | - |
+| d_reltol1e4 | reltol = 1e-4 | operating point fails | - | - | - |
+| l_chg3e16 | chgtol = 3e-16 | stops at 0.227 ns | - | - | - |
+| e_chgtol1e16, L3_chg1e16_40 | chgtol = 1e-16 | reaches its stop | 1536, 5756 | 2.98117 | stops at 5.083 ns |
+| j_chg3e17, L4_chg3e17_40 | chgtol = 3e-17 | reaches its stop | 1915 (371 rejected), 6938 | 2.98214 | stops at 24.884 ns |
+| i_chg1e17 | chgtol = 1e-17 | reaches its stop | 2355 (522 rejected), 8388 | 2.98181 | not run |
+| k_chg1e16_tr1 | chgtol = 1e-16, trtol = 1 | reaches its stop | 4254, 14038 | 2.98353 | not run |
+| g_xmu to p_xmu020 | xmu = 0.49, 0.45, 0.4, 0.3, 0.2 | stops at 0.069, 1.057, 0.065, 0.385, 0.369 ns | - | - | - |
+| b_gear | gear | stops at 2.409 ns | - | - | - |
+| f2_gear_trtol1 | gear, trtol = 1 | reaches its stop | 1424 (272 rejected), 5835 | 2.97459 | not run |
+| t3_trap3, g3_gear3 | 3 ps ceiling, trap or gear | both stop at 0.068 ns | - | - | - |
+| x2_ring3, y2_ring3_40 | breakpoints 4 to 24 ps after each ring output crossing | reaches its stop | 1215, 4753 | 2.98139 | stops at 16.176 ns |
+| x3_ring6, y3_ring6_40 | breakpoints 2 to 24 ps after each ring output crossing, closer together | reaches its stop | 1498, 5623 | 2.98057 | stops at 8.789 ns |
+| z2_both, z2_both_40 | breakpoints ahead of both CKDIV edges and through the po edge, 8 ps apart | reaches its stop | 1305, 5032 | 2.97967 | stops at 32.276 ns |
+| z3_dense | the same, 4 ps apart | reaches its stop | 1675, 6319 | 2.97928 | not run |
+
+- chgtol defaults to 1e-14 C, far above the charge of a 7 nm device, so the truncation error
+  hardly limits the step in these decks, and trtol alone only moved the stops. From 1e-16 C down the
+  error control does shorten the steps across the edges (to at most 1.4 ps at 1e-17 C), but a
+  ring stage is always switching, so it shortens them everywhere else as well and rejects many
+  points. Such runs cost about as much as the 2 ps step and still stopped within 40 ns.
+- No damping of the trapezoidal rule took the 4 ns deck past 1.1 ns. Gear went further than
+  trapezoidal integration and still stopped. With trtol = 1 it went through, with the ring 0.28%
+  slower than with the 2 ps step.
+- We found no option of ngspice 45 that restarts a rejected step from the last accepted point.
+- The breakpoints came from XSPICE bridges: an adc_bridge on the ring's output, then a dac_bridge
+  whose transitions are breakpoints, and ngspice cuts the step to a tenth after each. The ring
+  output leads the CKDIV rise by 14 ps and its fall by 17 ps, so the breakpoints can be placed
+  ahead of each CKDIV edge. Between breakpoints the step grows back by doubling. The sets that
+  ended 10 ps after the CKDIV rise left po's edge at 2.6 to 4 ps, and their 40 ns runs stopped
+  13 and 18 ps after a CKDIV rise. Reaching through po's edge with breakpoints 8 ps apart, the
+  step there still grew to 3.2 ps, and the 40 ns run stopped at po's edge after 32 ns. Set 4 ps
+  apart, which holds the step near 1 ps, they cost 6319 iterations against 6751 for the 2 ps
+  step everywhere. The ring read 0.1% slower than with 2 ps in these runs. The same elements in
+  the free-run deck made its operating point fail (z2_free20).
+
+None of these kept the 4 ps ceiling through a 40 ns band run. The ones that went through the 4 ns
+deck at 0.70 to 0.85 of the 2 ps step's iterations stopped later in the 40 ns run, and those that
+held the step short enough cost about as much as the 2 ps step. The loop bench therefore keeps
+FAST_STEP at ff. A cure would need the simulator to restart a failed step from its last accepted
+point, or a model compiled with voltage limiting.
 
 ## The controller in the loop
 

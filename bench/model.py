@@ -24,6 +24,10 @@ COARSE_BANDS = (0, 8, 16, 24, 31)
 SWEEP_STEP = 3e-12  # 4 ps runs stop at random points with "timestep too small"
 RESCUE_STEPS = (2e-12, 1.5e-12)
 SHUNT_OHM = 1e12
+# At ff and -40 C the coarse sweep's operating point fails without the shunt, and a 3 ps step stopped
+# five of seven band decks, most of them after 95% of the run, so every sweep there begins with the
+# first rescue.
+RESCUED_CORNERS = ("ff",)
 RAMP = 20e-12
 SETTLE_PERIODS = 1.0  # after a step, and after the ring's start from its initial condition
 WINDOW_PERIODS = 3.05  # three edges or more; the period wanders by +-0.2% from edge to edge at 3 ps
@@ -99,17 +103,24 @@ def rescues(deck):
     return result
 
 
-def run_deck(deck, folder, name, data=None, stop=None):
+def attempts(deck, rescued=False):
+    """(label, deck) in the order they are tried: the deck and then its rescues, or the rescues
+    alone where the deck is rescued from the start."""
+    tried = [("", deck)] + rescues(deck)
+    return tried[1:] if rescued and len(tried) > 1 else tried
+
+
+def run_deck(deck, folder, name, data=None, stop=None, rescued=False):
     """Run a deck, and its rescues where ngspice gives up on a time step; the table, the log
     text and the CPU seconds of the last run."""
-    attempts = [("", deck)] + rescues(deck)
-    for number, (label, text) in enumerate(attempts):
-        if label:
+    tried = attempts(deck, rescued)
+    for number, (label, text) in enumerate(tried):
+        if number:
             print(f"# {name}: time step too small, run again with {label}", file=sys.stderr)
         try:
             table, cpu = ngspice.run(text, folder, name, data=data, stop=stop)
         except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error) or number == len(attempts) - 1:
+            if "timestep too small" not in str(error) or number == len(tried) - 1:
                 raise
         else:
             return table, Path(folder, f"{name}.log").read_text(), cpu
@@ -446,7 +457,7 @@ def segment_frequencies(time, wave, level, plan, minimum_edges):
 def measure_sweep(corner, folder, name, points, expected, periods=WINDOW_PERIODS):
     plan = segment_plan(points, expected, periods)
     deck, stop = sweep_deck(corner, plan)
-    table, _, cpu = run_deck(deck, folder, name, "sweep.txt", stop)
+    table, _, cpu = run_deck(deck, folder, name, "sweep.txt", stop, rescued=corner.get("corner") in RESCUED_CORNERS)
     minimum = math.floor(periods)
     return segment_frequencies(table["time"], table["v(ckdiv)"], corner["vdd"] / 2, plan, minimum), cpu
 
@@ -641,6 +652,9 @@ def figure(name, value, digits):
 def calibrated_bands(corner, folder, pump, loop_filter, preset_ohm, clock):
     """Band table measured where the controller's rule needs it, and the rule's {n: (band,
     trim, valid)} on it."""
+    if corner.get("corner") in RESCUED_CORNERS:
+        print(f"# every sweep at {corner['corner']} runs with a {SHUNT_OHM:g} ohm shunt on every node and a "
+              f"{min(RESCUE_STEPS[0], SWEEP_STEP) * 1e12:g} ps step from the start")
     coarse_points = [(band, model.VCTRL_PRESET) for band in COARSE_BANDS]
     expected = {point: COARSE_GUESS * (10 + point[0]) / 10 for point in coarse_points}
     coarse, _ = measure_sweep(corner, folder, "coarse", coarse_points, expected, COARSE_WINDOW_PERIODS)

@@ -344,6 +344,16 @@ def test_a_deck_without_a_transient_has_no_rescue():
     assert bench.rescues("title\n.option method=trap\n.op\n.end\n") == []
 
 
+def test_a_rescued_deck_begins_with_its_first_rescue():
+    deck = "title\n.option method=trap\n.tran 1p 5e-09 0 3e-12\n.end\n"
+    plain, rescued = bench.attempts(deck), bench.attempts(deck, rescued=True)
+    assert [text for _, text in plain] == [deck] + [text for _, text in bench.rescues(deck)]
+    assert rescued == plain[1:]
+    assert ".tran 1p 5e-09 0 2e-12" in rescued[0][1] and "rshunt" in rescued[0][1]
+    operating_point = "title\n.option method=trap\n.op\n.end\n"
+    assert bench.attempts(operating_point, rescued=True) == [("", operating_point)]
+
+
 # COLD START
 
 def line_paths(tau_slow, tau_fast):

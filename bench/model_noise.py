@@ -884,7 +884,7 @@ def pump_noise(corner, folder, trim):
 
 
 LOCK_EDGE = 2.3e-9  # first compared edges, after 2 ns of precharge with the detector enabled
-PULSE_STEP = 1e-12
+PULSE_STEP = 1.1e-12  # a 1 ps ceiling stops at the stop time itself at some VDD_CP levels
 
 
 def lock_pulse_deck(corner, trim, vddcp, sink):

@@ -1228,16 +1228,33 @@ def path_setup(corner, which, supply_v, ring_edge, vddcp):
     return feedback_path(corner, supply_v, ring_edge)
 
 
-def path_run(corner, folder, which, supply_v, ring_edge, vddcp, step):
-    """Transient of the reference or feedback path, nominal (step False) or with a VDD step."""
+def path_plan(corner, which, supply_v, ring_edge, vddcp, step):
+    """Flat netlist, instance and supply lines, deck and stop time of the reference or feedback
+    path's run, nominal (step False) or with a VDD step."""
     flat, lines, supplies, stimulus = path_setup(corner, which, supply_v, ring_edge, vddcp)
     times = SCHEDULE[which]
     stop = times["stop"] if step else times["noise"]
     deck = path_deck(corner, flat, lines, supplies, stimulus, stop, times["step"] if step else None,
                      f"{which} path edges")
-    table, cpu = run(deck, Path(folder) / which, "path", data="path.txt", stop=stop,
-                     step=PATH_STEP)
-    return flat, lines, supplies, table, cpu
+    return flat, lines, supplies, deck, stop
+
+
+def path_run(corner, folder, which, supply_v, ring_edge, vddcp, step):
+    """Transient of the reference or feedback path, nominal (step False) or with a VDD step, as
+    {flat, lines, supplies, deck, table, cpu}."""
+    flat, lines, supplies, deck, stop = path_plan(corner, which, supply_v, ring_edge, vddcp, step)
+    table, cpu = run(deck, Path(folder) / which, "path", data="path.txt", stop=stop, step=PATH_STEP)
+    return {"flat": flat, "lines": lines, "supplies": supplies, "deck": deck, "table": table, "cpu": cpu}
+
+
+def rows_until(table, stop):
+    """The rows of a table up to stop. A node's levels are taken from its whole wave, so the
+    noise runs must not see the VDD step that follows."""
+    time = measure.column(table, "time")
+    if time[-1] < stop * (1 - 1e-6):
+        raise NoiseError(f"the path run ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    keep = time <= stop
+    return {name: np.asarray(values)[keep] for name, values in table.items()}
 
 
 def rising_edges(table, node, start, stop):
@@ -1271,11 +1288,15 @@ def split_chains(chains):
 def path_noise(corner, folder, supply_v, ring_edge, vddcp):
     """Edge jitter of the reference buffer and the divider (input), of outbuf after the split
     to the divider (output), and of outbuf's stages that both paths share, which act on the
-    output as the ring does (phase, rad^2/Hz)."""
+    output as the ring does (phase, rad^2/Hz). The path runs carry the supply paths' VDD step
+    after the noise window, so that the supply paths can take them over, and are returned too."""
     folder = Path(folder)
-    sources, cpu, report = {}, 0.0, {}
-    flat, lines, supplies, table, seconds = path_run(corner, folder, "reference", supply_v, ring_edge, vddcp, False)
-    cpu += seconds
+    sources, cpu, report, runs = {}, 0.0, {}, {}
+    for which in ("reference", "feedback"):
+        runs[which] = path_run(corner, folder, which, supply_v, ring_edge, vddcp, True)
+        cpu += runs[which]["cpu"]
+    flat, lines, supplies = (runs["reference"][key] for key in ("flat", "lines", "supplies"))
+    table = rows_until(runs["reference"]["table"], SCHEDULE["reference"]["noise"])
     chain = path_chains(flat, table, "reference", 0.2e-9, SCHEDULE["reference"]["noise"])[0]
     frequency, variance, slow, rows, seconds = edge_noise(corner, folder / "reference", flat, lines, supplies,
                                                           table, chain, {chain[0][0]})
@@ -1283,8 +1304,8 @@ def path_noise(corner, folder, supply_v, ring_edge, vddcp):
     sources["reference"] = ("input", frequency, edge_psd(variance, slow, F_REF))
     report["reference"] = (variance, rows)
 
-    flat, lines, supplies, table, seconds = path_run(corner, folder, "feedback", supply_v, ring_edge, vddcp, False)
-    cpu += seconds
+    flat, lines, supplies = (runs["feedback"][key] for key in ("flat", "lines", "supplies"))
+    table = rows_until(runs["feedback"]["table"], SCHEDULE["feedback"]["noise"])
     chains = path_chains(flat, table, "feedback", 0.2e-9, SCHEDULE["feedback"]["noise"])
     shared, divider, output = split_chains(chains)
     groups = (("divider", chains[0], divider, "input", F_REF), ("outbuf", chains[1], output, "output", F_TARGET),
@@ -1299,7 +1320,7 @@ def path_noise(corner, folder, supply_v, ring_edge, vddcp):
             psd = (2 * math.pi * F_TARGET) ** 2 * psd
         sources[name] = (kind, frequency, psd)
         report[name] = (variance, rows)
-    return sources, report, cpu
+    return sources, report, runs, cpu
 
 
 # SOURCES FOR THE MODEL
@@ -1338,11 +1359,12 @@ def measure_all(corner, folder, band, trim):
     cpu += seconds
     for name, (total, flicker) in pump.items():
         sources[name] = ("current", frequency, gated(total - flicker, flicker, duty))
-    paths, edges, seconds = path_noise(corner, folder / "paths", ring["supply_v"], ring["ring_edge"], point["vddcp"])
+    paths, edges, path_runs, seconds = path_noise(corner, folder / "paths", ring["supply_v"], ring["ring_edge"],
+                                                  point["vddcp"])
     cpu += seconds
     sources.update(paths)
     details = {"band": band, "trim": trim, "ring": ring, "pump_point": point, "duty": duty, "lock_pulses": widths,
-               "edges": edges, "cpu": cpu}
+               "edges": edges, "path_runs": path_runs, "cpu": cpu}
     return check_sources(sources), details
 
 

@@ -149,20 +149,32 @@ def delay_as_ring(frequency, delay):
     return -2j * math.pi * np.asarray(frequency, dtype=float) * F_TARGET * delay
 
 
-def edge_paths(corner, folder, supply_v, ring_edge, vddcp, frequency):
+def same_path_deck(corner, which, supply_v, ring_edge, vddcp, taken):
+    """Whether the noise characterisation's path run (taken) is the stepped run that this
+    point gives."""
+    if taken is None:
+        return False
+    return noise.path_plan(corner, which, supply_v, ring_edge, vddcp, True)[3] == taken["deck"]
+
+
+def edge_paths(corner, folder, supply_v, ring_edge, vddcp, frequency, runs=None):
     """Edge delay per volt of VDD (s/V, later positive) of the reference buffer, the divider and
     the output buffer, from one edge before and one after a step of VDD_STEP in each run.
     outbuf's stages that both FB and CLKOUT pass through move the output as the ring does, so
     they are handed over as ring frequency per volt: -j 2 pi f F delay. A later FB edge moves
     the output as an earlier REF edge does, so the divider goes over as an input delay of
-    opposite sign."""
+    opposite sign. runs holds the noise characterisation's path runs, each taken over where its
+    deck is the one that this point gives."""
     folder = Path(folder)
     cpu, paths, figures = 0.0, {}, {}
     step_v = corner["vdd"] * noise.VDD_STEP
     ones = np.ones_like(frequency, dtype=complex)
     for which in ("reference", "feedback"):
-        flat, _, _, table, seconds = noise.path_run(corner, folder, which, supply_v, ring_edge, vddcp, True)
-        cpu += seconds
+        taken = (runs or {}).get(which)
+        if not same_path_deck(corner, which, supply_v, ring_edge, vddcp, taken):
+            taken = noise.path_run(corner, folder, which, supply_v, ring_edge, vddcp, True)
+            cpu += taken["cpu"]
+        flat, table = taken["flat"], taken["table"]
         times = noise.SCHEDULE[which]
         before = noise.path_chains(flat, table, which, 0.2e-9, times["step"])
         after = noise.path_chains(flat, table, which, times["step"] + 0.3e-9, times["stop"])
@@ -196,15 +208,16 @@ def edge_paths(corner, folder, supply_v, ring_edge, vddcp, frequency):
 
 def measure_all(corner, folder, band, trim, pump_currents, noise_details=None):
     """Every supply path and the figures behind them, from runs under folder/supply. The ring
-    windows and the lock pulse of a noise characterisation at the same band and TRIM
-    (noise_details) are the same decks, and are taken over rather than run again."""
+    windows, the lock pulse and the edge path runs of a noise characterisation at the same band
+    and TRIM (noise_details) are the same decks, and are taken over rather than run again."""
     if pump_currents is None or len(pump_currents) != 2:
         raise NoiseError("detector: the pump's UP and DN currents at TRIM are needed")
     folder = Path(folder) / "supply"
-    ring, lock = None, None
+    ring, lock, path_runs = None, None, None
     if noise_details is not None and (noise_details["band"], noise_details["trim"]) == (band, trim):
         ring = noise_details["ring"]
         lock = {**noise_details["pump_point"], "duty": noise_details["duty"], "widths": noise_details["lock_pulses"]}
+        path_runs = noise_details.get("path_runs")
     paths, ring, cpu = ring_paths(corner, folder, band, ring)
     frequency = ring["frequency"]
     pump, pump_figures, h_reg1, seconds = pump_path(corner, folder / "pump", trim, pump_currents, lock)
@@ -212,7 +225,7 @@ def measure_all(corner, folder, band, trim, pump_currents, noise_details=None):
     cpu += seconds
     paths.update(pump)
     direct, figures, seconds = edge_paths(corner, folder / "paths", ring["ring"]["supply_v"], ring["ring"]["ring_edge"],
-                                          pump_figures["vddcp"], frequency)
+                                          pump_figures["vddcp"], frequency, path_runs)
     cpu += seconds
     paths.update(direct)
     noise.check_sources(paths)

@@ -253,6 +253,38 @@ def test_lock_deck_is_taken_over_only_when_it_is_the_same():
     assert not supply.same_lock_deck(corner, 25, point, None)
 
 
+REFBUF = """.subckt refbuf VDD VSS IN OUT
+Nmp1 mid IN VDD VDD pmos_lvt l=20n nfin=2
+Nmn1 mid IN VSS VSS nmos_lvt l=20n nfin=1
+Nmp2 OUT mid VDD VDD pmos_lvt l=20n nfin=4
+Nmn2 OUT mid VSS VSS nmos_lvt l=20n nfin=2
+.ends refbuf
+"""
+
+
+def test_path_run_is_taken_over_only_when_it_is_the_same(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(REFBUF)
+    corner = {"header": "h.spice", "netlist": str(netlist), "ref_edge_s": 50e-12, "vdd": 0.7}
+    deck = noise.path_plan(corner, "reference", 0.55, 20e-12, 0.5962, True)[3]
+    assert "pwl(" in deck and ".tran 1p 4.7000e-09" in deck
+    assert supply.same_path_deck(corner, "reference", 0.55, 20e-12, 0.59620001, {"deck": deck})
+    assert not supply.same_path_deck(corner, "reference", 0.55, 20e-12, 0.5963, {"deck": deck})
+    nominal = noise.path_plan(corner, "reference", 0.55, 20e-12, 0.5962, False)[3]
+    assert not supply.same_path_deck(corner, "reference", 0.55, 20e-12, 0.5962, {"deck": nominal})
+    assert not supply.same_path_deck(corner, "reference", 0.55, 20e-12, 0.5962, None)
+
+
+def test_rows_until_keeps_the_rows_up_to_the_stop():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    rows = noise.rows_until({"time": time, "v(a)": np.array([0.1, 0.2, 0.9, 0.4])}, 2e-9)
+    assert list(rows["time"]) == [0.0, 1e-9, 2e-9] and list(rows["v(a)"]) == [0.1, 0.2, 0.9]
+    with pytest.raises(noise.NoiseError):
+        noise.rows_until({"time": time, "v(a)": time}, 4e-9)
+    with pytest.raises(measure.MeasurementError):
+        noise.rows_until({"v(a)": time}, 2e-9)
+
+
 def test_edge_psd_is_single_sided():
     slow = np.array([1e-35, 0.0])
     assert noise.edge_psd(1e-26, slow, 250e6) == pytest.approx([8e-35 + 1e-35, 8e-35])

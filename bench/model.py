@@ -790,6 +790,11 @@ def run(corner, folder, clock):
     print(f"# deterministic jitter at N {JITTER_N} for {DJ_AMPLITUDE * 1e3:.0f} mV pp on VDD: worst at "
           f"{worst[1] / 1e6:.3f} MHz, paths added as {worst.combination}; at that frequency "
           + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in worst.by_path.items()))
+    if "detector" not in paths:
+        raise BenchError("the supply paths have no detector path")
+    alone = model.deterministic_jitter_pp(jitter_loop, {"detector": paths["detector"]}, DJ_AMPLITUDE, DJ_FREQUENCIES)
+    print(f"# detector path: {worst.by_path['detector'] * 1e15:.2f} fs pp at that frequency, and alone at most "
+          f"{alone[0] * 1e15:.2f} fs pp at {alone[1] / 1e6:.3f} MHz")
     figure("dj_pp_ps", worst[0] * 1e12, 3)
     clock.lap("deterministic jitter")
 
@@ -811,9 +816,10 @@ def print_detector(details, pump, trim):
     frequency, h_reg1 = details["ring"]["frequency"], details["ring"]["h_reg1"]
     print(f"# detector on VDD_CP {figures['vddcp']:.4f} V, lock pulses UP {figures['lock_up_s'] * 1e12:.2f} ps and "
           f"DN {figures['lock_dn_s'] * 1e12:.2f} ps, widths per volt of VDD_CP UP "
-          f"{figures['detector_up_width_s_per_v'] * 1e12:+.2f} ps/V and DN {figures['detector_dn_width_s_per_v'] * 1e12:+.2f}"
-          f" ps/V; with UP {pump['up'][trim] * 1e6:.2f} uA and DN {pump['dn'][trim] * 1e6:.2f} uA at TRIM {trim} the static "
-          f"offset moves by {figures['detector_offset_s_per_v'] * 1e12:+.2f} ps/V")
+          f"{figures['detector_up_width_s_per_v'] * 1e12:+.2f} ps/V and "
+          f"DN {figures['detector_dn_width_s_per_v'] * 1e12:+.2f} ps/V; with UP {pump['up'][trim] * 1e6:.2f} uA and "
+          f"DN {pump['dn'][trim] * 1e6:.2f} uA at TRIM {trim} the static offset moves by "
+          f"{figures['detector_offset_s_per_v'] * 1e12:+.2f} ps/V")
     print(f"# net lock charge {figures['lock_charge_c_per_v'] * 1e15:+.3f} fC per volt of VDD_CP, "
           f"{figures['lock_charge_offset_s_per_v'] * 1e12:+.2f} ps/V of static offset with the pump's own switching; "
           f"the model takes the pulse widths alone")

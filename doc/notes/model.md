@@ -89,6 +89,19 @@ reference path (kinds input and ref) follows by H, a divider path moves the outp
 output path is unshaped. Complex transfers add as phasors, real ones by magnitude on top, and the
 result says which. Peak-to-peak is twice the peak for a sine of amplitude_pp/2.
 
+REG1 passes part of a VDD tone to VDD_CP, which moves the detector's lock pulses as well as the
+pump's current. The charge I_up dw_up - I_dn dw_dn lands on VCTRL at every comparison, and the
+loop takes it back at the mean pump current, so the static offset (FB - REF) moves by
+
+    dt_s/dV_CP = -(I_up dw_up/dV_CP - I_dn dw_dn/dV_CP) / ((I_up + I_dn)/2)
+
+and a wider UP pulse settles FB earlier (detector_offset_per_volt). detector_path multiplies this
+by REG1's complex transfer from VDD to VDD_CP and hands it over as a delay of REF (kind input), so
+it adds as a phasor to the pump's current path from the same VDD_CP.
+
+With the model bench's figures the path stays under 1.2 fs pp at every corner (see the noise and
+supply note for the runs).
+
 ## Results
 
 The figures below come from the model alone, with the nominal values (Icp = 21 x 2 uA, 6 kohm,
@@ -126,6 +139,9 @@ the pump's sampling, worth about 4 degrees of margin at nominal.
   no reference spur.
 - The pump's current does not fall near the rails, leakage is ignored while VCTRL holds, and the
   PFD has no reset-delay dead time beyond what static_offset_s carries.
+- The pump's supply path enters VCTRL as a current without the half-period delay that H carries,
+  while the detector's path goes through H. Both are charges at the same comparison, so at 6.75 MHz
+  the phase between them is off by 4.9 degrees.
 - The band's straight piece is chosen once an interval, at the interval's mean VCTRL, so a
   breakpoint crossed within one period is not followed.
 - The preset is a fixed resistance to an exact level. The cell's level error (up to -5.7 mV at

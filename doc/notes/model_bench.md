@@ -14,7 +14,7 @@ estimates. Nothing is carried from one corner or run to the next.
 | Icp against TRIM | bias, REG1, pump and filter as the loop has them, VCTRL held at 0.30 V | operating points with UP, then DN, held on by an inverter on VDD_CP at TRIM 0, 1, 2, 4, 8, 12, 16, 21, 26 and 31; Icp is the mean of the two, straight between the measured codes |
 | band table | bias, REG2, ring, outbuf and divider with the spine load, as the loop bench's band deck | a coarse sweep of bands 0, 8, 16, 24 and 31 at 0.30 V, then each chosen band from its own operating point with VCTRL stepped to 0.30, 0.20 and 0.40 V |
 | static offset and LDW window | bias, REG1, pump, filter, both reference buffers and the PFD, VCTRL held at the lock voltage of N = 12 and its TRIM | one run with three comparisons (the first wakes the detector, then 0 and -20 ps of phase error) |
-| noise sources and supply paths | their own decks (see the noise and supply note) | run at the band and TRIM of N = 12 |
+| noise sources and supply paths | their own decks (see the noise and supply note) | run at the band and TRIM of N = 12, the detector's path on VDD_CP with the pump's UP and DN currents at that TRIM from the operating points above |
 
 Each segment of a band sweep waits one period after the step and then takes the frequency from
 the least-squares slope of the rising edges of CKDIV over 3.05 periods of the expected frequency
@@ -57,7 +57,49 @@ Random jitter is integrated from 10 kHz to 125 MHz at N = 12 (3.0 GHz). It is an
 simulated sensitivities and device noise, not a jitter measurement, and the log says so.
 Deterministic jitter is the worst peak-to-peak over 100 kHz to 200 MHz for 10 mV pp on VDD at
 N = 12, where the supply paths are characterised. The log names the worst N for each row, the
-worst frequency, each source's share and a line for every N.
+worst frequency, each source's share and a line for every N. It also gives the detector's lock
+pulses, their widths per volt of VDD_CP, the static offset per volt that the model takes from them,
+the net lock charge per volt, which the model leaves out (see the noise and supply note), REG1's
+transfer from VDD to VDD_CP at 1, 6.75 and 10 MHz, and the detector path's share in fs at the
+worst frequency and at its own worst.
+
+## Run cost
+
+The noise characterisation runs the ring windows, the lock pulse at REG1's operating output and
+both edge path runs, and the edge path runs carry the supply paths' VDD step after the noise
+window. The supply characterisation takes all of them over at the same band and TRIM, so it adds
+only its AC runs and the detector's two lock pulses. At ff every sweep starts with the 1 Tohm
+shunt and a 2 ps step (see the design failures).
+
+We ran the bench through `signoff sim` at each corner's own temperature, each run beside the same
+bench at main's commit 154d134 on the shared 8-core machine, so that both saw the same load. The
+CPU time is the user and system time of `signoff sim`, and the load is the mean one-minute load
+average over the pair.
+
+| corner | load | 154d134 (s) | this bench (s) | commit of this bench |
+|---|---|---|---|---|
+| tt | 5.6 | 275.1 | 242.1 | 79c6fac |
+| ss | 8.3 | 263.9 | 242.5 | 663295d |
+| ff | 7.1 | 388.4 | 292.7 | 79c6fac |
+
+The bench's own count by part, in the same runs (154d134, then this bench):
+
+| part | tt (s) | ss (s) | ff (s) |
+|---|---|---|---|
+| coarse sweep and band decks | 162.7, 151.7 | 153.0, 147.3 | 275.9, 182.2 |
+| noise characterisation | 51.0, 51.2 | 50.6, 54.5 | 55.0, 59.7 |
+| supply characterisation | 33.5, 9.2 | 25.7, 8.1 | 28.8, 12.4 |
+
+At ff the run of 154d134 ran the coarse sweep and five of the seven band decks twice, the first
+time until they stopped (see the design failures), and that is most of the saving there. The
+supply characterisation fell from 26 to 34 s to 8 to 12 s. It takes over the ring windows and the
+lock pulse, which more than pays for the detector's two lock pulses, and both edge path runs,
+which made the noise characterisation up to 5 s longer. No lock pulse had to be run again at
+1.1 ps. One band deck at tt (band 13) still stops at 3 ps and is run again with the shunt.
+
+The detector's path itself costs little. At commit e283834, which has it but none of these cuts,
+the bench took 303.6 s at tt beside 308.8 s for 154d134 (load 6.5), and 404.8 s at ff beside
+397.6 s (load 4.9).
 
 ## Results
 
@@ -74,6 +116,36 @@ Every run meets the specification's 12 ps and its 8 ps stretch. The ring gained 
 replica between the first two runs, and we have not split the rise from 2.685 to 3.14 ps by
 source. The split for the reworked ring before its centre replica (2.70 ps pp at ss, with REG2
 into the ring as the largest term) is in the ring note's noise and supply rework.
+
+### With the detector's path
+
+The runs of the cost table above give the model's figures of main's bench (154d134) and of this
+one, at each corner's own temperature. The filter, Icp unit, preset and cold-start figures were the
+same at both commits to the digits printed.
+
+| figure | tt, 154d134 | tt, 79c6fac | ss, 154d134 | ss, 663295d | ff, 154d134 | ff, 79c6fac |
+|---|---|---|---|---|---|---|
+| bw_min_mhz | 9.464 | 9.464 | 10.315 | 10.315 | 9.068 | 8.972 |
+| bw_max_mhz | 9.898 | 9.898 | 10.764 | 10.764 | 9.352 | 9.352 |
+| pm_min_deg | 62.01 | 62.01 | 59.71 | 59.71 | 60.23 | 60.18 |
+| static_offset_ps | -7.716 | -7.716 | -12.405 | -12.405 | -6.284 | -6.284 |
+| ldw_window_ps | 53.91 | 53.91 | 73.06 | 73.06 | 37.96 | 37.96 |
+| relock_us | 2.160 | 2.160 | 2.204 | 2.204 | 2.172 | 2.172 |
+| rj_ps | 3.624 | 3.624 | 3.752 | 3.752 | 3.565 | 3.565 |
+| dj_pp_ps | 1.839 | 1.839 | 3.142 | 3.141 | 1.452 | 1.453 |
+| worst frequency (MHz) | 4.333 | 4.333 | 6.750 | 6.750 | 4.067 | 4.067 |
+
+The detector's path moves dj_pp_ps by 0.001 ps at ss and ff, and its share at each corner is in
+the noise and supply note. A second run at 79c6fac (ss beside ff, load 5.5) gave every figure of
+the runs above again and took 261.0 s at ss and 286.6 s at ff, so the same bench moves by up to
+8% in CPU time from one run to the next.
+
+At ff the bandwidth and phase margin moved because bands 11 and 13, which main's run measured at
+3 ps, now run with the shunt at 2 ps like the other bands there. Their frequencies moved by at most
+0.05%, and the local slope of band 13 at N = 11 by 1.5%, about the slope's own resolution. That
+took N = 11 from TRIM 23 to TRIM 22 and its bandwidth from 9.23 to 8.97 MHz, far inside the
+specification's 6 to 14 MHz. The coarse sweep and the other five band decks ran the same deck as
+the rescue in main's run and gave the same frequencies.
 
 ### First cut (superseded)
 
@@ -120,9 +192,22 @@ model takes each code's own current, so the departure shows as spread in loop ga
 ## Circuit fault
 
 tests/faults/filter_ripple_cap_10p.patch types the filter's ripple capacitor as 10p instead of 1p.
-Its pole moves from near 27 MHz to about 3.9 MHz. On a patched copy at tt the bench gave
-pm_min_deg 26.53 and bw_min_mhz 5.622, against 62.11 and 9.296 for the clean design, so the phase
-margin and least bandwidth rows both fail. The fault was run at tt only.
+Its pole moves from near 27 MHz to about 3.9 MHz. The bench ran once on a patched copy of commit
+79c6fac, at tt through `signoff sim` (240 CPU s). It measured C2 as 10 pF and gave pm_min_deg
+26.36 and bw_min_mhz 5.677, against 62.01 and 9.464 for the clean design, so the phase margin row
+fails, and with it the least bandwidth and random jitter rows (6.692 ps).
+
+At ss and ff the fault was not run on the bench. The model, given the loops that the clean runs at
+79c6fac printed for every N (Kvco, Icp and the measured filter) with C2 ten times as large, gives
+the least phase margin below. The same calculation gives 26.36 deg at tt, as the patched run did.
+
+| corner | pm_min_deg, clean run | pm_min_deg with C2 x 10 (model estimate) | bw_min_mhz with C2 x 10 |
+|---|---|---|---|
+| tt | 62.01 | 26.36 | 5.68 |
+| ss | 59.71 | 23.12 | 5.08 |
+| ff | 60.18 | 28.54 | 6.47 |
+
+The estimate keeps the clean run's bands and TRIM codes, which the patched run at tt also chose.
 
 ## Design failures
 
@@ -136,6 +221,11 @@ margin and least bandwidth rows both fail. The fault was run at tt only.
 - At ff and -40 C the detector deck once stopped at its initial time point, again naming the EN
   inverter, with raised gmin and with 1.5 ps. The 1 Tohm shunt ran it, and moved the static offset
   by 0.1 ps against a 1 Gohm shunt.
+- At ff and -40 C the coarse sweep failed at its initial time point without the shunt, at 3 ps and
+  at 2 ps alike, naming the bias cell's EN inverter. A 3 ps step also stopped five of the seven
+  band decks, three of them after 95% of the run, and the shunt alone at 3 ps did not cure them.
+  Each failed run cost up to a whole run before its rescue. Every sweep at ff now starts with the
+  shunt and 2 ps, the deck that the first rescue ran, and the sweeps there took 182 s, not 276 s.
 - A sweep that stepped the band between segments (bands 0 to 31 at 0.30 V) read up to 0.6% above
   each band's run from its own operating point, because REG2 had not settled to the new load and
   VDD_VCO and the ring's filtered bias drifted within the run. Only the coarse sweep, which guides

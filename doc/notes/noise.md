@@ -87,18 +87,33 @@ that launches FB is the same at every ratio, and N = 6 gives the first FB edge s
 Each path is per volt of VDD. The held-ring deck is run for AC three times, with only REG2's side,
 only the IREF_VCO bias cell or only the band lines on the AC supply, and w gives the ring's
 frequency per volt with the gains above. The pump deck's AC run gives the current into VCTRL per
-volt times the lock duty. The edge paths are run again with VDD stepped up by 3%, and the change of
-each traced delay gives seconds per volt (later positive). The stages FB and CLKOUT share go to the
-model as a ring path, -j 2 pi f F times their delay, and the divider goes as an input delay of
-opposite sign, since a later FB edge moves the output as an earlier REF edge does. The delay
-paths are flat and carry their signs as complex values.
+volt times the lock duty, and VDD_CP per volt (REG1's transfer). The edge path runs step VDD up
+by 3% after the window that the noise function traces, and the change of each traced delay from
+the edge before the step to the edge after it gives seconds per volt (later positive). The noise
+function reads each run only up to the step, because it takes a node's levels from its whole
+wave. The stages FB and CLKOUT share go to the model as a ring path, -j 2 pi f F times their
+delay, and the divider goes as an input delay of opposite sign, since a later FB edge moves the
+output as an earlier REF edge does. The delay paths are flat and carry their signs as complex
+values.
+
+The detector is on VDD_CP too. The lock pulse deck is run twice more with VDD_CP held 3% below
+and 3% above REG1's operating output, the detector and the pump both on it as in the loop, and
+the change of each pulse width over the 6% gives the UP and DN widths per volt of VDD_CP. The
+model bench passes the pump's UP and DN currents at TRIM, and the model turns the widths into a
+move of the static offset and, through REG1's transfer, into a delay of REF (see the model note).
+The same runs give the net charge into the held VCTRL per volt, which is printed beside it.
+
+When the model bench runs both functions at the same band and TRIM, the supply function takes
+over the ring windows, the lock pulse and both edge path runs from the noise function, since those
+decks are the same. A lock pulse or edge path run is taken over only where the deck that the
+supply function would write, with VDD_CP and the pump's sink current as printed, is the same text.
 
 ## Results
 
-Every table in this section comes from runs on the first cut of the ring, before commit 39cbfc4
-moved the band drivers to VDD_VCO, widened the ring's bias network and gave the IREF_VCO line
-lower-noise filters. The runs were committed with the two functions in bc5c373. For the present
-ring they are superseded in two steps:
+Every table in this section but the detector's comes from runs on the first cut of the ring,
+before commit 39cbfc4 moved the band drivers to VDD_VCO, widened the ring's bias network and gave
+the IREF_VCO line lower-noise filters. The runs were committed with the two functions in bc5c373.
+For the present ring they are superseded in two steps:
 
 - the noise rework's own runs at tt and ss on the ring of commit 39cbfc4, whose random jitter by
   source and deterministic jitter (3.14 ps rms at tt, 2.70 ps pp at ss) are in the ring note's
@@ -168,8 +183,44 @@ phasors). Like the tables above, this one is superseded for the present ring.
 The CPU time of both functions together (ngspice and Python) was 71 s at tt, 67 s at ss and 71 s
 at ff, and 82 s at tt in a second run while the shared machine was busier.
 
+### Detector on VDD_CP
+
+The detector's path comes from bench model through `signoff sim` at the band and TRIM of N = 12,
+at commit 79c6fac for tt at 25 C and ff at -40 C and at 663295d for ss at 125 C. 663295d lacks
+only the log line of the detector's share, which at ss comes from a second run at 79c6fac that
+gave every other figure again.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| VDD_CP (V) | 0.5969 | 0.5947 | 0.5962 |
+| lock pulse UP, DN (ps) | 43.90, 44.53 | 58.68, 59.45 | 34.28, 34.79 |
+| UP, DN width per volt of VDD_CP (ps/V) | -109.82, -108.93 | -131.80, -132.54 | -88.45, -85.31 |
+| pump UP, DN at TRIM (uA) | 47.46, 47.47 at TRIM 23 | 45.83, 45.90 at TRIM 25 | 56.65, 56.62 at TRIM 23 |
+| static offset per volt of VDD_CP (ps/V) | +0.87 | -0.95 | +3.17 |
+| net lock charge per volt of VDD_CP (fC/V) | -1.210 | -1.023 | -1.098 |
+| VDD_CP/VDD at 1, 6.75 and 10 MHz | 0.011, 0.031, 0.032 | 0.063, 0.109, 0.095 | 0.005, 0.020, 0.021 |
+| worst frequency of all paths (MHz) | 4.333 | 6.750 | 4.067 |
+| detector path there (fs pp) | 0.27 | 0.99 | 0.60 |
+| detector path alone, its worst (fs pp) | 0.27 at 4.3 MHz | 1.20 at 3.8 MHz | 0.61 at 4.9 MHz |
+| deterministic jitter, all paths (ps pp) | 1.839 | 3.141 | 1.453 |
+
+Both pulses shorten by 85 to 135 ps per volt of VDD_CP, but UP and DN move within 3.2 ps/V of each
+other, so the static offset moves by 0.9 to 3.2 ps/V. The shares are for 10 mV pp on VDD.
+
+An earlier run of the bench at commit e283834, with lock pulses at 1 ps, took the low side at
+1.1 ps after a stop and the high side at 1 ps. It gave +0.96 ps/V at tt and +3.30 ps/V at ff. Both
+sides at 0.7 ps and at 0.5 ps, run by hand on the same decks, gave +1.12 ps/V at tt and +3.14 and
++3.10 ps/V at ff, so the figure holds to about 0.25 ps/V.
+
 ## Design findings
 
+- The net lock charge falls by 1.0 to 1.2 fC per volt of VDD_CP, which moves the static offset by
+  19 to 26 ps/V, six to thirty times what the pulse widths give. The widths account for under
+  0.2 fC/V of it, so most of it is the pump's own response to VDD_CP during the pulses. The pump
+  path holds only the part of that response that flows with both switches held on, so the charge
+  is printed in the bench log and not added, to avoid counting that current twice. Taken whole,
+  it would give about 0.023 ps pp at ss (22.3 ps/V, 0.109 through REG1 and 0.96 through the loop
+  at 6.75 MHz), under 1% of the deterministic jitter there.
 - In the first cut the band switches' gates sat on VDD, and their ripple moved the ring's
   frequency by 9% per volt at ss, flat from 100 kHz to 200 MHz. A free-running check at ss, the
   band lines stepped by 1% alone, moved the frequency by 0.058% (2.6e8 Hz/V against 2.7e8 Hz/V
@@ -193,6 +244,8 @@ at ff, and 82 s at tt in a second run while the shared machine was busier.
 - The ring output is loaded by a wire capacitance only. The band lines in the noise decks are
   ideal, so their drivers add no noise.
 - The divider runs at N = 6 and the ring input of outbuf is a ramp with the ring's edge time.
+- The detector's widths per volt are taken with REF and FB together, not at the static offset
+  where the loop sits, and VDD_CP is held for the whole run rather than moving within it.
 - The flicker part of the stage noise depends on the mean impulse sensitivity, which is near zero
   and moved by up to 40% with the settle window of the kick fit. It hardly shows after the loop.
 
@@ -208,3 +261,6 @@ at ff, and 82 s at tt in a second run while the shared machine was busier.
   slopes fixed it.
 - The detector transient sometimes stops with a time step too small exactly at its stop time.
   Every transient is retried with its step ceiling 1.1 and then 0.7 times as large.
+- With a 1 ps ceiling the lock pulse stopped there at VDD_CP 3% low at tt and ff, and at REG1's
+  output at tt, so those runs were made twice and the detector's two sides had different steps.
+  The lock pulse now runs at 1.1 ps, and none of the lock pulses at tt, ss and ff stopped.

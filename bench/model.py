@@ -24,6 +24,10 @@ COARSE_BANDS = (0, 8, 16, 24, 31)
 SWEEP_STEP = 3e-12  # 4 ps runs stop at random points with "timestep too small"
 RESCUE_STEPS = (2e-12, 1.5e-12)
 SHUNT_OHM = 1e12
+# At ff and -40 C the coarse sweep's operating point fails without the shunt, and a 3 ps step stopped
+# five of seven band decks, most of them after 95% of the run, so every sweep there begins with the
+# first rescue.
+RESCUED_CORNERS = ("ff",)
 RAMP = 20e-12
 SETTLE_PERIODS = 1.0  # after a step, and after the ring's start from its initial condition
 WINDOW_PERIODS = 3.05  # three edges or more; the period wanders by +-0.2% from edge to edge at 3 ps
@@ -99,17 +103,24 @@ def rescues(deck):
     return result
 
 
-def run_deck(deck, folder, name, data=None, stop=None):
+def attempts(deck, rescued=False):
+    """(label, deck) in the order they are tried: the deck and then its rescues, or the rescues
+    alone where the deck is rescued from the start."""
+    tried = [("", deck)] + rescues(deck)
+    return tried[1:] if rescued and len(tried) > 1 else tried
+
+
+def run_deck(deck, folder, name, data=None, stop=None, rescued=False):
     """Run a deck, and its rescues where ngspice gives up on a time step; the table, the log
     text and the CPU seconds of the last run."""
-    attempts = [("", deck)] + rescues(deck)
-    for number, (label, text) in enumerate(attempts):
-        if label:
+    tried = attempts(deck, rescued)
+    for number, (label, text) in enumerate(tried):
+        if number:
             print(f"# {name}: time step too small, run again with {label}", file=sys.stderr)
         try:
             table, cpu = ngspice.run(text, folder, name, data=data, stop=stop)
         except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error) or number == len(attempts) - 1:
+            if "timestep too small" not in str(error) or number == len(tried) - 1:
                 raise
         else:
             return table, Path(folder, f"{name}.log").read_text(), cpu
@@ -261,8 +272,17 @@ def measure_pump(corner, folder, vctrl=model.VCTRL_PRESET):
     currents = [(figures[f"up_{code}"] + figures[f"dn_{code}"]) / 2 for code in TRIM_CODES]
     mismatch = max(abs(figures[f"up_{code}"] / figures[f"dn_{code}"] - 1) for code in TRIM_CODES if code)
     table, unit, departure = trim_table(TRIM_CODES, currents)
-    return {"table": table, "unit": unit, "departure": departure, "mismatch": mismatch,
+    up, dn = switch_tables(figures)
+    return {"table": table, "unit": unit, "departure": departure, "mismatch": mismatch, "up": up, "dn": dn,
             "measured": dict(zip(TRIM_CODES, currents))}, cpu
+
+
+def switch_tables(figures, codes=TRIM_CODES):
+    """UP and DN currents at every trim code, each straight between the measured codes."""
+    missing = [f"{switch}_{code}" for switch in ("up", "dn") for code in codes if f"{switch}_{code}" not in figures]
+    if missing:
+        raise BenchError(f"pump: no current for {', '.join(missing)}")
+    return tuple(trim_table(codes, [figures[f"{switch}_{code}"] for code in codes])[0] for switch in ("up", "dn"))
 
 
 # PRESET OUTPUT RESISTANCE
@@ -437,7 +457,7 @@ def segment_frequencies(time, wave, level, plan, minimum_edges):
 def measure_sweep(corner, folder, name, points, expected, periods=WINDOW_PERIODS):
     plan = segment_plan(points, expected, periods)
     deck, stop = sweep_deck(corner, plan)
-    table, _, cpu = run_deck(deck, folder, name, "sweep.txt", stop)
+    table, _, cpu = run_deck(deck, folder, name, "sweep.txt", stop, rescued=corner.get("corner") in RESCUED_CORNERS)
     minimum = math.floor(periods)
     return segment_frequencies(table["time"], table["v(ckdiv)"], corner["vdd"] / 2, plan, minimum), cpu
 
@@ -578,21 +598,22 @@ def measure_band(corner, folder, band, estimate):
 
 # NOISE AND SUPPLY PATHS
 
-def characterisation(module_name, corner, folder, band, trim):
-    """Noise sources or supply paths at one band and trim from the characterisation module's
-    characterise(), which runs its own decks in its own folder."""
+def characterisation(module_name, corner, folder, band, trim, **measured):
+    """Noise sources or supply paths at one band and trim, and the details behind them, from
+    the characterisation module's measure_all(). It runs its own decks in its own folder and
+    takes any further figures it needs from the bench by name."""
     try:
         module = __import__(module_name)
     except ImportError as error:
         raise BenchError(f"{module_name} is not available ({error})") from None
-    if not hasattr(module, "characterise"):
-        raise BenchError(f"{module_name} has no characterise()")
+    if not hasattr(module, "measure_all"):
+        raise BenchError(f"{module_name} has no measure_all()")
     Path(folder).mkdir(parents=True, exist_ok=True)
     ngspice.write_spiceinit(folder)
-    result = module.characterise(corner, Path(folder), band, trim)
+    result, details = module.measure_all(corner, Path(folder), band, trim, **measured)
     if not result:
         raise BenchError(f"{module_name} gave nothing")
-    return result
+    return result, details
 
 
 # RUN
@@ -631,6 +652,9 @@ def figure(name, value, digits):
 def calibrated_bands(corner, folder, pump, loop_filter, preset_ohm, clock):
     """Band table measured where the controller's rule needs it, and the rule's {n: (band,
     trim, valid)} on it."""
+    if corner.get("corner") in RESCUED_CORNERS:
+        print(f"# every sweep at {corner['corner']} runs with a {SHUNT_OHM:g} ohm shunt on every node and a "
+              f"{min(RESCUE_STEPS[0], SWEEP_STEP) * 1e12:g} ps step from the start")
     coarse_points = [(band, model.VCTRL_PRESET) for band in COARSE_BANDS]
     expected = {point: COARSE_GUESS * (10 + point[0]) / 10 for point in coarse_points}
     coarse, _ = measure_sweep(corner, folder, "coarse", coarse_points, expected, COARSE_WINDOW_PERIODS)
@@ -742,7 +766,7 @@ def run(corner, folder, clock):
     # RANDOM JITTER
     jitter_band, jitter_trim, _ = table[JITTER_N]
     jitter_loop = loops[JITTER_N]
-    sources = characterisation("model_noise", corner, folder / "noise", jitter_band, jitter_trim)
+    sources, noise_details = characterisation("model_noise", corner, folder / "noise", jitter_band, jitter_trim)
     clock.lap("noise characterisation")
     grid = np.logspace(math.log10(RJ_BAND[0]), math.log10(RJ_BAND[1]), 400)
     spectra = model.output_phase_noise(jitter_loop, sources, grid, temperature_c=corner["temp"])
@@ -757,12 +781,20 @@ def run(corner, folder, clock):
     write_phase_noise(folder / "phase_noise.txt", grid, spectra)
 
     # DETERMINISTIC JITTER
-    paths = characterisation("model_supply", corner, folder / "supply", jitter_band, jitter_trim)
+    paths, supply_details = characterisation("model_supply", corner, folder / "supply", jitter_band, jitter_trim,
+                                             pump_currents=(pump["up"][jitter_trim], pump["dn"][jitter_trim]),
+                                             noise_details=noise_details)
     clock.lap("supply characterisation")
+    print_detector(supply_details, pump, jitter_trim)
     worst = model.deterministic_jitter_pp(jitter_loop, paths, DJ_AMPLITUDE, DJ_FREQUENCIES)
     print(f"# deterministic jitter at N {JITTER_N} for {DJ_AMPLITUDE * 1e3:.0f} mV pp on VDD: worst at "
           f"{worst[1] / 1e6:.3f} MHz, paths added as {worst.combination}; at that frequency "
           + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in worst.by_path.items()))
+    if "detector" not in paths:
+        raise BenchError("the supply paths have no detector path")
+    alone = model.deterministic_jitter_pp(jitter_loop, {"detector": paths["detector"]}, DJ_AMPLITUDE, DJ_FREQUENCIES)
+    print(f"# detector path: {worst.by_path['detector'] * 1e15:.2f} fs pp at that frequency, and alone at most "
+          f"{alone[0] * 1e15:.2f} fs pp at {alone[1] / 1e6:.3f} MHz")
     figure("dj_pp_ps", worst[0] * 1e12, 3)
     clock.lap("deterministic jitter")
 
@@ -777,6 +809,24 @@ def run(corner, folder, clock):
         print(f"# cold start refused in its {start.start.failed} phase")
     for name, value, digits in coldstart.figure_values(start):
         figure(f"coldstart_{name}", value, digits)
+
+
+def print_detector(details, pump, trim):
+    figures = details["figures"]
+    frequency, h_reg1 = details["ring"]["frequency"], details["ring"]["h_reg1"]
+    print(f"# detector on VDD_CP {figures['vddcp']:.4f} V, lock pulses UP {figures['lock_up_s'] * 1e12:.2f} ps and "
+          f"DN {figures['lock_dn_s'] * 1e12:.2f} ps, widths per volt of VDD_CP UP "
+          f"{figures['detector_up_width_s_per_v'] * 1e12:+.2f} ps/V and "
+          f"DN {figures['detector_dn_width_s_per_v'] * 1e12:+.2f} ps/V; with UP {pump['up'][trim] * 1e6:.2f} uA and "
+          f"DN {pump['dn'][trim] * 1e6:.2f} uA at TRIM {trim} the static offset moves by "
+          f"{figures['detector_offset_s_per_v'] * 1e12:+.2f} ps/V")
+    print(f"# net lock charge {figures['lock_charge_c_per_v'] * 1e15:+.3f} fC per volt of VDD_CP, "
+          f"{figures['lock_charge_offset_s_per_v'] * 1e12:+.2f} ps/V of static offset with the pump's own switching; "
+          f"the model takes the pulse widths alone")
+    magnitude = np.abs(h_reg1)
+    print("# VDD_CP/VDD through REG1: " + ", ".join(
+        f"{np.interp(np.log(point), np.log(frequency), magnitude):.4f} at {point / 1e6:.3g} MHz"
+        for point in (1e6, 6.75e6, 10e6)))
 
 
 def cold_start(bands, paths):

@@ -884,7 +884,7 @@ def pump_noise(corner, folder, trim):
 
 
 LOCK_EDGE = 2.3e-9  # first compared edges, after 2 ns of precharge with the detector enabled
-PULSE_STEP = 1e-12
+PULSE_STEP = 1.1e-12  # a 1 ps ceiling stops at the stop time itself at some VDD_CP levels
 
 
 def lock_pulse_deck(corner, trim, vddcp, sink):
@@ -913,24 +913,21 @@ Cw_up up 0 {{cwire*cap_scale}}
 Cw_dn dn 0 {{cwire*cap_scale}}
 Cw_ldw ldw 0 {{cwire*cap_scale}}
 .options method=trap rshunt=1e9
-.save v(up) v(dn)
+.save v(up) v(dn) i(vhold)
 .tran 1p {stop:.4e} 0 {PULSE_STEP}
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata pulse.txt v(up) v(dn)
+wrdata pulse.txt v(up) v(dn) i(vhold)
 .endc
 .end
 """, stop
 
 
-def lock_duty(corner, folder, trim, vddcp, sink):
-    """Share of the reference period for which the pump conducts in lock: the mean of the UP
-    and DN lock pulses over the reference period."""
-    deck, stop = lock_pulse_deck(corner, trim, vddcp, sink)
-    table, cpu = run(deck, folder, "lock_pulse", data="pulse.txt", stop=stop, step=PULSE_STEP)
+def lock_pulse_widths(table, vddcp, stop):
+    """Widths (s) of the UP and DN lock pulses, each crossing VDD_CP/2 once up and once down."""
     widths = []
     for name in ("v(up)", "v(dn)"):
         wave = measure.column(table, name)
@@ -938,7 +935,32 @@ def lock_duty(corner, folder, trim, vddcp, sink):
         fall = measure.edges_within(measure.crossings(table["time"], wave, vddcp / 2, rising=False), LOCK_EDGE, stop)
         if rise.size != 1 or fall.size != 1 or fall[0] <= rise[0]:
             raise NoiseError(f"lock pulse: {name} gives {rise.size} rising and {fall.size} falling edges")
-        widths.append(fall[0] - rise[0])
+        widths.append(float(fall[0] - rise[0]))
+    return widths
+
+
+def lock_charge(table, stop):
+    """Net charge (C) that the pump puts into VCTRL over the lock pulses, UP positive."""
+    time = measure.column(table, "time")
+    current = measure.column(table, "i(vhold)")
+    inside = (time >= LOCK_EDGE - 0.1e-9) & (time <= stop)
+    if inside.sum() < 10 or time[-1] < stop * (1 - 1e-6):
+        raise NoiseError("lock pulse: the run does not cover the comparison")
+    return float(np.trapezoid(current[inside], time[inside]))
+
+
+def lock_pulses(corner, folder, trim, vddcp, sink):
+    """UP and DN lock pulse widths (s) and the net lock charge (C) with the detector and pump on
+    VDD_CP at vddcp."""
+    deck, stop = lock_pulse_deck(corner, trim, vddcp, sink)
+    table, cpu = run(deck, folder, "lock_pulse", data="pulse.txt", stop=stop, step=PULSE_STEP)
+    return lock_pulse_widths(table, vddcp, stop), lock_charge(table, stop), cpu
+
+
+def lock_duty(corner, folder, trim, vddcp, sink):
+    """Share of the reference period for which the pump conducts in lock: the mean of the UP
+    and DN lock pulses over the reference period."""
+    widths, _, cpu = lock_pulses(corner, folder, trim, vddcp, sink)
     return float(np.mean(widths)) * F_REF, widths, cpu
 
 
@@ -1206,16 +1228,33 @@ def path_setup(corner, which, supply_v, ring_edge, vddcp):
     return feedback_path(corner, supply_v, ring_edge)
 
 
-def path_run(corner, folder, which, supply_v, ring_edge, vddcp, step):
-    """Transient of the reference or feedback path, nominal (step False) or with a VDD step."""
+def path_plan(corner, which, supply_v, ring_edge, vddcp, step):
+    """Flat netlist, instance and supply lines, deck and stop time of the reference or feedback
+    path's run, nominal (step False) or with a VDD step."""
     flat, lines, supplies, stimulus = path_setup(corner, which, supply_v, ring_edge, vddcp)
     times = SCHEDULE[which]
     stop = times["stop"] if step else times["noise"]
     deck = path_deck(corner, flat, lines, supplies, stimulus, stop, times["step"] if step else None,
                      f"{which} path edges")
-    table, cpu = run(deck, Path(folder) / which, "path", data="path.txt", stop=stop,
-                     step=PATH_STEP)
-    return flat, lines, supplies, table, cpu
+    return flat, lines, supplies, deck, stop
+
+
+def path_run(corner, folder, which, supply_v, ring_edge, vddcp, step):
+    """Transient of the reference or feedback path, nominal (step False) or with a VDD step, as
+    {flat, lines, supplies, deck, table, cpu}."""
+    flat, lines, supplies, deck, stop = path_plan(corner, which, supply_v, ring_edge, vddcp, step)
+    table, cpu = run(deck, Path(folder) / which, "path", data="path.txt", stop=stop, step=PATH_STEP)
+    return {"flat": flat, "lines": lines, "supplies": supplies, "deck": deck, "table": table, "cpu": cpu}
+
+
+def rows_until(table, stop):
+    """The rows of a table up to stop. A node's levels are taken from its whole wave, so the
+    noise runs must not see the VDD step that follows."""
+    time = measure.column(table, "time")
+    if time[-1] < stop * (1 - 1e-6):
+        raise NoiseError(f"the path run ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    keep = time <= stop
+    return {name: np.asarray(values)[keep] for name, values in table.items()}
 
 
 def rising_edges(table, node, start, stop):
@@ -1249,11 +1288,15 @@ def split_chains(chains):
 def path_noise(corner, folder, supply_v, ring_edge, vddcp):
     """Edge jitter of the reference buffer and the divider (input), of outbuf after the split
     to the divider (output), and of outbuf's stages that both paths share, which act on the
-    output as the ring does (phase, rad^2/Hz)."""
+    output as the ring does (phase, rad^2/Hz). The path runs carry the supply paths' VDD step
+    after the noise window, so that the supply paths can take them over, and are returned too."""
     folder = Path(folder)
-    sources, cpu, report = {}, 0.0, {}
-    flat, lines, supplies, table, seconds = path_run(corner, folder, "reference", supply_v, ring_edge, vddcp, False)
-    cpu += seconds
+    sources, cpu, report, runs = {}, 0.0, {}, {}
+    for which in ("reference", "feedback"):
+        runs[which] = path_run(corner, folder, which, supply_v, ring_edge, vddcp, True)
+        cpu += runs[which]["cpu"]
+    flat, lines, supplies = (runs["reference"][key] for key in ("flat", "lines", "supplies"))
+    table = rows_until(runs["reference"]["table"], SCHEDULE["reference"]["noise"])
     chain = path_chains(flat, table, "reference", 0.2e-9, SCHEDULE["reference"]["noise"])[0]
     frequency, variance, slow, rows, seconds = edge_noise(corner, folder / "reference", flat, lines, supplies,
                                                           table, chain, {chain[0][0]})
@@ -1261,8 +1304,8 @@ def path_noise(corner, folder, supply_v, ring_edge, vddcp):
     sources["reference"] = ("input", frequency, edge_psd(variance, slow, F_REF))
     report["reference"] = (variance, rows)
 
-    flat, lines, supplies, table, seconds = path_run(corner, folder, "feedback", supply_v, ring_edge, vddcp, False)
-    cpu += seconds
+    flat, lines, supplies = (runs["feedback"][key] for key in ("flat", "lines", "supplies"))
+    table = rows_until(runs["feedback"]["table"], SCHEDULE["feedback"]["noise"])
     chains = path_chains(flat, table, "feedback", 0.2e-9, SCHEDULE["feedback"]["noise"])
     shared, divider, output = split_chains(chains)
     groups = (("divider", chains[0], divider, "input", F_REF), ("outbuf", chains[1], output, "output", F_TARGET),
@@ -1277,7 +1320,7 @@ def path_noise(corner, folder, supply_v, ring_edge, vddcp):
             psd = (2 * math.pi * F_TARGET) ** 2 * psd
         sources[name] = (kind, frequency, psd)
         report[name] = (variance, rows)
-    return sources, report, cpu
+    return sources, report, runs, cpu
 
 
 # SOURCES FOR THE MODEL
@@ -1316,10 +1359,12 @@ def measure_all(corner, folder, band, trim):
     cpu += seconds
     for name, (total, flicker) in pump.items():
         sources[name] = ("current", frequency, gated(total - flicker, flicker, duty))
-    paths, edges, seconds = path_noise(corner, folder / "paths", ring["supply_v"], ring["ring_edge"], point["vddcp"])
+    paths, edges, path_runs, seconds = path_noise(corner, folder / "paths", ring["supply_v"], ring["ring_edge"],
+                                                  point["vddcp"])
     cpu += seconds
     sources.update(paths)
-    details = {"ring": ring, "pump_point": point, "duty": duty, "lock_pulses": widths, "edges": edges, "cpu": cpu}
+    details = {"band": band, "trim": trim, "ring": ring, "pump_point": point, "duty": duty, "lock_pulses": widths,
+               "edges": edges, "path_runs": path_runs, "cpu": cpu}
     return check_sources(sources), details
 
 

@@ -117,6 +117,22 @@ def test_a_falling_missing_or_garbled_law_fails(codes, currents):
         bench.trim_table(codes, currents)
 
 
+def test_up_and_dn_tables_keep_their_own_currents():
+    figures = {f"up_{code}": 2.02e-6 * code for code in CODES}
+    figures.update({f"dn_{code}": 1.98e-6 * code for code in CODES})
+    up, dn = bench.switch_tables(figures)
+    assert up[21] == pytest.approx(2.02e-6 * 21, rel=1e-12)
+    assert dn[21] == pytest.approx(1.98e-6 * 21, rel=1e-12)
+    assert dn[25] == pytest.approx(1.98e-6 * 25, rel=1e-12)
+
+
+def test_a_missing_switch_current_fails():
+    figures = {f"up_{code}": 2e-6 * code for code in CODES}
+    figures.update({f"dn_{code}": 2e-6 * code for code in CODES if code != 16})
+    with pytest.raises(bench.BenchError):
+        bench.switch_tables(figures)
+
+
 # PRESET OUTPUT RESISTANCE
 
 def preset_step(rout, r_filter=6e3, tau=180e-9, start=20e-9, end=1.62e-6, before=0.30, after=0.20):
@@ -326,6 +342,16 @@ def test_a_rescue_never_coarsens_the_step():
 
 def test_a_deck_without_a_transient_has_no_rescue():
     assert bench.rescues("title\n.option method=trap\n.op\n.end\n") == []
+
+
+def test_a_rescued_deck_begins_with_its_first_rescue():
+    deck = "title\n.option method=trap\n.tran 1p 5e-09 0 3e-12\n.end\n"
+    plain, rescued = bench.attempts(deck), bench.attempts(deck, rescued=True)
+    assert [text for _, text in plain] == [deck] + [text for _, text in bench.rescues(deck)]
+    assert rescued == plain[1:]
+    assert ".tran 1p 5e-09 0 2e-12" in rescued[0][1] and "rshunt" in rescued[0][1]
+    operating_point = "title\n.option method=trap\n.op\n.end\n"
+    assert bench.attempts(operating_point, rescued=True) == [("", operating_point)]
 
 
 # COLD START

@@ -10,9 +10,14 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import model_noise as noise  # noqa: E402
 import model_supply as supply  # noqa: E402
+from dalrail import measure  # noqa: E402
 
 ORDER = [0, 3, 4, 7, 8, 1, 2, 5, 6, 9]  # crossing labels of a five-stage ring in time order
 PERIOD = 1 / 3e9
+
+
+def near(expected, rel):
+    return pytest.approx(expected, rel=rel, abs=0)
 
 
 # SYNTHETIC RING EDGES
@@ -160,6 +165,124 @@ def test_gated_noise_scales_white_by_duty_and_flicker_by_its_square():
         noise.gated(np.array([4.0]), np.array([8.0]), 0.0)
     with pytest.raises(noise.NoiseError):
         noise.gated(np.array([4.0]), np.array([8.0]), 1.5)
+
+
+# LOCK PULSES AND THE DETECTOR ON VDD_CP
+
+def lock_table(pulses, level=0.6, step=0.5e-12):
+    """UP and DN as 10 ps ramps, each (rise, fall) in s after LOCK_EDGE, at VDD_CP level."""
+    time = np.arange(0, noise.LOCK_EDGE + 0.6e-9 + step / 2, step)
+    table = {"time": time}
+    for name, (rise, fall) in pulses.items():
+        up = np.clip((time - noise.LOCK_EDGE - rise) / 10e-12, 0, 1)
+        down = np.clip((time - noise.LOCK_EDGE - fall) / 10e-12, 0, 1)
+        table[name] = level * (up - down)
+    return table, noise.LOCK_EDGE + 0.6e-9
+
+
+def test_lock_pulse_widths_of_up_and_dn_in_order():
+    table, stop = lock_table({"v(up)": (20e-12, 78e-12), "v(dn)": (21e-12, 79.8e-12)})
+    assert noise.lock_pulse_widths(table, 0.6, stop) == [near(58e-12, 1e-6), near(58.8e-12, 1e-6)]
+    table, stop = lock_table({"v(up)": (21e-12, 79.8e-12), "v(dn)": (20e-12, 78e-12)})
+    assert noise.lock_pulse_widths(table, 0.6, stop) == [near(58.8e-12, 1e-6), near(58e-12, 1e-6)]
+
+
+def test_a_missing_or_doubled_lock_pulse_fails():
+    table, stop = lock_table({"v(up)": (20e-12, 78e-12), "v(dn)": (21e-12, 79.8e-12)})
+    table["v(dn)"] = np.zeros_like(table["time"])
+    with pytest.raises(noise.NoiseError):
+        noise.lock_pulse_widths(table, 0.6, stop)
+    table, stop = lock_table({"v(up)": (20e-12, 78e-12), "v(dn)": (21e-12, 79.8e-12)})
+    table["v(up)"] = table["v(up)"] + lock_table({"v(up)": (200e-12, 260e-12)})[0]["v(up)"]
+    with pytest.raises(noise.NoiseError):
+        noise.lock_pulse_widths(table, 0.6, stop)
+    table, stop = lock_table({"v(up)": (20e-12, 78e-12)})
+    with pytest.raises(measure.MeasurementError):
+        noise.lock_pulse_widths(table, 0.6, stop)
+
+
+def test_lock_charge_counts_the_comparison_alone_with_up_positive():
+    table, stop = lock_table({"v(up)": (20e-12, 78e-12), "v(dn)": (21e-12, 79.8e-12)})
+    time = table["time"]
+    up = (time >= noise.LOCK_EDGE + 20e-12) & (time < noise.LOCK_EDGE + 70e-12)
+    dn = (time >= noise.LOCK_EDGE + 80e-12) & (time < noise.LOCK_EDGE + 100e-12)
+    early = time < noise.LOCK_EDGE - 0.2e-9
+    table["i(vhold)"] = np.where(up, 20e-6, 0.0) - np.where(dn, 10e-6, 0.0) + np.where(early, 1e-3, 0.0)
+    assert noise.lock_charge(table, stop) == pytest.approx(1e-15 - 0.2e-15, rel=0.02)
+
+
+def test_lock_charge_needs_the_current_and_the_whole_comparison():
+    table, stop = lock_table({"v(up)": (20e-12, 78e-12), "v(dn)": (21e-12, 79.8e-12)})
+    with pytest.raises(measure.MeasurementError):
+        noise.lock_charge(table, stop)
+    table["i(vhold)"] = np.zeros_like(table["time"])
+    with pytest.raises(noise.NoiseError):
+        noise.lock_charge(table, stop + 1e-9)
+
+
+def test_width_change_is_a_central_difference_with_its_sign():
+    low, high = [60e-12, 61e-12], [57e-12, 58.5e-12]
+    up, dn = supply.width_change(low, high, 0.018)
+    assert up == near(-3e-12 / 0.036, 1e-9)
+    assert dn == near(-2.5e-12 / 0.036, 1e-9)
+    assert supply.width_change(high, low, 0.018) == [near(3e-12 / 0.036, 1e-9), near(2.5e-12 / 0.036, 1e-9)]
+
+
+@pytest.mark.parametrize("low, high, step", [([60e-12], [57e-12, 58e-12], 0.018),
+                                             ([60e-12, 61e-12], [57e-12, math.nan], 0.018),
+                                             ([60e-12, 61e-12], [57e-12, 58e-12], 0.0)])
+def test_width_change_needs_both_widths_and_a_step(low, high, step):
+    with pytest.raises(noise.NoiseError):
+        supply.width_change(low, high, step)
+
+
+def test_supply_paths_need_the_pump_currents(tmp_path):
+    corner = {"header": "h.spice", "netlist": "n.spice", "ref_edge_s": 40e-12}
+    for currents in (None, (20e-6,)):
+        with pytest.raises(noise.NoiseError):
+            supply.measure_all(corner, tmp_path, 23, 25, currents)
+    assert not any(tmp_path.iterdir())
+
+
+def test_lock_deck_is_taken_over_only_when_it_is_the_same():
+    corner = {"header": "h.spice", "netlist": "n.spice", "ref_edge_s": 40e-12}
+    point = {"vddcp": 0.5962, "sink": 3.1e-6}
+    assert supply.same_lock_deck(corner, 25, point, {"vddcp": 0.59620001, "sink": 3.1e-6, "duty": 0.01})
+    assert not supply.same_lock_deck(corner, 25, point, {"vddcp": 0.5963, "sink": 3.1e-6, "duty": 0.01})
+    assert not supply.same_lock_deck(corner, 25, point, {"vddcp": 0.5962, "sink": 3.2e-6, "duty": 0.01})
+    assert not supply.same_lock_deck(corner, 25, point, None)
+
+
+REFBUF = """.subckt refbuf VDD VSS IN OUT
+Nmp1 mid IN VDD VDD pmos_lvt l=20n nfin=2
+Nmn1 mid IN VSS VSS nmos_lvt l=20n nfin=1
+Nmp2 OUT mid VDD VDD pmos_lvt l=20n nfin=4
+Nmn2 OUT mid VSS VSS nmos_lvt l=20n nfin=2
+.ends refbuf
+"""
+
+
+def test_path_run_is_taken_over_only_when_it_is_the_same(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(REFBUF)
+    corner = {"header": "h.spice", "netlist": str(netlist), "ref_edge_s": 50e-12, "vdd": 0.7}
+    deck = noise.path_plan(corner, "reference", 0.55, 20e-12, 0.5962, True)[3]
+    assert "pwl(" in deck and ".tran 1p 4.7000e-09" in deck
+    assert supply.same_path_deck(corner, "reference", 0.55, 20e-12, 0.59620001, {"deck": deck})
+    assert not supply.same_path_deck(corner, "reference", 0.55, 20e-12, 0.5963, {"deck": deck})
+    nominal = noise.path_plan(corner, "reference", 0.55, 20e-12, 0.5962, False)[3]
+    assert not supply.same_path_deck(corner, "reference", 0.55, 20e-12, 0.5962, {"deck": nominal})
+    assert not supply.same_path_deck(corner, "reference", 0.55, 20e-12, 0.5962, None)
+
+
+def test_rows_until_keeps_the_rows_up_to_the_stop():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    rows = noise.rows_until({"time": time, "v(a)": np.array([0.1, 0.2, 0.9, 0.4])}, 2e-9)
+    assert list(rows["time"]) == [0.0, 1e-9, 2e-9] and list(rows["v(a)"]) == [0.1, 0.2, 0.9]
+    with pytest.raises(noise.NoiseError):
+        noise.rows_until({"time": time, "v(a)": time}, 4e-9)
+    with pytest.raises(measure.MeasurementError):
+        noise.rows_until({"v(a)": time}, 2e-9)
 
 
 def test_edge_psd_is_single_sided():

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Mismatch bench: eight fixed seeds of threshold offsets on every transistor of the cells, each
-judged for band overlap on the vco bench's sweep and for the reference spur that its pump and
+judged for band overlap on the vco bench's circuit and for the reference spur that its pump and
 detector give in lock."""
 
 import argparse
@@ -18,14 +18,31 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
 import model as model_bench  # noqa: E402
-from dalrail import model, ngspice  # noqa: E402
+from dalrail import measure, model, ngspice  # noqa: E402
 from loop import F_TARGET, RATIO, corner_filter, corner_from_environment  # noqa: E402
 
 SEEDS = tuple(range(1, 9))
 MIN_LENGTH = 20e-9  # length of the device that sigma_vt is given for
-WINDOW = (0.15, 0.45)  # the vco bench's sweep ends
 VCO_DECK = ROOT / "bench" / "vco.sp"
-SUPPLY_PART = "* SUPPLY STEP AND RING SENSITIVITY"
+SOURCES = ("Vctl", "Vb0", "Vb1", "Vb2", "Vb3", "Vb4")
+
+# BAND POINTS AND WINDOWS
+WINDOW = (0.15, 0.45)  # the vco bench's sweep ends
+LOW_PAIRS = 4  # overlaps of bands 0-1 to 3-4
+LOCK_BELOW, LOCK_ABOVE = 3, 0  # at 0.45 V around the estimated lock band, which the estimate puts one or two bands high
+RELOCK_BELOW, RELOCK_ABOVE = 1, 1  # the same, at 0.15 V from the bands measured at 0.45 V
+EXTRA_ROUNDS = 2
+START = 0.9e-9  # the ring's start from its initial condition, as the vco bench's first band
+JUMP = 0.6e-9  # the vco bench's settling time, after a step of several bands
+EDGE = 50e-12
+SETTLE = 0.25e-9  # after the edge of the next band; a later period is within 0.015% of its settled value
+WINDOW_PERIODS = 1.7  # one period from any crossing with a 45/55 duty and an estimate 9% high
+START_GUESS = 0.85e9  # band 0 at 0.15 V, for the start run's window only
+START_CEILING = 1e-12
+CEILING_MAX = 1.5e-12
+NOTCH = 0.05e-12
+RISE_STEPS = 4.5
+HIGH_FACTOR = 1.13  # least ratio of any band at 0.45 V to 0.15 V in the vco bench
 
 
 class BenchError(RuntimeError):
@@ -95,73 +112,221 @@ def seeded_netlist(text, seed, sigma_vt):
     return "\n".join(lines) + "\n", np.array(draws)
 
 
-# BAND SWEEP
+# BAND RUNS
 
-def sweep_deck(deck, header, netlist, seed):
-    """The vco deck's bands and overlap alone, on the seeded netlist. Its supply-step and REG2 path
-    runs are cut from the control section, so that the copy measures what the vco bench does at
-    every corner and no more."""
+def circuit_part(deck):
+    """The vco deck's circuit without its title and control section, checked for the sources
+    that the band runs rewrite."""
     lines = deck.splitlines()
-    starts = [i for i, line in enumerate(lines) if line.strip() == SUPPLY_PART]
-    ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".endc"]
-    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
-        raise BenchError(f"the vco deck does not hold one '{SUPPLY_PART}' part before one .endc")
-    kept = lines[1:starts[0]] + lines[ends[0]:]
-    title = f"vco band sweep, mismatch seed {seed}"
-    return "\n".join([title, f".include {header}", f".include {netlist}"] + kept) + "\n"
+    controls = [i for i, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(controls) != 1:
+        raise BenchError(f"the vco deck holds {len(controls)} control sections, not one")
+    body = lines[1:controls[0]]
+    for name in SOURCES:
+        found = [line for line in body if line.split()[:1] == [name]]
+        if len(found) != 1:
+            raise BenchError(f"the vco deck holds {len(found)} lines of source {name}, not one")
+    return body
 
 
-BAND_LINE = re.compile(r"^band (\d+) GHz (\S+) (\S+)\s*$", re.M)
-OVERLAP_LINE = re.compile(r"^overlap_min_pct = (\S+)\s*$", re.M)
+def band_bits(band):
+    if not 0 <= band < model.BAND_COUNT:
+        raise BenchError(f"band {band} does not exist")
+    return [(band >> place) & 1 for place in range(5)]
 
 
-def read_sweep(text):
-    """Band ends (Hz) at both sweep ends and the deck's least overlap (%) from its log."""
-    if "measurements failed" in text:
-        raise BenchError("the sweep deck reports failed measurements")
-    bands = {}
-    for match in BAND_LINE.finditer(text):
-        band = int(match.group(1))
-        if band in bands:
-            raise BenchError(f"band {band} appears twice")
-        bands[band] = (float(match.group(2)) * 1e9, float(match.group(3)) * 1e9)
-    if sorted(bands) != list(range(model.BAND_COUNT)):
-        raise BenchError(f"{len(bands)} bands in the sweep, not {model.BAND_COUNT}")
-    overlaps = OVERLAP_LINE.findall(text)
-    if len(overlaps) != 1:
-        raise BenchError(f"{len(overlaps)} overlap figures in the sweep, not one")
-    lows = np.array([bands[band][0] for band in range(model.BAND_COUNT)])
-    highs = np.array([bands[band][1] for band in range(model.BAND_COUNT)])
-    overlap = float(overlaps[0])
-    if not (np.all(np.isfinite(lows)) and np.all(np.isfinite(highs)) and math.isfinite(overlap)):
-        raise BenchError("a band end or the overlap is not finite")
-    if np.any(lows <= 0) or np.any(highs <= lows):
-        raise BenchError("a band does not rise from the low to the high end of the window")
-    return lows, highs, overlap
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.12g} {value}" for time, value in points) + ")"
 
 
-# LOCK POINT
+def segment_plan(points, estimates, jumps=()):
+    """Band edge, window start and window end of each (band, vctrl) point of one run. The first
+    point waits START for the ring to start, a point in jumps the band edge and JUMP, every other
+    point the band edge and SETTLE, and each window lasts WINDOW_PERIODS periods of its estimate."""
+    if len(points) != len(estimates) or not points:
+        raise BenchError("a band run needs one estimate for each of its points")
+    if len({vctrl for _, vctrl in points}) != 1:
+        raise BenchError("a band run holds one control voltage")
+    plan = []
+    time = 0.0
+    for index, (point, estimate) in enumerate(zip(points, estimates)):
+        if not (math.isfinite(estimate) and estimate > 0):
+            raise BenchError(f"no usable frequency estimate for band {point[0]}")
+        band_bits(point[0])
+        begin = time + (START if index == 0 else EDGE + (JUMP if index in jumps else SETTLE))
+        end = begin + WINDOW_PERIODS / estimate
+        plan.append((point, time, begin, end))
+        time = end
+    return plan
 
-def band_line(lows, highs, band, vctrl):
-    """A band's frequency taken as straight between the two sweep ends."""
-    share = (vctrl - WINDOW[0]) / (WINDOW[1] - WINDOW[0])
-    return lows[band] + share * (highs[band] - lows[band])
+
+def band_run_deck(body, header, netlist, title, plan, ceiling, data):
+    """The vco deck's circuit with VCTRL held and the band lines stepped through the plan; the
+    deck and its stop time."""
+    vctrl = plan[0][0][1]
+    stop = plan[-1][3]
+    levels = {bit: [] for bit in range(5)}
+    for index, ((band, _), edge, _, _) in enumerate(plan):
+        for bit, value in enumerate(band_bits(band)):
+            level = "0" if value else "{vsup}"
+            if index:
+                levels[bit] += [(edge, levels[bit][-1][1]), (edge + EDGE, level)]
+            else:
+                levels[bit].append((0.0, level))
+    sources = {"Vctl": f"Vctl vctl_set 0 {vctrl:.6g}"}
+    sources.update({f"Vb{bit}": f"Vb{bit} b{bit}_src 0 {pwl(points + [(stop, points[-1][1])])}"
+                    for bit, points in levels.items()})
+    lines = [sources.get(line.split()[0], line) if line.split() else line for line in body]
+    control = f""".control
+set num_threads=1
+tran 1p {stop:.12g} 0 {ceiling:.6g}
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata {data} v(ring_out) v(vdd_vco) v(ckdiv)
+.endc
+.end"""
+    return "\n".join([title, f".include {header}", f".include {netlist}"] + lines + [control]) + "\n", stop
+
+
+def segment_period(time, wave, level, begin, end):
+    """One period inside the window: from the first crossing of the level after begin, either
+    way, to the next crossing the same way."""
+    crossings = sorted([(edge, 1) for edge in measure.crossings(time, wave, level)]
+                       + [(edge, -1) for edge in measure.crossings(time, wave, level, rising=False)])
+    inside = [(edge, way) for edge, way in crossings if begin <= edge <= end]
+    if len(inside) < 3:
+        raise BenchError(f"{len(inside)} crossings between {begin * 1e9:.3f} and {end * 1e9:.3f} ns, not three")
+    (first, way), (_, middle), (last, again) = inside[:3]
+    if middle == way or again != way:
+        raise BenchError(f"the crossings between {begin * 1e9:.3f} and {end * 1e9:.3f} ns do not alternate")
+    return last - first
+
+
+def run_frequencies(table, plan):
+    """{(band, vctrl): frequency} of every point of a band run, each from one period of RING_OUT
+    at half of VDD_VCO's starting value, the vco bench's level."""
+    time = measure.column(table, "time")
+    wave = measure.column(table, "v(ring_out)")
+    level = measure.column(table, "v(vdd_vco)")[0] / 2
+    result = {}
+    for point, _, begin, end in plan:
+        try:
+            result[point] = 1 / segment_period(time, wave, level, begin, end)
+        except BenchError as error:
+            raise BenchError(f"band {point[0]} at {point[1]:.2f} V: {error}") from None
+    return result
+
+
+def ceiling_from_rise(time, wave, vdd, begin):
+    """The vco bench's step ceiling from the first 10-90% rise of CKDIV after begin: 4.5 steps a
+    rise in 0.05 ps notches, at most 1.5 ps."""
+    starts = measure.edges_within(measure.crossings(time, wave, 0.1 * vdd), begin, time[-1])
+    if starts.size == 0:
+        raise BenchError("no CKDIV edge in the start run")
+    ends = measure.edges_within(measure.crossings(time, wave, 0.9 * vdd), starts[0], time[-1])
+    if ends.size == 0:
+        raise BenchError("the first CKDIV edge of the start run does not reach 90%")
+    rise = ends[0] - starts[0]
+    ceiling = min(CEILING_MAX, NOTCH * math.floor(rise / RISE_STEPS / NOTCH + 1e-9))
+    if ceiling <= 0:
+        raise BenchError(f"a CKDIV rise of {rise * 1e12:.2f} ps leaves no step ceiling")
+    return ceiling
+
+
+def estimate(f_zero, band, vctrl):
+    """Frequency for window lengths: band 0 at 0.15 V times ((10 + band) / 10)^0.85, as the vco
+    bench estimates, and HIGH_FACTOR times that at 0.45 V."""
+    return f_zero * ((10 + band) / 10) ** 0.85 * (HIGH_FACTOR if vctrl == WINDOW[1] else 1.0)
+
+
+# OVERLAP AND LOCK POINT
+
+def least_overlap(lows, highs, pairs=LOW_PAIRS):
+    """Least overlap (%) of the band pairs 0-1 to (pairs - 1)-pairs and the lower band of that
+    pair, from the band frequencies at 0.15 V (lows) and 0.45 V (highs)."""
+    overlaps = []
+    for band in range(pairs):
+        for ends, needed, name in ((lows, band, "0.15"), (highs, band, "0.45"), (lows, band + 1, "0.15")):
+            if needed not in ends:
+                raise BenchError(f"band {needed} is not measured at {name} V")
+            if not (math.isfinite(ends[needed]) and ends[needed] > 0):
+                raise BenchError(f"band {needed} has no finite frequency at {name} V")
+        low, high, upper = lows[band], highs[band], lows[band + 1]
+        if high <= low or upper <= low:
+            raise BenchError(f"band {band} does not rise with VCTRL or with the band code")
+        overlaps.append(100 * (high - upper) / (high - low))
+    worst = int(np.argmin(overlaps))
+    return float(overlaps[worst]), worst
+
+
+class MissingBand(BenchError):
+    """The lock point needs a band that has not been measured at both ends."""
+
+    def __init__(self, band):
+        super().__init__(f"the lock point needs band {band} at both ends")
+        self.band = band
+
+
+def band_line(low, high, vctrl):
+    """A band's frequency taken as straight between the two window ends."""
+    return low + (vctrl - WINDOW[0]) / (WINDOW[1] - WINDOW[0]) * (high - low)
+
+
+def rising(ends):
+    bands = sorted(ends)
+    return all(ends[later] > ends[earlier] for earlier, later in zip(bands, bands[1:]))
+
+
+def lock_band(lows, highs):
+    """The controller's search at the preset on the bands' straight lines: the highest band at or
+    below the target, then the nearer of it and the next. On bands that rise with the code this
+    is the binary search's result, and only the two bands around the target decide it."""
+    if not (rising(lows) and rising(highs)):
+        raise BenchError("the measured bands do not rise with the band code")
+    bands = sorted(set(lows) & set(highs))
+    if not bands:
+        raise BenchError("no band is measured at both ends")
+    middle = {band: band_line(lows[band], highs[band], model.VCTRL_PRESET) for band in bands}
+    below = [band for band in bands if middle[band] <= F_TARGET]
+    if not below:
+        if bands[0] == 0:
+            raise BenchError(f"every band is above {F_TARGET / 1e9:.1f} GHz at the preset")
+        raise MissingBand(bands[0] - 1)
+    band = below[-1]
+    if band == model.BAND_COUNT - 1:
+        if middle[band] < F_TARGET:
+            raise BenchError(f"no band reaches {F_TARGET / 1e9:.1f} GHz")
+        return band
+    if band + 1 not in middle:
+        raise MissingBand(band + 1)
+    if abs(middle[band + 1] - F_TARGET) < abs(middle[band] - F_TARGET):
+        band += 1
+    return band
 
 
 def lock_point(lows, highs):
-    """Band by the controller's search at the preset, VCTRL at 3.0 GHz, Kvco (Hz/V) and TRIM by
-    the controller's rule from its counts at 0.20 and 0.40 V, all on each band's straight line."""
-    band, valid, _ = model.search_band(lambda b: band_line(lows, highs, b, model.VCTRL_PRESET), F_TARGET)
-    if not valid:
-        raise BenchError(f"no band reaches {F_TARGET / 1e9:.1f} GHz")
-    kvco = (highs[band] - lows[band]) / (WINDOW[1] - WINDOW[0])
-    vctrl = WINDOW[0] + (F_TARGET - lows[band]) / kvco
-    counts = [round(band_line(lows, highs, band, v) * model.GAIN_CYCLES / model.F_REF)
+    """Band, VCTRL at 3.0 GHz, Kvco (Hz/V) and TRIM by the controller's rule from its counts at
+    0.20 and 0.40 V, all on the lock band's straight line."""
+    band = lock_band(lows, highs)
+    low, high = lows[band], highs[band]
+    kvco = (high - low) / (WINDOW[1] - WINDOW[0])
+    vctrl = WINDOW[0] + (F_TARGET - low) / kvco
+    counts = [round(band_line(low, high, v) * model.GAIN_CYCLES / model.F_REF)
               for v in (model.VCTRL_LOW, model.VCTRL_HIGH)]
     trim = model.trim_rule(RATIO, *counts)
     if trim == 0:
         raise BenchError(f"band {band} gives no trim")
     return band, float(vctrl), float(kvco), trim
+
+
+def around_target(middle, bands, below, above):
+    """The bands from below under to above over the highest of bands whose middle(band) is at or
+    below the target, or over the lowest where none is."""
+    bands = sorted(bands)
+    under = [band for band in bands if middle(band) <= F_TARGET]
+    centre = under[-1] if under else bands[0]
+    return [band for band in range(centre - below, centre + above + 1) if band in bands]
 
 
 # PUMP AND DETECTOR
@@ -178,6 +343,43 @@ def pump_currents(corner, folder, trim, vctrl):
 
 # SEEDS
 
+class Seed:
+    """One seed's band runs, in its own folder on its own netlist."""
+
+    def __init__(self, corner, folder, seed, body, netlist):
+        self.corner, self.folder, self.seed = corner, folder, seed
+        self.body, self.netlist = body, netlist
+        self.lows, self.highs = {}, {}
+        self.cpu = 0.0
+        self.f_zero = None
+        self.ceiling = None
+
+    def run(self, name, points, estimates, ceiling, jumps=()):
+        plan = segment_plan(points, estimates, jumps)
+        title = f"band run {name}, mismatch seed {self.seed}"
+        deck, stop = band_run_deck(self.body, self.corner["header"], self.netlist, title, plan, ceiling, f"{name}.txt")
+        table, cpu = ngspice.run(deck, self.folder, name, data=f"{name}.txt", stop=stop)
+        self.cpu += cpu
+        for (band, vctrl), frequency in run_frequencies(table, plan).items():
+            (self.lows if vctrl == WINDOW[0] else self.highs)[band] = frequency
+        return table, plan
+
+    def start(self):
+        """Band 0 at 0.15 V at the vco bench's first step ceiling: its frequency and the ceiling
+        of every later run."""
+        table, plan = self.run("start", [(0, WINDOW[0])], [START_GUESS], START_CEILING)
+        self.f_zero = self.lows[0]
+        self.ceiling = ceiling_from_rise(table["time"], measure.column(table, "v(ckdiv)"), self.corner["vdd"],
+                                         plan[0][2])
+
+    def measure(self, name, vctrl, bands):
+        """The bands in rising order at one end, a JUMP wait wherever the code skips a band."""
+        bands = sorted(bands)
+        jumps = [index for index in range(1, len(bands)) if bands[index] != bands[index - 1] + 1]
+        points = [(band, vctrl) for band in bands]
+        self.run(name, points, [estimate(self.f_zero, band, vctrl) for band in bands], self.ceiling, jumps)
+
+
 def run_seed(corner, folder, seed, sigma_vt, vco_deck):
     folder = Path(folder) / f"seed{seed}"
     ngspice.write_spiceinit(folder)
@@ -185,11 +387,31 @@ def run_seed(corner, folder, seed, sigma_vt, vco_deck):
     netlist = folder / "cells.spice"
     netlist.write_text(text)
     seeded = dict(corner, netlist=str(netlist))
+    runs = Seed(corner, folder, seed, circuit_part(vco_deck), netlist)
 
-    _, log, cpu = model_bench.run_deck(sweep_deck(vco_deck, corner["header"], netlist, seed), folder, "sweep")
-    lows, highs, overlap = read_sweep(log)
-    band, vctrl, kvco, trim = lock_point(lows, highs)
+    # BAND RUNS
+    runs.start()
+    guess = around_target(lambda band: estimate(runs.f_zero, band, WINDOW[0]) * (1 + HIGH_FACTOR) / 2,
+                          range(LOW_PAIRS + 1, model.BAND_COUNT), LOCK_BELOW, LOCK_ABOVE)
+    runs.measure("high", WINDOW[1], list(range(LOW_PAIRS)) + guess)
+    ratio = runs.highs[0] / runs.lows[0]
+    near = around_target(lambda band: runs.highs[band] * (1 + 1 / ratio) / 2, guess, RELOCK_BELOW, RELOCK_ABOVE)
+    runs.measure("low", WINDOW[0], list(range(1, LOW_PAIRS + 1)) + near)
 
+    # LOCK POINT
+    for round_number in range(EXTRA_ROUNDS + 1):
+        try:
+            band, vctrl, kvco, trim = lock_point(runs.lows, runs.highs)
+            break
+        except MissingBand as missing:
+            if round_number == EXTRA_ROUNDS:
+                raise
+            for name, vctrl in (("high", WINDOW[1]), ("low", WINDOW[0])):
+                runs.measure(f"{name}_{missing.band}", vctrl, [missing.band])
+    overlap, pair = least_overlap(runs.lows, runs.highs)
+    cpu = runs.cpu
+
+    # PUMP AND DETECTOR
     up, down, seconds = pump_currents(seeded, folder, trim, vctrl)
     cpu += seconds
     detector, seconds = model_bench.measure_detector(seeded, folder, trim, vctrl)
@@ -197,7 +419,8 @@ def run_seed(corner, folder, seed, sigma_vt, vco_deck):
     spur = model.offset_spur_dbc(up, down, detector["offset"], kvco, corner_filter(corner))
 
     print(f"# seed {seed}: {draws.size} draws, largest {1e3 * np.max(np.abs(draws)):.2f} mV; "
-          f"least overlap {overlap:.2f}%; band {band} at {vctrl:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V, "
+          f"least overlap {overlap:.2f}% (bands {pair} and {pair + 1}); f_low {runs.lows[0] / 1e9:.4f} GHz; "
+          f"step ceiling {runs.ceiling * 1e12:.2f} ps; band {band} at {vctrl:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V, "
           f"TRIM {trim}; UP {up * 1e6:.3f} uA, DN {down * 1e6:.3f} uA "
           f"({200 * (up - down) / (up + down):+.2f}%); static offset {detector['offset'] * 1e12:+.2f} ps; "
           f"spur {spur:.2f} dBc; {cpu:.0f} CPU s", flush=True)
@@ -221,7 +444,8 @@ def main():
     try:
         for seed in SEEDS[:args.seeds]:
             results.append(run_seed(corner, folder, seed, float(sigma), VCO_DECK.read_text()))
-    except (ngspice.SimulationError, model_bench.BenchError, BenchError, model.ModelError) as error:
+    except (ngspice.SimulationError, model_bench.BenchError, BenchError, model.ModelError,
+            measure.MeasurementError) as error:
         print(f"mismatch: seed {SEEDS[len(results)]}: {error}", file=sys.stderr)
         return 1
 

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import mismatch  # noqa: E402
 from dalrail import model  # noqa: E402
+from dalrail.measure import MeasurementError  # noqa: E402
 from dalrail.model import ModelError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -123,63 +124,185 @@ def test_a_garbled_device_line_fails(line):
         mismatch.seeded_netlist(line, 1, 0.010)
 
 
-# SWEEP DECK
+# BAND RUN DECK
 
-def test_sweep_deck_keeps_the_sweep_and_cuts_the_supply_runs():
-    deck = mismatch.sweep_deck(mismatch.VCO_DECK.read_text(), "header.spice", "cells.spice", 4)
+def test_circuit_part_keeps_the_vco_circuit_alone():
+    body = mismatch.circuit_part(mismatch.VCO_DECK.read_text())
+    text = "\n".join(body)
+    assert "Xring vdd_vco 0 vctrl" in text
+    assert ".control" not in text and "tran" not in text.lower().split()
+    assert not body[0].startswith("vco bench")
+
+
+@pytest.mark.parametrize("change", ["no source", "two sources", "two controls"])
+def test_circuit_part_of_a_changed_deck_fails(change):
+    deck = mismatch.VCO_DECK.read_text()
+    if change == "no source":
+        deck = deck.replace("Vb3 b3_src", "Vbx b3_src")
+    elif change == "two sources":
+        deck = deck.replace("Vctl vctl_set 0 0.3", "Vctl vctl_set 0 0.3\nVctl vctl_set 0 0.3")
+    else:
+        deck = deck.replace(".endc", ".endc\n.control\n.endc", 1)
+    with pytest.raises(mismatch.BenchError):
+        mismatch.circuit_part(deck)
+
+
+def source_line(deck, name):
+    return next(line for line in deck.splitlines() if line.split()[:1] == [name])
+
+
+def test_band_run_deck_holds_vctrl_and_steps_the_band_lines():
+    body = mismatch.circuit_part(mismatch.VCO_DECK.read_text())
+    plan = mismatch.segment_plan([(5, 0.45), (6, 0.45)], [2e9, 2e9])
+    deck, stop = mismatch.band_run_deck(body, "header.spice", "cells.spice", "band run", plan, 1.3e-12, "high.txt")
     lines = deck.splitlines()
-    assert lines[:3] == ["vco band sweep, mismatch seed 4", ".include header.spice", ".include cells.spice"]
-    assert "* BAND SWEEP" in lines
-    assert "echo overlap_min_pct = $&overlap" in deck
-    assert mismatch.SUPPLY_PART not in deck
-    assert "ac lin" not in deck
-    assert [line.strip() for line in lines].count(".endc") == 1
+    assert lines[:3] == ["band run", ".include header.spice", ".include cells.spice"]
+    assert source_line(deck, "Vctl") == "Vctl vctl_set 0 0.45"
+    edge = plan[1][1]
+    # band 5 drives B0 and B2 (sources low), band 6 drives B1 and B2
+    assert f"pwl(0 0 {edge:.12g} 0 {edge + 50e-12:.12g} {{vsup}} {stop:.12g} {{vsup}})" in source_line(deck, "Vb0")
+    assert f"pwl(0 {{vsup}} {edge:.12g} {{vsup}} {edge + 50e-12:.12g} 0 {stop:.12g} 0)" in source_line(deck, "Vb1")
+    assert f"pwl(0 0 {edge:.12g} 0 {edge + 50e-12:.12g} 0 {stop:.12g} 0)" in source_line(deck, "Vb2")
+    assert f"tran 1p {stop:.12g} 0 1.3e-12" in lines
+    assert "wrdata high.txt v(ring_out) v(vdd_vco) v(ckdiv)" in lines
+    assert [line.strip() for line in lines].count(".control") == 1
     assert lines[-1] == ".end"
 
 
-def test_sweep_deck_without_its_supply_part_fails():
-    deck = mismatch.VCO_DECK.read_text().replace(mismatch.SUPPLY_PART, "* SUPPLY")
+def test_segment_plan_waits_for_the_start_and_each_band_edge():
+    plan = mismatch.segment_plan([(1, 0.15), (2, 0.15), (9, 0.15)], [1e9, 2e9, 4e9], jumps=[2])
+    (first, edge0, begin0, end0), (second, edge1, begin1, end1), (third, edge2, begin2, end2) = plan
+    assert (first, second, third) == ((1, 0.15), (2, 0.15), (9, 0.15))
+    assert (edge0, begin0, end0) == (0.0, near(0.9e-9), near(0.9e-9 + 1.7e-9))
+    assert (edge1, begin1, end1) == (near(end0), near(end0 + 0.3e-9), near(end0 + 0.3e-9 + 0.85e-9))
+    assert (edge2, begin2, end2) == (near(end1), near(end1 + 0.65e-9), near(end1 + 0.65e-9 + 0.425e-9))
+
+
+@pytest.mark.parametrize("points, estimates", [
+    ([(1, 0.15)], [1e9, 1e9]),
+    ([(1, 0.15), (2, 0.45)], [1e9, 1e9]),
+    ([(1, 0.15)], [math.nan]),
+    ([(1, 0.15)], [0.0]),
+    ([(32, 0.15)], [1e9]),
+    ([], []),
+])
+def test_a_garbled_plan_fails(points, estimates):
     with pytest.raises(mismatch.BenchError):
-        mismatch.sweep_deck(deck, "header.spice", "cells.spice", 1)
+        mismatch.segment_plan(points, estimates)
 
 
-def sweep_log(lows, highs, overlap=40.0):
-    lines = ["Circuit: vco band sweep"]
-    lines += [f"band {band} GHz {low / 1e9:.6g} {high / 1e9:.6g}" for band, (low, high) in enumerate(zip(lows, highs))]
-    lines.append(f"overlap_min_pct = {overlap}")
-    return "\n".join(lines) + "\n"
+# PERIODS
 
+def ring_wave(frequency, duty=0.5, phase=0.0, stop=10e-9, step=1e-12):
+    """A ring output with 20 ps edges between 0 and 0.55 V, high for duty of each period."""
+    time = np.arange(0.0, stop, step)
+    position = (time * frequency + phase) % 1.0
+    period = 1 / frequency
+    rise = 20e-12 / period
+    wave = np.where(position < rise, position / rise,
+                    np.where(position < duty, 1.0, np.where(position < duty + rise, 1 - (position - duty) / rise, 0.0)))
+    return time, 0.55 * wave
+
+
+@pytest.mark.parametrize("duty, phase", [(0.5, 0.0), (0.5, 0.3), (0.3, 0.1), (0.7, 0.6)])
+def test_segment_period_known_answer_from_either_edge(duty, phase):
+    time, wave = ring_wave(1.25e9, duty, phase)
+    period = mismatch.segment_period(time, wave, 0.275, 2.0e-9, 4.0e-9)
+    assert period == near(0.8e-9, rel=1e-3)
+
+
+def test_segment_period_of_a_changed_frequency_reads_the_new_one():
+    time, slow = ring_wave(1.0e9)
+    _, fast = ring_wave(2.0e9)
+    wave = np.where(time < 3e-9, slow, fast)
+    assert mismatch.segment_period(time, wave, 0.275, 1.2e-9, 2.9e-9) == near(1.0e-9, rel=1e-3)
+    assert mismatch.segment_period(time, wave, 0.275, 3.1e-9, 4.9e-9) == near(0.5e-9, rel=1e-3)
+
+
+def test_a_window_without_a_whole_period_fails():
+    time, wave = ring_wave(1.25e9)
+    with pytest.raises(mismatch.BenchError):
+        mismatch.segment_period(time, wave, 0.275, 2.0e-9, 2.8e-9)
+    with pytest.raises(mismatch.BenchError):
+        mismatch.segment_period(time, np.zeros_like(wave), 0.275, 2.0e-9, 4.0e-9)
+
+
+def test_run_frequencies_at_half_the_starting_supply():
+    time, wave = ring_wave(1.25e9, duty=0.3)
+    supply = np.full_like(time, 0.55)
+    plan = [((3, 0.15), 0.0, 1.0e-9, 3.0e-9), ((4, 0.15), 3.0e-9, 4.0e-9, 6.0e-9)]
+    table = {"time": time, "v(ring_out)": wave, "v(vdd_vco)": supply}
+    result = mismatch.run_frequencies(table, plan)
+    assert result == {(3, 0.15): near(1.25e9, rel=1e-3), (4, 0.15): near(1.25e9, rel=1e-3)}
+    with pytest.raises(MeasurementError):
+        mismatch.run_frequencies({"time": time, "v(ring_out)": wave}, plan)
+    with pytest.raises(mismatch.BenchError, match="band 4"):
+        mismatch.run_frequencies(table, plan[:1] + [((4, 0.15), 3.0e-9, 9.5e-9, 9.9e-9)])
+
+
+# STEP CEILING AND ESTIMATES
+
+def ckdiv_edge(rise, vdd=0.7, at=1e-9):
+    time = np.arange(0.0, 2e-9, 0.1e-12)
+    wave = vdd * np.clip((time - at) / (rise / 0.8) + 0.1, 0.0, 1.0)
+    return time, wave
+
+
+def test_ceiling_is_a_fourth_and_a_half_of_the_rise_in_notches():
+    assert mismatch.ceiling_from_rise(*ckdiv_edge(6.0e-12), 0.7, 0.5e-9) == near(1.30e-12)
+    assert mismatch.ceiling_from_rise(*ckdiv_edge(5.0e-12), 0.7, 0.5e-9) == near(1.10e-12)
+    assert mismatch.ceiling_from_rise(*ckdiv_edge(9.0e-12), 0.7, 0.5e-9) == near(1.5e-12)
+
+
+def test_ceiling_without_an_edge_fails():
+    time, wave = ckdiv_edge(6.0e-12)
+    with pytest.raises(mismatch.BenchError):
+        mismatch.ceiling_from_rise(time, wave, 0.7, 1.5e-9)
+    with pytest.raises(mismatch.BenchError):
+        mismatch.ceiling_from_rise(time, 0.5 * wave, 0.7, 0.5e-9)
+
+
+def test_estimate_scales_band_0_by_the_code_and_the_high_end():
+    assert mismatch.estimate(1e9, 0, 0.15) == near(1e9)
+    assert mismatch.estimate(1e9, 10, 0.15) == near(2 ** 0.85 * 1e9)
+    assert mismatch.estimate(1e9, 10, 0.45) == near(1.13 * 2 ** 0.85 * 1e9)
+
+
+# OVERLAP
 
 def linear_bands():
     """Band b runs from (1.0 + 0.1 b) GHz at 0.15 V to 1.5 times that at 0.45 V."""
-    lows = 1.0e9 + 0.1e9 * np.arange(32)
-    return lows, 1.5 * lows
+    lows = {band: 1.0e9 + 0.1e9 * band for band in range(32)}
+    return lows, {band: 1.5 * low for band, low in lows.items()}
 
 
-def test_sweep_is_read_back():
+def test_least_overlap_known_answer():
     lows, highs = linear_bands()
-    read_lows, read_highs, overlap = mismatch.read_sweep(sweep_log(lows, highs, 57.25))
-    assert read_lows == pytest.approx(lows, rel=1e-6)
-    assert read_highs == pytest.approx(highs, rel=1e-6)
-    assert overlap == 57.25
+    # bands 0 and 1: (1.5 - 1.1) / (1.5 - 1.0) = 80%, rising to 1 - 0.1 / 0.65 at bands 3 and 4
+    assert mismatch.least_overlap(lows, highs) == (near(80.0), 0)
 
 
-@pytest.mark.parametrize("change", ["missing band", "repeated band", "no overlap", "failed", "falling band"])
-def test_a_broken_sweep_fails(change):
+@pytest.mark.parametrize("pair", [0, 2, 3])
+def test_least_overlap_picks_the_worst_pair_wherever_it_is(pair):
     lows, highs = linear_bands()
-    text = sweep_log(lows, highs)
-    if change == "missing band":
-        text = text.replace("band 7 GHz", "band 77 GHz")
-    elif change == "repeated band":
-        text += "band 3 GHz 1.3 1.9\n"
-    elif change == "no overlap":
-        text = text.replace("overlap_min_pct", "overlap")
-    elif change == "failed":
-        text += "vco bench: 1 measurements failed, no figures\n"
+    highs = {band: high + (0.0 if band == pair else 0.2e9) for band, high in highs.items()}
+    expected = 100 * (highs[pair] - lows[pair + 1]) / (highs[pair] - lows[pair])
+    assert mismatch.least_overlap(lows, highs) == (near(expected), pair)
+
+
+@pytest.mark.parametrize("change", ["no upper band", "no high end", "nan", "falling band"])
+def test_least_overlap_of_garbled_bands_fails(change):
+    lows, highs = linear_bands()
+    if change == "no upper band":
+        del lows[4]
+    elif change == "no high end":
+        del highs[2]
+    elif change == "nan":
+        lows[1] = math.nan
     else:
-        text = text.replace(f"band 5 GHz {lows[5] / 1e9:.6g} {highs[5] / 1e9:.6g}", "band 5 GHz 1.5 1.4")
+        highs[1] = 0.9 * lows[1]
     with pytest.raises(mismatch.BenchError):
-        mismatch.read_sweep(text)
+        mismatch.least_overlap(lows, highs)
 
 
 # LOCK POINT
@@ -195,10 +318,51 @@ def test_lock_point_on_straight_bands():
     assert trim == model.trim_rule(12, *counts) == 9
 
 
+def test_lock_point_needs_only_the_bands_around_the_target():
+    lows, highs = linear_bands()
+    few = [0, 1, 2, 3, 4, 13, 14, 15]
+    assert mismatch.lock_point({b: lows[b] for b in few}, {b: highs[b] for b in few}) == mismatch.lock_point(lows, highs)
+
+
+@pytest.mark.parametrize("shift, expected", [(0.01e9, 14), (-0.01e9, 14), (-0.08e9, 15), (0.08e9, 13)])
+def test_lock_band_keeps_the_nearer_of_the_two_bands(shift, expected):
+    # middles 1.25 (1.0 + 0.1 b) GHz + shift: band 14 sits at 3.0 GHz + shift, band 15 0.125 GHz above it
+    lows, highs = linear_bands()
+    lows = {band: low + shift for band, low in lows.items()}
+    highs = {band: high + shift for band, high in highs.items()}
+    assert mismatch.lock_band(lows, highs) == expected
+
+
+@pytest.mark.parametrize("bands, missing", [([12, 13], 14), ([16, 17], 15), ([10, 14], 15)])
+def test_lock_band_asks_for_a_missing_band(bands, missing):
+    lows, highs = linear_bands()
+    with pytest.raises(mismatch.MissingBand) as raised:
+        mismatch.lock_band({b: lows[b] for b in bands}, {b: highs[b] for b in bands})
+    assert raised.value.band == missing
+
+
 def test_lock_point_beyond_every_band_fails():
     lows, highs = linear_bands()
     with pytest.raises(mismatch.BenchError):
-        mismatch.lock_point(lows / 3, highs / 3)
+        mismatch.lock_point({b: low / 3 for b, low in lows.items()}, {b: high / 3 for b, high in highs.items()})
+    with pytest.raises(mismatch.BenchError):
+        mismatch.lock_point({b: low * 3 for b, low in lows.items()}, {b: high * 3 for b, high in highs.items()})
+
+
+def test_lock_band_of_bands_that_do_not_rise_fails():
+    lows, highs = linear_bands()
+    lows[14], lows[15] = lows[15], lows[14]
+    with pytest.raises(mismatch.BenchError, match="rise"):
+        mismatch.lock_band(lows, highs)
+
+
+def test_bands_around_the_target():
+    lows, highs = linear_bands()
+    def middle(band):
+        return (lows[band] + highs[band]) / 2
+    assert mismatch.around_target(middle, range(5, 32), 3, 1) == [11, 12, 13, 14, 15]
+    assert mismatch.around_target(middle, [12, 13, 14, 15, 16], 1, 1) == [13, 14, 15]
+    assert mismatch.around_target(lambda band: 9e9, range(5, 32), 1, 1) == [5, 6]
 
 
 # SPUR FROM A STATIC OFFSET

@@ -25,6 +25,7 @@ SEEDS = tuple(range(1, 9))
 MIN_LENGTH = 20e-9  # length of the device that sigma_vt is given for
 VCO_DECK = ROOT / "bench" / "vco.sp"
 SOURCES = ("Vctl", "Vb0", "Vb1", "Vb2", "Vb3", "Vb4")
+STAGES = tuple(f"v(xring.r{stage})" for stage in range(1, 6))
 
 # BAND POINTS AND WINDOWS
 WINDOW = (0.15, 0.45)  # the vco bench's sweep ends
@@ -36,7 +37,7 @@ START = 0.9e-9  # the ring's start from its initial condition, as the vco bench'
 JUMP = 0.6e-9  # the vco bench's settling time, after a step of several bands
 EDGE = 50e-12
 SETTLE = 0.25e-9  # after the edge of the next band; a later period is within 0.015% of its settled value
-WINDOW_PERIODS = 1.7  # one period from any crossing with a 45/55 duty and an estimate 9% high
+WINDOW_PERIODS = 1.3  # one period from the first of the stages' ten crossings, with an estimate 10% high
 START_GUESS = 0.85e9  # band 0 at 0.15 V, for the start run's window only
 START_CEILING = 1e-12
 CEILING_MAX = 1.5e-12
@@ -183,36 +184,46 @@ tran 1p {stop:.12g} 0 {ceiling:.6g}
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata {data} v(ring_out) v(vdd_vco) v(ckdiv)
+wrdata {data} v(vdd_vco) v(ckdiv) {" ".join(STAGES)}
 .endc
 .end"""
-    return "\n".join([title, f".include {header}", f".include {netlist}"] + lines + [control]) + "\n", stop
+    save = ".save " + " ".join(STAGES)
+    return "\n".join([title, f".include {header}", f".include {netlist}"] + lines + [save, control]) + "\n", stop
 
 
-def segment_period(time, wave, level, begin, end):
-    """One period inside the window: from the first crossing of the level after begin, either
-    way, to the next crossing the same way."""
+def node_period(time, wave, level, begin, end):
+    """(start, period) of one node inside the window, from its first crossing of the level after
+    begin, either way, to its next crossing the same way; None where the window holds no period."""
     crossings = sorted([(edge, 1) for edge in measure.crossings(time, wave, level)]
                        + [(edge, -1) for edge in measure.crossings(time, wave, level, rising=False)])
     inside = [(edge, way) for edge, way in crossings if begin <= edge <= end]
     if len(inside) < 3:
-        raise BenchError(f"{len(inside)} crossings between {begin * 1e9:.3f} and {end * 1e9:.3f} ns, not three")
+        return None
     (first, way), (_, middle), (last, again) = inside[:3]
     if middle == way or again != way:
         raise BenchError(f"the crossings between {begin * 1e9:.3f} and {end * 1e9:.3f} ns do not alternate")
-    return last - first
+    return first, last - first
+
+
+def segment_period(time, waves, level, begin, end):
+    """One period of the ring inside the window, at the stage node that crosses the level first.
+    The five stages cross ten times a period, so a period ends soon after one has passed."""
+    found = [result for wave in waves if (result := node_period(time, wave, level, begin, end))]
+    if not found:
+        raise BenchError(f"no stage completes a period between {begin * 1e9:.3f} and {end * 1e9:.3f} ns")
+    return min(found)[1]
 
 
 def run_frequencies(table, plan):
-    """{(band, vctrl): frequency} of every point of a band run, each from one period of RING_OUT
+    """{(band, vctrl): frequency} of every point of a band run, each from one period of the ring
     at half of VDD_VCO's starting value, the vco bench's level."""
     time = measure.column(table, "time")
-    wave = measure.column(table, "v(ring_out)")
+    waves = [measure.column(table, name) for name in STAGES]
     level = measure.column(table, "v(vdd_vco)")[0] / 2
     result = {}
     for point, _, begin, end in plan:
         try:
-            result[point] = 1 / segment_period(time, wave, level, begin, end)
+            result[point] = 1 / segment_period(time, waves, level, begin, end)
         except BenchError as error:
             raise BenchError(f"band {point[0]} at {point[1]:.2f} V: {error}") from None
     return result

@@ -164,7 +164,8 @@ def test_band_run_deck_holds_vctrl_and_steps_the_band_lines():
     assert f"pwl(0 {{vsup}} {edge:.12g} {{vsup}} {edge + 50e-12:.12g} 0 {stop:.12g} 0)" in source_line(deck, "Vb1")
     assert f"pwl(0 0 {edge:.12g} 0 {edge + 50e-12:.12g} 0 {stop:.12g} 0)" in source_line(deck, "Vb2")
     assert f"tran 1p {stop:.12g} 0 1.3e-12" in lines
-    assert "wrdata high.txt v(ring_out) v(vdd_vco) v(ckdiv)" in lines
+    assert "wrdata high.txt v(vdd_vco) v(ckdiv) v(xring.r1) v(xring.r2) v(xring.r3) v(xring.r4) v(xring.r5)" in lines
+    assert ".save v(xring.r1) v(xring.r2) v(xring.r3) v(xring.r4) v(xring.r5)" in lines
     assert [line.strip() for line in lines].count(".control") == 1
     assert lines[-1] == ".end"
 
@@ -173,9 +174,9 @@ def test_segment_plan_waits_for_the_start_and_each_band_edge():
     plan = mismatch.segment_plan([(1, 0.15), (2, 0.15), (9, 0.15)], [1e9, 2e9, 4e9], jumps=[2])
     (first, edge0, begin0, end0), (second, edge1, begin1, end1), (third, edge2, begin2, end2) = plan
     assert (first, second, third) == ((1, 0.15), (2, 0.15), (9, 0.15))
-    assert (edge0, begin0, end0) == (0.0, near(0.9e-9), near(0.9e-9 + 1.7e-9))
-    assert (edge1, begin1, end1) == (near(end0), near(end0 + 0.3e-9), near(end0 + 0.3e-9 + 0.85e-9))
-    assert (edge2, begin2, end2) == (near(end1), near(end1 + 0.65e-9), near(end1 + 0.65e-9 + 0.425e-9))
+    assert (edge0, begin0, end0) == (0.0, near(0.9e-9), near(0.9e-9 + 1.3e-9))
+    assert (edge1, begin1, end1) == (near(end0), near(end0 + 0.3e-9), near(end0 + 0.3e-9 + 0.65e-9))
+    assert (edge2, begin2, end2) == (near(end1), near(end1 + 0.65e-9), near(end1 + 0.65e-9 + 0.325e-9))
 
 
 @pytest.mark.parametrize("points, estimates", [
@@ -204,38 +205,68 @@ def ring_wave(frequency, duty=0.5, phase=0.0, stop=10e-9, step=1e-12):
     return time, 0.55 * wave
 
 
+def stage_waves(frequency, stop=10e-9):
+    """Five ring stages, each the last one inverted and a tenth of a period later."""
+    return [ring_wave(frequency, phase=(0.6 * stage) % 1.0, stop=stop)[1] for stage in range(5)]
+
+
 @pytest.mark.parametrize("duty, phase", [(0.5, 0.0), (0.5, 0.3), (0.3, 0.1), (0.7, 0.6)])
-def test_segment_period_known_answer_from_either_edge(duty, phase):
+def test_node_period_known_answer_from_either_edge(duty, phase):
     time, wave = ring_wave(1.25e9, duty, phase)
-    period = mismatch.segment_period(time, wave, 0.275, 2.0e-9, 4.0e-9)
+    first, period = mismatch.node_period(time, wave, 0.275, 2.0e-9, 4.0e-9)
     assert period == near(0.8e-9, rel=1e-3)
+    assert 2.0e-9 <= first <= 2.0e-9 + 0.8e-9 * max(duty, 1 - duty)
+
+
+def test_node_period_without_a_whole_period_is_none():
+    time, wave = ring_wave(1.25e9)
+    assert mismatch.node_period(time, wave, 0.275, 2.0e-9, 2.7e-9) is None
+    assert mismatch.node_period(time, np.zeros_like(wave), 0.275, 2.0e-9, 4.0e-9) is None
+
+
+@pytest.mark.parametrize("begin", [2.0e-9, 2.13e-9, 2.37e-9])
+def test_segment_period_of_the_stages_needs_little_more_than_a_period(begin):
+    time = ring_wave(1.25e9)[0]
+    assert mismatch.segment_period(time, stage_waves(1.25e9), 0.275, begin, begin + 1.15 * 0.8e-9) == near(0.8e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [(1.0e9, 0.5e9), (0.5e9, 1.0e9)])
+def test_segment_period_takes_the_stage_that_crosses_first(order):
+    # the first wave crosses at 2.1 ns and the second at 2.3 ns, whichever frequency each has
+    time = np.arange(0.0, 8e-9, 1e-12)
+    waves = [ring_wave(frequency, phase=(-start * frequency) % 1.0, stop=8e-9)[1]
+             for frequency, start in zip(order, (2.1e-9, 2.3e-9))]
+    assert mismatch.segment_period(time, waves, 0.275, 2.05e-9, 6e-9) == near(1 / order[0], rel=1e-3)
+    assert mismatch.segment_period(time, waves[::-1], 0.275, 2.05e-9, 6e-9) == near(1 / order[0], rel=1e-3)
 
 
 def test_segment_period_of_a_changed_frequency_reads_the_new_one():
-    time, slow = ring_wave(1.0e9)
-    _, fast = ring_wave(2.0e9)
-    wave = np.where(time < 3e-9, slow, fast)
-    assert mismatch.segment_period(time, wave, 0.275, 1.2e-9, 2.9e-9) == near(1.0e-9, rel=1e-3)
-    assert mismatch.segment_period(time, wave, 0.275, 3.1e-9, 4.9e-9) == near(0.5e-9, rel=1e-3)
+    time = ring_wave(1.0e9)[0]
+    waves = [np.where(time < 3e-9, slow, fast) for slow, fast in zip(stage_waves(1.0e9), stage_waves(2.0e9))]
+    assert mismatch.segment_period(time, waves, 0.275, 1.2e-9, 2.9e-9) == near(1.0e-9, rel=1e-3)
+    assert mismatch.segment_period(time, waves, 0.275, 3.1e-9, 4.9e-9) == near(0.5e-9, rel=1e-3)
 
 
 def test_a_window_without_a_whole_period_fails():
-    time, wave = ring_wave(1.25e9)
+    time = ring_wave(1.25e9)[0]
     with pytest.raises(mismatch.BenchError):
-        mismatch.segment_period(time, wave, 0.275, 2.0e-9, 2.8e-9)
+        mismatch.segment_period(time, stage_waves(1.25e9), 0.275, 2.0e-9, 2.7e-9)
     with pytest.raises(mismatch.BenchError):
-        mismatch.segment_period(time, np.zeros_like(wave), 0.275, 2.0e-9, 4.0e-9)
+        mismatch.segment_period(time, [np.zeros_like(time)] * 5, 0.275, 2.0e-9, 4.0e-9)
 
 
 def test_run_frequencies_at_half_the_starting_supply():
-    time, wave = ring_wave(1.25e9, duty=0.3)
-    supply = np.full_like(time, 0.55)
-    plan = [((3, 0.15), 0.0, 1.0e-9, 3.0e-9), ((4, 0.15), 3.0e-9, 4.0e-9, 6.0e-9)]
-    table = {"time": time, "v(ring_out)": wave, "v(vdd_vco)": supply}
+    time = ring_wave(1.25e9)[0]
+    table = {"time": time, "v(vdd_vco)": np.full_like(time, 0.55)}
+    table.update(zip(mismatch.STAGES, stage_waves(1.25e9)))
+    plan = [((3, 0.15), 0.0, 1.0e-9, 2.2e-9), ((4, 0.15), 3.0e-9, 4.0e-9, 5.2e-9)]
     result = mismatch.run_frequencies(table, plan)
     assert result == {(3, 0.15): near(1.25e9, rel=1e-3), (4, 0.15): near(1.25e9, rel=1e-3)}
+    # half of a 1.4 V start puts the level above every stage's swing
+    with pytest.raises(mismatch.BenchError, match="band 3"):
+        mismatch.run_frequencies(dict(table, **{"v(vdd_vco)": np.full_like(time, 1.4)}), plan)
     with pytest.raises(MeasurementError):
-        mismatch.run_frequencies({"time": time, "v(ring_out)": wave}, plan)
+        mismatch.run_frequencies({name: table[name] for name in table if name != "v(xring.r3)"}, plan)
     with pytest.raises(mismatch.BenchError, match="band 4"):
         mismatch.run_frequencies(table, plan[:1] + [((4, 0.15), 3.0e-9, 9.5e-9, 9.9e-9)])
 

@@ -30,15 +30,14 @@ STAGES = tuple(f"v(xring.r{stage})" for stage in range(1, 6))
 # BAND POINTS AND WINDOWS
 WINDOW = (0.15, 0.45)  # the vco bench's sweep ends
 LOW_PAIRS = 4  # overlaps of bands 0-1 to 3-4
-LOCK_BELOW, LOCK_ABOVE = 3, 0  # at 0.45 V around the estimated lock band, which the estimate puts one or two bands high
+LOCK_BELOW, LOCK_ABOVE = 2, 0  # at 0.45 V below the estimated lock band, which the estimate puts one or two bands high
 RELOCK_BELOW, RELOCK_ABOVE = 1, 1  # the same, at 0.15 V from the bands measured at 0.45 V
 EXTRA_ROUNDS = 2
-START = 0.9e-9  # the ring's start from its initial condition, as the vco bench's first band
-JUMP = 0.6e-9  # the vco bench's settling time, after a step of several bands
+START = 0.9e-9  # the ring's start from its initial condition, as the vco bench's first band, and a jump over bands
 EDGE = 50e-12
 SETTLE = 0.25e-9  # after the edge of the next band; a later period is within 0.015% of its settled value
 WINDOW_PERIODS = 1.3  # one period from the first of the stages' ten crossings, with an estimate 10% high
-START_GUESS = 0.85e9  # band 0 at 0.15 V, for the start run's window only
+START_GUESS = 0.9e9  # below band 0 at 0.15 V of every seed, for the start run's window only
 START_CEILING = 1e-12
 CEILING_MAX = 1.5e-12
 NOTCH = 0.05e-12
@@ -142,7 +141,7 @@ def pwl(points):
 
 def segment_plan(points, estimates, jumps=()):
     """Band edge, window start and window end of each (band, vctrl) point of one run. The first
-    point waits START for the ring to start, a point in jumps the band edge and JUMP, every other
+    point waits START for the ring to start, a point in jumps the band edge and START, every other
     point the band edge and SETTLE, and each window lasts WINDOW_PERIODS periods of its estimate."""
     if len(points) != len(estimates) or not points:
         raise BenchError("a band run needs one estimate for each of its points")
@@ -154,7 +153,7 @@ def segment_plan(points, estimates, jumps=()):
         if not (math.isfinite(estimate) and estimate > 0):
             raise BenchError(f"no usable frequency estimate for band {point[0]}")
         band_bits(point[0])
-        begin = time + (START if index == 0 else EDGE + (JUMP if index in jumps else SETTLE))
+        begin = time + (START if index == 0 else EDGE + (START if index in jumps else SETTLE))
         end = begin + WINDOW_PERIODS / estimate
         plan.append((point, time, begin, end))
         time = end
@@ -384,7 +383,7 @@ class Seed:
                                          plan[0][2])
 
     def measure(self, name, vctrl, bands):
-        """The bands in rising order at one end, a JUMP wait wherever the code skips a band."""
+        """The bands in rising order at one end, a START wait wherever the code skips a band."""
         bands = sorted(bands)
         jumps = [index for index in range(1, len(bands)) if bands[index] != bands[index - 1] + 1]
         points = [(band, vctrl) for band in bands]

@@ -176,7 +176,7 @@ def test_segment_plan_waits_for_the_start_and_each_band_edge():
     assert (first, second, third) == ((1, 0.15), (2, 0.15), (9, 0.15))
     assert (edge0, begin0, end0) == (0.0, near(0.9e-9), near(0.9e-9 + 1.3e-9))
     assert (edge1, begin1, end1) == (near(end0), near(end0 + 0.3e-9), near(end0 + 0.3e-9 + 0.65e-9))
-    assert (edge2, begin2, end2) == (near(end1), near(end1 + 0.65e-9), near(end1 + 0.65e-9 + 0.325e-9))
+    assert (edge2, begin2, end2) == (near(end1), near(end1 + 0.95e-9), near(end1 + 0.95e-9 + 0.325e-9))
 
 
 @pytest.mark.parametrize("points, estimates", [

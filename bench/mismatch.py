@@ -36,8 +36,8 @@ EXTRA_ROUNDS = 2
 START = 0.9e-9  # the ring's start from its initial condition, as the vco bench's first band, and a jump over bands
 EDGE = 50e-12
 SETTLE = 0.25e-9  # after the edge of the next band; a later period is within 0.015% of its settled value
-WINDOW_PERIODS = 1.3  # one period from the first of the stages' ten crossings, with an estimate 10% high
-START_GUESS = 0.9e9  # below band 0 at 0.15 V of every seed, for the start run's window only
+WINDOW_PERIODS = 1.2  # one period from the first of the stages' ten crossings, with an estimate 4% high
+START_GUESS = 0.92e9  # below band 0 at 0.15 V of every seed, for the start run's window only
 START_CEILING = 1e-12
 CEILING_MAX = 1.5e-12
 NOTCH = 0.05e-12
@@ -383,9 +383,11 @@ class Seed:
                                          plan[0][2])
 
     def measure(self, name, vctrl, bands):
-        """The bands in rising order at one end, a START wait wherever the code skips a band."""
-        bands = sorted(bands)
-        jumps = [index for index in range(1, len(bands)) if bands[index] != bands[index - 1] + 1]
+        """The bands in the order given at one end, a START wait wherever the code moves by more
+        than one."""
+        if len(set(bands)) != len(bands):
+            raise BenchError(f"run {name} lists a band twice")
+        jumps = [index for index in range(1, len(bands)) if abs(bands[index] - bands[index - 1]) != 1]
         points = [(band, vctrl) for band in bands]
         self.run(name, points, [estimate(self.f_zero, band, vctrl) for band in bands], self.ceiling, jumps)
 
@@ -406,7 +408,9 @@ def run_seed(corner, folder, seed, sigma_vt, vco_deck):
     runs.measure("high", WINDOW[1], list(range(LOW_PAIRS)) + guess)
     ratio = runs.highs[0] / runs.lows[0]
     near = around_target(lambda band: runs.highs[band] * (1 + 1 / ratio) / 2, guess, RELOCK_BELOW, RELOCK_ABOVE)
-    runs.measure("low", WINDOW[0], list(range(1, LOW_PAIRS + 1)) + near)
+    # Stepped down at 0.15 V, each band settles from above and reads a little high, which lowers
+    # the overlap rather than raising it.
+    runs.measure("low", WINDOW[0], near + list(range(LOW_PAIRS, 0, -1)))
 
     # LOCK POINT
     for round_number in range(EXTRA_ROUNDS + 1):
@@ -416,8 +420,8 @@ def run_seed(corner, folder, seed, sigma_vt, vco_deck):
         except MissingBand as missing:
             if round_number == EXTRA_ROUNDS:
                 raise
-            for name, vctrl in (("high", WINDOW[1]), ("low", WINDOW[0])):
-                runs.measure(f"{name}_{missing.band}", vctrl, [missing.band])
+            for name, end in (("high", WINDOW[1]), ("low", WINDOW[0])):
+                runs.measure(f"{name}_{missing.band}", end, [missing.band])
     overlap, pair = least_overlap(runs.lows, runs.highs)
     cpu = runs.cpu
 

@@ -174,9 +174,9 @@ def test_segment_plan_waits_for_the_start_and_each_band_edge():
     plan = mismatch.segment_plan([(1, 0.15), (2, 0.15), (9, 0.15)], [1e9, 2e9, 4e9], jumps=[2])
     (first, edge0, begin0, end0), (second, edge1, begin1, end1), (third, edge2, begin2, end2) = plan
     assert (first, second, third) == ((1, 0.15), (2, 0.15), (9, 0.15))
-    assert (edge0, begin0, end0) == (0.0, near(0.9e-9), near(0.9e-9 + 1.3e-9))
-    assert (edge1, begin1, end1) == (near(end0), near(end0 + 0.3e-9), near(end0 + 0.3e-9 + 0.65e-9))
-    assert (edge2, begin2, end2) == (near(end1), near(end1 + 0.95e-9), near(end1 + 0.95e-9 + 0.325e-9))
+    assert (edge0, begin0, end0) == (0.0, near(0.9e-9), near(0.9e-9 + 1.2e-9))
+    assert (edge1, begin1, end1) == (near(end0), near(end0 + 0.3e-9), near(end0 + 0.3e-9 + 0.6e-9))
+    assert (edge2, begin2, end2) == (near(end1), near(end1 + 0.95e-9), near(end1 + 0.95e-9 + 0.3e-9))
 
 
 @pytest.mark.parametrize("points, estimates", [
@@ -269,6 +269,19 @@ def test_run_frequencies_at_half_the_starting_supply():
         mismatch.run_frequencies({name: table[name] for name in table if name != "v(xring.r3)"}, plan)
     with pytest.raises(mismatch.BenchError, match="band 4"):
         mismatch.run_frequencies(table, plan[:1] + [((4, 0.15), 3.0e-9, 9.5e-9, 9.9e-9)])
+
+
+def test_a_run_waits_for_the_ring_wherever_the_code_jumps(monkeypatch):
+    runs = mismatch.Seed({"header": "header.spice"}, Path("."), 1, [], "cells.spice")
+    runs.f_zero, runs.ceiling = 1e9, 1.3e-12
+    calls = []
+    monkeypatch.setattr(runs, "run", lambda name, points, estimates, ceiling, jumps=(): calls.append((points, jumps)))
+    runs.measure("low", 0.15, [20, 21, 22, 4, 3, 2, 1])
+    points, jumps = calls[0]
+    assert [band for band, _ in points] == [20, 21, 22, 4, 3, 2, 1]
+    assert jumps == [3]
+    with pytest.raises(mismatch.BenchError):
+        runs.measure("low", 0.15, [3, 4, 3])
 
 
 # STEP CEILING AND ESTIMATES

@@ -162,17 +162,16 @@ def segment_plan(points, estimates, jumps=()):
 
 def band_run_deck(body, header, netlist, title, plan, ceiling, data):
     """The vco deck's circuit with VCTRL held and the band lines stepped through the plan; the
-    deck and its stop time."""
+    deck and its stop time. The operating point is taken at band 0, as in the vco bench, and the
+    first band follows within one edge."""
     vctrl = plan[0][0][1]
     stop = plan[-1][3]
-    levels = {bit: [] for bit in range(5)}
+    levels = {bit: [(0.0, "{vsup}")] for bit in range(5)}
     for index, ((band, _), edge, _, _) in enumerate(plan):
         for bit, value in enumerate(band_bits(band)):
-            level = "0" if value else "{vsup}"
             if index:
-                levels[bit] += [(edge, levels[bit][-1][1]), (edge + EDGE, level)]
-            else:
-                levels[bit].append((0.0, level))
+                levels[bit].append((edge, levels[bit][-1][1]))
+            levels[bit].append((edge + EDGE, "0" if value else "{vsup}"))
     sources = {"Vctl": f"Vctl vctl_set 0 {vctrl:.6g}"}
     sources.update({f"Vb{bit}": f"Vb{bit} b{bit}_src 0 {pwl(points + [(stop, points[-1][1])])}"
                     for bit, points in levels.items()})
@@ -408,9 +407,9 @@ def run_seed(corner, folder, seed, sigma_vt, vco_deck):
     runs.measure("high", WINDOW[1], list(range(LOW_PAIRS)) + guess)
     ratio = runs.highs[0] / runs.lows[0]
     near = around_target(lambda band: runs.highs[band] * (1 + 1 / ratio) / 2, guess, RELOCK_BELOW, RELOCK_ABOVE)
-    # Stepped down at 0.15 V, each band settles from above and reads a little high, which lowers
-    # the overlap rather than raising it.
-    runs.measure("low", WINDOW[0], near + list(range(LOW_PAIRS, 0, -1)))
+    # Each band reads a little low after a step up and high after a step down, so the high run
+    # steps up and the low run down, and both lower the overlap rather than raise it.
+    runs.measure("low", WINDOW[0], list(range(LOW_PAIRS, 0, -1)) + near)
 
     # LOCK POINT
     for round_number in range(EXTRA_ROUNDS + 1):

@@ -159,10 +159,12 @@ def test_band_run_deck_holds_vctrl_and_steps_the_band_lines():
     assert lines[:3] == ["band run", ".include header.spice", ".include cells.spice"]
     assert source_line(deck, "Vctl") == "Vctl vctl_set 0 0.45"
     edge = plan[1][1]
-    # band 5 drives B0 and B2 (sources low), band 6 drives B1 and B2
-    assert f"pwl(0 0 {edge:.12g} 0 {edge + 50e-12:.12g} {{vsup}} {stop:.12g} {{vsup}})" in source_line(deck, "Vb0")
-    assert f"pwl(0 {{vsup}} {edge:.12g} {{vsup}} {edge + 50e-12:.12g} 0 {stop:.12g} 0)" in source_line(deck, "Vb1")
-    assert f"pwl(0 0 {edge:.12g} 0 {edge + 50e-12:.12g} 0 {stop:.12g} 0)" in source_line(deck, "Vb2")
+    # band 0 at the operating point, then band 5 drives B0 and B2 (sources low), band 6 B1 and B2
+    start = "0 {vsup} 5e-11"
+    assert f"pwl({start} 0 {edge:.12g} 0 {edge + 50e-12:.12g} {{vsup}} {stop:.12g} {{vsup}})" in source_line(deck, "Vb0")
+    assert f"pwl({start} {{vsup}} {edge:.12g} {{vsup}} {edge + 50e-12:.12g} 0 {stop:.12g} 0)" in source_line(deck, "Vb1")
+    assert f"pwl({start} 0 {edge:.12g} 0 {edge + 50e-12:.12g} 0 {stop:.12g} 0)" in source_line(deck, "Vb2")
+    assert f"pwl({start} {{vsup}} {edge:.12g} {{vsup}} {edge + 50e-12:.12g} {{vsup}} {stop:.12g} {{vsup}})" in source_line(deck, "Vb4")
     assert f"tran 1p {stop:.12g} 0 1.3e-12" in lines
     assert "wrdata high.txt v(vdd_vco) v(ckdiv) v(xring.r1) v(xring.r2) v(xring.r3) v(xring.r4) v(xring.r5)" in lines
     assert ".save v(xring.r1) v(xring.r2) v(xring.r3) v(xring.r4) v(xring.r5)" in lines

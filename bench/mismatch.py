@@ -168,6 +168,8 @@ def band_run_deck(body, header, netlist, title, plan, ceiling, data):
     stop = plan[-1][3]
     levels = {bit: [(0.0, "{vsup}")] for bit in range(5)}
     for index, ((band, _), edge, _, _) in enumerate(plan):
+        if index == 0 and band == 0:
+            continue
         for bit, value in enumerate(band_bits(band)):
             if index:
                 levels[bit].append((edge, levels[bit][-1][1]))

@@ -172,6 +172,15 @@ def test_band_run_deck_holds_vctrl_and_steps_the_band_lines():
     assert lines[-1] == ".end"
 
 
+def test_a_run_from_band_0_adds_no_edge_at_its_start():
+    body = mismatch.circuit_part(mismatch.VCO_DECK.read_text())
+    plan = mismatch.segment_plan([(0, 0.15), (1, 0.15)], [1e9, 1e9])
+    deck, stop = mismatch.band_run_deck(body, "header.spice", "cells.spice", "band run", plan, 1e-12, "start.txt")
+    edge = plan[1][1]
+    assert f"pwl(0 {{vsup}} {edge:.12g} {{vsup}} {edge + 50e-12:.12g} 0 {stop:.12g} 0)" in source_line(deck, "Vb0")
+    assert f"pwl(0 {{vsup}} {edge:.12g} {{vsup}} {edge + 50e-12:.12g} {{vsup}} {stop:.12g} {{vsup}})" in source_line(deck, "Vb1")
+
+
 def test_segment_plan_waits_for_the_start_and_each_band_edge():
     plan = mismatch.segment_plan([(1, 0.15), (2, 0.15), (9, 0.15)], [1e9, 2e9, 4e9], jumps=[2])
     (first, edge0, begin0, end0), (second, edge1, begin1, end1), (third, edge2, begin2, end2) = plan

@@ -30,12 +30,12 @@ STAGES = tuple(f"v(xring.r{stage})" for stage in range(1, 6))
 # BAND POINTS AND WINDOWS
 WINDOW = (0.15, 0.45)  # the vco bench's sweep ends
 LOW_PAIRS = 4  # overlaps of bands 0-1 to 3-4
-LOCK_BELOW, LOCK_ABOVE = 2, 0  # at 0.45 V below the estimated lock band, which the estimate puts one or two bands high
+LOCK_BELOW, LOCK_ABOVE = 2, 0  # at 0.45 V, the estimated lock band and two below, as the estimate runs up to two bands high
 RELOCK_BELOW, RELOCK_ABOVE = 1, 1  # the same, at 0.15 V from the bands measured at 0.45 V
 EXTRA_ROUNDS = 2
 START = 0.9e-9  # the ring's start from its initial condition, as the vco bench's first band, and a jump over bands
 EDGE = 50e-12
-SETTLE = 0.25e-9  # after the edge of the next band; a later period is within 0.015% of its settled value
+SETTLE = 0.25e-9  # after the edge of the next band; the period read then is within 0.02% of the settled one
 WINDOW_PERIODS = 1.2  # one period from the first of the stages' ten crossings, with an estimate 4% high
 START_GUESS = 0.92e9  # below band 0 at 0.15 V of every seed, for the start run's window only
 START_CEILING = 1e-12

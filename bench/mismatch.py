@@ -405,13 +405,14 @@ def run_seed(corner, folder, seed, sigma_vt, vco_deck):
     # BAND RUNS
     runs.start()
     guess = around_target(lambda band: estimate(runs.f_zero, band, WINDOW[0]) * (1 + HIGH_FACTOR) / 2,
-                          range(LOW_PAIRS + 1, model.BAND_COUNT), LOCK_BELOW, LOCK_ABOVE)
+                          range(LOW_PAIRS + 2, model.BAND_COUNT), LOCK_BELOW, LOCK_ABOVE)
     runs.measure("high", WINDOW[1], list(range(LOW_PAIRS)) + guess)
     ratio = runs.highs[0] / runs.lows[0]
     near = around_target(lambda band: runs.highs[band] * (1 + 1 / ratio) / 2, guess, RELOCK_BELOW, RELOCK_ABOVE)
-    # Each band reads a little low after a step up and high after a step down, so the high run
-    # steps up and the low run down, and both lower the overlap rather than raise it.
-    runs.measure("low", WINDOW[0], list(range(LOW_PAIRS, 0, -1)) + near)
+    # A band reads a little low after a step up and high after a step down. The high run steps up
+    # and the low run down from band 5, so that band 4 too follows a step down, and the net error
+    # lowers the overlap rather than raising it.
+    runs.measure("low", WINDOW[0], list(range(LOW_PAIRS + 1, 0, -1)) + near)
 
     # LOCK POINT
     for round_number in range(EXTRA_ROUNDS + 1):

@@ -68,7 +68,11 @@ detector.
 The bench runs the model from the transistor loop's own first error and its own VCTRL and C1 at
 the first compared edge, at the same REF edges, over the whole run. By that edge VCTRL has moved
 from the preset's level towards C1 for one reference period, which a model started at the preset's
-level misses. The figure step_error_pct is the largest difference of the two FB - REF
+level misses. The state is read 20 ps before the earlier of the two first compared edges, since by
+the later one the pump's first pulse has already moved VCTRL. At ff, with FB 105 ps early, VCTRL
+had dropped 5.9 mV by the REF edge, and a model started there gave a step_error_pct of 13.7 against
+5.8 from the state before the pulse (the ff run of commit 54f6655, the model run again on its own
+trajectory). The figure step_error_pct is the largest difference of the two FB - REF
 trajectories as a share of the 100 ps step. The model's static offset is the charge at zero error
 over Icp, so the bench hands it the measured offset with its sign turned. Both trajectories are
 kept in the run folder as trajectory.txt:
@@ -212,8 +216,20 @@ Slight damping of the trapezoidal rule (xmu = 0.49 in place of 0.5) took all thr
 through with the 4 ps step, and left band 19 at 0.30 V within 0.01% of the undamped run. The
 cause is a Newton runaway on a fast clock edge, described under Cause of the stops.
 
-A deck that stops so is run again with the larger gmin, then with that damping, then with half
-and a quarter of its largest step, and the log says which. The order matters for the ring, whose frequency depends on
+A lock run that stops so is first run again to the last stop time at least half a period before
+the failure, with the same options, and continued from there like any other piece. The new start
+takes other time points past the spot, and the options, and with them the ring's frequency, stay
+as they were. Only a second stop within a period of the first, or one in the first period of a
+piece, takes the next options for the rest of the run. Without this rule the tt run of commit
+54f6655 fell back to the larger gmin at 180 ns, to the damping and then to a 2 ps step at 436 ns,
+and the ss run to the 2 ps step at 263 ns. The ss loop had settled at -12.4 ps there, and the
+step's 0.1% in the ring's frequency pulled FB - REF to -29.2 ps and left it settling again beyond
+487 ns. With the rule (commit 6024a29) the tt run stopped once, at 34.567 ns, and went on from
+32 ns, and the ss run stopped once, at 310.406 ns, and went on from 307 ns, both with the default
+options to the end.
+
+A band or other short deck that stops so is run again with the larger gmin, then with that
+damping, then with half and a quarter of its largest step, and the log says which. The order matters for the ring, whose frequency depends on
 the step. At tt, band 19 at 0.30 V reads 3.0060 GHz with the 4 ps step, 3.0091 GHz with 2 ps and
 3.0099 GHz with 1 ps (over 2 to 4 ns). In a continued lock run, a 2 ps step in place of 4 ps turned
 FB - REF from +1 to -3 ps a cycle at the join. The continued run therefore starts with the options

@@ -1,8 +1,10 @@
 vco bench: bias, REG2 and ring over every band, with the supply step and REG2 supply path at the slow corner
 
-.param step=0 sense=0 iring=2m main_off=0 path=0
+.param step=0 sense=0 iring=2m path=0
 .param vsup={vdd*(1+0.01*step)}
 .options method=trap
+
+.if (path == 0)
 
 * SUPPLY
 * step raises VDD by 1% with VCTRL held. The sense source adds 5.5 mV on VDD_VCO alone for the
@@ -12,7 +14,7 @@ Vsense vreg vdd_vco {-sense}
 
 * LOGIC INPUTS
 * Every pin is driven by an inverter on VDD, so every source holds the complement.
-Ven en_src 0 {main_off*vsup}
+Ven en_src 0 0
 Nen_p en en_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
 Nen_n en en_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
 Vfs fs_src 0 {vsup}
@@ -76,12 +78,15 @@ Cw_ckdiv ckdiv 0 {cwire*cap_scale}
 .nodeset v(vref)=0.4 v(vreg)=0.55 v(vdd_vco)=0.55
 .nodeset v(xout.master)=0 v(xout.master_n)=0.7 v(xout.en_ret)=0 v(xout.slave_n)=0.7
 
+.save v(ring_out) v(vdd_vco) i(vsense) v(ckdiv)
+
+.else
+
 * REG2 SUPPLY PATH
 * A second bias and REG2 carry the ring's mean current for the AC run. The sink is a mirror from
-* a bench current, since an ideal current source on VOUT upsets the operating point. They are
-* read in for that run alone (path = 1), because carried through the transients they cost a
-* third of every time step.
-.if (path == 1)
+* a bench current, since an ideal current source on VOUT upsets the operating point. The AC run
+* reads them in alone (path = 1). With the main blocks disabled beside them, the unpowered ring
+* and outbuf left nodes held by leakage alone, and at -40 C their operating point was singular.
 Vdda vdda 0 dc {vdd} ac 1
 Vena ena_src 0 0
 Nena_p ena ena_src vdda vdda pmos_lvt l=20n nfin=2 ; controller output stage
@@ -102,8 +107,6 @@ Nla_vco ivcoa ivcoa vcoa vcoa pmos_lvt l=40n nfin=6 ; ring reference diode
 .save v(vcoa)
 .endif
 
-.save v(ring_out) v(vdd_vco) i(vsense) v(ckdiv)
-
 .control
 set num_threads=1
 
@@ -116,6 +119,9 @@ let tau = @rctl[resistance]*@cctl[capacitance]
 let edge = 50e-12
 let settle = 0.6e-9
 let hold = 3.0
+let segment_settle = 0.35e-9
+let segment_hold = 1.8
+let t_supply = 6.5e-9
 let ceiling = 1e-12
 let rise = 0
 let half = 0
@@ -203,10 +209,13 @@ destroy all
 
 * SWEEP SCHEDULE
 * Bands 0 to 31 at 0.15 V, then 31 down to 0 at 0.45 V, one segment each, in one run from the
-* operating point of band 0. A segment settles for 0.6 ns and holds 3.0 periods of the estimate,
-* so that an estimate up to 50% high still leaves one whole period to measure. The estimate at
-* 0.15 V has been up to 5% high (ss -40 C), and at 0.45 V it is 1.1 times that at 0.15 V, where
-* every band has run at least 1.13 times faster.
+* operating point of band 0. A segment settles for 0.35 ns and then measures one period, from its
+* first crossing of half VDD_VCO in either direction to its third. With the ring's duty cycle
+* within 46 to 54% that takes at most 1.54 periods, and the segment holds 1.8 periods of the
+* estimate, so that an estimate up to 15% high still leaves one whole period to measure. The
+* estimate at 0.15 V has been up to 5% high (ss -40 C), and at 0.45 V it is 1.1 times that at
+* 0.15 V, where every band has run at least 1.13 times faster. The log gives the least room left
+* after a measured period.
 * VCTRL sits behind an RC of 1 ns at tt and 1.44 ns at ss, which a plain step would need seven RC
 * to follow within 0.1%. Its source is therefore driven to 0.75 V for ln 2 of the RC, which brings
 * VCTRL to 0.45 V, and then held at 0.45 V. Two more RC let the gate load of the transconductor
@@ -228,7 +237,7 @@ while n < 64
   if n > 31
     let f_est = 1.1*f_est
   end
-  let t = t + settle + hold/f_est
+  let t = t + segment_settle + segment_hold/f_est
   let n = n + 1
 end
 let t_stop = t
@@ -300,25 +309,30 @@ if t_end < t_stop*0.999
   echo band sweep stopped early at $&t_end
 end
 let half = v(vdd_vco)[0]/2
+let room = segment_hold
 let n = 0
 while n < 64
-  let t_from = seg_start[n] + settle
+  let t_from = seg_start[n] + segment_settle
   let t_next = t_stop
   if n < 63
     let t_next = seg_start[n+1]
   end
   let t1 = -1
-  let t2 = -1
-  meas tran t1 when v(ring_out)=$&half rise=1 from=$&t_from
-  meas tran t2 when v(ring_out)=$&half rise=2 from=$&t_from
-  if t1 > t_from and t2 > t1 and t2 < t_next
-    let f_seg[n] = 1/(t2 - t1)
+  let t3 = -1
+  meas tran t1 when v(ring_out)=$&half cross=1 from=$&t_from
+  meas tran t3 when v(ring_out)=$&half cross=3 from=$&t_from
+  if t1 > t_from and t3 > t1 and t3 < t_next
+    let f_seg[n] = 1/(t3 - t1)
+    if (t_next - t3)*f_seg[n] < room
+      let room = (t_next - t3)*f_seg[n]
+    end
   else
     let fail = fail + 1
     echo segment $&n did not give one whole period
   end
   let n = n + 1
 end
+echo vco bench: least room after a measured period $&room periods
 let k = 0
 while k < 32
   let flo[k] = f_seg[k]
@@ -364,117 +378,136 @@ else
 end
 
 * SUPPLY STEP AND RING SENSITIVITY
-* The supply step is a row of the slow corner alone, and the REG2 supply path is budgeted there,
-* so these runs are made only at that corner. The deck knows it by its resistor spread of 1.2.
-* Three runs at the band nearest 3 GHz with VCTRL held at 0.30 V: as is, VDD up 1%, VDD_VCO alone
-* up 5.5 mV. Fifteen periods are measured after 3.5 ns. Each starts from its own settled operating
-* point, so VREF and the filters have settled too.
+* Runs at the band nearest 3 GHz with VCTRL held at 0.30 V, each from its own settled operating
+* point, so VREF and the filters have settled too: as is, VDD up 1%, and VDD_VCO alone up 5.5 mV.
+* The supply step is judged at the slow corner at 125 C, and a run of the typical corner alone
+* (signoff sim --corner tt) judges it at 25 C, so the VDD run is made at those two. The REG2
+* supply path is budgeted at the slow corner, so the VDD_VCO run and the AC run are made there at
+* every temperature. The deck knows the corners by their resistor spread (1.2 at ss, 1.0 at tt).
+* Ten periods are measured after 2 ns, and a run ends at 6.5 ns, which leaves room for ten
+* periods down to 2.5 GHz.
+let temperature = @rctl[temp]
+let path_runs = 0
+let step_runs = 0
 if spread > 1.1
+  let path_runs = 1
+  if temperature > 100
+    let step_runs = 1
+  end
+end
+if spread > 0.99 and spread < 1.01 and temperature > 20 and temperature < 30
+  let step_runs = 1
+end
+if path_runs = 1 or step_runs = 1
   let r = 0
   while r < 3
-    if r = 0
-      alterparam step = 0
-      alterparam sense = 0
+    let wanted = 1
+    if r = 1 and step_runs = 0
+      let wanted = 0
     end
-    if r = 1
-      alterparam step = 1
-      alterparam sense = 0
+    if r = 2 and path_runs = 0
+      let wanted = 0
     end
-    if r = 2
-      alterparam step = 0
-      alterparam sense = 5.5e-3
+    if wanted = 1
+      if r = 0
+        alterparam step = 0
+        alterparam sense = 0
+      end
+      if r = 1
+        alterparam step = 1
+        alterparam sense = 0
+      end
+      if r = 2
+        alterparam step = 0
+        alterparam sense = 5.5e-3
+      end
+      reset
+      let vh = @vdd[dc]
+      let wb = vector(4)
+      let wb[0] = 0
+      let wb[2] = 1
+      let wb[1] = vh*(1 - (band - 2*floor(band/2)))
+      let wb[3] = wb[1]
+      alter @vb0[pwl] = wb
+      let wb[1] = vh*(1 - (floor(band/2) - 2*floor(band/4)))
+      let wb[3] = wb[1]
+      alter @vb1[pwl] = wb
+      let wb[1] = vh*(1 - (floor(band/4) - 2*floor(band/8)))
+      let wb[3] = wb[1]
+      alter @vb2[pwl] = wb
+      let wb[1] = vh*(1 - (floor(band/8) - 2*floor(band/16)))
+      let wb[3] = wb[1]
+      alter @vb3[pwl] = wb
+      let wb[1] = vh*(1 - (floor(band/16) - 2*floor(band/32)))
+      let wb[3] = wb[1]
+      alter @vb4[pwl] = wb
+      let wb[1] = 0.3
+      let wb[3] = 0.3
+      alter @vctl[pwl] = wb
+      tran 1p $&t_supply 0 $&ceiling
+      let t_end = time[length(time) - 1]
+      if t_end < t_supply*0.999
+        let fail = fail + 1
+        echo supply run $&r stopped early at $&t_end
+      end
+      let half = v(vdd_vco)[0]/2
+      let t1 = -1
+      let t2 = -1
+      meas tran t1 when v(ring_out)=$&half rise=1 from=2n
+      meas tran t2 when v(ring_out)=$&half rise=11 from=2n
+      meas tran i_mean avg i(vsense) from=$&t1 to=$&t2
+      meas tran v_mean avg v(vdd_vco) from=$&t1 to=$&t2
+      if t1 > 2e-9 and t2 > t1
+        let f_run[r] = 10/(t2 - t1)
+        let i_run[r] = i_mean
+        let v_run[r] = v_mean
+      else
+        let fail = fail + 1
+        echo supply run $&r did not oscillate
+      end
+      destroy all
     end
-    reset
-    let vh = @vdd[dc]
-    let wb = vector(4)
-    let wb[0] = 0
-    let wb[2] = 1
-    let wb[1] = vh*(1 - (band - 2*floor(band/2)))
-    let wb[3] = wb[1]
-    alter @vb0[pwl] = wb
-    let wb[1] = vh*(1 - (floor(band/2) - 2*floor(band/4)))
-    let wb[3] = wb[1]
-    alter @vb1[pwl] = wb
-    let wb[1] = vh*(1 - (floor(band/4) - 2*floor(band/8)))
-    let wb[3] = wb[1]
-    alter @vb2[pwl] = wb
-    let wb[1] = vh*(1 - (floor(band/8) - 2*floor(band/16)))
-    let wb[3] = wb[1]
-    alter @vb3[pwl] = wb
-    let wb[1] = vh*(1 - (floor(band/16) - 2*floor(band/32)))
-    let wb[3] = wb[1]
-    alter @vb4[pwl] = wb
-    let wb[1] = 0.3
-    let wb[3] = 0.3
-    alter @vctl[pwl] = wb
-    tran 1p 10n 0 $&ceiling
-    let t_end = time[length(time) - 1]
-    if t_end < 9.99e-9
-      let fail = fail + 1
-      echo supply run $&r stopped early at $&t_end
-    end
-    let half = v(vdd_vco)[0]/2
-    let t1 = -1
-    let t2 = -1
-    meas tran t1 when v(ring_out)=$&half rise=1 from=3.5n
-    meas tran t2 when v(ring_out)=$&half rise=16 from=3.5n
-    meas tran i_mean avg i(vsense) from=$&t1 to=$&t2
-    meas tran v_mean avg v(vdd_vco) from=$&t1 to=$&t2
-    if t1 > 3.5e-9 and t2 > t1
-      let f_run[r] = 15/(t2 - t1)
-      let i_run[r] = i_mean
-      let v_run[r] = v_mean
-    else
-      let fail = fail + 1
-      echo supply run $&r did not oscillate
-    end
-    destroy all
     let r = r + 1
   end
-  let s_ring = (f_run[2] - f_run[0])/f_run[0]/(5.5e-3/v_run[0])
-  let step_pct = 100*abs(f_run[1] - f_run[0])/f_run[0]
   let g_band = (fhi[band] - flo[band])/0.3/f_run[0]
   if fail = 0
     let f_band = f_run[0]/1e9
     let i_band = i_run[0]*1e3
-    echo supply_step_pct = $&step_pct
     echo f_band_3ghz_ghz = $&f_band
     echo ring_ma_3ghz = $&i_band
-    echo s_ring = $&s_ring
     echo g_3ghz_per_v = $&g_band
   end
+  if step_runs = 1 and fail = 0
+    let step_pct = 100*abs(f_run[1] - f_run[0])/f_run[0]
+    echo supply_step_pct = $&step_pct
+  end
+end
 
-  * REG2 SUPPLY PATH
-  * The main bias and REG2 are disabled for this run and the second pair is read in. The ring then
-  * draws nothing and the operating point needs no start state. Below 0 C the AC operating point
-  * of the second bias and REG2 does not converge in ngspice, so the path is taken at 25 and
-  * 125 C only and said so.
-  let temperature = @rctl[temp]
-  if temperature lt 0
-    echo vco bench: REG2 supply path not run at $&temperature C, its AC operating point does not converge
-  else
-    alterparam step = 0
-    alterparam sense = 0
-    alterparam main_off = 1
-    alterparam path = 1
-    let i_set = i_run[0]
-    alterparam iring = $&i_set
-    reset
-    ac lin 100 1e6 100e6
-    let h = mag(v(vcoa))
-    let sh = 20*log10(abs(s_ring)*h)
-    let sh1 = sh[0]
-    let sh3 = sh[2]
-    let sh10 = sh[9]
-    let sh30 = sh[29]
-    let sh100 = sh[99]
-    if fail = 0
-      echo sh_reg2_db_1mhz = $&sh1
-      echo sh_reg2_db_3mhz = $&sh3
-      echo sh_reg2_db_10mhz = $&sh10
-      echo sh_reg2_db_30mhz = $&sh30
-      echo sh_reg2_db_100mhz = $&sh100
-    end
+* REG2 SUPPLY PATH
+* The AC run reads in the second bias and REG2 alone, with the ring's mean current as their load.
+if path_runs = 1
+  let s_ring = (f_run[2] - f_run[0])/f_run[0]/(5.5e-3/v_run[0])
+  alterparam step = 0
+  alterparam sense = 0
+  alterparam path = 1
+  let i_set = i_run[0]
+  alterparam iring = $&i_set
+  reset
+  ac lin 100 1e6 100e6
+  let h = mag(v(vcoa))
+  let sh = 20*log10(abs(s_ring)*h)
+  let sh1 = sh[0]
+  let sh3 = sh[2]
+  let sh10 = sh[9]
+  let sh30 = sh[29]
+  let sh100 = sh[99]
+  if fail = 0
+    echo s_ring = $&s_ring
+    echo sh_reg2_db_1mhz = $&sh1
+    echo sh_reg2_db_3mhz = $&sh3
+    echo sh_reg2_db_10mhz = $&sh10
+    echo sh_reg2_db_30mhz = $&sh30
+    echo sh_reg2_db_100mhz = $&sh100
   end
 end
 

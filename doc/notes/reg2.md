@@ -107,6 +107,15 @@ the FS window 0.15% high and settles with the bias filter.
 - An ideal current-source load on VOUT made the cold operating points run away to kilovolts when
   Newton started far from the answer. The bench now loads VOUT with an NMOS mirror sink, and
   loads from other benches should be transistors too.
+- The vco bench's AC run of the supply path (S x abs(H_REG2)) did not reach an operating point at
+  ss and -40 C, so the path went unmeasured at the cold end. That run disabled the main bias and
+  REG2 but left them in the deck, and the unpowered ring and outbuf kept nodes that only device
+  leakage tied to anything (ngspice named outbuf's latch nodes master_n, nst_n and nst_p as
+  singular). At -40 C that leakage is too small for the matrix, and gmin stepping, source stepping
+  and the transient operating point all failed. The AC run now reads in the second bias and REG2
+  with their load alone, without a node shunt, and converges at ss at -40, 25 and 125 C. At ss
+  and -40 C the ring's S is +0.175 and S x abs(H_REG2) is -56.9 dB at 1 MHz and -54.4 dB at
+  100 MHz (vco bench, commit 344244c).
 - Our first phase margins came from a 1 MH and 1 F loop break, which read up to 18 degrees low at
   ff and drove some sizing choices the wrong way. The bench now injects a series test source at
   the amplifier's gate, and every figure above comes from that.

@@ -116,7 +116,8 @@ between 0.2 and 0.4 V.
 
 At its balanced DC point the ring draws several milliamperes of crossover current, and the
 operating point of bias, REG2 and ring does not converge. Benches start the ring from two stage
-nodes, for example `.ic v(xring.r1)=0 v(xring.r2)=0.5`. An AC run needs the ring unpowered.
+nodes, for example `.ic v(xring.r1)=0 v(xring.r2)=0.5`. An AC run leaves the ring out of the deck
+(REG2 note, design failures).
 
 With trap and a step ceiling of 3 ps, a ring-only run with an ideal supply stops with a step too
 small within 2 ns, and at 2 ps it runs through 25 ns. With bias, REG2 and outbuf around it, 3 ps
@@ -137,10 +138,10 @@ disagree at that level.
 
 ## Cost
 
-The vco bench runs ten times in a sign-off: at -40, 25 and 125 C at each corner for the range and
+The vco bench ran ten times in a sign-off: at -40, 25 and 125 C at each corner for the range and
 overlap rows, and once more at ss at the corner's own conditions for the supply step, which
-signoff keeps apart from the ss 125 C run although the two are the same. CPU time of whole runs
-(`signoff sim`, user time):
+signoff kept apart from the ss 125 C run although the two are the same. The supply-step row now
+names 125 C, so the bench runs nine times. CPU time of whole runs (`signoff sim`, user time):
 
 | run | ring | old deck | this deck |
 |---|---|---|---|
@@ -204,6 +205,105 @@ f_high and the overlap of bands 30 and 31.
 - The faster deck quoted in the rework section was an intermediate version. The run stopped after
   40 minutes most likely had the empty table above, and the two that ran through measured each
   window from its own operating point.
+
+### Second cut
+
+The last sign-off run spent 294 to 461 CPU s on each vco run, about 3800 s in all, against 180 s
+planned for one run. We measured the deck of commit 737ed59 again beside other work on the machine
+(load average 9 to 17 on 8 cores): ff 125 C took 549 CPU s and ss 125 C 616 s, and both gave the
+sign-off run's figures to every digit printed. A time point cost 5 to 5.5 ms there, and nearly
+every point sits at the step ceiling, so the cut is again in simulated time:
+
+- A segment reads one period from its first crossing of half VDD_VCO, in either direction, to its
+  third, instead of between two rising crossings. The ring's duty cycle is 48 to 50% (3 ns
+  segments at ff 125 C and ss -40 C), so a whole period lies within 1.52 periods of the end of
+  settling instead of 2. A segment holds 1.8 periods of the estimate instead of 3.0, which still
+  leaves one period for an estimate up to 15% high (the worst seen is 5%). The log prints the
+  least room left after a measured period, 0.24 to 0.38 periods in the runs below (0.26 at ff
+  -40 C, where 2.3 periods on rising edges once failed).
+- A segment settles for 0.35 ns instead of 0.6 ns. We ran 3 ns segments at ff 125 C and ss -40 C
+  for the steps from band 0 to 1, 1 to 2, 7 to 8, 15 to 16 and 30 to 31 at 0.15 V and the reverse
+  steps at 0.45 V, and compared one period read after the settling time with the mean period over
+  the segment's last 1.3 ns. These runs used the bench's netlist of commit 737ed59 with a control
+  section of their own and are not a bench of the project. The table gives the largest difference over the nine
+  steps. The band steps of the present ring settle far faster than those of the first cut, and
+  what is left after 0.35 ns is a slow tail that 0.7 ns does not remove either. A difference of
+  0.026% moves the least overlap by about 0.1 point.
+
+| reading | ff 125 C | ss -40 C |
+|---|---|---|
+| either edge, after 0.35 ns | 0.026% | 0.008% |
+| either edge, after 0.6 ns | 0.022% | 0.005% |
+| either edge, after 0.7 ns | 0.017% | 0.005% |
+| rising edges, after 0.6 ns (deck of 737ed59) | 0.015% | 0.004% |
+
+- The VDD run of the supply step is made where the row is judged: at ss 125 C, and at tt 25 C for
+  a run of the typical corner alone (below). The VDD_VCO run and the AC run of the REG2 path are
+  made at ss at every temperature, so ss -40 C and ss 25 C drop one supply run of three.
+- A supply run measures ten periods from 2 ns and stops at 6.5 ns, instead of fifteen periods
+  from 3.5 ns in 10 ns. In the three supply runs at ss 125 C (band 23, same control section as
+  above) the ring ran within 0.006% of its frequency at 3.5 ns from 1.5 ns on, and windows of 6
+  to 15 periods starting at 1.5 to 3.5 ns gave supply steps of 0.0059 to 0.0078%.
+
+The sweep at ff 125 C went from 121 to 73 ns and at ss 125 C from 143 to 87 ns, and the supply
+runs at ss 125 C from 30 to 19.5 ns. `.options klu` did not lower the cost of a point (5.5 ms
+against 5.4 and 5.9 ms without it, ff 125 C under a changing load), so the deck keeps the default
+solver.
+
+All nine runs of commit 344244c, two at a time beside other work (load average 7 to 10 on 8
+cores), `signoff sim signoff/dalrail.toml vco --corner C --at temp=T`, user and system CPU:
+
+| run | CPU (s) | ceiling (ps) | least room (periods) | f_low_ghz | f_high_ghz | overlap_min_pct | band at 3 GHz |
+|---|---|---|---|---|---|---|---|
+| ss -40 C | 393 | 1.35 | 0.24 | 0.99083 | 3.6088 | 56.184 | 25 |
+| ss 25 C | 382 | 1.5 | 0.31 | 0.98381 | 3.6962 | 56.930 | 24 |
+| ss 125 C | 424 | 1.5 | 0.30 | 0.93129 | 3.7220 | 56.559 | 23 |
+| tt -40 C | 378 | 1.15 | 0.28 | 1.1004 | 4.0373 | 56.674 | 20 |
+| tt 25 C | 450 | 1.3 | 0.38 | 1.0919 | 4.1501 | 57.151 | 19 |
+| tt 125 C | 354 | 1.5 | 0.37 | 1.0317 | 4.1761 | 56.328 | 19 |
+| ff -40 C | 413 | 1.0 | 0.26 | 1.2392 | 4.5316 | 56.840 | 16 |
+| ff 25 C | 393 | 1.1 | 0.35 | 1.2331 | 4.6685 | 57.094 | 15 |
+| ff 125 C | 369 | 1.25 | 0.38 | 1.1669 | 4.7023 | 55.943 | 15 |
+
+| figure, same runs | ss -40 C | ss 25 C | ss 125 C | tt 25 C |
+|---|---|---|---|---|
+| supply_step_pct | | | 0.00707 | 0.00486 |
+| ring current at that band (mA) | 3.29 | 3.43 | 3.79 | 3.79 |
+| g at that band (1/V) | 0.494 | 0.498 | 0.504 | 0.531 |
+| S of the ring | +0.175 | -0.016 | -0.235 | |
+| sh_reg2_db, 1, 3, 10, 30, 100 MHz | -56.9, -55.5, -55.2, -55.1, -54.4 | -75.8, -74.5, -74.3, -74.2, -73.0 | -49.2, -48.2, -48.1, -47.8, -48.5 | |
+
+The runs are deterministic, so a moved figure comes from the deck. Against the deck of 737ed59 at
+ff 125 C and ss 125 C, and the last sign-off run elsewhere:
+
+- f_low is unchanged, since band 0 is read from the same start of the sweep.
+- f_high moves by 0.02% or less (ff 125 C 4.7019 to 4.7023 GHz, ss 125 C 3.7222 to 3.7220 GHz),
+  because band 31 at 0.45 V is read on another pair of edges.
+- The least overlap rises by 0.11 point at ss 125 C (56.451 to 56.559%) and 0.15 point at ff
+  125 C (55.796 to 55.943%), the worst of the nine. Each band is read 0.35 ns after its step, in
+  the slow tail above, and so a little nearer to the band before it in the sweep: low after a step
+  up at 0.15 V, high after a step down at 0.45 V. Both widen the overlap.
+- The supply step at ss 125 C goes from 0.00728 to 0.00707%, inside the 0.0059 to 0.0078% that the
+  measurement windows above give on the same runs. S goes from -0.2351 to -0.2348 and
+  S x abs(H_REG2) at 1 MHz from -49.14 to -49.15 dB.
+
+Every run is still above the 180 CPU s planned. Each one now simulates 60 to 75 thousand points
+at 5 to 6 ms a point on this machine, against 100 to 120 thousand before. A point takes 3.05
+Newton iterations, and 92% of its time goes to loading the devices (`rusage` after 2 ns at ff
+125 C, no point rejected), so the solver leaves nothing to gain. The step ceiling, set by the
+CKDIV edge, and the settling of 64 segments are what remains.
+
+Two faults of the deck were mended on the way:
+
+- The AC run of the REG2 path did not reach an operating point at ss -40 C, so the path was not
+  printed there. The run now reads in the second bias and REG2 alone (REG2 note, design
+  failures), and the path is printed at -40 C as at 25 and 125 C.
+- `--corner` and `--at` take the place of every row's corners and temperatures, so a run of the
+  typical corner alone (`signoff sim signoff/dalrail.toml vco --corner tt --at temp=25`, the first
+  step of `make typical`) judges the supply-step row at tt 25 C, where the deck printed no figure.
+  The lock that holds the row at ss 125 C does not change this: the deck of 737ed59 at ff 125 C
+  ended with the row not measured. The deck now makes the VDD run at tt 25 C, and that run met all
+  four rows (supply step 0.00486%).
 
 ## Noise and supply rework
 

@@ -13,37 +13,28 @@ Vdd vdd 0 {vsup}
 Vsense vreg vdd_vco {-sense}
 
 * LOGIC INPUTS
-* Every pin is driven by an inverter on VDD, so every source holds the complement.
-Ven en_src 0 0
-Nen_p en en_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
-Nen_n en en_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
-Vfs fs_src 0 {vsup}
-Nfs_p fs fs_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
-Nfs_n fs fs_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
-Vclken clk_en_src 0 {vsup}
-Nclken_p clk_en clk_en_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
-Nclken_n clk_en clk_en_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
-Vrstb rstb_src 0 0
-Nrstb_p rstb rstb_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
-Nrstb_n rstb rstb_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
+* Each pin is a source behind the on-resistance of the controller's output inverter, measured at
+* tt with 0.7 V of gate drive (3.6 kohm for a 2-fin PMOS, 2.6 kohm for a 2-fin NMOS). The pins
+* hold still or step between segments, so the resistor is all of the inverter that the ring sees.
+Ven en_src 0 {vsup}
+Ren en_src en 3.6k ; PMOS on
+Vfs fs_src 0 0
+Rfs fs_src fs 2.6k ; NMOS on
 
 * BAND LINES
-* The sources are rewritten as PWL waveforms by the control section.
-Vb0 b0_src 0 {vsup}
-Nb0_p b0 b0_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
-Nb0_n b0 b0_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
-Vb1 b1_src 0 {vsup}
-Nb1_p b1 b1_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
-Nb1_n b1 b1_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
-Vb2 b2_src 0 {vsup}
-Nb2_p b2 b2_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
-Nb2_n b2 b2_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
-Vb3 b3_src 0 {vsup}
-Nb3_p b3 b3_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
-Nb3_n b3 b3_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
-Vb4 b4_src 0 {vsup}
-Nb4_p b4 b4_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
-Nb4_n b4 b4_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
+* The sources are rewritten as PWL waveforms by the control section. A band line is high or low
+* by segment, so its resistor takes the larger of the 4-fin inverter's two values, 1.8 kohm for
+* the PMOS against 1.3 kohm for the NMOS.
+Vb0 b0_src 0 0
+Rb0 b0_src b0 1.8k
+Vb1 b1_src 0 0
+Rb1 b1_src b1 1.8k
+Vb2 b2_src 0 0
+Rb2 b2_src b2 1.8k
+Vb3 b3_src 0 0
+Rb3 b3_src b3 1.8k
+Vb4 b4_src 0 0
+Rb4 b4_src b4 1.8k
 
 * CONTROL VOLTAGE
 Vctl vctl_set 0 0.3
@@ -54,31 +45,35 @@ Cctl vctrl 0 {1p*cap_scale}
 Xbias vdd 0 en fs vref iref_reg1 iref_reg2 iref_cp iref_vco iref_pre bias
 Xreg2 vdd 0 en vref iref_reg2 vreg reg2
 Xring vdd_vco 0 vctrl iref_vco fs b0 b1 b2 b3 b4 ring_out ring
-Xout vdd vdd_vco 0 ring_out clk_en rstb ckdiv clkout outbuf
+
+* OUTBUF FRONT END
+* The ring drives outbuf's input stage and level shifter, sized and wired as in outbuf. The rest
+* of outbuf is left out. Its full-swing edges held the step ceiling at 1.0 to 1.5 ps and no figure
+* reads them. With the whole of outbuf the ring's frequency and current came out the same within
+* 0.001% (band 16 at 0.30 V, tt 25 C).
+Nin_p in_b ring_out vdd_vco vdd_vco pmos_lvt l=20n nfin=2 ; outbuf input stage
+Nin_n in_b ring_out 0 0 nmos_lvt l=20n nfin=2 ; outbuf input stage
+Nls_p clk_ls in_b vdd vdd pmos_lvt l=20n nfin=2 ; outbuf level shifter
+Nls_n clk_ls in_b 0 0 nmos_lvt l=20n nfin=3 ; outbuf level shifter
+Cw_in_b in_b 0 {cwire*cap_scale}
+Cw_clk_ls clk_ls 0 {cwire*cap_scale}
 
 * LOADS
-* The other bias sinks each feed a consumer's diode, and outbuf drives the divider and the spine.
+* The other bias sinks each feed a consumer's diode.
 Nl_reg1 iref_reg1 iref_reg1 vdd vdd pmos_lvt l=40n nfin=4 ; REG1 reference diode
 Nl_cp iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=8 ; pump reference diode
 Nl_pre iref_pre iref_pre vdd vdd pmos_lvt l=40n nfin=4 ; preset reference diode
-Nl_div_p div_in ckdiv vdd vdd pmos_lvt l=20n nfin=6 ; divider clock load
-Nl_div_n div_in ckdiv 0 0 nmos_lvt l=20n nfin=6 ; divider clock load
-Cspine clkout 0 {spine_f*cap_scale}
-Nl_spine_p spine clkout vdd vdd pmos_lvt l=20n nfin={spine_fins} ; next spine stage
-Nl_spine_n spine clkout 0 0 nmos_lvt l=20n nfin={spine_fins} ; next spine stage
 Cw_vref vref 0 {cwire*cap_scale}
 Cw_vreg vreg 0 {cwire*cap_scale}
 Cw_ring ring_out 0 {cwire*cap_scale}
-Cw_ckdiv ckdiv 0 {cwire*cap_scale}
 
 * START STATE
 * The ring starts from two of its stage nodes. At its balanced DC point the ring draws several
 * milliamperes of crowbar current and the operating point does not converge.
 .ic v(xring.r1)=0 v(xring.r2)=0.5
 .nodeset v(vref)=0.4 v(vreg)=0.55 v(vdd_vco)=0.55
-.nodeset v(xout.master)=0 v(xout.master_n)=0.7 v(xout.en_ret)=0 v(xout.slave_n)=0.7
 
-.save v(ring_out) v(vdd_vco) i(vsense) v(ckdiv)
+.save v(ring_out) v(vdd_vco) i(vsense)
 
 .else
 
@@ -118,12 +113,11 @@ let spread = @rctl[resistance]/1e3
 let tau = @rctl[resistance]*@cctl[capacitance]
 let edge = 50e-12
 let settle = 0.6e-9
-let hold = 3.0
+let hold = 2.5
 let segment_settle = 0.35e-9
 let segment_hold = 1.8
 let t_supply = 6.5e-9
-let ceiling = 1e-12
-let rise = 0
+let ceiling = 2e-12
 let half = 0
 let t_end = 0
 let t_stop = 0
@@ -160,11 +154,10 @@ let fh = 0
 * BAND 0 ALONE
 * Band 0 at 0.15 V differs by a third between corners, so a short run of it sets the frequency
 * estimate from which the sweep's segments are sized.
-* This run also sets the step ceiling of the others from the 10-90% rise of CKDIV, the fastest
-* full-swing edge, at 4.5 steps a rise and at most 1.5 ps. Runs stopped with a step too small at
-* 3.7 steps a rise or fewer (1.4 and 1.5 ps at tt -40 C, ff -40 C and ff 25 C) and ran through at
-* 3.9 and more. A retry at a smaller step cannot help, because signoff voids a run in which any
-* analysis stopped.
+* It also sets the step ceiling of the others to 1/400 of its period, about a hundredth of the
+* period of band 31 at 0.45 V, so that every corner takes the same number of steps a period.
+* Runs have stopped with a step too small at 1.5 to 2 times that ceiling. A retry at a smaller
+* step cannot help, because signoff voids a run in which any analysis stopped.
 let wc = vector(4)
 let wc[0] = 0
 let wc[1] = 0.15
@@ -187,22 +180,7 @@ else
   let fail = fail + 1
   echo band 0 run did not give one period
 end
-let level = 0.1*vh
-let t1 = -1
-meas tran t1 when v(ckdiv)=$&level rise=2 from=$&t_from
-let level = 0.9*vh
-let t2 = -1
-meas tran t2 when v(ckdiv)=$&level rise=2 from=$&t_from
-if t1 > t_from and t2 > t1 and t2 < t_end
-  let rise = t2 - t1
-  let ceiling = 0.05e-12*floor(rise/4.5/0.05e-12)
-  if ceiling > 1.5e-12
-    let ceiling = 1.5e-12
-  end
-else
-  let fail = fail + 1
-  echo band 0 run gave no CKDIV edge
-end
+let ceiling = 0.05e-12*floor(1/(400*f_zero)/0.05e-12)
 let step_ps = ceiling*1e12
 echo vco bench: step ceiling $&step_ps ps
 destroy all
@@ -256,27 +234,27 @@ while n < 64
     let t_off = seg_start[n+1]
   end
   let code = seg_code[n]
-  let level = vh*(1 - (code - 2*floor(code/2)))
+  let level = vh*(code - 2*floor(code/2))
   let w0[4*n] = t_on
   let w0[4*n+1] = level
   let w0[4*n+2] = t_off
   let w0[4*n+3] = level
-  let level = vh*(1 - (floor(code/2) - 2*floor(code/4)))
+  let level = vh*(floor(code/2) - 2*floor(code/4))
   let w1[4*n] = t_on
   let w1[4*n+1] = level
   let w1[4*n+2] = t_off
   let w1[4*n+3] = level
-  let level = vh*(1 - (floor(code/4) - 2*floor(code/8)))
+  let level = vh*(floor(code/4) - 2*floor(code/8))
   let w2[4*n] = t_on
   let w2[4*n+1] = level
   let w2[4*n+2] = t_off
   let w2[4*n+3] = level
-  let level = vh*(1 - (floor(code/8) - 2*floor(code/16)))
+  let level = vh*(floor(code/8) - 2*floor(code/16))
   let w3[4*n] = t_on
   let w3[4*n+1] = level
   let w3[4*n+2] = t_off
   let w3[4*n+3] = level
-  let level = vh*(1 - (floor(code/16) - 2*floor(code/32)))
+  let level = vh*(floor(code/16) - 2*floor(code/32))
   let w4[4*n] = t_on
   let w4[4*n+1] = level
   let w4[4*n+2] = t_off
@@ -426,19 +404,19 @@ if path_runs = 1 or step_runs = 1
       let wb = vector(4)
       let wb[0] = 0
       let wb[2] = 1
-      let wb[1] = vh*(1 - (band - 2*floor(band/2)))
+      let wb[1] = vh*(band - 2*floor(band/2))
       let wb[3] = wb[1]
       alter @vb0[pwl] = wb
-      let wb[1] = vh*(1 - (floor(band/2) - 2*floor(band/4)))
+      let wb[1] = vh*(floor(band/2) - 2*floor(band/4))
       let wb[3] = wb[1]
       alter @vb1[pwl] = wb
-      let wb[1] = vh*(1 - (floor(band/4) - 2*floor(band/8)))
+      let wb[1] = vh*(floor(band/4) - 2*floor(band/8))
       let wb[3] = wb[1]
       alter @vb2[pwl] = wb
-      let wb[1] = vh*(1 - (floor(band/8) - 2*floor(band/16)))
+      let wb[1] = vh*(floor(band/8) - 2*floor(band/16))
       let wb[3] = wb[1]
       alter @vb3[pwl] = wb
-      let wb[1] = vh*(1 - (floor(band/16) - 2*floor(band/32)))
+      let wb[1] = vh*(floor(band/16) - 2*floor(band/32))
       let wb[3] = wb[1]
       alter @vb4[pwl] = wb
       let wb[1] = 0.3

@@ -118,6 +118,8 @@ let segment_settle = 0.35e-9
 let segment_hold = 1.8
 let t_supply = 6.5e-9
 let ceiling = 2e-12
+let supply_ceiling = 1.5e-12
+let t_early = 0
 let half = 0
 let t_end = 0
 let t_stop = 0
@@ -158,6 +160,9 @@ let fh = 0
 * period of band 31 at 0.45 V, so that every corner takes the same number of steps a period.
 * Runs have stopped with a step too small at 1.5 to 2 times that ceiling. A retry at a smaller
 * step cannot help, because signoff voids a run in which any analysis stopped.
+* A crossing that falls between the first two time points after from= is misread by meas, which
+* returns a line through the second and third points instead, several ps early. Every crossing
+* is therefore counted from five steps before its window, and the first one inside is taken.
 let wc = vector(4)
 let wc[0] = 0
 let wc[1] = 0.15
@@ -169,11 +174,17 @@ tran 1p $&t_stop 0 $&ceiling
 let t_end = time[length(time) - 1]
 let half = v(vdd_vco)[0]/2
 let t_from = 0.3e-9 + settle
+let t_early = t_from - 5*ceiling
 let t1 = -1
 let t2 = -1
-meas tran t1 when v(ring_out)=$&half rise=1 from=$&t_from
-meas tran t2 when v(ring_out)=$&half rise=2 from=$&t_from
-if t1 > t_from and t2 > t1 and t2 < t_end
+meas tran t1 when v(ring_out)=$&half rise=1 from=$&t_early
+if t1 < t_from
+  meas tran t1 when v(ring_out)=$&half rise=2 from=$&t_early
+  meas tran t2 when v(ring_out)=$&half rise=3 from=$&t_early
+else
+  meas tran t2 when v(ring_out)=$&half rise=2 from=$&t_early
+end
+if t1 >= t_from and t2 > t1 and t2 < t_end
   let f_zero = 1/(t2 - t1)
 else
   let f_zero = 0.95e9
@@ -295,11 +306,17 @@ while n < 64
   if n < 63
     let t_next = seg_start[n+1]
   end
+  let t_early = t_from - 5*ceiling
   let t1 = -1
   let t3 = -1
-  meas tran t1 when v(ring_out)=$&half cross=1 from=$&t_from
-  meas tran t3 when v(ring_out)=$&half cross=3 from=$&t_from
-  if t1 > t_from and t3 > t1 and t3 < t_next
+  meas tran t1 when v(ring_out)=$&half cross=1 from=$&t_early
+  if t1 < t_from
+    meas tran t1 when v(ring_out)=$&half cross=2 from=$&t_early
+    meas tran t3 when v(ring_out)=$&half cross=4 from=$&t_early
+  else
+    meas tran t3 when v(ring_out)=$&half cross=3 from=$&t_early
+  end
+  if t1 >= t_from and t3 > t1 and t3 < t_next
     let f_seg[n] = 1/(t3 - t1)
     if (t_next - t3)*f_seg[n] < room
       let room = (t_next - t3)*f_seg[n]
@@ -364,6 +381,9 @@ end
 * every temperature. The deck knows the corners by their resistor spread (1.2 at ss, 1.0 at tt).
 * Ten periods are measured after 2 ns, and a run ends at 6.5 ns, which leaves room for ten
 * periods down to 2.5 GHz.
+* These runs take a step of 1.5 ps at most, because the supply step is a difference of about
+* 0.007% between two runs. At ss 125 C it read 0.0070% at 0.75, 1.0 and 1.5 ps and 0.0054% at
+* the sweep's 2.65 ps.
 let temperature = @rctl[temp]
 let path_runs = 0
 let step_runs = 0
@@ -422,20 +442,26 @@ if path_runs = 1 or step_runs = 1
       let wb[1] = 0.3
       let wb[3] = 0.3
       alter @vctl[pwl] = wb
-      tran 1p $&t_supply 0 $&ceiling
+      tran 1p $&t_supply 0 $&supply_ceiling
       let t_end = time[length(time) - 1]
       if t_end < t_supply*0.999
         let fail = fail + 1
         echo supply run $&r stopped early at $&t_end
       end
       let half = v(vdd_vco)[0]/2
+      let t_early = 2e-9 - 5*supply_ceiling
       let t1 = -1
       let t2 = -1
-      meas tran t1 when v(ring_out)=$&half rise=1 from=2n
-      meas tran t2 when v(ring_out)=$&half rise=11 from=2n
+      meas tran t1 when v(ring_out)=$&half rise=1 from=$&t_early
+      if t1 < 2e-9
+        meas tran t1 when v(ring_out)=$&half rise=2 from=$&t_early
+        meas tran t2 when v(ring_out)=$&half rise=12 from=$&t_early
+      else
+        meas tran t2 when v(ring_out)=$&half rise=11 from=$&t_early
+      end
       meas tran i_mean avg i(vsense) from=$&t1 to=$&t2
       meas tran v_mean avg v(vdd_vco) from=$&t1 to=$&t2
-      if t1 > 2e-9 and t2 > t1
+      if t1 >= 2e-9 and t2 > t1
         let f_run[r] = 10/(t2 - t1)
         let i_run[r] = i_mean
         let v_run[r] = v_mean

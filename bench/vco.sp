@@ -158,7 +158,7 @@ let fh = 0
 * estimate from which the sweep's segments are sized.
 * It also sets the step ceiling of the others to 1/400 of its period, about a hundredth of the
 * period of band 31 at 0.45 V, so that every corner takes the same number of steps a period.
-* Runs have stopped with a step too small at 1.5 to 2 times that ceiling. A retry at a smaller
+* At ff -40 C a run stopped with a step too small at twice that ceiling. A retry at a smaller
 * step cannot help, because signoff voids a run in which any analysis stopped.
 * A crossing that falls between the first two time points after from= is misread by meas, which
 * returns a line through the second and third points instead, several ps early. Every crossing

@@ -305,6 +305,129 @@ Two faults of the deck were mended on the way:
   ended with the row not measured. The deck now makes the VDD run at tt 25 C, and that run met all
   four rows (supply step 0.00486%).
 
+### Third cut
+
+After the second cut every vco run still took 354 to 450 CPU s. Nearly every time point sat at
+the step ceiling and 92% of a point went to loading the devices, so a run cost the simulated time
+over the ceiling times the number of devices. The third cut (commits 9f03685 and c74b2c1) works
+on the last two:
+
+- The nine logic-pin drivers (18 BSIM-CMG devices) are sources behind the driver's on-resistance.
+  We measured it at tt with 0.7 V of gate drive: 3.6 kohm for a 2-fin PMOS (EN, held high) and
+  2.6 kohm for a 2-fin NMOS (FS, held low). A band line is high in some segments and low in
+  others, so it takes the larger of the 4-fin values, 1.8 kohm (PMOS) against 1.3 kohm (NMOS).
+  The pins hold still or step between segments, so the resistor is all of the inverter that the
+  ring sees.
+- The ring drives outbuf's input stage and level shifter alone, with their sizes and wire loads.
+  The rest of outbuf (42 devices, CLK_EN and RSTB with it), the divider clock load and the spine
+  stage are left out. Their full-swing edges set the old ceiling (4.5 steps a CKDIV rise) and no
+  figure reads them. With band 16 at 0.30 V and a 1 ps ceiling at tt 25 C, the ring ran at
+  2.73285 GHz with either deck and drew 3.50344 mA with the deck of 4779704 against 3.50343 mA.
+  The deck holds 148 devices instead of 212.
+- The sweep's ceiling is 1/400 of the period of band 0 at 0.15 V, which gives about 100 steps a
+  period at the top of the range at every corner (2.0 ps at ff -40 C, 2.65 ps at ss 125 C). The
+  band 0 run that measures it runs at 2 ps and holds 2.5 periods of 0.95 GHz instead of 3.0.
+- The supply runs keep a ceiling of 1.5 ps, because the supply step is a difference of about
+  0.007% between two runs. The table gives it at ss 125 C (band 23 at 0.30 V, this deck's netlist
+  with a control section of its own, not a bench of the project).
+
+| ceiling (ps) | 0.75 | 1.0 | 1.5 | 2.65 |
+|---|---|---|---|---|
+| supply step, ten periods from 2 ns (%) | 0.00698 | 0.00704 | 0.00710 | 0.00544 |
+| supply step, fifteen periods from 2.5 ns (%) | 0.00704 | 0.00696 | 0.00692 | 0.00621 |
+
+A larger ceiling stops the run with a step too small at node vreg, wherever outbuf is cut. On the
+first 20 ns of the sweep with this deck, ff -40 C ran through at 3 ps and stopped at 14.4 ns at
+4 ps, and with the level shifter also left out 4 ps stopped at 0.09 ns. At ss 125 C and tt 25 C
+4 ps ran the 20 ns. The rule's ceiling is half of what stopped at ff -40 C and two thirds of
+what ran through at ss 125 C.
+
+A band end read at the rule's ceiling is 0.02 to 0.03% lower on average than at 1.0 ps, with an
+rms scatter of 0.02% and at most 0.12% (band 28 at 0.45 V, ff -40 C). This is the spread of a
+single period read on a coarser grid. Moving the windows alone at the same ceiling (ff 25 C, where
+the mended band 0 run below shifted the schedule) moved band ends by up to 0.074% and f_high by
+0.028%. On the rows' figures:
+
+| figure | ff -40 C, 1.0 ps | ff -40 C, 2.0 ps | ss 125 C, 1.0 ps | ss 125 C, 2.65 ps |
+|---|---|---|---|---|
+| f_low_ghz | 1.23935 | 1.23953 | 0.931189 | 0.931241 |
+| f_high_ghz | 4.53145 | 4.53145 | 3.72259 | 3.72148 |
+| overlap_min_pct | 56.829 | 56.858 | 56.562 | 56.559 |
+| CPU (s) | 162 | 75 | 231 | 140 |
+
+The 1.0 ps runs are the deck of c74b2c1 with its sweep ceiling set by hand, outside signoff, at a
+load average of 4.5 to 5.8.
+
+All nine runs of commit c74b2c1, two at a time beside other work (load average 4.3 to 6.0 on 8
+cores), `signoff sim signoff/dalrail.toml vco --corner C --at temp=T`, user and system CPU:
+
+| run | CPU (s) | ceiling (ps) | least room (periods) | f_low_ghz | f_high_ghz | overlap_min_pct | band at 3 GHz |
+|---|---|---|---|---|---|---|---|
+| ss -40 C | 116 | 2.5 | 0.24 | 0.99109 | 3.6072 | 56.175 | 25 |
+| ss 25 C | 96 | 2.5 | 0.31 | 0.98379 | 3.6940 | 56.928 | 24 |
+| ss 125 C | 140 | 2.65 | 0.30 | 0.93124 | 3.7215 | 56.559 | 23 |
+| tt -40 C | 85 | 2.25 | 0.30 | 1.1008 | 4.0347 | 56.704 | 20 |
+| tt 25 C | 95 | 2.25 | 0.38 | 1.0919 | 4.1470 | 57.148 | 19 |
+| tt 125 C | 69 | 2.4 | 0.36 | 1.0316 | 4.1742 | 56.320 | 19 |
+| ff -40 C | 75 | 2.0 | 0.29 | 1.2395 | 4.5315 | 56.858 | 16 |
+| ff 25 C | 88 | 2.0 | 0.32 | 1.2331 | 4.6651 | 57.098 | 15 |
+| ff 125 C | 89 | 2.1 | 0.38 | 1.1669 | 4.7010 | 55.934 | 15 |
+
+| figure, same runs | ss -40 C | ss 25 C | ss 125 C | tt 25 C |
+|---|---|---|---|---|
+| supply_step_pct | | | 0.00710 | 0.00536 |
+| frequency at that band (GHz) | 2.9894 | 3.0095 | 2.9590 | 2.9793 |
+| ring current at that band (mA) | 3.29 | 3.43 | 3.79 | 3.79 |
+| g at that band (1/V) | 0.494 | 0.498 | 0.503 | 0.530 |
+| S of the ring | +0.177 | -0.016 | -0.235 | |
+| sh_reg2_db, 1, 3, 10, 30, 100 MHz | -56.8, -55.4, -55.1, -55.0, -54.3 | -75.8, -74.6, -74.3, -74.2, -73.1 | -49.2, -48.2, -48.1, -47.8, -48.5 | |
+
+Against the nine runs of 344244c above:
+
+- Every run takes 69 to 140 CPU s instead of 354 to 450 s. The load was lower this time (4.3 to
+  6.0 against 7 to 10), and CPU time grows with it. The deck of 4779704 took 262 s at tt 25 C at
+  a load of 6 to 8, against 450 s in the table above. The first nine runs of 9f03685, at a load of
+  7.2 to 8.8, took 77 to 112 s with the supply runs at the sweep's ceiling.
+- f_low moves by 0.034% or less and the least overlap by 0.03 point or less.
+- f_high is 0.003 to 0.075% lower at every corner, because band 31 at 0.45 V is read on the
+  coarser grid (table above) and in other windows.
+- The band at 3 GHz is the same at every corner.
+- The supply step at ss 125 C goes from 0.00707 to 0.00710%. At tt 25 C it goes from 0.00486 to
+  0.00536%. That run now takes 1.5 ps instead of 1.3 ps, and the step at band 19 read 0.00501%
+  (deck of 4779704) and 0.00524% (this deck) at 1.3 ps, and 0.00530 and 0.00542% at 0.75 ps, so
+  the old figure was about 0.0004 point low on its grid. Both stay far under the 0.05% limit.
+- S moves by 0.002 or less, S x abs(H_REG2) by 0.12 dB or less, g by 0.2% or less and the ring
+  current by less than 0.1%.
+
+The REG2 supply path is printed at ss -40 C as at 25 and 125 C, without a shunt on any node (run
+above, S x abs(H_REG2) -56.8 dB at 1 MHz). The run at tt 25 C judged all four rows, the supply
+step included, and ended with exit status 0, so `make typical` passes its first step. The
+other seven runs end with the supply-step row not measured, as before, because `--corner` and
+`--at` put every row at the run's own corner and the VDD run is made at ss 125 C and tt 25 C only.
+
+The remaining cost is spread over the sweep (64 segments, 73 to 87 ns), the band 0 run and, at
+ss, two or three supply runs at 1.5 ps. The 22 ns that the segments spend settling are the next
+lever, at the price of the slow tail described in the second cut.
+
+### Design failures of the third cut
+
+- The first nine runs of 9f03685 gave no figures at ff 25 C and tt -40 C. ngspice's meas skips the
+  points before from=, counts a crossing that falls between the first two points after it, and
+  then returns the line through the second and third points. The time comes out several ps early
+  (1.8 and 4.8 ps before the window there, 12 ps in a trial at 2.5 ps), and the check on the
+  window start voided the segment. Where the early time still fell inside the window, the band
+  end was simply wrong. The same nine runs held six such band ends, up to 0.13% off (band 21 at
+  0.45 V, ss -40 C), and at ff 25 C the band 0 run read its period 0.03% long, which moved every
+  window of the sweep. The deck of 4779704 was open to it too, less often at its finer grid.
+  The deck now counts crossings from five steps before each window and takes the first one inside,
+  in the band 0 run and the supply runs as well, so the misread crossing always falls outside.
+- With the two inverters that the level shifter drives kept in the deck and loaded by their wire
+  alone, their 2.4 to 5.8 ps edges stopped a 3 ps run at ff -40 C at 7.3 ns. itl4 = 40, gear and
+  xmu = 0.4 did not help. The shifter now carries its own wire load alone.
+- A first deck that kept the whole outbuf with source-driven pins did not reach its transient
+  operating point at tt 25 C (band 16, 0.30 V, "timestep too small" at node vreg). It was not
+  taken further, since the cut deck converges at every corner.
+
 ## Noise and supply rework
 
 The model's characterisation of the first cut put random jitter at 6.45 ps rms at tt (limit 5 ps)

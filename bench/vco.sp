@@ -1,8 +1,10 @@
 vco bench: bias, REG2 and ring over every band, with the supply step and REG2 supply path at the slow corner
 
-.param step=0 sense=0 iring=2m main_off=0 path=0
+.param step=0 sense=0 iring=2m path=0
 .param vsup={vdd*(1+0.01*step)}
 .options method=trap
+
+.if (path == 0)
 
 * SUPPLY
 * step raises VDD by 1% with VCTRL held. The sense source adds 5.5 mV on VDD_VCO alone for the
@@ -11,37 +13,28 @@ Vdd vdd 0 {vsup}
 Vsense vreg vdd_vco {-sense}
 
 * LOGIC INPUTS
-* Every pin is driven by an inverter on VDD, so every source holds the complement.
-Ven en_src 0 {main_off*vsup}
-Nen_p en en_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
-Nen_n en en_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
-Vfs fs_src 0 {vsup}
-Nfs_p fs fs_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
-Nfs_n fs fs_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
-Vclken clk_en_src 0 {vsup}
-Nclken_p clk_en clk_en_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
-Nclken_n clk_en clk_en_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
-Vrstb rstb_src 0 0
-Nrstb_p rstb rstb_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
-Nrstb_n rstb rstb_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
+* Each pin is a source behind the on-resistance of the controller's output inverter, measured at
+* tt with 0.7 V of gate drive (3.6 kohm for a 2-fin PMOS, 2.6 kohm for a 2-fin NMOS). The pins
+* hold still or step between segments, so the resistor is all of the inverter that the ring sees.
+Ven en_src 0 {vsup}
+Ren en_src en 3.6k ; PMOS on
+Vfs fs_src 0 0
+Rfs fs_src fs 2.6k ; NMOS on
 
 * BAND LINES
-* The sources are rewritten as PWL waveforms by the control section.
-Vb0 b0_src 0 {vsup}
-Nb0_p b0 b0_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
-Nb0_n b0 b0_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
-Vb1 b1_src 0 {vsup}
-Nb1_p b1 b1_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
-Nb1_n b1 b1_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
-Vb2 b2_src 0 {vsup}
-Nb2_p b2 b2_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
-Nb2_n b2 b2_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
-Vb3 b3_src 0 {vsup}
-Nb3_p b3 b3_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
-Nb3_n b3 b3_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
-Vb4 b4_src 0 {vsup}
-Nb4_p b4 b4_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
-Nb4_n b4 b4_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
+* The sources are rewritten as PWL waveforms by the control section. A band line is high or low
+* by segment, so its resistor takes the larger of the 4-fin inverter's two values, 1.8 kohm for
+* the PMOS against 1.3 kohm for the NMOS.
+Vb0 b0_src 0 0
+Rb0 b0_src b0 1.8k
+Vb1 b1_src 0 0
+Rb1 b1_src b1 1.8k
+Vb2 b2_src 0 0
+Rb2 b2_src b2 1.8k
+Vb3 b3_src 0 0
+Rb3 b3_src b3 1.8k
+Vb4 b4_src 0 0
+Rb4 b4_src b4 1.8k
 
 * CONTROL VOLTAGE
 Vctl vctl_set 0 0.3
@@ -52,36 +45,43 @@ Cctl vctrl 0 {1p*cap_scale}
 Xbias vdd 0 en fs vref iref_reg1 iref_reg2 iref_cp iref_vco iref_pre bias
 Xreg2 vdd 0 en vref iref_reg2 vreg reg2
 Xring vdd_vco 0 vctrl iref_vco fs b0 b1 b2 b3 b4 ring_out ring
-Xout vdd vdd_vco 0 ring_out clk_en rstb ckdiv clkout outbuf
+
+* OUTBUF FRONT END
+* The ring drives outbuf's input stage and level shifter, sized and wired as in outbuf. The rest
+* of outbuf is left out. Its full-swing edges held the step ceiling at 1.0 to 1.5 ps and no figure
+* reads them. With the whole of outbuf the ring's frequency and current came out the same within
+* 0.001% (band 16 at 0.30 V, tt 25 C).
+Nin_p in_b ring_out vdd_vco vdd_vco pmos_lvt l=20n nfin=2 ; outbuf input stage
+Nin_n in_b ring_out 0 0 nmos_lvt l=20n nfin=2 ; outbuf input stage
+Nls_p clk_ls in_b vdd vdd pmos_lvt l=20n nfin=2 ; outbuf level shifter
+Nls_n clk_ls in_b 0 0 nmos_lvt l=20n nfin=3 ; outbuf level shifter
+Cw_in_b in_b 0 {cwire*cap_scale}
+Cw_clk_ls clk_ls 0 {cwire*cap_scale}
 
 * LOADS
-* The other bias sinks each feed a consumer's diode, and outbuf drives the divider and the spine.
+* The other bias sinks each feed a consumer's diode.
 Nl_reg1 iref_reg1 iref_reg1 vdd vdd pmos_lvt l=40n nfin=4 ; REG1 reference diode
 Nl_cp iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=8 ; pump reference diode
 Nl_pre iref_pre iref_pre vdd vdd pmos_lvt l=40n nfin=4 ; preset reference diode
-Nl_div_p div_in ckdiv vdd vdd pmos_lvt l=20n nfin=6 ; divider clock load
-Nl_div_n div_in ckdiv 0 0 nmos_lvt l=20n nfin=6 ; divider clock load
-Cspine clkout 0 {spine_f*cap_scale}
-Nl_spine_p spine clkout vdd vdd pmos_lvt l=20n nfin={spine_fins} ; next spine stage
-Nl_spine_n spine clkout 0 0 nmos_lvt l=20n nfin={spine_fins} ; next spine stage
 Cw_vref vref 0 {cwire*cap_scale}
 Cw_vreg vreg 0 {cwire*cap_scale}
 Cw_ring ring_out 0 {cwire*cap_scale}
-Cw_ckdiv ckdiv 0 {cwire*cap_scale}
 
 * START STATE
 * The ring starts from two of its stage nodes. At its balanced DC point the ring draws several
 * milliamperes of crowbar current and the operating point does not converge.
 .ic v(xring.r1)=0 v(xring.r2)=0.5
 .nodeset v(vref)=0.4 v(vreg)=0.55 v(vdd_vco)=0.55
-.nodeset v(xout.master)=0 v(xout.master_n)=0.7 v(xout.en_ret)=0 v(xout.slave_n)=0.7
+
+.save v(ring_out) v(vdd_vco) i(vsense)
+
+.else
 
 * REG2 SUPPLY PATH
 * A second bias and REG2 carry the ring's mean current for the AC run. The sink is a mirror from
-* a bench current, since an ideal current source on VOUT upsets the operating point. They are
-* read in for that run alone (path = 1), because carried through the transients they cost a
-* third of every time step.
-.if (path == 1)
+* a bench current, since an ideal current source on VOUT upsets the operating point. The AC run
+* reads them in alone (path = 1). With the main blocks disabled beside them, the unpowered ring
+* and outbuf left nodes held by leakage alone, and at -40 C their operating point was singular.
 Vdda vdda 0 dc {vdd} ac 1
 Vena ena_src 0 0
 Nena_p ena ena_src vdda vdda pmos_lvt l=20n nfin=2 ; controller output stage
@@ -102,8 +102,6 @@ Nla_vco ivcoa ivcoa vcoa vcoa pmos_lvt l=40n nfin=6 ; ring reference diode
 .save v(vcoa)
 .endif
 
-.save v(ring_out) v(vdd_vco) i(vsense) v(ckdiv)
-
 .control
 set num_threads=1
 
@@ -115,9 +113,13 @@ let spread = @rctl[resistance]/1e3
 let tau = @rctl[resistance]*@cctl[capacitance]
 let edge = 50e-12
 let settle = 0.6e-9
-let hold = 3.0
-let ceiling = 1e-12
-let rise = 0
+let hold = 2.5
+let segment_settle = 0.35e-9
+let segment_hold = 1.8
+let t_supply = 6.5e-9
+let ceiling = 2e-12
+let supply_ceiling = 1.5e-12
+let t_early = 0
 let half = 0
 let t_end = 0
 let t_stop = 0
@@ -154,11 +156,13 @@ let fh = 0
 * BAND 0 ALONE
 * Band 0 at 0.15 V differs by a third between corners, so a short run of it sets the frequency
 * estimate from which the sweep's segments are sized.
-* This run also sets the step ceiling of the others from the 10-90% rise of CKDIV, the fastest
-* full-swing edge, at 4.5 steps a rise and at most 1.5 ps. Runs stopped with a step too small at
-* 3.7 steps a rise or fewer (1.4 and 1.5 ps at tt -40 C, ff -40 C and ff 25 C) and ran through at
-* 3.9 and more. A retry at a smaller step cannot help, because signoff voids a run in which any
-* analysis stopped.
+* It also sets the step ceiling of the others to 1/400 of its period, about a hundredth of the
+* period of band 31 at 0.45 V, so that every corner takes the same number of steps a period.
+* At ff -40 C a run stopped with a step too small at twice that ceiling. A retry at a smaller
+* step cannot help, because signoff voids a run in which any analysis stopped.
+* A crossing that falls between the first two time points after from= is misread by meas, which
+* returns a line through the second and third points instead, several ps early. Every crossing
+* is therefore counted from five steps before its window, and the first one inside is taken.
 let wc = vector(4)
 let wc[0] = 0
 let wc[1] = 0.15
@@ -170,43 +174,37 @@ tran 1p $&t_stop 0 $&ceiling
 let t_end = time[length(time) - 1]
 let half = v(vdd_vco)[0]/2
 let t_from = 0.3e-9 + settle
+let t_early = t_from - 5*ceiling
 let t1 = -1
 let t2 = -1
-meas tran t1 when v(ring_out)=$&half rise=1 from=$&t_from
-meas tran t2 when v(ring_out)=$&half rise=2 from=$&t_from
-if t1 > t_from and t2 > t1 and t2 < t_end
+meas tran t1 when v(ring_out)=$&half rise=1 from=$&t_early
+if t1 < t_from
+  meas tran t1 when v(ring_out)=$&half rise=2 from=$&t_early
+  meas tran t2 when v(ring_out)=$&half rise=3 from=$&t_early
+else
+  meas tran t2 when v(ring_out)=$&half rise=2 from=$&t_early
+end
+if t1 >= t_from and t2 > t1 and t2 < t_end
   let f_zero = 1/(t2 - t1)
 else
   let f_zero = 0.95e9
   let fail = fail + 1
   echo band 0 run did not give one period
 end
-let level = 0.1*vh
-let t1 = -1
-meas tran t1 when v(ckdiv)=$&level rise=2 from=$&t_from
-let level = 0.9*vh
-let t2 = -1
-meas tran t2 when v(ckdiv)=$&level rise=2 from=$&t_from
-if t1 > t_from and t2 > t1 and t2 < t_end
-  let rise = t2 - t1
-  let ceiling = 0.05e-12*floor(rise/4.5/0.05e-12)
-  if ceiling > 1.5e-12
-    let ceiling = 1.5e-12
-  end
-else
-  let fail = fail + 1
-  echo band 0 run gave no CKDIV edge
-end
+let ceiling = 0.05e-12*floor(1/(400*f_zero)/0.05e-12)
 let step_ps = ceiling*1e12
 echo vco bench: step ceiling $&step_ps ps
 destroy all
 
 * SWEEP SCHEDULE
 * Bands 0 to 31 at 0.15 V, then 31 down to 0 at 0.45 V, one segment each, in one run from the
-* operating point of band 0. A segment settles for 0.6 ns and holds 3.0 periods of the estimate,
-* so that an estimate up to 50% high still leaves one whole period to measure. The estimate at
-* 0.15 V has been up to 5% high (ss -40 C), and at 0.45 V it is 1.1 times that at 0.15 V, where
-* every band has run at least 1.13 times faster.
+* operating point of band 0. A segment settles for 0.35 ns and then measures one period, from its
+* first crossing of half VDD_VCO in either direction to its third. With the ring's duty cycle
+* within 46 to 54% that takes at most 1.54 periods, and the segment holds 1.8 periods of the
+* estimate, so that an estimate up to 15% high still leaves one whole period to measure. The
+* estimate at 0.15 V has been up to 5% high (ss -40 C), and at 0.45 V it is 1.1 times that at
+* 0.15 V, where every band has run at least 1.13 times faster. The log gives the least room left
+* after a measured period.
 * VCTRL sits behind an RC of 1 ns at tt and 1.44 ns at ss, which a plain step would need seven RC
 * to follow within 0.1%. Its source is therefore driven to 0.75 V for ln 2 of the RC, which brings
 * VCTRL to 0.45 V, and then held at 0.45 V. Two more RC let the gate load of the transconductor
@@ -228,7 +226,7 @@ while n < 64
   if n > 31
     let f_est = 1.1*f_est
   end
-  let t = t + settle + hold/f_est
+  let t = t + segment_settle + segment_hold/f_est
   let n = n + 1
 end
 let t_stop = t
@@ -247,27 +245,27 @@ while n < 64
     let t_off = seg_start[n+1]
   end
   let code = seg_code[n]
-  let level = vh*(1 - (code - 2*floor(code/2)))
+  let level = vh*(code - 2*floor(code/2))
   let w0[4*n] = t_on
   let w0[4*n+1] = level
   let w0[4*n+2] = t_off
   let w0[4*n+3] = level
-  let level = vh*(1 - (floor(code/2) - 2*floor(code/4)))
+  let level = vh*(floor(code/2) - 2*floor(code/4))
   let w1[4*n] = t_on
   let w1[4*n+1] = level
   let w1[4*n+2] = t_off
   let w1[4*n+3] = level
-  let level = vh*(1 - (floor(code/4) - 2*floor(code/8)))
+  let level = vh*(floor(code/4) - 2*floor(code/8))
   let w2[4*n] = t_on
   let w2[4*n+1] = level
   let w2[4*n+2] = t_off
   let w2[4*n+3] = level
-  let level = vh*(1 - (floor(code/8) - 2*floor(code/16)))
+  let level = vh*(floor(code/8) - 2*floor(code/16))
   let w3[4*n] = t_on
   let w3[4*n+1] = level
   let w3[4*n+2] = t_off
   let w3[4*n+3] = level
-  let level = vh*(1 - (floor(code/16) - 2*floor(code/32)))
+  let level = vh*(floor(code/16) - 2*floor(code/32))
   let w4[4*n] = t_on
   let w4[4*n+1] = level
   let w4[4*n+2] = t_off
@@ -300,25 +298,36 @@ if t_end < t_stop*0.999
   echo band sweep stopped early at $&t_end
 end
 let half = v(vdd_vco)[0]/2
+let room = segment_hold
 let n = 0
 while n < 64
-  let t_from = seg_start[n] + settle
+  let t_from = seg_start[n] + segment_settle
   let t_next = t_stop
   if n < 63
     let t_next = seg_start[n+1]
   end
+  let t_early = t_from - 5*ceiling
   let t1 = -1
-  let t2 = -1
-  meas tran t1 when v(ring_out)=$&half rise=1 from=$&t_from
-  meas tran t2 when v(ring_out)=$&half rise=2 from=$&t_from
-  if t1 > t_from and t2 > t1 and t2 < t_next
-    let f_seg[n] = 1/(t2 - t1)
+  let t3 = -1
+  meas tran t1 when v(ring_out)=$&half cross=1 from=$&t_early
+  if t1 < t_from
+    meas tran t1 when v(ring_out)=$&half cross=2 from=$&t_early
+    meas tran t3 when v(ring_out)=$&half cross=4 from=$&t_early
+  else
+    meas tran t3 when v(ring_out)=$&half cross=3 from=$&t_early
+  end
+  if t1 >= t_from and t3 > t1 and t3 < t_next
+    let f_seg[n] = 1/(t3 - t1)
+    if (t_next - t3)*f_seg[n] < room
+      let room = (t_next - t3)*f_seg[n]
+    end
   else
     let fail = fail + 1
     echo segment $&n did not give one whole period
   end
   let n = n + 1
 end
+echo vco bench: least room after a measured period $&room periods
 let k = 0
 while k < 32
   let flo[k] = f_seg[k]
@@ -364,117 +373,145 @@ else
 end
 
 * SUPPLY STEP AND RING SENSITIVITY
-* The supply step is a row of the slow corner alone, and the REG2 supply path is budgeted there,
-* so these runs are made only at that corner. The deck knows it by its resistor spread of 1.2.
-* Three runs at the band nearest 3 GHz with VCTRL held at 0.30 V: as is, VDD up 1%, VDD_VCO alone
-* up 5.5 mV. Fifteen periods are measured after 3.5 ns. Each starts from its own settled operating
-* point, so VREF and the filters have settled too.
+* Runs at the band nearest 3 GHz with VCTRL held at 0.30 V, each from its own settled operating
+* point, so VREF and the filters have settled too: as is, VDD up 1%, and VDD_VCO alone up 5.5 mV.
+* The supply step is judged at the slow corner at 125 C, and a run of the typical corner alone
+* (signoff sim --corner tt) judges it at 25 C, so the VDD run is made at those two. The REG2
+* supply path is budgeted at the slow corner, so the VDD_VCO run and the AC run are made there at
+* every temperature. The deck knows the corners by their resistor spread (1.2 at ss, 1.0 at tt).
+* Ten periods are measured after 2 ns, and a run ends at 6.5 ns, which leaves room for ten
+* periods down to 2.5 GHz.
+* These runs take a step of 1.5 ps at most, because the supply step is a difference of about
+* 0.007% between two runs. At ss 125 C it read 0.0070% at 0.75, 1.0 and 1.5 ps and 0.0054% at
+* the sweep's 2.65 ps.
+let temperature = @rctl[temp]
+let path_runs = 0
+let step_runs = 0
 if spread > 1.1
+  let path_runs = 1
+  if temperature > 100
+    let step_runs = 1
+  end
+end
+if spread > 0.99 and spread < 1.01 and temperature > 20 and temperature < 30
+  let step_runs = 1
+end
+if path_runs = 1 or step_runs = 1
   let r = 0
   while r < 3
-    if r = 0
-      alterparam step = 0
-      alterparam sense = 0
+    let wanted = 1
+    if r = 1 and step_runs = 0
+      let wanted = 0
     end
-    if r = 1
-      alterparam step = 1
-      alterparam sense = 0
+    if r = 2 and path_runs = 0
+      let wanted = 0
     end
-    if r = 2
-      alterparam step = 0
-      alterparam sense = 5.5e-3
+    if wanted = 1
+      if r = 0
+        alterparam step = 0
+        alterparam sense = 0
+      end
+      if r = 1
+        alterparam step = 1
+        alterparam sense = 0
+      end
+      if r = 2
+        alterparam step = 0
+        alterparam sense = 5.5e-3
+      end
+      reset
+      let vh = @vdd[dc]
+      let wb = vector(4)
+      let wb[0] = 0
+      let wb[2] = 1
+      let wb[1] = vh*(band - 2*floor(band/2))
+      let wb[3] = wb[1]
+      alter @vb0[pwl] = wb
+      let wb[1] = vh*(floor(band/2) - 2*floor(band/4))
+      let wb[3] = wb[1]
+      alter @vb1[pwl] = wb
+      let wb[1] = vh*(floor(band/4) - 2*floor(band/8))
+      let wb[3] = wb[1]
+      alter @vb2[pwl] = wb
+      let wb[1] = vh*(floor(band/8) - 2*floor(band/16))
+      let wb[3] = wb[1]
+      alter @vb3[pwl] = wb
+      let wb[1] = vh*(floor(band/16) - 2*floor(band/32))
+      let wb[3] = wb[1]
+      alter @vb4[pwl] = wb
+      let wb[1] = 0.3
+      let wb[3] = 0.3
+      alter @vctl[pwl] = wb
+      tran 1p $&t_supply 0 $&supply_ceiling
+      let t_end = time[length(time) - 1]
+      if t_end < t_supply*0.999
+        let fail = fail + 1
+        echo supply run $&r stopped early at $&t_end
+      end
+      let half = v(vdd_vco)[0]/2
+      let t_early = 2e-9 - 5*supply_ceiling
+      let t1 = -1
+      let t2 = -1
+      meas tran t1 when v(ring_out)=$&half rise=1 from=$&t_early
+      if t1 < 2e-9
+        meas tran t1 when v(ring_out)=$&half rise=2 from=$&t_early
+        meas tran t2 when v(ring_out)=$&half rise=12 from=$&t_early
+      else
+        meas tran t2 when v(ring_out)=$&half rise=11 from=$&t_early
+      end
+      meas tran i_mean avg i(vsense) from=$&t1 to=$&t2
+      meas tran v_mean avg v(vdd_vco) from=$&t1 to=$&t2
+      if t1 >= 2e-9 and t2 > t1
+        let f_run[r] = 10/(t2 - t1)
+        let i_run[r] = i_mean
+        let v_run[r] = v_mean
+      else
+        let fail = fail + 1
+        echo supply run $&r did not oscillate
+      end
+      destroy all
     end
-    reset
-    let vh = @vdd[dc]
-    let wb = vector(4)
-    let wb[0] = 0
-    let wb[2] = 1
-    let wb[1] = vh*(1 - (band - 2*floor(band/2)))
-    let wb[3] = wb[1]
-    alter @vb0[pwl] = wb
-    let wb[1] = vh*(1 - (floor(band/2) - 2*floor(band/4)))
-    let wb[3] = wb[1]
-    alter @vb1[pwl] = wb
-    let wb[1] = vh*(1 - (floor(band/4) - 2*floor(band/8)))
-    let wb[3] = wb[1]
-    alter @vb2[pwl] = wb
-    let wb[1] = vh*(1 - (floor(band/8) - 2*floor(band/16)))
-    let wb[3] = wb[1]
-    alter @vb3[pwl] = wb
-    let wb[1] = vh*(1 - (floor(band/16) - 2*floor(band/32)))
-    let wb[3] = wb[1]
-    alter @vb4[pwl] = wb
-    let wb[1] = 0.3
-    let wb[3] = 0.3
-    alter @vctl[pwl] = wb
-    tran 1p 10n 0 $&ceiling
-    let t_end = time[length(time) - 1]
-    if t_end < 9.99e-9
-      let fail = fail + 1
-      echo supply run $&r stopped early at $&t_end
-    end
-    let half = v(vdd_vco)[0]/2
-    let t1 = -1
-    let t2 = -1
-    meas tran t1 when v(ring_out)=$&half rise=1 from=3.5n
-    meas tran t2 when v(ring_out)=$&half rise=16 from=3.5n
-    meas tran i_mean avg i(vsense) from=$&t1 to=$&t2
-    meas tran v_mean avg v(vdd_vco) from=$&t1 to=$&t2
-    if t1 > 3.5e-9 and t2 > t1
-      let f_run[r] = 15/(t2 - t1)
-      let i_run[r] = i_mean
-      let v_run[r] = v_mean
-    else
-      let fail = fail + 1
-      echo supply run $&r did not oscillate
-    end
-    destroy all
     let r = r + 1
   end
-  let s_ring = (f_run[2] - f_run[0])/f_run[0]/(5.5e-3/v_run[0])
-  let step_pct = 100*abs(f_run[1] - f_run[0])/f_run[0]
   let g_band = (fhi[band] - flo[band])/0.3/f_run[0]
   if fail = 0
     let f_band = f_run[0]/1e9
     let i_band = i_run[0]*1e3
-    echo supply_step_pct = $&step_pct
     echo f_band_3ghz_ghz = $&f_band
     echo ring_ma_3ghz = $&i_band
-    echo s_ring = $&s_ring
     echo g_3ghz_per_v = $&g_band
   end
+  if step_runs = 1 and fail = 0
+    let step_pct = 100*abs(f_run[1] - f_run[0])/f_run[0]
+    echo supply_step_pct = $&step_pct
+  end
+end
 
-  * REG2 SUPPLY PATH
-  * The main bias and REG2 are disabled for this run and the second pair is read in. The ring then
-  * draws nothing and the operating point needs no start state. Below 0 C the AC operating point
-  * of the second bias and REG2 does not converge in ngspice, so the path is taken at 25 and
-  * 125 C only and said so.
-  let temperature = @rctl[temp]
-  if temperature lt 0
-    echo vco bench: REG2 supply path not run at $&temperature C, its AC operating point does not converge
-  else
-    alterparam step = 0
-    alterparam sense = 0
-    alterparam main_off = 1
-    alterparam path = 1
-    let i_set = i_run[0]
-    alterparam iring = $&i_set
-    reset
-    ac lin 100 1e6 100e6
-    let h = mag(v(vcoa))
-    let sh = 20*log10(abs(s_ring)*h)
-    let sh1 = sh[0]
-    let sh3 = sh[2]
-    let sh10 = sh[9]
-    let sh30 = sh[29]
-    let sh100 = sh[99]
-    if fail = 0
-      echo sh_reg2_db_1mhz = $&sh1
-      echo sh_reg2_db_3mhz = $&sh3
-      echo sh_reg2_db_10mhz = $&sh10
-      echo sh_reg2_db_30mhz = $&sh30
-      echo sh_reg2_db_100mhz = $&sh100
-    end
+* REG2 SUPPLY PATH
+* The AC run reads in the second bias and REG2 alone, with the ring's mean current as their load.
+if path_runs = 1
+  let s_ring = (f_run[2] - f_run[0])/f_run[0]/(5.5e-3/v_run[0])
+  alterparam step = 0
+  alterparam sense = 0
+  alterparam path = 1
+  let i_set = i_run[0]
+  alterparam iring = $&i_set
+  reset
+  ac lin 100 1e6 100e6
+  let h = mag(v(vcoa))
+  let sh = 20*log10(abs(s_ring)*h)
+  let sh1 = sh[0]
+  let sh3 = sh[2]
+  let sh10 = sh[9]
+  let sh30 = sh[29]
+  let sh100 = sh[99]
+  if fail = 0
+    echo s_ring = $&s_ring
+    echo sh_reg2_db_1mhz = $&sh1
+    echo sh_reg2_db_3mhz = $&sh3
+    echo sh_reg2_db_10mhz = $&sh10
+    echo sh_reg2_db_30mhz = $&sh30
+    echo sh_reg2_db_100mhz = $&sh100
   end
 end
 

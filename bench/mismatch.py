@@ -41,7 +41,7 @@ START_GUESS = 0.92e9  # below band 0 at 0.15 V of every seed, for the start run'
 START_CEILING = 1e-12
 CEILING_MAX = 1.5e-12
 NOTCH = 0.05e-12
-RISE_STEPS = 4.5
+PERIOD_STEPS = 400
 HIGH_FACTOR = 1.13  # least ratio of any band at 0.45 V to 0.15 V in the vco bench
 
 
@@ -166,14 +166,16 @@ def band_run_deck(body, header, netlist, title, plan, ceiling, data):
     first band follows within one edge."""
     vctrl = plan[0][0][1]
     stop = plan[-1][3]
-    levels = {bit: [(0.0, "{vsup}")] for bit in range(5)}
+    # the deck's band sources drive their lines through a resistor, not an inverter, so a source
+    # is high for a bit that is set
+    levels = {bit: [(0.0, "0")] for bit in range(5)}
     for index, ((band, _), edge, _, _) in enumerate(plan):
         if index == 0 and band == 0:
             continue
         for bit, value in enumerate(band_bits(band)):
             if index:
                 levels[bit].append((edge, levels[bit][-1][1]))
-            levels[bit].append((edge + EDGE, "0" if value else "{vsup}"))
+            levels[bit].append((edge + EDGE, "{vsup}" if value else "0"))
     sources = {"Vctl": f"Vctl vctl_set 0 {vctrl:.6g}"}
     sources.update({f"Vb{bit}": f"Vb{bit} b{bit}_src 0 {pwl(points + [(stop, points[-1][1])])}"
                     for bit, points in levels.items()})
@@ -184,7 +186,7 @@ tran 1p {stop:.12g} 0 {ceiling:.6g}
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata {data} v(vdd_vco) v(ckdiv) {" ".join(STAGES)}
+wrdata {data} v(vdd_vco) {" ".join(STAGES)}
 .endc
 .end"""
     save = ".save " + " ".join(STAGES)
@@ -229,19 +231,14 @@ def run_frequencies(table, plan):
     return result
 
 
-def ceiling_from_rise(time, wave, vdd, begin):
-    """The vco bench's step ceiling from the first 10-90% rise of CKDIV after begin: 4.5 steps a
-    rise in 0.05 ps notches, at most 1.5 ps."""
-    starts = measure.edges_within(measure.crossings(time, wave, 0.1 * vdd), begin, time[-1])
-    if starts.size == 0:
-        raise BenchError("no CKDIV edge in the start run")
-    ends = measure.edges_within(measure.crossings(time, wave, 0.9 * vdd), starts[0], time[-1])
-    if ends.size == 0:
-        raise BenchError("the first CKDIV edge of the start run does not reach 90%")
-    rise = ends[0] - starts[0]
-    ceiling = min(CEILING_MAX, NOTCH * math.floor(rise / RISE_STEPS / NOTCH + 1e-9))
+def ceiling_from_period(frequency):
+    """The vco bench's step ceiling, 1/400 of band 0's period in 0.05 ps notches, held to at most
+    1.5 ps, the finest ceiling that the band runs' settling and windows were sized with."""
+    if not frequency > 0:
+        raise BenchError(f"no step ceiling from a band-0 frequency of {frequency} Hz")
+    ceiling = min(CEILING_MAX, NOTCH * math.floor(1 / (PERIOD_STEPS * frequency) / NOTCH + 1e-9))
     if ceiling <= 0:
-        raise BenchError(f"a CKDIV rise of {rise * 1e12:.2f} ps leaves no step ceiling")
+        raise BenchError(f"band 0 at {frequency / 1e9:.3f} GHz leaves no step ceiling")
     return ceiling
 
 
@@ -380,8 +377,7 @@ class Seed:
         of every later run."""
         table, plan = self.run("start", [(0, WINDOW[0])], [START_GUESS], START_CEILING)
         self.f_zero = self.lows[0]
-        self.ceiling = ceiling_from_rise(table["time"], measure.column(table, "v(ckdiv)"), self.corner["vdd"],
-                                         plan[0][2])
+        self.ceiling = ceiling_from_period(self.f_zero)
 
     def measure(self, name, vctrl, bands):
         """The bands in the order given at one end, a START wait wherever the code moves by more

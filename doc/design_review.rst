@@ -227,3 +227,82 @@ notes and one whole sign-off run on a clean clone. Its cases and what now covers
        imports, at pinned versions) as a prerequisite of both targets. CI installs only the system
        packages and calls ``make check``.
      - CI on a clean clone with an empty HOME.
+
+Review after the controller, the model and the corners landed
+-------------------------------------------------------------
+
+With every built row met at every corner, the project was read again from one whole ``.ci/run`` on
+a clean clone, its logs and the notes, and tried as a new user would. Its cases and what now
+covers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - FL-8
+     - The sign-off cost 311 CPU minutes (88 minutes on 8 cores). This machine kind is set at 2
+       cores, where CI's 120 minutes hold about 220 CPU minutes after the install.
+     - CI fails on time alone
+     - The loop runs stop once they can be judged, in chunks continued from their saved state, and
+       ss and ff start C1 at the band run's lock voltage (tt still starts from the preset). A step
+       too small stops the run a period before it and continues with the same options. The vco
+       bench drives its logic pins through resistors, keeps only the output buffer's input stage
+       and takes a step set by band 0's period. The mismatch bench measures only the bands that
+       decide the overlap and the lock bands. The gate bench loads CKDIV in place of the divider.
+       The model bench starts its ff band sweeps at the step that they need.
+     - CI_RUN_ROW
+   * - FL-9
+     - The vco bench at ss and -40 C printed no REG2 supply path, because its AC operating point
+       did not converge.
+     - REG2's rejection unknown at the cold end
+     - The AC run left the unpowered ring and output buffer in the deck, whose latch nodes only
+       leakage tied to anything. It now reads in the second bias and REG2 with their load alone,
+       with no node shunt (REG2 note, design failures).
+     - vco bench at ss -40 C: S x abs(H_REG2) -56.8 dB at 1 MHz, as at 25 and 125 C.
+   * - FL-10
+     - The model-bench and noise notes gave the deterministic jitter at ss as 23.8 and 24.6 ps pp,
+       a miss, from runs made before the band drivers moved to VDD_VCO.
+     - Wrong figures in the notes
+     - Those tables are marked as superseded, and each table names the run or commit that made it.
+     - The model bench and noise notes; deterministic jitter at ss DJ_SS ps pp in the run of FL-8.
+   * - FL-11
+     - The controller note said that every analog control waits 2 reference cycles after CLK_EN
+       falls, while with the reference stopped the watchdog gates PFD_EN 3 FB edges after its
+       alarm.
+     - Rule stated wrongly
+     - The note states the rule as built, with the stopped reference as its one exception. The
+       logic bench's order monitor holds that case to 8 ns, which does not tell 2 FB edges from 3,
+       and a reset with the reference stopped releases the watchdog's gate; both stand in the
+       pending list.
+     - Controller note; logic bench (13 cases, 0 failures).
+   * - FL-12
+     - The loop bench's settled test (trend under 0.1 ps a cycle over 16 cycles) failed on a loop
+       that holds lock with a supply tone near the bandwidth, and white reference edge noise of
+       1 ps rms tripped it about one window in 20.
+     - lock_typical could fail by chance, and the supply sweep's transistor points could not be judged
+     - The test fits a tone of given or searched period with the trend and bounds the trend by the
+       window's own scatter at a false alarm rate of 1e-3 (loop note, settling and run length).
+     - Unit tests on a decay alone, with a tone and with 1 ps rms of white noise, in both orders of
+       size; the supply sweep's transistor points are not built yet.
+   * - FL-13
+     - REG1 passes part of a VDD tone to VDD_CP, which moves the detector's delay as well as the
+       pump's current, and the bench supply of the logic-pin drivers and the spine stage stayed
+       clean while VDD carried the tone.
+     - Supply paths missing from the sweep
+     - The model takes the detector's timing on VDD_CP as a supply path, from its lock pulses at
+       VDD_CP 3% down and up. The loop deck puts a VDD tone on the bench supply as well as on VDD.
+     - Model bench at every corner (detector path 0.27, 0.99 and 0.60 fs pp at the worst
+       frequency at tt, ss and ff); loop bench unit tests of the tone; the sweep's transistor points
+       are not built yet.
+   * - FL-14
+     - ``make typical`` on a fresh clone with an empty HOME stopped after the vco bench, because
+       ``signoff sim --corner tt`` judges every row at tt and the deck ran the supply step at ss
+       alone.
+     - Breaks the documented use
+     - The vco deck also runs the supply step at tt 25 C when that run is made alone.
+     - TYPICAL_ROW

@@ -159,14 +159,14 @@ def test_band_run_deck_holds_vctrl_and_steps_the_band_lines():
     assert lines[:3] == ["band run", ".include header.spice", ".include cells.spice"]
     assert source_line(deck, "Vctl") == "Vctl vctl_set 0 0.45"
     edge = plan[1][1]
-    # band 0 at the operating point, then band 5 drives B0 and B2 (sources low), band 6 B1 and B2
-    start = "0 {vsup} 5e-11"
-    assert f"pwl({start} 0 {edge:.12g} 0 {edge + 50e-12:.12g} {{vsup}} {stop:.12g} {{vsup}})" in source_line(deck, "Vb0")
-    assert f"pwl({start} {{vsup}} {edge:.12g} {{vsup}} {edge + 50e-12:.12g} 0 {stop:.12g} 0)" in source_line(deck, "Vb1")
-    assert f"pwl({start} 0 {edge:.12g} 0 {edge + 50e-12:.12g} 0 {stop:.12g} 0)" in source_line(deck, "Vb2")
-    assert f"pwl({start} {{vsup}} {edge:.12g} {{vsup}} {edge + 50e-12:.12g} {{vsup}} {stop:.12g} {{vsup}})" in source_line(deck, "Vb4")
+    # band 0 at the operating point, then band 5 drives B0 and B2 (sources high), band 6 B1 and B2
+    start = "0 0 5e-11"
+    assert f"pwl({start} {{vsup}} {edge:.12g} {{vsup}} {edge + 50e-12:.12g} 0 {stop:.12g} 0)" in source_line(deck, "Vb0")
+    assert f"pwl({start} 0 {edge:.12g} 0 {edge + 50e-12:.12g} {{vsup}} {stop:.12g} {{vsup}})" in source_line(deck, "Vb1")
+    assert f"pwl({start} {{vsup}} {edge:.12g} {{vsup}} {edge + 50e-12:.12g} {{vsup}} {stop:.12g} {{vsup}})" in source_line(deck, "Vb2")
+    assert f"pwl({start} 0 {edge:.12g} 0 {edge + 50e-12:.12g} 0 {stop:.12g} 0)" in source_line(deck, "Vb4")
     assert f"tran 1p {stop:.12g} 0 1.3e-12" in lines
-    assert "wrdata high.txt v(vdd_vco) v(ckdiv) v(xring.r1) v(xring.r2) v(xring.r3) v(xring.r4) v(xring.r5)" in lines
+    assert "wrdata high.txt v(vdd_vco) v(xring.r1) v(xring.r2) v(xring.r3) v(xring.r4) v(xring.r5)" in lines
     assert ".save v(xring.r1) v(xring.r2) v(xring.r3) v(xring.r4) v(xring.r5)" in lines
     assert [line.strip() for line in lines].count(".control") == 1
     assert lines[-1] == ".end"
@@ -177,8 +177,8 @@ def test_a_run_from_band_0_adds_no_edge_at_its_start():
     plan = mismatch.segment_plan([(0, 0.15), (1, 0.15)], [1e9, 1e9])
     deck, stop = mismatch.band_run_deck(body, "header.spice", "cells.spice", "band run", plan, 1e-12, "start.txt")
     edge = plan[1][1]
-    assert f"pwl(0 {{vsup}} {edge:.12g} {{vsup}} {edge + 50e-12:.12g} 0 {stop:.12g} 0)" in source_line(deck, "Vb0")
-    assert f"pwl(0 {{vsup}} {edge:.12g} {{vsup}} {edge + 50e-12:.12g} {{vsup}} {stop:.12g} {{vsup}})" in source_line(deck, "Vb1")
+    assert f"pwl(0 0 {edge:.12g} 0 {edge + 50e-12:.12g} {{vsup}} {stop:.12g} {{vsup}})" in source_line(deck, "Vb0")
+    assert f"pwl(0 0 {edge:.12g} 0 {edge + 50e-12:.12g} 0 {stop:.12g} 0)" in source_line(deck, "Vb1")
 
 
 def test_segment_plan_waits_for_the_start_and_each_band_edge():
@@ -297,24 +297,16 @@ def test_a_run_waits_for_the_ring_wherever_the_code_jumps(monkeypatch):
 
 # STEP CEILING AND ESTIMATES
 
-def ckdiv_edge(rise, vdd=0.7, at=1e-9):
-    time = np.arange(0.0, 2e-9, 0.1e-12)
-    wave = vdd * np.clip((time - at) / (rise / 0.8) + 0.1, 0.0, 1.0)
-    return time, wave
+def test_ceiling_is_a_four_hundredth_of_band_0_in_notches_at_most_one_and_a_half_ps():
+    assert mismatch.ceiling_from_period(2.0e9) == near(1.25e-12)
+    assert mismatch.ceiling_from_period(1.9e9) == near(1.30e-12)
+    assert mismatch.ceiling_from_period(1.09e9) == near(1.5e-12)
 
 
-def test_ceiling_is_a_fourth_and_a_half_of_the_rise_in_notches():
-    assert mismatch.ceiling_from_rise(*ckdiv_edge(6.0e-12), 0.7, 0.5e-9) == near(1.30e-12)
-    assert mismatch.ceiling_from_rise(*ckdiv_edge(5.0e-12), 0.7, 0.5e-9) == near(1.10e-12)
-    assert mismatch.ceiling_from_rise(*ckdiv_edge(9.0e-12), 0.7, 0.5e-9) == near(1.5e-12)
-
-
-def test_ceiling_without_an_edge_fails():
-    time, wave = ckdiv_edge(6.0e-12)
-    with pytest.raises(mismatch.BenchError):
-        mismatch.ceiling_from_rise(time, wave, 0.7, 1.5e-9)
-    with pytest.raises(mismatch.BenchError):
-        mismatch.ceiling_from_rise(time, 0.5 * wave, 0.7, 0.5e-9)
+def test_ceiling_without_a_frequency_fails():
+    for frequency in (0.0, -1e9, float("nan")):
+        with pytest.raises(mismatch.BenchError):
+            mismatch.ceiling_from_period(frequency)
 
 
 def test_estimate_scales_band_0_by_the_code_and_the_high_end():

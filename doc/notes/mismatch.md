@@ -30,9 +30,10 @@ runs:
 | high | 0.45 V | 0 to 3, then the estimated lock band and the two below it | from the start run |
 | low | 0.15 V | 5 down to 1, then the bands around 3.0 GHz by the high run | from the start run |
 
-The start run is the vco bench's band-0 run. Its first CKDIV rise after the ring has started sets
-the ceiling of the other two by the vco bench's rule (4.5 steps a 10-90% rise in 0.05 ps notches,
-at most 1.5 ps), and its band-0 frequency sizes their windows with the vco bench's estimate,
+The start run is the vco bench's band-0 run. Its band-0 frequency sets the ceiling of the other
+two by the vco bench's rule (1/400 of the period in 0.05 ps notches), held here to at most 1.5 ps,
+the ceiling with which the settling times and windows below were sized, and it sizes their windows
+with the vco bench's estimate,
 ((10 + band) / 10)^0.85 times band 0, and 1.13 times that at 0.45 V. The band-0 figure at 0.15 V is
 also taken from this run.
 
@@ -207,6 +208,14 @@ the band runs. There are two causes:
 The spurs moved by at most 0.4 dB, since the PFD and the pump keep their draws.
 
 ## Cost
+
+The vco deck's third cut (ring note) drives the logic pins through resistors, keeps only the input
+stage and level shifter of outbuf, and no longer has CKDIV, so the ceiling now comes from band 0's
+period as above. Its band sources drive the lines directly rather than through an inverter, so the
+bench now writes a set bit as a high source. On that deck the bench printed the same figures as
+below to every digit (49.831% least overlap at seed 7, -62.38 dBc at seed 1, all 496 draws a seed)
+in 400 CPU s, 42 to 55 s a seed (commit after fea1411, folder build/check/mismatch, load average
+about 4). The figures of the runs below are from the deck before that cut.
 
 The eight seeds took 560.5 CPU s (user and system, 60 to 82 s a seed) and 9 minutes 19 seconds of
 wall time, one ngspice run at a time, on 8 cores with a one-minute load average of 3.9 at the start

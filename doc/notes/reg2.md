@@ -115,7 +115,8 @@ the FS window 0.15% high and settles with the bias filter.
   and the transient operating point all failed. The AC run now reads in the second bias and REG2
   with their load alone, without a node shunt, and converges at ss at -40, 25 and 125 C. At ss
   and -40 C the ring's S is +0.175 and S x abs(H_REG2) is -56.9 dB at 1 MHz and -54.4 dB at
-  100 MHz (vco bench, commit 344244c).
+  100 MHz (vco bench, commit 344244c). On the bench's third cut (commit c74b2c1) S is +0.177 and
+  the path -56.8 dB at 1 MHz.
 - Our first phase margins came from a 1 MH and 1 F loop break, which read up to 18 degrees low at
   ff and drove some sizing choices the wrong way. The bench now injects a series test source at
   the amplifier's gate, and every figure above comes from that.

@@ -124,8 +124,9 @@ small within 2 ns, and at 2 ps it runs through 25 ns. With bias, REG2 and outbuf
 stops within 0.1 to 5 ns and 2 ps within 0.1 to 75 ns, always naming node vreg. The time points
 just before such a stop show outbuf's level shifter and divider drivers moving 0.2 to 0.3 V in
 one step. None of itl4 = 100, gmin, rshunt, reltol, abstol, chgtol, trtol, vntol or gear got a
-3 ps run at ff 125 C past 5 ns. The vco bench uses 1.5 ps, at which no run has stopped since the
-second bias and REG2 left its transients (14 runs). signoff voids a run in which any analysis
+3 ps run at ff 125 C past 5 ns. The vco bench used 1.5 ps, at which no run stopped after the
+second bias and REG2 left its transients (14 runs). Since its third cut (below) the bench has no
+divider drivers in its outbuf and takes 1/400 of band 0's period, 2.0 to 2.65 ps. signoff voids a run in which any analysis
 stopped, even when the deck runs it again at a smaller step, so a stop at any corner is a failed
 row, not a slower run.
 

@@ -25,10 +25,12 @@ VCTRL_LIMITS = (0.05, 0.65)  # the transconductor still tunes this far outside t
 SETTLE = 0.3e-9  # periods from the operating point agree within 0.01% from the first edge
 PERIODS = 2
 SHORTFALL = 0.75  # a run holds PERIODS + 1 periods of a frequency this far below its prediction
-FIRST_CEILING = 1.0e-12
+FIRST_CEILING = 2.0e-12
 FIRST_ESTIMATE = 1.6e9  # band 16 at the preset, below every corner's
-CEILING_LIMIT = 1.5e-12
-STEPS_PER_RISE = 4.5
+# The vco bench steps at 1/400 of the period of band 0 at 0.15 V. Band 16 at the preset runs 2.40
+# to 2.62 times as fast at ss and ff and both temperature ends, so 2.4/400 of its period is never
+# above that rule.
+CEILING_FRACTION = 2.4 / 400
 VOLTAGE_TOLERANCE = 2e-3
 # At ff a few starts in a hundred run away in Newton, and each hold fails on other decks, so a
 # failed start is run again with the next pair held. Band 16 at ff -40 C reads the same to 1 ppm
@@ -93,9 +95,8 @@ def header_at(text, temperature):
 def band_deck(header, netlist, band, vctrl, stop, ceiling, hold=RING_HOLDS[0]):
     levels = bits(band, 5)
     band_lines = "\n".join(
-        f"Vb{i} b{i}_src 0 {{{'0' if level else 'vdd'}}}\n"
-        f"Nb{i}_p b{i} b{i}_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage\n"
-        f"Nb{i}_n b{i} b{i}_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage"
+        f"Vb{i} b{i}_src 0 {{{'vdd' if level else '0'}}}\n"
+        f"Rb{i} b{i}_src b{i} {'1.8k ; PMOS on' if level else '1.3k ; NMOS on'}"
         for i, level in enumerate(levels))
     return f"""held-band drift: band {band} at {vctrl:.4f} V
 .include {header}
@@ -103,19 +104,15 @@ def band_deck(header, netlist, band, vctrl, stop, ceiling, hold=RING_HOLDS[0]):
 .options method=trap
 
 * SUPPLY AND LOGIC INPUTS
+* Each pin is a source behind the on-resistance of the controller's output inverter, measured at
+* tt with 0.7 V of gate drive (3.6 kohm for a 2-fin PMOS, 2.6 kohm for a 2-fin NMOS, 1.8 and
+* 1.3 kohm at 4 fins). The pins hold still for the whole run, so the resistor is all of the
+* inverter that the ring sees.
 Vdd vdd 0 {{vdd}}
-Ven en_src 0 0
-Nen_p en en_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
-Nen_n en en_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
-Vfs fs_src 0 {{vdd}}
-Nfs_p fs fs_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
-Nfs_n fs fs_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
-Vclken clk_en_src 0 {{vdd}}
-Nclken_p clk_en clk_en_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
-Nclken_n clk_en clk_en_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
-Vrstb rstb_src 0 0
-Nrstb_p rstb rstb_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
-Nrstb_n rstb rstb_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
+Ven en_src 0 {{vdd}}
+Ren en_src en 3.6k ; PMOS on
+Vfs fs_src 0 0
+Rfs fs_src fs 2.6k ; NMOS on
 {band_lines}
 
 * CONTROL VOLTAGE
@@ -127,21 +124,25 @@ Cctl vctrl 0 {{1p*cap_scale}}
 Xbias vdd 0 en fs vref iref_reg1 iref_reg2 iref_cp iref_vco iref_pre bias
 Xreg2 vdd 0 en vref iref_reg2 vdd_vco reg2
 Xring vdd_vco 0 vctrl iref_vco fs b0 b1 b2 b3 b4 ring_out ring
-Xout vdd vdd_vco 0 ring_out clk_en rstb ckdiv clkout outbuf
+
+* OUTBUF FRONT END
+* The ring drives outbuf's input stage and level shifter, sized and wired as in outbuf. The rest
+* of outbuf, the divider clock load and the spine stage run from VDD alone and no figure reads
+* them, and their full-swing edges held the step ceiling near 1.5 ps.
+Nin_p in_b ring_out vdd_vco vdd_vco pmos_lvt l=20n nfin=2 ; outbuf input stage
+Nin_n in_b ring_out 0 0 nmos_lvt l=20n nfin=2 ; outbuf input stage
+Nls_p clk_ls in_b vdd vdd pmos_lvt l=20n nfin=2 ; outbuf level shifter
+Nls_n clk_ls in_b 0 0 nmos_lvt l=20n nfin=3 ; outbuf level shifter
+Cw_in_b in_b 0 {{cwire*cap_scale}}
+Cw_clk_ls clk_ls 0 {{cwire*cap_scale}}
 
 * LOADS
 Nl_reg1 iref_reg1 iref_reg1 vdd vdd pmos_lvt l=40n nfin=4 ; REG1 reference diode
 Nl_cp iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=8 ; pump reference diode
 Nl_pre iref_pre iref_pre vdd vdd pmos_lvt l=40n nfin=4 ; preset reference diode
-Nl_div_p div_in ckdiv vdd vdd pmos_lvt l=20n nfin=6 ; divider clock load
-Nl_div_n div_in ckdiv 0 0 nmos_lvt l=20n nfin=6 ; divider clock load
-Cspine clkout 0 {{spine_f*cap_scale}}
-Nl_spine_p spine clkout vdd vdd pmos_lvt l=20n nfin={{spine_fins}} ; next spine stage
-Nl_spine_n spine clkout 0 0 nmos_lvt l=20n nfin={{spine_fins}} ; next spine stage
 Cw_vref vref 0 {{cwire*cap_scale}}
 Cw_vreg vdd_vco 0 {{cwire*cap_scale}}
 Cw_ring ring_out 0 {{cwire*cap_scale}}
-Cw_ckdiv ckdiv 0 {{cwire*cap_scale}}
 
 * START STATE
 * The ring's balanced DC point draws milliamperes of crowbar current and does not converge, so
@@ -150,9 +151,8 @@ Cw_ckdiv ckdiv 0 {{cwire*cap_scale}}
 * EN and its inverter output start at their enabled levels
 .nodeset v(vref)=0.4 v(vdd_vco)=0.55 v(en)={{vdd}}
 .ic v(xbias.enb)=0
-.nodeset v(xout.master)=0 v(xout.master_n)=0.7 v(xout.en_ret)=0 v(xout.slave_n)=0.7
 
-.save v(ring_out) v(vdd_vco) v(ckdiv)
+.save v(ring_out) v(vdd_vco)
 .control
 tran 1p {stop:.4g} 0 {ceiling:.4g}
 let temperature = @rctl[temp]
@@ -160,7 +160,7 @@ echo drift temperature = $&temperature
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata band.txt v(ring_out) v(vdd_vco) v(ckdiv)
+wrdata band.txt v(ring_out) v(vdd_vco)
 .endc
 .end
 """
@@ -184,23 +184,9 @@ def ring_frequency(table, settle):
     return measure.mean_frequency(edges)
 
 
-def ckdiv_rise(table, vdd, settle):
-    """10-90% rise of CKDIV, the fastest full-swing edge of the deck."""
-    time = measure.column(table, "time")
-    voltage = measure.column(table, "v(ckdiv)")
-    low = measure.edges_within(measure.crossings(time, voltage, 0.1 * vdd), settle, time[-1])
-    high = measure.edges_within(measure.crossings(time, voltage, 0.9 * vdd), settle, time[-1])
-    for start in low:
-        later = high[high > start]
-        if later.size:
-            return later[0] - start
-    raise measure.MeasurementError("no whole CKDIV rise")
-
-
-def step_ceiling(rise):
-    """Step ceiling at 4.5 steps a CKDIV rise in 0.05 ps steps, at most 1.5 ps, the rule of the vco
-    bench, under which no run has stopped."""
-    return min(CEILING_LIMIT, 0.05e-12 * math.floor(rise / STEPS_PER_RISE / 0.05e-12))
+def step_ceiling(frequency):
+    """Step ceiling from the frequency of band 16 at the preset, in 0.05 ps steps."""
+    return 0.05e-12 * math.floor(CEILING_FRACTION / frequency / 0.05e-12 + 1e-6)
 
 
 class Oscillator:
@@ -230,7 +216,7 @@ class Oscillator:
             raise ngspice.SimulationError(f"{name}: deck did not run at {self.temperature} C")
         frequency = ring_frequency(table, SETTLE)
         if self.reference is None:
-            self.ceiling = max(0.5e-12, step_ceiling(ckdiv_rise(table, self.corner["vdd"], SETTLE)))
+            self.ceiling = max(0.5e-12, step_ceiling(frequency))
             self.reference = frequency / predicted(None, band, vctrl) * FIRST_ESTIMATE
         self.cache[key] = frequency
         print(f"# {self.temperature:+.0f} C band {band} {vctrl:.4f} V {frequency / 1e9:.4f} GHz {cpu:.1f} s",

@@ -104,8 +104,7 @@ def test_header_temperature_is_replaced_once():
 def square_wave(frequency, stop, step=1e-12, high=0.55):
     time = np.arange(0, stop, step)
     voltage = np.where((time * frequency) % 1 < 0.5, high, 0.0)
-    return {"time": time, "v(ring_out)": voltage, "v(vdd_vco)": np.full(time.size, high),
-            "v(ckdiv)": voltage}
+    return {"time": time, "v(ring_out)": voltage, "v(vdd_vco)": np.full(time.size, high)}
 
 
 def test_ring_frequency_known_answer():
@@ -123,8 +122,10 @@ def test_ring_frequency_fails_without_enough_edges():
 
 
 def test_step_ceiling_rule():
-    assert drift.step_ceiling(6.0e-12) == pytest.approx(1.30e-12)
-    assert drift.step_ceiling(20e-12) == pytest.approx(1.5e-12)
+    assert drift.step_ceiling(2.4e9) == pytest.approx(2.5e-12)
+    assert drift.step_ceiling(2.3821e9) == pytest.approx(2.5e-12)
+    assert drift.step_ceiling(2.9844e9) == pytest.approx(2.0e-12)
+    assert drift.step_ceiling(2.4438e9) == pytest.approx(2.45e-12)
 
 
 # START STATE

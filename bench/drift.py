@@ -28,7 +28,7 @@ SHORTFALL = 0.75  # a run holds PERIODS + 1 periods of a frequency this far belo
 FIRST_CEILING = 2.0e-12
 FIRST_ESTIMATE = 1.6e9  # band 16 at the preset, below every corner's
 # The vco bench steps at 1/400 of the period of band 0 at 0.15 V. Band 16 at the preset runs 2.40
-# to 2.62 times as fast at ss and ff and both temperature ends, so 2.4/400 of its period is never
+# to 2.63 times as fast at ss and ff and both temperature ends, so 2.4/400 of its period is never
 # above that rule.
 CEILING_FRACTION = 2.4 / 400
 VOLTAGE_TOLERANCE = 2e-3

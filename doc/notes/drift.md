@@ -6,8 +6,8 @@ moved to the other end of the temperature range.
 
 ## Bench
 
-Bench drift runs bias, REG2, the ring and outbuf's load at its corner's process, supply and
-passives, and sets each deck's temperature itself (-40 or 125 C, checked against the simulator's
+Bench drift runs bias, REG2, the ring and outbuf's input stage and level shifter at its corner's
+process, supply and passives, and sets each deck's temperature itself (-40 or 125 C, checked against the simulator's
 own temperature in every deck). For N = 6, 9 and 12 (1.5, 2.25 and 3.0 GHz) it chooses the band at
 one end by the controller's rule at 0.30 V (five binary steps, then the nearer of the kept band and
 the one above) and then searches, by secant steps from 0.30 V, the VCTRL at which that band gives
@@ -20,6 +20,32 @@ stops short of its stop time is run again with r3 and r4 held, then with r5 and 
 keeps each failed attempt. So far every such stop was in the operating point. The hold does not move the figure, since band 16 at ff
 and -40 C read 2.98443 GHz with r1 and r2 held and with r3 and r4 held (1 ppm apart, 2.8 ns runs in
 build/rotcheck).
+
+The deck is cut in the same way as the vco bench's (ring note, section "Third cut"). Each logic pin
+is a source behind the on-resistance of the controller's output inverter. A band line holds one
+level for the whole run, so it takes the value of the device that is on (1.8 kohm high, 1.3 kohm
+low). Of outbuf only the input stage and the level shifter are kept, with their wire loads. The rest
+of outbuf, the divider clock load and the spine stage sit on VDD behind the level shifter, and the
+bench used them only to take the step ceiling from the CKDIV rise. With band 16 at 0.30 V and a
+1 ps ceiling, the cut deck and the whole deck of the bench's previous commit agree as follows
+(6 ns runs, frequency over the periods after 1 ns, ring current through a sense source at the REG2
+output, build/check):
+
+| corner | frequency, whole deck (GHz) | cut deck (GHz) | ring current, whole (mA) | cut (mA) |
+|---|---|---|---|---|
+| ss 125 C | 2.4434347 | 2.4434317 | 3.228766 | 3.228764 |
+| ff -40 C, r3 and r4 held | 2.9844454 | 2.9844460 | 4.093015 | 4.093017 |
+
+With r1 and r2 held, the cut check deck at ff -40 C failed its operating point (the bench's own
+deck, without the sense source, ran through), so both decks were compared with r3 and r4 held.
+
+The step ceiling is 2.4/400 of the period of band 16 at 0.30 V, in 0.05 ps steps. That first run
+takes 2 ps. Band 16 at 0.30 V (this bench) runs 2.40 to 2.63 times as fast as band 0 at 0.15 V
+(the vco runs of the ring note's third cut) at ss and ff and both temperature ends, so the ceiling
+is at or below the vco bench's 1/400 of band 0's period there. It came out at 2.5 ps (ss -40 C),
+2.45 ps (ss 125 C), 2.0 ps (ff -40 C) and 1.95 ps (ff 125 C), against 2.5, 2.65, 2.0 and 2.1 ps on
+the vco bench and 0.95 to 1.5 ps from the CKDIV rise. The bench finds its edges in the written table by linear interpolation
+between time points, so the misread first crossing of ngspice's meas does not arise here.
 
 ## Results
 
@@ -90,6 +116,36 @@ and r4 held, and the bench gave +83.7 mV (commit 09a3cde, run build/drift_tt_hol
 | 12 | 125 C | 19 | -40 C | 0.3663 | +83.7 |
 
 At tt a band at 0.30 V runs 3.7% slower (band 2) to 3.6% faster (band 24) at 125 C than at -40 C.
+
+## Cost
+
+The cut deck of the Bench section (commit 27d2074) takes 44 to 60% less CPU time than the
+previous deck. User and system CPU of `signoff sim signoff/dalrail.toml drift --corner C` on 8 cores
+beside other work, the bench's previous commit (c620de5) against the cut deck. In the first rows
+the previous deck ran at ss and ff together and then the cut deck did the same, and in the
+side-by-side rows each corner's two decks ran together:
+
+| corner | runs | load average | CPU, previous deck (s) | CPU, cut deck (s) | ngspice runs | margin_mv, previous | margin_mv, cut |
+|---|---|---|---|---|---|---|---|
+| ss | apart (build/base_ss, build/new_ss) | 1.9 to 5.2, 4.7 to 5.6 | 213.0 | 120.1 | 39, 40 | 89.88 | 90.48 |
+| ff | apart (build/base_ff, build/new_ff) | 1.9 to 4.9, 4.6 to 5.2 | 283.5 | 137.1 | 39, 37 | 56.93 | 56.87 |
+| ss | side by side (build/pair_main_ss, build/pair_new_ss) | 3.2 to 3.7 | 257.1 | 131.0 | 39, 40 | 89.88 | 90.48 |
+| ff | side by side (build/pair_main_ff, build/pair_new_ff) | 3.5 to 3.9 | 273.2 | 109.9 | 39, 37 | 56.93 | 56.87 |
+
+The two runs of each deck at each corner gave the same figures to every digit printed, so the
+figure has no run-to-run spread of its own, and the moves below come from the deck. Side by side,
+the cut deck took 51% (ss) and 40% (ff) of the previous deck's CPU time.
+
+- Every needed VCTRL moved by 0.6 mV or less, and the chosen bands are the same in all twelve
+  cases. margin_mv moved by +0.60 mV at ss (N = 12, band 25 chosen at -40 C) and by -0.06 mV at
+  ff (N = 6, band 1 chosen at -40 C).
+- On the 31 decks that both runs made at each corner, the frequencies read 0.010% lower on average
+  at both corners, from -0.044 to +0.067% at ss and -0.044 to +0.014% at ff (four printed
+  digits). This is the coarser grid, as on the vco bench, because the cut alone moved band 16 by
+  1.2 ppm or less at a 1 ps ceiling (Bench section). At a gain near 0.5 per V, 0.044% is about
+  0.9 mV of VCTRL.
+- At ss the -40 C run of band 15 at 0.30 V failed its operating point with r1 and r2 held and ran
+  with r3 and r4 held, which adds one deck. At ff none failed, where the previous deck had two.
 
 ## Stops at ff
 

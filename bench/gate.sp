@@ -21,28 +21,27 @@ Rctl vctl_set vctrl {6k*res_scale}
 Cctl vctrl 0 {1p*cap_scale}
 
 * LOGIC DRIVERS
-* Each pin is driven by an inverter on VDD, so every source holds the complement.
+* EN is driven by an inverter on VDD, so its source holds the complement. It keeps a transistor
+* driver because the latch samples its edge, and with a source behind a resistor one fine-sweep
+* event at ff -40 C read as if a falling EN edge had been counted as a rise.
+* The other pins are sources behind the on-resistance of the inverter that they replace, measured
+* at tt with 0.7 V of gate drive (3.6 kohm for a 2-fin PMOS, 1.8 kohm for a 4-fin PMOS, the
+* larger of each pair). They drive gates alone and keep the corner's edge time.
 Ven en_src 0 pwl(0 {vdd} 1 {vdd})
 Nen_p en en_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
 Nen_n en en_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
-Vrstb rstb_src 0 pwl(0 {vdd} 1 {vdd})
-Nrstb_p rstb rstb_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
-Nrstb_n rstb rstb_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
-Vb0 b0_src 0 pwl(0 {vdd} 1 {vdd})
-Nb0_p b0 b0_src vdd vdd pmos_lvt l=20n nfin=4 ; band line driver
-Nb0_n b0 b0_src 0 0 nmos_lvt l=20n nfin=4 ; band line driver
-Vb1 b1_src 0 pwl(0 {vdd} 1 {vdd})
-Nb1_p b1 b1_src vdd vdd pmos_lvt l=20n nfin=4 ; band line driver
-Nb1_n b1 b1_src 0 0 nmos_lvt l=20n nfin=4 ; band line driver
-Vb2 b2_src 0 pwl(0 {vdd} 1 {vdd})
-Nb2_p b2 b2_src vdd vdd pmos_lvt l=20n nfin=4 ; band line driver
-Nb2_n b2 b2_src 0 0 nmos_lvt l=20n nfin=4 ; band line driver
-Vb3 b3_src 0 pwl(0 {vdd} 1 {vdd})
-Nb3_p b3 b3_src vdd vdd pmos_lvt l=20n nfin=4 ; band line driver
-Nb3_n b3 b3_src 0 0 nmos_lvt l=20n nfin=4 ; band line driver
-Vb4 b4_src 0 pwl(0 {vdd} 1 {vdd})
-Nb4_p b4 b4_src vdd vdd pmos_lvt l=20n nfin=4 ; band line driver
-Nb4_n b4 b4_src 0 0 nmos_lvt l=20n nfin=4 ; band line driver
+Vrstb rstb_src 0 pwl(0 0 1 0)
+Rrstb rstb_src rstb 3.6k ; controller output stage
+Vb0 b0_src 0 pwl(0 0 1 0)
+Rb0 b0_src b0 1.8k ; band line driver
+Vb1 b1_src 0 pwl(0 0 1 0)
+Rb1 b1_src b1 1.8k ; band line driver
+Vb2 b2_src 0 pwl(0 0 1 0)
+Rb2 b2_src b2 1.8k ; band line driver
+Vb3 b3_src 0 pwl(0 0 1 0)
+Rb3 b3_src b3 1.8k ; band line driver
+Vb4 b4_src 0 pwl(0 0 1 0)
+Rb4 b4_src b4 1.8k ; band line driver
 
 * STATIC INPUTS
 * FS low
@@ -157,6 +156,15 @@ let plan = 0
 let step = 0
 let en_fall = 0
 let count = 0
+let ceiling = 4p
+let invert_en = 1
+let invert_rstb = 0
+let invert_b0 = 0
+let invert_b1 = 0
+let invert_b2 = 0
+let invert_b3 = 0
+let invert_b4 = 0
+let early = 0
 
 * levels and edge time from the sources, since a bare operating point of this bench
 * without the start state may not converge
@@ -223,6 +231,12 @@ foreach run 0 1 2 3
   let lv_b3 = 0*vector(2) + floor(band_now/8) % 2
   let tr_b4 = 0*vector(2)
   let lv_b4 = 0*vector(2) + floor(band_now/16) % 2
+  * STEP CEILING
+  * Every run takes 4 ps, about 80 steps of a 3.0 GHz period. At ff and -40 C a 5 ps ceiling
+  * stopped every run with a time step too small, and 6 ps stopped the 1.5 GHz run, so the
+  * slower runs cannot take a longer step.
+  let ceiling = 4p
+
   if $run = 0
     * bands 4, 12, 20 and 28 for 1.3 ns each, the first with start-up time
     let probe_band = 0*vector(4)
@@ -260,19 +274,19 @@ foreach run 0 1 2 3
     * time. Past points never change, so the waveforms can be rebuilt while paused.
     foreach pin en rstb b0 b1 b2 b3 b4
       let ptime = tr_$pin
-      let plev = lv_$pin
+      let plev = abs(lv_$pin - invert_$pin)
       let np = length(ptime)
       let pw = 0*vector(4*np)
       let pw[0] = 0
-      let pw[1] = vh*(1-plev[0])
+      let pw[1] = vh*plev[0]
       let npts = 2
       let q = 1
       while q < np
         if abs(plev[q] - plev[q-1]) > 0.5
           let pw[npts] = ptime[q] - tedge/2
-          let pw[npts+1] = vh*(1-plev[q-1])
+          let pw[npts+1] = vh*plev[q-1]
           let pw[npts+2] = ptime[q] + tedge/2
-          let pw[npts+3] = vh*(1-plev[q])
+          let pw[npts+3] = vh*plev[q]
           let npts = npts + 4
         end
         let q = q + 1
@@ -282,12 +296,10 @@ foreach run 0 1 2 3
     end
 
     * RUN TO THE NEXT STOP
-    * A 5 ps step stops at ff and -40 C with a time step too small, also without the
-    * divider, and 3 ps does not.
     delete all
     stop when time > $&stop_at
     if seg = 0
-      tran 3p 300n
+      tran $&ceiling 300n
     else
       resume
     end
@@ -395,7 +407,12 @@ foreach run 0 1 2 3
           let tin = -1
           let nth = q + 1
           meas tran te when v(en)=$&half rise=$&nth > /dev/null
-          meas tran tq when v(clkout)=$&half rise=1 from=$&te > /dev/null
+          let early = te - 5*ceiling
+          meas tran tq when v(clkout)=$&half rise=1 from=$&early > /dev/null
+          if tq < te
+            let tq = -1
+            meas tran tq when v(clkout)=$&half rise=2 from=$&early > /dev/null
+          end
           meas tran tin when v(ring_out)=$&half_vco rise=LAST to=$&te > /dev/null
           if tq < 0 or tin < 0
             echo "gate bench: coarse enable event without output"
@@ -411,7 +428,12 @@ foreach run 0 1 2 3
 
         * period from every edge since the latch was released
         let tfirst = -1
-        meas tran tfirst when v(ring_out)=$&half_vco rise=1 from=1n > /dev/null
+        let early = 1n - 5*ceiling
+        meas tran tfirst when v(ring_out)=$&half_vco rise=1 from=$&early > /dev/null
+        if tfirst < 1n
+          let tfirst = -1
+          meas tran tfirst when v(ring_out)=$&half_vco rise=2 from=$&early > /dev/null
+        end
         let cycles = floor((last_rise - tfirst)/period + 0.5)
         let period_fine = (last_rise - tfirst)/cycles
         let period = period_fine
@@ -478,7 +500,12 @@ foreach run 0 1 2 3
           let tin = -1
           let nth = q + 17
           meas tran te when v(en)=$&half rise=$&nth > /dev/null
-          meas tran tq when v(clkout)=$&half rise=1 from=$&te > /dev/null
+          let early = te - 5*ceiling
+          meas tran tq when v(clkout)=$&half rise=1 from=$&early > /dev/null
+          if tq < te
+            let tq = -1
+            meas tran tq when v(clkout)=$&half rise=2 from=$&early > /dev/null
+          end
           meas tran tin when v(ring_out)=$&half_vco rise=LAST to=$&te > /dev/null
           if tq < 0 or tin < 0
             echo "gate bench: fine enable event without output"

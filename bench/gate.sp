@@ -93,7 +93,7 @@ Vedge edge_value 0 {ref_edge_s}
 
 * Every node gets a 10 Gohm shunt. At ff and -40 C the off devices leave internal
 * nodes so weakly tied that the operating point fails without it.
-.options method=trap rshunt=1e10
+.options method=trap rshunt=1e10 klu
 
 .control
 set num_threads=1
@@ -156,7 +156,7 @@ let plan = 0
 let step = 0
 let en_fall = 0
 let count = 0
-let ceiling = 4p
+let ceiling = 3p
 let invert_en = 1
 let invert_rstb = 0
 let invert_b0 = 0
@@ -232,10 +232,10 @@ foreach run 0 1 2 3
   let tr_b4 = 0*vector(2)
   let lv_b4 = 0*vector(2) + floor(band_now/16) % 2
   * STEP CEILING
-  * Every run takes 4 ps, about 80 steps of a 3.0 GHz period. At ff and -40 C a 5 ps ceiling
-  * stopped every run with a time step too small, and 6 ps stopped the 1.5 GHz run, so the
-  * slower runs cannot take a longer step.
-  let ceiling = 4p
+  * Every run takes 3 ps, although 4 ps would hold about 80 steps of a 3.0 GHz period. At ff and
+  * -40 C, 4 ps stopped the 1.5 GHz run with a time step too small when outbuf carried the planted
+  * fault, and 6 ps stopped it clean.
+  let ceiling = 3p
 
   if $run = 0
     * bands 4, 12, 20 and 28 for 1.3 ns each, the first with start-up time

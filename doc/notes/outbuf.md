@@ -37,11 +37,14 @@ The block has 46 devices.
 ## Gate testbench
 
 The gate testbench holds the bias cell, the ring and outbuf, with VDD_VCO from an ideal 0.55 V
-source in place of REG2 and VCTRL at 0.30 V behind the loop filter's resistor. EN, RSTB and the
-band lines come from inverters on VDD. CLKOUT drives spine_f of wire and an 8-fin inverter, and
-CKDIV drives 0.7 fF (scaled by cap_scale) in place of the divider. The testbench makes four
-runs, each started with the retiming latches in a different state by .ic and RSTB low for the
-first 1 ns:
+source in place of REG2 and VCTRL at 0.30 V behind the loop filter's resistor. EN comes from a
+2-fin inverter on VDD, as the controller drives it. RSTB and the band lines drive gates alone and
+come from sources with the corner's edge time behind the on-resistance of the inverter that each
+replaces, 3.6 kohm for RSTB and 1.8 kohm for a band line (the 2-fin and 4-fin PMOS at tt,
+measured for the vco testbench in the ring note, third cut). CLKOUT drives spine_f of wire and an
+8-fin inverter, and CKDIV drives 0.7 fF (scaled by cap_scale) in place of the divider. The
+testbench makes four runs, each started with the retiming latches in a different state by .ic
+and RSTB low for the first 1 ns:
 
 - run 0 measures bands 4, 12, 20 and 28 and picks the bands nearest 3.0 and 1.5 GHz;
 - runs 1 and 2 raise EN at 16 positions over one ring period, each held for 1.5 periods, and
@@ -62,10 +65,27 @@ digits. The divider gave CKDIV 20-80% edges of 5.9 ps rising and 5.7 ps falling,
 gave 6.1 and 6.0 ps, so about 0.7 fF stands for it.
 
 Every run is held to a maximum step of 3 ps, and the step stays at that ceiling, so a run costs
-in proportion to its simulated time. The four runs simulate about 120 ns. The fine sweep starts
-two periods after the coarse one ends, and each band step is placed 0.1 ns after the pause that
-reads the ring phase, which spares about 1 ns at ff. Every enable position, hold time and band
-step is kept, and only idle time between them is shorter.
+in proportion to its simulated time. The four runs simulate about 115 ns (6, 41, 35 and 32 ns for
+runs 0 to 3 at tt). The fine sweep starts two periods after the coarse one ends, and each band
+step is placed 0.1 ns after the pause that reads the ring phase, which spares about 1 ns at ff.
+Every enable position, hold time and band step is kept, and only idle time between them is
+shorter. The matrix is solved with KLU.
+
+The ceiling is set by convergence at ff and -40 C, not by the ring period. At 3.0 GHz, 4 ps
+would still give about 80 steps a period, and the clean testbench ran through at ff with 4 ps in
+every run. With the planted fault, though, 4 ps stopped run 2 at 29.8 ns with a time step too
+small, whether runs 0, 1 and 3 took 3 or 4 ps. A 6 ps ceiling in run 2 stopped a clean trial deck
+0.09 ns after RSTB rose. Every run therefore keeps 3 ps, because a fault run that stops gives the
+row no value.
+
+ngspice's meas misreads a crossing that falls between the first two time points after from= and
+returns a time several ps early (ring note, third cut). The first ring edge after RSTB rises and
+the first CLKOUT edge after each enable edge are therefore counted from five steps before that
+point, and a crossing found before it is skipped. The fine sweep's CLKOUT latency was at least
+20 ps even with the planted fault (ff, -40 C), about seven steps, so those measures were not
+exposed. The first ring edge can fall anywhere on the grid, and it sets the period from which the
+fine sweep is placed and the ring frequencies in the results. At tt both frequencies came out the
+same to the digits printed before and after the change.
 
 ## Design failures
 
@@ -83,8 +103,41 @@ step is kept, and only idle time between them is shorter.
 - The testbench took 418 to 465 CPU s a run (commit 737ed59), most of it in the divider,
   which only loads CKDIV. It is replaced by its CKDIV load, which halves the cost. No figure
   moved by more than 0.4 ps or 0.3% of a period.
+- With EN also a source behind 3.6 kohm, one event of the fine sweep at ff and -40 C read a
+  latency of 9 ps and an enable position 23 ps after the ring edge, as if a falling EN edge had
+  been counted as a rise. The cause was not traced. EN keeps its inverter, because the latch
+  samples that edge.
+- A 4 ps ceiling, which the clean runs took at every corner, stopped the faulted run at ff, so
+  the ceiling stays at 3 ps (see above).
 
 ## Results
+
+Gate testbench at commit 451f317, with RSTB and the band lines driven by sources behind the
+drivers' on-resistance and KLU (schematic, bias cell and ring from spice/, `signoff sim
+signoff/dalrail.toml gate --corner C`, user and system CPU seconds of one thread). The CPU column
+gives the deck of 7323014 beside it, run at the same time where both are given, with the load
+average on 8 cores:
+
+| corner | bands for 3.0 / 1.5 GHz | ring GHz | glitches (enable, band, start-up) | shortest pulse | IN to CLKOUT | sampling edge after IN rise | sampling window | CPU, against 7323014 | load |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 25 C | 19 / 3 | 2.977 / 1.525 | 0 (0, 0, 0) | 47.8% | 48 ps | 190.5 ps | 1.96 ps | 104.8 s, 113.7 s | 3.4 to 4.0 |
+| ss, 125 C | 24 / 5 | 3.023 / 1.507 | 0 (0, 0, 0) | 48.7% | 74 ps | 194.6 ps | 1.90 ps | 114.4 s | 3.0 |
+| ff, -40 C | 16 / 1 | 2.979 / 1.473 | 0 (0, 0, 0) | 47.5% | 33 ps | 187.3 ps | 1.78 ps | 124.0 s, 138.2 s | 2.1 to 3.0 |
+
+Side by side, the cost fell by 8% at tt and 10% at ff. The deck of 7323014 took 108.2 s at ss
+earlier, beside its tt run at a load average of 1.9 to 4.5, so the ss pair is not comparable.
+The sampling edge at ss moved by 1.9 ps, about one step of the fine sweep, and the shortest pulse
+at ff by 0.22% of a period. Every other figure moved by at most 0.1 ps.
+
+With the planted fault, commit 451f317 gave 39 glitches (37, 2, 0) at tt with a shortest pulse of
+2.3% for 112.6 s, and 36 glitches (34, 2, 0) at ff with 0.9% for 129.3 s. The ff run was made on
+the same deck built by hand from commit 9a1d68f before it was committed. The deck of 7323014
+gave 39 (37, 2, 0) and 2.3% at tt for 133.4 s.
+
+A 4 ps ceiling in every run (commit 9a1d68f) was checked against these 3 ps runs. At ff it cut
+the cost by about a quarter (104.7 s against 137.6 s, partly side by side), and the clean figures
+moved by up to 1.6 ps (sampling edge at tt) and 1.1 ps (IN to CLKOUT at ff). With the fault it counted 29 glitches (27, 2, 0) at tt instead of 39, since
+fewer fine-sweep positions cut a pulse below 40%, and at ff it stopped, as given above.
 
 Gate testbench at commit 7323014, with the divider replaced by its CKDIV load (schematic, bias
 cell and ring from spice/, `signoff sim signoff/dalrail.toml gate --corner C`, user and system

@@ -130,8 +130,9 @@ The sampling edge at ss moved by 1.9 ps, about one step of the fine sweep, and t
 at ff by 0.22% of a period. Every other figure moved by at most 0.1 ps.
 
 With the planted fault, commit 451f317 gave 39 glitches (37, 2, 0) at tt with a shortest pulse of
-2.3% for 112.6 s, and 36 glitches (34, 2, 0) at ff with 0.9% for 129.3 s. The ff run was made on
-the same deck built by hand from commit 9a1d68f before it was committed. The deck of 7323014
+2.3% for 112.6 s, 31 glitches (29, 2, 0) at ss with 0.2% for 118.7 s, and 36 glitches
+(34, 2, 0) at ff with 0.9% for 129.3 s. The ff run was made on the same deck built by hand from
+commit 9a1d68f before it was committed. The deck of 7323014
 gave 39 (37, 2, 0) and 2.3% at tt for 133.4 s.
 
 A 4 ps ceiling in every run (commit 9a1d68f) was checked against these 3 ps runs. At ff it cut

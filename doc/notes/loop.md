@@ -17,7 +17,7 @@ none taken from another bench:
 | pump current | bias, REG1 and pump at that VCTRL, UP or DN held on by an inverter on VDD_CP; the operating point, then 200 ps to show that nothing moves | Icp (mean of UP and DN) at the chosen TRIM |
 | static offset | bias, REG1, PFD and pump, VCTRL held, REF and FB through equal buffers at -20, -10 and 0 ps; charge over the second comparison | the phase error at zero net charge and the detector gain there |
 | divider phase | the whole loop with the PFD off and REF running | the FB edge to compare and the reference buffer's delay |
-| lock | the whole loop from VCTRL = VZ = 0.30 V with the controller's RTL on its logic pins, the first compared FB edge 100 ps ahead of REF | lock, offset, spur, power, trajectory, LOCK and the output edges before it |
+| lock | the whole loop with VCTRL held by the preset at 0.30 V and C1 at 0.30 V (tt) or at the band's lock voltage (ss, ff), the controller's RTL on its logic pins, the first compared FB edge 100 ps ahead of REF; run in chunks and pieces by the stop rule below | lock, offset, spur, power, trajectory, LOCK and the output edges before it |
 
 The phase error in the static offset runs is taken as in the loop, FB minus REF at half VDD on the
 PFD's inputs, so the predicted offset is directly comparable with the loop's.
@@ -195,14 +195,23 @@ At ff and -40 C every run of the bench went through at the 2 ps step without a f
 
 ## Cost
 
-The whole transistor loop with the controller in Icarus costs about 2.7 s of CPU a simulated
-nanosecond at tt with the 4 ps step and trapezoidal damping, and about 2.5 s at ss, against 2.2 s at
-tt with bench drivers. The short runs before it (band search, pump current, static offset and free
-run) take about 160 s. The loop bench took 1610 CPU seconds at tt (531 ns) and 2250 at ss (847 ns).
-The tt figure leaves out the two lock attempts that stopped with "timestep too small" before the
-damped one ran through. The model's settling count sets the run length, so a corner that settles
-more slowly costs more. At ff the 2 ps step doubles the cost of a nanosecond, and the bench with
-bench drivers took 2024 CPU seconds for its 463 ns.
+The whole transistor loop with the controller in Icarus costs about 2.5 s of CPU a simulated
+nanosecond at tt and ss with the 4 ps step, and about 4.5 s at ff with the 2 ps step. The short runs
+before it (band search, pump current, static offset and divider phase) take about 175 s at tt.
+Runs of `signoff sim signoff/dalrail.toml loop --corner C` at a load average of 4 to 6 on 8 cores,
+user and system CPU from `/usr/bin/time`:
+
+| corner | start of C1 | stop (ns) | pieces | steps too small | CPU (s) | the same corner in the sign-off run of eef48b7 |
+|---|---|---|---|---|---|---|
+| tt 25 C | preset, 0.30 V | 564 | 6 | 2, each continued from a period before | 1691 | 720 ns, 2381 s |
+| ss 125 C | band run's lock voltage | 391 | 3 | 1, continued from a period before | 1120 | 899 ns, 2775 s |
+| ff -40 C | band run's lock voltage | 400 | 3 | none | 2077 | 692 ns, 3717 s |
+
+The tt and ss runs are of commit 6024a29 and the ff run of commit 54f6655, whose lock run is the
+same. Most of the saving comes from the stop rule, which ends a run once it can be judged, and at ss
+and ff from the start at the lock voltage. The runs before the stop rule ran to 1.25 times the
+model's count, with one extension. A failed chunk costs its run up to the failure again, about 80
+and 100 CPU s for the two at tt.
 
 ## Time step
 
@@ -436,8 +445,19 @@ missing Icarus, a failed compile or a d_cosim that cannot load the image stops t
 | signal | path |
 |---|---|
 | REF at the detector, FB, LDW, RSTB | adc_bridge at half VDD with 20 ps delays, into the wrapper |
-| BAND, TRIM, N, EN, FS, PFD_EN, CLK_EN | wrapper (20 ps output delay), dac_bridge with 20 ps edges, logic_drive inverter onto the pll's pin |
-| PRE_EN, LOCK, LOL | the same path onto a probe node with its wire load |
+| BAND, TRIM, N, EN, FS, PRE_SEL | wrapper (20 ps output delay), dac_bridge with 20 ps edges, 2 kohm in series onto the pll's pin |
+| PFD_EN, PRE_EN, CLK_EN | wrapper, dac_bridge, logic_drive inverter onto the pll's pin |
+| LOCK, LOL | wrapper, dac_bridge and 2 kohm onto a probe node with its wire load |
+
+The static pins and probes take a bridge and a series resistor in place of an inverter, which
+saves 40 of the 48 BSIM-CMG devices that drove the pins. 2 kohm lies near the measured on-resistance of
+the controller's output inverters at tt (3.7 kohm for the 2-fin PMOS, 5.4 kohm for the 1-fin NMOS)
+and below it. With 4 kohm the tt operating point of the lock deck diverged, and with 2 kohm it
+converges at every corner. The pins whose edges time the loop (PFD_EN, PRE_EN and CLK_EN) keep
+their inverters. The lock deck can also carry a sine on VDD for the supply-rejection sweep, which
+is not built yet. The bench supply of the pin drivers and the spine stage then carries the same
+tone, since the chip shares those supplies with the IP, and every pin keeps its inverter on that
+supply so that the tone reaches the drivers as it would on chip.
 
 The controller's rst_n is read from the RSTB pin, which a bench driver holds at VDD. The first REF
 edge moves the sequencer into acquisition. The second loads TRIM from the table, releases the

@@ -26,31 +26,28 @@ paths from what the benches measure at each corner.
 
 Every figure comes from the schematic (hand-written SPICE with estimated wire loads, no layout) or
 from the model fed by schematic benches at the same corner, as the run column says. The rows come
-from one whole sign-off run on a clean clone of commit 770ffac (`.ci/run`, 8 cores), except the
-two mismatch rows. That run's mismatch bench stopped at its first deck, because the bench's cells
-did not yet hold the preset, and the rows below come from the bench's own run at commit 9e334df,
-on the ring before its centre replica. Random jitter and phase noise are estimates from simulated
-sensitivities and device noise.
+from one whole sign-off run on a clean clone of commit 8813af8 (`.ci/run`, 8 cores). Random jitter
+and phase noise are estimates from simulated sensitivities and device noise.
 
 | row | limit | result | run | status |
 |---|---|---|---|---|
-| whole loop locks at N = 12, 3.0 GHz | locked | locked and settled, trend -0.012 ps a cycle, mean offset -6.8 ps against -7.5 ps predicted, LDW high | loop, tt | met |
-| whole loop locks at every corner | locked | locked and settled at ss (-14.2 ps against -13.0 ps predicted) and ff -40 C (-6.0 ps against -6.1 ps) | loop, tt, ss and ff | met |
-| no CLKOUT edge before LOCK, controller RTL in the loop | 0 | 0 at every corner; LOCK 468, 504 and 420 ns after the preset release at tt, ss and ff | loop, tt, ss and ff | met |
-| reference spur at 3.0 GHz | at most -35 dBc | -82.9 dBc at tt, worst -71.7 dBc at ss, from the settled window | loop, tt, ss and ff | met |
+| whole loop locks at N = 12, 3.0 GHz | locked | locked and settled, trend -0.064 ps a cycle, mean offset -5.0 ps against -7.5 ps predicted, LDW high | loop, tt | met |
+| whole loop locks at every corner | locked | locked and settled at ss 125 C (-12.7 ps against -13.0 ps predicted) and ff -40 C (-5.9 ps against -6.1 ps) | loop, tt, ss and ff | met |
+| no CLKOUT edge before LOCK, controller RTL in the loop | 0 | 0 at every corner; LOCK 468, 300 and 296 ns after the preset release at tt, ss and ff (ss and ff start C1 at the lock voltage) | loop, tt, ss and ff | met |
+| reference spur at 3.0 GHz | at most -35 dBc | -77.1 dBc at tt, worst -74.1 dBc at ss, from the settled window | loop, tt, ss and ff | met |
 | power at 3.0 GHz, regulators included | at most 13 mW | 3.17 mW | loop, tt | met |
-| model against schematic, phase step | at most 20% | 7.57% at tt, 3.07% at ss, 5.67% at ff | loop, tt, ss and ff | met |
-| lowest frequency, band 0 at 0.15 V | at most 1.5 GHz | 1.092 GHz at tt 25 C, worst 1.239 GHz at ff -40 C | vco, every corner and temperature | met |
-| highest frequency, band 31 at 0.45 V | at least 3.0 GHz | 4.150 GHz at tt 25 C, worst 3.609 GHz at ss -40 C | vco, every corner and temperature | met |
-| least band overlap | at least 25% | 57.1% at tt 25 C, worst 55.8% at ff 125 C | vco, every corner and temperature | met |
-| least band overlap, 8 mismatch seeds | at least 25% | 54.9% (worst seed 7) | mismatch, tt, commit 9e334df | met there, not measured in the sign-off run |
-| reference spur from pump mismatch, 8 seeds | at most -35 dBc | -62.3 dBc (worst seed 1, an upper-bound estimate) | mismatch, tt, commit 9e334df | met there, not measured in the sign-off run |
-| supply step, 1%, VCTRL held | at most 0.05% | 0.0073% | vco, ss 125 C | met |
-| band held from one temperature end to the other | VCTRL within 0.15 to 0.45 V | least margin 89.9 mV at ss, 56.9 mV at ff | drift, ss and ff | met |
-| bandwidth after trim, N = 6 to 12 | 6 to 14 MHz | 9.46 to 9.90 MHz at tt, 9.07 (ff) to 10.76 MHz (ss) over corners | model, every corner | met |
+| model against schematic, phase step | at most 20% | 6.32% at tt, 1.47% at ss, 5.70% at ff | loop, tt, ss and ff | met |
+| lowest frequency, band 0 at 0.15 V | at most 1.5 GHz | 1.092 GHz at tt 25 C, worst 1.240 GHz at ff -40 C | vco, every corner and temperature | met |
+| highest frequency, band 31 at 0.45 V | at least 3.0 GHz | 4.147 GHz at tt 25 C, worst 3.607 GHz at ss -40 C | vco, every corner and temperature | met |
+| least band overlap | at least 25% | 57.1% at tt 25 C, worst 55.9% at ff 125 C | vco, every corner and temperature | met |
+| least band overlap, 8 mismatch seeds | at least 25% | 49.8% (worst seed 7) | mismatch, tt | met |
+| reference spur from pump mismatch, 8 seeds | at most -35 dBc | -62.4 dBc (worst seed 1, an upper-bound estimate) | mismatch, tt | met |
+| supply step, 1%, VCTRL held | at most 0.05% | 0.0071% | vco, ss 125 C | met |
+| band held from one temperature end to the other | VCTRL within 0.15 to 0.45 V | least margin 90.5 mV at ss, 56.9 mV at ff | drift, ss and ff | met |
+| bandwidth after trim, N = 6 to 12 | 6 to 14 MHz | 9.46 to 9.90 MHz at tt, 8.97 (ff) to 10.76 MHz (ss) over corners | model, every corner | met |
 | phase margin after trim, N = 6 to 12 | at least 50 deg | 62.0 deg at tt, worst 59.7 deg at ss | model, every corner | met |
 | random jitter, 10 kHz to 125 MHz, 3.0 GHz | at most 5 ps rms | 3.62 ps rms (estimate) | model, tt | met |
-| deterministic jitter, 10 mV pp on VDD | at most 12 ps pp (stretch 8) | 3.14 ps pp | model, ss | met, stretch met |
+| deterministic jitter, 10 mV pp on VDD | at most 12 ps pp (stretch 8) | 3.14 ps pp, the detector's path on VDD_CP included | model, ss | met, stretch met |
 | relock, N 6 to 12, band search included | at most 3 us | 2.16 us at tt, worst 2.20 us at ss | model, every corner | met |
 | output gate glitches | 0 | 0 | gate, tt, ss and ff | met |
 | logic bench cases and failures | at least 6, 0 failures | 13 cases, 0 failures | logic | met |
@@ -122,6 +119,8 @@ ends.
   made yet.
 - The crossings of each block's shortest bench are in [doc/notes/crossings.md](doc/notes/crossings.md),
   with the cases that are still missed.
+- A reset while the reference is stopped releases the watchdog's gate on PFD_EN until the
+  reference returns (controller note, reset), and the logic bench has no case of it yet.
 - The controller's flow and the supply-rejection sweep are not built yet. signoff/pending lists
   every open row and part with its reason.
 
@@ -136,6 +135,9 @@ make typical
 make check
 ```
 
+`make typical` on a fresh clone of commit c620de5 with an empty HOME ran through in 37 minutes of
+wall time (2196 CPU s) and made the three plots.
+
 Both make their own Python environment first (a venv under build/ with the pinned packages of
 requirements.txt: NumPy, SciPy, Matplotlib, pytest and cocotb). `make check` needs `signoff`, the
 project's sign-off tool, on the PATH, with ngspice 45, Icarus Verilog and the ASAP7 kit under
@@ -146,13 +148,16 @@ blocks' own benches outside CI are `make reg`, `make bias`, `make startup`, `mak
 bench with every wire load doubled.
 
 `make cost` projects the whole CI run (install, unit tests, every sign-off bench at every corner
-and temperature, and each fault's reruns) from measured CPU times, and gives the wall time on 2 and
-on 8 cores. The last whole `.ci/run` on a clean clone (commit 770ffac) took 77 minutes of wall time on 8 cores,
-64 of them on the specification's rows and 12 on the faults, and 255 CPU minutes. Its mismatch
-bench stopped at its first deck, because the preset was missing from the bench's cells, and the
-8 seeds add about 50 CPU minutes. That is about 150 minutes on 2 cores, twice the 75 we aim at,
-so it stands in signoff/pending. The loop bench at tt, ss and ff (34, 39 and 56 CPU minutes) is the
-largest part, and ff costs most because its decks take a 2 ps step.
+and temperature, and each fault's reruns) from CPU times that it measures by running each of them
+once, so it costs as much as a sign-off. It prints every job with its CPU minutes, judges the total
+against 180 CPU minutes with 15 of them kept for the controller's flow, and gives the wall time on
+2 and on 8 cores. The last whole `.ci/run` on a clean clone (commit 8813af8, empty HOME) took
+42.8 minutes of wall time on 8 cores and 141.3 CPU minutes (user 8410 s, system 65 s), of which the
+specification's rows took 34.3 minutes of wall time and the three faults 7.6. On 2 cores that is
+about 72 minutes of wall time (half the CPU time, since no run is longer than 33 CPU minutes). On
+8 cores the loop bench sets the wall time, as signoff started its tt run after the vco runs. The loop bench at tt, ss and ff (1786, 1205 and
+1942 CPU s by its own count) is the largest part, and ff costs most a nanosecond because its decks
+take a 2 ps step.
 
 ## Layout of the repository
 

@@ -86,6 +86,28 @@ kept in the run folder as trajectory.txt:
 
 ## Results
 
+The whole sign-off run on a clean clone of commit 8813af8 is the first with the stop rule in
+chunks and pieces, the start at the lock voltage at ss and ff, the static pins through bridges and
+resistors, and the model started from the filter state before the first pump pulse. Its loop bench
+gave:
+
+| corner | band | TRIM | Icp (uA) | static offset predicted (ps) | measured (ps) | trend (ps a cycle) | spread (ps) | frequency (ppm) | spur (dBc) | power (mW) | step_error_pct | lock_from_preset_ns | CLKOUT edges before LOCK | stop (ns) | pieces | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 25 C | 19 | 23 | 47.34 | -7.51 | -4.98 | -0.064 | 1.02 | +27.2 | -77.05 | 3.167 | 6.32 | 468 | 0 | 564 | 6 | 1786 |
+| ss 125 C | 24 | 24 | 44.33 | -12.99 | -12.71 | -0.005 | 0.08 | -0.1 | -74.05 | 2.962 | 1.47 | 300 | 0 | 391 | 3 | 1205 |
+| ff -40 C | 16 | 23 | 56.55 | -6.11 | -5.94 | +0.007 | 0.16 | -2.2 | -78.83 | 3.639 | 5.70 | 296 | 0 | 400 | 3 | 1942 |
+
+The CPU column is the bench's own count. The tt and ss figures are those of the runs of commit
+6024a29 in Cost to the last digit. The tt run stops at the first chunk end at which it can be
+judged, 564 ns, while it is still on the R x C1 tail (trend -0.064 ps a cycle, inside the 0.1 ps
+limit), so its mean lies 2.5 ps above the predicted offset, against 0.7 ps in the run of 770ffac
+that went on to 720 ns, and its spur is taken a little earlier on that tail. At ss and ff the start
+at the lock voltage leaves a phase step alone, and the settled mean lies within 0.3 ps of the
+predicted offset. step_error_pct moved from 7.57, 3.07 and 5.67 to 6.32, 1.47 and 5.70, because the model
+now starts from each loop's own state before the first pump pulse.
+
+The tables below come from earlier runs.
+
 Bench loop, N = 12, 3.0 GHz, with the ring's band switch gates on VDD_VCO, LDW lifted to VDD and the
 controller's RTL on the logic pins (runs build/loop_tt and build/loop_ss of `signoff sim`, commit
 aca57e2). The ff row comes from bench loop at commit 3e2058a, with bench drivers on the logic pins,
@@ -109,7 +131,6 @@ together. Its loop bench gave:
 | ff -40 C | 16 | 23 | 56.55 | -6.11 | -6.02 | +0.002 | 0.03 | -79.6 | 3.639 | 5.67 | 420 | 0 | 692 | 3347 |
 
 At ff the first run settled by 468 ns but LOCK had not yet risen, so the run was continued once.
-The tables below come from earlier runs.
 
 The controller's flags in the same runs, with times from the start of the lock run:
 

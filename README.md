@@ -153,7 +153,9 @@ once, so it costs as much as a sign-off. It prints every job with its CPU minute
 against 180 CPU minutes with 15 of them kept for the controller's flow, and gives the wall time on
 2 and on 8 cores. The last whole `.ci/run` on a clean clone (commit 8813af8, empty HOME) took
 42.8 minutes of wall time on 8 cores and 141.3 CPU minutes (user 8410 s, system 65 s), of which the
-specification's rows took 34.3 minutes of wall time and the three faults 7.6. On 2 cores that is
+specification's rows took 34.3 minutes of wall time and the three faults 7.6. A second whole run,
+on a clean clone of commit efc71d3, whose changes were to documents and the pending list alone, took
+135.2 CPU minutes and 39.6 minutes of wall time and printed the same figures. On 2 cores that is
 about 72 minutes of wall time (half the CPU time, since no run is longer than 33 CPU minutes). On
 8 cores the loop bench sets the wall time, as signoff started its tt run after the vco runs. The loop bench at tt, ss and ff (1786, 1205 and
 1942 CPU s by its own count) is the largest part, and ff costs most a nanosecond because its decks

@@ -498,13 +498,15 @@ def simulate(deck, folder, name, data, stop):
     return table, cpu
 
 
-def simulate_from(deck, folder, name, data, stop, first=0, ladder=True):
+def simulate_from(deck, folder, name, data, stop, first=0, ladder=True, failed=None):
     """simulate() from the attempt numbered first, which also returns the attempt that ran. The
-    CPU time includes every failed attempt. Without ladder only the attempt numbered first runs."""
+    CPU time includes every failed attempt. Without ladder only the attempt numbered first runs.
+    failed is the error of that attempt where it has already run and stopped, and the ladder then
+    goes on from the next."""
     attempts = (("", None, None),) + fallbacks(deck_step(deck))
-    failure, spent = None, 0.0
+    failure, spent = failed, 0.0
     for number, (label, old, new) in enumerate(attempts):
-        if number < first or (old is not None and old not in deck):
+        if number < first or (number == first and failed is not None) or (old is not None and old not in deck):
             continue
         if failure is not None and not ladder:
             break
@@ -786,17 +788,18 @@ def cycle_model(bands, icp, trim, corner, band, static_offset_s, first_error, vz
     return model_loop
 
 
+def model_steps(bands, icp, trim, corner, band, static_offset_s, first_error, cycles, vz=VCTRL_PRESET,
+                vctrl=VCTRL_PRESET):
+    """FB - REF and the detector's lock window (LDW) at each REF edge from the cycle-step model."""
+    model_loop = cycle_model(bands, icp, trim, corner, band, static_offset_s, first_error, vz, vctrl)
+    steps = [model_loop.step() for _ in range(cycles)]
+    return np.array([step.phase_error_s for step in steps]), np.array([step.ldw for step in steps])
+
+
 def model_trajectory(bands, icp, trim, corner, band, static_offset_s, first_error, cycles, vz=VCTRL_PRESET,
                      vctrl=VCTRL_PRESET):
     """FB - REF at each REF edge from the cycle-step model."""
-    model_loop = cycle_model(bands, icp, trim, corner, band, static_offset_s, first_error, vz, vctrl)
-    return np.array([model_loop.step().phase_error_s for _ in range(cycles)])
-
-
-def model_lock_flags(bands, icp, trim, corner, band, static_offset_s, first_error, cycles, vz=VCTRL_PRESET):
-    """The detector's lock window (LDW) at each REF edge from the cycle-step model."""
-    model_loop = cycle_model(bands, icp, trim, corner, band, static_offset_s, first_error, vz)
-    return np.array([model_loop.step().ldw for _ in range(cycles)])
+    return model_steps(bands, icp, trim, corner, band, static_offset_s, first_error, cycles, vz, vctrl)[0]
 
 
 def model_bands(band, points, frequencies):
@@ -974,8 +977,7 @@ def main():
     first_error = setup["first_error"]
     vz_start = setup["vz_start"]
     model_inputs = (bands, setup["icp"], trim, corner, band, offset, first_error, MODEL_CYCLES)
-    prediction = model_trajectory(*model_inputs, vz=vz_start)
-    flags = model_lock_flags(*model_inputs, vz=vz_start)
+    prediction, flags = model_steps(*model_inputs, vz=vz_start)
     cycles = judgement_cycles(prediction, flags, offset, controller=not args.behavioural)
     if args.stop:
         stop = lock_stop(setup["first_edge"], (args.stop - setup["first_edge"]) / PERIOD - 0.75)
@@ -992,13 +994,14 @@ def main():
         print(f"# the model can be judged {cycles} cycles after the first compared edge")
     print(f"# first lock run to {stop * 1e9:.0f} ns")
 
-    def lock_run(name, run_folder, ref_delay, run_stop, resume=None, first=0, levels=None, state=None, ladder=True):
+    def lock_run(name, run_folder, ref_delay, run_stop, resume=None, first=0, levels=None, state=None, ladder=True,
+                 failed=None):
         controller = None
         if levels is not None:
             controller = (compile_controller(run_folder, band, trim, levels, resume=state), levels)
         deck = lock_deck(corner, band, trim, ref_delay, setup["enable_time"], run_stop, behavioural=args.behavioural,
                          resume=resume, controller=controller, vz_start=vz_start)
-        return simulate_from(deck, run_folder, name, "lock.txt", run_stop, first, ladder)
+        return simulate_from(deck, run_folder, name, "lock.txt", run_stop, first, ladder, failed)
 
     # STOP RULE
     # The first run ends at the model's count, and pieces continue it from the node voltages and
@@ -1006,12 +1009,14 @@ def main():
     run_state = {"table": None, "cpu": 0.0, "attempt": 0, "folder": folder, "origin": 0.0, "failed": None,
                  "enable": setup["enable_time"]}
 
-    def simulate_piece(start, run_stop, ladder):
-        """One run from start (None for the first) to run_stop at the present options."""
+    def simulate_piece(start, run_stop, ladder, failed=None):
+        """One run from start (None for the first) to run_stop at the present options, or past
+        them where failed is their run's error."""
+        first = run_state["attempt"]
         if start is None:
             levels = None if args.behavioural else start_levels(band, trim)
-            table, seconds, attempt = lock_run("lock", folder, setup["ref_delay"], run_stop, first=run_state["attempt"],
-                                               levels=levels, ladder=ladder)
+            table, seconds, attempt = lock_run("lock", folder, setup["ref_delay"], run_stop, first=first,
+                                               levels=levels, ladder=ladder, failed=failed)
             run_state.update(table=table, attempt=attempt)
             if not args.behavioural:
                 run_state["enable"] = detector_enable(corner, table)
@@ -1024,8 +1029,9 @@ def main():
             # starts with the options of the run it continues.
             levels = None if args.behavioural else read_state(previous / STATE_FILE, start, run_state["origin"])
             rest, seconds, later = lock_run("lock", piece_folder, next_edge - start, run_stop - start,
-                                            resume=(previous / "end.ic").resolve(), first=run_state["attempt"],
-                                            levels=levels, state=previous / STATE_FILE, ladder=ladder)
+                                            resume=(previous / "end.ic").resolve(), first=first,
+                                            levels=levels, state=previous / STATE_FILE, ladder=ladder,
+                                            failed=failed)
             if later != run_state["attempt"]:
                 print("# a continued piece needed other options than the run before it, so its ring "
                       "frequency may step at the join", file=sys.stderr)
@@ -1052,7 +1058,8 @@ def main():
             clean = None if repeated else clean_stop_before(origin, failed, run_stop)
             run_state["failed"] = failed
             if clean is None:
-                simulate_piece(start, run_stop, ladder=True)
+                # the same deck with the same options would stop at the same point again
+                simulate_piece(start, run_stop, ladder=True, failed=error)
                 return run_stop
         print(f"# lock: time step too small at {failed * 1e9:.3f} ns, so the run stops at {clean * 1e9:.0f} ns "
               f"and continues from there with the same options", file=sys.stderr)

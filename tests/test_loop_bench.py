@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 
 import loop  # noqa: E402
-from dalrail import measure, model  # noqa: E402
+from dalrail import measure, model, ngspice  # noqa: E402
 
 
 def run_behavioural(folder, *options):
@@ -546,3 +546,35 @@ def test_model_starts_from_the_filter_before_the_first_pulse():
     assert loop.filter_state_before(table, 12.56e-9, -104e-12) == pytest.approx((0.3065, 0.3091))
     table["v(vctrl)"] = np.where(time < 12.56e-9 + 30e-12, 0.3065, 0.3120)
     assert loop.filter_state_before(table, 12.56e-9, +50e-12) == pytest.approx((0.3065, 0.3091))
+
+
+def fallback_runs(monkeypatch, stops):
+    """simulate_from on a deck whose attempts stop while their label is in stops; the decks run."""
+    decks = []
+
+    def run(deck, folder, name, data=None, stop=None):
+        decks.append(deck)
+        if any(marker in deck for marker in stops):
+            raise ngspice.SimulationError(f"{name}: 'timestep too small' in log", stopped_at=1e-9, cpu=2.0)
+        return {"time": np.array([0.0, stop])}, 3.0
+
+    monkeypatch.setattr(ngspice, "run", run)
+    return decks
+
+
+def test_ladder_goes_on_past_an_attempt_that_has_already_stopped(monkeypatch):
+    deck = ".option method=trap\n.tran 1p 10n 0 4e-12\n"
+    decks = fallback_runs(monkeypatch, ("method=trap\n", "vntol"))
+    stopped = ngspice.SimulationError("lock: 'timestep too small' in log", stopped_at=1e-9, cpu=2.0)
+    _, cpu, attempt = loop.simulate_from(deck, ".", "lock", "lock.txt", 10e-9, failed=stopped)
+    # the default options are not run again: vntol stops, gmin runs through
+    assert [("vntol" in text, "gmin" in text) for text in decks] == [(True, False), (False, True)]
+    assert attempt == 2 and cpu == pytest.approx(5.0)
+
+
+def test_without_the_ladder_only_the_first_attempt_runs(monkeypatch):
+    deck = ".option method=trap\n.tran 1p 10n 0 4e-12\n"
+    decks = fallback_runs(monkeypatch, ("method=trap\n",))
+    with pytest.raises(ngspice.SimulationError) as stopped:
+        loop.simulate_from(deck, ".", "lock", "lock.txt", 10e-9, ladder=False)
+    assert len(decks) == 1 and stopped.value.cpu == pytest.approx(2.0) and stopped.value.stopped_at == 1e-9

@@ -169,6 +169,11 @@ At ff and -40 C every run of the bench went through at the 2 ps step without a f
 
 ## Design failures
 
+- The first runs in chunks stopped at their third chunk with "the controller state ... is from
+  127.017 ns, not from the last REF period before 179.615 ns". The wrapper counts time from the
+  start of its own run, and the bench compared a continued piece's saved time with the time of the
+  whole run. The bench now adds the piece's start to it (commit 54f6655), and a unit test holds a
+  piece's state file to its own start.
 - With the controller's wrapper in the deck, the lock run's operating point at ff and -40 C failed
   although the free run's converged, and the two decks differ at DC only by the inverters that
   drive the LOCK and LOL probes. The same deck converged with vntol raised from 1 to 10 uV, which

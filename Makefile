@@ -73,7 +73,8 @@ cost: $(VENV)/ready
 	$(PYTHON) bench/cost.py --jobs $(COST_JOBS)
 
 # DOUBLED WIRE LOADS
-# Every sign-off bench at 0.30 fF and at 0.15 fF, or against BASELINE (a sign-off run folder) when it is given.
+# Every sign-off bench at 0.30 fF and at 0.15 fF side by side, WIRELOAD_JOBS shared between the two,
+# or at 0.30 fF against BASELINE (a sign-off run folder) when it is given.
 WIRELOAD_JOBS ?= 4
 
 wireloads: $(VENV)/ready

@@ -302,19 +302,25 @@ def report(config, baseline_folders, doubled_folders, command, baseline_made, fa
 
 # SIMULATION
 
-def simulate(benches, folder, jobs, cwire=None):
-    command = ["signoff", "sim", CONFIG, *benches, "-j", str(jobs), "--out", str(folder)]
-    if cwire is not None:
-        command += ["--at", f"cwire={cwire:g}"]
-    print(" ".join(command), flush=True)
-    return subprocess.run(command, cwd=ROOT).returncode
+def simulate(benches, runs, jobs):
+    """Run the columns side by side, one signoff sim each with its share of the jobs, and give
+    each run's exit status. A column whose cwire is None keeps the corners' own wire load."""
+    share = max(1, jobs // len(runs))
+    processes = []
+    for folder, cwire in runs:
+        command = ["signoff", "sim", CONFIG, *benches, "-j", str(share), "--out", str(folder)]
+        if cwire is not None:
+            command += ["--at", f"cwire={cwire:g}"]
+        print(" ".join(command), flush=True)
+        processes.append(subprocess.Popen(command, cwd=ROOT))
+    return [process.wait() for process in processes]
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Sign-off rows with every wire load doubled.")
     parser.add_argument("--baseline", nargs="+", help="sign-off run folders for 0.15 fF (default: run them)")
     parser.add_argument("--doubled", nargs="+", help="run folders at 0.30 fF (default: run them)")
-    parser.add_argument("--jobs", type=int, default=4, help="processes for signoff sim")
+    parser.add_argument("--jobs", type=int, default=4, help="processes for both signoff sim runs together")
     parser.add_argument("--output", default=OUTPUT)
     options = parser.parse_args(arguments)
     command = " ".join(["python3 doc/wire_loads.py"] + (sys.argv[1:] if arguments is None else arguments))
@@ -322,18 +328,20 @@ def main(arguments=None):
     config = load_config(ROOT / CONFIG)
     benches = [bench["name"] for bench in config["bench"]]
     failures = []
+    runs = []
     doubled = options.doubled
     if doubled is None:
         doubled = [ROOT / RUNS / "doubled"]
-        status = simulate(benches, doubled[0], options.jobs, CWIRE_DOUBLED)
-        if status:
-            failures.append(f"signoff sim at 0.30 fF exited with status {status}")
+        runs.append(("0.30 fF", doubled[0], CWIRE_DOUBLED))
     baseline = options.baseline
     if baseline is None:
         baseline = [ROOT / RUNS / "baseline"]
-        status = simulate(benches, baseline[0], options.jobs)
-        if status:
-            failures.append(f"signoff sim at 0.15 fF exited with status {status}")
+        runs.append(("0.15 fF", baseline[0], None))
+    if runs:
+        statuses = simulate(benches, [(folder, cwire) for _, folder, cwire in runs], options.jobs)
+        for (label, _, _), status in zip(runs, statuses):
+            if status:
+                failures.append(f"signoff sim at {label} exited with status {status}")
 
     try:
         text, problems, missing = report(config, baseline, doubled, command, options.baseline is None, failures)

@@ -70,48 +70,55 @@ Cw_copysrc copysrc VSS {cwire*cap_scale}
 Cw_nbias nbias VSS {cwire*cap_scale}
 
 * AMPLIFIER
-* Symmetrical OTA in unity gain. The output copies take six times each half of the tail, so the
-* output sources or sinks up to 60 uA while it charges C1 through R, and 1/Gm is 1.5 to 3 kohm.
+* Two stages, so the output devices' drain voltages at the ends of the range no longer set the
+* level. A symmetrical OTA left its copies and diodes at different drain voltages there, which made
+* the level 5.5 mV low at 0.40 V and 125 C. The sink side still follows the feedback diode, which
+* gives the loop a fast path past the high-impedance drive node.
 Nmn_tail tail nbias VSS VSS nmos_lvt l=40n nfin=10 ; 10 uA tail
-Nmn_inp dref level tail VSS nmos_slvt l=20n nfin=12 ; wide slvt, so the tail keeps its current near a 0.19 V input
-Nmn_inn dfb VCTRL tail VSS nmos_slvt l=20n nfin=12 ; matches inp
-Nmp_lref dref dref VDD_CP VDD_CP pmos_slvt l=40n nfin=5 ; low drop keeps the pair saturated at 0.40 V
-Nmp_lfb dfb dfb VDD_CP VDD_CP pmos_slvt l=40n nfin=5 ; matches lref
+Nmn_inp drive level tail VSS nmos_slvt l=20n nfin=12 ; wide slvt, so the tail keeps its current near a 0.19 V input
+Nmn_inn dfb out tail VSS nmos_slvt l=20n nfin=12 ; matches inp
+Nmp_lfb dfb dfb VDD_CP VDD_CP pmos_slvt l=40n nfin=5 ; low drop keeps the pair saturated at 0.40 V
+Nmp_lref drive dfb VDD_CP VDD_CP pmos_slvt l=40n nfin=5 ; matches lfb, first stage load
 Nmp_cfb nsink dfb VDD_CP VDD_CP pmos_slvt l=40n nfin=5 ; 5 uA into the sink diode
 Nmn_nsink nsink nsink VSS VSS nmos_lvt l=40n nfin=5 ; 1 uA a fin
-* The mirror gates are not switched off. With EN low the tail copy is cut and each diode drifts
+Ccomp drive out {0.2p*cap_scale} ; about 85 deg of margin, 40 to 80 MHz crossover
+* The mirror gates are not switched off. With EN low the tail copy is cut and each node drifts
 * off on its own, while the series switches below isolate VCTRL. Switched park devices kicked the
-* gates past the rails at every enable. The capacitors and the 100 Mohm resistors hold these nodes,
+* gates past the rails at every enable. The capacitor and the 100 Mohm resistors hold these nodes,
 * without which the transient stopped at the enable edge at tt and at ss, -40 C. The resistors
 * take under 0.1% of each branch.
-Cdref dref VDD_CP {20f*cap_scale}
 Cdfb dfb VDD_CP {20f*cap_scale}
 Rpark_nbias nbias VSS {100meg*res_scale}
 Rpark_nsink nsink VSS {100meg*res_scale}
 Rpark_copysrc copysrc VDD_CP {100meg*res_scale}
-Rpark_dref dref VDD_CP {100meg*res_scale}
+Rpark_drive drive VDD_CP {100meg*res_scale}
 Rpark_dfb dfb VDD_CP {100meg*res_scale}
 Rpark_tail tail VSS {100meg*res_scale}
 Cw_tail tail VSS {cwire*cap_scale}
-Cw_dref dref VSS {cwire*cap_scale}
+Cw_drive drive VSS {cwire*cap_scale}
 Cw_dfb dfb VSS {cwire*cap_scale}
 Cw_nsink nsink VSS {cwire*cap_scale}
 
 * OUTPUT
-* Each output device reaches VCTRL through a series switch. When disabled, the node between them
+* Each output device reaches OUT through a series switch. When disabled, the node between them
 * is pulled to the far rail, so each switch sees its gate beyond both of its terminals and
 * leaks far less than a device with zero gate drive.
-Nmp_src psrc dref VDD_CP VDD_CP pmos_slvt l=40n nfin=30 ; six times lref, 30 uA
-Nmp_srcsw VCTRL enb psrc VDD_CP pmos_rvt l=20n nfin=8 ; series switch, rvt for low leakage, about 0.1 V at rest
+Nmp_src psrc drive VDD_CP VDD_CP pmos_slvt l=40n nfin=30 ; six times lfb, so drive sits at dfb in balance
+Nmp_srcsw out enb psrc VDD_CP pmos_rvt l=20n nfin=8 ; series switch, rvt for low leakage
 Nmn_srcpark psrc enb VSS VSS nmos_lvt l=20n nfin=1 ; pulls the node to VSS when disabled
 Nmn_snk nsnk nsink VSS VSS nmos_lvt l=40n nfin=30 ; six times nsink, 30 uA
-Nmn_snksw VCTRL enp nsnk VSS nmos_rvt l=20n nfin=8 ; series switch, rvt for low leakage, about 0.1 V at rest
+Nmn_snksw out enp nsnk VSS nmos_rvt l=20n nfin=8 ; series switch, rvt for low leakage
 Nmp_snkpark nsnk enp VDD_CP VDD_CP pmos_lvt l=20n nfin=1 ; pulls the node to VDD_CP when disabled
 * The switch nodes float for a moment at every enable edge. Without these capacitors the
 * transient stopped there at ff and -40 C.
 Cpsrc psrc VSS {20f*cap_scale}
 Cnsnk nsnk VSS {20f*cap_scale}
+Cw_out out VSS {cwire*cap_scale}
 Cw_psrc psrc VSS {cwire*cap_scale}
 Cw_nsnk nsnk VSS {cwire*cap_scale}
+* The loop holds OUT at the level, and no current flows in R once C1 has settled. The resistor gives
+* the cell a resistive output while C1 charges, without which the output looked inductive and
+* VCTRL passed its level on the way down.
+Rseries out VCTRL {1k*res_scale} ; half the former 1/Gm
 
 .ends preset

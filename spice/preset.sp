@@ -91,9 +91,12 @@ Cdfb dfb VDD_CP {20f*cap_scale}
 Rpark_nbias nbias VSS {100meg*res_scale}
 Rpark_nsink nsink VSS {100meg*res_scale}
 Rpark_copysrc copysrc VDD_CP {100meg*res_scale}
-Rpark_drive drive VDD_CP {100meg*res_scale}
 Rpark_dfb dfb VDD_CP {100meg*res_scale}
 Rpark_tail tail VSS {100meg*res_scale}
+* The drive node has no diode to hold it when the tail is cut. With only a park resistor, the
+* input pair's leakage pulled it down until the source device overpowered its own park device, and
+* the disabled cell leaked 29 pA into VCTRL at 25 C. A switch parks it high.
+Nmp_drivepark drive enp VDD_CP VDD_CP pmos_lvt l=20n nfin=1 ; holds the source device off when disabled
 Cw_tail tail VSS {cwire*cap_scale}
 Cw_drive drive VSS {cwire*cap_scale}
 Cw_dfb dfb VSS {cwire*cap_scale}

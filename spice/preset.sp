@@ -84,7 +84,7 @@ Nmn_nsink nsink nsink VSS VSS nmos_lvt l=40n nfin=5 ; 1 uA a fin
 * The compensation returns to the source device's drain, ahead of its switch. Returned to OUT it
 * hung 0.15 pF on VCTRL through 1 kohm while the cell was off, which moved the loop's ripple
 * capacitor.
-Ccomp drive psrc {0.15p*cap_scale} ; 80 deg or more of margin, 40 to 110 MHz crossover
+Ccomp drive psrc {0.15p*cap_scale} ; 83 deg or more of margin, 45 to 106 MHz crossover
 * The mirror gates are not switched off. With EN low the tail copy is cut and each node drifts
 * off on its own, while the series switches below isolate VCTRL. Switched park devices kicked the
 * gates past the rails at every enable. The capacitor and the 100 Mohm resistors hold these nodes,

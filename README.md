@@ -75,7 +75,7 @@ Block results against their first-cut targets:
 | ring | current at 3 GHz, S x abs(H_REG2) | 3.2 mW budget, -41 dB | 3.79 mA, -49.1 to -47.8 dB at ss 125 C (signoff sim of vco on the centre replica) | vco, ss 125 C |
 | filter | R, C1, C2 as measured | 6 k, 22 p, 1 p | 6.0 k, 22.0 p, 1.0 p at tt | model, tt |
 | divider | N = 6, 9, 12 at 1.2 and 4.5 GHz | exact | exact at tt, ss, ff | block bench divider |
-| preset | VZ within 1 mV after a relock step, leakage into VCTRL | before the PFD is enabled, small against the pump's | 1.14 us worst (ss 125 C), at most 0.3 nA (1.2% of the pump's) | block bench preset, tt, ss and ff at -40 and 125 C |
+| preset | VZ within 1 mV after a relock step, leakage into VCTRL, span between the two gain levels | before the PFD is enabled, small against the pump's, within 2% of VDD_CP/3 | 1.03 us worst (ss 125 C), at most 0.3 nA (1.2% of the pump's), at most 1.31 mV short (0.7%, ss 125 C with the passives at 0.8) | block bench preset, tt, ss and ff at -40 and 125 C, commit 4108881 |
 | cold start | ring within 0.1% from EN | before FS falls | 982 ns at ss 125 C (FS at 1044 ns), 358 ns at ff -40 C (FS at 784 ns), ring before its centre replica | block bench coldstart, ss and ff |
 | controller | cold start to LOCK | calibrates every N | 86.7 us, every table entry valid | logic |
 
@@ -111,8 +111,6 @@ ends.
   1044 ns) and 358 ns at ff -40 C (FS at 784 ns), bench coldstart on the ring before its centre
   replica. The ss run was voided by a warning of the deck's own post-processing, which is mended
   and not run again, and neither corner has been run on the present ring.
-- The preset's level at 0.40 V is 5.3 to 5.7 mV low at 125 C (block bench preset at ss and ff),
-  more than the 2% share of the gain estimate that the plan gives it.
 - The doubled wire loads have their target, `make wireloads`, which writes
   [doc/wire_loads.md](doc/wire_loads.md). The committed table comes from a first run of the vco
   bench at tt and 25 C and the gate bench at tt alone, on an earlier ring. The whole run is not

@@ -178,6 +178,21 @@ cell the trim rule picks one code lower at N 11, and the bandwidth there falls f
 MHz, closer to the 9.2 MHz centre. The relock is 16 ns shorter. The model bench was not run at ss
 and ff on this cell.
 
+The loop bench at tt starts from the preset at 0.30 V (commit 4108881, `signoff sim
+signoff/dalrail.toml loop --corner tt`, folder build/loop_tt, 1489 CPU seconds with a load average
+of 5 to 7). Its figures against those of the whole sign-off run in the README's results:
+
+| figure | README results | this cell |
+|---|---|---|
+| static offset, measured | -4.98 ps | -4.99 ps (-7.51 ps predicted) |
+| reference spur | -77.05 dBc | -77.08 dBc |
+| power | 3.167 mW | 3.167 mW |
+| model against schematic, phase step | 6.32% | 5.93% |
+| LOCK after the preset's release | 468 ns | 468 ns |
+
+The loop locked and settled (trend -0.063 ps a cycle) with band 19 and TRIM 23, and no CLKOUT edge
+left before LOCK. The loop bench was not run at ss and ff on this cell.
+
 ## Design failures
 
 - The first amplifier was a symmetrical OTA in unity gain, whose source copy of the input-side load
@@ -236,8 +251,8 @@ and ff on this cell.
 
 - The ladder passes REG1's own error to the span of the two gain counts, which the gain estimate's
   budget has to carry.
-- The loop bench was run at tt alone on this cell, and the model bench at tt alone. The loop's
-  operating point at ff and -40 C needed a first guess for the former cell's output stage, and it
-  has not been run on this one.
+- The loop bench and the model bench were run at tt alone on this cell. The loop's operating point
+  at ff and -40 C needed a first guess for the former cell's output stage, and it has not been run
+  on this one.
 - No mismatch run was made. A constant input offset moves both gain levels alike and leaves the
   span, but a part that changes with the level, as the systematic offset did, would not cancel.

@@ -109,7 +109,6 @@ set num_threads=1
 setplot const
 let fail = 0
 let vh = @vdd[dc]
-let spread = @rctl[resistance]/1e3
 let tau = @rctl[resistance]*@cctl[capacitance]
 let edge = 50e-12
 let settle = 0.6e-9
@@ -376,24 +375,32 @@ end
 * Runs at the band nearest 3 GHz with VCTRL held at 0.30 V, each from its own settled operating
 * point, so VREF and the filters have settled too: as is, VDD up 1%, and VDD_VCO alone up 5.5 mV.
 * The supply step is judged at the slow corner at 125 C, and a run of the typical corner alone
-* (signoff sim --corner tt) judges it at 25 C, so the VDD run is made at those two. The REG2
-* supply path is budgeted at the slow corner, so the VDD_VCO run and the AC run are made there at
-* every temperature. The deck knows the corners by their resistor spread (1.2 at ss, 1.0 at tt).
+* (signoff sim --corner tt) judges it at 25 C, so the VDD run is made at those two. It is also
+* made at any process at 125 C with VDD at 0.665 V, the hot end at low supply. The REG2 supply
+* path is budgeted at the slow corner, so the VDD_VCO run and the AC run are made there at every
+* temperature.
+* The deck tells the process by the oxide thickness of the corner's model cards (1.25 nm at ss,
+* 1.0 nm at tt, 0.75 nm at ff). The corner's parameters cannot serve, since the passive spread is
+* set apart from the process at the crossings.
 * Ten periods are measured after 2 ns, and a run ends at 6.5 ns, which leaves room for ten
 * periods down to 2.5 GHz.
 * These runs take a step of 1.5 ps at most, because the supply step is a difference of about
 * 0.007% between two runs. At ss 125 C it read 0.0070% at 0.75, 1.0 and 1.5 ps and 0.0054% at
 * the sweep's 2.65 ps.
 let temperature = @rctl[temp]
+let oxide = @nmos_lvt[eot]
 let path_runs = 0
 let step_runs = 0
-if spread > 1.1
+if oxide > 1.1e-9
   let path_runs = 1
   if temperature > 100
     let step_runs = 1
   end
 end
-if spread > 0.99 and spread < 1.01 and temperature > 20 and temperature < 30
+if oxide > 0.9e-9 and oxide < 1.1e-9 and temperature > 20 and temperature < 30
+  let step_runs = 1
+end
+if temperature > 100 and vh < 0.67
   let step_runs = 1
 end
 if path_runs = 1 or step_runs = 1

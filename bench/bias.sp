@@ -2,12 +2,14 @@ Bias cell: reference voltage, sink currents with their compliance, and start-up 
 
 * Each sink feeds a diode-connected PMOS, as its consumer will, from a swept bench supply, so the
 * current can be read at a pin voltage of 0.30 V and of 0.15 V. EN rises at 50 ns through the
-* reference source impedance, and FS stays high for 32 reference cycles after it.
+* reference source impedance. FS falls 131 reference cycles (524 ns) after it, the earliest release
+* that the controller's start-up counts allow. A release after 32 cycles left the unit sink gate
+* 94 mV low at ss -40 C, and the IREF_VCO filter then took microseconds to catch up.
 
 Vdd vdd 0 {vdd}
 Vens ens 0 dc {vdd} pwl(0 0 50n 0 {50n+ref_edge_s/0.8} {vdd})
 Ren ens en {ref_ohm}
-Vfss fss 0 dc 0 pwl(0 0 50n 0 {50n+ref_edge_s/0.8} {vdd} 178n {vdd} {178n+ref_edge_s/0.8} 0)
+Vfss fss 0 dc 0 pwl(0 0 50n 0 {50n+ref_edge_s/0.8} {vdd} 574n {vdd} {574n+ref_edge_s/0.8} 0)
 Rfs fss fs {ref_ohm}
 Xbias vdd 0 en fs vref reg1 reg2 cp vco pre bias
 
@@ -78,14 +80,15 @@ meas dc iref_vco_low_ua find i4 when v(vco)=0.15
 meas dc iref_pre_low_ua find i5 when v(pre)=0.15
 
 * START-UP
-* Settling is the last time either output stands more than 0.1% from its value at 1 us.
-tran 0.05n 1u 0 0.1n
+* Settling is the last time either output stands more than 0.1% from its value at 2 us.
+tran 0.05n 2u 0 0.1n
 let tend = time[length(time) - 1]
-if tend lt 0.999u
+if tend lt 1.999u
   echo "start-up run stopped at $&tend s"
 else
   linearize
-  meas tran vref_release find v(vref) at=175n
+  meas tran vref_release find v(vref) at=570n
+  meas tran ivco_release find i(vam4) at=570n
   let vref_end = v(vref)[length(time) - 1]
   let ivco_end = i(vam4)[length(time) - 1]
   let vref_out = abs(v(vref) / vref_end - 1) gt 1e-3
@@ -93,9 +96,11 @@ else
   let startup_vref_ns = (vecmax(vref_out * time) - 50n) * 1e9
   let startup_ivco_ns = (vecmax(ivco_out * time) - 50n) * 1e9
   let release_step_uv = abs(vref_end - vref_release) * 1e6
+  let ivco_release_pct = (ivco_end / ivco_release - 1) * 100
   echo "startup_vref_ns = $&startup_vref_ns"
   echo "startup_ivco_ns = $&startup_ivco_ns"
   echo "release_step_uv = $&release_step_uv"
+  echo "ivco_release_pct = $&ivco_release_pct"
 end
 .endc
 

@@ -4,7 +4,7 @@ CONFIG := signoff/dalrail.toml
 
 BLOCKS := bench/blocks.toml
 
-.PHONY: check test signoff typical plots reg startup coldstart bias pump pfd divider ldw preset cost wireloads clean
+.PHONY: check test signoff typical plots reg startup coldstart bias pump pfd divider ldw preset passives cost wireloads clean
 
 # PYTHON ENVIRONMENT
 # The benches run python3 from the PATH, so every target that simulates puts the venv first.
@@ -65,6 +65,12 @@ divider:
 preset:
 	for corner in tt ss ff; do signoff sim $(BLOCKS) preset --corner $$corner --at temp=-40,125 || exit 1; done
 	signoff sim $(BLOCKS) preset --corner tt --at temp=25
+
+# Bias, pump and pfd with the passive spread set against the process (ss with 0.8, ff with 1.2).
+# ngspice runs them directly, because signoff looks for res_scale in the deck alone and their
+# resistors sit in the cells.
+passives: $(VENV)/ready
+	$(PYTHON) bench/passives.py
 
 # Every bench run measured once, COST_JOBS side by side, and the whole CI run projected from them
 COST_JOBS ?= 2

@@ -34,6 +34,10 @@ set num_threads=1
 option method=trap
 
 * OPERATING POINT
+* A line figure is a small difference between two operating points. At the default tolerance the
+* IREF_VCO filter's gate, behind its resistor, was left 41 uV off (0.08% of the current at ff,
+* 125 C and 0.665 V), so both points are solved to reltol 1e-5.
+option reltol=1e-5
 op
 let vref_v = v(vref)
 let idd_ua = -i(vdd) * 1e6
@@ -60,6 +64,7 @@ echo "vref_line_pct = $&vref_line_pct"
 echo "ivco_line_pct = $&ivco_line_pct"
 alter vdd dc = $supply
 alter vens dc = $supply
+option reltol=1e-3
 
 * COMPLIANCE
 dc vdiode 0.3 0.75 0.002

@@ -44,42 +44,41 @@ temperature. No block uses the core current directly; every consumer sees VREF/R
 
 ## Results
 
-Bench bias, one run per corner and temperature. Currents are read with the pin held at 0.30 V
-and at 0.15 V by a diode-connected PMOS load. Start-up is the last time VREF or IREF_VCO stands
-more than 0.1% from its value at 1 us, counted from EN; FS falls 128 ns after EN. The line figure
-is the change for a 1% supply step.
+Bench bias, one run per corner and temperature, on commit 1786d4e (runs build/crossings/bias_r2
+and build/crossings/bias_r2_tt_25, 46 and 8 CPU s, load average 6.6 to 7.0). Currents are read
+with the pin held at 0.30 V and at 0.15 V by a diode-connected PMOS load. The line figure is the
+change for a 1% supply step, with EN stepped with VDD. Start-up is the last time VREF or IREF_VCO
+stands more than 0.1% from its value at 2 us, counted from EN. FS falls 524 ns after EN, the
+earliest release that the controller's start-up counts allow, and the last column gives IREF_VCO's
+move from just before the release to 2 us.
 
-| corner, temperature | VREF (V) | IREF_VCO at 0.30 / 0.15 V (uA) | IREF_CP at 0.30 V (uA) | supply current (uA) | VREF line (%) | IREF_VCO line (%) | start-up VREF / IREF_VCO (ns) |
-|---|---|---|---|---|---|---|---|
-| tt 25 C | 0.4022 | 5.07 / 4.72 | 10.13 | 51.1 | 0.012 | 0.011 | 103 / 112 |
-| tt -40 C | 0.4025 | 5.02 / 4.70 | 10.05 | 54.4 | 0.001 | 0.008 | 104 / 112 |
-| tt 125 C | 0.3980 | 5.10 / 4.70 | 10.19 | 48.2 | 0.027 | -0.010 | 98 / 111 |
-| ss 125 C | 0.3999 | 4.25 / 3.92 | 8.50 | 39.0 | 0.042 | 0.006 | 120 / 128 |
-| ss -40 C | 0.4040 | 4.18 / 3.91 | 8.37 | 43.2 | -0.002 | 0.017 | 127 / 176 |
-| ff -40 C | 0.4012 | 6.28 / 5.88 | 12.56 | 71.5 | 0.002 | 0.006 | 67 / 128 |
-| ff 125 C | 0.3963 | 6.36 / 5.86 | 12.71 | 62.5 | 0.017 | -0.016 | 66 / 128 |
+| corner, temperature | VREF (V) | IREF_VCO at 0.30 / 0.15 V (uA) | IREF_CP at 0.30 V (uA) | supply current (uA) | VREF line (%) | IREF_VCO line (%) | start-up VREF / IREF_VCO (ns) | IREF_VCO after release (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt 25 C | 0.4022 | 5.07 / 4.72 | 10.13 | 51.1 | 0.012 | 0.012 | 104 / 202 | -0.009 |
+| tt -40 C | 0.4025 | 5.03 / 4.70 | 10.05 | 54.4 | 0.001 | 0.009 | 106 / 190 | -0.008 |
+| tt 125 C | 0.3980 | 5.10 / 4.70 | 10.19 | 48.2 | 0.036 | 0.017 | 99 / 214 | -0.011 |
+| ss 125 C | 0.3999 | 4.25 / 3.92 | 8.50 | 39.0 | 0.049 | 0.029 | 133 / 327 | -0.006 |
+| ss -40 C | 0.4040 | 4.18 / 3.91 | 8.37 | 43.2 | -0.002 | 0.016 | 154 / 298 | -0.004 |
+| ff -40 C | 0.4012 | 6.28 / 5.88 | 12.56 | 71.5 | 0.002 | 0.005 | 67 / 117 | -0.013 |
+| ff 125 C | 0.3963 | 6.36 / 5.86 | 12.71 | 62.5 | 0.026 | 0.011 | 66 / 133 | -0.016 |
 
 VREF spans 0.3963 to 0.4040 V over these seven runs, 0.4001 V plus or minus 1.0%. IREF_REG1 and
-IREF_PRE equal IREF_VCO, and IREF_REG2 equals IREF_CP, within 0.1%.
+IREF_PRE equal IREF_VCO, and IREF_REG2 equals IREF_CP, within 0.1%. Every output has settled
+before the earliest FS release, and the release moves IREF_VCO by at most 0.016%.
 
-Crossings: bench bias at ff, 125 C and a 0.665 V supply gives VREF 0.3949 V and IREF_VCO 6.34 uA. A
-private rerun of the same deck with passives against transistors gives VREF 0.4020 V and
-IREF_VCO 6.32 uA for ss with res_scale and cap_scale at 0.8, and 0.4000 V and 4.20 uA for ff with
-both at 1.2. The bench itself cannot take those settings because it holds no resistor of its own.
-In the ss case a 1% supply step moves IREF_VCO by 0.040%.
+The crossings (fast and hot at low supply, and passives against transistors) are in the crossings
+note. At ff, 125 C and 0.665 V the line figures are 0.047% for VREF and 0.021% for IREF_VCO.
 
 Open points:
 - Every sink loses about 7% of its current between 0.30 V and 0.15 V on the pin. Longer devices
   did not help in this kit, and a cascode does not fit under 0.15 V.
-- At ss and 125 C a 1% supply step moves VREF by 0.042%, over the 0.01% share that the supply-step
-  budget gives VREF. IREF_VCO moves by 0.006% in the same run. These two figures were taken with
-  EN held at the old supply. Bench bias now steps EN with VDD, and the same run (bench bias, ss,
-  125 C) gives 0.0495% for VREF and 0.0287% for IREF_VCO, with every other figure unchanged. The
-  other rows of the table were not rerun. The vco bench's supply_step row, which sees the whole
-  path, is met (0.0100% at ss and 125 C after the ring's rework).
-- The same run gives an IREF_VCO start-up of 948 ns at ss and 125 C, both with EN held and with EN
-  stepped, against 128 ns in the table above, which was measured before the line filter's rework.
-  The table's start-up column predates that rework.
+- At ss and 125 C a 1% supply step moves VREF by 0.049%, over the 0.01% share that the supply-step
+  budget gives VREF, and at ff, 125 C and 0.665 V by 0.047%. The vco bench's supply_step row, which
+  sees the whole path, is met at both (0.0071% and 0.0160%, crossings note). At ff, 125 C and
+  0.665 V the core PMOS drains sit at 0.31 V and the reference PMOS drain at 0.39 V, so the
+  reference device works at 80 mV less drain-source voltage and its output conductance carries
+  the step into VREF. This is the mechanism of the second supply-rejection attempt below, and the
+  low supply makes it stronger.
 - At ss and -40 C, VREF is 0.15% high when FS falls and then settles with the filter's 2.6 us
   time constant.
 - The delta-Vgs is 67 mV, and a 10 mV threshold sigma on 16 fins gives about 3.5 mV of sigma on
@@ -115,6 +114,20 @@ Open points:
   settling over microseconds. A half-size dummy switch removed it.
 - IREF_VCO first moved by -0.07% for a 1% supply step at ss because the mirror copy and the
   converter PMOS had different drain voltages. The lift resistor in the copy fixed it.
+- Bench bias gave an IREF_VCO line of 0.105% at ff, 125 C and 0.665 V, and 0.051% at tt -40 C. The
+  two operating points of the line figure were solved to ngspice's default reltol of 1e-3, and the
+  oscillator sink gate, which is fed through 600 to 900 kohm, came out 41 uV apart from its
+  resistor's other end in the first one. At reltol 1e-4, 1e-5 and 1e-6 the figure at ff is 0.021%.
+  The bench now solves both points to 1e-5 (0.021% and 0.009%). The vco bench's supply step read
+  the same to five digits with its supply runs at reltol 1e-4 (ss 125 C, ss 125 C with passives at
+  0.8, ff 125 C at 0.665 V), so its figures do not share this error.
+- Bench bias gave an IREF_VCO start-up of 948 ns at ss 125 C and 949 ns at ss -40 C, which is the
+  whole 1 us run less the 50 ns before EN, so the line had not settled at all. The bench released
+  FS 32 reference cycles after EN. At ss the unit sink gate was then still 94 mV below its final
+  0.30 V (at -40 C), and the oscillator sink gate, cut off behind 900 kohm and 3.6 pF, needed tens
+  of microseconds to follow. The controller never releases FS before its two start-up counts
+  agree, 131 cycles after EN at the earliest, so the cell was not at fault. The bench now releases
+  FS at that edge, and IREF_VCO settles in 117 to 327 ns over the corners (table above).
 
 ## Supply rejection attempts
 

@@ -70,10 +70,8 @@ Cw_ring ring_out 0 {cwire*cap_scale}
 * START STATE
 * The ring starts from two of its stage nodes. At its balanced DC point the ring draws several
 * milliamperes of crowbar current and the operating point does not converge.
-* The IREF_VCO line is given a start too. Without it the first operating point failed at ss, -40 C
-* and passives at 0.8, where gmin and source stepping both gave up.
 .ic v(xring.r1)=0 v(xring.r2)=0.5
-.nodeset v(vref)=0.4 v(vreg)=0.55 v(vdd_vco)=0.55 v(iref_vco)=0.3
+.nodeset v(vref)=0.4 v(vreg)=0.55 v(vdd_vco)=0.55
 
 .save v(ring_out) v(vdd_vco) i(vsense)
 

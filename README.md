@@ -145,7 +145,9 @@ project's sign-off tool, on the PATH, with ngspice 45, Icarus Verilog and the AS
 that everything that failed is listed in `signoff/pending`, which `make check` prints first. The
 blocks' own benches outside CI are `make reg`, `make bias`, `make startup`, `make coldstart`,
 `make pump`, `make pfd`, `make ldw`, `make divider` and `make preset`; `make wireloads` reruns every sign-off
-bench with every wire load doubled.
+bench with every wire load doubled. `make passives` runs the bias, pump and pfd benches with ngspice
+alone, with the passive spread set against the process, because signoff does not take res_scale
+for a deck whose resistors sit in its cells (crossings note).
 
 `make cost` projects the whole CI run (install, unit tests, every sign-off bench at every corner
 and temperature, and each fault's reruns) from CPU times that it measures by running each of them

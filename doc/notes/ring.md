@@ -137,6 +137,19 @@ operating point with the ring held still puts VDD_VCO and NG, and so NF, elsewhe
 far more margin than this, but two benches that measure the same band by different paths can
 disagree at that level.
 
+The vco bench first chose its supply runs by the resistor spread (1.2 at ss, 1.0 at tt), so with
+the passives set against the process it skipped the supply step at ss and made it at ff. It now
+reads the oxide thickness of the corner's model cards (crossings note).
+
+At ss, -40 C with the passives at 0.8 the operating point of the band 0 run does not converge
+(gmin and source stepping both fail), although the band sweep of the same run does, so the bench
+prints no figure there. One more nodeset on a bias line (IREF_VCO at 0.30 V, or the bias cell's
+unit or oscillator sink gate at 0.25 V), or another pair of start nodes, lets it converge. A
+nodeset on IREF_VCO also moved the CI figures in their fourth digit (supply step at ss 125 C from
+0.00710 to 0.00704%, at tt 25 C from 0.00536 to 0.00533%, f_high at tt 25 C from 4.1470 to
+4.1468 GHz), so the state that the runs start from is not unique to that precision. The deck was
+left as it is, and the case is listed in the crossings note.
+
 ## Cost
 
 The vco bench ran ten times in a sign-off: at -40, 25 and 125 C at each corner for the range and

@@ -64,7 +64,9 @@ move from just before the release to 2 us.
 
 VREF spans 0.3963 to 0.4040 V over these seven runs, 0.4001 V plus or minus 1.0%. IREF_REG1 and
 IREF_PRE equal IREF_VCO, and IREF_REG2 equals IREF_CP, within 0.1%. Every output has settled
-before the earliest FS release, and the release moves IREF_VCO by at most 0.016%.
+before the earliest FS release, and the release moves IREF_VCO by at most 0.016% and VREF by at
+most 21 uV. With FS released after 32 cycles, VREF at ss -40 C was 0.15% high at the release and
+settled with the filter's 2.6 us time constant.
 
 The crossings (fast and hot at low supply, and passives against transistors) are in the crossings
 note. At ff, 125 C and 0.665 V the line figures are 0.047% for VREF and 0.021% for IREF_VCO.
@@ -79,8 +81,6 @@ Open points:
   reference device works at 80 mV less drain-source voltage and its output conductance carries
   the step into VREF. This is the mechanism of the second supply-rejection attempt below, and the
   low supply makes it stronger.
-- At ss and -40 C, VREF is 0.15% high when FS falls and then settles with the filter's 2.6 us
-  time constant.
 - The delta-Vgs is 67 mV, and a 10 mV threshold sigma on 16 fins gives about 3.5 mV of sigma on
   it, so VREF has roughly 5% sigma from mismatch. No mismatch run was made for the bias cell.
 
@@ -119,10 +119,10 @@ Open points:
   oscillator sink gate, which is fed through 600 to 900 kohm, came out 41 uV apart from its
   resistor's other end in the first one. At reltol 1e-4, 1e-5 and 1e-6 the figure at ff is 0.021%.
   The bench now solves both points to 1e-5 (0.021% and 0.009%). The vco bench's supply step read
-  the same to five digits with its supply runs at reltol 1e-4 (ss 125 C, ss 125 C with passives at
-  0.8, ff 125 C at 0.665 V), so its figures do not share this error.
+  the same to every printed digit with its supply runs at reltol 1e-4 (ss 125 C, ss 125 C with
+  passives at 0.8, ff 125 C at 0.665 V), so its operating points were not off in this way.
 - Bench bias gave an IREF_VCO start-up of 948 ns at ss 125 C and 949 ns at ss -40 C, which is the
-  whole 1 us run less the 50 ns before EN, so the line had not settled at all. The bench released
+  whole 1 us run less the 50 ns before EN, so IREF_VCO had not settled within the run. The bench released
   FS 32 reference cycles after EN. At ss the unit sink gate was then still 94 mV below its final
   0.30 V (at -40 C), and the oscillator sink gate, cut off behind 900 kohm and 3.6 pF, needed tens
   of microseconds to follow. The controller never releases FS before its two start-up counts

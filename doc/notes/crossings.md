@@ -159,6 +159,7 @@ user plus system of the whole command. The vco deck of 4631631,
 | vco_ss_rc08_cold_mid | `... vco --corner ss --at temp=-40,25 --at res_scale=0.8 --at cap_scale=0.8 -j 1` | 1786d4e | 194.7 | 6.1 |
 | vco_slow_cold | `... vco --corner ss --at temp=-40` | daca9a6 | 87.0 | 5.5 |
 | priv_vco | the three vco decks above at 125 C, run by ngspice with reltol 1e-4 from the supply runs on | 4631631 | 113.5, 89.1, 121.2 | 6.7 to 7.3 |
+| priv_vco3 | the ss 125 C deck with and without the IREF_VCO nodeset, run by ngspice with reltol 1e-4, abstol 1e-15 and vntol 1e-9 from the supply runs on (0.0071021% and 0.0070429%) | 4631631, 4cd7eb4 | 92.3, 95.0 | 4.8 |
 | bias_r2 | `signoff sim bench/blocks.toml bias --corner tt,ss,ff --at temp=-40,125 -j 2` | 1786d4e | 46.5 | 6.6 |
 | bias_r2_tt_25, bias_r2_ff_125_lowvdd | `... bias --corner tt --at temp=25` and `... bias --corner ff --at temp=125 --at vdd=0.665` | 1786d4e | 8.5, 8.6 | 7.0 |
 | passives_r2 | `bench/passives.py --bench bias` (bias at ss_rc08 and ff_rc12) | 1786d4e | 16.7 | 6.7 |

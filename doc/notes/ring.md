@@ -147,8 +147,10 @@ prints no figure there. One more nodeset on a bias line (IREF_VCO at 0.30 V, or 
 unit or oscillator sink gate at 0.25 V), or another pair of start nodes, lets it converge. A
 nodeset on IREF_VCO also moved the CI figures in their fourth digit (supply step at ss 125 C from
 0.00710 to 0.00704%, at tt 25 C from 0.00536 to 0.00533%, f_high at tt 25 C from 4.1470 to
-4.1468 GHz), so the state that the runs start from is not unique to that precision. The deck was
-left as it is, and the case is listed in the crossings note.
+4.1468 GHz). The supply runs solved to reltol 1e-4, abstol 1e-15 and vntol 1e-9 gave the same two
+step figures, so the operating points agree and the difference, 0.6 ppm of frequency between the
+two runs of a step, comes from the transient's own time points. The deck was left as it is, and
+the case is listed in the crossings note.
 
 ## Cost
 

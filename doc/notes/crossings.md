@@ -163,6 +163,7 @@ user plus system of the whole command. The vco deck of 4631631,
 | bias_r2 | `signoff sim bench/blocks.toml bias --corner tt,ss,ff --at temp=-40,125 -j 2` | 1786d4e | 46.5 | 6.6 |
 | bias_r2_tt_25, bias_r2_ff_125_lowvdd | `... bias --corner tt --at temp=25` and `... bias --corner ff --at temp=125 --at vdd=0.665` | 1786d4e | 8.5, 8.6 | 7.0 |
 | passives_r2 | `bench/passives.py --bench bias` (bias at ss_rc08 and ff_rc12) | 1786d4e | 16.7 | 6.7 |
+| build/passives (the target's own folder) | `make passives`, all three benches at both conditions, every figure equal to the runs above | 4913100 | 398.0 (bias 8.4, 8.1, pump 17.6, 14.9, pfd 197.4, 149.4) | 4.6 |
 | passives | pump and pfd at ss_rc08 | 8572f29 with bench/passives.py before its commit | 12.7, 152.6 | 4.7 |
 | passives | `bench/passives.py --bench pump --bench pfd --condition ff_rc12` | 5c99d4c | 15.1, 193.4 | 7.3 |
 | passives | divider at both conditions, by ngspice | 8572f29 with bench/passives.py before its commit | 100.2, 106.6 | 4.7 |

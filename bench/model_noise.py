@@ -54,8 +54,9 @@ class Device:
         self.gate = gate
 
 
-def subcircuit(netlist, cell):
-    """Ports and devices of a leaf subcircuit, read from the netlist text. Names are lower case."""
+def subcircuits(netlist):
+    """{name: (ports, lines)} of every subcircuit in the netlist text, lower case, with comments
+    cut and continuation lines joined."""
     lines = []
     for raw in Path(netlist).read_text().splitlines():
         text = raw.split(";")[0].rstrip()
@@ -63,27 +64,50 @@ def subcircuit(netlist, cell):
             lines[-1] += " " + text[1:]
         else:
             lines.append(text)
-    ports, devices, inside = None, [], False
+    found, body = {}, None
     for line in lines:
         fields = line.lower().split()
         if not fields or fields[0].startswith("*"):
             continue
-        if fields[0] == ".subckt" and len(fields) > 1 and fields[1] == cell:
-            ports, inside = fields[2:], True
-            continue
-        if not inside:
-            continue
-        if fields[0] == ".ends":
-            break
+        if fields[0] == ".subckt" and len(fields) > 1:
+            body = []
+            found[fields[1]] = (fields[2:], body)
+        elif fields[0] == ".ends":
+            body = None
+        elif body is not None:
+            body.append(fields)
+    return found
+
+
+def subcircuit(netlist, cell, found=None, outer=()):
+    """Ports and devices of a subcircuit, read from the netlist text. The devices of a subcircuit
+    that it instantiates are named and wired as ngspice names them (x<instance>.<name>). Names
+    are lower case."""
+    found = subcircuits(netlist) if found is None else found
+    if cell not in found:
+        raise NoiseError(f"no subcircuit {cell} in {netlist}")
+    ports, body = found[cell]
+    devices = []
+    for fields in body:
         kind = fields[0][0]
         if kind == "n" and len(fields) >= 5:
             devices.append(Device(fields[0], kind, [fields[1], fields[3]], gate=fields[2]))
         elif kind in "rc" and len(fields) >= 3:
             devices.append(Device(fields[0], kind, fields[1:3]))
+        elif kind == "x" and len(fields) >= 2 and "=" not in " ".join(fields):
+            instance, nets, child = fields[0], fields[1:-1], fields[-1]
+            if child in outer + (cell,):
+                raise NoiseError(f"{cell}: instance {instance} of {child} holds itself")
+            inner_ports, inner = subcircuit(netlist, child, found, outer + (cell,))
+            if len(inner_ports) != len(nets):
+                raise NoiseError(f"{cell}: {instance} gives {len(nets)} nets to the {len(inner_ports)} ports of {child}")
+            names = dict(zip(inner_ports, nets))
+            rename = lambda node: names.get(node, "0" if node == "0" else f"{instance}.{node}")
+            for device in inner:
+                devices.append(Device(f"{instance}.{device.name}", device.kind, [rename(node) for node in device.nodes],
+                                      rename(device.gate) if device.gate else None))
         else:
-            raise NoiseError(f"{cell}: cannot read the line '{line.strip()}'")
-    if ports is None:
-        raise NoiseError(f"no subcircuit {cell} in {netlist}")
+            raise NoiseError(f"{cell}: cannot read the line '{' '.join(fields)}'")
     return ports, devices
 
 

@@ -47,16 +47,11 @@ Xreg2 vdd 0 en vref iref_reg2 vreg reg2
 Xring vdd_vco 0 vctrl iref_vco fs b0 b1 b2 b3 b4 ring_out ring
 
 * OUTBUF FRONT END
-* The ring drives outbuf's input stage and level shifter, sized and wired as in outbuf. The rest
-* of outbuf is left out. Its full-swing edges held the step ceiling at 1.0 to 1.5 ps and no figure
-* reads them. With the whole of outbuf the ring's frequency and current came out the same within
-* 0.001% (band 16 at 0.30 V, tt 25 C).
-Nin_p in_b ring_out vdd_vco vdd_vco pmos_lvt l=20n nfin=2 ; outbuf input stage
-Nin_n in_b ring_out 0 0 nmos_lvt l=20n nfin=2 ; outbuf input stage
-Nls_p clk_ls in_b vdd vdd pmos_lvt l=20n nfin=2 ; outbuf level shifter
-Nls_n clk_ls in_b 0 0 nmos_lvt l=20n nfin=3 ; outbuf level shifter
-Cw_in_b in_b 0 {cwire*cap_scale}
-Cw_clk_ls clk_ls 0 {cwire*cap_scale}
+* The ring drives outbuf's input stage and level shifter, the cell that outbuf itself holds. The
+* rest of outbuf is left out. Its full-swing edges held the step ceiling at 1.0 to 1.5 ps and no
+* figure reads them. With the whole of outbuf the ring's frequency and current came out the same
+* within 0.001% (band 16 at 0.30 V, tt 25 C).
+Xfront vdd vdd_vco 0 ring_out clk_ls outbuf_front
 
 * LOADS
 * The other bias sinks each feed a consumer's diode.

@@ -1,14 +1,9 @@
 .subckt outbuf VDD VDD_VCO VSS IN EN RSTB CKDIV CLKOUT
 
-* INPUT STAGE
-Nin_p in_b IN VDD_VCO VDD_VCO pmos_lvt l=20n nfin=2 ; small load on the last ring stage
-Nin_n in_b IN VSS VSS nmos_lvt l=20n nfin=2 ; matches the pmos at 0.55 V
-
-* LEVEL SHIFTER
-* The pmos sees only 0.15 V of gate drive left over when in_b is high, which keeps its
-* leakage under 1 uA at ss and 125 C, so a plain inverter shifts the 0.55 V swing.
-Nls_p clk_ls in_b VDD VDD pmos_lvt l=20n nfin=2 ; full 0.7 V pull-up drive
-Nls_n clk_ls in_b VSS VSS nmos_lvt l=20n nfin=3 ; extra fin for the 0.55 V gate swing
+* INPUT STAGE AND LEVEL SHIFTER
+* They are a cell of their own, so that the benches that load the ring with them alone hold the
+* same devices as outbuf.
+Xfront VDD VDD_VCO VSS IN clk_ls outbuf_front
 
 * DIVIDER CLOCK
 Ndv1_p div_b clk_ls VDD VDD pmos_lvt l=20n nfin=2 ; fanout of about 3
@@ -66,8 +61,6 @@ Ndr_p CLKOUT gate_n VDD VDD pmos_lvt l=20n nfin=10 ; 20 fF of spine wire and an 
 Ndr_n CLKOUT gate_n VSS VSS nmos_lvt l=20n nfin=8 ; 20 fF of spine wire and an 8-fin inverter
 
 * WIRE LOADS
-Cw_in_b in_b VSS {cwire*cap_scale}
-Cw_clk_ls clk_ls VSS {cwire*cap_scale}
 Cw_div_b div_b VSS {cwire*cap_scale}
 Cw_clk_b clk_b VSS {cwire*cap_scale}
 Cw_clk clk VSS {cwire*cap_scale}

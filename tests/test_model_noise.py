@@ -363,6 +363,50 @@ def test_subcircuit_refuses_unknown_lines_and_cells(toy, tmp_path):
         noise.subcircuit(broken, "bad")
 
 
+NESTED = TOY + """.subckt pair VDD VSS IN OUT
+Xfirst VDD VSS IN mid inv2
+Nload mid OUT VSS VSS nmos_lvt l=20n nfin=1
+Xsecond VDD VSS mid OUT inv2
+.ends pair
+"""
+
+
+def test_subcircuit_flattens_its_instances_as_ngspice_names_them(tmp_path):
+    path = tmp_path / "nested.sp"
+    path.write_text(NESTED)
+    ports, devices = noise.subcircuit(path, "pair")
+    assert ports == ["vdd", "vss", "in", "out"]
+    found = {device.name: device for device in devices}
+    assert len(devices) == 11 and "nload" in found
+    assert found["xfirst.nmp1"].nodes == ["xfirst.mid", "vdd"] and found["xfirst.nmp1"].gate == "in"
+    assert found["xfirst.nmp2"].nodes == ["mid", "vdd"] and found["xsecond.nmp1"].gate == "mid"
+    assert found["xsecond.nmn3"].nodes == ["xsecond.s2", "vss"] and found["xsecond.nmn3"].gate == "vdd"
+    flat = noise.Flat(path, [("xp", "pair", ["vdd", "0", "a", "b"])], {"vdd"})
+    names = {device.name for device in flat.devices}
+    assert "n.xp.xsecond.nmn2" in names and "n.xp.nload" in names
+    assert {"xp.mid", "xp.xfirst.mid", "xp.xsecond.s2"} <= flat.nodes
+    assert "xp.xsecond.s2" in flat.series and "xp.mid" not in flat.series
+
+
+def test_subcircuit_refuses_a_wrong_instance(tmp_path):
+    path = tmp_path / "nested.sp"
+    for line in ("Xfirst VDD VSS IN inv2", "Xfirst VDD VSS IN mid missing", "Xfirst VDD VSS IN OUT pair"):
+        path.write_text(NESTED.replace("Xfirst VDD VSS IN mid inv2", line))
+        with pytest.raises(noise.NoiseError):
+            noise.subcircuit(path, "pair")
+
+
+def test_outbuf_holds_its_front_end():
+    ports, devices = noise.subcircuit(ROOT / "spice" / "outbuf.sp", "outbuf",
+                                      noise.subcircuits(ROOT / "spice" / "outbuf_front.sp")
+                                      | noise.subcircuits(ROOT / "spice" / "outbuf.sp"))
+    transistors = [device for device in devices if device.kind == "n"]
+    assert len(transistors) == 46
+    found = {device.name: device for device in devices}
+    assert found["xfront.nin_p"].gate == "in" and found["xfront.nls_n"].nodes == ["clk_ls", "vss"]
+    assert found["ndv1_p"].gate == "clk_ls" and found["nck1_n"].gate == "clk_ls"
+
+
 def ramp(time, start, rising, width=10e-12, high=0.7):
     share = np.clip((time - start) / width, 0, 1)
     return high * (share if rising else 1 - share)

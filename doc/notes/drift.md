@@ -24,12 +24,12 @@ build/rotcheck).
 The deck is cut in the same way as the vco bench's (ring note, section "Third cut"). Each logic pin
 is a source behind the on-resistance of the controller's output inverter. A band line holds one
 level for the whole run, so it takes the value of the device that is on (1.8 kohm high, 1.3 kohm
-low). Of outbuf only the input stage and the level shifter are kept, with their wire loads. The rest
-of outbuf, the divider clock load and the spine stage sit on VDD behind the level shifter, and the
-bench used them only to take the step ceiling from the CKDIV rise. With band 16 at 0.30 V and a
-1 ps ceiling, the cut deck and the whole deck of the bench's previous commit agree as follows
-(6 ns runs, frequency over the periods after 1 ns, ring current through a sense source at the REG2
-output, build/check):
+low). Of outbuf only the input stage and the level shifter are kept, with their wire loads, as the
+cell outbuf_front that outbuf itself instantiates (output buffer note). The rest of outbuf, the
+divider clock load and the spine stage sit on VDD behind the level shifter, and the bench used them
+only to take the step ceiling from the CKDIV rise. With band 16 at 0.30 V and a 1 ps ceiling, the
+cut deck and the whole deck of the bench's previous commit agree as follows (6 ns runs, frequency
+over the periods after 1 ns, ring current through a sense source at the REG2 output, build/check):
 
 | corner | frequency, whole deck (GHz) | cut deck (GHz) | ring current, whole (mA) | cut (mA) |
 |---|---|---|---|---|
@@ -82,6 +82,13 @@ following, the same as the first run of the bench:
 
 An intermediate ring, with the replica's sink equal to its diode (commit cc4ff4b, run
 build/drift_ss_r1, 257 CPU s), gave +36.9 mV (band 26 chosen at -40 C needed 0.1869 V at 125 C).
+
+With outbuf's front end taken from the cell outbuf_front (commit 6528deb) in place of the deck's
+copy (commit 680e772), bench drift at ss printed the same log line for line, every band frequency
+and needed VCTRL included, and the same least margin of 90.48 mV. Only the CPU time differed,
+83.5 s against 89.6 s (user and system, load average 4.1 to 7.8 on 8 cores). In both runs the
+deck of band 15 at 0.30 V and -40 C failed its operating point with r1 and r2 held and ran through
+with r3 and r4.
 
 Bench drift at ff with the ring holds of the Bench section (commit 78a5fb0, run
 build/drift_ff_hold, 277 CPU s):

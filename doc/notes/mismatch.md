@@ -13,14 +13,17 @@ one draw a device in the order of the netlist, with a one-sigma value of
     sigma = sigma_vt / sqrt(nfin x nf x l / 20 nm)
 
 where sigma_vt is the corner's 10 mV for a minimum device. The bench's own drivers and loads get no
-offset. The cells are flat, so every device of a cell has its own draw. A device line that already
+offset. The cells are flat but for outbuf, which holds outbuf_front. That cell's four devices stand
+once in the netlist, ahead of the rest of outbuf, so every device still has its own draw and every
+instance of outbuf_front shares it. A device line that already
 carries delvtrand or m=, lacks nfin or l, or continues on the next line stops the bench, and so
 does a netlist without a device line.
 
 ## Band runs
 
-The oscillator is measured on the vco bench's own circuit (bias, REG2, ring and outbuf with the
-bench's drivers and loads), read from its deck up to the control section. Each run holds VCTRL at
+The oscillator is measured on the vco bench's own circuit (bias, REG2, the ring and outbuf's input
+stage and level shifter, the cell outbuf_front, with the bench's drivers and loads), read from its
+deck up to the control section. Each run holds VCTRL at
 one end of the window and steps the band lines through a list of bands. Every seed makes three
 runs:
 
@@ -206,6 +209,33 @@ the band runs. There are two causes:
   39 devices come last, so the bias, REG1, REG2, refbuf, PFD, LDW shifter and pump keep theirs.
 
 The spurs moved by at most 0.4 dB, since the PFD and the pump keep their draws.
+
+### Front end from the outbuf cell
+
+Up to commit 680e772 the vco deck carried its own copy of outbuf's input stage and level shifter,
+and as a part of the deck the copy got no offset. Since commit 6528deb the deck instantiates the
+cell outbuf_front, so those four devices take outbuf's draws (ring note, section "Front end from
+the outbuf cell"). The draws of every other device are unchanged, because the netlist holds the
+same 496 devices in the same order. Run side by side at tt and 25 C (`signoff sim
+signoff/dalrail.toml mismatch --corner tt`, one thread, load average 5.2 to 7.4 on 8 cores), the
+two commits gave:
+
+| figure | 680e772, copy without offsets | 6528deb, outbuf_front with outbuf's draws |
+|---|---|---|
+| least overlap, worst seed (seed 7) | 49.831% | 49.834% |
+| spur, worst seed (seed 1) | -62.38 dBc | -62.38 dBc |
+| CPU, user and system | 327.2 s | 322.1 s |
+
+The lock band, TRIM and least pair are the same at every seed. At a single seed the least overlap
+moved by at most 0.01 point (seed 8), the lock VCTRL by 0.1 mV, f_low by 0.01% and the pump
+currents by 0.001 uA.
+
+Both commits stop at ss (125 C) at seed 1 with "the lock point needs band 6 at both ends". The
+bench guesses the lock bands from band 0 by the law ((10 + band) / 10)^0.85, which at ss lands on
+bands 26 to 28 for seed 1. These already run at 3.09 GHz and above at 0.30 V there, so the lock
+band lies below every guessed band, and the search for a missing neighbour climbs from band 3
+instead. The rows of this bench are judged at tt alone, where the guess lands within the two bands
+that the search allows, so no row is affected. The guess has not been mended.
 
 ## Cost
 

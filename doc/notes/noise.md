@@ -82,6 +82,13 @@ edge variance is S_w t / (2 I^2) and slow noise moves the edge by t/I times its 
 that recur at rate r give a timing PSD of 2 sigma^2 / r plus the slow part. The retiming stage
 that launches FB is the same at every ratio, and N = 6 gives the first FB edge sooner.
 
+The trace reads the devices of outbuf and the divider from the netlist. Since commit 6528deb
+outbuf holds its input stage and level shifter as the cell outbuf_front, so the reader flattens a
+subcircuit instance inside a cell and names its devices and nodes as ngspice does (in_b becomes
+xoutbuf.xfront.in_b). The model bench at tt printed the same log before (commit 680e772) and after,
+line for line but for the CPU times (`signoff sim signoff/dalrail.toml model --corner tt`, 230.3
+CPU s against 209.1 s, load average 6.3 to 7.3).
+
 ## Supply paths
 
 Each path is per volt of VDD. The held-ring deck is run for AC three times, with only REG2's side,

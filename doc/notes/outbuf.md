@@ -32,7 +32,20 @@ whole low phase (over 100 ps at 4.5 GHz) to resolve before the nand opens.
 | CKDIV | out | ungated clock to the divider |
 | CLKOUT | out | gated clock to the spine |
 
-The block has 46 devices.
+The block has 46 devices. The input stage and the level shifter, with the wire loads of in_b and
+clk_ls, are a cell of their own, outbuf_front, which outbuf instantiates. They are all of outbuf
+that loads the ring, so the vco, mismatch and drift benches instantiate outbuf_front alone and
+share its one definition with outbuf. signoff carries outbuf_front into the netlist of every bench
+that holds outbuf, so a bench must never list or instantiate both, which would define outbuf_front
+twice.
+
+| outbuf_front port | direction | function |
+|---|---|---|
+| VDD | supply | 0.7 V, level shifter |
+| VDD_VCO | supply | 0.55 V, input stage |
+| VSS | supply | ground |
+| IN | in | ring output, 0.55 V swing |
+| OUT | out | clock at VDD swing, in phase with IN (clk_ls inside outbuf) |
 
 ## Gate testbench
 
@@ -111,6 +124,16 @@ same to the digits printed before and after the change.
   the ceiling stays at 3 ps (see above).
 
 ## Results
+
+With the input stage and level shifter moved into outbuf_front (commit 6528deb), the gate
+testbench at tt printed the same figures as commit 680e772 to the last digit: no glitch, a
+shortest pulse of 47.806%, bands 19 and 3 at 2.977 and 1.525 GHz, the sampling edge at 190.5 ps
+with a 1.96 ps window, and 48.472 ps from IN to CLKOUT. Its log differs only in the name of the
+node in_b (xout.xfront.in_b). The run took 95.8 CPU s against 101.5 s (`signoff sim
+signoff/dalrail.toml gate --corner tt`, user and system, load average 3.2 to 3.9). The planted
+fault's patch now names the lines of the output gate as they stand. Applied to a copy of commit
+6528deb, it gave 39 glitches (37, 2, 0) at tt with a shortest pulse of 2.34%, as before, for
+123.5 CPU s (load average 6.3 to 6.9).
 
 Gate testbench at commit 451f317, with RSTB and the band lines driven by sources behind the
 drivers' on-resistance and KLU (schematic, bias cell and ring from spice/, `signoff sim

@@ -319,12 +319,13 @@ on the last two:
   others, so it takes the larger of the 4-fin values, 1.8 kohm (PMOS) against 1.3 kohm (NMOS).
   The pins hold still or step between segments, so the resistor is all of the inverter that the
   ring sees.
-- The ring drives outbuf's input stage and level shifter alone, with their sizes and wire loads.
-  The rest of outbuf (42 devices, CLK_EN and RSTB with it), the divider clock load and the spine
-  stage are left out. Their full-swing edges set the old ceiling (4.5 steps a CKDIV rise) and no
-  figure reads them. With band 16 at 0.30 V and a 1 ps ceiling at tt 25 C, the ring ran at
-  2.73285 GHz with either deck and drew 3.50344 mA with the deck of 4779704 against 3.50343 mA.
-  The deck holds 148 devices instead of 212.
+- The ring drives outbuf's input stage and level shifter alone, with their sizes and wire loads
+  (since commit 6528deb as the cell outbuf_front, below). The rest of outbuf (42 devices, CLK_EN
+  and RSTB with it), the divider clock load and the spine stage are left out. Their full-swing
+  edges set the old ceiling (4.5 steps a CKDIV rise) and no figure reads them. With band 16 at
+  0.30 V and a 1 ps ceiling at tt 25 C, the ring ran at 2.73285 GHz with either deck and drew
+  3.50344 mA with the deck of 4779704 against 3.50343 mA. The deck holds 148 devices instead of
+  212.
 - The sweep's ceiling is 1/400 of the period of band 0 at 0.15 V, which gives about 100 steps a
   period at the top of the range at every corner (2.0 ps at ff -40 C, 2.65 ps at ss 125 C). The
   band 0 run that measures it runs at 2 ps and holds 2.5 periods of 0.95 GHz instead of 3.0.
@@ -428,6 +429,35 @@ lever, at the price of the slow tail described in the second cut.
 - A first deck that kept the whole outbuf with source-driven pins did not reach its transient
   operating point at tt 25 C (band 16, 0.30 V, "timestep too small" at node vreg). It was not
   taken further, since the cut deck converges at every corner.
+
+### Front end from the outbuf cell
+
+The third cut first copied the input stage and the level shifter into the vco deck, and the drift
+deck took the same copy. The mismatch bench reads the vco deck, so it held the copy too. A change
+to those stages of outbuf would not have reached any of the three benches. Since commit 6528deb the
+two stages and the wire loads of in_b and clk_ls are the cell outbuf_front, which outbuf
+instantiates and the three benches instantiate alone, so the stages that load the ring have one
+definition (output buffer note).
+
+The cell holds the same devices and wire loads as the copy. The vco bench printed the same figures,
+to the last digit, before (commit 680e772, with the copy) and after (6528deb), and the 150 measures
+in its log at tt 25 C and the 198 at ss 125 C agree as well. The gate bench at tt, which holds
+the whole of outbuf, printed the same figures too, and its log differs only in the name of the
+node in_b (now xout.xfront.in_b). Each run was `signoff sim signoff/dalrail.toml BENCH --corner C
+[--at temp=T]`, one thread, user and system CPU, two at a time beside other work:
+
+| run | commit | CPU (s) | load average | f_low_ghz | f_high_ghz | overlap_min_pct | band at 3 GHz | its GHz | ring mA | supply_step_pct |
+|---|---|---|---|---|---|---|---|---|---|---|
+| vco, tt 25 C | 680e772 | 85.5 | 0.6 to 3.8 | 1.09192 | 4.14697 | 57.1475 | 19 | 2.97931 | 3.78728 | 0.00536305 |
+| vco, tt 25 C | 6528deb | 87.8 | 3.0 to 3.5 | 1.09192 | 4.14697 | 57.1475 | 19 | 2.97931 | 3.78728 | 0.00536305 |
+| vco, ss 125 C | 680e772 | 104.1 | 0.6 to 3.8 | 0.931241 | 3.72148 | 56.5594 | 23 | 2.959 | 3.7866 | 0.0071021 |
+| vco, ss 125 C | 6528deb | 93.4 | 3.7 to 3.8 | 0.931241 | 3.72148 | 56.5594 | 23 | 2.959 | 3.7866 | 0.0071021 |
+
+At ss 125 C both runs also gave S of the ring -0.234777 and S x abs(H_REG2) of -49.1527,
+-48.2355, -48.0578, -47.8414 and -48.4572 dB at 1, 3, 10, 30 and 100 MHz. The gate bench at tt
+gave 0 glitches, a shortest pulse of 47.806%, bands 19 and 3 at 2.977 and 1.525 GHz, the sampling
+edge at 190.5 ps with a 1.96 ps window and 48.472 ps from IN to CLKOUT, in 101.5 CPU s (680e772,
+load average 3.2 to 3.9) and 95.8 CPU s (6528deb, 3.7 to 3.8).
 
 ## Noise and supply rework
 

@@ -165,7 +165,7 @@ take a 2 ps step.
 
 | folder | contents |
 |---|---|
-| spice/ | one leaf block a file, and `pll.sp`, the top that connects them |
+| spice/ | one block a file (each a leaf but outbuf, which holds `outbuf_front`), and `pll.sp`, the top that connects them |
 | rtl/ | the controller, one SystemVerilog module a file, `ctrl` at the top |
 | bench/ | ngspice decks of the benches, the loop and model bench scripts, the logic bench, the cost projection and the behavioural blocks |
 | dalrail/ | the phase-domain model, the Python measurement code (edges, lock, settling, spur, power) and the ngspice runner |

@@ -166,10 +166,12 @@ def enable_start(corner, prefix):
     return f".nodeset v(en)={corner['vdd']}\n.ic v({prefix}xbias.enb)=0"
 
 
-# The whole loop's operating point at ff and -40 C failed with the preset on until its output
-# stage had a first guess near the values it settles to with VCTRL at 0.30 V.
-PRESET_GUESS = (".nodeset v(xpll.xpreset.level)=0.3 v(xpll.xpreset.midsel)=0.3 v(xpll.xpreset.psrc)=0.35 "
-                "v(xpll.xpreset.nsnk)=0.25 v(xpll.xpreset.tail)=0.05")
+# The operating point at ff and -40 C fails with the preset on until its output stage has a first
+# guess near the values it settles to with VCTRL at 0.30 V, in the whole loop and in the model
+# bench's preset deck alike.
+def preset_guess(prefix):
+    return (f".nodeset v({prefix}level)=0.3 v({prefix}midsel)=0.3 v({prefix}psrc)=0.35 "
+            f"v({prefix}nsnk)=0.25 v({prefix}tail)=0.05")
 
 
 def start_conditions(corner, prefix, hold_divider=True):
@@ -436,7 +438,7 @@ Xdrive_preen vbench 0 preen_in preen logic_drive"""
             bridged = STATIC_OUTPUTS if tone is None else ()
             logic = f"{drivers({'rstb': 1})}\n{controller_lines(corner, *controller, bridged=bridged)}"
         start = (f".include {resume}" if resume is not None else
-                 f"{start_conditions(corner, 'xpll.', hold_divider=False)}\n{PRESET_GUESS}\n"
+                 f"{start_conditions(corner, 'xpll.', hold_divider=False)}\n{preset_guess('xpll.xpreset.')}\n"
                  f".ic v(vctrl)={VCTRL_PRESET} v(xpll.vz)={vz_start}")
         core = f"""Xpll vdd 0 ref en fs b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 n0 n1 n2 n3 pfden preen presel0 presel1 clken rstb clkout fb ldw vctrl pll
 {logic}

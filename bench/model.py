@@ -322,6 +322,7 @@ Cw_sel0 sel0 0 {{cwire*cap_scale}}
 Cw_sel1 sel1 0 {{cwire*cap_scale}}
 {loop.enable_start(corner, "")}
 .nodeset v(vref)=0.4 v(vddcp)=0.6
+{loop.preset_guess("xpreset.")}
 .option method=trap
 .save v(vctrl) v(vz)
 .tran 5e-10 {stop:.12g} 0 2e-09

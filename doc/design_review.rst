@@ -56,8 +56,8 @@ First review
      - Breaks the output gate row
      - CLK_EN falls first and every analog control waits 2 cycles. The retiming latch is cleared
        by RSTB.
-     - gate bench (band steps at 16 phases, start-up in each latch state); the controller's
-       order assertion comes with the logic bench (pending).
+     - gate bench (band steps at 16 phases, start-up in each latch state), and the logic bench's
+       order monitor in every case (with the stopped reference as its one exception, FL-11).
    * - DR-6
      - With the reference stopped while locked, LOCK and CLK_EN stayed high.
      - Breaks loss of lock
@@ -67,8 +67,12 @@ First review
      - The preset had to slew 22 pF in 16 ns from a 5 uA bias.
      - Breaks relock and band choice
      - The preset drives VCTRL only, and C1 follows through R.
-     - The model's relock takes the preset as VCTRL driven through 1 kohm with C1 following through
-       R. The preset cell and its bench are not built yet (pending).
+     - Block bench preset at tt, ss and ff, -40 and 125 C: a relock step of the kind the controller
+       makes settles VZ within 1 mV in 1025 ns at worst (ss 125 C), inside the 1.63 us of band
+       search and neighbour count, and the level span is at most 1.31 mV short (0.7%, ss 125 C with
+       the passives at 0.8). The model bench takes the preset's measured output resistance for
+       calibration and relock (2.144 us from N 6 to 12 at tt), and the loop bench at tt starts
+       from the preset cell's level (preset note).
    * - DR-8
      - (12 + BAND) covered 4.38:1, while the resistor spread alone needs 4.5:1.
      - Breaks range

@@ -128,18 +128,23 @@ def read_values(path):
     return figures, problems
 
 
-def collect(folders):
-    """Figures of several runs together. A place measured in two runs is kept as None."""
-    figures, problems = {}, []
+def collect(folders, replace=False):
+    """Figures of several runs together, with the count of figures that a later run replaced. A
+    place measured in two runs is kept as None, unless replace is set, when the later run's figure
+    stands."""
+    figures, problems, replaced = {}, [], 0
     for folder in folders:
         found, trouble = read_values(Path(folder) / "spec" / "values.csv")
         problems += trouble
         for key, value in found.items():
             if key in figures:
-                problems.append(f"{folder}: {key[0]} at {show_place(key[1])} is also in another run")
-                value = None
+                if replace:
+                    replaced += 1
+                else:
+                    problems.append(f"{folder}: {key[0]} at {show_place(key[1])} is also in another run")
+                    value = None
             figures[key] = value
-    return figures, problems
+    return figures, problems, replaced
 
 
 def deck_parameters(folder, expected):
@@ -242,12 +247,12 @@ def table_rows(rows, baseline, doubled):
     return lines
 
 
-def report(config, baseline_folders, doubled_folders, command, baseline_made, failures=()):
+def report(config, baseline_folders, doubled_folders, command, baseline_made, failures=(), replace=False):
     """The text of the wire-load note, the count of problems it lists and the count of missing
     figures in both columns."""
     rows, unbenched = expected_places(config)
-    baseline, problems = collect(baseline_folders)
-    doubled, trouble = collect(doubled_folders)
+    baseline, problems, replaced_baseline = collect(baseline_folders, replace)
+    doubled, trouble, replaced_doubled = collect(doubled_folders, replace)
     problems += trouble
     expected = {(spec["name"], place) for spec, places in rows for place in places}
     for key in sorted(set(baseline) | set(doubled)):
@@ -272,6 +277,14 @@ def report(config, baseline_folders, doubled_folders, command, baseline_made, fa
         "",
         f"Runs at 0.30 fF: {', '.join(run_stamp(folder) for folder in doubled_folders)}.",
         "",
+    ]
+    if replace:
+        lines += [
+            "Within each column a later run's figure replaces an earlier run's at the same place "
+            f"({replaced_baseline} figures replaced at 0.15 fF and {replaced_doubled} at 0.30 fF).",
+            "",
+        ]
+    lines += [
         "Every local net carries a wire load of cwire before cap_scale, 0.15 fF at every corner. "
         "We run every sign-off bench again with cwire = 0.30 fF and compare each row's margin against "
         "its limit. A margin is the figure less the limit for a lower limit and the limit less the "
@@ -321,6 +334,8 @@ def main(arguments=None):
     parser.add_argument("--baseline", nargs="+", help="sign-off run folders for 0.15 fF (default: run them)")
     parser.add_argument("--doubled", nargs="+", help="run folders at 0.30 fF (default: run them)")
     parser.add_argument("--jobs", type=int, default=4, help="processes for both signoff sim runs together")
+    parser.add_argument("--replace", action="store_true",
+                        help="a later run folder's figure replaces an earlier one's at the same place")
     parser.add_argument("--output", default=OUTPUT)
     options = parser.parse_args(arguments)
     command = " ".join(["python3 doc/wire_loads.py"] + (sys.argv[1:] if arguments is None else arguments))
@@ -344,7 +359,8 @@ def main(arguments=None):
                 failures.append(f"signoff sim at {label} exited with status {status}")
 
     try:
-        text, problems, missing = report(config, baseline, doubled, command, options.baseline is None, failures)
+        text, problems, missing = report(config, baseline, doubled, command, options.baseline is None, failures,
+                                          options.replace)
     except (TableError, OSError) as error:
         print(f"wire_loads: {error}", file=sys.stderr)
         return 1

@@ -127,3 +127,19 @@ def test_a_deck_without_the_doubled_load_is_listed(tmp_path):
     assert problems == 1
     assert "0 of 1 runs set cwire = 3e-16" in text
     assert "cwire = 1.5e-16, not 3e-16" in text
+
+
+def test_a_second_run_of_a_place_is_listed_unless_it_replaces_the_first(tmp_path):
+    first = write_run(tmp_path / "first", "range_high,tt,3.4,GHz,schematic\n", "1.5e-16")
+    rerun = write_run(tmp_path / "rerun", "range_high,tt,3.2,GHz,schematic\n", "1.5e-16")
+    doubled = write_run(tmp_path / "doubled", "range_high,tt cwire=3e-16,3.1,GHz,schematic\n", "3e-16")
+
+    text, problems, _ = wire_loads.report(CONFIG, [first, rerun], [doubled], "make wireloads", False)
+    assert problems == 1
+    assert table_line(text, "range_high", "tt")[3] == "missing"
+
+    text, problems, _ = wire_loads.report(CONFIG, [first, rerun], [doubled], "make wireloads", False,
+                                          replace=True)
+    assert problems == 0
+    assert table_line(text, "range_high", "tt")[3:] == ["3.2", "+0.2", "3.1", "+0.1", "-0.1"]
+    assert "1 figures replaced at 0.15 fF and 0 at 0.30 fF" in text

@@ -91,7 +91,11 @@ First review
      - Degrades margin
      - Count the neighbouring band once more and keep the nearer.
      - The controller, the model and the loop bench each count the neighbouring band. The unit
-       frequency sweep in 0.5% steps is not built yet.
+       test of the lock sweep runs the model's search on the tt band table scaled from 0.83 to
+       1.25 in 0.5% steps. Lock VCTRL is 0.236 to 0.374 V at N = 6 and 0.273 to 0.353 V at
+       N = 12 (model, ef92f6a). Two points at N = 6 (1.240 and 1.245) are listed misses,
+       because band 0 counts 65 at the preset and the search ends in CAL_FAIL. The same sweep
+       on the RTL in the logic bench is not built yet.
    * - DR-12
      - The vco bench fed VREF and IREF from sources, so VREF's share of the supply step was not
        seen.

@@ -132,6 +132,11 @@ the pump's sampling, worth about 4 degrees of margin at nominal.
   gain and 14.2 MHz of bandwidth, above the 14 MHz limit. Calibration now multiplies the FB
   counts by N before the rule, as the controller does, and gets TRIM 21 or 22 on the synthetic
   table.
+- The lock sweep of the unit frequency fails at N = 6 with the tt band table scaled by 1.240
+  and 1.245. Band 0 then counts 65 against 64 at the preset, and the search declares no band
+  (CAL_FAIL) although band 0 would lock near 0.29 V. The cause is the rule that band 0 must
+  count at most the target at 0.30 V. These points are kept as listed misses and no fix is
+  made yet. At 1.250 the count's phase gives 64 and the search passes.
 
 ## Known simplifications
 

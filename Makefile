@@ -42,8 +42,11 @@ reg:
 	signoff sim $(BLOCKS) reg --corner ss
 
 coldstart:
-	signoff sim $(BLOCKS) coldstart --corner ss
-	signoff sim $(BLOCKS) coldstart --corner ff
+	signoff sim $(BLOCKS) coldstart --corner ss --at temp=125 --out build/cs_ss_125
+	signoff sim $(BLOCKS) coldstart --corner ff --at temp=-40 --out build/cs_ff_-40
+	signoff sim $(BLOCKS) coldstart --corner ss --at temp=-40 --out build/cs_ss_-40
+	signoff sim $(BLOCKS) coldstart --corner ff --at temp=125 --out build/cs_ff_125
+	signoff sim $(BLOCKS) coldstart --corner tt --at temp=25 --out build/cs_tt_25
 
 startup:
 	for corner in ss ff; do signoff sim $(BLOCKS) startup --corner $$corner --at temp=-40,125 || exit 1; done

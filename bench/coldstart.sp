@@ -1,42 +1,33 @@
 coldstart bench: bias, REG2 and ring started from EN, with FS released by the controller's rule
 
-.options method=trap
+.options method=trap klu
 
 * SUPPLY
 Vdd vdd 0 {vdd}
 
 * LOGIC INPUTS
-* Every pin is driven by an inverter on VDD, so every source holds the complement. EN and FS
-* rise at 1 ns. The control section adds the fall of FS to its source while the run is paused.
-Ven en_src 0 pwl(0 {vdd} 1n {vdd} {1n+ref_edge_s/0.8} 0)
-Nen_p en en_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
-Nen_n en en_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
-Vfs fs_src 0 pwl(0 {vdd} 1n {vdd} {1n+ref_edge_s/0.8} 0)
-Nfs_p fs fs_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
-Nfs_n fs fs_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
-Vclken clk_en_src 0 {vdd}
-Nclken_p clk_en clk_en_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
-Nclken_n clk_en clk_en_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
-Vrstb rstb_src 0 {vdd}
-Nrstb_p rstb rstb_src vdd vdd pmos_lvt l=20n nfin=2 ; controller output stage
-Nrstb_n rstb rstb_src 0 0 nmos_lvt l=20n nfin=2 ; controller output stage
+* Each pin is a source behind the on-resistance of the controller's output inverter that holds
+* it, measured at tt with 0.7 V of gate drive (ring note, third cut): 3.6 kohm for the 2-fin PMOS
+* that raises EN, 2.6 kohm for the 2-fin NMOS that pulls FS down at its release. The pins drive
+* gates alone, so the resistor is all of the inverter that the blocks see. EN and FS rise at
+* 1 ns, and the control section adds the fall of FS to its source while the run is paused.
+Ven en_src 0 pwl(0 0 1n 0 {1n+ref_edge_s/0.8} {vdd})
+Ren en_src en 3.6k ; PMOS on
+Vfs fs_src 0 pwl(0 0 1n 0 {1n+ref_edge_s/0.8} {vdd})
+Rfs fs_src fs 2.6k ; NMOS on at the release
 
 * BAND 16
-Vb0 b0_src 0 {vdd}
-Nb0_p b0 b0_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
-Nb0_n b0 b0_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
-Vb1 b1_src 0 {vdd}
-Nb1_p b1 b1_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
-Nb1_n b1 b1_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
-Vb2 b2_src 0 {vdd}
-Nb2_p b2 b2_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
-Nb2_n b2 b2_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
-Vb3 b3_src 0 {vdd}
-Nb3_p b3 b3_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
-Nb3_n b3 b3_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
-Vb4 b4_src 0 0
-Nb4_p b4 b4_src vdd vdd pmos_lvt l=20n nfin=4 ; controller output stage
-Nb4_n b4 b4_src 0 0 nmos_lvt l=20n nfin=4 ; controller output stage
+* 4-fin drivers, 1.3 kohm for an NMOS holding a line low and 1.8 kohm for a PMOS holding it high
+Vb0 b0_src 0 0
+Rb0 b0_src b0 1.3k
+Vb1 b1_src 0 0
+Rb1 b1_src b1 1.3k
+Vb2 b2_src 0 0
+Rb2 b2_src b2 1.3k
+Vb3 b3_src 0 0
+Rb3 b3_src b3 1.3k
+Vb4 b4_src 0 {vdd}
+Rb4 b4_src b4 1.8k
 
 * PRESET
 Vctl vctl_set 0 0.3
@@ -47,21 +38,25 @@ Cctl vctrl 0 {1p*cap_scale}
 Xbias vdd 0 en fs vref iref_reg1 iref_reg2 iref_cp iref_vco iref_pre bias
 Xreg2 vdd 0 en vref iref_reg2 vreg reg2
 Xring vreg 0 vctrl iref_vco fs b0 b1 b2 b3 b4 ring_out ring
-Xout vdd vreg 0 ring_out clk_en rstb ckdiv clkout outbuf
+
+* OUTBUF FRONT END
+* The ring drives outbuf's input stage and level shifter, sized and wired as in outbuf. The rest
+* of outbuf, the divider's clock load and the spine stage are left out, since no figure reads
+* them and their full-swing edges cost most of the run.
+Nin_p in_b ring_out vreg vreg pmos_lvt l=20n nfin=2 ; outbuf input stage
+Nin_n in_b ring_out 0 0 nmos_lvt l=20n nfin=2 ; outbuf input stage
+Nls_p clk_ls in_b vdd vdd pmos_lvt l=20n nfin=2 ; outbuf level shifter
+Nls_n clk_ls in_b 0 0 nmos_lvt l=20n nfin=3 ; outbuf level shifter
+Cw_in_b in_b 0 {cwire*cap_scale}
+Cw_clk_ls clk_ls 0 {cwire*cap_scale}
 
 * LOADS
 Nl_reg1 iref_reg1 iref_reg1 vdd vdd pmos_lvt l=40n nfin=4 ; REG1 reference diode
 Nl_cp iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=8 ; pump reference diode
 Nl_pre iref_pre iref_pre vdd vdd pmos_lvt l=40n nfin=4 ; preset reference diode
-Nl_div_p div_in ckdiv vdd vdd pmos_lvt l=20n nfin=6 ; divider clock load
-Nl_div_n div_in ckdiv 0 0 nmos_lvt l=20n nfin=6 ; divider clock load
-Cspine clkout 0 {spine_f*cap_scale}
-Nl_spine_p spine clkout vdd vdd pmos_lvt l=20n nfin={spine_fins} ; next spine stage
-Nl_spine_n spine clkout 0 0 nmos_lvt l=20n nfin={spine_fins} ; next spine stage
 Cw_vref vref 0 {cwire*cap_scale}
 Cw_vreg vreg 0 {cwire*cap_scale}
 Cw_ring ring_out 0 {cwire*cap_scale}
-Cw_ckdiv ckdiv 0 {cwire*cap_scale}
 
 * A 1 Gohm shunt on every node lets the all-off operating point converge at ff and -40 C. The
 * ring needs no start state here because VDD_VCO is down while EN is low.
@@ -82,15 +77,11 @@ let count_max = 106
 let count_limit = 8
 
 * RUN LENGTH
-* The step is held to 1.5 ps, and to 1 ps at the fast corner's supply. Longer steps stop with a
-* time step too small while the ring starts.
-if vh gt 0.72
-  let ceiling = 1e-12
-  let after_cycles = 120
-else
-  let ceiling = 1.5e-12
-  let after_cycles = 160
-end
+* The step ceiling is 2 ps at every corner, about 170 steps a period of band 16 at 0.30 V at the
+* fastest corner. It is set by convergence, not by the period. At ff and -40 C a 4 ps ceiling
+* stopped with a time step too small as the ring started, and 3 ps ran through.
+let ceiling = 2e-12
+let after_cycles = 200
 let t_limit = t_zero + (1 + 65*count_limit + after_cycles + 2)*t_ref
 
 * FAST SETTLE
@@ -137,7 +128,7 @@ while k lt count_limit
     let t_release = t_zero + (base + 65)*t_ref
     let t_release_end = t_release + edge
     let t_raised = t_zero + edge
-    alter @vfs[pwl] = [ 0 $&vh $&t_zero $&vh $&t_raised 0 $&t_release 0 $&t_release_end $&vh ]
+    alter @vfs[pwl] = [ 0 0 $&t_zero 0 $&t_raised $&vh $&t_release $&vh $&t_release_end 0 ]
     let t_final = t_release + after_cycles*t_ref
     stop when time = $&t_final
     resume

@@ -182,9 +182,12 @@ if fail eq 0
 end
 
 * WINDOWED FREQUENCY
-* Windows are 64 ring periods each, and a window is dated by its last edge.
+* Windows are 64 ring periods each, and a window is dated by its last edge. meas keeps six
+* digits of its result, so an edge time past 1 us is rounded to 1 ps, which is 0.005% of a
+* window. Each window's length is therefore measured by itself, as a difference.
 if fail eq 0
   let t_edge = vector(windows + 1)
+  let f_win = vector(windows)
   let k = 0
   while k le windows
     let count = 1 + 64*k
@@ -196,18 +199,22 @@ if fail eq 0
       break
     end
     let t_edge[k] = t_k
+    if k lt windows
+      let count_end = count + 64
+      let window_s = -1
+      meas tran window_s trig v(ring_out) val=$&half rise=$&count targ v(ring_out) val=$&half rise=$&count_end
+      if window_s le 0
+        let fail = 1
+        echo coldstart: window $&k not measured
+        break
+      end
+      let f_win[k] = 64/window_s
+    end
     let k = k + 1
   end
 end
 
 if fail eq 0
-  let f_win = vector(windows)
-  let k = 0
-  while k lt windows
-    let f_win[k] = 64/(t_edge[k+1] - t_edge[k])
-    let k = k + 1
-  end
-
 * SETTLED VALUE
 * The last fifth of the windows sets the reference. It counts as settled only if its two
 * halves agree within 0.02% and every window in it is inside the 0.1% band.

@@ -34,47 +34,36 @@ IREF_VCO sink (nvco), just before FS falls and at the end.
 
 ## Results
 
-Bench coldstart, one run per corner at the corner's own temperature, on commit bd93f23 (folders
-build/mine/coldstart_ss and build/mine/coldstart_ff). Times are counted from EN.
+Bench coldstart at four corners on the ring with its centre replica, `signoff sim bench/blocks.toml
+coldstart --corner C --at temp=T --out build/cs_C_T`. The ss 125 C and ff -40 C runs are on commit
+ead2bbb, whose edge times past 1 us are rounded to 1 ps (about 0.004% of a window). The ss -40 C and
+ff 125 C runs are on commit 774ee3d, which measures each window's length as a difference. Every run
+passed `signoff sim`. No run met the deck's settled test (tail halves within 0.02%), so the deck
+printed no settle figures, and the errors below are against the mean of the last fifth of the
+windows. Times are counted from EN. CPU is user and system at a load average of 5 to 7 on 8 cores.
 
-| corner, temperature | ss 125 C | ff -40 C |
-|---|---|---|
-| ring start (ns) | 114.2 | 63.8 |
-| short counts | 6, 37, 54, 55 | 22, 62, 62 |
-| FS release (ns) | 1044 | 784 |
-| settling to 0.1% (ns) | 982 | 358 |
-| error at FS release (%) | -0.075 | +0.027 |
-| settled frequency (GHz) | 2.6036 | 2.9276 |
-| tail drift (%) | 0.016 | -0.019 |
-| VREF, VDD_VCO at the end (V) | 0.3992, 0.5500 | 0.4003, 0.5502 |
-| run length (us) | 1.685 | 1.265 |
-| CPU (s) | 2879 | 3306 |
+| corner, temperature | ss 125 C | ff -40 C | ss -40 C | ff 125 C |
+|---|---|---|---|---|
+| ring start (ns) | 115.5 | 63.8 | 160.4 | 41.9 |
+| short counts | 4, 5, 24, 47, 52, 53 | 6, 42, 64, 64 | 2, 6, 8, 34, 50, 51 | 7, 56, 66, 65 |
+| FS release (ns) | 1564 | 1044 | 1564 | 1044 |
+| last window outside 0.1% of the tail mean (ns) | 1341 | 850 | 1792 | 1260 |
+| error at FS release against the tail mean (%) | +0.008 | +0.041 | +0.217 | -0.185 |
+| tail mean (GHz) | 2.4481 | 2.9855 | 2.3841 | 3.0723 |
+| tail drift (%) | 0.021 | -0.033 | -0.027 | 0.024 |
+| run length (us) | 2.365 | 1.845 | 2.365 | 1.845 |
+| CPU (s) | 2010 | 1671 | 1941 | 1616 |
 
-With FS held by the controller's rule, the ring is within 0.1% of its settled frequency before FS
-falls at both corners. At ss the first two counts are 6 and 37, because the lines are still
-charging through their FS switches (the window log closes in with a time constant of roughly 100 ns
-from 500 ns on), so FS stays high for four counts instead of the minimum three. At ff the first
-count is short, since the ring starts 64 ns after EN, and the next two agree, so FS falls at edge
-196.
+The ring is within 0.1% of its tail mean before FS falls at ss 125 C and ff -40 C, but not at
+ss -40 C (+0.22%) or ff 125 C (-0.18%). Every tail still moves by 0.02 to 0.03%, so the settled
+frequency is not known to 0.1% from these runs. The tt 25 C run was started and stopped unfinished,
+for lack of time.
 
-The lines at FS release match the vco bench's operating point at band 16 and 0.30 V at ss 125 C.
-That point comes from a copy of the vco deck's netlist with BAND at 16 and a 3 ns transient from
-the deck's start state, which printed the lines at t = 0 and ran at 2.6017 GHz (6 CPU s, not
-committed).
-
-| line | coldstart, ss 125 C, at FS release (V) | vco bench operating point, ss 125 C (V) |
-|---|---|---|
-| NF | 0.2752 | 0.2751 |
-| IREF_VCO | 0.3099 | 0.3091 |
-| nvco | 0.2514 | 0.2514 |
-
-After the release the ss ring still rises slowly, from -0.07% to +0.007% of the tail mean over the
-last 500 ns, and the ff ring falls from +0.03% to -0.008% over 350 ns. Both tails pass the 0.02%
-test, but their final values are likely a few hundredths of a percent beyond the tail means. VREF
-and VDD_VCO have settled at both corners.
-
-The ss run's figures are read from its log. `signoff sim` voided that run for a warning of the
-deck's own post-processing (see the simulation failures below). The ff run passed.
+The ring now starts far more slowly than before the centre replica. At ss it runs below 15% of its
+final frequency until about 550 ns (125 C) and holds FS for six counts instead of four, so FS falls
+at 1564 ns. The lines have not been probed over time on this ring. A likely cause is the centre
+share's filter capacitor (4 pF), which FS connects to the IREF pin, so the bias cell's 5 uA must
+charge it as well as the reference mirror's gates.
 
 ## Model
 
@@ -154,23 +143,11 @@ this slow for microseconds at ss 125 C.
 ## Simulation failures
 
 The transient stops with a time step too small (1e-23 s, reported on a quiet node such as EN) as
-soon as the ring starts, unless the step is held very short:
-
-| corner, temperature | maximum step | result |
-|---|---|---|
-| ss 125 C | 8 ps | stops at 88 ns |
-| ss 125 C | 3 ps | stops at 110 ns |
-| ss 125 C | 1.5 ps | runs through |
-| ff -40 C | 8, 4, 3, 2 and 1.5 ps | stops between 34 and 41 ns |
-| ff 125 C | 8 ps | stops at 33 ns |
-| ff -40 C | 1 ps | runs through |
-
-The failure is abrupt. The step stays at its ceiling up to the last point and then collapses, so it
-looks like a bad model evaluation rather than a stiff waveform. It does not depend on REG2. It
-stays with REG2 replaced by an ideal supply ramp, with outbuf replaced by a small capacitor, with
-REG2's MOS resistor and MOS capacitor replaced by ideal parts, with Gear or backward Euler, with
-KLU, and with a larger itl4, abstol, gmin or a smaller xmu. With the step held to 1.5 ps at ss and
-1 ps at ff the runs go through, at 1.7 to 3.5 CPU seconds per simulated nanosecond.
+the ring starts. With the controller's drivers as inverters and the whole of outbuf, it needed a
+1.5 ps ceiling at ss and 1 ps at ff. With the pins as sources behind resistors, outbuf cut to its
+front end and KLU, the first 200 ns ran through at 3 ps at ss 125 C and ff -40 C (97 and 103 CPU s,
+about 0.5 CPU s a simulated ns), while 4 ps and 6 ps stopped at ff -40 C at 67 and 70 ns. The bench
+takes 2 ps, which costs 0.85 to 0.9 CPU s a simulated ns against 1.7 (ss) and 2.6 (ff) before.
 
 Other failures met with the present deck:
 
@@ -181,13 +158,17 @@ Other failures met with the present deck:
   million points the bound is rounded past the vector's end and ngspice warns. The ss run (1.12
   million points) hit this in its edge count and `signoff sim` voided it. The count only sets the
   number of windows, so the figures are not changed, but the deck now gives slice bounds as
-  vectors. The mended deck was checked on a behavioural stand-in of the same length and has not
-  been run on transistors.
+  vectors. The ss runs above held about 1.18 million points and ran through without it.
+- meas keeps six digits of its result, so an edge time past 1 us is rounded to 1 ps. The deck now
+  measures each window's length as a difference (checked on a behavioural stand-in with a known
+  frequency ramp, not committed).
 - The first ss and ff runs with the controller's rule stopped at the bench's default 30 minutes,
   before `minutes` was set in the block benches' configuration.
 
 ## Not run
 
-- ss at -40 C and ff at 125 C, the other temperature end of each corner, and tt. Each run takes
-  about 50 CPU minutes.
-- The mended deck at ss, for a run that `signoff sim` accepts.
+- tt 25 C, started and stopped unfinished.
+- A run long enough for the settled test at any corner. The tails still move by 0.02 to 0.03%.
+- The model's inputs are those of the ring before the centre replica (ring start 340 ns, -0.1% at
+  release). On this ring the ss 125 C counts match a ring at full speed from about 800 ns, and the
+  model bench was not run with that start.

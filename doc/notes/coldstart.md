@@ -2,10 +2,12 @@
 
 ## Bench
 
-Bench coldstart starts bias, REG2 and the ring from EN on transistors, with outbuf on the ring's
-output (its EN low, RSTB asserted) and the same loads as the vco bench. BAND is held at 16, and
-VCTRL is held at 0.30 V by a bench source through 1 kohm, standing for the preset. Every control
-pin is driven by an inverter on VDD from a bench source with 50 ps edges.
+Bench coldstart starts bias, REG2 and the ring from EN on transistors, with the ring loaded by
+outbuf's input stage and level shifter, as in the vco bench. BAND is held at 16, and VCTRL is held
+at 0.30 V by a bench source through 1 kohm, standing for the preset. Every control pin is a source
+with 50 ps edges behind the on-resistance of the controller's inverter that holds it (3.6 kohm for
+EN, 2.6 kohm for FS at its release, 1.3 and 1.8 kohm for the band lines). The matrix is solved with
+KLU and the step ceiling is 2 ps at every corner.
 
 FS is released as the controller releases it, and the deck judges the release from its own ring
 edges:
@@ -19,7 +21,7 @@ edges:
 - The run pauses at the last sample of each count, counts the ring's rising edges so far and, on
   agreement, adds the fall of FS to its source before it resumes. The deck gives up after 8 short
   counts with FS still high.
-- After the release the run goes on for 160 reference cycles at ss and 120 at ff.
+- After the release the run goes on for 200 reference cycles.
 
 The operating point with EN low converges without a start state, since VDD_VCO is down and the
 ring draws nothing. A 1 Gohm shunt on every node (rshunt) is needed at ff and -40 C.

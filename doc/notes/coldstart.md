@@ -58,8 +58,8 @@ windows. Times are counted from EN. CPU is user and system at a load average of 
 
 The ring is within 0.1% of its tail mean before FS falls at ss 125 C and ff -40 C, but not at
 ss -40 C (+0.22%) or ff 125 C (-0.18%). Every tail still moves by 0.02 to 0.03%, so the settled
-frequency is not known to 0.1% from these runs. The tt 25 C run was started and stopped unfinished,
-for lack of time.
+frequency is not known to 0.1% from these runs. The tt 25 C run was stopped before it finished and
+has no figure.
 
 The ring now starts far more slowly than before the centre replica. At ss it runs below 15% of its
 final frequency until about 550 ns (125 C) and holds FS for six counts instead of four, so FS falls

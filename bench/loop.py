@@ -108,10 +108,13 @@ Nspine_p spine clkout vbench vbench pmos_lvt l=20n nfin={spine_fins}
 Nspine_n spine clkout 0 0 nmos_lvt l=20n nfin={spine_fins}"""
 
 # Bias, REG1 and pump as the loop has them. The bias cell's REG2 and ring sinks are loaded by
-# diode-connected PMOS, as in the pump bench, and the preset is off, as in lock.
+# diode-connected PMOS, as in the pump bench, and the preset is off, as in lock. At ff, -40 C and
+# 0.30 fF of wire load the operating point failed until the disabled preset's drive node had a
+# first guess at VDD_CP, where its park switch holds it.
 CHARGE_PATH = """Xbias vdd 0 en fs vref ireg1 ireg2 icp ivco ipre bias
 Xreg1 vdd 0 en vref ireg1 vddcp reg1
 Xpreset vddcp 0 0 0 0 ipre vctrl preset
+.nodeset v(xpreset.drive)=0.6
 Nmp_reg2 ireg2 ireg2 vdd vdd pmos_lvt l=60n nfin=8
 Nmp_vco ivco ivco vdd vdd pmos_lvt l=40n nfin=6
 Xpump vddcp 0 up dn icp t0 t1 t2 t3 t4 vctrl pump

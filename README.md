@@ -76,7 +76,7 @@ Block results against their first-cut targets:
 | filter | R, C1, C2 as measured | 6 k, 22 p, 1 p | 6.0 k, 22.0 p, 1.0 p at tt | model, tt |
 | divider | N = 6, 9, 12 at 1.2 and 4.5 GHz | exact | exact at tt, ss, ff | block bench divider |
 | preset | VZ within 1 mV after a relock step, leakage into VCTRL, span between the two gain levels | before the PFD is enabled, small against the pump's, within 2% of VDD_CP/3 | 1.03 us worst (ss 125 C), at most 0.3 nA (1.2% of the pump's), at most 1.31 mV short (0.7%, ss 125 C with the passives at 0.8) | block bench preset, tt, ss and ff at -40 and 125 C, commit 4108881 |
-| cold start | ring within 0.1% from EN | before FS falls | 982 ns at ss 125 C (FS at 1044 ns), 358 ns at ff -40 C (FS at 784 ns), ring before its centre replica | block bench coldstart, ss and ff |
+| cold start | ring within 0.1% of its tail mean from EN | before FS falls | met at ss 125 C (FS at 1564 ns) and ff -40 C (FS at 1044 ns); missed at ss -40 C (+0.22% at FS release, 1564 ns) and ff 125 C (-0.18%, 1044 ns); no tail met the deck's 0.02% settled test | block bench coldstart, ss and ff at -40 and 125 C, commits ead2bbb and 774ee3d |
 | controller | cold start to LOCK | calibrates every N | 86.7 us, every table entry valid | logic |
 
 The tuning curves at tt (doc/tuning_tt.png, vco bench at tt 25 C), the lock transient with the
@@ -106,17 +106,20 @@ ends.
 
 ## Open points
 
-- A cold start now holds FS as the controller does, until two short counts of the ring agree. The
-  ring is then within 0.1% of its frequency before FS falls: 982 ns after EN at ss 125 C (FS at
-  1044 ns) and 358 ns at ff -40 C (FS at 784 ns), bench coldstart on the ring before its centre
-  replica. The ss run was voided by a warning of the deck's own post-processing, which is mended
-  and not run again, and neither corner has been run on the present ring.
+- A cold start holds FS as the controller does, until two short counts of the ring agree. On the
+  ring with its centre replica the ring is within 0.1% of its tail mean before FS falls at ss 125 C
+  and ff -40 C, but 0.22% and 0.18% off at ss -40 C and ff 125 C, and the ring starts far more
+  slowly at ss than before the replica (coldstart note). tt has no run, and the model's cold start
+  still takes the ring's start from the earlier ring.
 - The doubled wire loads have their target, `make wireloads`, which writes
   [doc/wire_loads.md](doc/wire_loads.md). The committed table comes from a first run of the vco
   bench at tt and 25 C and the gate bench at tt alone, on an earlier ring. The whole run is not
   made yet.
-- The crossings of each block's shortest bench are in [doc/notes/crossings.md](doc/notes/crossings.md),
-  with the cases that are still missed.
+- The crossings of each block's shortest bench are in [doc/notes/crossings.md](doc/notes/crossings.md).
+  Every row holds there that a bench could judge. signoff sim refuses the passive conditions for
+  benches whose own deck holds no scaled resistor, so `make passives` runs the bias, pump and pfd
+  decks there with ngspice directly, and the vco bench's first operating point fails at ss -40 C
+  with the passives at 0.8.
 - A reset while the reference is stopped releases the watchdog's gate on PFD_EN until the
   reference returns (controller note, reset), and the logic bench has no case of it yet.
 - The controller's flow and the supply-rejection sweep are not built yet. signoff/pending lists

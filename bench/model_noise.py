@@ -37,6 +37,7 @@ INJECTION = 0.01  # share of the PB and NB diode currents
 SUPPLY_STEP = 0.01  # share of VDD_VCO
 CONTROL_STEP = 0.01  # V on VCTRL
 HOLD_OHM = 10.0
+SNAPSHOT_SLACK = 0.05  # V; the kicked node's own current through HOLD_OHM moves it under 20 mV
 STEP_RETRIES = (1.1, 0.7)
 
 
@@ -628,11 +629,29 @@ def sensitivities(baseline, windows):
 
 # RING DRIVER
 
+SNAPSHOT_CONTROL = """.control
+op
+{prints}
+run
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata {name}_noise.txt all
+.endc"""
+
+
 def snapshot_deck(corner, ring, band, values, name):
     """One instant of the cycle held as a DC point: every ring node at its value from the run,
     except the kicked stage's series nodes, which find their own level. The kicked output is
     held through a noiseless resistor and fed by the noise input, so the input-referred noise
     is the short-circuit current noise of the devices into that node."""
+    # Newton can settle on a false root thousands of volts away when the free nodes start
+    # from zero, so they and the kicked node start from the run, and the point is printed
+    # for check_snapshot.
+    guesses = [ring.kicked] + ring.free
+    nodeset = " ".join(f"v(xring.{node})={values[node]:.6f}" for node in guesses)
+    prints = echo_lines({f"dc_{node}": f"v(xring.{node})" for node in guesses})
     holds = []
     for node in ring.nodes:
         if node in ring.free:
@@ -652,10 +671,25 @@ Vdd vdd 0 {{vdd}}
 Cw_ringout ringout 0 {{cwire*cap_scale}}
 {holds}
 Iin 0 xring.{ring.kicked} dc 0 ac 1
+.nodeset {nodeset}
 .noise v(xring.{ring.kicked}) Iin {SWEEP} 1
-{NOISE_CONTROL.format(name=name)}
+{SNAPSHOT_CONTROL.format(prints=prints, name=name)}
 .end
 """
+
+
+def check_snapshot(figures, ring, values, name):
+    """The held DC point must be the instant of the run: the kicked node within SNAPSHOT_SLACK
+    of its held level and the free series nodes within the rails."""
+    guesses = [ring.kicked] + ring.free
+    found = dict(zip(guesses, need(figures, [f"dc_{node}" for node in guesses], name)))
+    if abs(found[ring.kicked] - values[ring.kicked]) > SNAPSHOT_SLACK:
+        raise NoiseError(f"{name}: the held node {ring.kicked} sits at {found[ring.kicked]:.4g} V, "
+                         f"not {values[ring.kicked]:.4f} V")
+    for node in ring.free:
+        if not -SNAPSHOT_SLACK < found[node] < values["supply"] + SNAPSHOT_SLACK:
+            raise NoiseError(f"{name}: the free node {node} sits at {found[node]:.4g} V, outside the rails")
+    return found
 
 
 def input_referred(table):
@@ -677,6 +711,7 @@ def stage_noise(corner, folder, ring, band, snapshots):
         name = f"stage{index:02d}"
         _, seconds = run(snapshot_deck(corner, ring, band, values, name), folder, name)
         cpu += seconds
+        check_snapshot(read_figures(folder, name), ring, values, name)
         table = noise_table(folder, name)
         frequency = table["frequency"]
         devices = input_referred(table)

@@ -159,6 +159,36 @@ def test_ring_phase_psd_refuses_mismatched_snapshots():
         noise.ring_phase_psd(frequency, np.ones(36), broken, 5)
 
 
+# Held levels and DC points of stage 2 from the model bench at tt with 0.30 fF of wire load,
+# where Newton from zero put the kicked node at -2732 V.
+SNAPSHOT = {"r2": 0.017895, "s1": 0.553626, "t1": 0.0129, "supply": 0.553626}
+
+
+def test_snapshot_deck_starts_from_the_run_and_prints_its_point():
+    ring = noise.Ring(ROOT / "spice" / "ring.sp")
+    values = {node: 0.25 for node in ring.nodes} | SNAPSHOT | {"iref": 0.195}
+    corner = {"header": "header.spice", "netlist": "cells.spice"}
+    deck = noise.snapshot_deck(corner, ring, 19, values, "stage14")
+    assert ".nodeset v(xring.r2)=0.017895 v(xring.s1)=0.553626 v(xring.t1)=0.012900" in deck
+    assert "Vsnap_r2 snap_r2 0 0.017895" in deck and "Vsnap_s1" not in deck
+    for node in ("r2", "s1", "t1"):
+        assert f"echo dc_{node} = $&value" in deck
+    assert deck.index("\nop\n") < deck.index("\nrun\n") < deck.index("wrdata stage14_noise.txt")
+
+
+def test_check_snapshot_takes_the_held_point_and_refuses_a_false_root():
+    ring = noise.Ring(ROOT / "spice" / "ring.sp")
+    good = {"dc_r2": 0.014594, "dc_s1": 0.553647, "dc_t1": 0.012929}
+    found = noise.check_snapshot(good, ring, SNAPSHOT, "stage14")
+    assert found == {"r2": 0.014594, "s1": 0.553647, "t1": 0.012929}
+    for bad in ({"dc_r2": -2731.72}, {"dc_t1": 1284.87}, {"dc_r2": SNAPSHOT["r2"] + 0.06},
+                {"dc_s1": SNAPSHOT["supply"] + 0.06}, {"dc_t1": -0.06}, {"dc_r2": math.nan}):
+        with pytest.raises(noise.NoiseError):
+            noise.check_snapshot(good | bad, ring, SNAPSHOT, "stage14")
+    with pytest.raises(noise.NoiseError):
+        noise.check_snapshot({"dc_r2": 0.014594, "dc_s1": 0.553647}, ring, SNAPSHOT, "stage14")
+
+
 def test_gated_noise_scales_white_by_duty_and_flicker_by_its_square():
     assert noise.gated(np.array([4.0]), np.array([8.0]), 0.25) == pytest.approx([1.5])
     with pytest.raises(noise.NoiseError):

@@ -30,8 +30,11 @@ fit leaves 2.7 to 3.7 fs rms.
 
 At each kick phase the ring is held at its node voltages from a steady cycle of the first run, the
 series nodes of stage 1 left free, and a noise analysis gives the short-circuit current noise of
-every device into the kicked node. With h the phase shift per coulomb at each phase and S_w, S_f
-the white and flicker parts of that noise, the free-running phase PSD is
+every device into the kicked node. The free nodes and the kicked node start their DC point from
+their levels in the run (`.nodeset`). The point is printed, and the run stops if the kicked node
+lies more than 50 mV from its held level or a free node leaves the rails by as much. With h the
+phase shift per coulomb at each phase and S_w, S_f the white and flicker parts of that noise, the
+free-running phase PSD is
 
     S_phi(f) = N / (2 pi f)^2 x [ mean(h^2 S_w) + sum over devices of mean(h sqrt(S_f))^2 ]
 
@@ -271,3 +274,22 @@ sides at 0.7 ps and at 0.5 ps, run by hand on the same decks, gave +1.12 ps/V at
 - With a 1 ps ceiling the lock pulse stopped there at VDD_CP 3% low at tt and ff, and at REG1's
   output at tt, so those runs were made twice and the detector's two sides had different steps.
   The lock pulse now runs at 1.1 ps, and none of the lock pulses at tt, ss and ff stopped.
+- With 0.30 fF on every net the ring's share of the random jitter at tt rose from 1.055 to 89.1 ps
+  rms (rj_ps 89.165), while every other source moved by a few percent. The kicks were not at fault.
+  Both runs gave an impulse sensitivity of 0.00564 and 0.00565 rad/fC rms, a fit residual of 1.1 and
+  1.2 fs and, at 35 of the 36 snapshots, the same stage noise within 0.5%. At the remaining snapshot
+  the held DC point had come out on a false root, with the kicked node at -2732 V and a free series
+  node at 1285 V. There the node's transfer from the noise input was 0.00025 ohm against 7.8 to 10
+  ohm, so its input-referred noise came out 10^8 times too large, and the ring's phase noise at 3.0
+  GHz read -34.1 dBc/Hz at 100 kHz against -72.1 dBc/Hz. The run at 0.15 fF had a false root of its
+  own (snapshot 7, the kicked node at -1.7e22 V), whose noise read as nothing, so that estimate left
+  out 1/36 of the cycle. Newton started the free nodes from zero and reached both false roots
+  directly, without the gmin stepping that most snapshots went through. The kicked node and the free
+  nodes now start from their levels in the run, and the printed DC point is checked against them.
+  Both runs are the model bench at tt, 25 C, commit f9f4f82, the second with `--at cwire=3e-16`.
+  After the fix (commit b9a75a1) the same two runs gave:
+
+| wire load | ring (ps rms) | rj_ps | every other source |
+|---|---|---|---|
+| 0.15 fF | 1.069 (1.055 before) | 3.629 (3.624) | as before, to the digits printed |
+| 0.30 fF | 1.076 (89.096 before) | 3.657 (89.165) | as before, to the digits printed |

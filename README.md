@@ -46,7 +46,7 @@ and phase noise are estimates from simulated sensitivities and device noise.
 | band held from one temperature end to the other | VCTRL within 0.15 to 0.45 V | least margin 90.5 mV at ss, 56.9 mV at ff | drift, ss and ff | met |
 | bandwidth after trim, N = 6 to 12 | 6 to 14 MHz | 9.27 to 9.90 MHz at tt, 8.97 (ff) to 10.61 MHz (ss) over corners | model, every corner | met |
 | phase margin after trim, N = 6 to 12 | at least 50 deg | 62.0 deg at tt, worst 59.9 deg at ss | model, every corner | met |
-| random jitter, 10 kHz to 125 MHz, 3.0 GHz | at most 5 ps rms | 3.62 ps rms (estimate) | model, tt | met |
+| random jitter, 10 kHz to 125 MHz, 3.0 GHz | at most 5 ps rms | 3.63 ps rms (estimate) | model, tt | met |
 | deterministic jitter, 10 mV pp on VDD | at most 12 ps pp (stretch 8) | 3.14 ps pp, the detector's path on VDD_CP included | model, ss | met, stretch met |
 | relock, N 6 to 12, band search included | at most 3 us | 2.14 us at tt, worst 2.20 us at ss | model, every corner | met |
 | output gate glitches | 0 | 0 | gate, tt, ss and ff | met |

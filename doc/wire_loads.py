@@ -255,9 +255,9 @@ def report(config, baseline_folders, doubled_folders, command, baseline_made, fa
     doubled, trouble, replaced_doubled = collect(doubled_folders, replace)
     problems += trouble
     expected = {(spec["name"], place) for spec, places in rows for place in places}
-    for key in sorted(set(baseline) | set(doubled)):
-        if key not in expected:
-            problems.append(f"{key[0]} at {show_place(key[1])} is in a table but not expected by the configuration")
+    # A run of one corner (signoff sim --corner) judges every row there, so its table can hold rows
+    # at places that the whole configuration does not run. They are listed, not compared.
+    outside = sorted((set(baseline) | set(doubled)) - expected)
 
     checks = []
     for folders, value in ((baseline_folders, CWIRE), (doubled_folders, CWIRE_DOUBLED)):
@@ -305,6 +305,9 @@ def report(config, baseline_folders, doubled_folders, command, baseline_made, fa
     if unbenched:
         names = ", ".join(spec["name"] for spec in unbenched)
         lines += ["", f"These rows have no bench in the configuration and are not run: {names}."]
+    if outside:
+        lines += ["", "These figures lie at places where the configuration does not run their row, and are "
+                  "left out of the table: " + ", ".join(f"{row} at {show_place(place)}" for row, place in outside) + "."]
     lines += ["", "## Wire load in the decks", "", "We read the cwire parameter back from each run's deck or header.", ""]
     lines += checks
     if problems:

@@ -143,3 +143,14 @@ def test_a_second_run_of_a_place_is_listed_unless_it_replaces_the_first(tmp_path
     assert problems == 0
     assert table_line(text, "range_high", "tt")[3:] == ["3.2", "+0.2", "3.1", "+0.1", "-0.1"]
     assert "1 figures replaced at 0.15 fF and 0 at 0.30 fF" in text
+
+
+def test_a_figure_at_a_place_outside_the_configuration_is_listed_not_compared(tmp_path):
+    baseline = write_run(tmp_path / "baseline", "range_high,tt,3.4,GHz,schematic\n"
+                         "range_high,ff,3.9,GHz,schematic\n", "1.5e-16")
+    doubled = write_run(tmp_path / "doubled", "range_high,tt cwire=3e-16,3.1,GHz,schematic\n", "3e-16")
+    text, problems, _ = wire_loads.report(CONFIG, [baseline], [doubled], "make wireloads", False)
+
+    assert problems == 0
+    assert "left out of the table: range_high at ff." in text
+    assert table_line(text, "range_high", "tt")[3:] == ["3.4", "+0.4", "3.1", "+0.1", "-0.3"]

@@ -79,7 +79,10 @@ First review
      - (12 + BAND) covered 4.38:1, while the resistor spread alone needs 4.5:1.
      - Breaks range
      - (10 + BAND), 5.0:1.
-     - vco bench prints the reserve to 1.5 and 3.0 GHz at every corner and temperature.
+     - vco bench prints the reserve to 1.5 and 3.0 GHz at every corner and temperature, and the
+       doubled-wire-load table reprints it at 0.30 fF: band 0 at 0.15 V reaches 1.239 GHz at worst
+       (ff -40 C) and band 31 at 0.45 V 3.604 GHz (ss -40 C), each within 0.01 GHz of its figure
+       at 0.15 fF.
    * - DR-9
      - The CPU plan left out the vco sweeps, and the loop at ss needs 0.55 to 0.9 us.
      - Breaks CI time

@@ -26,17 +26,17 @@ paths from what the benches measure at each corner.
 
 Every figure comes from the schematic (hand-written SPICE with estimated wire loads, no layout) or
 from the model fed by schematic benches at the same corner, as the run column says. The rows come
-from one whole sign-off run on a clean clone of commit 8813af8 (`.ci/run`, 8 cores). Random jitter
+from `signoff sim` of every sign-off bench at every corner, the 0.15 fF column of the doubled-wire-load run (vco, gate, drift, mismatch, logic and the loop at tt and ss on commit 1faebec, the model on ae6ea87, the loop at ff on f9f4f82). Random jitter
 and phase noise are estimates from simulated sensitivities and device noise.
 
 | row | limit | result | run | status |
 |---|---|---|---|---|
-| whole loop locks at N = 12, 3.0 GHz | locked | locked and settled, trend -0.064 ps a cycle, mean offset -5.0 ps against -7.5 ps predicted, LDW high | loop, tt | met |
-| whole loop locks at every corner | locked | locked and settled at ss 125 C (-12.7 ps against -13.0 ps predicted) and ff -40 C (-5.9 ps against -6.1 ps) | loop, tt, ss and ff | met |
+| whole loop locks at N = 12, 3.0 GHz | locked | locked and settled, trend -0.063 ps a cycle, mean offset -5.0 ps against -7.5 ps predicted, LDW high | loop, tt | met |
+| whole loop locks at every corner | locked | locked and settled at ss 125 C (-12.9 ps against -13.0 ps predicted) and ff -40 C (-5.9 ps against -6.1 ps) | loop, tt, ss and ff | met |
 | no CLKOUT edge before LOCK, controller RTL in the loop | 0 | 0 at every corner; LOCK 468, 300 and 296 ns after the preset release at tt, ss and ff (ss and ff start C1 at the lock voltage) | loop, tt, ss and ff | met |
-| reference spur at 3.0 GHz | at most -35 dBc | -77.1 dBc at tt, worst -74.1 dBc at ss, from the settled window | loop, tt, ss and ff | met |
+| reference spur at 3.0 GHz | at most -35 dBc | -77.1 dBc at tt, worst -74.0 dBc at ss, from the settled window | loop, tt, ss and ff | met |
 | power at 3.0 GHz, regulators included | at most 13 mW | 3.17 mW | loop, tt | met |
-| model against schematic, phase step | at most 20% | 6.32% at tt, 1.47% at ss, 5.70% at ff | loop, tt, ss and ff | met |
+| model against schematic, phase step | at most 20% | 5.93% at tt, 1.63% at ss, 5.53% at ff | loop, tt, ss and ff | met |
 | lowest frequency, band 0 at 0.15 V | at most 1.5 GHz | 1.092 GHz at tt 25 C, worst 1.240 GHz at ff -40 C | vco, every corner and temperature | met |
 | highest frequency, band 31 at 0.45 V | at least 3.0 GHz | 4.147 GHz at tt 25 C, worst 3.607 GHz at ss -40 C | vco, every corner and temperature | met |
 | least band overlap | at least 25% | 57.1% at tt 25 C, worst 55.9% at ff 125 C | vco, every corner and temperature | met |
@@ -111,10 +111,13 @@ ends.
   and ff -40 C, but 0.22% and 0.18% off at ss -40 C and ff 125 C, and the ring starts far more
   slowly at ss than before the replica (coldstart note). tt has no run, and the model's cold start
   still takes the ring's start from the earlier ring.
-- The doubled wire loads have their target, `make wireloads`, which writes
-  [doc/wire_loads.md](doc/wire_loads.md). The committed table comes from a first run of the vco
-  bench at tt and 25 C and the gate bench at tt alone, on an earlier ring. The whole run is not
-  made yet.
+- Every sign-off row still holds with every wire load doubled to 0.30 fF, at every corner and
+  temperature where it is judged ([doc/wire_loads.md](doc/wire_loads.md), `make wireloads`, runs
+  on commits 1faebec, f9f4f82 and ae6ea87). The largest moves are the mismatch spur (-62.4 to
+  -61.2 dBc), the reference spur at ss (-74.0 to -73.0 dBc) and the supply step (0.0071 to
+  0.0086%). The run found two faults of the benches, both mended before the table was made: the
+  disabled preset's operating point in the loop bench's charge deck at ff, and a stage snapshot of
+  the ring's noise run that converged far off the rails (noise note).
 - The crossings of each block's shortest bench are in [doc/notes/crossings.md](doc/notes/crossings.md).
   Every row holds there that a bench could judge. signoff sim refuses the passive conditions for
   benches whose own deck holds no scaled resistor, so `make passives` runs the bias, pump and pfd

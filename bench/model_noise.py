@@ -278,6 +278,18 @@ option numdgt=10
 wrdata {name}_noise.txt all
 .endc"""
 
+# The held snapshots print their DC point before the noise run.
+OP_NOISE_CONTROL = """.control
+op
+{prints}
+run
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata {name}_noise.txt all
+.endc"""
+
 
 # DECK PIECES
 
@@ -629,18 +641,6 @@ def sensitivities(baseline, windows):
 
 # RING DRIVER
 
-SNAPSHOT_CONTROL = """.control
-op
-{prints}
-run
-setplot noise1
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-wrdata {name}_noise.txt all
-.endc"""
-
-
 def snapshot_deck(corner, ring, band, values, name):
     """One instant of the cycle held as a DC point: every ring node at its value from the run,
     except the kicked stage's series nodes, which find their own level. The kicked output is
@@ -673,7 +673,7 @@ Cw_ringout ringout 0 {{cwire*cap_scale}}
 Iin 0 xring.{ring.kicked} dc 0 ac 1
 .nodeset {nodeset}
 .noise v(xring.{ring.kicked}) Iin {SWEEP} 1
-{SNAPSHOT_CONTROL.format(prints=prints, name=name)}
+{OP_NOISE_CONTROL.format(prints=prints, name=name)}
 .end
 """
 
@@ -1153,16 +1153,7 @@ Vdd vdd 0 {{vdd}}
 Iin 0 {node} dc 0 ac 1
 .options rshunt=1e9
 .noise v({node}) Iin {SWEEP} 1
-.control
-op
-{prints}
-run
-setplot noise1
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-wrdata {name}_noise.txt all
-.endc
+{OP_NOISE_CONTROL.format(prints=prints, name=name)}
 .end
 """
 

@@ -40,15 +40,10 @@ Xreg2 vdd 0 en vref iref_reg2 vreg reg2
 Xring vreg 0 vctrl iref_vco fs b0 b1 b2 b3 b4 ring_out ring
 
 * OUTBUF FRONT END
-* The ring drives outbuf's input stage and level shifter, sized and wired as in outbuf. The rest
-* of outbuf, the divider's clock load and the spine stage are left out, since no figure reads
+* The ring drives outbuf's input stage and level shifter, the cell that outbuf itself holds. The
+* rest of outbuf, the divider's clock load and the spine stage are left out, since no figure reads
 * them and their full-swing edges cost most of the run.
-Nin_p in_b ring_out vreg vreg pmos_lvt l=20n nfin=2 ; outbuf input stage
-Nin_n in_b ring_out 0 0 nmos_lvt l=20n nfin=2 ; outbuf input stage
-Nls_p clk_ls in_b vdd vdd pmos_lvt l=20n nfin=2 ; outbuf level shifter
-Nls_n clk_ls in_b 0 0 nmos_lvt l=20n nfin=3 ; outbuf level shifter
-Cw_in_b in_b 0 {cwire*cap_scale}
-Cw_clk_ls clk_ls 0 {cwire*cap_scale}
+Xfront vdd vreg 0 ring_out clk_ls outbuf_front
 
 * LOADS
 Nl_reg1 iref_reg1 iref_reg1 vdd vdd pmos_lvt l=40n nfin=4 ; REG1 reference diode

@@ -3,7 +3,10 @@
 ## Bench
 
 Bench coldstart starts bias, REG2 and the ring from EN on transistors, with the ring loaded by
-outbuf's input stage and level shifter, as in the vco bench. BAND is held at 16, and VCTRL is held
+outbuf's input stage and level shifter (the cell outbuf_front), as in the vco bench. The runs
+below were made with a copy of those four devices in the deck, which the cell has since replaced
+with the same devices and loads; the deck's operating point at ss 125 C was checked after the
+change, and no whole run has been made with the cell. BAND is held at 16, and VCTRL is held
 at 0.30 V by a bench source through 1 kohm, standing for the preset. Every control pin is a source
 with 50 ps edges behind the on-resistance of the controller's inverter that holds it (3.6 kohm for
 EN, 2.6 kohm for FS at its release, 1.3 and 1.8 kohm for the band lines). The matrix is solved with

@@ -218,6 +218,11 @@ At ff and -40 C every run of the bench went through at the 2 ps step without a f
   decks now take a 2 ps step at ff, and the whole-loop decks leave the divider free.
 - The behavioural loop's offsets jumped by exactly the 4 ps time step, because XSPICE bridges add up
   to one step of jitter. The behavioural runs use a 1 ps step.
+- With the two-stage preset, the charge deck's operating point at ff and -40 C failed with every
+  wire load doubled to 0.30 fF (`make wireloads`, commit 1faebec), through every option of the
+  fallback ladder. The disabled preset's drive node had no first guess; a nodeset at VDD_CP, where
+  its park switch holds it, cures it (commit f9f4f82), and the ff run at 0.15 fF gave the same
+  figures with and without it.
 
 ## Cost
 

@@ -211,6 +211,11 @@ The estimate keeps the clean run's bands and TRIM codes, which the patched run a
 
 ## Design failures
 
+- With the two-stage preset, the preset deck's operating point failed at ff and -40 C, and its
+  rescue with the shunt and a 2 ps step ran for 27 minutes, so the bench passed its 30 minutes
+  (`make wireloads`, commit 1faebec). The deck now takes the loop bench's first guess for the
+  preset's output stage and runs in 2 CPU s (commit 20a2fba, model at ff 216 CPU s); the
+  tt figures are unchanged to every digit.
 - With a 4 ps step, every sweep of several segments stopped with "timestep too small", each time
   naming the bias cell's EN inverter or a band line, at points that moved with the step and did
   not follow the steps of the sources. Neither raising gmin, nor gear, nor xmu, trtol, itl4, abstol

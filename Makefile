@@ -4,7 +4,7 @@ CONFIG := signoff/dalrail.toml
 
 BLOCKS := bench/blocks.toml
 
-.PHONY: check test signoff typical plots reg startup coldstart bias pump pfd divider ldw preset passives cost wireloads clean
+.PHONY: check test signoff typical plots datasheet reg startup coldstart bias pump pfd divider ldw preset passives cost wireloads clean
 
 # PYTHON ENVIRONMENT
 # The benches run python3 from the PATH, so every target that simulates puts the venv first.
@@ -36,6 +36,11 @@ typical: $(VENV)/ready
 
 plots: $(VENV)/ready
 	$(PYTHON) doc/plots.py
+
+# The datasheet from the last whole sign-off run in build/signoff/dalrail, made on commit RUN_COMMIT
+datasheet: $(VENV)/ready
+	$(if $(RUN_COMMIT),,$(error give RUN_COMMIT, the commit of the sign-off run))
+	$(PYTHON) doc/datasheet.py --commit $(RUN_COMMIT)
 
 # BLOCK BENCHES OUTSIDE CI
 reg:

@@ -403,14 +403,16 @@ def supply_sources(tone=None):
 
 
 def lock_deck(corner, band, trim, ref_delay, enable_time, stop, behavioural=False, resume=None, controller=None,
-              vz_start=VCTRL_PRESET, tone=None):
+              vz_start=VCTRL_PRESET, tone=None, probed=None):
     """The lock run. resume names a file of node voltages written at the end of an earlier run,
     which this run continues from; the reference's delay is then counted from that point.
     controller, the compiled wrapper and its start levels, drives every logic pin but RSTB; without
     it bench drivers hold them, with the detector enabled at enable_time. The preset holds VCTRL
     at its level until the detector is enabled, and C1 starts at vz_start. A tone (peak-to-peak
     volts, hertz) rides on VDD and on the bench supply, and every controller output then drives
-    its pin through an inverter on that supply."""
+    its pin through an inverter on that supply. probed, the text and sense sources of
+    probed_pll(), puts that copy of the pll in place and saves each block's supply current, with
+    CLK_EN high."""
     if behavioural:
         core = f"""Xvco vctrl ckdiv vco_behav fnom={F_TARGET} fcentre={corner['f_centre']} gain={corner['gain']} vhigh={{vdd}}
 Xdivider ckdiv fb divider_behav ratio={RATIO}
@@ -427,7 +429,7 @@ Vldw ldw 0 {{vdd}}"""
         pins = {f"b{i}": bit for i, bit in enumerate(bits(band, 5))}
         pins.update(trim_pins(trim))
         pins.update({f"n{i}": bit for i, bit in enumerate(bits(RATIO, 4))})
-        pins.update({"en": 1, "fs": 0, "presel0": 0, "presel1": 0, "clken": 0, "rstb": 1})
+        pins.update({"en": 1, "fs": 0, "presel0": 0, "presel1": 0, "clken": 0 if probed is None else 1, "rstb": 1})
         if controller is None:
             # the preset holds VCTRL until the detector is enabled, as the controller does
             enable = (f"pwl(0 {{vdd}} {enable_time} {{vdd}} {enable_time + 30e-12} 0)" if resume is None else "0")
@@ -443,7 +445,8 @@ Xdrive_preen vbench 0 preen_in preen logic_drive"""
         start = (f".include {resume}" if resume is not None else
                  f"{start_conditions(corner, 'xpll.', hold_divider=False)}\n{preset_guess('xpll.xpreset.')}\n"
                  f".ic v(vctrl)={VCTRL_PRESET} v(xpll.vz)={vz_start}")
-        core = f"""Xpll vdd 0 ref en fs b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 n0 n1 n2 n3 pfden preen presel0 presel1 clken rstb clkout fb ldw vctrl pll
+        cell = "pll" if probed is None else f"pll_probed\n{probed[0]}"
+        core = f"""Xpll vdd 0 ref en fs b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 n0 n1 n2 n3 pfden preen presel0 presel1 clken rstb clkout fb ldw vctrl {cell}
 {logic}
 {SPINE_LOAD}"""
         behavioural_include = ""
@@ -451,6 +454,8 @@ Xdrive_preen vbench 0 preen_in preen logic_drive"""
         if controller is not None:
             probes += " v(pfden) v(clken) v(preen) v(lock) v(lol)"
         supply = "i(vdd)" if tone is None else "i(vdd) v(vdd)"
+        if probed is not None:
+            supply += "".join(f" i({sense})" for sense in probed[1])
     edge = corner["ref_edge_s"] / 0.8
     return f"""whole loop from preset codes and a phase error
 {head(corner, tone)}{behavioural_include}
@@ -471,6 +476,78 @@ wrdata lock.txt {probes} {supply}
 .endc
 .end
 """
+
+
+# POWER BY BLOCK
+# REG1 makes VDD_CP and REG2 makes VDD_VCO, so the blocks on those rails draw from VDD through the
+# pass devices, and a regulator's own share is what it takes from VDD less what its rail gives out.
+RAIL_MAKERS = {"vdd": None, "vdd_cp": "xreg1", "vdd_vco": "xreg2"}
+POWER_CYCLES = 2
+POWER_CORNERS = ("tt",)
+
+
+def probed_pll(text):
+    """The pll subcircuit of text as pll_probed, with a sense source between each rail and each
+    block that it feeds. Returns the subcircuit's text and the sense sources, each named
+    v.xpll.vsense_BLOCK_RAIL, with its block and rail."""
+    match = re.search(r"^\.subckt\s+pll\s.*?^\.ends\s+pll[ \t]*$", text, re.M | re.S | re.I)
+    if not match:
+        raise SystemExit("loop: no subcircuit pll to probe")
+    lines, senses = [], []
+    for line in match.group(0).replace("\n+", " ").splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            fields[1] = "pll_probed"
+        elif fields and fields[0].lower() == ".ends":
+            lines += [f"Vsense_{block}_{rail} {rail} {rail}_{block} 0" for block, rail in senses]
+            fields[1] = "pll_probed"
+        elif fields and fields[0][0] in "xX":
+            block = fields[0].lower()
+            nodes = len([field for field in fields if "=" not in field]) - 1
+            for place in range(1, nodes):
+                rail = fields[place].lower()
+                if rail in RAIL_MAKERS and RAIL_MAKERS[rail] != block:
+                    fields[place] = f"{rail}_{block}"
+                    senses.append((block, rail))
+        lines.append(" ".join(fields))
+    if not any(rail == "vdd" for _, rail in senses):
+        raise SystemExit("loop: no block of the pll is fed from VDD")
+    return "\n".join(lines), {f"v.xpll.vsense_{block}_{rail}": (block, rail) for block, rail in senses}
+
+
+def block_power(table, senses, vdd, start, stop):
+    """Mean power (W) that each block takes from VDD between start and stop, from the sense
+    sources of probed_pll() at a constant VDD."""
+    power = {}
+    for sense, (block, rail) in senses.items():
+        current = -measure.average_power(table["time"], np.ones_like(table["time"]), table[f"i({sense})"],
+                                         start, stop)
+        power[block[1:]] = power.get(block[1:], 0.0) + vdd * current
+        maker = RAIL_MAKERS[rail]
+        if maker is not None:
+            power[maker[1:]] = power.get(maker[1:], 0.0) - vdd * current
+    return power
+
+
+def power_by_block(corner, folder, band, trim, ref_delay, start, resume):
+    """A short run from the end of the lock run, with every controller pin held by a driver at
+    its locked level and CLK_EN high, that splits the power by block over POWER_CYCLES whole REF
+    periods. Returns the power of each block (W), their sum and VDD's own, and the CPU time."""
+    probed = probed_pll((ROOT / "spice/pll.sp").read_text())
+    next_edge = ref_delay + math.ceil((start - ref_delay) / PERIOD) * PERIOD
+    stop = (POWER_CYCLES + 1.5) * PERIOD
+    deck = lock_deck(corner, band, trim, next_edge - start, 0.0, stop, resume=resume, probed=probed)
+    run_folder = folder / "power"
+    ngspice.write_spiceinit(run_folder)
+    table, cpu = simulate(deck, run_folder, "power", "lock.txt", stop)
+    ref = measure.crossings(table["time"], table["v(xpll.refb)"], corner["vdd"] / 2)
+    if ref.size < POWER_CYCLES + 1:
+        raise SystemExit(f"loop: {ref.size} REF edges in the power run, {POWER_CYCLES + 1} needed")
+    window = ref[-(POWER_CYCLES + 1)], ref[-1]
+    power = block_power(table, probed[1], corner["vdd"], *window)
+    total = measure.average_power(table["time"], np.full_like(table["time"], corner["vdd"]), table["i(vdd)"],
+                                  *window)
+    return power, total, cpu
 
 
 # MEASUREMENTS
@@ -1147,6 +1224,16 @@ def main():
         print("loop: no spur figure, because the loop is not locked", file=sys.stderr)
     if "power_mw" in status:
         print(f"power_mw = {status['power_mw']:.4f}")
+    if not args.behavioural and corner["corner"] in POWER_CORNERS:
+        blocks, total, seconds = power_by_block(corner, folder, band, trim, setup["ref_delay"], stop,
+                                                (run_state["folder"] / "end.ic").resolve())
+        cpu += seconds
+        print(f"# power by block over {POWER_CYCLES} REF periods after the lock run, controller pins held "
+              f"by drivers at their locked levels, CLK_EN high ({seconds:.0f} s)")
+        for block, value in sorted(blocks.items(), key=lambda item: -item[1]):
+            print(f"power_{block}_mw = {value * 1e3:.4f}")
+        print(f"power_blocks_mw = {sum(blocks.values()) * 1e3:.4f}")
+        print(f"power_split_run_mw = {total * 1e3:.4f}")
     print(f"# model against schematic, FB - REF over {transistor.size} cycles: "
           f"largest difference {step_error:.2f}% of the {PHASE_ERROR * 1e12:.0f} ps step")
     print(f"step_error_pct = {step_error:.2f}")

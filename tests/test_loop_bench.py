@@ -578,3 +578,59 @@ def test_without_the_ladder_only_the_first_attempt_runs(monkeypatch):
     with pytest.raises(ngspice.SimulationError) as stopped:
         loop.simulate_from(deck, ".", "lock", "lock.txt", 10e-9, ladder=False)
     assert len(decks) == 1 and stopped.value.cpu == pytest.approx(2.0) and stopped.value.stopped_at == 1e-9
+
+
+# POWER BY BLOCK
+
+SMALL_PLL = """* a pll of three blocks
+.subckt pll VDD VSS REF
++ CLKOUT
+Xreg1 VDD VSS VDD_CP reg1
+Xpump VDD_CP VSS REF pump
+Xbuffer VDD VDD_CP VSS REF CLKOUT buffer gain=2
+.ends pll
+"""
+
+
+def test_probe_splits_every_rail_but_at_its_regulator():
+    text, senses = loop.probed_pll(SMALL_PLL)
+    assert ".subckt pll_probed VDD VSS REF CLKOUT" in text
+    assert "Xreg1 vdd_xreg1 VSS VDD_CP reg1" in text
+    assert "Xpump vdd_cp_xpump VSS REF pump" in text
+    assert "Xbuffer vdd_xbuffer vdd_cp_xbuffer VSS REF CLKOUT buffer gain=2" in text
+    assert "Vsense_xbuffer_vdd_cp vdd_cp vdd_cp_xbuffer 0" in text
+    assert text.rstrip().endswith(".ends pll_probed")
+    assert senses == {"v.xpll.vsense_xreg1_vdd": ("xreg1", "vdd"), "v.xpll.vsense_xpump_vdd_cp": ("xpump", "vdd_cp"),
+                      "v.xpll.vsense_xbuffer_vdd": ("xbuffer", "vdd"),
+                      "v.xpll.vsense_xbuffer_vdd_cp": ("xbuffer", "vdd_cp")}
+
+
+@pytest.mark.parametrize("text", ["", ".subckt filter A B\nR1 A B 1k\n.ends filter\n",
+                                  ".subckt pll A B\nXpump VDD_CP B pump\n.ends pll\n"])
+def test_probe_without_a_pll_or_a_vdd_block_fails(text):
+    with pytest.raises(SystemExit):
+        loop.probed_pll(text)
+
+
+def test_block_power_charges_the_rail_loads_to_vdd_and_the_rest_to_the_regulator():
+    _, senses = loop.probed_pll(SMALL_PLL)
+    time = np.linspace(0, 8e-9, 801)
+    # REG1 takes 300 uA from VDD, of which the pump takes 100 uA and the buffer 50 uA, and the
+    # buffer takes a square 0 / 400 uA from VDD, 200 uA on average
+    table = {"time": time, "i(v.xpll.vsense_xreg1_vdd)": np.full_like(time, 300e-6),
+             "i(v.xpll.vsense_xpump_vdd_cp)": np.full_like(time, 100e-6),
+             "i(v.xpll.vsense_xbuffer_vdd_cp)": np.full_like(time, 50e-6),
+             "i(v.xpll.vsense_xbuffer_vdd)": np.where((time % 2e-9) < 1e-9, 400e-6, 0.0)}
+    power = loop.block_power(table, senses, 0.7, 0.0, 8e-9)
+    assert power["reg1"] == pytest.approx(0.7 * 150e-6)
+    assert power["pump"] == pytest.approx(0.7 * 100e-6)
+    assert power["buffer"] == pytest.approx(0.7 * 250e-6, rel=5e-3)
+    assert sum(power.values()) == pytest.approx(0.7 * 500e-6, rel=5e-3)
+
+
+def test_block_power_needs_every_sense_current():
+    _, senses = loop.probed_pll(SMALL_PLL)
+    time = np.linspace(0, 8e-9, 801)
+    table = {"time": time, "i(v.xpll.vsense_xreg1_vdd)": np.full_like(time, 300e-6)}
+    with pytest.raises(KeyError):
+        loop.block_power(table, senses, 0.7, 0.0, 8e-9)

@@ -4,7 +4,7 @@ CONFIG := signoff/dalrail.toml
 
 BLOCKS := bench/blocks.toml
 
-.PHONY: check test signoff typical plots reg startup coldstart bias pump pfd divider ldw preset passives cost wireloads clean
+.PHONY: check test signoff typical plots reg startup coldstart bias pump pfd divider ldw preset passives bandsweep cost wireloads clean
 
 # PYTHON ENVIRONMENT
 # The benches run python3 from the PATH, so every target that simulates puts the venv first.
@@ -74,6 +74,11 @@ preset:
 # resistors sit in the cells.
 passives: $(VENV)/ready
 	$(PYTHON) bench/passives.py
+
+# The controller's calibration on the tt band table scaled from 0.83 to 1.25 in 0.5% steps, against
+# the model's at every point; the logic bench runs a fifth of the points
+bandsweep: $(VENV)/ready
+	$(PYTHON) bench/logic.py --band-sweep
 
 # Every bench run measured once, COST_JOBS side by side, and the whole CI run projected from them
 COST_JOBS ?= 2

@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+import argparse
+import csv
 import os
 import re
 import subprocess
@@ -12,6 +14,7 @@ VENV = ROOT / "build" / "venv"
 VENV_PYTHON = VENV / "bin" / "python"
 CASE_MODULE = "controller_cases"
 RESET_BENCH = "ctrl_reset_tb"
+SWEEP_CASE = "band_sweep_against_the_model"
 
 
 def fail(message):
@@ -29,9 +32,9 @@ except ImportError:
     fail("cocotb is not installed; run make build/venv/ready")
 
 
-def run_directory():
+def run_directory(name="logic"):
     base = os.environ.get("SIGNOFF_DIR")
-    directory = Path(base) / "logic" if base else ROOT / "build" / "logic"
+    directory = Path(base) / name if base else ROOT / "build" / name
     directory.mkdir(parents=True, exist_ok=True)
     return directory
 
@@ -43,7 +46,7 @@ def expected_cases():
 
 # COCOTB CASES
 
-def run_cases(directory):
+def run_cases(directory, only=None, extra_env=None):
     sources = sorted((ROOT / "rtl").glob("*.sv")) + [TESTS / "ctrl_bench.sv"]
     for path in (TESTS, ROOT):
         if str(path) not in sys.path:
@@ -56,7 +59,7 @@ def run_cases(directory):
                      timescale=("1ps", "1ps"), always=True, log_file=directory / "build.log")
         runner.test(test_module=CASE_MODULE, hdl_toplevel="ctrl_bench", build_dir=directory / "cases",
                     test_dir=directory, results_xml=str(results), log_file=directory / "cases.log",
-                    extra_env={"COCOTB_RANDOM_SEED": "1"})
+                    test_filter=only, extra_env={"COCOTB_RANDOM_SEED": "1", **(extra_env or {})})
     except SystemExit as error:
         fail(f"the cocotb run stopped ({error.code}); see {directory}")
     except Exception as error:  # noqa: BLE001, a crash of the runner is never a result
@@ -73,7 +76,7 @@ def run_cases(directory):
         failed = case.find("failure") is not None or case.find("error") is not None
         skipped = case.find("skipped") is not None
         outcome[case.get("name")] = "skipped" if skipped else "fail" if failed else "pass"
-    missing = [name for name in expected_cases() if name not in outcome]
+    missing = [name for name in ([only] if only else expected_cases()) if name not in outcome]
     if missing:
         fail(f"cases missing from the results (the simulation stopped early): {', '.join(missing)}")
     return outcome
@@ -99,7 +102,46 @@ def run_reset_test(directory):
     return "pass" if unknown == 0 and wrong == 0 else "fail"
 
 
+# BAND SWEEP AT EVERY SCALE
+
+def sweep_summary(directory):
+    table = directory / "band_sweep.csv"
+    if not table.is_file():
+        fail(f"the band sweep wrote no table in {table}")
+    with table.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        fail(f"{table} holds no entry")
+    try:
+        scales = sorted({float(row["scale"]) for row in rows})
+        bands = sum(row["band"] == row["model_band"] for row in rows)
+        trims = sum(row["trim"] == row["model_trim"] for row in rows)
+        lock = [float(row["lock_v"]) for row in rows]
+    except (KeyError, ValueError) as error:
+        fail(f"{table} is garbled: {error!r}")
+    print(f"scales = {len(scales)} ({scales[0]:.3f} to {scales[-1]:.3f})")
+    print(f"entries = {len(rows)}")
+    print(f"band equal to the model's = {bands}")
+    print(f"trim equal to the model's = {trims}")
+    print(f"lock VCTRL = {min(lock):.4f} to {max(lock):.4f} V")
+
+
+def band_sweep():
+    directory = run_directory("band_sweep")
+    (directory / "band_sweep.csv").unlink(missing_ok=True)
+    outcome = run_cases(directory, only=SWEEP_CASE, extra_env={"DALRAIL_BAND_SWEEP": "all"})
+    sweep_summary(directory)
+    print(f"case {SWEEP_CASE}: {outcome[SWEEP_CASE]}")
+    print(f"failures = {sum(result != 'pass' for result in outcome.values())}")
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--band-sweep", action="store_true",
+                        help="run the band sweep alone, at every scale of the model's lock sweep")
+    if parser.parse_args().band_sweep:
+        band_sweep()
+        return
     directory = run_directory()
     outcome = run_cases(directory)
     outcome["reset_test_in_icarus"] = run_reset_test(directory)

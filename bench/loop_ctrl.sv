@@ -48,7 +48,7 @@ module loop_ctrl #(
   // EVERY REGISTER OF THE CONTROLLER
   `define CONTROLLER_STATE { \
     controller.late, controller.ref_gray, \
-    controller.reset_ref.stage, controller.reset_fb.stage, \
+    controller.reset_ref.stage, controller.reset_fb.stage, controller.reset_watch.stage, \
     controller.fb_counter.count, controller.fb_counter.gray, \
     controller.watchdog.sync.meta, controller.watchdog.sync.q, controller.watchdog.ref_last, \
     controller.watchdog.quiet, controller.watchdog.age, controller.watchdog.alarm, controller.watchdog.cut, \
@@ -100,6 +100,7 @@ module loop_ctrl #(
       controller.late             = '1;
       controller.reset_ref.stage  = '1;
       controller.reset_fb.stage   = '1;
+      controller.reset_watch.stage = '1;
       controller.fb_check.steady  = 5'd16;
       controller.registers.n_request = 4'(N);
 

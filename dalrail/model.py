@@ -16,6 +16,9 @@ F_REF = 250e6
 ICP_UNIT = 2e-6
 R_FILTER, C1_FILTER, C2_FILTER = 6e3, 22e-12, 1e-12
 SEARCH_CYCLES = 64
+# Band 0 or 31 is kept up to 2 counts in 64 beyond the target, so that it still locks within about
+# 0.21 to 0.39 V at 0.54 per V.
+END_TOLERANCE = 1 / 32
 SETTLE_CYCLES = 4
 GAIN_CYCLES = 1024
 LOCK_CYCLES = 64
@@ -640,8 +643,9 @@ def search_band(count_at, target=SEARCH_CYCLES):
     """Binary search of the highest band counting at most target, then the neighbour, nearer kept.
 
     count_at(band) gives one FB count. The sixth count goes to whichever of band and band + 1 the
-    fifth did not count, so every search takes six counts. The search fails only at the ends,
-    when band 31 counts below the target or band 0 above it. Returns (band, valid, counts).
+    fifth did not count, so every search takes six counts. The search fails only at the ends, when
+    band 31 counts below the target or band 0 above it by more than END_TOLERANCE of the target.
+    Returns (band, valid, counts).
     """
     counts = []
     band = 0
@@ -653,19 +657,20 @@ def search_band(count_at, target=SEARCH_CYCLES):
         accepted = count <= target
         if accepted:
             band = trial
+    slack = target * END_TOLERANCE
     low_count = counts[-1][1] if accepted else None
     high_count = None if accepted else counts[-1][1]
     if accepted and band == BAND_COUNT - 1:
         low_count = count_at(band)
         counts.append((band, low_count))
-        return band, low_count >= target, counts
+        return band, low_count >= target - slack, counts
     if accepted:
         high_count = count_at(band + 1)
         counts.append((band + 1, high_count))
     else:
         low_count = count_at(band)
         counts.append((band, low_count))
-    valid = not (band == 0 and not accepted and low_count > target)
+    valid = not (band == 0 and not accepted and low_count > target + slack)
     if abs(high_count - target) < abs(low_count - target):
         band += 1
     return band, valid, counts

@@ -31,13 +31,22 @@ module ctrl #(
   // RESETS
   logic       rst_ref_n;
   logic       rst_fb_n;
-  logic [2:0] late;  // no reset of its own, so that its assertion waits for the clock
+  logic [3:0] late;          // no reset of its own, so that its assertion waits for the clock
+  logic       rst_watch_ref_n;
+  logic       rst_watch_n;
 
   ctrl_reset_sync reset_ref (.clk(clk_ref), .rst_n(rst_n), .rst_sync_n(rst_ref_n));
   ctrl_reset_sync reset_fb  (.clk(fb),      .rst_n(rst_n), .rst_sync_n(rst_fb_n));
 
   always_ff @(posedge clk_ref)
-    late <= {late[1:0], rst_ref_n};
+    late <= {late[2:0], rst_ref_n};
+
+  // The watchdog is reset one reference edge after the analog controls. With the reference
+  // stopped a reset then leaves its cut on PFD_EN in place, and once the reference is back the
+  // cut clears a cycle after the sequencer's PFD_EN has fallen, so the two never race.
+  assign rst_watch_ref_n = late[3];
+
+  ctrl_reset_sync reset_watch (.clk(fb), .rst_n(rst_watch_ref_n), .rst_sync_n(rst_watch_n));
 
   // FB DOMAIN
   logic [WIDTH-1:0] fb_gray;
@@ -49,7 +58,7 @@ module ctrl #(
   ctrl_fb_counter #(.WIDTH(WIDTH)) fb_counter (.fb(fb), .rst_n(rst_fb_n), .gray(fb_gray));
 
   ctrl_watchdog watchdog (
-    .fb(fb), .rst_n(rst_fb_n), .ref_gray(ref_gray), .watch(watch), .alarm(alarm), .cut(cut)
+    .fb(fb), .rst_n(rst_watch_n), .ref_gray(ref_gray), .watch(watch), .alarm(alarm), .cut(cut)
   );
 
   // CROSSINGS INTO THE REFERENCE DOMAIN
@@ -62,9 +71,10 @@ module ctrl #(
     .clk(clk_ref), .rst_n(rst_ref_n), .d({alarm, ldw}), .q({alarm_seen, ldw_seen})
   );
 
-  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
-    if (!rst_ref_n) ref_gray <= 2'b00;
-    else            ref_gray <= {ref_gray[0], !ref_gray[1]};
+  // steps on through the first reference edges of a reset, until the watchdog is reset too
+  always_ff @(posedge clk_ref or negedge rst_watch_ref_n) begin
+    if (!rst_watch_ref_n) ref_gray <= 2'b00;
+    else                  ref_gray <= {ref_gray[0], !ref_gray[1]};
   end
 
   // MEASUREMENTS

@@ -2,6 +2,7 @@
 module ctrl_sequencer #(
   parameter int WIDTH         = 12,
   parameter int TARGET        = 64,     // FB count of a 64-cycle window at the right band
+  parameter int END_TOLERANCE = TARGET / 32,  // counts an end band may lie beyond the target
   parameter int SETTLE_CYCLES = 4,
   parameter int GUARD_CYCLES  = 2,      // CLK_EN low before any analog control moves, at least 2
   parameter int SETTLE_WAIT   = 1325,   // cycles after FS falls, five bias low-pass time constants
@@ -13,7 +14,7 @@ module ctrl_sequencer #(
 ) (
   input  logic             clk,
   input  logic             rst_n,       // reference domain, releases first
-  input  logic             rst_late_n,  // analog controls, asserts 3 edges after rst_n
+  input  logic             rst_late_n,  // analog controls and watch, asserts 3 edges after rst_n
 
   // MEASUREMENTS
   output logic             count_start,
@@ -124,7 +125,8 @@ module ctrl_sequencer #(
   assign high_distance = high_count >= WIDTH'(TARGET) ? high_count - WIDTH'(TARGET) : WIDTH'(TARGET) - high_count;
   assign at_top        = accepted && found == 5'd31;
   assign at_bottom     = !accepted && found == 5'd0;
-  assign search_failed = (at_top && low_count < WIDTH'(TARGET)) || (at_bottom && low_count > WIDTH'(TARGET));
+  assign search_failed = (at_top && low_count < WIDTH'(TARGET - END_TOLERANCE))
+                      || (at_bottom && low_count > WIDTH'(TARGET + END_TOLERANCE));
   assign take_upper    = !at_top && high_distance < low_distance;
 
   // AGREEMENT OF TWO COUNTS
@@ -517,7 +519,6 @@ module ctrl_sequencer #(
       trim           <= 5'd21;
       clk_en         <= 1'b0;
       lock           <= 1'b0;
-      watch          <= 1'b0;
       cal_fail       <= 1'b0;
       cal_done       <= 1'b0;
       relock_pending <= 1'b0;
@@ -542,7 +543,6 @@ module ctrl_sequencer #(
       trim           <= trim_d;
       clk_en         <= clk_en_d;
       lock           <= lock_d;
-      watch          <= watch_d;
       cal_fail       <= cal_fail_d;
       cal_done       <= cal_done_d;
       relock_pending <= relock_pending_d;
@@ -574,9 +574,11 @@ module ctrl_sequencer #(
 
   // ANALOG CONTROL REGISTERS
   // These take their reset values 3 edges after rst_n falls, so that CLK_EN, cleared at
-  // once, has been low for 2 whole cycles before any of them moves.
+  // once, has been low for 2 whole cycles before any of them moves. watch drops with PFD_EN,
+  // because the watchdog releases its cut on PFD_EN when it sees watch low.
   always_ff @(posedge clk or negedge rst_late_n) begin
     if (!rst_late_n) begin
+      watch   <= 1'b0;
       band    <= 5'(START_BAND);
       n       <= 4'(START_N);
       fs      <= 1'b1;
@@ -585,6 +587,7 @@ module ctrl_sequencer #(
       pre_en  <= 1'b1;
       pre_sel <= PRESET_MID;
     end else begin
+      watch   <= watch_d;
       band    <= band_d;
       n       <= n_d;
       fs      <= fs_d;

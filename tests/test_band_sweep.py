@@ -8,24 +8,15 @@ from dalrail import model
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
-from checks import load_bands  # noqa: E402
+from checks import LOCK_WINDOW, SWEEP_SCALES as SCALES, load_bands, scaled_table  # noqa: E402
 
 TT_BANDS = load_bands()
-LOCK_WINDOW = (0.21, 0.39)
-
-# The corners move IREF, and with it every band, from 0.83 to 1.25 times tt.
-SCALES = [round(1 + 0.005 * step, 3) for step in range(-34, 51)]
-
-# Band 0 counts 65 at the preset here, so the search ends in CAL_FAIL although band 0
-# would reach 1.5 GHz at about 0.29 V.
-MISSES = {(6, 1.240): "band 0 counts 65 against 64 at the preset, search invalid",
-          (6, 1.245): "band 0 counts 65 against 64 at the preset, search invalid"}
 
 
 # SWEEP
 
 def scaled(factor):
-    return model.Bands(TT_BANDS.vctrl, TT_BANDS.frequency * factor)
+    return scaled_table(TT_BANDS, factor)
 
 
 def search_point(n, factor):
@@ -53,23 +44,21 @@ def met(point):
 def test_lock_vctrl_over_the_unit_frequency(n):
     points = {factor: search_point(n, factor) for factor in SCALES}
     report = "\n".join(describe(n, factor, point) for factor, point in points.items())
-    checked = {factor: point for factor, point in points.items() if (n, factor) not in MISSES}
-    failed = [factor for factor, point in checked.items() if not met(point)]
+    failed = [factor for factor, point in points.items() if not met(point)]
     assert not failed, f"outside {LOCK_WINDOW} V or invalid at {failed}:\n{report}"
 
     # every band step is crossed, so the sweep reaches the worst offset
-    chosen = {point[0] for point in checked.values()}
+    chosen = {point[0] for point in points.values()}
     assert len(chosen) >= 4, report
-    lock = [point[2] for point in checked.values()]
-    print(f"N = {n}: lock VCTRL {min(lock):.4f} to {max(lock):.4f} V over {len(checked)} points")
+    lock = [point[2] for point in points.values()]
+    print(f"N = {n}: lock VCTRL {min(lock):.4f} to {max(lock):.4f} V over {len(points)} points")
 
 
-@pytest.mark.parametrize("n, factor", [pytest.param(*point, marks=pytest.mark.xfail(
-    strict=False, reason=f"N = {point[0]}, unit x {point[1]:.3f}: {reason}"))
-    for point, reason in MISSES.items()])
-def test_listed_misses_of_the_lock_sweep(n, factor):
-    point = search_point(n, factor)
-    assert met(point), describe(n, factor, point)
+@pytest.mark.parametrize("factor", [1.240, 1.245])
+def test_bottom_band_above_the_target_by_one_count_is_kept(factor):
+    # band 0 counts 65 against 64 here and locks near 0.29 V
+    point = search_point(6, factor)
+    assert point[0] == 0 and point[3][-1] == (0, 65) and met(point), describe(6, factor, point)
 
 
 def test_sweep_catches_a_search_without_the_neighbour_count(monkeypatch):
@@ -83,3 +72,8 @@ def test_sweep_catches_a_search_without_the_neighbour_count(monkeypatch):
     monkeypatch.setattr(model, "search_band", highest_below)
     lock = [search_point(6, factor)[2] for factor in SCALES[::2]]
     assert max(lock) > LOCK_WINDOW[1]
+
+
+def test_sweep_catches_a_search_without_the_end_tolerance(monkeypatch):
+    monkeypatch.setattr(model, "END_TOLERANCE", 0.0)
+    assert not search_point(6, 1.240)[1]

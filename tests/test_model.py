@@ -333,6 +333,27 @@ def test_search_fails_when_no_band_reaches():
     assert (band, valid) == (0, True)
 
 
+def test_end_band_kept_within_two_counts_of_the_target():
+    def bottom(count):
+        return lambda band: count if band == 0 else 70 + band
+
+    def top(count):
+        return lambda band: count if band == 31 else 20 + band
+
+    assert model.search_band(bottom(66))[:2] == (0, True)
+    assert model.search_band(bottom(67))[:2] == (0, False)
+    assert model.search_band(top(62))[:2] == (31, True)
+    assert model.search_band(top(61))[:2] == (31, False)
+
+
+def test_end_tolerance_is_a_share_of_the_target():
+    target = 1.5e9
+    assert model.search_band(lambda band: target * 1.031 * (1 + band / 10), target)[:2] == (0, True)
+    assert model.search_band(lambda band: target * 1.032 * (1 + band / 10), target)[:2] == (0, False)
+    assert model.search_band(lambda band: target * 0.969 * (1 + (band - 31) / 40), target)[:2] == (31, True)
+    assert model.search_band(lambda band: target * 0.968 * (1 + (band - 31) / 40), target)[:2] == (31, False)
+
+
 def test_calibration_picks_the_nearest_band_and_the_rule_trim():
     bands = linear_bands()
     table = model.calibrate(bands, n_values=(6, 12))

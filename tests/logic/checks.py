@@ -1,10 +1,14 @@
+import bisect
 import csv
+import math
 from pathlib import Path
 from typing import NamedTuple
 
 from dalrail import model
 
 CASES = Path(__file__).resolve().parents[1] / "cases"
+ORDERED = ("band", "n", "pfd_en", "pre_en", "pre_sel", "fs", "en")
+CUT_DELAY = 3  # FB edges from the watchdog's alarm to its cut of PFD_EN
 
 
 class BenchError(RuntimeError):
@@ -62,6 +66,16 @@ def load_ldw_windows(path=CASES / "ldw_window.csv"):
     if not windows:
         raise BenchError(f"{path}: no window")
     return windows
+
+
+# The corners move IREF, and with it every band, from 0.83 to 1.25 times tt.
+SWEEP_SCALES = [round(1 + 0.005 * step, 3) for step in range(-34, 51)]
+LOCK_WINDOW = (0.21, 0.39)
+
+
+def scaled_table(bands, factor):
+    """The band table with every frequency scaled by factor."""
+    return model.Bands(bands.vctrl, bands.frequency * factor)
 
 
 def expected_count(bands, band, vctrl, n, cycles):
@@ -122,3 +136,61 @@ def lock_rule_mismatches(ldw, outputs, latency=4):
             mismatches.append(f"tick {i}: LOCK {now.lock}, the LDW rule gives {expected}")
             state, run, expected = ("locked", run, 1) if now.lock else ("idle", 0, 0)
     return mismatches
+
+
+# WATCHDOG CUT
+
+def _in_order(times, name):
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise BenchError(f"{name} out of time order")
+
+
+def cut_rule_violations(changes, ref_edges, fb_edges, alarm, cut_delay=CUT_DELAY):
+    """Moves of the analog controls between reference edges, against the watchdog's cut.
+
+    changes holds (ps, Outputs) at the start and after each change of the outputs, ref_edges and
+    fb_edges the rising edges in ps, and alarm (ps, level) at the start and at each change of the
+    watchdog's alarm. Between reference edges the cut alone may move an analog control: PFD_EN
+    falls on the cut_delay-th FB edge after the alarm rose, unless the alarm has cleared by then.
+    PFD_EN still high at that edge is a missed cut. Moves on a reference edge are left to the
+    guard rule.
+    """
+    if not changes:
+        raise BenchError("no outputs to judge")
+    if any(outputs is None for _, outputs in changes):
+        raise BenchError("unknown outputs among the changes")
+    _in_order([time for time, _ in changes], "output changes")
+    _in_order(ref_edges, "reference edges")
+    _in_order(fb_edges, "FB edges")
+    _in_order([time for time, _ in alarm], "alarm changes")
+    levels = [level for _, level in alarm]
+    if any(level not in (0, 1) for level in levels):
+        raise BenchError(f"alarm levels must be 0 or 1, not {levels}")
+    if any(level == before for before, level in zip(levels, levels[1:])):
+        raise BenchError("alarm changes must alternate")
+
+    cuts = []
+    for index, (time, level) in enumerate(alarm):
+        if not level:
+            continue
+        cleared = alarm[index + 1][0] if index + 1 < len(alarm) else math.inf
+        later = fb_edges[bisect.bisect_right(fb_edges, time):]
+        if len(later) >= cut_delay and later[cut_delay - 1] < cleared:
+            cuts.append(later[cut_delay - 1])
+
+    violations = []
+    references, cut_times = set(ref_edges), set(cuts)
+    for (_, before), (time, now) in zip(changes, changes[1:]):
+        moved = [name for name in ORDERED if getattr(now, name) != getattr(before, name)]
+        if not moved or time in references:
+            continue
+        if moved == ["pfd_en"] and not now.pfd_en and time in cut_times:
+            continue
+        violations.append(f"{time / 1e3:.3f} ns: {', '.join(moved)} moved between reference edges")
+
+    times = [time for time, _ in changes]
+    for cut in cuts:
+        index = bisect.bisect_right(times, cut) - 1
+        if index >= 0 and changes[index][1].pfd_en:
+            violations.append(f"{cut / 1e3:.3f} ns: PFD_EN still high {cut_delay} FB edges after the alarm")
+    return violations

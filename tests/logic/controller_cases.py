@@ -1,18 +1,36 @@
+import csv
 import math
+import os
 import random
+import re
+from pathlib import Path
 
 import cocotb
 import numpy as np
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, RisingEdge, Timer
 
-from checks import CASES, expected_count, load_bands, load_ldw_windows, lock_rule_mismatches
+from checks import (CASES, LOCK_WINDOW, ORDERED, SWEEP_SCALES, BenchError, expected_count, load_bands,
+                    load_ldw_windows, lock_rule_mismatches, scaled_table)
 from dalrail import model
 from plant import PERIOD_PS, OrderMonitor, Plant
 
 BANDS = load_bands(CASES / "bands_tt.csv")
 WINDOWS = load_ldw_windows(CASES / "ldw_window.csv")
 TT = next(window for window in WINDOWS if window.corner == "tt" and window.temp_c == 25)
+
+
+def sequencer_state(name):
+    """Encoding of a sequencer state, from its place in the RTL's enum."""
+    text = (Path(__file__).resolve().parents[2] / "rtl" / "ctrl_sequencer.sv").read_text()
+    match = re.search(r"typedef enum logic \[\d+:0\] \{([^}]*)\} state_t;", text)
+    names = [word.strip() for word in match.group(1).split(",")] if match else []
+    if name not in names:
+        raise BenchError(f"state {name} not found in the sequencer's enum")
+    return names.index(name)
+
+
+S_SEARCH_COUNT = sequencer_state("S_SEARCH_COUNT")
 
 # REGISTER MAP
 ADDR_N, ADDR_COMMAND, ADDR_STATUS, ADDR_BAND, ADDR_TRIM, ADDR_TABLE = 0x0, 0x1, 0x2, 0x3, 0x4, 0x8
@@ -36,8 +54,10 @@ class Bench:
         self.plant = Plant(dut, bands, **model_arguments)
         self.monitor = None
         self.calibration = {}
+        self.searches = {}      # N: (band, count) of each search count in calibration
         self.failures = []
         self.reset_cycle = None
+        self.tasks = []
 
     # SET-UP AND END
 
@@ -48,14 +68,20 @@ class Bench:
         dut.wdata.value = 0
         dut.rst_n.value = 0
         reset_ps = get_sim_time("ps")
-        self.plant.start()
+        self.tasks.append(self.plant.start())
         await ClockCycles(dut.tick, 6, rising=False)
         self.plant.armed = True
         self.monitor = OrderMonitor(dut, reset_ps)
-        self.monitor.start()
-        cocotb.start_soon(self._log_calibration())
+        self.tasks += self.monitor.start()
+        self.tasks.append(cocotb.start_soon(self._log_calibration()))
+        self.tasks.append(cocotb.start_soon(self._log_searches()))
         dut.rst_n.value = 1
         self.reset_cycle = self.plant.cycle
+
+    def stop(self):
+        for task in self.tasks:
+            task.cancel()
+        self.tasks = []
 
     async def _log_calibration(self):
         sequencer = self.dut.controller.sequencer
@@ -68,16 +94,29 @@ class Bench:
                                        int(sequencer.trim_value.value), int(sequencer.found.value))
             await FallingEdge(self.dut.tick)
 
+    async def _log_searches(self):
+        sequencer = self.dut.controller.sequencer
+        while True:
+            await RisingEdge(sequencer.count_done)
+            await ReadOnly()
+            if int(sequencer.state.value) == S_SEARCH_COUNT and sequencer.for_cal.value == 1:
+                self.searches.setdefault(int(sequencer.n.value), []).append(
+                    (int(sequencer.trial.value), int(sequencer.count.value)))
+
     def check(self, condition, message):
         if not condition:
             self.failures.append(message)
             self.dut._log.error(message)
 
-    def finish(self):
-        self.check(not self.monitor.violations, f"order: {self.monitor.violations[:5]}")
+    def verify(self):
+        violations = self.monitor.check()
+        self.check(not violations, f"order: {violations[:5]}")
         unknown = self.plant.unknown + self.monitor.unknown
         self.check(not unknown, f"unknown outputs: {unknown[:5]}")
         self.check(not self.plant.errors, f"plant: {self.plant.errors[:5]}")
+
+    def finish(self):
+        self.verify()
         assert not self.failures, "; ".join(self.failures)
 
     # REGISTER PORT
@@ -488,6 +527,10 @@ async def ldw_chatter_at_each_corner_window(dut):
 
 # RESET
 
+def analog_controls(outputs):
+    return tuple(getattr(outputs, name) for name in ORDERED)
+
+
 @cocotb.test()
 async def reset_while_locked_drops_clk_en_first(dut):
     bench = Bench(dut)
@@ -511,3 +554,201 @@ async def reset_while_locked_drops_clk_en_first(dut):
     dut.rst_n.value = 1
     await bench.until(lambda outputs: outputs.en, 20)
     bench.finish()
+
+
+@cocotb.test()
+async def reset_with_the_reference_stopped_holds_vctrl(dut):
+    bench = Bench(dut)
+    plant = bench.plant
+    await bench.start()
+    monitor = bench.monitor
+    await bench.locked()
+    await FallingEdge(dut.tick)
+    plant.ref_enabled = False
+    tick = await bench.until(lambda outputs: outputs.lol and not outputs.pfd_en, 30)
+    bench.check(tick is not None, "no LOL and no cut of PFD_EN with the reference stopped")
+    await bench.cycles(10)
+    held, vctrl, marker = plant.last, plant.model.vctrl, plant.cycle
+
+    # reset asserted and released with the reference stopped
+    await Timer(1234, "ps")
+    dut.rst_n.value = 0
+    await bench.cycles(20)
+    await Timer(777, "ps")
+    dut.rst_n.value = 1
+    released_ps = get_sim_time("ps")
+    await bench.cycles(20)
+    seen = plant.outputs[marker:]
+    moved = [outputs for outputs in seen if analog_controls(outputs) != analog_controls(held)]
+    bench.check(not moved, f"analog controls moved with the reference stopped, first to {moved[:1]}")
+    bench.check(not any(outputs.clk_en or outputs.lock for outputs in seen), "CLK_EN or LOCK rose in the reset")
+    drift = plant.model.vctrl - vctrl
+    bench.check(abs(drift) < 1e-3, f"VCTRL moved {1e3 * drift:+.1f} mV through the reset")
+    dut._log.info(f"VCTRL {1e3 * vctrl:.1f} mV at the reset, {1e3 * plant.model.vctrl:.1f} mV "
+                  f"40 cycles later, PFD_EN high in {sum(outputs.pfd_en for outputs in seen)} of them")
+
+    # the reference returns and the analog controls take their reset values on its third edge
+    plant.ref_enabled = True
+    tick = await bench.until(lambda outputs: outputs.en and outputs.fs, 20)
+    bench.check(tick is not None, "no start-up after the reference returned")
+    edges = [edge for edge in monitor.ref_edges if edge > released_ps]
+    first_move = next((time for (_, before), (time, now) in zip(monitor.record, monitor.record[1:])
+                       if time > released_ps and analog_controls(now) != analog_controls(before)), None)
+    bench.check(len(edges) >= 3 and first_move == edges[2],
+                f"first analog move at {first_move} ps, third reference edge back at "
+                f"{edges[2] if len(edges) >= 3 else None} ps")
+    last = plant.last
+    bench.check(last.band == 16 and last.n == 12 and last.pre_en and not last.pfd_en and last.pre_sel == 0,
+                f"outputs at the start-up after the reset: {last}")
+    status = await bench.status()
+    bench.check(status & BUSY and not status & (LOL | LOCK | CAL_DONE), f"STATUS {status:#x} after the reset")
+    bench.finish()
+
+
+# BAND SWEEP AGAINST THE MODEL
+# Each point is a cold start on the tt band table scaled as in the model's lock sweep. The logic
+# bench takes every fifth scale, the top one, and 1.240 and 1.245, where band 0 counts 65 at N = 6
+# in the model's search. make bandsweep takes every scale.
+
+SWEEP_FIELDS = ["scale", "n", "band", "trim", "valid", "model_band", "model_trim", "model_valid", "lock_v",
+                "gain_low", "gain_high", "search"]
+
+
+def sweep_scales():
+    if os.environ.get("DALRAIL_BAND_SWEEP") == "all":
+        return list(SWEEP_SCALES)
+    return sorted(set(SWEEP_SCALES[::5]) | {1.240, 1.245, SWEEP_SCALES[-1]})
+
+
+def replayed_search(counts):
+    """(band, valid) of the model's search_band fed the RTL's counts in the RTL's order."""
+    asked = list(counts)
+
+    def count_at(band):
+        if not asked:
+            raise BenchError("the model's search asks for more counts than the RTL took")
+        trial, count = asked.pop(0)
+        if trial != band:
+            raise BenchError(f"the model's search counts band {band} where the RTL counted band {trial}")
+        return count
+
+    band, valid, _ = model.search_band(count_at)
+    if asked:
+        raise BenchError(f"the RTL took {len(asked)} counts more than the model's search")
+    return band, valid
+
+
+async def calibrate_point(dut, factor, rows):
+    bands = scaled_table(BANDS, factor)
+    bench = Bench(dut, bands=bands)
+    sequencer = dut.controller.sequencer
+    await bench.start()
+    await First(RisingEdge(sequencer.cal_done), RisingEdge(sequencer.cal_fail),
+                ClockCycles(dut.tick, CALIBRATION + 2000))
+    bench.check(sequencer.cal_done.value == 1, f"x {factor:.3f}: no CAL_DONE")
+    table = await bench.table()
+    bench.stop()
+    bench.verify()
+
+    reference = model.calibrate(bands, ldw_window_s=(-TT.minus_s, TT.plus_s))
+    for n in model.N_VALUES:
+        band, trim, valid = table[n]
+        model_band, model_trim, model_valid = reference[n]
+        name = f"x {factor:.3f}, N = {n}"
+        if not (valid and model_valid):
+            bench.check(False, f"{name}: valid {valid} in the RTL, {model_valid} in the model")
+            break
+        counts = bench.searches.get(n, [])
+        try:
+            replay = replayed_search(counts)
+        except BenchError as error:
+            replay = None
+            bench.check(False, f"{name}: {error}")
+        bench.check(replay is None or replay == (band, True),
+                    f"{name}: RTL band {band}, the model's rule on the RTL's counts gives {replay}")
+        low, high, _, _ = bench.calibration.get(n, (0, 0, None, None))
+        rule = model.trim_rule(n, n * low, n * high)
+        bench.check(trim == rule, f"{name}: TRIM {trim}, trim_rule gives {rule} on counts {low} and {high}")
+        lock = bands.vctrl_at(band, n * model.F_REF)
+        bench.check(LOCK_WINDOW[0] <= lock <= LOCK_WINDOW[1], f"{name}: band {band} locks at {lock:.4f} V")
+
+        # a count one off, from the FB phase at the window, can move a tie or a rounding by one
+        bench.check(abs(band - model_band) <= 1 and (band != model_band or abs(trim - model_trim) <= 1),
+                    f"{name}: RTL band {band} TRIM {trim}, model band {model_band} TRIM {model_trim}")
+        rows.append({"scale": factor, "n": n, "band": band, "trim": trim, "valid": int(valid),
+                     "model_band": model_band, "model_trim": model_trim, "model_valid": int(model_valid),
+                     "lock_v": round(lock, 4), "gain_low": low, "gain_high": high,
+                     "search": " ".join(f"{trial}:{count}" for trial, count in counts)})
+    return bench.failures
+
+
+@cocotb.test()
+async def band_sweep_against_the_model(dut):
+    rows, failures = [], []
+    for factor in sweep_scales():
+        failures += await calibrate_point(dut, factor, rows)
+
+    with open("band_sweep.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=SWEEP_FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+    assert rows, "; ".join(failures[:10])
+    bands_equal = sum(row["band"] == row["model_band"] for row in rows)
+    trims_equal = sum(row["trim"] == row["model_trim"] for row in rows)
+    both_equal = sum(row["band"] == row["model_band"] and row["trim"] == row["model_trim"] for row in rows)
+    lock = [row["lock_v"] for row in rows]
+    dut._log.info(f"band sweep: {len(rows) // len(model.N_VALUES)} scales, {len(rows)} entries, band equal to "
+                  f"the model's in {bands_equal}, TRIM in {trims_equal}, both in {both_equal}; "
+                  f"lock VCTRL {min(lock):.4f} to {max(lock):.4f} V")
+    for row in rows:
+        if row["band"] != row["model_band"] or row["trim"] != row["model_trim"]:
+            dut._log.info(f"x {row['scale']:.3f}, N = {row['n']}: RTL band {row['band']} TRIM {row['trim']}, "
+                          f"model band {row['model_band']} TRIM {row['model_trim']} (RTL search {row['search']})")
+    assert not failures, "; ".join(failures[:10])
+
+
+# END BANDS AT THE TOLERANCE
+# Band 0 at N = 6 and band 31 at N = 12 lie 1 to 2 counts beyond the target at the first scale of
+# each pair and 3 to 4 counts beyond it at the second, whatever the FB phase of the count.
+
+END_POINTS = ((1.265, 6, 0, True), (1.305, 6, 0, False), (0.765, 12, 31, True), (0.745, 12, 31, False))
+
+
+@cocotb.test()
+async def end_bands_within_the_tolerance(dut):
+    failures = []
+    for factor, n, end_band, kept in END_POINTS:
+        bench = Bench(dut, bands=scaled_table(BANDS, factor))
+        sequencer = dut.controller.sequencer
+        await bench.start()
+        for _ in range(CALIBRATION // 100 + 20):
+            if n in bench.calibration or sequencer.cal_fail.value == 1:
+                break
+            await bench.cycles(100)
+        status = await bench.status()
+        band, _, valid = (await bench.table())[n]
+        bench.stop()
+        bench.verify()
+
+        name = f"x {factor:.3f}, N = {n}"
+        counts = bench.searches.get(n, [])
+        try:
+            replay = replayed_search(counts)
+        except BenchError as error:
+            replay = None
+            bench.check(False, f"{name}: {error}")
+        last = counts[-1] if counts else (None, None)
+        beyond = last[0] == end_band and last[1] is not None and (last[1] > 64 if end_band == 0 else last[1] < 64)
+        bench.check(beyond, f"{name}: search ends with {last}, band {end_band} beyond 64 expected")
+        bench.check(replay == (end_band, kept), f"{name}: the model's rule on the RTL's counts gives {replay}")
+        if kept:
+            bench.check(valid and band == end_band and not status & CAL_FAIL,
+                        f"{name}: entry band {band} valid {valid}, STATUS {status:#x}")
+        else:
+            gated = not any(outputs and outputs.clk_en for outputs in bench.plant.outputs)
+            bench.check(not valid and status & CAL_FAIL and gated,
+                        f"{name}: entry valid {valid}, STATUS {status:#x}, output gated {gated}")
+        dut._log.info(f"{name}: band {end_band} counts {last[1]}, "
+                      f"{'kept' if valid else 'CAL_FAIL'} (search {counts})")
+        failures += bench.failures
+    assert not failures, "; ".join(failures)

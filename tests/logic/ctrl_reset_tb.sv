@@ -3,7 +3,9 @@
 module ctrl_reset_tb;
 
   // STIMULI
-  logic        clk_ref = 1'b0;
+  logic        clk_free = 1'b0;
+  logic        ref_run = 1'b1;
+  logic        ref_gate = 1'b1;
   logic        fb = 1'b0;
   logic        fb_run = 1'b1;
   logic        rst_n;
@@ -13,7 +15,11 @@ module ctrl_reset_tb;
   logic        we = 1'b0;
   integer      seed = 7;
 
-  always #2000 clk_ref = ~clk_ref;
+  always #2000 clk_free = ~clk_free;
+  always @(negedge clk_free) ref_gate <= ref_run;
+
+  wire clk_ref = clk_free & ref_gate;
+
   always #2085 fb = fb_run ? ~fb : 1'b0;  // FB near the reference, in its own phase
   always @(negedge clk_ref) begin
     ldw  <= $random(seed);
@@ -109,6 +115,19 @@ module ctrl_reset_tb;
     watch("FB stopped", 200, 1'b1, 1'b0);
     fb_run = 1'b1;
     watch("FB back", 500, 1'b1, 1'b0);
+
+    // RESET WITH THE REFERENCE STOPPED
+    // The analog controls hold until the third reference edge after it returns.
+    ref_run = 1'b0;
+    #20000 rst_n = 1'b0;
+    repeat (50 * 40) begin
+      #100;
+      look("reset, reference stopped", 1'b1, 1'b1, 1'b0);
+    end
+    rst_n = 1'b1;
+    watch("released, reference stopped", 50, 1'b1, 1'b0);
+    ref_run = 1'b1;
+    watch("reference back", 500, 1'b1, 1'b0);
 
     $display("reset test: checks = %0d, unknown = %0d, wrong = %0d", checks, unknown, wrong);
     $finish;

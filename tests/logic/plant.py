@@ -1,15 +1,14 @@
 import cocotb
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import Event, FallingEdge, ReadOnly, ValueChange
+from cocotb.triggers import Event, FallingEdge, ReadOnly, RisingEdge, ValueChange
 
-from checks import BenchError, Outputs
+from checks import ORDERED, BenchError, Outputs, cut_rule_violations
 from dalrail import model
 
 PERIOD_PS = 4000
 GUARD_PS = model.GUARD_CYCLES * PERIOD_PS
 SLOTS = 6
 PRESET_VOLTS = {0: model.VCTRL_PRESET, 1: model.VCTRL_LOW, 2: model.VCTRL_HIGH}
-ORDERED = ("band", "n", "pfd_en", "pre_en", "pre_sel", "fs", "en")
 
 
 # PLANT
@@ -117,9 +116,14 @@ class Plant:
 
 # ORDER MONITOR
 
+def _now():
+    return round(get_sim_time("ps"))
+
+
 class OrderMonitor:
-    """BAND, N, PFD_EN, PRE_EN, PRE_SEL, FS and EN move only after CLK_EN has been low 2 cycles,
-    and CLK_EN is never high without LOCK."""
+    """BAND, N, PFD_EN, PRE_EN, PRE_SEL, FS and EN move on a reference edge only after CLK_EN has
+    been low 2 cycles, and between reference edges only as the watchdog's cut. CLK_EN is never
+    high without LOCK."""
 
     def __init__(self, dut, low_since_ps):
         self.dut = dut
@@ -127,27 +131,61 @@ class OrderMonitor:
         self.violations = []
         self.unknown = []
         self.changes = 0
+        self.record = []        # (ps, Outputs) at the start and at each known change
+        self.ref_edges = []
+        self.fb_edges = []
+        self.alarm = []         # (ps, level) of the watchdog's alarm
 
     def start(self):
-        return cocotb.start_soon(self._run())
+        return [cocotb.start_soon(self._edges(self.dut.clk_ref, self.ref_edges)),
+                cocotb.start_soon(self._edges(self.dut.fb, self.fb_edges)),
+                cocotb.start_soon(self._alarm()),
+                cocotb.start_soon(self._run())]
+
+    def check(self):
+        """Every violation, the cut rule's judged on the whole record."""
+        return self.violations + cut_rule_violations(self.record, self.ref_edges, self.fb_edges, self.alarm)
+
+    async def _edges(self, signal, edges):
+        while True:
+            await RisingEdge(signal)
+            edges.append(_now())
+
+    async def _alarm(self):
+        alarm = self.dut.controller.alarm
+        await ReadOnly()
+        while True:
+            value = alarm.value
+            if value.is_resolvable:
+                level = int(value)
+                if not self.alarm or self.alarm[-1][1] != level:
+                    self.alarm.append((_now(), level))
+            else:
+                self.unknown.append((get_sim_time("ns"), f"alarm {value}"))
+            await ValueChange(alarm)
+            await ReadOnly()
 
     async def _run(self):
         await ReadOnly()
         previous = self._read()
+        if previous is not None:
+            self.record.append((_now(), previous))
         while True:
             await ValueChange(self.dut.outputs)
             await ReadOnly()
-            now = get_sim_time("ps")
+            now = _now()
             current = self._read()
             if current is None or previous is None:
                 previous = current
                 continue
+            self.record.append((now, current))
+            at_reference = bool(self.ref_edges) and self.ref_edges[-1] == now
             moved = [name for name in ORDERED if getattr(current, name) != getattr(previous, name)]
             if moved:
                 self.changes += 1
                 if previous.clk_en or current.clk_en:
                     self.violations.append(f"{now / 1e3:.1f} ns: {', '.join(moved)} moved with CLK_EN high")
-                elif self.low_since is None or now - self.low_since < GUARD_PS:
+                elif at_reference and (self.low_since is None or now - self.low_since < GUARD_PS):
                     self.violations.append(f"{now / 1e3:.1f} ns: {', '.join(moved)} moved "
                                            f"{(now - self.low_since) / 1e3:.1f} ns after CLK_EN fell")
             if current.clk_en and not current.lock:

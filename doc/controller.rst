@@ -29,18 +29,24 @@ the register port.
 BAND, N, FS, EN, PFD_EN, PRE_EN and PRE_SEL are the analog controls. While the reference runs,
 they change only after CLK_EN has been low for 2 reference cycles (``GUARD_CYCLES``). Every
 sequence of the sequencer keeps this order, and so does a reset. CLK_EN, LOCK, LOL and TRIM clear
-as soon as ``rst_n`` falls, and the analog controls take their reset values on the third reference
-edge after it, from a reset delayed by a 3-flop chain with no reset of its own. Note that at
-power-up the analog controls are therefore unknown in simulation for the first 3 reference edges
-of reset.
+as soon as ``rst_n`` falls. A 4-flop chain with no reset of its own delays the reset for the rest:
+
+- the analog controls and the watchdog's arm (``watch``) take their reset values on the third
+  reference edge after ``rst_n`` falls;
+- the watchdog and the reference's Gray count are reset on the fourth edge, through a reset
+  synchroniser clocked by FB, so that PFD_EN is already low when the watchdog's cut clears.
+
+Note that at power-up the analog controls are therefore unknown in simulation for the first 3
+reference edges of reset.
 
 A stopped reference is the one exception, since there are no reference cycles to count. The
 sequencer is frozen, so the watchdog acts on the outputs itself. Its alarm gates CLK_EN and LOCK
 at once and raises LOL if the loop was locked, and 3 FB edges later (``CUT_DELAY``) it gates
 PFD_EN, about 12 ns with FB near the reference rate. No other analog control moves while the
-reference is stopped. Once it returns, the sequencer sees the alarm and runs the loss-of-lock
-sequence with the 2-cycle guard. The alarm holds until the sequencer has cleared its own CLK_EN
-and dropped its arm (``watch``), so CLK_EN cannot rise again when the reference comes back.
+reference is stopped, and a reset does not release the cut, because the watchdog's reset waits for
+reference edges. Once the reference returns, the sequencer sees the alarm and runs the
+loss-of-lock sequence with the 2-cycle guard. The alarm holds until the sequencer has cleared its
+own CLK_EN and dropped ``watch``, so CLK_EN cannot rise again when the reference comes back.
 
 Ports
 -----
@@ -184,10 +190,13 @@ agreement.
 0.30 V. Each step sets a band, waits 4 cycles and counts 64 cycles, and the target is 64 FB edges.
 Five binary steps keep the highest band whose count is at most 64. A sixth count goes to
 whichever of the kept band and the band above it the fifth step did not count, and the nearer of
-the two is kept. The search finds no band when the kept band is 31 and its count lies below 64,
-or when it is 0 and its count lies above 64. The preset then goes to 0.20 V and to 0.40 V, each
-for 4 cycles and a 1024-cycle count (c_low, c_high). With d = c_high - c_low in FB edges, the trim
-rule is applied to the counts of the output clock, which are N times larger:
+the two is kept. The search finds no band when the kept band is 31 and its count lies below 62,
+or when it is 0 and its count lies above 66. This tolerance (``END_TOLERANCE``, 1/32 of the
+target, as in the model) keeps an end band that is at most 4.7% off, so that it still locks
+between about 0.21 and 0.39 V at the tt table's gain of 0.54 per V. The preset then goes to
+0.20 V and to 0.40 V, each for 4 cycles and a 1024-cycle count (c_low, c_high). With
+d = c_high - c_low in FB edges, the trim rule is applied to the counts of the output clock, which
+are N times larger:
 
     TRIM = (2 x 2560 x N + N x d) / (2 x N x d), rounded down, then held to 1..31
 
@@ -217,10 +226,10 @@ calibration FB can run at 2.5 times the reference, so the watchdog would not be 
 and a reference that stops during calibration is not seen. A recalibration repeats it.
 
 **Reset.** CLK_EN falls with ``rst_n``. The analog controls take their reset values on the third
-reference edge (BAND 16, N 12, FS high, EN low, PFD_EN low, preset on at 0.30 V). Note that a
-reset while the reference is stopped clears the watchdog at once. Its gate on PFD_EN is then
-released, so PFD_EN returns to the sequencer's value (high after a lock). The analog controls then
-hold until the third reference edge after the reference comes back.
+reference edge (BAND 16, N 12, FS high, EN low, PFD_EN low, preset on at 0.30 V). A reset while
+the reference is stopped moves no analog control. PFD_EN stays cut, so VCTRL holds, and the
+analog controls take their reset values on the third reference edge after the reference comes
+back.
 
 Logic bench
 -----------
@@ -230,22 +239,44 @@ Logic bench
 from the results. The cocotb cases (``tests/logic/controller_cases.py``, cocotb 2.1 and Icarus 13)
 close the controller around the model's cycle-step mode. At each reference period the bench gives
 the model the controller's outputs, steps it once, and plays its FB edges and LDW into the
-controller one period later. A monitor in every case checks that the analog controls move only
-after CLK_EN has been low for 8 ns (2 reference periods), that CLK_EN is never high without LOCK,
-and that no output is unknown. With the reference stopped the monitor holds the watchdog's cut to
-the same 8 ns, which is 2 FB periods at lock, so it would not tell a cut after 2 FB edges from one
-after 3. The band table is ``tests/cases/bands_tt.csv``, fitted to the vco bench at tt 25 C. The
+controller one period later. A monitor in every case checks these rules:
+
+- an analog control moves on a reference edge only after CLK_EN has been low for 8 ns (2
+  reference periods);
+- between reference edges only the watchdog's cut moves one, PFD_EN falling on exactly the third
+  FB edge after the watchdog's alarm rose (read inside the controller), and PFD_EN is low by that
+  edge unless the alarm has cleared;
+- CLK_EN is never high without LOCK, and no output is unknown.
+
+The band table is ``tests/cases/bands_tt.csv``, fitted to the vco bench at tt 25 C. The
 LDW windows of both signs are ``tests/cases/ldw_window.csv``, from the pfd block bench at each
 corner and temperature. ``tests/logic/ctrl_reset_tb.sv`` is the reset test in Icarus.
 ``tests/test_trim_rtl.py`` runs the trim block in Icarus against the model's rule for every N and
 every band of the table, and ``tests/logic/test_checks.py`` tests the bench's own rules.
 
+The band sweep case runs a cold start on the tt band table scaled as in the model's lock sweep,
+at 20 of its 85 scales (every fifth from 0.83, the top one at 1.25, and 1.240 and 1.245). At each
+point it logs the controller's search counts and gain counts and checks every entry:
+
+- valid in the controller and in the model's ``calibrate`` on the same table;
+- BAND equal to the model's ``search_band`` fed the controller's own counts in its own order,
+  which must ask for the same bands;
+- TRIM equal to ``trim_rule`` on the controller's gain counts;
+- the band's lock VCTRL within 0.21 to 0.39 V;
+- BAND within one of the model's calibration, and TRIM within one where the bands are equal. The
+  two runs count with FB in different phases, so a count can differ by one and move a tie or a
+  rounding.
+
+``make bandsweep`` runs the same case at all 85 scales (``bench/logic.py --band-sweep``, about
+4 CPU minutes) and writes the table to ``build/band_sweep/band_sweep.csv``.
+
 Results
 -------
 
-All figures come from one run of the logic bench on commit 737ed59, no corners, tt band table
-(``signoff sim signoff/dalrail.toml logic``). It took 72 s of CPU on one core of a shared
-machine. Every case passed (cases = 13, failures = 0).
+All figures come from one run of the logic bench on commit 6dc3ff7, no corners, tt band table
+(``signoff sim signoff/dalrail.toml logic --out build/logic``). It took 98.6 s of CPU (98.1 s user,
+0.5 s system) on one core of a shared machine, 52 s of it in the band sweep case. Every case passed
+(cases = 16, failures = 0).
 
 .. list-table::
    :header-rows: 1
@@ -271,10 +302,10 @@ machine. Every case passed (cases = 13, failures = 0).
      - 2.056 us for 6 to 12 (the model's ``relock_time`` gives 2.204 us), 2.312 us for 12 to 6;
        LOL stays clear
    * - reference stopped while locked
-     - LOL after 7 FB edges, CLK_EN, LOCK and PFD_EN low, relock after the reference returned,
-       LOL sticky and cleared by writing 1. VCTRL fell from 321 to 246 mV, because the PFD holds
-       DN while FB edges arrive without a reference edge, until the watchdog gates PFD_EN 3 FB
-       edges after its alarm.
+     - LOL after 7 FB edges, CLK_EN, LOCK and PFD_EN low, PFD_EN cut on the third FB edge after
+       the alarm, relock after the reference returned, LOL sticky and cleared by writing 1. VCTRL
+       fell from 321 to 246 mV, because the PFD holds DN while FB edges arrive without a
+       reference edge, until the watchdog cuts PFD_EN.
    * - FB stopped while locked
      - LOCK fell 8 cycles after the last FB edge, relock after FB returned
    * - bad register writes (N = 5, 13, 0x106, addresses 0x5, 0xF, 0x3)
@@ -287,10 +318,36 @@ machine. Every case passed (cases = 13, failures = 0).
        lows, lost it once as the error passed the edge, and did not lock again.
    * - reset while locked
      - CLK_EN fell with ``rst_n``, the analog controls moved 8 ns or more later
+   * - reset with the reference stopped, after the cut
+     - No analog control moved through 20 cycles of reset and 20 after its release, PFD_EN low
+       throughout, VCTRL 246.0 mV before and 246.1 mV after. When the reference returned, the
+       analog controls took their reset values on its third edge and the start-up began.
+   * - band sweep, 20 scales from 0.83 to 1.25
+     - 140 entries, every one valid, each BAND equal to the model's rule on the controller's
+       counts and each TRIM to the trim rule. BAND equal to the model's calibration in 128 and
+       TRIM in 112, the rest within one. Lock VCTRL 0.244 to 0.388 V. Band 0 is kept at N = 6
+       from 1.18 up, and at 1.25 it counts 65.
+   * - end bands at the tolerance
+     - Band 0 at N = 6 kept at 1.265 (count 65) and refused at 1.305 (67, CAL_FAIL). Band 31 at
+       N = 12 kept at 0.765 (63) and refused at 0.745 (61, CAL_FAIL). Every decision equals the
+       model's rule on the same counts.
    * - reset test in Icarus
      - CLK_EN, LOCK, LOL, TRIM and RDATA known from the first picosecond of reset, every output
-       known from the third edge on and after release, with FB running and stopped (149,800
-       checks, none failed)
+       known from the third edge on and after release, with FB running and stopped, and through a
+       reset with the reference stopped (173,800 checks, none failed)
+
+The full band sweep (``make bandsweep`` on commit 6dc3ff7, 233.8 CPU s) gave 595 entries at
+85 scales, every one valid and within the checks above. BAND equals the model's calibration in
+543 entries and TRIM in 468, both in 464, and the rest differ by one in BAND or TRIM (by two in
+TRIM in 2 entries, each with the other band). Lock VCTRL is 0.243 to 0.388 V at N = 6 and 0.274
+to 0.339 V at N = 12.
+
+We also ran the three new cases alone on the RTL of commit 2e65ed0, the one before the fixes,
+with the bench of 6dc3ff7 (66 CPU s). All three failed. In the reset case PFD_EN rose as ``rst_n``
+fell, and VCTRL fell from 245.9 to 39.2 mV in the 40 cycles. The sweep ended in CAL_FAIL at N = 6
+at 1.25, and the end-band case at 1.265 and 0.765. With ``CUT_DELAY`` set to 2 or to 4 in a copy
+of the RTL, the monitor failed the reference-stop case. These runs were made once and are not part
+of the bench.
 
 Design failures
 ---------------
@@ -301,3 +358,10 @@ Design failures
   generate loop of reduction XORs, and the count agreement a pair of wires.
 - The first bench waited for LOCK right after a write of N and found the old lock still high.
   Every relock in the bench now waits for LOCK to fall first.
+- A reset while the reference was stopped cleared the watchdog at once, because its reset came
+  from ``rst_n`` through an FB-clocked synchroniser, which needs no reference edge. PFD_EN went
+  back to the sequencer's high and the PFD pumped VCTRL down. The watchdog and the reference's
+  Gray count are now reset from a fourth flop of the delayed reset, and ``watch`` with the analog
+  controls, so the cut holds until the reference is back and PFD_EN is low.
+- The band search declared no band when band 0 counted one above the target at 0.30 V, although
+  it would have locked near 0.29 V. An end band is now kept within 2 counts of the target.

@@ -98,13 +98,18 @@ First review
      - The binary search keeps the highest band below target, which can leave the loop at the top
        of the window.
      - Degrades margin
-     - Count the neighbouring band once more and keep the nearer.
+     - Count the neighbouring band once more and keep the nearer. Keep band 0 or 31 within 2
+       counts of the target, where it still locks within about 0.21 to 0.39 V.
      - The controller, the model and the loop bench each count the neighbouring band. The unit
        test of the lock sweep runs the model's search on the tt band table scaled from 0.83 to
-       1.25 in 0.5% steps. Lock VCTRL is 0.236 to 0.374 V at N = 6 and 0.273 to 0.353 V at
-       N = 12 (model, ef92f6a). Two points at N = 6 (1.240 and 1.245) are listed misses,
-       because band 0 counts 65 at the preset and the search ends in CAL_FAIL. The same sweep
-       on the RTL in the logic bench is not built yet.
+       1.25 in 0.5% steps. Every point is valid, and lock VCTRL is 0.236 to 0.374 V at N = 6 and
+       0.273 to 0.353 V at N = 12 (model, 6dc3ff7). At 1.240 and 1.245 band 0 counts 65 and is
+       kept, locking at 0.295 and 0.287 V. ``make bandsweep`` runs the same 85 tables through the
+       RTL, a cold start each (6dc3ff7, 233.8 CPU s): all 595 entries valid, each band equal to
+       the model's rule on the controller's own counts, band equal to the model's calibration in
+       543 and TRIM in 468, the rest within one. The logic bench runs 20 of the scales, and a case
+       where band 0 and band 31 are kept 1 to 2 counts beyond the target and refused 3 beyond it
+       (controller note).
    * - DR-12
      - The vco bench fed VREF and IREF from sources, so VREF's share of the supply step was not
        seen.
@@ -292,10 +297,12 @@ covers them:
        alarm.
      - Rule stated wrongly
      - The note states the rule as built, with the stopped reference as its one exception. The
-       logic bench's order monitor holds that case to 8 ns, which does not tell 2 FB edges from 3,
-       and a reset with the reference stopped releases the watchdog's gate; both stand in the
-       pending list.
-     - Controller note; logic bench (13 cases, 0 failures).
+       logic bench's order monitor counts FB edges from the watchdog's alarm to the cut, exactly
+       3. A reset with the reference stopped released the cut, and now leaves it in place until
+       the reference is back (controller note, reset).
+     - Controller note; logic bench (16 cases, 0 failures, commit 6dc3ff7), with a case that
+       resets with the reference stopped. That case fails on the RTL before the fix, and the
+       reference-stop case fails with ``CUT_DELAY`` set to 2 or 4.
    * - FL-12
      - The loop bench's settled test (trend under 0.1 ps a cycle over 16 cycles) failed on a loop
        that holds lock with a supply tone near the bandwidth, and white reference edge noise of

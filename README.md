@@ -26,7 +26,7 @@ paths from what the benches measure at each corner.
 
 Every figure comes from the schematic (hand-written SPICE with estimated wire loads, no layout) or
 from the model fed by schematic benches at the same corner, as the run column says. The rows come
-from `signoff sim` of every sign-off bench at every corner, the 0.15 fF column of the doubled-wire-load run (vco, gate, drift, mismatch, logic and the loop at tt and ss on commit 1faebec, the model on ae6ea87, the loop at ff on f9f4f82). Random jitter
+from `signoff sim` of every sign-off bench at every corner, the 0.15 fF column of the doubled-wire-load run (vco, gate, drift, mismatch and the loop at tt and ss on commit 1faebec, the model on ae6ea87, the loop at ff on f9f4f82), and the logic bench on commit 6dc3ff7. Random jitter
 and phase noise are estimates from simulated sensitivities and device noise.
 
 | row | limit | result | run | status |
@@ -50,7 +50,7 @@ and phase noise are estimates from simulated sensitivities and device noise.
 | deterministic jitter, 10 mV pp on VDD | at most 12 ps pp (stretch 8) | 3.14 ps pp, the detector's path on VDD_CP included | model, ss | met, stretch met |
 | relock, N 6 to 12, band search included | at most 3 us | 2.14 us at tt, worst 2.20 us at ss | model, every corner | met |
 | output gate glitches | 0 | 0 | gate, tt, ss and ff | met |
-| logic bench cases and failures | at least 6, 0 failures | 13 cases, 0 failures | logic | met |
+| logic bench cases and failures | at least 6, 0 failures | 16 cases, 0 failures | logic | met |
 
 The loop bench runs the controller's RTL in Icarus through d_cosim on every logic pin of the pll
 but RSTB, from the last step of a relock search at N = 12, and counts the CLKOUT edges before LOCK.
@@ -123,8 +123,6 @@ ends.
   benches whose own deck holds no scaled resistor, so `make passives` runs the bias, pump and pfd
   decks there with ngspice directly, and the vco bench's first operating point fails at ss -40 C
   with the passives at 0.8.
-- A reset while the reference is stopped releases the watchdog's gate on PFD_EN until the
-  reference returns (controller note, reset), and the logic bench has no case of it yet.
 - The controller's flow and the supply-rejection sweep are not built yet. signoff/pending lists
   every open row and part with its reason.
 
@@ -149,7 +147,9 @@ project's sign-off tool, on the PATH, with ngspice 45, Icarus Verilog and the AS
 that everything that failed is listed in `signoff/pending`, which `make check` prints first. The
 blocks' own benches outside CI are `make reg`, `make bias`, `make startup`, `make coldstart`,
 `make pump`, `make pfd`, `make ldw`, `make divider` and `make preset`; `make wireloads` reruns every sign-off
-bench with every wire load doubled. `make passives` runs the bias, pump and pfd benches with ngspice
+bench with every wire load doubled. `make bandsweep` calibrates the controller's RTL on the tt band
+table scaled from 0.83 to 1.25 in 85 steps and compares every entry with the model's (controller
+note, logic bench). `make passives` runs the bias, pump and pfd benches with ngspice
 alone, with the passive spread set against the process, because signoff does not take res_scale
 for a deck whose resistors sit in its cells (crossings note).
 

@@ -54,9 +54,9 @@ log(frequency) against log(10 + BAND) from the nearest measured bands.
 The search is a binary search that keeps the highest band whose 64-cycle count is at most 64. The
 fifth trial counts band b4 + 1, where b4 is the result after four bits, so one more count of the
 other member of the pair (band, band + 1) completes it. The nearer count is kept, the lower band
-on a tie. The search fails only at the ends of the range, when band 31 counts below 64 or band 0
-counts above it, which also catches a stopped ring. Every search takes six counts of
-SETTLE_CYCLES + SEARCH_CYCLES.
+on a tie. The search fails only at the ends of the range, when band 31 counts below 62 or band 0
+counts above 66 (END_TOLERANCE, 1/32 of the target), which also catches a stopped ring. Every
+search takes six counts of SETTLE_CYCLES + SEARCH_CYCLES.
 
 Calibration repeats the search for N = 6 to 12 with the preset at 0.30 V, then counts 1024 cycles at
 0.20 and at 0.40 V, each after SETTLE_CYCLES. The trim rule takes counts of the output clock, so
@@ -132,11 +132,13 @@ the pump's sampling, worth about 4 degrees of margin at nominal.
   gain and 14.2 MHz of bandwidth, above the 14 MHz limit. Calibration now multiplies the FB
   counts by N before the rule, as the controller does, and gets TRIM 21 or 22 on the synthetic
   table.
-- The lock sweep of the unit frequency fails at N = 6 with the tt band table scaled by 1.240
-  and 1.245. Band 0 then counts 65 against 64 at the preset, and the search declares no band
-  (CAL_FAIL) although band 0 would lock near 0.29 V. The cause is the rule that band 0 must
-  count at most the target at 0.30 V. These points are kept as listed misses and no fix is
-  made yet. At 1.250 the count's phase gives 64 and the search passes.
+- The lock sweep of the unit frequency failed at N = 6 with the tt band table scaled by 1.240
+  and 1.245. Band 0 then counts 65 against 64 at the preset, and the search declared no band
+  (CAL_FAIL) although band 0 would lock near 0.29 V. The cause was the rule that band 0 must
+  count at most the target at 0.30 V, and band 31 at least the target. An end band is now kept
+  within 2 counts of the target, which bounds its lock VCTRL to about 0.21 to 0.39 V at 0.54 per V,
+  and the controller takes the same rule. Every point of the sweep passes (controller note, band
+  sweep).
 
 ## Known simplifications
 

@@ -4,7 +4,7 @@ CONFIG := signoff/dalrail.toml
 
 BLOCKS := bench/blocks.toml
 
-.PHONY: check test signoff typical plots reg startup coldstart bias pump pfd divider ldw preset passives cost wireloads clean
+.PHONY: check test signoff typical plots reg startup coldstart bias pump pfd divider ldw preset passives cost wireloads rejection rejection_loop rejection_doc clean
 
 # PYTHON ENVIRONMENT
 # The benches run python3 from the PATH, so every target that simulates puts the venv first.
@@ -88,6 +88,25 @@ WIRELOAD_JOBS ?= 4
 
 wireloads: $(VENV)/ready
 	$(PYTHON) doc/wire_loads.py --jobs $(WIRELOAD_JOBS) $(if $(BASELINE),--baseline $(BASELINE))
+
+# SUPPLY-REJECTION SWEEP
+# The model's sweep at ss, regulators in and modelled out, then the document from it and from the
+# transistor loop's tone runs where they are there. rejection_loop runs the whole transistor loop at
+# ss with the tone at 2.5, 10 and 50 MHz, three runs side by side, about 70 minutes of wall time.
+TONES := tone_2m5 tone_10m tone_50m
+
+rejection: $(VENV)/ready
+	/usr/bin/time -v -o build/rejection_ss.time signoff sim $(BLOCKS) rejection --corner ss --out build/rejection_ss
+	$(MAKE) rejection_doc
+
+rejection_loop: $(VENV)/ready
+	for tone in $(TONES); do \
+		/usr/bin/time -v -o build/$${tone}_ss.time signoff sim $(BLOCKS) $$tone --corner ss --out build/$${tone}_ss & \
+	done; wait
+	$(MAKE) rejection_doc
+
+rejection_doc: $(VENV)/ready
+	$(PYTHON) doc/supply_rejection.py
 
 clean:
 	rm -rf build

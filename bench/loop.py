@@ -397,8 +397,14 @@ def controller_lines(corner, image, levels, bridged=STATIC_OUTPUTS):
 
 def supply_sources(tone=None):
     """VDD and the bench supply of the logic-pin drivers and the spine stage, which the chip
-    shares with the IP, both with the same tone (peak-to-peak volts, hertz) where one is given."""
-    level = "{vdd}" if tone is None else f"sin({{vdd}} {tone[0] / 2:g} {tone[1]:g})"
+    shares with the IP, both with the same tone (peak-to-peak volts, hertz and, for a run that
+    continues another, its starting phase in degrees) where one is given."""
+    if tone is None:
+        level = "{vdd}"
+    elif len(tone) == 2:
+        level = f"sin({{vdd}} {tone[0] / 2:g} {tone[1]:g})"
+    else:
+        level = f"sin({{vdd}} {tone[0] / 2:g} {tone[1]:g} 0 0 {tone[2]:.9g})"
     return f"Vdd vdd 0 {level}\nVbench vbench 0 {level}"
 
 

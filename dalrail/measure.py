@@ -354,6 +354,63 @@ def spur_dbc(out_edges, f_offset):
     return 20 * math.log10(theta / 2)
 
 
+# SUPPLY TONE
+
+class ToneFit(dict):
+    """phasor (s), standard_error (s), residual_rms (s), spread (s) and degree of tone_fit."""
+
+
+def tone_fit(edges, f_tone, degree=2):
+    """Edge displacement at a supply tone of f_tone from a run of edges, as the complex peak X
+    for which the edges move by Im(X exp(j 2 pi f_tone t)), fitted by least squares together with
+    a polynomial of the given degree in the edge count, which takes the mean period and the
+    loop's slow drift.
+
+    The edges must span a whole number of tone periods (edge count times the mean period), so
+    that other tones at multiples of f_tone, the reference's among them, fall out of the fit.
+    Returns ToneFit with the phasor, its standard error from the residual scatter, the residual's
+    rms, and the spread (peak-to-peak) of the edges less the polynomial, tone left in."""
+    edges = np.asarray(edges, dtype=float)
+    degree = int(degree)
+    if edges.ndim != 1 or edges.size < degree + 8:
+        raise MeasurementError(f"{edges.size} edges, need {degree + 8} or more in one row")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("edge times must be finite and rise strictly")
+    if not math.isfinite(f_tone) or f_tone <= 0:
+        raise MeasurementError(f"tone frequency {f_tone} is not finite and positive")
+    if degree < 1:
+        raise MeasurementError("the polynomial must hold at least the mean period (degree 1)")
+    index = np.arange(edges.size)
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    span = edges.size * period * f_tone
+    if abs(span - round(span)) > 0.05 or round(span) < 1:
+        raise MeasurementError(f"edges span {span:.3f} periods of the tone, not a whole number")
+
+    # POLYNOMIAL AND TONE
+    scaled = (index - (edges.size - 1) / 2) / edges.size
+    angle = 2 * math.pi * f_tone * edges
+    design = np.column_stack([scaled ** power for power in range(degree + 1)] + [np.cos(angle), np.sin(angle)])
+    coefficients, _, rank, _ = np.linalg.lstsq(design, edges, rcond=None)
+    if rank < design.shape[1]:
+        raise MeasurementError("the tone cannot be told from the polynomial in this window")
+    residual = edges - design @ coefficients
+    freedom = edges.size - design.shape[1]
+    scatter = math.sqrt(float(residual @ residual) / freedom)
+    covariance = np.linalg.inv(design.T @ design) * scatter ** 2
+    cosine, sine = coefficients[-2:]
+    phasor = complex(sine, cosine)
+    magnitude = abs(phasor)
+    if magnitude > 0:
+        gradient = np.array([cosine, sine]) / magnitude
+        error = math.sqrt(float(gradient @ covariance[-2:, -2:] @ gradient))
+    else:
+        error = math.sqrt(float(np.trace(covariance[-2:, -2:])) / 2)
+    trend = design[:, :degree + 1] @ coefficients[:degree + 1]
+    left = edges - trend
+    return ToneFit(phasor=phasor, standard_error=error, residual_rms=float(np.sqrt(np.mean(residual ** 2))),
+                   spread=float(left.max() - left.min()), degree=degree)
+
+
 # POWER
 
 def average_power(time, voltage, current, start, stop):

@@ -885,23 +885,21 @@ def detector_path(f, vddcp_per_vdd, offset_s_per_v):
     return "input", f, offset_s_per_v * vddcp_per_vdd.astype(complex)
 
 
-def deterministic_jitter_pp(loop, paths, amplitude_pp=10e-3, frequencies=None):
-    """Worst peak-to-peak output jitter (s) for a supply sine of amplitude_pp, and its frequency.
+def supply_edges(loop, paths, frequencies):
+    """{name: (edge, phasor)} of each supply path: the output edge displacement (s, later
+    positive) per volt of VDD at each frequency, and whether the path's transfer is complex, so
+    that the edge is a phasor, or a magnitude alone.
 
-    paths: {name: (kind, f_array, transfer_array)} per volt of VDD. Complex transfers add as
-    phasors, real ones (magnitude only) add by magnitude on top. "input" and "ref" delay REF, so
-    the output follows by H; "divider" delays FB, so the output moves by -H.
+    paths: {name: (kind, f_array, transfer_array)} per volt of VDD. "input" and "ref" delay REF,
+    so the output follows by H; "divider" delays FB, so the output moves by -H.
     """
-    if frequencies is None:
-        frequencies = np.logspace(5, math.log10(200e6), 241)
     f = _frequencies(frequencies, "frequencies")
-    amplitude_pp = _positive(amplitude_pp, "amplitude")
     if not paths:
         raise ModelError("no supply path given")
     g = loop.open_loop(f)
     h = g / (1 + g)
     to_time = 1 / (2 * math.pi * loop.f_out)
-    phasors, magnitudes, shares = np.zeros(f.size, complex), np.zeros(f.size), {}
+    edges = {}
     for name, path in paths.items():
         try:
             kind, f_path, transfer = path
@@ -912,7 +910,6 @@ def deterministic_jitter_pp(loop, paths, amplitude_pp=10e-3, frequencies=None):
         f_path, transfer = _table(f_path, transfer, f"path {name}", allow_complex=True)
         value = _transfer(f, f_path, transfer, f"path {name}")
         kind = PATH_KINDS[kind]
-        # output edge displacement (s) per volt, later positive
         if kind == "ring":
             edge = -value / (1j * f) / (1 + g) * to_time
         elif kind == "current":
@@ -923,8 +920,26 @@ def deterministic_jitter_pp(loop, paths, amplitude_pp=10e-3, frequencies=None):
             edge = -value * h
         else:
             edge = value * (1 + 0j)
+        edges[name] = (edge, np.iscomplexobj(transfer))
+    return edges
+
+
+def deterministic_jitter_pp(loop, paths, amplitude_pp=10e-3, frequencies=None):
+    """Worst peak-to-peak output jitter (s) for a supply sine of amplitude_pp, and its frequency.
+
+    paths: {name: (kind, f_array, transfer_array)} per volt of VDD, as supply_edges takes them.
+    Complex transfers add as phasors, real ones (magnitude only) add by magnitude on top.
+    """
+    if frequencies is None:
+        frequencies = np.logspace(5, math.log10(200e6), 241)
+    f = _frequencies(frequencies, "frequencies")
+    amplitude_pp = _positive(amplitude_pp, "amplitude")
+    if not paths:
+        raise ModelError("no supply path given")
+    phasors, magnitudes, shares = np.zeros(f.size, complex), np.zeros(f.size), {}
+    for name, (edge, phasor) in supply_edges(loop, paths, f).items():
         shares[name] = np.abs(edge) * amplitude_pp
-        if np.iscomplexobj(transfer):
+        if phasor:
             phasors += edge
         else:
             magnitudes += np.abs(edge)

@@ -240,6 +240,8 @@ def test_tone_rides_on_every_supply():
     assert loop.supply_sources() == "Vdd vdd 0 {vdd}\nVbench vbench 0 {vdd}"
     toned = loop.supply_sources((0.01, 6.75e6)).splitlines()
     assert toned == ["Vdd vdd 0 sin({vdd} 0.005 6.75e+06)", "Vbench vbench 0 sin({vdd} 0.005 6.75e+06)"]
+    continued = loop.supply_sources((0.01, 2.5e6, 90.0)).splitlines()
+    assert continued == ["Vdd vdd 0 sin({vdd} 0.005 2.5e+06 0 0 90)", "Vbench vbench 0 sin({vdd} 0.005 2.5e+06 0 0 90)"]
 
 
 def test_joined_tables_drop_the_repeated_point():

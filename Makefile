@@ -96,10 +96,12 @@ wireloads: $(VENV)/ready
 TONES := tone_2m5 tone_10m tone_50m
 
 rejection: $(VENV)/ready
+	git rev-parse --short HEAD > build/rejection_ss.commit
 	/usr/bin/time -v -o build/rejection_ss.time signoff sim $(BLOCKS) rejection --corner ss --out build/rejection_ss
 	$(MAKE) rejection_doc
 
 rejection_loop: $(VENV)/ready
+	for tone in $(TONES); do git rev-parse --short HEAD > build/$${tone}_ss.commit; done
 	for tone in $(TONES); do \
 		/usr/bin/time -v -o build/$${tone}_ss.time signoff sim $(BLOCKS) $$tone --corner ss --out build/$${tone}_ss & \
 	done; wait

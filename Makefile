@@ -92,7 +92,7 @@ wireloads: $(VENV)/ready
 # SUPPLY-REJECTION SWEEP
 # The model's sweep at ss, regulators in and modelled out, then the document from it and from the
 # transistor loop's tone runs where they are there. rejection_loop runs the whole transistor loop at
-# ss with the tone at 2.5, 10 and 50 MHz, three runs side by side, about 70 minutes of wall time.
+# ss with the tone at 2.5, 10 and 50 MHz, three runs side by side, 49 minutes of wall time.
 TONES := tone_2m5 tone_10m tone_50m
 
 rejection: $(VENV)/ready

@@ -304,7 +304,8 @@ covers them:
      - The test fits a tone of given or searched period with the trend and bounds the trend by the
        window's own scatter at a false alarm rate of 1e-3 (loop note, settling and run length).
      - Unit tests on a decay alone, with a tone and with 1 ps rms of white noise, in both orders of
-       size; the supply sweep's transistor points are not built yet.
+       size; the supply sweep's transistor loop at ss with a 10 mV pp tone at 2.5, 10 and 50 MHz,
+       settled over every window with the tone fitted (commit 0f42947, supply rejection note).
    * - FL-13
      - REG1 passes part of a VDD tone to VDD_CP, which moves the detector's delay as well as the
        pump's current, and the bench supply of the logic-pin drivers and the spine stage stayed
@@ -313,8 +314,8 @@ covers them:
      - The model takes the detector's timing on VDD_CP as a supply path, from its lock pulses at
        VDD_CP 3% down and up. The loop deck puts a VDD tone on the bench supply as well as on VDD.
      - Model bench at every corner (detector path 0.27, 0.99 and 0.60 fs pp at the worst
-       frequency at tt, ss and ff); loop bench unit tests of the tone; the sweep's transistor points
-       are not built yet.
+       frequency at tt, ss and ff); loop bench unit tests of the tone; the sweep's transistor points,
+       whose deck carries the tone on both supplies (commit 0f42947, supply rejection note).
    * - FL-14
      - ``make typical`` on a fresh clone with an empty HOME stopped after the vco bench, because
        ``signoff sim --corner tt`` judges every row at tt and the deck ran the supply step at ss

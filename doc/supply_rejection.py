@@ -81,9 +81,15 @@ def comparison(point, model_tones):
     if model is None:
         raise RunError(f"the sweep has no model figure at {record['tone_mhz']:g} MHz")
     difference = record["dj_pp_ps"] - model["dj_pp_ps"]
-    phase = (record["dj_phase_deg"] - model["phase_deg"] + 180) % 360 - 180
-    return {"model": model, "difference": difference, "phase": phase,
-            "agrees": abs(difference) <= record["method_error_pp_ps"]}
+    tracked = record["dj_pp_ps"] - model["tracked_dj_pp_ps"]
+    return {"model": model, "difference": difference, "phase": angle(record["dj_phase_deg"] - model["phase_deg"]),
+            "agrees": abs(difference) <= record["method_error_pp_ps"], "tracked": tracked,
+            "tracked_phase": angle(record["dj_phase_deg"] - model["tracked_phase_deg"]),
+            "tracked_agrees": abs(tracked) <= record["method_error_pp_ps"]}
+
+
+def angle(degrees):
+    return (degrees + 180) % 360 - 180
 
 
 def run_label(point, own_cpu=None):
@@ -134,7 +140,9 @@ def sweep_section(sweep):
         f"worst frequency the benefit is {record['benefit_at_in_worst_db']:.1f} dB, at the modelled-out worst "
         f"{record['benefit_at_out_worst_db']:.1f} dB, and its least over the sweep is {record['benefit_min_db']:.1f} dB "
         f"at {record['benefit_min_mhz']:.3g} MHz. The worst spurs are {record['spur_in_worst_dbc']:.1f} dBc in and "
-        f"{record['spur_out_worst_dbc']:.1f} dBc out.",
+        f"{record['spur_out_worst_dbc']:.1f} dBc out. Note that 20 log10(beta/2) is the small-index form of the "
+        "first sideband against the carrier, J1(beta)/J0(beta). It reads 1 dB low near -7 dBc (beta near 0.9) and "
+        "6 dB low at -0.6 dBc (beta 1.86), so the modelled-out spurs near their worst are lower bounds.",
         "",
         "## Regulators modelled out",
         "",
@@ -165,7 +173,7 @@ def sweep_section(sweep):
     return lines
 
 
-def tone_section(points, model_tones):
+def tone_section(points, model_tones, edges):
     lines = [
         "## Transistor points",
         "",
@@ -184,6 +192,14 @@ def tone_section(points, model_tones):
         "agrees |",
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
+    tracked = [
+        "| tone (MHz) | model DJ, edges at half VDD (ps pp) | transistor DJ (ps pp) | difference (ps) | "
+        "phase, transistors less model (deg) | agrees |",
+        "|---|---|---|---|---|---|",
+    ]
+    names = {"shared": "shared (input stage and level shifter)", "divider": "divider", "outbuf": "output buffer"}
+    edge_rows = [f"| {names[name]} | {value['tracked'] * 1e12:+.1f} | {value['whole_wave'] * 1e12:+.1f} |"
+                 for name, value in edges.items()]
     runs = []
     for point in points:
         record = point["record"]
@@ -198,13 +214,31 @@ def tone_section(points, model_tones):
             f"{record['method_error_pp_ps']:.3f} | {found['difference']:+.3f} | {found['phase']:+.1f} | "
             f"{model['spur_dbc']:.1f} | {record['spur_dbc']:.1f} | {'yes' if record['locked_window'] else 'no'} | "
             f"{'yes' if found['agrees'] else 'no'} |")
+        tracked.append(
+            f"| {record['tone_mhz']:g} | {model['tracked_dj_pp_ps']:.3f} | {record['dj_pp_ps']:.3f} | "
+            f"{found['tracked']:+.3f} | {found['tracked_phase']:+.1f} | {'yes' if found['tracked_agrees'] else 'no'} |")
         runs.append(f"- {record['tone_mhz']:g} MHz: {run_label(point, record['cpu_s'])}; window of "
                     f"{record['window_cycles']} reference cycles from {record['window_start_ns']:.1f} ns, "
                     f"{record['clkout_edges']} CLKOUT edges, residual {record['residual_rms_ps']:.3f} ps rms, "
                     f"FB edges {record['fb_dj_pp_ps']:.3f} ps pp at {record['fb_phase_deg']:+.1f} deg, "
                     f"FB - REF settled at {record['offset_mean_ps']:.2f} ps against "
                     f"{record['static_offset_predicted_ps']:.2f} ps predicted.")
-    return lines + ["", "Runs:", ""] + runs
+    judged = [comparison(point, model_tones)["agrees"] for point in points if point["record"] is not None]
+    if judged:
+        lines += ["", f"{judged.count(False)} of {len(judged)} transistor points lie outside the method's error of "
+                      "the model's figure. The supply rejection note gives the cause that was found."]
+    return lines + ["", "Runs:", ""] + runs + ["", "### Output edges at half the moving supply", "",
+                                               "The model bench takes each edge of its path runs at the mid level of "
+                                               "the node's whole wave, which after the 3% VDD step is the mid level of "
+                                               "the stepped swing, and so reads the edges before the step at a level "
+                                               "above half their supply. The same path run, with the split node of FB "
+                                               "and CLKOUT and CLKOUT itself taken where they cross half of the moving "
+                                               "VDD (as the spine stage on VDD sees them) and FB kept (its detector "
+                                               "sits on VDD_CP), gives the delay changes below and the model's "
+                                               "figures in the second table. These figures are a check of the cause, "
+                                               "not the sweep's curves.", "",
+                                               "| stages | at half the moving VDD (ps/V) | at the whole wave's mid "
+                                               "level (ps/V) |", "|---|---|---|"] + edge_rows + [""] + tracked
 
 
 def write_document(build, sweep, points, command):
@@ -227,7 +261,7 @@ def write_document(build, sweep, points, command):
         lines += sweep_section(sweep) + [""]
         model_tones = sweep["record"]["tones"]
     if sweep["record"] is not None:
-        lines += tone_section(points, model_tones)
+        lines += tone_section(points, model_tones, sweep["record"]["edge_s_per_v"])
     lines += ["", f"The plot ({Path(PLOT).name}) shows both curves and the transistor points."]
     return "\n".join(lines) + "\n"
 

@@ -172,3 +172,32 @@ def test_tracked_edges_replace_the_delay_paths_with_their_signs():
     assert out["divider"][2] == pytest.approx(np.full(F.size, 80e-12), rel=1e-12)
     assert out["outbuf_shared"][2] == pytest.approx(-2j * math.pi * F * 3e9 * -10e-12, rel=1e-12)
     assert out["pump"] is paths["pump"]
+
+
+# DOCUMENT
+
+sys.path.insert(0, str(ROOT / "doc"))
+import supply_rejection as document  # noqa: E402
+
+
+def test_cpu_time_from_the_time_report(tmp_path):
+    (tmp_path / "run.time").write_text("\tUser time (seconds): 100.50\n\tSystem time (seconds): 2.25\n")
+    assert document.cpu_of(tmp_path, "run") == pytest.approx(102.75)
+    assert document.cpu_of(tmp_path, "missing") is None
+    (tmp_path / "garbled.time").write_text("\tUser time (seconds): 100.50\n")
+    with pytest.raises(document.RunError):
+        document.cpu_of(tmp_path, "garbled")
+
+
+def test_point_agrees_only_within_its_method_error_on_either_side():
+    model_tones = [{"tone_mhz": 10.0, "dj_pp_ps": 3.0, "phase_deg": 170.0, "tracked_dj_pp_ps": 2.9,
+                    "tracked_phase_deg": -170.0}]
+    for measured, agrees in ((3.05, True), (2.95, True), (3.2, False), (2.8, False)):
+        point = {"record": {"tone_mhz": 10.0, "dj_pp_ps": measured, "dj_phase_deg": -175.0,
+                            "method_error_pp_ps": 0.1}}
+        found = document.comparison(point, model_tones)
+        assert found["agrees"] is agrees
+        assert found["difference"] == pytest.approx(measured - 3.0)
+        assert found["phase"] == pytest.approx(15.0) and found["tracked_phase"] == pytest.approx(-5.0)
+    with pytest.raises(document.RunError):
+        document.comparison({"record": {"tone_mhz": 50.0}}, model_tones)

@@ -125,8 +125,22 @@ ends.
   with the passives at 0.8.
 - A reset while the reference is stopped releases the watchdog's gate on PFD_EN until the
   reference returns (controller note, reset), and the logic bench has no case of it yet.
-- The controller's flow and the supply-rejection sweep are not built yet. signoff/pending lists
-  every open row and part with its reason.
+- The supply-rejection sweep ([doc/supply_rejection.md](doc/supply_rejection.md), `make rejection`)
+  runs the model at ss 125 C with a 10 mV pp sine on VDD from 100 kHz to 200 MHz. With the
+  regulators in, the worst deterministic jitter is 3.14 ps pp at 6.75 MHz. With each regulator
+  modelled out (its rail tied to the ideal supply, the ring's and pump's sensitivities at their
+  rails kept), it is 197.6 ps pp at 3.36 MHz, 36.0 dB more, and 35.2 dB more at 6.75 MHz. The
+  benefit falls to 10.9 dB at 200 MHz (run on commit dfd902c, build/rejection_ss, 149 CPU s).
+- The whole transistor loop at ss with the same sine (`make rejection_loop`, commit 0f42947, 1689
+  to 2912 CPU s a run) moves CLKOUT by 3.57, 2.86 and 1.26 ps pp at 2.5, 10 and 50 MHz, against
+  the model's 2.84, 3.01 and 1.85 ps pp, far outside the fit's error of 0.01 to 0.02 ps. Most of
+  the difference comes from the model bench's output buffer path, whose delay change it reads at
+  the mid level of CLKOUT's whole wave rather than at half the moving VDD (-148 against -87 ps/V).
+  With the edges at half VDD the model gives 3.53, 2.99 and 1.18 ps pp there, and 3.64 ps pp at
+  its worst frequency (4.07 MHz), inside the specification's 12 ps and its 8 ps stretch (supply
+  rejection note).
+- The controller's flow is not built yet. signoff/pending lists every open row and part with its
+  reason.
 
 ## Running it
 
@@ -149,8 +163,10 @@ project's sign-off tool, on the PATH, with ngspice 45, Icarus Verilog and the AS
 that everything that failed is listed in `signoff/pending`, which `make check` prints first. The
 blocks' own benches outside CI are `make reg`, `make bias`, `make startup`, `make coldstart`,
 `make pump`, `make pfd`, `make ldw`, `make divider` and `make preset`; `make wireloads` reruns every sign-off
-bench with every wire load doubled. `make passives` runs the bias, pump and pfd benches with ngspice
-alone, with the passive spread set against the process, because signoff does not take res_scale
+bench with every wire load doubled. `make rejection` runs the supply-rejection sweep on the model at
+ss, and `make rejection_loop` the whole transistor loop with a supply tone at three frequencies (49
+minutes of wall time, three runs side by side). `make passives` runs the bias, pump and pfd benches
+with ngspice alone, with the passive spread set against the process, because signoff does not take res_scale
 for a deck whose resistors sit in its cells (crossings note).
 
 `make cost` projects the whole CI run (install, unit tests, every sign-off bench at every corner

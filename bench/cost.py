@@ -17,7 +17,6 @@ CONFIG = "signoff/dalrail.toml"
 FOLDER = ROOT / "build/cost"
 CORES = (2, 8)
 BUDGET_MINUTES = 180  # the whole CI run, user and system CPU
-FLOW_RESERVE_MINUTES = 15  # kept for the controller's flow
 RUN_LIMIT_MINUTES = 40  # any one bench run
 
 
@@ -245,10 +244,9 @@ def main():
     known = [job for job in [install, tests] + spec_jobs + fault_jobs if job.minutes is not None]
     total = sum(job.minutes for job in known)
     print(f"\nTotal {total:.0f} CPU minutes over {len(known)} jobs; {len(unmeasured)} not measured and left out.")
-    allowed = BUDGET_MINUTES - FLOW_RESERVE_MINUTES
-    verdict = "within" if total <= allowed else "over"
-    print(f"Budget: {BUDGET_MINUTES} CPU minutes for the whole run, {FLOW_RESERVE_MINUTES} of them kept for the "
-          f"controller's flow, so {allowed} for the rest; this projection is {verdict} it.")
+    verdict = "within" if total <= BUDGET_MINUTES else "over"
+    print(f"Budget: {BUDGET_MINUTES} CPU minutes for the whole run, the controller's flow and its fault "
+          f"included; this projection is {verdict} it.")
     longest = max(spec_jobs + fault_jobs, key=lambda job: job.minutes)
     print(f"Longest run: {longest.name} at {longest.where}, {longest.minutes:.1f} CPU minutes "
           f"(at most {RUN_LIMIT_MINUTES}).")
@@ -266,7 +264,7 @@ def main():
     if incomplete:
         print(f"\nIncomplete: runs stop at {', '.join(incomplete)}, so only the CPU until they stop is counted.")
         sys.exit(1)
-    if total > allowed or longest.minutes > RUN_LIMIT_MINUTES:
+    if total > BUDGET_MINUTES or longest.minutes > RUN_LIMIT_MINUTES:
         sys.exit(1)
 
 

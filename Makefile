@@ -4,7 +4,7 @@ CONFIG := signoff/dalrail.toml
 
 BLOCKS := bench/blocks.toml
 
-.PHONY: check test signoff typical plots reg startup coldstart bias pump pfd divider ldw preset passives cost wireloads clean
+.PHONY: check test signoff typical plots flow reg startup coldstart bias pump pfd divider ldw preset passives cost wireloads clean
 
 # PYTHON ENVIRONMENT
 # The benches run python3 from the PATH, so every target that simulates puts the venv first.
@@ -74,6 +74,12 @@ preset:
 # resistors sit in the cells.
 passives: $(VENV)/ready
 	$(PYTHON) bench/passives.py
+
+# CONTROLLER FLOW
+# The stock OpenROAD flow in build/flow, then the picture of its routed GDS
+flow:
+	python3 bench/flow.py
+	$(PYTHON_EXE) doc/layout.py build/flow/orfs/results/asap7/ctrl/base/6_final.gds
 
 # Every bench run measured once, COST_JOBS side by side, and the whole CI run projected from them
 COST_JOBS ?= 2

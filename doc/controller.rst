@@ -292,6 +292,147 @@ machine. Every case passed (cases = 13, failures = 0).
        known from the third edge on and after release, with FB running and stopped (149,800
        checks, none failed)
 
+Layout
+------
+
+The controller goes through the kit's stock OpenROAD flow (ORFS at ``$FLOW_HOME``, platform asap7).
+``python3 bench/flow.py`` runs ``make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk
+WORK_HOME=<run folder>/orfs`` in a run folder of its own (``$SIGNOFF_DIR/flow``, or ``build/flow``
+outside signoff), so nothing is written into the installed flow. It then loads the routed database
+with the flow's extracted SPEF and ``flow/ctrl.sdc`` through the flow's ``make run``
+(``flow/timing.tcl``) and reports the worst setup and hold slack at each corner, the cells and
+their area. The route's violation count is the last pass of the detailed router, and it must agree
+with the router's DRC report. The script exits non-zero and prints no figure when the flow stops,
+a result or report is missing, or a line cannot be parsed. ``tests/test_flow.py`` tests its
+parsing. The bench ``flow`` in ``signoff/dalrail.toml`` runs it with no corners. It uses one
+thread unless ``FLOW_CORES`` says otherwise.
+
+The flow's own ``make lvs`` fails as installed, because the asap7 platform names no CDL netlist of
+its cells, so it is not used and the layout has no LVS.
+
+Floorplan
+~~~~~~~~~
+
+- Yosys reads every file of ``rtl/`` with ``read_slang`` and maps to the slow libraries
+  (``CORNER = WC``). Placement, the clock tree and repair see the slow (SS, 0.63 V, 100 C) and
+  fast (FF, 0.77 V) RVT libraries together (``CORNERS = slow fast``), with 20 ps of hold margin
+  and 10 ps of setup margin.
+- The core is square, at 25% utilisation with a 2 um margin and a placement density of 0.40. The
+  low utilisation keeps the router's first passes short (flow note).
+- The register port, LOCK, LOL and ``rst_n`` are placed on the left edge, toward the host. The
+  clocks, LDW and the analog controls are placed on the right edge, toward the PLL's blocks.
+
+Constraints
+~~~~~~~~~~~
+
+``flow/ctrl.sdc`` is in ps and fF, the units of the ASAP7 libraries. Both clocks have 25 ps of
+setup and 10 ps of hold uncertainty. Cell and net delays are derated by 0.95 early and 1.05 late.
+Every input is driven by a BUFx2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Clock
+     - Period
+     - Reason
+   * - clk_ref
+     - 4000 ps
+     - the 250 MHz reference
+   * - fb
+     - 1000 ps
+     - the ring's top (4.96 GHz at ff, band 31, VCTRL 0.45 V) over N = 6 is 827 MHz. VCTRL can
+       reach REG1's 0.60 V, about 9% more at 0.6 per volt, so FB is timed at 1 GHz
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 14 12 24
+
+   * - Ports
+     - Budget against
+     - Max
+     - Min
+     - Load
+   * - addr, wdata, we (in)
+     - clk_ref
+     - 1600 ps
+     - 60 ps
+     - 
+   * - rdata, lock, lol (out)
+     - clk_ref
+     - 1600 ps
+     - 0
+     - 3 fF
+   * - band, trim, n, fs, en, pfd_en, pre_en, pre_sel, clk_en (out)
+     - clk_ref
+     - 1000 ps
+     - 0
+     - 6 fF
+   * - ldw, rst_n (in, asynchronous)
+     - max delay
+     - 1000 ps
+     - no hold check
+     - 
+
+The host's registers run on the reference, so it keeps 40% of the period on either side of the
+register port. The analog controls have no capture clock, and a quarter of the period is kept for
+their wires and the input stages of the blocks. The exceptions are:
+
+- every path between clk_ref and fb is bounded by 1000 ps of data delay, with clock latency
+  ignored and no hold check. These are the Gray counts and levels into two-flop synchronisers, and
+  one FB period keeps a Gray count's bits within one step at the first stage;
+- the watchdog's alarm and cut gate CLK_EN, LOCK, LOL and PFD_EN directly, so the paths from fb to
+  those ports get 2000 ps, the port's own budget plus one FB period;
+- LDW and ``rst_n`` get the 1000 ps bound and no hold check, as each enters a synchroniser.
+
+Results
+~~~~~~~
+
+All figures come from one run on commit b4b23c3, ``signoff sim signoff/dalrail.toml flow --out
+build/flow_run``, timed on the routed design with its extracted parasitics and the derates. It took
+706 CPU s (661 user, 44 system, ``/usr/bin/time -v``) and 11.7 minutes on one thread beside other
+work on the machine. Detailed routing took 521 CPU s of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Slow
+     - Fast
+     - Worst
+   * - setup slack
+     - 0.1572 ns
+     - 0.2899 ns
+     - 0.1572 ns
+   * - hold slack
+     - 0.0514 ns
+     - 0.0189 ns
+     - 0.0189 ns
+
+- Routing violations: 0 (795, 46 and 16 after the router's first three passes).
+- Cells: 4069 with an area of 500.7 um2, well taps and fillers left out. These include 471
+  flip-flops, 475 tie cells (470 on the unused set pins of the flip-flops with an asynchronous
+  reset, 5 on the constant bits of rdata), 221 timing-repair buffers and 44 clock buffers.
+- Die: 46.9 um by 46.9 um.
+- The worst setup path runs from the watchdog's alarm to LOCK within its 400 ps (2000 ps less the
+  port's 1600 ps).
+
+``doc/controller_layout.png`` shows the metals of the routed GDS of this run. It is rendered by
+``$PYTHON_EXE doc/layout.py build/flow_run/spec/flow/tt/flow/orfs/results/asap7/ctrl/base/6_final.gds``.
+
+The layout fault (``tests/faults/flow_fb_period_in_ns.patch``) writes FB's period in ns in the
+ps SDC, so the FB domain is timed at 1 ps. On a copy of commit b4b23c3 with the patch applied,
+``python3 bench/flow.py`` ran through and gave a setup slack of -0.7293 ns (slow) and -0.3501 ns
+(fast), so the row of setup slack fails, with hold slack 0.0168 ns and no routing violation. It
+took 767 CPU s (720 user, 47 system), so the flow and its fault cost about 24.5 CPU minutes of a
+CI run together.
+
+Not run: LVS, the kit's KLayout DRC deck on the GDS, a simulation of the routed netlist, timing at
+the typical corner, and signoff's own timing checks, which apply to a configuration of kind block
+and not to this one. The fault was run by hand on a copy as above, not through signoff's faults
+check, which reruns every fault.
+
 Design failures
 ---------------
 

@@ -51,6 +51,9 @@ and phase noise are estimates from simulated sensitivities and device noise.
 | relock, N 6 to 12, band search included | at most 3 us | 2.14 us at tt, worst 2.20 us at ss | model, every corner | met |
 | output gate glitches | 0 | 0 | gate, tt, ss and ff | met |
 | logic bench cases and failures | at least 6, 0 failures | 13 cases, 0 failures | logic | met |
+| controller's routed setup slack, slow and fast corners, 5% derate | at least 0 | 0.157 ns (slow), 0.290 ns (fast) | flow, commit b4b23c3 | met |
+| controller's routed hold slack, slow and fast corners, 5% derate | at least 0 | 0.019 ns (fast), 0.051 ns (slow) | flow, commit b4b23c3 | met |
+| controller's routing violations | 0 | 0 | flow, commit b4b23c3 | met |
 
 The loop bench runs the controller's RTL in Icarus through d_cosim on every logic pin of the pll
 but RSTB, from the last step of a relock search at N = 12, and counts the CLKOUT edges before LOCK.
@@ -125,8 +128,11 @@ ends.
   with the passives at 0.8.
 - A reset while the reference is stopped releases the watchdog's gate on PFD_EN until the
   reference returns (controller note, reset), and the logic bench has no case of it yet.
-- The controller's flow and the supply-rejection sweep are not built yet. signoff/pending lists
-  every open row and part with its reason.
+- The controller goes through the stock OpenROAD flow on ASAP7 with no violation and positive slack
+  at both corners (controller note, section Layout). Its layout has no LVS, because the flow's
+  `make lvs` fails as installed, and the kit's DRC deck was not run on its GDS.
+- The supply-rejection sweep is not built yet. signoff/pending lists every open row and part with
+  its reason.
 
 ## Running it
 
@@ -156,7 +162,7 @@ for a deck whose resistors sit in its cells (crossings note).
 `make cost` projects the whole CI run (install, unit tests, every sign-off bench at every corner
 and temperature, and each fault's reruns) from CPU times that it measures by running each of them
 once, so it costs as much as a sign-off. It prints every job with its CPU minutes, judges the total
-against 180 CPU minutes with 15 of them kept for the controller's flow, and gives the wall time on
+against 180 CPU minutes, the controller's flow and its fault included, and gives the wall time on
 2 and on 8 cores. The last whole `.ci/run` on a clean clone (commit 8813af8, empty HOME) took
 42.8 minutes of wall time on 8 cores and 141.3 CPU minutes (user 8410 s, system 65 s), of which the
 specification's rows took 34.3 minutes of wall time and the three faults 7.6. A second whole run,
@@ -165,7 +171,12 @@ on a clean clone of commit efc71d3, whose changes were to documents and the pend
 about 72 minutes of wall time (half the CPU time, since no run is longer than 33 CPU minutes). On
 8 cores the loop bench sets the wall time, as signoff started its tt run after the vco runs. The loop bench at tt, ss and ff (1786, 1205 and
 1942 CPU s by its own count) is the largest part, and ff costs most a nanosecond because its decks
-take a 2 ps step.
+take a 2 ps step. Neither whole run held the controller's flow. On its own it took 706 CPU s on
+commit b4b23c3, and its fault 767 CPU s, so together they add about 24.5 CPU minutes to a CI run
+(controller note, section Layout).
+
+`make flow` runs the controller through the stock OpenROAD flow in build/flow and renders
+doc/controller_layout.png from its routed GDS with the klayout module of `$PYTHON_EXE`.
 
 ## Layout of the repository
 
@@ -173,7 +184,8 @@ take a 2 ps step.
 |---|---|
 | spice/ | one block a file (each a leaf but outbuf, which holds `outbuf_front`), and `pll.sp`, the top that connects them |
 | rtl/ | the controller, one SystemVerilog module a file, `ctrl` at the top |
-| bench/ | ngspice decks of the benches, the loop and model bench scripts, the logic bench, the cost projection and the behavioural blocks |
+| flow/ | the controller's inputs to the stock OpenROAD flow (configuration, constraints, pin placement) and its timing script |
+| bench/ | ngspice decks of the benches, the loop and model bench scripts, the logic and flow benches, the cost projection and the behavioural blocks |
 | dalrail/ | the phase-domain model, the Python measurement code (edges, lock, settling, spur, power) and the ngspice runner |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of the model and the measurement code, the cocotb cases and the Icarus reset test, test cases and planted faults |

@@ -4,7 +4,7 @@ CONFIG := signoff/dalrail.toml
 
 BLOCKS := bench/blocks.toml
 
-.PHONY: check test signoff typical plots datasheet reg startup coldstart bias pump pfd divider ldw preset passives bandsweep cost wireloads rejection rejection_loop rejection_doc clean
+.PHONY: check test signoff typical plots datasheet flow reg startup coldstart bias pump pfd divider ldw preset passives bandsweep cost wireloads rejection rejection_loop rejection_doc clean
 
 # PYTHON ENVIRONMENT
 # The benches run python3 from the PATH, so every target that simulates puts the venv first.
@@ -84,6 +84,12 @@ passives: $(VENV)/ready
 # the model's at every point; the logic bench runs a fifth of the points
 bandsweep: $(VENV)/ready
 	$(PYTHON) bench/logic.py --band-sweep
+
+# CONTROLLER FLOW
+# The stock OpenROAD flow in build/flow, then the picture of its routed GDS
+flow:
+	python3 bench/flow.py
+	$(PYTHON_EXE) doc/layout.py build/flow/orfs/results/asap7/ctrl/base/6_final.gds
 
 # Every bench run measured once, COST_JOBS side by side, and the whole CI run projected from them
 COST_JOBS ?= 2

@@ -787,6 +787,9 @@ def run(corner, folder, clock):
                                              noise_details=noise_details)
     clock.lap("supply characterisation")
     print_detector(supply_details, pump, jitter_trim)
+    edges = supply_details["figures"]
+    print("# edge delay per volt of VDD, each edge at half its own rail: " + ", ".join(
+        f"{name} {edges[f'{name}_s_per_v'] * 1e12:+.1f} ps/V" for name in ("reference", "shared", "divider", "outbuf")))
     worst = model.deterministic_jitter_pp(jitter_loop, paths, DJ_AMPLITUDE, DJ_FREQUENCIES)
     print(f"# deterministic jitter at N {JITTER_N} for {DJ_AMPLITUDE * 1e3:.0f} mV pp on VDD: worst at "
           f"{worst[1] / 1e6:.3f} MHz, paths added as {worst.combination}; at that frequency "

@@ -1072,6 +1072,18 @@ class Flat:
                         frontier.append(other)
         return group, seen - {node}
 
+    def rail(self, node):
+        """The one supply that the node's drivers reach, or None for a node that no transistor
+        here drives (a bench source)."""
+        group, _ = self.drivers(node)
+        if not group:
+            return None
+        rails = {other for device in group for other in device.nodes if other in self.supplies} - {"0"}
+        if len(rails) != 1:
+            raise NoiseError(f"{node} is driven from {len(rails)} supplies ({', '.join(sorted(rails)) or 'none'}), "
+                             "so it has no rail of its own")
+        return rails.pop()
+
 
 def probe(node):
     return f"v({node})"
@@ -1251,8 +1263,9 @@ Nspine_n spine clkout 0 0 nmos_lvt l=20n nfin={corner['spine_fins']}
 
 
 def path_deck(corner, flat, lines, supplies, stimulus, stop, step, title):
-    """A transient of an edge path that writes every node; VDD steps up by VDD_STEP at step."""
-    probes = " ".join(probe(node) for node in sorted(flat.nodes))
+    """A transient of an edge path that writes every node and supply; VDD steps up by VDD_STEP
+    at step."""
+    probes = " ".join(probe(node) for node in sorted(flat.nodes | (flat.supplies - {"0"})))
     return f"""{head(corner, title)}
 Vdd vdd 0 {supply_wave(corner, step)}
 {supplies}
@@ -1324,6 +1337,41 @@ def path_chains(flat, table, which, start, stop):
             raise NoiseError(f"no rising edge of {end} between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
         chains.append(trace_edge(flat, table, end, edges[-1], source))
     return chains
+
+
+RAIL_WINDOW = 50e-12  # the shortest pulse on a traced node is a half period of 3 GHz
+
+
+def rail_crossing(table, node, rail, moment, window=RAIL_WINDOW):
+    """The crossing of half of the rail's voltage at that instant, in the direction that node
+    takes at moment, which must be its only crossing either way within window of moment."""
+    time = measure.column(table, "time")
+    if probe(rail) not in table:
+        raise NoiseError(f"the path run did not write its rail {rail}")
+    wave = measure.column(table, probe(node))
+    offset = wave - measure.column(table, probe(rail)) / 2
+    near = []
+    for rising in (True, False):
+        found = measure.crossings(time, offset, 0.0, rising=rising)
+        near += [(float(value), rising) for value in found[np.abs(found - moment) < window]]
+    if len(near) != 1:
+        raise NoiseError(f"{node} crosses half of {rail} {len(near)} times within {window * 1e12:.0f} ps of "
+                         f"{moment * 1e9:.4f} ns")
+    crossing, rising = near[0]
+    if rising != (np.interp(moment + 1e-12, time, wave) > np.interp(moment - 1e-12, time, wave)):
+        raise NoiseError(f"{node} crosses half of {rail} the other way near {moment * 1e9:.4f} ns")
+    return crossing
+
+
+def on_rails(flat, table, chain):
+    """The chain with every node taken where it crosses half of its own rail at that instant, as
+    the next stage on that rail sees it. A node that the bench drives keeps its traced moment,
+    because its source swings between fixed levels."""
+    retimed = []
+    for node, moment in chain:
+        rail = flat.rail(node)
+        retimed.append((node, moment if rail is None else rail_crossing(table, node, rail, moment)))
+    return retimed
 
 
 def split_chains(chains):

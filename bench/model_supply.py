@@ -157,14 +157,26 @@ def same_path_deck(corner, which, supply_v, ring_edge, vddcp, taken):
     return noise.path_plan(corner, which, supply_v, ring_edge, vddcp, True)[3] == taken["deck"]
 
 
+def feedback_segments(chains, split):
+    """Delays (s) of the stages that FB and CLKOUT share (source to split), of the divider (split
+    to FB) and of the output buffer (split to CLKOUT), from one traced FB and CLKOUT pair."""
+    feedback, output = (chain_delays(chain) for chain in chains)
+    if split not in feedback or split not in output:
+        raise NoiseError(f"the split node {split} is not on both traced chains")
+    return {"shared": feedback[split], "divider": feedback[chains[0][-1][0]] - feedback[split],
+            "outbuf": output[chains[1][-1][0]] - output[split]}
+
+
 def edge_paths(corner, folder, supply_v, ring_edge, vddcp, frequency, runs=None):
     """Edge delay per volt of VDD (s/V, later positive) of the reference buffer, the divider and
-    the output buffer, from one edge before and one after a step of VDD_STEP in each run.
-    outbuf's stages that both FB and CLKOUT pass through move the output as the ring does, so
-    they are handed over as ring frequency per volt: -j 2 pi f F delay. A later FB edge moves
-    the output as an earlier REF edge does, so the divider goes over as an input delay of
-    opposite sign. runs holds the noise characterisation's path runs, each taken over where its
-    deck is the one that this point gives."""
+    the output buffer, from one edge before and one after a step of VDD_STEP in each run. Every
+    edge is read where its node crosses half of its own rail at that instant, so that a slow edge
+    is not read late before the step against the stepped swing. outbuf's stages that both FB and
+    CLKOUT pass through move the output as the ring does, so they are handed over as ring
+    frequency per volt: -j 2 pi f F delay. A later FB edge moves the output as an earlier REF
+    edge does, so the divider goes over as an input delay of opposite sign. runs holds the noise
+    characterisation's path runs, each taken over where its deck is the one that this point
+    gives."""
     folder = Path(folder)
     cpu, paths, figures = 0.0, {}, {}
     step_v = corner["vdd"] * noise.VDD_STEP
@@ -176,8 +188,8 @@ def edge_paths(corner, folder, supply_v, ring_edge, vddcp, frequency, runs=None)
             cpu += taken["cpu"]
         flat, table = taken["flat"], taken["table"]
         times = noise.SCHEDULE[which]
-        before = noise.path_chains(flat, table, which, 0.2e-9, times["step"])
-        after = noise.path_chains(flat, table, which, times["step"] + 0.3e-9, times["stop"])
+        before, after = ([noise.on_rails(flat, table, chain) for chain in noise.path_chains(flat, table, which, *span)]
+                         for span in ((0.2e-9, times["step"]), (times["step"] + 0.3e-9, times["stop"])))
         for first, second in zip(before, after):
             if [node for node, _ in first] != [node for node, _ in second]:
                 raise NoiseError(f"{which}: the edge takes another path after the VDD step")
@@ -187,12 +199,8 @@ def edge_paths(corner, folder, supply_v, ring_edge, vddcp, frequency, runs=None)
             paths["reference"] = ("input", frequency, (delays[1] - delays[0]) / step_v * ones)
             continue
         shared, _, _ = noise.split_chains(before)
-        split = shared[-1]
-        segments = {}
-        for label, chains in (("before", before), ("after", after)):
-            feedback, output = (chain_delays(chain) for chain in chains)
-            segments[label] = {"shared": feedback[split], "divider": feedback[chains[0][-1][0]] - feedback[split],
-                               "outbuf": output[chains[1][-1][0]] - output[split]}
+        segments = {label: feedback_segments(chains, shared[-1]) for label, chains in (("before", before),
+                                                                                        ("after", after))}
         change = {name: (segments["after"][name] - segments["before"][name]) / step_v for name in segments["before"]}
         for name, value in segments["before"].items():
             figures[f"{name}_delay_ps"] = value * 1e12

@@ -303,6 +303,8 @@ def test_path_run_is_taken_over_only_when_it_is_the_same(tmp_path):
     nominal = noise.path_plan(corner, "reference", 0.55, 20e-12, 0.5962, False)[3]
     assert not supply.same_path_deck(corner, "reference", 0.55, 20e-12, 0.5962, {"deck": nominal})
     assert not supply.same_path_deck(corner, "reference", 0.55, 20e-12, 0.5962, None)
+    written = next(line for line in deck.splitlines() if line.startswith("wrdata"))
+    assert "v(vdd)" in written.split() and "v(vddcp)" in written.split()
 
 
 def test_rows_until_keeps_the_rows_up_to_the_stop():
@@ -470,6 +472,112 @@ def test_split_chains():
     assert noise.split_chains([feedback, output]) == (["a", "b"], ["d", "fb"], ["c", "out"])
     with pytest.raises(noise.NoiseError):
         noise.split_chains([feedback, [("in", 0), ("a", 1), ("c", 2), ("b", 3), ("out", 4)]])
+
+
+SHIFT = """.subckt shift VDD VDD_VCO VSS IN OUT
+Nin_p mid IN VDD_VCO VDD_VCO pmos_lvt l=20n nfin=2
+Nin_n mid IN VSS VSS nmos_lvt l=20n nfin=2
+Nout_p OUT mid VDD VDD pmos_lvt l=20n nfin=2
+Nout_n OUT mid s VSS nmos_lvt l=20n nfin=3
+Nfoot s VDD VSS VSS nmos_lvt l=20n nfin=3
+.ends shift
+.subckt clash VDD VDD_VCO VSS IN OUT
+Np1 OUT IN VDD VDD pmos_lvt l=20n nfin=2
+Np2 OUT IN VDD_VCO VDD_VCO pmos_lvt l=20n nfin=2
+Nn1 OUT IN VSS VSS nmos_lvt l=20n nfin=2
+.ends clash
+"""
+
+
+@pytest.fixture
+def shift(tmp_path):
+    path = tmp_path / "shift.sp"
+    path.write_text(SHIFT)
+    return noise.Flat(path, [("xs", "shift", ["vdd", "vddvco", "0", "in", "out"]),
+                             ("xc", "clash", ["vdd", "vddvco", "0", "in", "both"])], {"vdd", "vddvco"})
+
+
+def test_each_node_has_the_rail_of_its_drivers(shift):
+    assert shift.rail("out") == "vdd"
+    assert shift.rail("xs.mid") == "vddvco"
+    assert shift.rail("in") is None
+    with pytest.raises(noise.NoiseError, match="2 supplies"):
+        shift.rail("both")
+
+
+STEP_TIME = np.linspace(0.0, 3e-9, 60001)
+VDD_LOW, VDD_HIGH = 0.665, 0.665 * 1.03
+VDD_WAVE = np.interp(STEP_TIME, [0.0, 1.5e-9, 1.52e-9], [VDD_LOW, VDD_LOW, VDD_HIGH])
+
+
+def edge_on(rail, start, slope, falling=False):
+    """An edge that leaves one rail at start and ends on the other, the top following the rail."""
+    rise = np.minimum(np.clip(slope * (STEP_TIME - start), 0.0, None), rail)
+    return rail - rise if falling else rise
+
+
+def stepping_run():
+    """in from the bench at 0.3 and 2.3 ns, xs.mid falling on a held 0.55 V rail and out rising at
+    7 mV/ps on VDD, which steps by 3% at 1.5 ns. Every node is set back at 2 ns."""
+    vco = np.full(STEP_TIME.size, 0.55)
+    late = STEP_TIME >= 2e-9
+    return {"time": STEP_TIME, "v(vdd)": VDD_WAVE, "v(vddvco)": vco,
+            "v(in)": np.where(late, edge_on(0.55, 2.3e-9, 55e9), edge_on(0.55, 0.3e-9, 55e9)),
+            "v(xs.mid)": np.where(late, edge_on(vco, 2.31e-9, 40e9, True), edge_on(vco, 0.31e-9, 40e9, True)),
+            "v(out)": np.where(late, edge_on(VDD_WAVE, 2.32e-9, 7e9), edge_on(VDD_WAVE, 0.32e-9, 7e9))}
+
+
+def traced(table, nodes, start, stop):
+    return [(node, float(moments[(moments > start) & (moments < stop)][0]))
+            for node in nodes for moments in [noise.node_crossings(table, node)[0]]]
+
+
+def test_a_slow_edge_is_read_at_half_its_moving_rail(shift):
+    table = stepping_run()
+    nodes = ["in", "xs.mid", "out"]
+    before, after = (traced(table, nodes, start, start + 1e-9) for start in (0.2e-9, 2.2e-9))
+    # the whole wave's mid level reads the same delay on both sides of the step
+    old = [supply.chain_delays(chain)["out"] for chain in (before, after)]
+    assert old[1] - old[0] == pytest.approx(0.0, abs=0.01e-12)
+
+    before, after = (noise.on_rails(shift, table, chain) for chain in (before, after))
+    # out crosses half of 0.665 V 47.5 ps after its start and half of 0.68495 V 48.925 ps after it
+    assert dict(before)["out"] == pytest.approx(0.32e-9 + 47.5e-12, abs=0.01e-12)
+    assert dict(after)["out"] == pytest.approx(2.32e-9 + 48.925e-12, abs=0.01e-12)
+    assert dict(before)["xs.mid"] == pytest.approx(0.31e-9 + 6.875e-12, abs=0.01e-12)
+    assert dict(after)["xs.mid"] == pytest.approx(2.31e-9 + 6.875e-12, abs=0.01e-12)
+    assert dict(before)["in"] == dict(traced(table, ["in"], 0.2e-9, 1.2e-9))["in"]
+    delays = [supply.chain_delays(chain) for chain in (before, after)]
+    change = (delays[1]["out"] - delays[0]["out"]) / (VDD_HIGH - VDD_LOW)
+    assert change == pytest.approx(1.425e-12 / (VDD_HIGH - VDD_LOW), rel=1e-3)
+    assert change == pytest.approx(71.4e-12, rel=2e-3)
+
+
+def test_a_crossing_that_is_missing_doubled_or_turned_fails(shift):
+    table = stepping_run()
+    with pytest.raises(noise.NoiseError, match="0 times"):
+        noise.rail_crossing(table, "out", "vdd", 1.0e-9)
+    pulse = {"time": STEP_TIME, "v(vdd)": VDD_WAVE,
+             "v(out)": edge_on(VDD_WAVE, 0.3e-9, 50e9) - edge_on(VDD_WAVE, 0.33e-9, 50e9)}
+    with pytest.raises(noise.NoiseError, match="2 times"):
+        noise.rail_crossing(pulse, "out", "vdd", 0.32e-9)
+    # a moment on the flat top of out, 30 ps after its crossing, is not on a rising edge
+    with pytest.raises(noise.NoiseError, match="other way"):
+        noise.rail_crossing(table, "out", "vdd", 0.32e-9 + 47.5e-12 + 60e-12, window=100e-12)
+    del table["v(vdd)"]
+    with pytest.raises(noise.NoiseError, match="rail vdd"):
+        noise.on_rails(shift, table, [("out", 0.37e-9)])
+
+
+def test_feedback_segments_part_at_the_split():
+    feedback = [("in_clk", 1.0e-9), ("a", 1.01e-9), ("split", 1.02e-9), ("d", 1.05e-9), ("fb", 1.08e-9)]
+    output = [("in_clk", 1.0e-9), ("a", 1.01e-9), ("split", 1.02e-9), ("c", 1.04e-9), ("clkout", 1.11e-9)]
+    found = supply.feedback_segments((feedback, output), "split")
+    assert found["shared"] == pytest.approx(20e-12, abs=1e-18)
+    assert found["divider"] == pytest.approx(60e-12, abs=1e-18)
+    assert found["outbuf"] == pytest.approx(90e-12, abs=1e-18)
+    with pytest.raises(noise.NoiseError):
+        supply.feedback_segments((feedback, output), "c")
 
 
 def test_delay_as_ring_moves_the_edge_by_the_delay():

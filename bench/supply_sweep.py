@@ -15,7 +15,7 @@ import loop  # noqa: E402
 import model as model_bench  # noqa: E402
 import model_noise as noise  # noqa: E402
 import model_supply as supply  # noqa: E402
-from dalrail import measure, model, ngspice, rejection  # noqa: E402
+from dalrail import model, ngspice, rejection  # noqa: E402
 
 JITTER_N = model_bench.JITTER_N
 AMPLITUDE = model_bench.DJ_AMPLITUDE
@@ -23,6 +23,7 @@ FREQUENCIES = model_bench.DJ_FREQUENCIES
 TONES = (2.5e6, 10e6, 50e6)  # the transistor loop's points
 SUPPLY_OHM = 0.0  # every bench drives VDD from an ideal source
 PRINTED = (0.1e6, 1e6, 2.5e6, 10e6, 50e6, 200e6)
+EDGE_STAGES = ("reference", "shared", "divider", "outbuf")
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 VALUE = re.compile(r"^\{?([0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?\*cap_scale\}?$")
 
@@ -111,64 +112,6 @@ def largest_departure(first, second):
     return float(np.max(np.abs(first - second) / np.where(scale > 0, scale, 1.0)))
 
 
-# EDGE DELAYS AT HALF THE MOVING SUPPLY
-
-def half_supply_crossing(time, wave, supply, moment, window=50e-12):
-    """The one crossing of half the moving supply, either way, within window of moment."""
-    offset = np.asarray(wave, dtype=float) - np.asarray(supply, dtype=float) / 2
-    edges = np.concatenate([measure.crossings(time, offset, 0.0), measure.crossings(time, offset, 0.0, rising=False)])
-    near = edges[np.abs(edges - moment) < window]
-    if near.size != 1:
-        raise RejectionError(f"{near.size} crossings of half the supply within {window * 1e12:.0f} ps of "
-                             f"{moment * 1e9:.4f} ns")
-    return float(near[0])
-
-
-def tracked_segments(table, chains, split, supply):
-    """Delays (s) of the shared stages (source to split), the divider (split to FB) and the output
-    buffer (split to CLKOUT) of one traced FB and CLKOUT pair. The split and CLKOUT are taken
-    where they cross half of the moving VDD, as the next stage on VDD sees them, in place of the
-    mid level of the node's whole wave. FB keeps its traced crossing, because the detector that
-    it drives sits on VDD_CP, which the path run holds."""
-    time = table["time"]
-    feedback, output = chains
-    moments = dict(output)
-    if split not in moments:
-        raise RejectionError(f"the split node {split} is not on the traced chains")
-    at_half = {node: half_supply_crossing(time, table[noise.probe(node)], supply, moments[node])
-               for node in (split, output[-1][0])}
-    return {"shared": at_half[split] - output[0][1], "divider": feedback[-1][1] - at_half[split],
-            "outbuf": at_half[output[-1][0]] - at_half[split]}
-
-
-def tracked_edge_changes(corner, folder, supply_v, ring_edge, vddcp):
-    """The feedback path run's delay changes per volt of VDD (s/V) with the split and the ends
-    taken at half the moving VDD, from the run that the supply characterisation left in folder."""
-    flat = noise.path_setup(corner, "feedback", supply_v, ring_edge, vddcp)[0]
-    table = measure.read_table(Path(folder) / "feedback" / "path.txt")
-    times = noise.SCHEDULE["feedback"]
-    before = noise.path_chains(flat, table, "feedback", 0.2e-9, times["step"])
-    after = noise.path_chains(flat, table, "feedback", times["step"] + 0.3e-9, times["stop"])
-    shared, _, _ = noise.split_chains(before)
-    step_v = corner["vdd"] * noise.VDD_STEP
-    supply = np.interp(table["time"], [0.0, times["step"], times["step"] + 20e-12],
-                       [corner["vdd"], corner["vdd"], corner["vdd"] + step_v])
-    first, second = (tracked_segments(table, chains, shared[-1], supply) for chains in (before, after))
-    return {name: (second[name] - first[name]) / step_v for name in first}
-
-
-def with_tracked_edges(paths, changes):
-    """The paths with the divider, the output buffer and the shared stages taken from the delay
-    changes of tracked_segments, in the forms that the supply characterisation gives them."""
-    frequency = paths["outbuf"][1]
-    ones = np.ones_like(frequency, dtype=complex)
-    out = dict(paths)
-    out["divider"] = ("input", frequency, -changes["divider"] * ones)
-    out["outbuf"] = ("output", frequency, changes["outbuf"] * ones)
-    out["outbuf_shared"] = ("ring", frequency, supply.delay_as_ring(frequency, changes["shared"]))
-    return out
-
-
 # PATHS WITHOUT THE REGULATORS
 
 def unregulated(paths, details, pump_rail, vco_rail, cp_rail):
@@ -216,6 +159,8 @@ def run(corner, folder, clock):
     frequency = details["ring"]["frequency"]
     h_reg1, h_reg2 = details["ring"]["h_reg1"], details["ring"]["h_reg2"]
     clock.lap("supply characterisation")
+    print("# edge delay per volt of VDD, each edge at half its own rail: " + ", ".join(
+        f"{name} {details['figures'][f'{name}_s_per_v'] * 1e12:+.1f} ps/V" for name in EDGE_STAGES))
 
     # PUMP ON ITS RAIL
     figures = details["figures"]
@@ -269,22 +214,6 @@ def run(corner, folder, clock):
               f"{math.degrees(np.angle(phasor)):+.1f} deg from the supply sine")
     clock.lap("sweep")
 
-    # OUTPUT EDGES AT HALF THE MOVING SUPPLY
-    ring = details["ring"]["ring"]
-    changes = tracked_edge_changes(corner, folder / "supply" / "paths", ring["supply_v"], ring["ring_edge"],
-                                   figures["vddcp"])
-    print("# edge delays per volt of VDD at half the moving VDD, against the whole wave's mid level: " + ", ".join(
-        f"{name} {changes[name] * 1e12:+.1f} ps/V ({figures[f'{name}_s_per_v'] * 1e12:+.1f})" for name in changes))
-    tracked = with_tracked_edges(paths, changes)
-    tracked_worst = model.deterministic_jitter_pp(jitter_loop, tracked, AMPLITUDE, FREQUENCIES)
-    print(f"# with them, regulators in: worst {tracked_worst[0] * 1e12:.3f} ps pp at {tracked_worst[1] / 1e6:.3f} MHz")
-    for entry in tones:
-        phasor = rejection.edge_phasor(jitter_loop, tracked, entry["tone_mhz"] * 1e6, AMPLITUDE)
-        entry.update({"tracked_dj_pp_ps": 2 * abs(phasor) * 1e12, "tracked_phase_deg": math.degrees(np.angle(phasor))})
-        print(f"# with them at {entry['tone_mhz']:g} MHz: {entry['tracked_dj_pp_ps']:.3f} ps pp at "
-              f"{entry['tracked_phase_deg']:+.1f} deg")
-    clock.lap("edge delays at half the supply")
-
     values = {"dj_in_worst_ps": worst.dj_in_s * 1e12, "dj_in_worst_mhz": worst.f_in / 1e6,
               "dj_out_worst_ps": worst.dj_out_s * 1e12, "dj_out_worst_mhz": worst.f_out / 1e6,
               "benefit_of_worst_db": worst.benefit_of_worst_db, "benefit_at_in_worst_db": worst.benefit_at_in_db,
@@ -293,15 +222,13 @@ def run(corner, folder, clock):
               "benefit_min_mhz": float(result.frequency[np.argmin(result.benefit_db)] / 1e6),
               "spur_in_worst_dbc": float(np.max(result.spur_in_dbc)),
               "spur_out_worst_dbc": float(np.max(result.spur_out_dbc)),
-              "pump_split_departure_pct": split * 100,
-              "tracked_dj_in_worst_ps": tracked_worst[0] * 1e12, "tracked_dj_in_worst_mhz": tracked_worst[1] / 1e6}
+              "pump_split_departure_pct": split * 100}
     for name, value in values.items():
         model_bench.figure(name, value, 3)
     record = {"corner": corner["corner"], "temp": corner["temp"], "n": JITTER_N, "band": band, "trim": trim,
               "bandwidth_mhz": jitter_loop.bandwidth_hz() / 1e6, "amplitude_mv_pp": AMPLITUDE * 1e3,
               "supply_ohm": SUPPLY_OHM, "decap_f": decaps, **values, "tones": tones,
-              "edge_s_per_v": {name: {"tracked": changes[name], "whole_wave": figures[f"{name}_s_per_v"]}
-                               for name in changes},
+              "edge_s_per_v": {name: figures[f"{name}_s_per_v"] for name in EDGE_STAGES},
               "sweep": {"frequency_hz": result.frequency.tolist(), "dj_in_ps": (result.dj_in_s * 1e12).tolist(),
                         "dj_out_ps": (result.dj_out_s * 1e12).tolist(), "spur_in_dbc": result.spur_in_dbc.tolist(),
                         "spur_out_dbc": result.spur_out_dbc.tolist(), "benefit_db": result.benefit_db.tolist()}}

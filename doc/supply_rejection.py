@@ -81,11 +81,9 @@ def comparison(point, model_tones):
     if model is None:
         raise RunError(f"the sweep has no model figure at {record['tone_mhz']:g} MHz")
     difference = record["dj_pp_ps"] - model["dj_pp_ps"]
-    tracked = record["dj_pp_ps"] - model["tracked_dj_pp_ps"]
-    return {"model": model, "difference": difference, "phase": angle(record["dj_phase_deg"] - model["phase_deg"]),
-            "agrees": abs(difference) <= record["method_error_pp_ps"], "tracked": tracked,
-            "tracked_phase": angle(record["dj_phase_deg"] - model["tracked_phase_deg"]),
-            "tracked_agrees": abs(tracked) <= record["method_error_pp_ps"]}
+    return {"model": model, "difference": difference, "share": difference / record["dj_pp_ps"],
+            "phase": angle(record["dj_phase_deg"] - model["phase_deg"]),
+            "agrees": abs(difference) <= record["method_error_pp_ps"]}
 
 
 def angle(degrees):
@@ -188,35 +186,24 @@ def tone_section(points, model_tones, edges):
         "same frequency.",
         "",
         "| tone (MHz) | model DJ (ps pp) | transistor DJ (ps pp) | method error (ps pp) | difference (ps) | "
-        "phase, transistors less model (deg) | model spur (dBc) | transistor spur (dBc) | locked over the window | "
-        "agrees |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "difference (% of transistors) | phase, transistors less model (deg) | model spur (dBc) | "
+        "transistor spur (dBc) | locked over the window | agrees |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    tracked = [
-        "| tone (MHz) | model DJ, edges at half VDD (ps pp) | transistor DJ (ps pp) | difference (ps) | "
-        "phase, transistors less model (deg) | agrees |",
-        "|---|---|---|---|---|---|",
-    ]
-    names = {"shared": "shared (input stage and level shifter)", "divider": "divider", "outbuf": "output buffer"}
-    edge_rows = [f"| {names[name]} | {value['tracked'] * 1e12:+.1f} | {value['whole_wave'] * 1e12:+.1f} |"
-                 for name, value in edges.items()]
     runs = []
     for point in points:
         record = point["record"]
         if record is None:
-            lines.append(f"| {point['run']} | | no figure | | | | | | | |")
+            lines.append(f"| {point['run']} | | no figure | | | | | | | | |")
             runs.append(f"- {point['run']}: no figure ({point['failure']}); {run_label(point)}.")
             continue
         found = comparison(point, model_tones)
         model = found["model"]
         lines.append(
             f"| {record['tone_mhz']:g} | {model['dj_pp_ps']:.3f} | {record['dj_pp_ps']:.3f} | "
-            f"{record['method_error_pp_ps']:.3f} | {found['difference']:+.3f} | {found['phase']:+.1f} | "
-            f"{model['spur_dbc']:.1f} | {record['spur_dbc']:.1f} | {'yes' if record['locked_window'] else 'no'} | "
-            f"{'yes' if found['agrees'] else 'no'} |")
-        tracked.append(
-            f"| {record['tone_mhz']:g} | {model['tracked_dj_pp_ps']:.3f} | {record['dj_pp_ps']:.3f} | "
-            f"{found['tracked']:+.3f} | {found['tracked_phase']:+.1f} | {'yes' if found['tracked_agrees'] else 'no'} |")
+            f"{record['method_error_pp_ps']:.3f} | {found['difference']:+.3f} | {found['share'] * 100:+.1f} | "
+            f"{found['phase']:+.1f} | {model['spur_dbc']:.1f} | {record['spur_dbc']:.1f} | "
+            f"{'yes' if record['locked_window'] else 'no'} | {'yes' if found['agrees'] else 'no'} |")
         runs.append(f"- {record['tone_mhz']:g} MHz: {run_label(point, record['cpu_s'])}; window of "
                     f"{record['window_cycles']} reference cycles from {record['window_start_ns']:.1f} ns, "
                     f"{record['clkout_edges']} CLKOUT edges, residual {record['residual_rms_ps']:.3f} ps rms, "
@@ -224,21 +211,24 @@ def tone_section(points, model_tones, edges):
                     f"FB - REF settled at {record['offset_mean_ps']:.2f} ps against "
                     f"{record['static_offset_predicted_ps']:.2f} ps predicted.")
     judged = [comparison(point, model_tones)["agrees"] for point in points if point["record"] is not None]
-    if judged:
+    if judged and all(judged):
+        lines += ["", "Every transistor point lies within the method's error of the model's figure."]
+    elif judged:
         lines += ["", f"{judged.count(False)} of {len(judged)} transistor points lie outside the method's error of "
-                      "the model's figure. The supply rejection note gives the cause that was found."]
-    return lines + ["", "Runs:", ""] + runs + ["", "### Output edges at half the moving supply", "",
-                                               "The model bench takes each edge of its path runs at the mid level of "
-                                               "the node's whole wave, which after the 3% VDD step is the mid level of "
-                                               "the stepped swing, and so reads the edges before the step at a level "
-                                               "above half their supply. The same path run, with the split node of FB "
-                                               "and CLKOUT and CLKOUT itself taken where they cross half of the moving "
-                                               "VDD (as the spine stage on VDD sees them) and FB kept (its detector "
-                                               "sits on VDD_CP), gives the delay changes below and the model's "
-                                               "figures in the second table. These figures are a check of the cause, "
-                                               "not the sweep's curves.", "",
-                                               "| stages | at half the moving VDD (ps/V) | at the whole wave's mid "
-                                               "level (ps/V) |", "|---|---|---|"] + edge_rows + [""] + tracked
+                      "the model's figure. The supply rejection note discusses the differences."]
+    names = {"reference": "reference buffer", "shared": "shared by FB and CLKOUT (input stage and level shifter)",
+             "divider": "divider", "outbuf": "output buffer"}
+    edge_rows = [f"| {names[name]} | {value * 1e12:+.1f} |" for name, value in edges.items()]
+    return lines + ["", "Runs:", ""] + runs + [
+        "", "### Edge delays",
+        "",
+        "The model bench reads every edge of its path runs where the node crosses half of its own rail at that "
+        "instant, the rail being the supply that its driving transistors reach. This reads a slow edge such as "
+        "CLKOUT's at half its swing both before and after the 3% step of VDD. The input stage of the output "
+        "buffer sits on VDD_VCO, which the runs hold, and the other stages on VDD. The sweep's run gives these delay "
+        "changes:",
+        "",
+        "| stages | delay per volt of VDD (ps/V) |", "|---|---|"] + edge_rows
 
 
 def write_document(build, sweep, points, command):

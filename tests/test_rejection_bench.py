@@ -1,4 +1,3 @@
-import math
 import sys
 from pathlib import Path
 
@@ -118,62 +117,6 @@ def test_pieces_join_from_their_origins(tmp_path):
         tone_loop.joined_pieces(tmp_path, [])
 
 
-# EDGE DELAYS AT HALF THE MOVING SUPPLY
-
-TIME = np.linspace(0.0, 2e-9, 20001)
-
-
-def ramp(start, slope, supply, falling=False):
-    wave = np.clip(slope * (TIME - start), 0.0, supply)
-    return supply - wave if falling else wave
-
-
-def test_crossing_follows_half_the_supply():
-    supply = np.full(TIME.size, 0.7)
-    # 0.7 V in 70 ps from 1 ns: half of 0.7 V at 1.035 ns, half of 0.72 V at 1.036 ns
-    assert bench.half_supply_crossing(TIME, ramp(1e-9, 1e10, 0.7), supply, 1.03e-9) == pytest.approx(1.035e-9, abs=1e-15)
-    assert bench.half_supply_crossing(TIME, ramp(1e-9, 1e10, 0.72), supply + 0.02, 1.03e-9) == pytest.approx(
-        1.036e-9, abs=1e-15)
-    assert bench.half_supply_crossing(TIME, ramp(1e-9, 1e10, 0.7, falling=True), supply, 1.03e-9) == pytest.approx(
-        1.035e-9, abs=1e-15)
-
-
-def test_crossing_must_be_alone_near_its_moment():
-    supply = np.full(TIME.size, 0.7)
-    with pytest.raises(bench.RejectionError):
-        bench.half_supply_crossing(TIME, ramp(1e-9, 1e10, 0.7), supply, 1.5e-9)
-    # a 40 ps pulse puts its rise and its fall within 50 ps of the moment
-    pulse = ramp(1e-9, 1e10, 0.7) - ramp(1.04e-9, 1e10, 0.7)
-    with pytest.raises(bench.RejectionError):
-        bench.half_supply_crossing(TIME, pulse, supply, 1.055e-9)
-
-
-def test_segments_take_the_split_and_clkout_at_half_the_supply():
-    supply = np.full(TIME.size, 0.72)
-    table = {"time": TIME, "v(split)": ramp(1.0e-9, 2e10, 0.72, falling=True), "v(clkout)": ramp(1.05e-9, 1e10, 0.72)}
-    # the traced moments sit at the mid level of a 0.70 V swing, 1 ps and 1 ps early
-    feedback = [("in_clk", 0.98e-9), ("split", 1.017e-9), ("fb", 1.2e-9)]
-    output = [("in_clk", 0.98e-9), ("split", 1.0175e-9), ("clkout", 1.085e-9)]
-    found = bench.tracked_segments(table, (feedback, output), "split", supply)
-    assert found["shared"] == pytest.approx(1.018e-9 - 0.98e-9, abs=1e-15)
-    assert found["outbuf"] == pytest.approx(1.086e-9 - 1.018e-9, abs=1e-15)
-    assert found["divider"] == pytest.approx(1.2e-9 - 1.018e-9, abs=1e-15)
-    with pytest.raises(bench.RejectionError):
-        bench.tracked_segments(table, (feedback, output), "other", supply)
-
-
-def test_tracked_edges_replace_the_delay_paths_with_their_signs():
-    paths, _, _, _ = supply_case()
-    paths["divider"] = ("input", F, np.full(F.size, 1.0 + 0j))
-    paths["outbuf_shared"] = ("ring", F, np.full(F.size, 1.0 + 0j))
-    out = bench.with_tracked_edges(paths, {"shared": -10e-12, "divider": -80e-12, "outbuf": -87e-12})
-    assert out["outbuf"][2] == pytest.approx(np.full(F.size, -87e-12), rel=1e-12)
-    # a later FB edge moves the output as an earlier REF edge does
-    assert out["divider"][2] == pytest.approx(np.full(F.size, 80e-12), rel=1e-12)
-    assert out["outbuf_shared"][2] == pytest.approx(-2j * math.pi * F * 3e9 * -10e-12, rel=1e-12)
-    assert out["pump"] is paths["pump"]
-
-
 # DOCUMENT
 
 sys.path.insert(0, str(ROOT / "doc"))
@@ -190,14 +133,14 @@ def test_cpu_time_from_the_time_report(tmp_path):
 
 
 def test_point_agrees_only_within_its_method_error_on_either_side():
-    model_tones = [{"tone_mhz": 10.0, "dj_pp_ps": 3.0, "phase_deg": 170.0, "tracked_dj_pp_ps": 2.9,
-                    "tracked_phase_deg": -170.0}]
+    model_tones = [{"tone_mhz": 10.0, "dj_pp_ps": 3.0, "phase_deg": 170.0}]
     for measured, agrees in ((3.05, True), (2.95, True), (3.2, False), (2.8, False)):
         point = {"record": {"tone_mhz": 10.0, "dj_pp_ps": measured, "dj_phase_deg": -175.0,
                             "method_error_pp_ps": 0.1}}
         found = document.comparison(point, model_tones)
         assert found["agrees"] is agrees
         assert found["difference"] == pytest.approx(measured - 3.0)
-        assert found["phase"] == pytest.approx(15.0) and found["tracked_phase"] == pytest.approx(-5.0)
+        assert found["share"] == pytest.approx((measured - 3.0) / measured)
+        assert found["phase"] == pytest.approx(15.0)
     with pytest.raises(document.RunError):
         document.comparison({"record": {"tone_mhz": 50.0}}, model_tones)

@@ -47,7 +47,7 @@ and phase noise are estimates from simulated sensitivities and device noise.
 | bandwidth after trim, N = 6 to 12 | 6 to 14 MHz | 9.27 to 9.90 MHz at tt, 8.97 (ff) to 10.61 MHz (ss) over corners | model, every corner | met |
 | phase margin after trim, N = 6 to 12 | at least 50 deg | 62.0 deg at tt, worst 59.9 deg at ss | model, every corner | met |
 | random jitter, 10 kHz to 125 MHz, 3.0 GHz | at most 5 ps rms | 3.63 ps rms (estimate) | model, tt | met |
-| deterministic jitter, 10 mV pp on VDD | at most 12 ps pp (stretch 8) | 3.14 ps pp, the detector's path on VDD_CP included | model, ss | met, stretch met |
+| deterministic jitter, 10 mV pp on VDD | at most 12 ps pp (stretch 8) | 3.62 ps pp at 4.07 MHz, every supply-path edge at half its own rail, the detector's path on VDD_CP included (commit ec29aa7, `signoff sim signoff/dalrail.toml model --corner ss --out build/model_ss`, 243 CPU s) | model, ss | met, stretch met |
 | relock, N 6 to 12, band search included | at most 3 us | 2.14 us at tt, worst 2.20 us at ss | model, every corner | met |
 | output gate glitches | 0 | 0 | gate, tt, ss and ff | met |
 | logic bench cases and failures | at least 6, 0 failures | 16 cases, 0 failures | logic | met |
@@ -125,18 +125,17 @@ ends.
   with the passives at 0.8.
 - The supply-rejection sweep ([doc/supply_rejection.md](doc/supply_rejection.md), `make rejection`)
   runs the model at ss 125 C with a 10 mV pp sine on VDD from 100 kHz to 200 MHz. With the
-  regulators in, the worst deterministic jitter is 3.14 ps pp at 6.75 MHz. With each regulator
+  regulators in, the worst deterministic jitter is 3.62 ps pp at 4.07 MHz. With each regulator
   modelled out (its rail tied to the ideal supply, the ring's and pump's sensitivities at their
-  rails kept), it is 197.6 ps pp at 3.36 MHz, 36.0 dB more, and 35.2 dB more at 6.75 MHz. The
-  benefit falls to 10.9 dB at 200 MHz (run on commit dfd902c, build/rejection_ss, 149 CPU s).
+  rails kept), it is 198.3 ps pp at 3.36 MHz, 34.8 dB more, and 34.7 dB more at 4.07 MHz. The
+  benefit falls to 15.1 dB at 200 MHz (run on commit 891cbef, build/rejection_ss, 198 CPU s).
 - The whole transistor loop at ss with the same sine (`make rejection_loop`, commit 0f42947, 1689
-  to 2912 CPU s a run) moves CLKOUT by 3.57, 2.86 and 1.26 ps pp at 2.5, 10 and 50 MHz, against
-  the model's 2.84, 3.01 and 1.85 ps pp, far outside the fit's error of 0.01 to 0.02 ps. Most of
-  the difference comes from the model bench's output buffer path, whose delay change it reads at
-  the mid level of CLKOUT's whole wave rather than at half the moving VDD (-148 against -87 ps/V).
-  With the edges at half VDD the model gives 3.53, 2.99 and 1.18 ps pp there, and 3.64 ps pp at
-  its worst frequency (4.07 MHz), inside the specification's 12 ps and its 8 ps stretch (supply
-  rejection note).
+  to 2912 CPU s a run) moves CLKOUT by 3.57, 2.86 and 1.26 ps pp at 2.5, 10 and 50 MHz. The model
+  gives 3.51, 2.98 and 1.18 ps pp there, 1.5% below, 4.1% above and 6.4% below the transistors.
+  That is still outside the fit's error of 0.01 to 0.02 ps at every tone, and the cause of what
+  remains was not found. Before the model bench read every supply-path edge at half of its own
+  rail, it read CLKOUT at the mid level of its whole wave and gave 2.84, 3.01 and 1.85 ps pp
+  (supply rejection note).
 - The controller's flow is not built yet. signoff/pending lists every open row and part with its
   reason.
 

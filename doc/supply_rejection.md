@@ -8,25 +8,25 @@ REG1 feeds the detector and the pump at 0.60 V and REG2 the ring at 0.55 V, so t
 
 The model's loop at N = 12 (band 23, TRIM 25, 10.37 MHz of bandwidth) takes a sine of 10 mV pp on VDD at ss and 125 C. Deterministic jitter (DJ) is the peak-to-peak movement of the output edges, and the spur is 20 log10(beta/2) with beta = 2 pi f_out times the edge movement's amplitude (half the DJ). The benefit is 20 log10(DJ out / DJ in).
 
-Run: commit dfd902c, `signoff sim bench/blocks.toml rejection --corner ss --out build/rejection_ss`, folder build/rejection_ss, 149 CPU s.
+Run: commit 891cbef, `signoff sim bench/blocks.toml rejection --corner ss --out build/rejection_ss`, folder build/rejection_ss, 198 CPU s.
 
 | frequency (MHz) | DJ in (ps pp) | DJ out (ps pp) | spur in (dBc) | spur out (dBc) | benefit (dB) |
 |---|---|---|---|---|---|
-| 0.1 | 0.723 | 27.68 | -49.4 | -17.7 | 31.7 |
-| 0.201 | 0.796 | 57.03 | -48.5 | -11.4 | 37.1 |
-| 0.503 | 1.352 | 118.23 | -43.9 | -5.1 | 38.8 |
-| 1.01 | 2.123 | 164.87 | -40.0 | -2.2 | 37.8 |
-| 2.03 | 2.724 | 192.02 | -37.8 | -0.9 | 37.0 |
-| 3.36 (worst out) | 2.967 | 197.64 | -37.1 | -0.6 | 36.5 |
-| 5.08 | 3.100 | 192.61 | -36.7 | -0.8 | 35.9 |
-| 6.75 (worst in) | 3.141 | 180.72 | -36.6 | -1.4 | 35.2 |
-| 9.87 | 3.020 | 148.41 | -36.9 | -3.1 | 33.8 |
-| 19.8 | 2.327 | 71.22 | -39.2 | -9.5 | 29.7 |
-| 49.6 | 1.852 | 24.14 | -41.2 | -18.9 | 22.3 |
-| 99.6 | 1.761 | 11.70 | -41.6 | -25.2 | 16.4 |
-| 200 | 1.720 | 6.05 | -41.8 | -30.9 | 10.9 |
+| 0.1 | 0.832 | 27.60 | -48.1 | -17.7 | 30.4 |
+| 0.201 | 1.123 | 57.15 | -45.5 | -11.4 | 34.1 |
+| 0.503 | 1.789 | 118.64 | -41.5 | -5.1 | 36.4 |
+| 1.01 | 2.704 | 165.46 | -37.9 | -2.2 | 35.7 |
+| 2.03 | 3.400 | 192.69 | -35.9 | -0.8 | 35.1 |
+| 3.36 (worst out) | 3.606 | 198.31 | -35.4 | -0.6 | 34.8 |
+| 4.07 (worst in) | 3.624 | 197.29 | -35.4 | -0.6 | 34.7 |
+| 5.08 | 3.599 | 193.23 | -35.4 | -0.8 | 34.6 |
+| 9.87 | 3.002 | 148.78 | -37.0 | -3.1 | 33.9 |
+| 19.8 | 1.815 | 71.28 | -41.4 | -9.5 | 31.9 |
+| 49.6 | 1.183 | 24.08 | -45.1 | -18.9 | 26.2 |
+| 99.6 | 1.072 | 11.59 | -45.9 | -25.3 | 20.7 |
+| 200 | 1.027 | 5.84 | -46.3 | -31.2 | 15.1 |
 
-The worst DJ with the regulators in is 3.141 ps pp at 6.75 MHz, and with them modelled out 197.64 ps pp at 3.36 MHz, 36.0 dB apart. At the regulators-in worst frequency the benefit is 35.2 dB, at the modelled-out worst 36.5 dB, and its least over the sweep is 10.9 dB at 200 MHz. The worst spurs are -36.6 dBc in and -0.6 dBc out. Note that 20 log10(beta/2) is the small-index form of the first sideband against the carrier, J1(beta)/J0(beta). It reads 1 dB low near -7 dBc (beta near 0.9) and 6 dB low at -0.6 dBc (beta 1.86), so the modelled-out spurs near their worst are lower bounds.
+The worst DJ with the regulators in is 3.624 ps pp at 4.07 MHz, and with them modelled out 198.31 ps pp at 3.36 MHz, 34.8 dB apart. At the regulators-in worst frequency the benefit is 34.7 dB, at the modelled-out worst 34.8 dB, and its least over the sweep is 15.1 dB at 200 MHz. The worst spurs are -35.4 dBc in and -0.6 dBc out. Note that 20 log10(beta/2) is the small-index form of the first sideband against the carrier, J1(beta)/J0(beta). It reads 1 dB low near -7 dBc (beta near 0.9) and 6 dB low at -0.6 dBc (beta 1.86), so the modelled-out spurs near their worst are lower bounds.
 
 ## Regulators modelled out
 
@@ -46,13 +46,13 @@ The rails keep their regulated levels and the ring's and pump's sensitivities th
 
 The whole transistor loop at ss runs with the controller's RTL at N = 12 and the same sine on VDD and on the bench supply of the pin drivers and the spine stage from the start. It is run in chunks that continue from each other's node voltages and start the sine at the phase that it has reached. The window starts 16 reference cycles after the cycle-step model's count for a judged lock and holds whole periods of the tone. The rising CLKOUT edges at half VDD are fitted by least squares to a quadratic in the edge count and a cosine and sine at the tone. DJ is twice the fitted amplitude, and its phase is the edge delay's against the supply sine. The method's error is the fit's standard error plus the change of the amplitude with a cubic, as peak-to-peak. Each figure is from the schematic, beside the model's regulators-in figure at the same frequency.
 
-| tone (MHz) | model DJ (ps pp) | transistor DJ (ps pp) | method error (ps pp) | difference (ps) | phase, transistors less model (deg) | model spur (dBc) | transistor spur (dBc) | locked over the window | agrees |
-|---|---|---|---|---|---|---|---|---|---|
-| 2.5 | 2.839 | 3.568 | 0.020 | +0.729 | +1.4 | -37.5 | -35.5 | yes | no |
-| 10 | 3.010 | 2.864 | 0.009 | -0.146 | +8.7 | -37.0 | -37.4 | yes | no |
-| 50 | 1.850 | 1.262 | 0.010 | -0.589 | +5.0 | -41.2 | -44.5 | yes | no |
+| tone (MHz) | model DJ (ps pp) | transistor DJ (ps pp) | method error (ps pp) | difference (ps) | difference (% of transistors) | phase, transistors less model (deg) | model spur (dBc) | transistor spur (dBc) | locked over the window | agrees |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 2.5 | 3.514 | 3.568 | 0.020 | +0.055 | +1.5 | +0.2 | -35.6 | -35.5 | yes | no |
+| 10 | 2.981 | 2.864 | 0.009 | -0.117 | -4.1 | -4.6 | -37.0 | -37.4 | yes | no |
+| 50 | 1.182 | 1.262 | 0.010 | +0.080 | +6.4 | -2.2 | -45.1 | -44.5 | yes | no |
 
-3 of 3 transistor points lie outside the method's error of the model's figure. The supply rejection note gives the cause that was found.
+3 of 3 transistor points lie outside the method's error of the model's figure. The supply rejection note discusses the differences.
 
 Runs:
 
@@ -60,20 +60,15 @@ Runs:
 - 10 MHz: commit 0f42947, `signoff sim bench/blocks.toml tone_10m --corner ss --out build/tone_10m_ss`, folder build/tone_10m_ss, 2280 CPU s, 2277 s by its own count; window of 125 reference cycles from 452.4 ns, 1500 CLKOUT edges, residual 0.114 ps rms, FB edges 2.685 ps pp at -87.5 deg, FB - REF settled at -13.06 ps against -12.99 ps predicted.
 - 50 MHz: commit 0f42947, `signoff sim bench/blocks.toml tone_50m --corner ss --out build/tone_50m_ss`, folder build/tone_50m_ss, 1689 CPU s, 1687 s by its own count; window of 50 reference cycles from 452.4 ns, 600 CLKOUT edges, residual 0.083 ps rms, FB edges 1.059 ps pp at -161.5 deg, FB - REF settled at -13.11 ps against -12.99 ps predicted.
 
-### Output edges at half the moving supply
+### Edge delays
 
-The model bench takes each edge of its path runs at the mid level of the node's whole wave, which after the 3% VDD step is the mid level of the stepped swing, and so reads the edges before the step at a level above half their supply. The same path run, with the split node of FB and CLKOUT and CLKOUT itself taken where they cross half of the moving VDD (as the spine stage on VDD sees them) and FB kept (its detector sits on VDD_CP), gives the delay changes below and the model's figures in the second table. These figures are a check of the cause, not the sweep's curves.
+The model bench reads every edge of its path runs where the node crosses half of its own rail at that instant, the rail being the supply that its driving transistors reach. This reads a slow edge such as CLKOUT's at half its swing both before and after the 3% step of VDD. The input stage of the output buffer sits on VDD_VCO, which the runs hold, and the other stages on VDD. The sweep's run gives these delay changes:
 
-| stages | at half the moving VDD (ps/V) | at the whole wave's mid level (ps/V) |
-|---|---|---|
-| shared (input stage and level shifter) | -11.3 | -19.8 |
-| divider | -90.0 | -81.6 |
-| output buffer | -87.0 | -147.9 |
-
-| tone (MHz) | model DJ, edges at half VDD (ps pp) | transistor DJ (ps pp) | difference (ps) | phase, transistors less model (deg) | agrees |
-|---|---|---|---|---|---|
-| 2.5 | 3.529 | 3.568 | +0.039 | +0.2 | no |
-| 10 | 2.991 | 2.864 | -0.127 | -4.6 | no |
-| 50 | 1.182 | 1.262 | +0.080 | -2.2 | no |
+| stages | delay per volt of VDD (ps/V) |
+|---|---|
+| reference buffer | +28.9 |
+| shared by FB and CLKOUT (input stage and level shifter) | -11.3 |
+| divider | -82.2 |
+| output buffer | -87.0 |
 
 The plot (supply_rejection.png) shows both curves and the transistor points.

@@ -117,6 +117,32 @@ replica between the first two runs, and we have not split the rise from 2.685 to
 source. The split for the reworked ring before its centre replica (2.70 ps pp at ss, with REG2
 into the ring as the largest term) is in the ring note's noise and supply rework.
 
+### Edges at half their own rail
+
+The supply characterisation now reads every edge of its path runs at half of the node's own rail
+at that instant (design failures). We ran the bench through `signoff sim` at each corner on an
+exported copy of commit 30ec60e, before the fix, and on commit ec29aa7, which holds it, two runs
+side by side. Every figure but the deterministic jitter came out the same to the digits printed:
+filter, Icp unit, preset, bandwidth, phase margin, static offset, LDW window, relock, random
+jitter and the cold-start figures.
+
+| figure | tt, 30ec60e | tt, ec29aa7 | ss, 30ec60e | ss, ec29aa7 | ff, 30ec60e | ff, ec29aa7 |
+|---|---|---|---|---|---|---|
+| dj_pp_ps | 1.839 | 2.181 | 3.141 | 3.624 | 1.453 | 1.646 |
+| worst frequency (MHz) | 4.333 | 3.583 | 6.750 | 4.067 | 4.067 | 3.940 |
+| reference delay (ps/V) | | +29.6 | | +28.9 | | +32.6 |
+| shared delay (ps/V) | | -7.8 | | -11.3 | | -4.7 |
+| divider delay (ps/V) | | -56.3 | | -82.2 | | -28.4 |
+| output buffer delay (ps/V) | | -48.9 | | -87.0 | | -29.5 |
+| CPU (s), /usr/bin/time | 236 | 246 | 238 | 243 | 279 | 291 |
+
+The runs of ec29aa7 are in build/model_tt, build/model_ss and build/model_ff. The delays per volt
+of VDD are printed only by the fixed bench. The sweep's run on dfd902c read the old way at ss
+gives -19.8, -81.6 and -147.9 ps/V for the shared stages, the divider and the output buffer. The
+worst deterministic jitter rises by 19% at tt, 15% at ss and 13% at ff, and stays well inside the
+specification's 12 ps and its 8 ps stretch. REG2 into the ring is still the largest term at every
+corner's worst frequency (3.29 ps of the 3.62 ps at ss).
+
 ### With the detector's path
 
 The runs of the cost table above give the model's figures of main's bench (154d134) and of this
@@ -211,6 +237,18 @@ The estimate keeps the clean run's bands and TRIM codes, which the patched run a
 
 ## Design failures
 
+- The supply characterisation read each node of its edge path runs where it crossed the mid level
+  of its whole wave. After the 3% step of VDD that level is half of the stepped swing, so every
+  edge on VDD before the step was read above half its supply. CLKOUT rises slowly into the spine
+  stage (87 ps, 10 to 90%), so its edge before the step was read 1.1 ps late and the output
+  buffer's delay came out at -148 ps/V at ss against -87 ps/V at half the moving VDD. The
+  transistor loop with a supply tone showed the miss (supply rejection note). The path runs now
+  write their supplies, and every traced node is read where it crosses half of its own rail at
+  that instant, the rail being the supply that its driving transistors reach (VDD_VCO for the
+  output buffer's input stage, VDD for the rest). The sources of the bench keep their mid level,
+  since their swing does not move. FB and the reference buffer's output drive the detector on
+  VDD_CP but are read at half VDD like the other nodes on VDD. The two inputs of the detector are
+  so read alike, and only their different slopes keep a share of the level in their difference.
 - With the two-stage preset, the preset deck's operating point failed at ff and -40 C, and its
   rescue with the shunt and a 2 ps step ran for 27 minutes, so the bench passed its 30 minutes
   (`make wireloads`, commit 1faebec). The deck now takes the loop bench's first guess for the

@@ -17,9 +17,10 @@ exact construction of the modelled-out case, and this note covers the method and
   the CLKOUT edges with measure.tone_fit.
 - `doc/supply_rejection.py` writes the document and the plot from the run folders.
 
-With the regulators in, the model's figure is the model bench's. The sweep's worst, 3.141 ps pp
-at 6.75 MHz, is the model bench's dj_pp_ps at ss to the digits printed, which checks that the
-sweep repeats the bench.
+With the regulators in, the model's figure is the model bench's. The sweep's worst, 3.624 ps pp
+at 4.07 MHz (commit 891cbef, build/rejection_ss, 198 CPU s), is the model bench's dj_pp_ps at ss
+to the digits printed (commit ec29aa7, build/model_ss), which checks that the sweep repeats the
+bench.
 
 Modelled out, each rail is tied to VDD through the supply's own impedance into the regulator's
 output capacitor. Every bench drives VDD from an ideal source, so the rails follow VDD one for one.
@@ -44,23 +45,24 @@ with the tone's period fitted, with LOCK and CLK_EN high and LOL low.
   restart its phase at every join. The loop deck's tone now takes a starting phase, and each piece
   starts the sine at 360 f t0 degrees. Without the phase the tone's fit would see a jump at every
   chunk, 128 ns apart.
-- The transistor points disagree with the model's regulators-in figures far beyond the fit's
-  error: 3.57 against 2.84 ps pp at 2.5 MHz, 2.86 against 3.01 at 10 MHz and 1.26 against 1.85 at
-  50 MHz. Most of it comes from the model bench's edge paths. The supply characterisation takes each
-  node of a path run at the mid level of its whole wave, which after the 3% VDD step is the mid
-  level of the stepped swing. CLKOUT rises in 87 ps (10 to 90%) into the spine stage, so the edge
-  before the step is read 1.1 ps late and the output buffer's delay change comes out at
-  -148 ps/V. Taken where CLKOUT and the split node cross half of the moving VDD, as the spine
-  stage on VDD sees them, the same run gives -87 ps/V. The path at -148 ps/V partly cancels the ring
-  through REG2 below the bandwidth and adds to the output above it. With the edges at half VDD the
-  model gives 3.53, 2.99 and 1.18 ps pp at the three tones, within 1.1%, 4.4% and 6.3% of the
-  transistors, and its worst becomes 3.64 ps pp at 4.07 MHz in place of 3.14 ps pp at 6.75 MHz.
-  The fix belongs in the supply characterisation of the model bench, whose dj_pp_ps it would move,
-  and is not made here. The sweep's curves keep the model bench's paths.
-- The differences that remain with the edges at half VDD (-0.13 ps at 10 MHz and +0.08 ps at
-  50 MHz) are still over the fit's error. Their cause was not found. The model's paths are quasi-static
-  (edge delays from a step, the ring held at a DC point with REG2 loaded by a current sink), and
-  none of these was tried on its own against the transistors.
+- The first sweep (commit dfd902c) put the transistor points far from the model's regulators-in
+  figures: 3.57 against 2.84 ps pp at 2.5 MHz, 2.86 against 3.01 at 10 MHz and 1.26 against 1.85
+  at 50 MHz, with a fit error of 0.01 to 0.02 ps. The cause was in the model bench's supply
+  characterisation, which read each node of its edge path runs at the mid level of its whole wave.
+  After the 3% VDD step that is the mid level of the stepped swing. CLKOUT rises in 87 ps (10 to
+  90%) into the spine stage, so the edge before the step was read 1.1 ps late and the output
+  buffer's delay change came out at -148 ps/V, against -87 ps/V at half the moving VDD. That path
+  partly cancelled the ring through REG2 below the bandwidth and added to the output above it. The
+  bench now reads every edge at half of its own rail at that instant (model bench note, design
+  failures). The model gives 3.51, 2.98 and 1.18 ps pp at the three tones, 1.5% below, 4.1% above
+  and 6.4% below the transistors, and its worst is 3.62 ps pp at 4.07 MHz in place of 3.14 ps pp
+  at 6.75 MHz (commit 891cbef, build/rejection_ss).
+- The agreement is still outside the fit's error at every tone: +0.055, -0.117 and +0.080 ps
+  (transistors less model) against 0.020, 0.009 and 0.010 ps. The phases agree within 5 degrees.
+  The cause of what remains was not found. The model's paths are quasi-static (edge delays from a
+  step, the ring held at a DC point with REG2 loaded by a current sink), and none of these was
+  tried on its own against the transistors. The path runs also hold the spine stage's supply,
+  which moves with VDD in the tone runs.
 - The spur 20 log10(beta/2) is the small-index form of J1(beta)/J0(beta). It reads 1 dB low near
   -7 dBc and 6 dB low at the modelled-out peak (-0.6 dBc, beta 1.86), so the modelled-out spurs
   near their worst are lower bounds, and the document says so.

@@ -239,9 +239,11 @@ def datasheet(run, commit, template=TEMPLATE):
                  "limit, in the row's unit, and is negative where the row is not met. Where names the corner, and "
                  "for the vco rows the temperature, of the worst figure. A stretch row gates nothing."),
         "power": power_table(power, commit),
-        "plot_runs": ("The tuning curves, lock transient and phase noise are made by doc/plots.py from `make "
-                      "typical`, the supply rejection by doc/supply_rejection.py and the layout by the flow "
-                      "bench's script; each plot's own note names its run."),
+        "plot_runs": (f"doc/plots.py made the tuning curves, the lock transient and the phase noise from the "
+                      f"vco bench at tt 25 C, the loop bench at tt and the model bench at tt of the sign-off run of "
+                      f"commit {commit}, and doc/layout.py the layout from the same run's routed GDS. "
+                      "doc/supply_rejection.py made the supply rejection, and its document names the runs "
+                      "(doc/supply_rejection.md)."),
         "pending": pending_list(read_pending(PENDING)),
     }
     text = Path(template).read_text()

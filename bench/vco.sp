@@ -65,8 +65,10 @@ Cw_ring ring_out 0 {cwire*cap_scale}
 * START STATE
 * The ring starts from two of its stage nodes. At its balanced DC point the ring draws several
 * milliamperes of crowbar current and the operating point does not converge.
+* IREF_VCO gets a start value as well, because without it the first operating point fails at ss,
+* -40 C with the passives at 0.8, where gmin and source stepping both give up.
 .ic v(xring.r1)=0 v(xring.r2)=0.5
-.nodeset v(vref)=0.4 v(vreg)=0.55 v(vdd_vco)=0.55
+.nodeset v(vref)=0.4 v(vreg)=0.55 v(vdd_vco)=0.55 v(iref_vco)=0.3
 
 .save v(ring_out) v(vdd_vco) i(vsense)
 

@@ -121,8 +121,8 @@ ends.
 - The crossings of each block's shortest bench are in [doc/notes/crossings.md](doc/notes/crossings.md).
   Every row holds there that a bench could judge. signoff sim refuses the passive conditions for
   benches whose own deck holds no scaled resistor, so `make passives` runs the bias, pump and pfd
-  decks there with ngspice directly, and the vco bench's first operating point fails at ss -40 C
-  with the passives at 0.8.
+  decks there with ngspice directly. The vco bench's first operating point at ss -40 C with the
+  passives at 0.8 converges since its deck gives IREF_VCO a start value.
 - A reset while the reference is stopped releases the watchdog's gate on PFD_EN until the
   reference returns (controller note, reset), and the logic bench has no case of it yet.
 - The controller's flow and the supply-rejection sweep are not built yet. signoff/pending lists

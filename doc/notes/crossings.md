@@ -15,12 +15,14 @@ cannot take the passive conditions (below). The vco bench keeps its own temperat
 and 125 C) in the two passive conditions. The loop, model, coldstart and preset benches were not
 run at the crossings.
 
-There are two sets of runs. The first was made on 2026-12-22 from 09:43 to 10:37 UTC, on commit
+There are three sets of runs. The first was made on 2026-12-22 from 09:43 to 10:37 UTC, on commit
 c5bc29a with no uncommitted change in spice/, in folders build/crossings/BENCH_CONDITION. Its CPU
 was kept for the vco and gate benches only. The reg, startup, pump, pfd, divider and ldw cells and
 benches have not changed since, so their tables below still hold. The ring and the gate bench have
 changed, so the vco and gate figures of that set are replaced. The second set was made on
 2026-12-23 and is listed under Runs, with commit, folder, CPU (user and system) and load average.
+A third set reran the vco bench before and after a nodeset that mends its operating point at
+ss_rc08 -40 C, and is listed there too.
 
 ## Misses
 
@@ -33,7 +35,7 @@ changed, so the vco and gate figures of that set are replaced. The second set wa
 | bias IREF_VCO start-up 949 ns at slow_cold | the bench released FS after 32 reference cycles, before the unit sink gate was up, and 949 ns is its whole run less the time before EN. The controller releases FS 131 cycles after EN at the earliest. With the bench mended to that release (8572f29) IREF_VCO settles in 298 ns, and the release moves it by -0.004% | bias_r2, priv_bias |
 | bias, pump and pfd refuse the passive conditions | a limitation of signoff (below). `make passives` runs their decks with ngspice directly, and their figures are in the tables below | passives, passives_r2 |
 | divider refuses the passive conditions | the divider and outbuf cells hold no resistor, so res_scale does not reach the bench. signoff runs it with cap_scale alone, and the figures equal those of the direct run with both scales to every printed digit | divider_ss_c08, divider_ff_c12 |
-| vco at ss_rc08, -40 C | new: the operating point of the band 0 run does not converge, so the bench prints no figure (ring note, simulation notes). Listed, not mended | vco_ss_rc08_cold_mid |
+| vco at ss_rc08, -40 C | the operating point of the band 0 run did not converge, so the bench printed no figure (ring note, simulation notes). Mended by a nodeset of 0.30 V on IREF_VCO, which moves the supply step at the CI points by at most 0.6 ppm of frequency and f_high at tt 25 C by 41 ppm (table below) | vco_ss_rc08_cold_mid, vco_ss_rc08_m40_before, vco_ss_rc08_m40_after |
 | vco against the architecture's 1.2 to 3.6 GHz design range | f_low 1.289 GHz at ss_rc08 125 C and 1.356 GHz at 25 C, f_high 3.448 GHz at ff_rc12 -40 C. The specification's rows hold | as below |
 
 ## signoff and the passive conditions
@@ -59,20 +61,44 @@ does. It judges nothing.
 | fast_hot_low | 1.170 | 4.699 | 56.0 | 0.0160 | 15 | | |
 | ss_rc08 125 C | 1.289 | 4.516 | 56.4 | 0.0350 | 14 | -0.043 | -63.5 |
 | ss_rc08 25 C | 1.356 | 4.554 | 56.4 | | 14 | +0.139 | -57.3 |
-| ss_rc08 -40 C | no figure | | | | | | |
+| ss_rc08 -40 C | 1.361 | 4.525 | 55.4 | | 14 | +0.296 | -52.1 |
 | ff_rc12 -40 C | 0.882 | 3.448 | 58.1 | | 28 | | |
 | ff_rc12 25 C | 0.870 | 3.581 | 58.2 | | 26 | | |
 | ff_rc12 125 C | 0.818 | 3.617 | 56.5 | | 26 | | |
 
-The band sweep of the void ss_rc08 -40 C run printed its band ends, which give f_low 1.361 GHz,
-f_high 4.523 GHz, 55.4% overlap and band 14. They are read from the log and are no figure of the
-bench. The supply step is made at 125 C alone, so slow_cold, the ss corner at -40 C, has none, and
-`signoff sim` reports that row as not measured there, as at every point but ss 125 C and tt 25 C.
+The ss_rc08 -40 C row comes from the deck with the IREF_VCO nodeset (vco_ss_rc08_m40_after), and
+the other rows from the deck before it. The supply step is made at 125 C alone, so slow_cold, the
+ss corner at -40 C, has none, and `signoff sim` reports that row as not measured there, as at every
+point but ss 125 C and tt 25 C.
 
 The supply step at ss_rc08 is five times that at ss. In the step run VDD_VCO rises by 0.064%
 (0.060% at ss), and the bias cell's IREF_VCO line is 0.057% (0.029% at ss), so the IREF_VCO path
 gives more. The ring's S is -0.04 there against -0.23 at ss, so the rise of VDD_VCO takes back
 0.003 points of the step instead of 0.014. The figures did not move with the supply runs solved to reltol 1e-4 (priv_vco).
+
+### The IREF_VCO nodeset
+
+The vco deck gives IREF_VCO a start value of 0.30 V, so that the first operating point converges
+at ss -40 C with the passives at 0.8. We ran the bench before and after the change at that
+crossing and at the two CI points whose figures the nodeset can move (tt 25 C, and ss 125 C, which
+carries the supply-step row). The crossing before the change stopped at its first operating point
+("Transient op failed, timestep too small"), as in the first set.
+
+| point | deck | f_low (GHz) | f_high (GHz) | overlap (%) | supply step (%) | S of the ring | S x abs(H_REG2) 1 MHz (dB) |
+|---|---|---|---|---|---|---|---|
+| tt 25 C | before | 1.09192 | 4.14697 | 57.1475 | 0.0053631 | | |
+| tt 25 C | after | 1.09192 | 4.14680 | 57.1442 | 0.0053333 | | |
+| ss 125 C | before | 0.931241 | 3.72148 | 56.5594 | 0.0071021 | -0.23478 | -49.153 |
+| ss 125 C | after | 0.931241 | 3.72148 | 56.5599 | 0.0070429 | -0.23475 | -49.154 |
+| ss_rc08 -40 C | before | no figure | | | | | |
+| ss_rc08 -40 C | after | 1.36118 | 4.52509 | 55.3992 | not made at -40 C | +0.29593 | -52.147 |
+
+Every row holds at the crossing with the mended deck. The ring's S of +0.296 there is the largest
+of the table, still within the budget's 0.3, and S x abs(H_REG2) is at most -48.0 dB up to
+100 MHz (-50.0, -49.1, -48.9 and -48.0 dB at 3, 10, 30 and 100 MHz). At the CI points the
+supply step moved by 0.3 ppm of frequency at tt 25 C and 0.6 ppm at ss 125 C (0.56% and 0.83% of
+the figure), the largest band figure by 41 ppm (f_high at tt 25 C), and f_low not at all. Every
+move is far inside the rows' margins.
 
 ## bias, pump, pfd, divider
 
@@ -172,6 +198,17 @@ user plus system of the whole command. The vco deck of 4631631,
 | bias_ss_m40 | `signoff sim bench/blocks.toml bias --corner ss --at temp=-40`, the bench before its mends (IREF_VCO start-up 948.9 ns) | 680e772 | 5.4 | 1.9 |
 | priv_bias | bench bias's deck at ss -40 C with FS at 32 and at 131 cycles and a 4 us run (from bias_ss_m40), and its two operating points at ff 125 C 0.665 V at reltol 1e-3 to 1e-6 (from the 8572f29 bench), by ngspice | 680e772, 8572f29 | a few seconds each, not timed | 3.2 to 7.3 |
 
+Third set, the IREF_VCO nodeset, each in build/FOLDER, one thread a run beside other work (load
+average 1 to 9). The before runs are on commit 2e65ed0. The after runs are on its tree with the
+nodeset added to the vco deck, which commit 5a3b112 holds.
+
+| folder | command | CPU (s) |
+|---|---|---|
+| vco_tt_25_before, vco_tt_25_after | `signoff sim signoff/dalrail.toml vco --corner tt --at temp=25` | 84.7, 83.7 |
+| vco_ss_125_before, vco_ss_125_after | `... vco --corner ss --at temp=125` | 96.4, 87.6 |
+| vco_ss_rc08_m40_before, vco_ss_rc08_m40_after | `... vco --corner ss --at temp=-40 --at res_scale=0.8 --at cap_scale=0.8` | 100.2, 86.8 |
+
 The earlier bias runs on 8572f29 (bias_mended, bias_tt_25, bias_ff_125_lowvdd) are superseded by
 bias_r2, whose only change is the reltol of the line points. The runs on 4cd7eb4 (folders n_vco_*)
-carried a nodeset that was taken out again (ring note, simulation notes).
+carried the same nodeset, which was taken out again then and is back in the deck since the third
+set.

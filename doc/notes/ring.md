@@ -141,16 +141,16 @@ The vco bench first chose its supply runs by the resistor spread (1.2 at ss, 1.0
 the passives set against the process it skipped the supply step at ss and made it at ff. It now
 reads the oxide thickness of the corner's model cards (crossings note).
 
-At ss, -40 C with the passives at 0.8 the operating point of the band 0 run does not converge
-(gmin and source stepping both fail), although the band sweep of the same run does, so the bench
-prints no figure there. One more nodeset on a bias line (IREF_VCO at 0.30 V, or the bias cell's
-unit or oscillator sink gate at 0.25 V), or another pair of start nodes, lets it converge. A
-nodeset on IREF_VCO also moved the CI figures in their fourth digit (supply step at ss 125 C from
-0.00710 to 0.00704%, at tt 25 C from 0.00536 to 0.00533%, f_high at tt 25 C from 4.1470 to
-4.1468 GHz). The supply runs solved to reltol 1e-4, abstol 1e-15 and vntol 1e-9 gave the same two
-step figures, so the operating points agree and the difference, 0.6 ppm of frequency between the
-two runs of a step, comes from the transient's own time points. The deck was left as it is, and
-the case is listed in the crossings note.
+At ss, -40 C with the passives at 0.8 the operating point of the band 0 run did not converge
+(gmin and source stepping both fail), although the band sweep of the same run did, so the bench
+printed no figure there. The vco deck now gives IREF_VCO a start value of 0.30 V beside its other
+nodesets, and the run converges and prints every figure (crossings note). A nodeset only guides
+the search for the operating point, and the circuit is unchanged. It moved the CI figures in
+their fourth digit (supply step at ss 125 C from 0.0071021 to 0.0070429%, at tt 25 C from
+0.0053631 to 0.0053333%, f_high at tt 25 C from 4.1470 to 4.1468 GHz). Solving the supply runs
+to reltol 1e-4, abstol 1e-15 and vntol 1e-9 left both step figures as they were, so the operating
+points agree and the difference, 0.6 ppm of frequency between the two runs of a step, comes from
+the transient's own time points. The move is about a thousandth of the supply-step limit.
 
 ## Cost
 

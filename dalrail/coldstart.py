@@ -2,11 +2,12 @@ import argparse
 import math
 import re
 import sys
+import warnings
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import curve_fit, least_squares
+from scipy.optimize import OptimizeWarning, curve_fit, least_squares
 
 from dalrail import model
 from dalrail.model import ModelError
@@ -21,7 +22,9 @@ FS_COUNT_MIN, FS_COUNT_MAX = 17, 106
 SETTLE_WAIT = 1325
 FAIL_CYCLES = 16384
 SYNC_STAGES = 2                  # FB Gray count through two reference flops
+WINDOW_CYCLES = 64               # ring periods in a window of the coldstart bench's log
 G_ESTIMATE_BUDGET = 0.02
+ACQUIRE_CYCLES = 16384
 
 # One N of calibration in reference cycles. The trim division is counted at its longest, so the
 # schedule can run a few cycles late against a drift of microseconds.
@@ -37,23 +40,35 @@ CAL_N_CYCLES = 1 + 6 * SEARCH_STEP_CYCLES + 1 + 2 * GAIN_STEP_CYCLES + TRIM_CYCL
 class Drift:
     """Ring frequency f_final x (1 + e(t)) at band 16 and 0.30 V, t from EN.
 
-    While FS is high every term holds its amplitude. From FS release each term decays with its
-    own time constant, so e = sum of a exp(-(t - release) / tau).
+    While FS is high every term holds its amplitude, or the ring follows start_cycles where they
+    are given. From FS release each term decays with its own time constant, so
+    e = sum of a exp(-(t - release) / tau).
     """
     f_final_hz: float
     terms: tuple = ()            # (relative error at FS release, time constant in s)
     ring_start_s: float = 0.0
+    start_cycles: tuple = ()     # (time from EN, ring cycles) measured while FS is high
 
     def __post_init__(self):
         model._positive(self.f_final_hz, "f_final_hz")
         if not math.isfinite(self.ring_start_s) or self.ring_start_s < 0:
             raise ModelError(f"ring_start_s must be finite and at least 0, not {self.ring_start_s}")
+        if self.start_cycles:
+            table = np.array(self.start_cycles, dtype=float)
+            if (table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 2 or not np.all(np.isfinite(table))
+                    or table[0, 0] != self.ring_start_s or table[0, 1] != 0
+                    or np.any(np.diff(table[:, 0]) <= 0) or np.any(np.diff(table[:, 1]) < 0)):
+                raise ModelError("start_cycles must rise in time from (ring_start_s, 0) with cycles never falling")
         for amplitude, tau in self.terms:
-            if not math.isfinite(amplitude) or amplitude <= -1:
-                raise ModelError(f"drift amplitude {amplitude} is not above -1")
+            if not math.isfinite(amplitude):
+                raise ModelError(f"drift amplitude {amplitude} is not finite")
             model._positive(tau, "drift time constant")
-        if sum(amplitude for amplitude, _ in self.terms) <= -1:
-            raise ModelError("the drift amplitudes stop the ring")
+
+        # Two terms on close poles can be large and of opposite sign, so the sum is checked over the decay.
+        if self.terms:
+            longest = max(tau for _, tau in self.terms)
+            if min(self.error(s, 0.0) for s in np.linspace(0, 20 * longest, 401)) <= -1:
+                raise ModelError("the drift amplitudes stop the ring")
 
     def error(self, t, release_s):
         since = max(t - release_s, 0.0)
@@ -65,7 +80,18 @@ class Drift:
         if t <= start:
             return 0.0
         held = sum(amplitude for amplitude, _ in self.terms)
-        cycles = self.f_final_hz * (1 + held) * (min(t, release_s) - start) if release_s > start else 0.0
+        cycles = 0.0
+        if release_s > start:
+            held_until = min(t, release_s)
+            if not self.start_cycles:
+                cycles = self.f_final_hz * (1 + held) * (held_until - start)
+            else:
+                # Past the last measured point the ring runs on at its held frequency.
+                times, counts = (np.array(column, dtype=float) for column in zip(*self.start_cycles))
+                if held_until <= times[-1]:
+                    cycles = float(np.interp(held_until, times, counts))
+                else:
+                    cycles = counts[-1] + self.f_final_hz * (1 + held) * (held_until - times[-1])
         if t > release_s:
             begin = max(start, release_s)
             decayed = sum(amplitude * tau * (math.exp(-(begin - release_s) / tau) - math.exp(-(t - release_s) / tau))
@@ -140,6 +166,15 @@ def start_up(drift, f_ref=model.F_REF, n=START_N):
     return result
 
 
+def at_speed_starts(f_final_hz, terms, release_edge, f_ref=model.F_REF, step_s=10e-9):
+    """(earliest, latest) start of a ring at its held frequency from which the rule releases FS on
+    release_edge, on a grid of step_s, or None when no start on the grid does."""
+    period = 1 / f_ref
+    starts = [k * step_s for k in range(int(release_edge * period / step_s) + 1)
+              if start_up(Drift(f_final_hz, terms, k * step_s), f_ref).release_edge == release_edge]
+    return (starts[0], starts[-1]) if starts else None
+
+
 # CALIBRATION ON THE DRIFT
 
 @dataclass
@@ -194,6 +229,86 @@ def calibration_check(drift, bands, release_s, cal_start_s, f_ref=model.F_REF, n
     return checks
 
 
+# LOCK AFTER CALIBRATION
+
+@dataclass(frozen=True)
+class LoopInputs:
+    """What the cycle-step loop needs at the corner, as the model bench measures it."""
+    icp_per_trim: tuple
+    filter: model.Filter
+    preset_ohm: float
+    static_offset_s: float       # FB - REF with no net charge
+    ldw_window_s: float          # half width
+
+    def corner_kwargs(self):
+        return {"static_offset_s": -self.static_offset_s, "ldw_window_s": (-self.ldw_window_s, self.ldw_window_s),
+                "preset_ohm": self.preset_ohm}
+
+
+@dataclass
+class Lock:
+    table: dict                  # {n: (band, trim, valid)} on the drifting ring
+    settled_table: dict          # the same on a settled ring
+    band: int                    # found by the search at START_N
+    time_s: float                # LOCK after EN, inf when it never came
+    vctrl: float                 # at LOCK
+
+    @property
+    def table_step(self):
+        """Largest move of a band or a trim from the settled ring's table.
+
+        One step can come from the counts' phase alone, since a count that lies on a boundary
+        turns on a shift of the ring's phase of far less than a cycle.
+        """
+        return max(max(abs(self.table[n][0] - self.settled_table[n][0]), abs(self.table[n][1] - self.settled_table[n][1]))
+                   for n in self.table)
+
+    @property
+    def locked(self):
+        return math.isfinite(self.time_s)
+
+
+def _settle_kwargs(drift, t, release_s):
+    """The cycle-step model's settling term at t: the whole drift error, on the slowest time constant."""
+    error = drift.error(t, release_s)
+    if error == 0 or not drift.terms:
+        return {}
+    return {"settle_error": error, "settle_tau_s": max(tau for _, tau in drift.terms)}
+
+
+def lock_after_calibration(drift, bands, loop, release_s, cal_start_s, f_ref=model.F_REF,
+                           n_values=model.N_VALUES):
+    """Calibration of every N and the relock at START_N that follows it, cycle by cycle on the drift.
+
+    Calibration leaves the preset at the upper gain level, and the relock searches at START_N with
+    the preset at 0.30 V, loads TRIM from the table and acquires.
+    """
+    period = 1 / f_ref
+    corner = loop.corner_kwargs()
+    table = model.calibrate(bands, loop.icp_per_trim, loop.filter, n_values,
+                            **corner, **_settle_kwargs(drift, cal_start_s, release_s))
+    settled = model.calibrate(bands, loop.icp_per_trim, loop.filter, n_values, **corner)
+    trim = table[START_N][1]
+    if not all(entry[2] for entry in table.values()):
+        return Lock(table, settled, table[START_N][0], math.inf, math.nan)
+
+    # RELOCK AT START_N
+    relock_start = cal_start_s + len(n_values) * CAL_N_CYCLES * period
+    cycle = model.CycleModel(bands, loop.icp_per_trim, loop.filter, n=START_N, band=START_BAND, trim=trim,
+                             vctrl=model.VCTRL_HIGH, vz=model.VCTRL_HIGH, f_ref=f_ref,
+                             **corner, **_settle_kwargs(drift, relock_start, release_s))
+    band, valid, _ = model._run_search(cycle)
+    if not valid:
+        return Lock(table, settled, band, math.inf, math.nan)
+    cycle.pre_en, cycle.pfd_en = False, True
+    run = 0
+    for _ in range(ACQUIRE_CYCLES):
+        run = run + 1 if cycle.step().ldw else 0
+        if run == model.LOCK_CYCLES:
+            return Lock(table, settled, band, relock_start + cycle.time, cycle.vctrl)
+    return Lock(table, settled, band, math.inf, cycle.vctrl)
+
+
 @dataclass
 class ColdStart:
     start: StartUp
@@ -201,6 +316,7 @@ class ColdStart:
     cal_start_s: float
     error_at_cal: float
     checks: list
+    lock: Lock | None = None
 
     @property
     def refused(self):
@@ -219,8 +335,11 @@ class ColdStart:
         return not self.refused and self.band_changes == 0 and self.g_error_worst <= G_ESTIMATE_BUDGET
 
 
-def cold_start(drift, bands, f_ref=model.F_REF, n_values=model.N_VALUES):
-    """Start-up and calibration of one corner. A refused start carries no calibration figures."""
+def cold_start(drift, bands, f_ref=model.F_REF, n_values=model.N_VALUES, loop=None):
+    """Start-up and calibration of one corner, and the lock after it when loop is given.
+
+    A refused start carries no calibration figures.
+    """
     start = start_up(drift, f_ref)
     period = 1 / f_ref
     release = math.nan if start.release_edge is None else start.release_edge * period
@@ -228,7 +347,8 @@ def cold_start(drift, bands, f_ref=model.F_REF, n_values=model.N_VALUES):
         return ColdStart(start, release, math.nan, math.nan, [])
     cal_start = start.cal_edge * period
     checks = calibration_check(drift, bands, release, cal_start, f_ref, n_values)
-    return ColdStart(start, release, cal_start, drift.error(cal_start, release), checks)
+    lock = None if loop is None else lock_after_calibration(drift, bands, loop, release, cal_start, f_ref, n_values)
+    return ColdStart(start, release, cal_start, drift.error(cal_start, release), checks, lock)
 
 
 def figure_values(result):
@@ -246,6 +366,10 @@ def figure_values(result):
                ("g_error_n", worst.n, 0),
                ("band_changes", result.band_changes, 0),
                ("within_budget", int(result.within_budget), 0)]
+    if result.lock is not None:
+        values += [("table_step", result.lock.table_step, 0), ("locked", int(result.lock.locked), 0)]
+        if result.lock.locked:
+            values.append(("lock_us", result.lock.time_s * 1e6, 4))
     return values
 
 
@@ -262,6 +386,15 @@ class WindowLog:
     release_s: float
     times: np.ndarray            # window middles from EN
     frequencies: np.ndarray
+    ends: np.ndarray             # window ends from EN, 64 ring cycles apart
+    short_counts: list = field(default_factory=list)
+
+    def start_cycles(self):
+        """(time from EN, ring cycles) from the ring's first edge to the last window end before FS release."""
+        held = self.ends <= self.release_s
+        points = [(self.ring_start_s, 0.0)]
+        points += [(float(end), float(WINDOW_CYCLES * (k + 1))) for k, end in enumerate(self.ends[held])]
+        return tuple(points)
 
 
 _NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
@@ -285,48 +418,88 @@ def read_window_log(text):
     frequencies = reference * 1e9 * (1 + np.array([float(row[2]) for row in rows]) / 100)
     if np.any(np.diff(ends) <= 0) or np.any(frequencies <= 0):
         raise ModelError("coldstart log windows do not advance or have no frequency")
-    times = ends - SHORT_CYCLES / 2 / frequencies
-    return WindowLog(values["ring_start_ns"] * 1e-9, values["fs_at_ns"] * 1e-9, times, frequencies)
+    if not 0 < values["ring_start_ns"] < ends[0] * 1e9:
+        raise ModelError("coldstart log's ring start does not come before its first window end")
+    times = ends - WINDOW_CYCLES / 2 / frequencies
+    counts = [int(count) for count in re.findall(r"(?m)^\s*short count \d+ from edge \d+ counts (\d+)\s*$", text)]
+    return WindowLog(values["ring_start_ns"] * 1e-9, values["fs_at_ns"] * 1e-9, times, frequencies, ends, counts)
 
 
 @dataclass
 class DriftFit:
     f_final_hz: float
-    amplitude: float             # relative error at FS release
-    tau_s: float
-    tau_fitted: bool             # False when the pole's time constant was taken
-    tau_spread: float            # relative standard error of the fitted tau
+    terms: tuple                 # (relative error at FS release, time constant in s)
+    shape: str                   # "fast and slow", "both poles" or "slow alone"
+    fast_spread: float           # relative standard error of the fast time constant
     windows: int
+    residual: float              # relative rms of what the fit leaves
+
+    @property
+    def amplitude(self):
+        return sum(amplitude for amplitude, _ in self.terms)
 
 
-def fit_window_log(log, pole_tau_s, spread_limit=0.25):
-    """f = F (1 + a exp(-(t - release) / tau)) on the windows that start after FS release.
+def _pole_fit(t, f, taus):
+    """F and relative amplitudes on fixed time constants by least squares, with the residual."""
+    columns = np.column_stack([np.ones_like(t)] + [np.exp(-t / tau) for tau in taus])
+    values, *_ = np.linalg.lstsq(columns, f, rcond=None)
+    residual = math.sqrt(float(np.mean((columns @ values / f - 1) ** 2)))
+    return values[0], tuple((value / values[0], tau) for value, tau in zip(values[1:], taus)), residual
 
-    Tau is fitted with F and a, and kept when its standard error is within spread_limit of it.
-    Otherwise the pole's time constant is taken and only F and a are fitted.
+
+def fit_window_log(log, pole_tau_s, other_pole_s=None, spread_limit=0.25, fast_guesses_s=(100e-9, 300e-9, 1e-6)):
+    """The frequency after FS release as F (1 + sum of a exp(-t / tau)), t from the release.
+
+    The slow part is the bias line that FS leaves off its final value, settling on the line's
+    poles, which a run of a microsecond cannot resolve. Up to three shapes are fitted and the one
+    that leaves the least is kept:
+
+    - a fast term of free tau beside the slower pole, kept only when tau's standard error is within
+      spread_limit of it and tau is below half the pole (tau is fitted from each of fast_guesses_s);
+    - the two line poles (pole_tau_s and other_pole_s), when other_pole_s is given;
+    - the slower pole alone.
     """
     pole_tau_s = model._positive(pole_tau_s, "pole_tau_s")
-    after = log.times - SHORT_CYCLES / 2 / log.frequencies > log.release_s
+    after = log.times - WINDOW_CYCLES / 2 / log.frequencies > log.release_s
     t, f = log.times[after] - log.release_s, log.frequencies[after]
     if t.size < 6:
         raise ModelError(f"only {t.size} windows after FS release, fewer than 6")
 
-    def shape(t, final, amplitude, tau):
-        return final * (1 + amplitude * np.exp(-t / tau))
+    def shape(t, final, fast, tau, slow):
+        return final * (1 + fast * np.exp(-t / tau) + slow * np.exp(-t / pole_tau_s))
 
-    guess = (f[-1], f[0] / f[-1] - 1, pole_tau_s)
-    try:
-        values, covariance = curve_fit(shape, t, f, p0=guess, maxfev=20000)
-        spread = math.sqrt(covariance[2, 2]) / abs(values[2])
-    except (RuntimeError, ValueError):
-        values, spread = None, math.inf
-    if values is not None and values[2] > 0 and math.isfinite(spread) and spread <= spread_limit:
-        return DriftFit(values[0], values[1], values[2], True, spread, t.size)
+    # FAST AND SLOW
+    # A covariance that cannot be estimated reads as an infinite spread, so its warning is dropped.
+    best = None
+    for guess in fast_guesses_s:
+        try:
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore", OptimizeWarning)
+                values, covariance = curve_fit(shape, t, f, p0=(f[-1], f[0] / f[-1] - 1, guess, 0.0), maxfev=20000)
+        except (RuntimeError, ValueError):
+            continue
+        cost = float(np.sum((shape(t, *values) / f - 1) ** 2))
+        if best is None or cost < best[0]:
+            best = (cost, values, covariance)
+    spread = math.inf
+    fits = []
+    if best is not None:
+        cost, values, covariance = best
+        spread = math.sqrt(covariance[2, 2]) / abs(values[2]) if np.isfinite(covariance[2, 2]) else math.inf
+        if 0 < values[2] < pole_tau_s / 2 and spread <= spread_limit:
+            terms = ((values[1], values[2]), (values[3], pole_tau_s))
+            fits.append(DriftFit(values[0], terms, "fast and slow", spread, t.size, math.sqrt(cost / t.size)))
 
-    # POLE TIME CONSTANT
-    columns = np.column_stack([np.ones_like(t), np.exp(-t / pole_tau_s)])
-    (final, scaled), *_ = np.linalg.lstsq(columns, f, rcond=None)
-    return DriftFit(final, scaled / final, pole_tau_s, False, spread, t.size)
+    # LINE POLES
+    if other_pole_s is not None:
+        other_pole_s = model._positive(other_pole_s, "other_pole_s")
+        if other_pole_s == pole_tau_s:
+            raise ModelError("the two line poles must differ")
+        final, terms, residual = _pole_fit(t, f, (pole_tau_s, other_pole_s))
+        fits.append(DriftFit(final, terms, "both poles", spread, t.size, residual))
+    final, terms, residual = _pole_fit(t, f, (pole_tau_s,))
+    fits.append(DriftFit(final, terms, "slow alone", spread, t.size, residual))
+    return min(fits, key=lambda fit: fit.residual)
 
 
 def read_supply_ac(text):
@@ -391,42 +564,112 @@ def bands_from_model_log(text):
     return model.Bands([model.VCTRL_LOW, model.VCTRL_PRESET, model.VCTRL_HIGH], frequency)
 
 
+_FIGURE = re.compile(rf"(?m)^(\w+) = {_NUMBER}\s*$")
+_ICP = re.compile(rf"TRIM (\d+) {_NUMBER} uA")
+
+
+def loop_from_model_log(text):
+    """Filter, pump table, preset, static offset and LDW window from the model bench's log.
+
+    The pump table runs straight between the measured trim codes, as the model bench takes it.
+    """
+    values = {}
+    for name, value in _FIGURE.findall(text):
+        if name in values:
+            raise ModelError(f"model log gives {name} twice")
+        values[name] = float(value)
+    names = ("filter_r_kohm", "filter_c1_pf", "filter_c2_pf", "preset_kohm", "static_offset_ps", "ldw_window_ps")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ModelError(f"model log has no {', '.join(missing)}")
+    lines = [line for line in text.splitlines() if line.startswith("# Icp at 0.30 V on REG1: ")]
+    if len(lines) != 1:
+        raise ModelError(f"model log has {len(lines)} pump lines, not one")
+    points = sorted((int(code), float(current) * 1e-6) for code, current in _ICP.findall(lines[0]))
+    codes = [code for code, _ in points]
+    currents = [current for _, current in points]
+    if (len(codes) < 3 or codes[0] != 0 or codes[-1] != model.TRIM_MAX or len(set(codes)) != len(codes)
+            or np.any(np.diff(currents) <= 0)):
+        raise ModelError("model log's pump line does not run from TRIM 0 to 31 with a rising current")
+    table = np.interp(np.arange(model.TRIM_MAX + 1), codes, currents)
+    table[0] = 0.0
+    return LoopInputs(tuple(float(current) for current in table),
+                      model.Filter(values["filter_r_kohm"] * 1e3, values["filter_c1_pf"] * 1e-12,
+                                   values["filter_c2_pf"] * 1e-12),
+                      model._positive(values["preset_kohm"] * 1e3, "preset resistance"),
+                      values["static_offset_ps"] * 1e-12,
+                      model._positive(values["ldw_window_ps"] * 1e-12, "LDW window"))
+
+
 # COMMAND LINE
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="cold start of the model at one corner")
     parser.add_argument("corner")
     parser.add_argument("--model-log", required=True, type=Path, help="model bench command.log")
-    parser.add_argument("--supply-ac", required=True, type=Path, help="model bench core_ac_iref.txt")
+    parser.add_argument("--supply-ac", type=Path, help="model bench core_ac_iref.txt")
+    parser.add_argument("--slow-pole-us", type=float, help="slower line pole, in place of the supply transfer's")
     parser.add_argument("--window-log", type=Path, help="coldstart bench log of this corner")
     parser.add_argument("--amplitude", type=float, help="relative error at FS release, without a window log")
     parser.add_argument("--ring-start-ns", type=float, help="ring start after EN, without a window log")
     arguments = parser.parse_args(argv)
     try:
-        bands = bands_from_model_log(arguments.model_log.read_text())
-        poles = fit_line_poles(*read_supply_ac(arguments.supply_ac.read_text()))
-        print(f"# {arguments.corner}: IREF_VCO line poles {poles[0] * 1e6:.3f} and {poles[1] * 1e6:.3f} us")
+        text = arguments.model_log.read_text()
+        bands, loop = bands_from_model_log(text), loop_from_model_log(text)
+        f_start = bands.frequency_at(START_BAND, model.VCTRL_PRESET)
+        if arguments.slow_pole_us is not None:
+            poles = (model._positive(arguments.slow_pole_us, "slow pole") * 1e-6,)
+            print(f"# {arguments.corner}: slower IREF_VCO line pole {poles[0] * 1e6:.3f} us as given, "
+                  f"band {START_BAND} at {f_start / 1e9:.4f} GHz")
+        elif arguments.supply_ac is not None:
+            poles = fit_line_poles(*read_supply_ac(arguments.supply_ac.read_text()))
+            print(f"# {arguments.corner}: IREF_VCO line poles {poles[0] * 1e6:.3f} and {poles[1] * 1e6:.3f} us, "
+                  f"band {START_BAND} at {f_start / 1e9:.4f} GHz")
+        else:
+            raise ModelError("either --supply-ac or --slow-pole-us is needed")
+        log = None
         if arguments.window_log:
             log = read_window_log(arguments.window_log.read_text())
-            fit = fit_window_log(log, poles[0])
-            source = "fitted to the window log" if fit.tau_fitted else "the slower line pole"
-            print(f"# drift {fit.amplitude * 100:+.3f}% at FS release ({log.release_s * 1e9:.1f} ns), "
-                  f"tau {fit.tau_s * 1e6:.3f} us from {source} (spread {fit.tau_spread:.3g}), "
-                  f"{fit.windows} windows, final {fit.f_final_hz / 1e9:.4f} GHz")
-            amplitude, tau, ring_start = fit.amplitude, fit.tau_s, log.ring_start_s
+            fit = fit_window_log(log, poles[0], poles[1] if len(poles) > 1 else None)
+            terms = " and ".join(f"{amplitude * 100:+.3f}% on {tau * 1e6:.3f} us" for amplitude, tau in fit.terms)
+            print(f"# drift at FS release ({log.release_s * 1e9:.1f} ns): {terms}, shape {fit.shape} (fast tau "
+                  f"spread {fit.fast_spread:.3g}), {fit.windows} windows, residual {fit.residual * 1e6:.1f} ppm rms, "
+                  f"sum {fit.amplitude * 100:+.3f}%, final {fit.f_final_hz / 1e9:.4f} GHz")
+            print(f"# ring start: first edge {log.ring_start_s * 1e9:.1f} ns, the deck's short counts "
+                  f"{log.short_counts}")
+            drift = Drift(f_start, fit.terms, log.ring_start_s, log.start_cycles())
         else:
             if arguments.amplitude is None or arguments.ring_start_ns is None:
                 raise ModelError("without a window log both --amplitude and --ring-start-ns are needed")
-            amplitude, tau, ring_start = arguments.amplitude, poles[0], arguments.ring_start_ns * 1e-9
-            print(f"# drift {amplitude * 100:+.3f}% at FS release, tau {tau * 1e6:.3f} us from the slower line pole")
-        drift = Drift(bands.frequency_at(START_BAND, model.VCTRL_PRESET), ((amplitude, tau),), ring_start)
-        result = cold_start(drift, bands)
+            print(f"# drift {arguments.amplitude * 100:+.3f}% at FS release on the slower line pole")
+            drift = Drift(f_start, ((arguments.amplitude, poles[0]),), arguments.ring_start_ns * 1e-9)
+        result = cold_start(drift, bands, loop=loop)
     except (ModelError, OSError) as error:
         print(f"coldstart: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
+
+    # REPORT
+    release = result.start.release_edge
+    print(f"# model's short counts {result.start.short_counts}, FS released on edge {release}"
+          + ("" if log is None else f" against the deck's {log.release_s * model.F_REF:.2f} edges after EN"))
+    if result.start.long_counts:
+        print(f"# long counts {result.start.long_counts}")
+    if release is not None:
+        starts = at_speed_starts(drift.f_final_hz, drift.terms, release)
+        print("# no ring at speed from a single time releases FS on that edge" if starts is None else
+              f"# a ring at speed from {starts[0] * 1e9:.0f} to {starts[1] * 1e9:.0f} ns releases FS on that edge")
     for check in result.checks:
-        print(f"# N {check.n}: band {check.band} (settled {check.band_settled}), g drift {check.g_drift * 100:+.3f}%, "
+        print(f"# N {check.n}: band {check.band} (settled {check.band_settled}), g drift {check.g_drift * 100:+.4f}%, "
               f"quantisation {check.g_quantisation * 100:.3f}%")
+    lock = result.lock
+    if lock is not None:
+        for n in sorted(lock.table):
+            band, trim, valid = lock.table[n]
+            settled = lock.settled_table[n]
+            print(f"# table N {n}: band {band}, trim {trim}, valid {int(valid)} (settled ring: band {settled[0]}, "
+                  f"trim {settled[1]})")
+        where = f"LOCK at {lock.time_s * 1e6:.3f} us" if lock.locked else "no LOCK"
+        print(f"# relock at N {START_N}: band {lock.band}, {where}, VCTRL {lock.vctrl:.3f} V")
     print("\n".join(figures(result, arguments.corner)))
     return 0
 

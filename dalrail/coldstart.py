@@ -2,12 +2,11 @@ import argparse
 import math
 import re
 import sys
-import warnings
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import OptimizeWarning, curve_fit, least_squares
+from scipy.optimize import least_squares, minimize_scalar
 
 from dalrail import model
 from dalrail.model import ModelError
@@ -428,9 +427,7 @@ def read_window_log(text):
 @dataclass
 class DriftFit:
     f_final_hz: float
-    terms: tuple                 # (relative error at FS release, time constant in s)
-    shape: str                   # "fast and slow", "both poles" or "slow alone"
-    fast_spread: float           # relative standard error of the fast time constant
+    terms: tuple                 # (relative error at FS release, time constant in s), fast then slow
     windows: int
     residual: float              # relative rms of what the fit leaves
 
@@ -447,59 +444,32 @@ def _pole_fit(t, f, taus):
     return values[0], tuple((value / values[0], tau) for value, tau in zip(values[1:], taus)), residual
 
 
-def fit_window_log(log, pole_tau_s, other_pole_s=None, spread_limit=0.25, fast_guesses_s=(100e-9, 300e-9, 1e-6)):
-    """The frequency after FS release as F (1 + sum of a exp(-t / tau)), t from the release.
+def fit_window_log(log, pole_tau_s, fast_points=60):
+    """f = F (1 + a exp(-t / tau) + b exp(-t / pole)) on the windows after FS release, t from it.
 
-    The slow part is the bias line that FS leaves off its final value, settling on the line's
-    poles, which a run of a microsecond cannot resolve. Up to three shapes are fitted and the one
-    that leaves the least is kept:
-
-    - a fast term of free tau beside the slower pole, kept only when tau's standard error is within
-      spread_limit of it and tau is below half the pole (tau is fitted from each of fast_guesses_s);
-    - the two line poles (pole_tau_s and other_pole_s), when other_pole_s is given;
-    - the slower pole alone.
+    The slow term is the bias line that FS leaves off its final value, settling on the line's
+    slower pole, which a run of a microsecond cannot resolve. The fast term's tau is searched on a
+    grid from 20 ns to a third of the pole and then refined, with F, a and b solved by least squares
+    at each tau, because a free fit of all four often fails to converge on these logs.
     """
     pole_tau_s = model._positive(pole_tau_s, "pole_tau_s")
     after = log.times - WINDOW_CYCLES / 2 / log.frequencies > log.release_s
     t, f = log.times[after] - log.release_s, log.frequencies[after]
     if t.size < 6:
         raise ModelError(f"only {t.size} windows after FS release, fewer than 6")
+    if not pole_tau_s / 3 > 20e-9:
+        raise ModelError("the pole leaves no room for a fast term above 20 ns")
 
-    def shape(t, final, fast, tau, slow):
-        return final * (1 + fast * np.exp(-t / tau) + slow * np.exp(-t / pole_tau_s))
+    def residual(log_tau):
+        return _pole_fit(t, f, (math.exp(log_tau), pole_tau_s))[2]
 
-    # FAST AND SLOW
-    # A covariance that cannot be estimated reads as an infinite spread, so its warning is dropped.
-    best = None
-    for guess in fast_guesses_s:
-        try:
-            with warnings.catch_warnings():
-                warnings.simplefilter("ignore", OptimizeWarning)
-                values, covariance = curve_fit(shape, t, f, p0=(f[-1], f[0] / f[-1] - 1, guess, 0.0), maxfev=20000)
-        except (RuntimeError, ValueError):
-            continue
-        cost = float(np.sum((shape(t, *values) / f - 1) ** 2))
-        if best is None or cost < best[0]:
-            best = (cost, values, covariance)
-    spread = math.inf
-    fits = []
-    if best is not None:
-        cost, values, covariance = best
-        spread = math.sqrt(covariance[2, 2]) / abs(values[2]) if np.isfinite(covariance[2, 2]) else math.inf
-        if 0 < values[2] < pole_tau_s / 2 and spread <= spread_limit:
-            terms = ((values[1], values[2]), (values[3], pole_tau_s))
-            fits.append(DriftFit(values[0], terms, "fast and slow", spread, t.size, math.sqrt(cost / t.size)))
-
-    # LINE POLES
-    if other_pole_s is not None:
-        other_pole_s = model._positive(other_pole_s, "other_pole_s")
-        if other_pole_s == pole_tau_s:
-            raise ModelError("the two line poles must differ")
-        final, terms, residual = _pole_fit(t, f, (pole_tau_s, other_pole_s))
-        fits.append(DriftFit(final, terms, "both poles", spread, t.size, residual))
-    final, terms, residual = _pole_fit(t, f, (pole_tau_s,))
-    fits.append(DriftFit(final, terms, "slow alone", spread, t.size, residual))
-    return min(fits, key=lambda fit: fit.residual)
+    grid = np.linspace(math.log(20e-9), math.log(pole_tau_s / 3), fast_points)
+    index = int(np.argmin([residual(point) for point in grid]))
+    low, high = grid[max(index - 1, 0)], grid[min(index + 1, fast_points - 1)]
+    best = minimize_scalar(residual, bounds=(low, high), method="bounded", options={"xatol": 1e-4})
+    log_tau = best.x if best.fun <= residual(grid[index]) else grid[index]
+    final, terms, left = _pole_fit(t, f, (math.exp(log_tau), pole_tau_s))
+    return DriftFit(final, terms, t.size, left)
 
 
 def read_supply_ac(text):
@@ -630,11 +600,10 @@ def main(argv=None):
         log = None
         if arguments.window_log:
             log = read_window_log(arguments.window_log.read_text())
-            fit = fit_window_log(log, poles[0], poles[1] if len(poles) > 1 else None)
+            fit = fit_window_log(log, poles[0])
             terms = " and ".join(f"{amplitude * 100:+.3f}% on {tau * 1e6:.3f} us" for amplitude, tau in fit.terms)
-            print(f"# drift at FS release ({log.release_s * 1e9:.1f} ns): {terms}, shape {fit.shape} (fast tau "
-                  f"spread {fit.fast_spread:.3g}), {fit.windows} windows, residual {fit.residual * 1e6:.1f} ppm rms, "
-                  f"sum {fit.amplitude * 100:+.3f}%, final {fit.f_final_hz / 1e9:.4f} GHz")
+            print(f"# drift at FS release ({log.release_s * 1e9:.1f} ns): {terms}, sum {fit.amplitude * 100:+.3f}%, "
+                  f"{fit.windows} windows, residual {fit.residual * 1e6:.1f} ppm rms, final {fit.f_final_hz / 1e9:.4f} GHz")
             print(f"# ring start: first edge {log.ring_start_s * 1e9:.1f} ns, the deck's short counts "
                   f"{log.short_counts}")
             drift = Drift(f_start, fit.terms, log.ring_start_s, log.start_cycles())

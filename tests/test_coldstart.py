@@ -76,38 +76,35 @@ def fitted_log(shape, release=1.5e-6):
     return coldstart.read_window_log("\n".join(lines))
 
 
-@pytest.mark.parametrize("fast, slow", [(0.0014, 0.0053), (-0.0053, 0.0014), (0.003, -0.001)])
+@pytest.mark.parametrize("fast, slow", [(0.0014, 0.0053), (-0.0053, 0.0014), (0.0012, -0.006)])
 def test_window_fit_recovers_a_fast_term_and_the_slow_line(fast, slow):
     fit = coldstart.fit_window_log(fitted_log(lambda t: fast * np.exp(-t / 220e-9) + slow * np.exp(-t / 3.3e-6)),
                                    3.3e-6)
     (a, tau), (b, pole) = fit.terms
-    assert fit.shape == "fast and slow" and pole == 3.3e-6
-    assert tau == pytest.approx(220e-9, rel=0.02)
-    assert a == pytest.approx(fast, rel=0.02) and b == pytest.approx(slow, rel=0.05)
-    assert fit.f_final_hz == pytest.approx(2.4e9, rel=2e-5) and fit.residual < 1e-6
+    assert pole == 3.3e-6 and tau == pytest.approx(220e-9, rel=0.01)
+    assert a == pytest.approx(fast, rel=0.01) and b == pytest.approx(slow, rel=0.01)
+    assert fit.amplitude == pytest.approx(fast + slow, rel=0.01)
+    assert fit.f_final_hz == pytest.approx(2.4e9, rel=1e-6) and fit.residual < 1e-6
 
 
-@pytest.mark.parametrize("slow, other", [(-0.006, 0.004), (0.004, -0.006)])
-def test_window_fit_of_a_dip_on_both_line_poles(slow, other):
-    fit = coldstart.fit_window_log(
-        fitted_log(lambda t: slow * np.exp(-t / 1.4e-6) + other * np.exp(-t / 0.7e-6)), 1.4e-6, 0.7e-6)
-    assert fit.shape == "both poles"
-    assert fit.terms == ((pytest.approx(slow, rel=1e-3), 1.4e-6), (pytest.approx(other, rel=1e-3), 0.7e-6))
-    assert fit.amplitude == pytest.approx(slow + other, rel=1e-3)
+def test_window_fit_of_the_slow_line_alone_leaves_no_fast_term():
+    fit = coldstart.fit_window_log(fitted_log(lambda t: -0.002 * np.exp(-t / 2.3e-6)), 2.3e-6)
+    (a, _), (b, pole) = fit.terms
+    assert abs(a) < 1e-5 and b == pytest.approx(-0.002, rel=1e-2) and pole == 2.3e-6
 
 
-def test_drift_on_close_poles_may_hold_large_opposite_terms_but_not_stop_the_ring():
+def test_window_fit_needs_windows_after_the_release():
+    log = fitted_log(lambda t: 0 * t)
+    log.release_s = log.ends[-6]
+    with pytest.raises(ModelError):
+        coldstart.fit_window_log(log, 3e-6)
+
+
+def test_drift_may_hold_large_opposite_terms_but_not_stop_the_ring():
     coldstart.Drift(1e9, ((-4.0, 1.42e-6), (4.002, 1.32e-6)))
     with pytest.raises(ModelError):
         # -0.5 at the release, falling to -1.14
         coldstart.Drift(1e9, ((-4.0, 2e-6), (3.5, 1e-6)))
-
-
-def test_window_fit_of_the_slow_line_alone():
-    fit = coldstart.fit_window_log(fitted_log(lambda t: -0.002 * np.exp(-t / 2.3e-6)), 2.3e-6)
-    assert fit.shape == "slow alone" and len(fit.terms) == 1
-    assert fit.terms[0] == (pytest.approx(-0.002, rel=1e-3), 2.3e-6)
-    assert fit.amplitude == pytest.approx(-0.002, rel=1e-3)
 
 
 def test_garbled_window_log_fails():

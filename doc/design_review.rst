@@ -40,11 +40,13 @@ First review
      - Breaks random jitter and cold-start lock
      - Low-passes of 150 kHz or less on IREF_VCO and VREF with a fast-settle switch, band legs
        switched in their drains, start-up that repeats counts until two agree.
-     - bias block with FS; bench coldstart at ss and ff, both temperature ends, with FS held by the
-       controller's count rule: the ring is within 0.1% of its tail mean before FS falls at ss
-       125 C and ff -40 C, and 0.22% and 0.18% off at ss -40 C and ff 125 C (pending, coldstart
-       note); the model bench's IREF_VCO noise path, which led to the ring's lower-noise line
-       filter.
+     - bias block with FS; bench coldstart at tt 25 C and at ss and ff, both temperature ends,
+       with FS held by the controller's count rule, and the model's cold start on each run:
+       calibration starts 13.5 us after FS falls with the ring within 0.011% of its final
+       frequency, no band moves against a settled ring, the worst g error is 0.95%, and LOCK
+       follows at N = 12 at every point. The ring is 0.22% and 0.18% off its tail mean when FS
+       falls at ss -40 C and ff 125 C, which the wait after FS covers (coldstart note); the model
+       bench's IREF_VCO noise path, which led to the ring's lower-noise line filter.
    * - DR-4
      - Above REG2's bandwidth the rejection is only the pass device's output conductance against
        the load and the decap, which gave 31 to 61 ps pp for a 10 mV sine.

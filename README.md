@@ -76,7 +76,7 @@ Block results against their first-cut targets:
 | filter | R, C1, C2 as measured | 6 k, 22 p, 1 p | 6.0 k, 22.0 p, 1.0 p at tt | model, tt |
 | divider | N = 6, 9, 12 at 1.2 and 4.5 GHz | exact | exact at tt, ss, ff | block bench divider |
 | preset | VZ within 1 mV after a relock step, leakage into VCTRL, span between the two gain levels | before the PFD is enabled, small against the pump's, within 2% of VDD_CP/3 | 1.03 us worst (ss 125 C), at most 0.3 nA (1.2% of the pump's), at most 1.31 mV short (0.7%, ss 125 C with the passives at 0.8) | block bench preset, tt, ss and ff at -40 and 125 C, commit 4108881 |
-| cold start | ring within 0.1% of its tail mean from EN | before FS falls | met at ss 125 C (FS at 1564 ns) and ff -40 C (FS at 1044 ns); missed at ss -40 C (+0.22% at FS release, 1564 ns) and ff 125 C (-0.18%, 1044 ns); no tail met the deck's 0.02% settled test | block bench coldstart, ss and ff at -40 and 125 C, commits ead2bbb and 774ee3d |
+| cold start | ring error when calibration starts, after FS, SETTLE_WAIT and two agreeing 1024-cycle counts | small against one search count and the 2% g estimate | within 0.011% at every corner and temperature end, no band moves, worst g error 0.95%, LOCK at N = 12 87.1 to 87.7 us after EN | block bench coldstart at tt 25 C and ss and ff at -40 and 125 C (commit 2e65ed0), and the model's cold start on those runs (commit 9c4a2b8) |
 | controller | cold start to LOCK | calibrates every N | 86.7 us, every table entry valid | logic |
 
 The tuning curves at tt (doc/tuning_tt.png, vco bench at tt 25 C), the lock transient with the
@@ -106,11 +106,10 @@ ends.
 
 ## Open points
 
-- A cold start holds FS as the controller does, until two short counts of the ring agree. On the
-  ring with its centre replica the ring is within 0.1% of its tail mean before FS falls at ss 125 C
-  and ff -40 C, but 0.22% and 0.18% off at ss -40 C and ff 125 C, and the ring starts far more
-  slowly at ss than before the replica (coldstart note). tt has no run, and the model's cold start
-  still takes the ring's start from the earlier ring.
+- A cold start holds FS as the controller does, until two short counts of the ring agree. The
+  model's cold start on the ring's measured start and drift at five corners and temperatures
+  starts calibration with the ring within 0.011% and locks at every one (coldstart note). The
+  model bench's own cold start still takes the start of the ring before its centre replica.
 - Every sign-off row still holds with every wire load doubled to 0.30 fF, at every corner and
   temperature where it is judged ([doc/wire_loads.md](doc/wire_loads.md), `make wireloads`, runs
   on commits 1faebec, f9f4f82 and ae6ea87). The largest moves are the mismatch spur (-62.4 to

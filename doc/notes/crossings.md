@@ -12,8 +12,8 @@ ranges allow:
 
 Each run is `signoff sim` with the corner and `--at` for the changed values, except where signoff
 cannot take the passive conditions (below). The vco bench keeps its own temperature sweep (-40, 25
-and 125 C) in the two passive conditions. The loop, model, coldstart and preset benches were not
-run at the crossings.
+and 125 C) in the two passive conditions. The loop and preset benches were not run at the crossings,
+and the model and coldstart benches at slow_cold alone (coldstart note).
 
 There are three sets of runs. The first was made on 2026-12-22 from 09:43 to 10:37 UTC, on commit
 c5bc29a with no uncommitted change in spice/, in folders build/crossings/BENCH_CONDITION. Its CPU
@@ -36,6 +36,8 @@ ss_rc08 -40 C, and is listed there too.
 | bias, pump and pfd refuse the passive conditions | a limitation of signoff (below). `make passives` runs their decks with ngspice directly, and their figures are in the tables below | passives, passives_r2 |
 | divider refuses the passive conditions | the divider and outbuf cells hold no resistor, so res_scale does not reach the bench. signoff runs it with cap_scale alone, and the figures equal those of the direct run with both scales to every printed digit | divider_ss_c08, divider_ff_c12 |
 | vco at ss_rc08, -40 C | the operating point of the band 0 run did not converge, so the bench printed no figure (ring note, simulation notes). Mended by a nodeset of 0.30 V on IREF_VCO, which moves the supply step at the CI points by at most 0.6 ppm of frequency and f_high at tt 25 C by 41 ppm (table below) | vco_ss_rc08_cold_mid, vco_ss_rc08_m40_before, vco_ss_rc08_m40_after |
+| model at slow_cold | the noise characterisation's core deck stops with a time step too small, after the band table, the loop and the relock (1.952 us) are printed, so the bench prints no jitter or supply figure there. Listed, not mended (coldstart note, simulation failures) | build/model_ss_-40 on 2e65ed0, 190 CPU s |
+| coldstart at slow_cold | the ring is 0.22% off its tail mean when FS falls, which the controller's wait after FS covers: calibration starts with the ring within 0.0093% and the model's cold start locks (coldstart note) | build/cs_ss_-40 on 2e65ed0, 1964 CPU s |
 | vco against the architecture's 1.2 to 3.6 GHz design range | f_low 1.289 GHz at ss_rc08 125 C and 1.356 GHz at 25 C, f_high 3.448 GHz at ff_rc12 -40 C. The specification's rows hold | as below |
 
 ## signoff and the passive conditions

@@ -129,7 +129,7 @@ Runs on commit 9c4a2b8, each about 1.9 CPU s, in build/coldstart_model/C.txt wit
 C.cmd: `python -m dalrail.coldstart C --model-log M/command.log --supply-ac
 M/supply/supply/core/core_ac_iref.txt --window-log W/run.log`. M is the model bench's folder of
 the same corner (`signoff sim signoff/dalrail.toml model --corner C --out build/model_C`, 193, 194
-and 215 CPU s at tt, ss and ff) and W the coldstart run above. The model bench runs at the corner's
+and 215 CPU s at tt, ss and ff, with the bench and cells of 2e65ed0) and W the coldstart run above. The model bench runs at the corner's
 own temperature, so the ss -40 C point takes its band table and loop from a model bench run at
 ss -40 C (build/model_ss_-40, 190 CPU s) and its line poles from ss 125 C, because that run stops
 before its supply transfers (simulation failures). The ff 125 C point takes everything from ff

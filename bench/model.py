@@ -46,10 +46,13 @@ RJ_BAND = (10e3, 125e6)
 PRESET_START = 20e-9
 PRESET_HOLD = 2e-6  # VZ within PRESET_WITHIN by about 1 us at ss and 125 C
 PRESET_WITHIN = 5e-3
-# The ring's start and its error at FS release come from bench coldstart at ss 125 C. Its short
-# counts (6, 37, 54, 55) match a ring at full speed from 340 ns, and it was 0.075% low at release.
-COLDSTART_RING_START = 340e-9
-COLDSTART_RELEASE_ERROR = -1e-3
+# The ring's start and the slow term of its drift at FS release, at each corner's own temperature,
+# come from the coldstart bench's runs on the ring with its centre replica (coldstart note). FS
+# falls there on REF edge 326 at tt, 391 at ss and 261 at ff, and each start is about the
+# earliest at which a ring at full speed releases FS on that edge, since an earlier release
+# leaves the drift less time to settle.
+COLDSTART_RING_START = {"tt": 540e-9, "ss": 790e-9, "ff": 290e-9}
+COLDSTART_RELEASE_ERROR = {"tt": -1.20e-3, "ss": -6.00e-3, "ff": 9.44e-3}
 
 
 class BenchError(RuntimeError):
@@ -803,9 +806,12 @@ def run(corner, folder, clock):
     clock.lap("deterministic jitter")
 
     # COLD START
-    poles, start = cold_start(bands, paths)
+    poles, start = cold_start(bands, paths, COLDSTART_RELEASE_ERROR[corner["corner"]],
+                              COLDSTART_RING_START[corner["corner"]])
     print(f"# cold start: IREF_VCO line poles {poles[0] * 1e6:.3f} and {poles[1] * 1e6:.3f} us, the ring starting "
-          f"{COLDSTART_RING_START * 1e9:.0f} ns after EN and {COLDSTART_RELEASE_ERROR * 100:+.1f}% off at FS release")
+          f"{COLDSTART_RING_START[corner['corner']] * 1e9:.0f} ns after EN and "
+          f"{COLDSTART_RELEASE_ERROR[corner['corner']] * 100:+.2f}% "
+          f"off at FS release")
     for check in start.checks:
         print(f"# cold start N {check.n}: band {check.band} (settled {check.band_settled}), "
               f"g drift {check.g_drift * 100:+.3f}%, quantisation {check.g_quantisation * 100:.3f}%")
@@ -833,15 +839,16 @@ def print_detector(details, pump, trim):
         for point in (1e6, 6.75e6, 10e6)))
 
 
-def cold_start(bands, paths):
-    """The controller's start-up and calibration with band 16 drifting on the IREF_VCO line's
-    slower pole, as (poles, coldstart.ColdStart)."""
+def cold_start(bands, paths, release_error, ring_start):
+    """The controller's start-up and calibration with band 16 at full speed from ring_start and
+    drifting on the IREF_VCO line's slower pole from release_error at FS release, as (poles,
+    coldstart.ColdStart)."""
     if "iref_ring" not in paths:
         raise BenchError("the supply paths have no IREF_VCO line")
     _, frequency, transfer = paths["iref_ring"]
     poles = coldstart.fit_line_poles(np.asarray(frequency, dtype=float), np.asarray(transfer))
     f_start = bands.frequency_at(coldstart.START_BAND, model.VCTRL_PRESET)
-    drift = coldstart.Drift(f_start, ((COLDSTART_RELEASE_ERROR, poles[0]),), COLDSTART_RING_START)
+    drift = coldstart.Drift(f_start, ((release_error, poles[0]),), ring_start)
     return poles, coldstart.cold_start(drift, bands)
 
 

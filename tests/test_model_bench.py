@@ -369,25 +369,24 @@ BANDS = model.Bands([0.20, 0.30, 0.40], [[1e8 * (10 + band) * (1 + 0.6 * v) for 
 
 @pytest.mark.parametrize("slow, fast", [(3e-6, 1.5e-6), (1.5e-6, 3e-6)])
 def test_cold_start_drifts_on_the_slower_line_pole(slow, fast):
-    poles, start = bench.cold_start(BANDS, line_paths(slow, fast))
+    poles, start = bench.cold_start(BANDS, line_paths(slow, fast), bench.COLDSTART_RELEASE_ERROR["ss"], 790e-9)
     assert poles == pytest.approx((3e-6, 1.5e-6), rel=1e-3)
-    drift = coldstart.Drift(BANDS.frequency_at(16, 0.30), ((bench.COLDSTART_RELEASE_ERROR, 3e-6),),
-                            bench.COLDSTART_RING_START)
+    drift = coldstart.Drift(BANDS.frequency_at(16, 0.30), ((bench.COLDSTART_RELEASE_ERROR["ss"], 3e-6),),
+                            790e-9)
     direct = coldstart.cold_start(drift, BANDS)
     assert start.cal_start_s == pytest.approx(direct.cal_start_s, rel=1e-6)
     assert start.g_error_worst == pytest.approx(direct.g_error_worst, rel=1e-3)
 
 
-def test_a_slower_line_starts_calibration_later(monkeypatch):
-    monkeypatch.setattr(bench, "COLDSTART_RELEASE_ERROR", -0.05)
-    _, quick = bench.cold_start(BANDS, line_paths(1e-6, 0.4e-6))
-    _, slow = bench.cold_start(BANDS, line_paths(8e-6, 0.5e-6))
+def test_a_slower_line_starts_calibration_later():
+    _, quick = bench.cold_start(BANDS, line_paths(1e-6, 0.4e-6), -0.05, 540e-9)
+    _, slow = bench.cold_start(BANDS, line_paths(8e-6, 0.5e-6), -0.05, 540e-9)
     assert slow.cal_start_s > quick.cal_start_s
     assert not quick.refused and not slow.refused
 
 
 def test_cold_start_figures_carry_the_calibration_and_the_worst_n():
-    _, start = bench.cold_start(BANDS, line_paths(3e-6, 1.5e-6))
+    _, start = bench.cold_start(BANDS, line_paths(3e-6, 1.5e-6), bench.COLDSTART_RELEASE_ERROR["ff"], 290e-9)
     values = {name: value for name, value, _ in coldstart.figure_values(start)}
     assert values["cal_us"] == pytest.approx(start.cal_start_s * 1e6)
     assert values["g_error_pct"] == pytest.approx(max(check.g_error for check in start.checks) * 100)
@@ -396,9 +395,9 @@ def test_cold_start_figures_carry_the_calibration_and_the_worst_n():
 
 def test_cold_start_without_a_usable_line_fails():
     with pytest.raises(bench.BenchError):
-        bench.cold_start(BANDS, {})
+        bench.cold_start(BANDS, {}, -1e-3, 540e-9)
     frequency, transfer = line_paths(3e-6, 1e-6)["iref_ring"][1:]
     transfer = transfer.copy()
     transfer[:20] = np.nan
     with pytest.raises(ValueError):
-        bench.cold_start(BANDS, {"iref_ring": ("ring", frequency, transfer)})
+        bench.cold_start(BANDS, {"iref_ring": ("ring", frequency, transfer)}, -1e-3, 540e-9)

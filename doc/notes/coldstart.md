@@ -155,10 +155,22 @@ terms grow to -1.05% at ss 125 C and +0.94% at ss -40 C, calibration starts with
 worst g error is 1.03%, no band changes and every point locks. At ss 125 C the relock search at
 N = 12 lands on the band above the table's (a tie of the neighbour count), and the loop locks there.
 
-The model bench's own cold start still takes the ring's start and release error of the ring
-before the centre replica (at speed from 340 ns, -0.1% at release, on the slower pole). A ring
-at speed from 790 to 1040 ns releases FS on the edges of both ss runs, and the slow terms above
-reach -0.60% (ss 125 C) and +0.94% (ff -40 C).
+The model bench's own cold start now takes the present ring. At each corner's own temperature
+it uses the slow term of the table above at FS release (-0.12% at tt, -0.60% at ss, +0.94% at ff)
+and a ring at full speed from 540, 790 and 290 ns after EN. Each start is about the earliest
+from which a ring at full speed releases FS on the deck's edge (326, 391 and 261), since the
+64-cycle windows end about 64 edges apart and both counts before the release must be at speed.
+Before, it took the ring before the centre replica (at speed from 340 ns, -0.1% at release).
+The model bench on commit 63e2fa8 with these inputs (`signoff sim signoff/dalrail.toml model
+--corner C`, /work/runs/model_C, 254, 275 and 294 CPU s at tt, ss and ff) gives:
+
+| corner | FS release (us) | calibration start (us) | error then (%) | worst g error (%) | band changes |
+|---|---|---|---|---|---|
+| tt 25 C | 1.304 | 14.804 | -0.0003 | 0.898 | 0 |
+| ss 125 C | 1.564 | 15.064 | -0.0105 | 0.952 | 0 |
+| ff -40 C | 1.044 | 14.544 | +0.0001 | 0.887 | 0 |
+
+FS falls on the deck's edge at each corner, and the other figures of the model bench did not move.
 
 ## Why the ring ran at 0.54 GHz
 

@@ -14,6 +14,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff/dalrail.limits.toml"
+CONFIGURATION = ROOT / "signoff/dalrail.toml"
 PENDING = ROOT / "signoff/pending"
 CONTROLLER = ROOT / "doc/controller.rst"
 TEMPLATE = ROOT / "doc/datasheet_template.md"
@@ -137,17 +138,19 @@ def number(value):
 
 
 def judge(spec, figures):
-    """Worst figure, where it was found, margin (in the row's unit, positive when met) and status."""
+    """Worst figure, every place where it was found, margin (in the row's unit, positive when met)
+    and status."""
     if not figures:
         return None, "", None, "no figure"
     if "max" in spec:
-        where, value = max(((where, value) for where, value, *_ in figures), key=lambda item: item[1])
+        value = max(value for _, value, *_ in figures)
         margin = spec["max"] - value
     elif "min" in spec:
-        where, value = min(((where, value) for where, value, *_ in figures), key=lambda item: item[1])
+        value = min(value for _, value, *_ in figures)
         margin = value - spec["min"]
     else:
         raise DatasheetError(f"row {spec['name']} has no limit")
+    where = ", ".join(place for place, figure, *_ in figures if figure == value)
     status = "met" if margin >= 0 else "not met"
     if spec.get("stretch"):
         status = "stretch " + status
@@ -159,9 +162,9 @@ def limit_text(spec):
     return f"at most {spec['max']:g}{unit}" if "max" in spec else f"at least {spec['min']:g}{unit}"
 
 
-def rows_table(limits, values, commit):
+def rows_table(specs, values, commit):
     rows = [["Row", "Limit", "Figure", "Margin", "Where", "Source", "Run", "Status"]]
-    for spec in limits["spec"]:
+    for spec in specs:
         bench = spec["figure"].split(".")[0]
         if bench not in BENCH_SOURCE:
             raise DatasheetError(f"row {spec['name']}: no source known for bench {bench}")
@@ -226,6 +229,7 @@ def datasheet(run, commit, template=TEMPLATE):
     verdict = read_verdict(run / "report.json")
     power = read_figures(run / "spec/loop/tt/command.log", "power_")
     limits = tomllib.loads(LIMITS.read_text())
+    own = tomllib.loads(CONFIGURATION.read_text()).get("spec", [])
     for plot in PLOTS:
         if not (ROOT / "doc" / plot).is_file():
             raise DatasheetError(f"plot doc/{plot} is missing")
@@ -235,9 +239,11 @@ def datasheet(run, commit, template=TEMPLATE):
                       "design, never this file."),
         "registers": registers_table(CONTROLLER.read_text()),
         "corners": corners_table(limits),
-        "rows": (rows_table(limits, values, commit) + "\n\nThe margin is the distance from the worst figure to the "
-                 "limit, in the row's unit, and is negative where the row is not met. Where names the corner, and "
-                 "for the vco rows the temperature, of the worst figure. A stretch row gates nothing."),
+        "rows": (rows_table(limits["spec"], values, commit) + "\n\nThe margin is the distance from the worst figure "
+                 "to the limit, in the row's unit, and is negative where the row is not met. Where names the corner, "
+                 "and for the vco rows the temperature, of the worst figure. A stretch row gates nothing. The flow "
+                 "rows run once and time the slow and fast corners themselves, so their place is tt. The design's "
+                 "own rows, which the sign-off also holds:\n\n" + rows_table(own, values, commit)),
         "power": power_table(power, commit),
         "plot_runs": (f"doc/plots.py made the tuning curves, the lock transient and the phase noise from the "
                       f"vco bench at tt 25 C, the loop bench at tt and the model bench at tt of the sign-off run of "

@@ -44,6 +44,12 @@ def test_worst_of_a_min_row_is_the_smallest_and_a_miss_has_a_negative_margin(ord
     assert margin == pytest.approx(-2.0)
 
 
+def test_a_worst_found_at_several_places_names_each():
+    figures = [("tt", 1.0, "", ""), ("ss", 0.0, "", ""), ("ff", 1.0, "", "")]
+    assert datasheet.judge({"name": "locked", "min": 1}, figures[::2])[1] == "tt, ff"
+    assert datasheet.judge({"name": "locked", "min": 1}, figures)[1] == "ss"
+
+
 def test_a_row_without_figures_says_so():
     assert datasheet.judge({"name": "pm", "min": 50}, []) == (None, "", None, "no figure")
 

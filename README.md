@@ -24,10 +24,13 @@ paths from what the benches measure at each corner.
 
 ## Results
 
-Every figure comes from the schematic (hand-written SPICE with estimated wire loads, no layout) or
-from the model fed by schematic benches at the same corner, as the run column says. The rows come
-from `signoff sim` of every sign-off bench at every corner, the 0.15 fF column of the doubled-wire-load run (vco, gate, drift, mismatch and the loop at tt and ss on commit 1faebec, the model on ae6ea87, the loop at ff on f9f4f82), and the logic bench on commit 6dc3ff7. Random jitter
-and phase noise are estimates from simulated sensitivities and device noise.
+Every figure comes from the schematic (hand-written SPICE with estimated wire loads, no layout),
+from the model fed by schematic benches at the same corner, or for the controller from its routed
+layout, as the run column says. The rows come from the whole sign-off run of `.ci/run` on a clean
+clone of commit 56d5af4, which printed 25 of 25 specification items passed and 4 of 4 faults
+caught. Random jitter and phase noise are estimates from simulated sensitivities and device noise.
+The datasheet ([doc/datasheet.md](doc/datasheet.md)) carries every row with its margin, the power
+by block and the plots.
 
 | row | limit | result | run | status |
 |---|---|---|---|---|
@@ -35,25 +38,25 @@ and phase noise are estimates from simulated sensitivities and device noise.
 | whole loop locks at every corner | locked | locked and settled at ss 125 C (-12.9 ps against -13.0 ps predicted) and ff -40 C (-5.9 ps against -6.1 ps) | loop, tt, ss and ff | met |
 | no CLKOUT edge before LOCK, controller RTL in the loop | 0 | 0 at every corner; LOCK 468, 300 and 296 ns after the preset release at tt, ss and ff (ss and ff start C1 at the lock voltage) | loop, tt, ss and ff | met |
 | reference spur at 3.0 GHz | at most -35 dBc | -77.1 dBc at tt, worst -74.0 dBc at ss, from the settled window | loop, tt, ss and ff | met |
-| power at 3.0 GHz, regulators included | at most 13 mW | 3.17 mW | loop, tt | met |
+| power at 3.0 GHz, regulators included | at most 13 mW | 3.17 mW, of which the ring 2.68 mW and REG2's own 0.33 mW (power by block in the datasheet) | loop, tt | met |
 | model against schematic, phase step | at most 20% | 5.93% at tt, 1.63% at ss, 5.53% at ff | loop, tt, ss and ff | met |
 | lowest frequency, band 0 at 0.15 V | at most 1.5 GHz | 1.092 GHz at tt 25 C, worst 1.240 GHz at ff -40 C | vco, every corner and temperature | met |
 | highest frequency, band 31 at 0.45 V | at least 3.0 GHz | 4.147 GHz at tt 25 C, worst 3.607 GHz at ss -40 C | vco, every corner and temperature | met |
 | least band overlap | at least 25% | 57.1% at tt 25 C, worst 55.9% at ff 125 C | vco, every corner and temperature | met |
 | least band overlap, 8 mismatch seeds | at least 25% | 49.8% (worst seed 7) | mismatch, tt | met |
 | reference spur from pump mismatch, 8 seeds | at most -35 dBc | -62.4 dBc (worst seed 1, an upper-bound estimate) | mismatch, tt | met |
-| supply step, 1%, VCTRL held | at most 0.05% | 0.0071% | vco, ss 125 C | met |
+| supply step, 1%, VCTRL held | at most 0.05% | 0.0070% | vco, ss 125 C | met |
 | band held from one temperature end to the other | VCTRL within 0.15 to 0.45 V | least margin 90.5 mV at ss, 56.9 mV at ff | drift, ss and ff | met |
 | bandwidth after trim, N = 6 to 12 | 6 to 14 MHz | 9.27 to 9.90 MHz at tt, 8.97 (ff) to 10.61 MHz (ss) over corners | model, every corner | met |
 | phase margin after trim, N = 6 to 12 | at least 50 deg | 62.0 deg at tt, worst 59.9 deg at ss | model, every corner | met |
 | random jitter, 10 kHz to 125 MHz, 3.0 GHz | at most 5 ps rms | 3.63 ps rms (estimate) | model, tt | met |
-| deterministic jitter, 10 mV pp on VDD | at most 12 ps pp (stretch 8) | 3.62 ps pp at 4.07 MHz, every supply-path edge at half its own rail, the detector's path on VDD_CP included (commit ec29aa7, `signoff sim signoff/dalrail.toml model --corner ss --out build/model_ss`, 243 CPU s) | model, ss | met, stretch met |
+| deterministic jitter, 10 mV pp on VDD | at most 12 ps pp (stretch 8) | 3.62 ps pp at 4.07 MHz, every supply-path edge at half its own rail, the detector's path on VDD_CP included | model, ss | met, stretch met |
 | relock, N 6 to 12, band search included | at most 3 us | 2.14 us at tt, worst 2.20 us at ss | model, every corner | met |
 | output gate glitches | 0 | 0 | gate, tt, ss and ff | met |
 | logic bench cases and failures | at least 6, 0 failures | 16 cases, 0 failures | logic | met |
-| controller's routed setup slack, slow and fast corners, 5% derate | at least 0 | 0.157 ns (slow), 0.290 ns (fast) | flow, commit b4b23c3 | met |
-| controller's routed hold slack, slow and fast corners, 5% derate | at least 0 | 0.019 ns (fast), 0.051 ns (slow) | flow, commit b4b23c3 | met |
-| controller's routing violations | 0 | 0 | flow, commit b4b23c3 | met |
+| controller's routed setup slack, slow and fast corners, 5% derate | at least 0 | 0.160 ns (slow), 0.291 ns (fast) | flow | met |
+| controller's routed hold slack, slow and fast corners, 5% derate | at least 0 | 0.019 ns (fast), 0.053 ns (slow) | flow | met |
+| controller's routing violations | 0 | 0 | flow | met |
 
 The loop bench runs the controller's RTL in Icarus through d_cosim on every logic pin of the pll
 but RSTB, from the last step of a relock search at N = 12, and counts the CLKOUT edges before LOCK.
@@ -112,7 +115,8 @@ ends.
 - A cold start holds FS as the controller does, until two short counts of the ring agree. The
   model's cold start on the ring's measured start and drift at five corners and temperatures
   starts calibration with the ring within 0.011% and locks at every one (coldstart note). The
-  model bench's own cold start still takes the start of the ring before its centre replica.
+  model bench's own cold start takes the present ring's start and drift at each corner and
+  releases FS on the coldstart deck's edge at tt, ss and ff.
 - Every sign-off row still holds with every wire load doubled to 0.30 fF, at every corner and
   temperature where it is judged ([doc/wire_loads.md](doc/wire_loads.md), `make wireloads`, runs
   on commits 1faebec, f9f4f82 and ae6ea87). The largest moves are the mismatch spur (-62.4 to
@@ -141,6 +145,24 @@ ends.
 - The controller goes through the stock OpenROAD flow on ASAP7 with no violation and positive slack
   at both corners (controller note, section Layout). Its layout has no LVS, because the flow's
   `make lvs` fails as installed, and the kit's DRC deck was not run on its GDS.
+
+## Release state
+
+`signoff run signoff/dalrail.toml --release` on a clean clone of commit cd3167f printed `SIGNOFF
+PASS`: the lock passed, 25 of 25 specification items and 4 of 4 faults, the layout fault among
+them, and liberty, logic, arcs, reference, rebuilt and goals had nothing to judge in a
+configuration of kind models. It ran for about an hour of wall time beside other work on 8 cores,
+and its CPU time was not recorded. The later commits up to 56d5af4 change the vco deck's first
+guess, the model bench's cold-start inputs and the documents. The whole `.ci/run` of 56d5af4 met
+the same rows, with the figures of the vco and mismatch benches, which share the vco deck, moved by
+at most 0.9% of their value (the supply step from 0.00710 to 0.00704%) and every other row's
+figure unchanged.
+
+Every row of the specification is met, so no row of it stands in signoff/pending. What the list
+still holds are the project's own open points, which signoff does not judge: the `tool:` row on
+the passive spread of the bias, pump and pfd benches, the transistor loop's supply tone against the
+model (within 1.5 to 6.4%, outside the fit's error), and two temperature ends at which the model
+bench does not run through (ss -40 C and ff 125 C, neither of them a sign-off corner).
 
 ## Running it
 
@@ -175,17 +197,17 @@ for a deck whose resistors sit in its cells (crossings note).
 and temperature, and each fault's reruns) from CPU times that it measures by running each of them
 once, so it costs as much as a sign-off. It prints every job with its CPU minutes, judges the total
 against 180 CPU minutes, the controller's flow and its fault included, and gives the wall time on
-2 and on 8 cores. The last whole `.ci/run` on a clean clone (commit 8813af8, empty HOME) took
-42.8 minutes of wall time on 8 cores and 141.3 CPU minutes (user 8410 s, system 65 s), of which the
-specification's rows took 34.3 minutes of wall time and the three faults 7.6. A second whole run,
-on a clean clone of commit efc71d3, whose changes were to documents and the pending list alone, took
-135.2 CPU minutes and 39.6 minutes of wall time and printed the same figures. On 2 cores that is
-about 72 minutes of wall time (half the CPU time, since no run is longer than 33 CPU minutes). On
-8 cores the loop bench sets the wall time, as signoff started its tt run after the vco runs. The loop bench at tt, ss and ff (1786, 1205 and
-1942 CPU s by its own count) is the largest part, and ff costs most a nanosecond because its decks
-take a 2 ps step. Neither whole run held the controller's flow. On its own it took 706 CPU s on
-commit b4b23c3, and its fault 767 CPU s, so together they add about 24.5 CPU minutes to a CI run
-(controller note, section Layout).
+2 and on 8 cores. The last whole `.ci/run` on a clean clone (commit 56d5af4, empty HOME, 8
+cores) took 51.4 minutes of wall time and 174.7 CPU minutes (user 10305 s, system 176 s), of which
+the specification's rows took 34.9 minutes of wall time and the four faults 15.4. Its first quarter
+of an hour ran beside a release run's faults on the same machine, which raises the CPU time of the
+runs that share it (a vco run takes 69 to 140 CPU s with the machine loaded or not), and it was not
+repeated on an idle machine. Within it,
+the controller's flow costs about 880 CPU s (830 s user and 50 s system on commit 3c6be7b, detailed
+routing about 520 s of it), and its layout fault as much again, because the fault must route
+completely to show its slack. On 2 cores the run projects to about 88 minutes of wall time, within
+the 95 that the CI machine allows. The loop bench at tt, ss and ff is the largest part, and ff
+costs most a nanosecond because its decks take a 2 ps step.
 
 `make flow` runs the controller through the stock OpenROAD flow in build/flow and renders
 doc/controller_layout.png from its routed GDS with the klayout module of `$PYTHON_EXE`.

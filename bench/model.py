@@ -863,16 +863,18 @@ def write_phase_noise(path, grid, spectra):
             handle.write(f"{frequency:.6e} " + " ".join(f"{column[row]:.3f}" for column in columns) + "\n")
 
 
-def main():
+def main(name="model", bench=None):
+    """Runs a bench of the model's kind (by default this one) at the corner that signoff gives,
+    prints the CPU time of each part and exits non-zero when a figure could not be made."""
     corner = loop.corner_from_environment()
     folder = Path(corner["dir"])
     ngspice.write_spiceinit(folder)
     clock = Clock()
     try:
-        run(corner, folder, clock)
+        (bench or run)(corner, folder, clock)
     # the characterisation modules raise their own RuntimeError and ValueError kinds
     except (RuntimeError, ValueError) as error:
-        print(f"model: {type(error).__name__}: {error}", file=sys.stderr)
+        print(f"{name}: {type(error).__name__}: {error}", file=sys.stderr)
         failed = True
     else:
         failed = False

@@ -15,7 +15,7 @@ import loop  # noqa: E402
 import model as model_bench  # noqa: E402
 import model_noise as noise  # noqa: E402
 import model_supply as supply  # noqa: E402
-from dalrail import model, ngspice, rejection  # noqa: E402
+from dalrail import model, rejection  # noqa: E402
 
 JITTER_N = model_bench.JITTER_N
 AMPLITUDE = model_bench.DJ_AMPLITUDE
@@ -236,24 +236,7 @@ def run(corner, folder, clock):
 
 
 def main():
-    corner = loop.corner_from_environment()
-    folder = Path(corner["dir"])
-    ngspice.write_spiceinit(folder)
-    clock = model_bench.Clock()
-    try:
-        run(corner, folder, clock)
-    # the characterisation modules raise their own RuntimeError and ValueError kinds
-    except (RuntimeError, ValueError) as error:
-        print(f"rejection: {type(error).__name__}: {error}", file=sys.stderr)
-        failed = True
-    else:
-        failed = False
-    clock.lap("rest")
-    for name, seconds in clock.parts:
-        print(f"# CPU {name}: {seconds:.1f} s")
-    print(f"cpu_s = {clock.total():.0f}")
-    if failed:
-        sys.exit(1)
+    model_bench.main("rejection", run)
 
 
 if __name__ == "__main__":

@@ -638,6 +638,16 @@ def replayed_search(counts):
     return band, valid
 
 
+def checked_replay(bench, name, counts):
+    """The model's search rule on the RTL's counts, or None with a failed check where the counts
+    do not make a search."""
+    try:
+        return replayed_search(counts)
+    except BenchError as error:
+        bench.check(False, f"{name}: {error}")
+        return None
+
+
 async def calibrate_point(dut, factor, rows):
     bands = scaled_table(BANDS, factor)
     bench = Bench(dut, bands=bands)
@@ -659,11 +669,7 @@ async def calibrate_point(dut, factor, rows):
             bench.check(False, f"{name}: valid {valid} in the RTL, {model_valid} in the model")
             break
         counts = bench.searches.get(n, [])
-        try:
-            replay = replayed_search(counts)
-        except BenchError as error:
-            replay = None
-            bench.check(False, f"{name}: {error}")
+        replay = checked_replay(bench, name, counts)
         bench.check(replay is None or replay == (band, True),
                     f"{name}: RTL band {band}, the model's rule on the RTL's counts gives {replay}")
         low, high, _, _ = bench.calibration.get(n, (0, 0, None, None))
@@ -732,11 +738,7 @@ async def end_bands_within_the_tolerance(dut):
 
         name = f"x {factor:.3f}, N = {n}"
         counts = bench.searches.get(n, [])
-        try:
-            replay = replayed_search(counts)
-        except BenchError as error:
-            replay = None
-            bench.check(False, f"{name}: {error}")
+        replay = checked_replay(bench, name, counts)
         last = counts[-1] if counts else (None, None)
         beyond = last[0] == end_band and last[1] is not None and (last[1] > 64 if end_band == 0 else last[1] < 64)
         bench.check(beyond, f"{name}: search ends with {last}, band {end_band} beyond 64 expected")
